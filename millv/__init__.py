@@ -1,0 +1,1 @@
+"""mill-vernier bench support: ngspice runs, corner headers and waveform measurements."""

@@ -1,0 +1,155 @@
+"""Run ngspice in a folder of its own, one thread, and fail loudly.
+
+Benches under signoff get their corner header from $SIGNOFF_HEADER; block work outside signoff
+builds the same header from the locked corners with corner_header().
+"""
+import os
+import pathlib
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mill-vernier.limits.toml"
+MODELS = "{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
+STDCELL = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Lines in a log that void a run (ngspice goes on after many of them).
+FATAL = ("error", "singular matrix", "timestep too small", "no such", "unknown subckt",
+         "could not find", "aborted", "failed")
+
+
+class SimError(RuntimeError):
+    """A simulation that did not run to its end, or reported an error."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is not set")
+    return root
+
+
+def spiceinit():
+    """The start-up file: the kit's compiled models, one thread, the kit's cell netlists on the path."""
+    osdi = pathlib.Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {p}" for p in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+              for p in [osdi / p]]
+    return "\n".join(lines) + "\n"
+
+
+def corners():
+    with open(LIMITS, "rb") as f:
+        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+
+
+def corner_header(name, mismatch=False, seed=1):
+    """Model sections, temperature and supplies of a locked corner, as signoff writes them."""
+    c = corners()[name]
+    models = MODELS.format(pdk=pdk_root())
+    mm = "_mismatch" if mismatch else ""
+    proc = c["process"]
+    rch = {k: c.get(k, "typ") for k in ("res", "cap", "hbt")}
+    out = [f"* corner {name}",
+           f".lib {models}/cornerMOSlv.lib mos_{proc}{mm}",
+           f".lib {models}/cornerMOShv.lib mos_{proc}",
+           f".lib {models}/cornerRES.lib res_{rch['res']}{mm}",
+           f".lib {models}/cornerCAP.lib cap_{rch['cap']}{mm}",
+           f".lib {models}/cornerHBT.lib hbt_{rch['hbt']}{mm}",
+           f".lib {models}/cornerDIO.lib dio_{'tt' if proc == 'tt' else proc}",
+           f".option seed={seed}",
+           f".temp {c['temp']}",
+           f".param vdd={c['vdd']}"]
+    out += [f".param {k}={v}" for k, v in c.get("params", {}).items()]
+    return "\n".join(out) + "\n"
+
+
+def header_from_env():
+    """The corner header signoff wrote for this run, or None outside signoff."""
+    h = os.environ.get("SIGNOFF_HEADER")
+    return pathlib.Path(h).read_text() if h else None
+
+
+def stdcell_include():
+    return f".include {STDCELL.format(pdk=pdk_root())}\n"
+
+
+def run(deck, folder, name="run", timeout_s=None):
+    """Write deck to folder/name.sp, run ngspice in batch there, return the log text.
+
+    Raises SimError when ngspice exits non-zero, times out, or its log holds an error line.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        p = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder, env=env,
+                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           timeout=timeout_s)
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"{folder}/{name}: ngspice ran past {timeout_s} s") from e
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += p.stdout.decode(errors="replace")
+    if p.returncode != 0:
+        raise SimError(f"{folder}/{name}: ngspice exit {p.returncode}\n{tail(text)}")
+    bad = [ln for ln in text.splitlines() if is_fatal(ln)]
+    if bad:
+        raise SimError(f"{folder}/{name}: " + "; ".join(bad[:5]))
+    return text
+
+
+def is_fatal(line):
+    low = line.lower()
+    if low.startswith(("warning", "note")) or "fatal" in low and "nonfatal" in low:
+        return False
+    return any(k in low for k in FATAL)
+
+
+def tail(text, n=20):
+    return "\n".join(text.splitlines()[-n:])
+
+
+class Context:
+    """What a bench run has to work with: corner header, cell netlist, run folder and corner name.
+
+    Under signoff these come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. Outside it
+    (block work, tests) the header is built from the locked corner named by $CORNER (default typ),
+    the netlist from spice/<cell>.sp of the cells named, and the folder is build/<bench>/<corner>.
+    """
+
+    def __init__(self, bench, cells, corner=None):
+        self.under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+        if self.under_signoff:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.seed = os.environ.get("SIGNOFF_SEED") or None
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        else:
+            self.corner = corner or os.environ.get("CORNER", "typ")
+            self.seed = os.environ.get("SEED") or None
+            self.header = corner_header(self.corner, mismatch=bool(self.seed), seed=int(self.seed or 1))
+            temp = os.environ.get("TEMP")
+            if temp:
+                self.header = self.header.replace(f".temp {corners()[self.corner]['temp']}", f".temp {temp}")
+            self.temp = float(temp or corners()[self.corner]["temp"])
+            self.netlist = stdcell_include() + "".join(
+                (ROOT / "spice" / f"{c}.sp").read_text() for c in cells)
+            self.folder = ROOT / "build" / bench / (self.corner + (f"_s{self.seed}" if self.seed else "")
+                                                    + (f"_t{temp}" if temp else ""))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        c = corners()[self.corner]
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", c["vdd"]))
+        self.vcc = float(os.environ.get("SIGNOFF_VCC", c.get("params", {}).get("vcc", 1.5)))
+
+    def deck(self, title, body, includes=()):
+        """A whole deck: title, header, cell netlist, extra includes (levels such as spice/dco.sp), body."""
+        inc = "".join(f".include {ROOT / p}\n" for p in includes)
+        return f"{title}\n{self.header}\n{self.netlist}\n{inc}\n{body}\n.end\n"
+
+    def run(self, name, title, body, includes=(), timeout_s=None):
+        return run(self.deck(title, body, includes), self.folder, name=name, timeout_s=timeout_s)

@@ -1,0 +1,139 @@
+"""Waveform reading and the measurements every bench uses.
+
+Waveforms come from ngspice's `wrdata` with `set wr_singlescale` and `set wr_vecnames`: one header
+line of vector names, then one time column and one column a vector. Anything else is an error: a
+missing or empty file, a short row, a non-number, time that does not rise, or too few edges to
+measure never yields a figure.
+"""
+import math
+import pathlib
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    """A waveform that is missing, garbled, or does not hold what the measurement needs."""
+
+
+def read_wrdata(path, need=()):
+    """Return {name: array} from a wrdata file; need lists vectors that must be present."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: too few lines ({len(lines)})")
+    names = lines[0].split()
+    rows = []
+    for k, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(names):
+            raise WaveformError(f"{path}:{k}: {len(parts)} columns, header has {len(names)}")
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError as e:
+            raise WaveformError(f"{path}:{k}: not a number") from e
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: non-finite value")
+    t = data[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise WaveformError(f"{path}: time does not rise")
+    out = {names[0]: t, "time": t}
+    for i, n in enumerate(names[1:], start=1):
+        out[n.lower()] = data[:, i]
+    for n in need:
+        if n.lower() not in out:
+            raise WaveformError(f"{path}: no vector {n}")
+    return out
+
+
+def crossings(t, y, level, edge="rise"):
+    """Times at which y crosses level, linearly interpolated; edge is rise, fall or both."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float) - level
+    s = np.signbit(y)
+    idx = np.nonzero(s[:-1] != s[1:])[0]
+    if edge == "rise":
+        idx = idx[s[idx] & ~s[idx + 1]]
+    elif edge == "fall":
+        idx = idx[~s[idx] & s[idx + 1]]
+    elif edge != "both":
+        raise ValueError(f"edge {edge!r}")
+    y0, y1 = y[idx], y[idx + 1]
+    return t[idx] + (t[idx + 1] - t[idx]) * (-y0) / (y1 - y0)
+
+
+def frequency(t, y, level, t_from=0.0, min_cycles=3):
+    """Mean frequency from rising crossings after t_from: (edges - 1) over the span they cover."""
+    c = crossings(t, y, level, "rise")
+    c = c[c >= t_from]
+    if len(c) < min_cycles + 1:
+        raise WaveformError(f"{len(c)} rising edges after {t_from:g} s; {min_cycles + 1} needed")
+    return (len(c) - 1) / (c[-1] - c[0])
+
+
+def duty(t, y, level, t_from=0.0, min_cycles=3):
+    """Share of the period that y spends above level, from whole cycles after t_from."""
+    r = crossings(t, y, level, "rise")
+    f = crossings(t, y, level, "fall")
+    r = r[r >= t_from]
+    if len(r) < min_cycles + 1:
+        raise WaveformError(f"{len(r)} rising edges after {t_from:g} s; {min_cycles + 1} needed")
+    highs = []
+    for a, b in zip(r[:-1], r[1:]):
+        ff = f[(f > a) & (f < b)]
+        if len(ff) != 1:
+            raise WaveformError(f"cycle at {a:g} s has {len(ff)} falling edges")
+        highs.append((ff[0] - a) / (b - a))
+    return float(np.mean(highs))
+
+
+def delay(t, a, b, level_a, level_b=None, edge_a="rise", edge_b="rise", t_from=0.0):
+    """Time from the first edge of a after t_from to the first edge of b after it."""
+    level_b = level_a if level_b is None else level_b
+    ca = crossings(t, a, level_a, edge_a)
+    ca = ca[ca >= t_from]
+    if len(ca) == 0:
+        raise WaveformError(f"no {edge_a} edge of a after {t_from:g} s")
+    cb = crossings(t, b, level_b, edge_b)
+    cb = cb[cb >= ca[0]]
+    if len(cb) == 0:
+        raise WaveformError(f"no {edge_b} edge of b after {ca[0]:g} s")
+    return cb[0] - ca[0]
+
+
+def phase_errors(t_ref, t_div, period):
+    """Per reference edge, t_div - t_ref of the divider edge nearest to it (within half a period).
+
+    A reference edge with no divider edge within half a period is an error: the loop has slipped.
+    """
+    t_div = np.asarray(t_div, float)
+    out = []
+    for r in np.asarray(t_ref, float):
+        if len(t_div) == 0:
+            raise WaveformError("no divider edges")
+        k = int(np.argmin(np.abs(t_div - r)))
+        e = t_div[k] - r
+        if abs(e) > period / 2:
+            raise WaveformError(f"reference edge at {r:g} s has no divider edge within half a period")
+        out.append(e)
+    return np.array(out)
+
+
+def mean_power(t, v, i, t0, t1):
+    """Mean of -v*i over [t0, t1] (a source's current flows into its + node, so supplies read negative)."""
+    t = np.asarray(t, float)
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise WaveformError(f"window {t0:g}..{t1:g} s outside the waveform {t[0]:g}..{t[-1]:g} s")
+    p = -np.asarray(v, float) * np.asarray(i, float)
+    grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
+    pg = np.interp(grid, t, p)
+    return float(np.trapezoid(pg, grid) / (t1 - t0))
+
+
+def figure(name, value, fmt="{:.6g}"):
+    """Print one figure for signoff: `name = number`. A non-finite value is an error, not a figure."""
+    if value is None or not math.isfinite(value):
+        raise WaveformError(f"figure {name} has no finite value ({value})")
+    print(f"{name} = {fmt.format(value)}", flush=True)
