@@ -1,0 +1,246 @@
+"""Bench `dco`: tuning curves of the DCO on transistors at one corner and temperature.
+
+Runs every band at fine code 0 and 255 in one ngspice deck (one transient a code), with the
+bias block feeding ibias, and prints:
+  f_low_ghz          lowest band, fine 0
+  f_high_ghz         highest band, fine 255
+  overlap_pct        least overlap of adjacent bands, as a share of the narrower band (negative: a gap)
+  power_mw           DCO power (vcc and vdd of the dco level, bias block excluded), worst code
+  kfine_ppm_min/max  fine gain per LSB as parts per million of f, over bands
+  band_step_pct_min/max  f(b+1, 0) / f(b, 0) - 1 over bands (min < 0 would be a non-monotonic band)
+  buf_swing_mv_min   least single-ended peak-to-peak swing at bufp and outp
+Importable: sweep(), freq(), tune(), figures() for the loop and model benches.
+Standalone: CORNER=typ TEMP=-40 PYTHONPATH=. python3 benches/dco.py [--ends | --drift]
+  --ends   bands 0, 1, 62, 63 only (a quick check of the range rows; not the signoff figures)
+  --drift  second review, case 1: drift of f at band 32, fine 128 from -40 to 125 C against the fine span
+"""
+import json
+import sys
+import time
+
+import numpy as np
+
+from millv import ngspice, wave
+from millv.wave import figure
+
+CELLS = ["dco_ring", "band_dac", "fine_dac", "bias"]
+LEVEL = ["spice/dco.sp"]
+T_STOP = 7e-9      # s: run length of a code with no estimate (>= 6 cycles at 1.4 GHz after T_FROM)
+T_FROM = 2.5e-9    # s: measure from here: the ring's bias settles to 0.02% of f by 2 ns (typ, band 0)
+CYCLES = 6.5       # cycles measured for a code with an estimate (>= 5 edges with f 20% below it)
+F_MAX = 6.5e9      # Hz: step for a code with no estimate: 50 steps a cycle at the fastest ring seen
+STEPS = 50         # time steps a cycle (trap integration)
+MARGIN = 1.1       # the step is a 50th of the cycle at MARGIN x the estimated frequency
+PRE = (0, 8, 16, 24, 32, 40, 48, 56, 63)  # bands of the pre-pass (fine 255) that set each code's step
+
+
+def bits(value, n):
+    return [(value >> k) & 1 for k in range(n)]
+
+
+def body(ctx, codes, tag, f_est=None):
+    """Netlist and control text: one transient and one waveform file per (band, fine) code.
+
+    f_est[i] (Hz), when given, sets code i's time step to a 50th of its cycle at MARGIN x f_est[i]
+    and its length to T_FROM + CYCLES cycles."""
+    vdd, vcc = ctx.vdd, ctx.vcc
+    b0, f0 = codes[0]
+    src = [f"Vb{k} b{k} 0 dc {vdd * v}" for k, v in enumerate(bits(b0, 6))]
+    src += [f"Vf{k} f{k} 0 dc {vdd * v}" for k, v in enumerate(bits(f0, 8))]
+    ctrl = []
+    for i, (b, f) in enumerate(codes):
+        for k, v in enumerate(bits(b, 6)):
+            ctrl.append(f"alter vb{k} dc = {vdd * v}")
+        for k, v in enumerate(bits(f, 8)):
+            ctrl.append(f"alter vf{k} dc = {vdd * v}")
+        dt = 1 / (STEPS * (MARGIN * f_est[i] if f_est else F_MAX))
+        stop = T_FROM + CYCLES / f_est[i] if f_est else T_STOP
+        ctrl += [f"tran {dt:.4g} {stop:.4g} 0 {dt:.4g}",
+                 f"wrdata {tag}_{i}.txt v(outp) v(outn) v(bufp) v(bufn) i(vccd) i(vddd)",
+                 "destroy all"]
+    nl = "\n".join(src)
+    ct = "\n".join(ctrl)
+    return f"""
+* supplies: the DCO's own sources, so that its power is measured apart from the bias block
+Vccd vcc 0 dc {vcc}
+Vddd vdd 0 dc {vdd}
+Vddb vddb 0 dc {vdd}
+Ven en 0 dc {vdd}
+Xbias en ibd ib_div ib_ob ib_tdc vddb vcc 0 bias
+* the other bias outputs go into 0.6 V sinks, as into their consumers' diodes
+Vsdiv ib_div 0 dc 0.6
+Vsob ib_ob 0 dc 0.6
+Vstdc ib_tdc 0 dc 0.6
+{nl}
+Xdco b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 f7 ibd outp outn bufp bufn vcc vdd 0 dco
+* loads as the divider and output buffer present them: AC coupling cap and 20 fF of input
+Cbp bufp 0 20f
+Cbn bufn 0 20f
+Cop outp 0 20f
+Con outn 0 20f
+* start the ring off its metastable point
+.ic v(xdco.xring.p1)={vcc} v(xdco.xring.n1)={vcc - 0.3}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+{ct}
+.endc
+"""
+
+
+def measure(path, band, fine, vcc, vdd):
+    """Frequency, DCO power and least buffer swing of one code's waveform file.
+
+    Raises WaveformError on a missing or garbled file, or when the ring does not oscillate."""
+    w = wave.read_wrdata(path, need=("v(outp)", "v(outn)", "v(bufp)", "i(vccd)", "i(vddd)"))
+    t = w["time"]
+    try:
+        fr = wave.frequency(t, w["v(outp)"] - w["v(outn)"], 0.0, t_from=T_FROM, min_cycles=4)
+    except wave.WaveformError as e:
+        raise wave.WaveformError(f"band {band} fine {fine}: the ring does not oscillate ({e})") from e
+    m = t >= T_FROM
+    p = (wave.mean_power(t, np.full_like(t, vcc), w["i(vccd)"], T_FROM, t[-1])
+         + wave.mean_power(t, np.full_like(t, vdd), w["i(vddd)"], T_FROM, t[-1]))
+    sw = min(np.ptp(w["v(bufp)"][m]), np.ptp(w["v(outp)"][m]))
+    return {"band": band, "fine": fine, "f_hz": float(fr), "power_mw": p * 1e3, "swing_mv": float(sw * 1e3)}
+
+
+def sweep(ctx, codes, tag="sweep", f_est=None):
+    """Run every (band, fine) code; return a list of dicts with f_hz, power_mw and swing_mv."""
+    t0 = time.time()
+    ctx.run(tag, f"dco {tag} {ctx.corner} {ctx.temp:g} C", body(ctx, codes, tag, f_est), includes=LEVEL)
+    out = [measure(ctx.folder / f"{tag}_{i}.txt", b, f, ctx.vcc, ctx.vdd)
+           for i, (b, f) in enumerate(codes)]
+    print(f"dco: {tag}: {len(codes)} codes in {time.time() - t0:.0f} s", file=sys.stderr)
+    return out
+
+
+def freq(ctx, band, fine):
+    """Frequency in Hz at (band, fine) on transistors at ctx's corner."""
+    return sweep(ctx, [(band, fine)], tag=f"freq_b{band}_f{fine}")[0]["f_hz"]
+
+
+def figures(rows):
+    """The bench's figures from a full sweep (every band at fine 0 and 255)."""
+    lo = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 0}
+    hi = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 255}
+    bands = sorted(lo)
+    if bands != list(range(64)) or sorted(hi) != bands:
+        raise ValueError("a full sweep needs every band 0-63 at fine 0 and 255")
+    overlap, steps, kf = [], [], []
+    for b in bands:
+        span = hi[b] - lo[b]
+        kf.append(span / 255 / (0.5 * (hi[b] + lo[b])) * 1e6)
+        if b < 63:
+            n = b + 1
+            inter = min(hi[b], hi[n]) - max(lo[b], lo[n])
+            narrow = min(span, hi[n] - lo[n])
+            overlap.append(100 * inter / narrow if narrow > 0 else -100.0)
+            steps.append(100 * (lo[n] / lo[b] - 1))
+    return {"f_low_ghz": lo[0] / 1e9, "f_high_ghz": hi[63] / 1e9, "overlap_pct": min(overlap),
+            "power_mw": max(r["power_mw"] for r in rows),
+            "kfine_ppm_min": min(kf), "kfine_ppm_max": max(kf),
+            "band_step_pct_min": min(steps), "band_step_pct_max": max(steps),
+            "buf_swing_mv_min": min(r["swing_mv"] for r in rows)}
+
+
+def pick_band(lo, hi, f_target):
+    """Of the bands whose fine range holds f_target, the one where it sits nearest mid-range."""
+    best = None
+    for b in lo:
+        if lo[b] <= f_target <= hi[b]:
+            x = (f_target - lo[b]) / (hi[b] - lo[b])
+            if best is None or abs(x - 0.5) < abs(best[1] - 0.5):
+                best = (b, x)
+    return best
+
+
+def tune(ctx, f_target):
+    """(band, fine_real, k_dco_hz_per_lsb, power_mw) for f_target at ctx's corner.
+
+    Bisects the bands on their mid code, checks the neighbours' fine ranges, picks the band whose
+    range holds f_target nearest mid-range, then steps the fine code +/-16 LSB around the
+    interpolated code for K_DCO and interpolates the fine code on that slope.
+    """
+    lo_b, hi_b = 0, 63
+    mids = {}
+    while hi_b - lo_b > 1:                       # at most 6 runs
+        m = (lo_b + hi_b) // 2
+        mids[m] = sweep(ctx, [(m, 128)], tag=f"tune_mid{m}")[0]["f_hz"]
+        if mids[m] < f_target:
+            lo_b = m
+        else:
+            hi_b = m
+    cand = sorted({max(0, lo_b - 1), lo_b, hi_b, min(63, hi_b + 1)})
+    rows = sweep(ctx, [(b, f) for b in cand for f in (0, 255)], tag="tune_ends")
+    lo = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 0}
+    hi = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 255}
+    pick = pick_band(lo, hi, f_target)
+    if pick is None:
+        raise ValueError(f"{f_target:g} Hz is outside every band near band {lo_b} at {ctx.corner}")
+    b, x = pick
+    f0 = int(round(min(max(x * 255, 16), 239)))
+    rows = sweep(ctx, [(b, f0 - 16), (b, f0), (b, f0 + 16)], tag="tune_k")
+    k = (rows[2]["f_hz"] - rows[0]["f_hz"]) / 32
+    if k <= 0:
+        raise ValueError(f"band {b}: fine gain {k:g} Hz/LSB is not positive")
+    fine = f0 + (f_target - rows[1]["f_hz"]) / k
+    return b, float(min(max(fine, 0.0), 255.0)), float(k), rows[1]["power_mw"]
+
+
+def drift(ctx, band=32, fine=128):
+    """Second review, case 1: drift of f at a fixed code from -40 to 125 C (% of f), and the
+    fine span (% of f) at that band at 27 C. Runs at ctx's corner with its temperature replaced."""
+    base = ctx.header
+    res = {}
+    try:
+        for t in (-40, 27, 125):
+            ctx.header = "\n".join(f".temp {t}" if ln.startswith(".temp") else ln
+                                   for ln in base.splitlines()) + "\n"
+            codes = [(band, fine)] + ([(band, 0), (band, 255)] if t == 27 else [])
+            res[t] = sweep(ctx, codes, tag=f"drift_t{t}")
+    finally:
+        ctx.header = base
+    f27 = res[27][0]["f_hz"]
+    return {"drift_pct": 100 * (res[125][0]["f_hz"] - res[-40][0]["f_hz"]) / f27,
+            "fine_span_pct": 100 * (res[27][2]["f_hz"] - res[27][1]["f_hz"]) / f27}
+
+
+def main():
+    ctx = ngspice.Context("dco", CELLS)
+    if "--ends" in sys.argv:
+        # quick check of the range rows: the two lowest and two highest bands at fine 0 and 255
+        codes = [(b, f) for b in (0, 1, 62, 63) for f in (0, 255)]
+        r = {(x["band"], x["fine"]): x["f_hz"] for x in sweep(ctx, codes, tag="ends")}
+        figure("f_low_ghz", r[(0, 0)] / 1e9)
+        figure("f_high_ghz", r[(63, 255)] / 1e9)
+        for a in (0, 62):
+            lo = [r[(a, 0)], r[(a + 1, 0)]]
+            hi = [r[(a, 255)], r[(a + 1, 255)]]
+            inter = min(hi) - max(lo)
+            figure(f"overlap_b{a}_pct", 100 * inter / min(hi[0] - lo[0], hi[1] - lo[1]))
+        return 0
+    if "--drift" in sys.argv:
+        for k, v in drift(ctx).items():
+            figure(k, v)
+        return 0
+    t0 = time.time()
+    pre = sweep(ctx, [(b, 255) for b in PRE], tag="pre")
+    codes = [(b, f) for b in range(64) for f in (0, 255)]
+    est = list(np.interp([b for b, _ in codes], PRE, [r["f_hz"] for r in pre]))
+    rows = sweep(ctx, codes, tag="sweep", f_est=est)
+    (ctx.folder / "tuning.json").write_text(json.dumps(
+        {"corner": ctx.corner, "temp": ctx.temp, "rows": rows}, indent=1))
+    for k, v in figures(rows).items():
+        figure(k, v)
+    print(f"dco: {ctx.corner} {ctx.temp:g} C done in {time.time() - t0:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimError, wave.WaveformError, ValueError) as e:
+        print(f"dco: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,371 @@
+"""Bench `div`: the CML /4, the CMOS /6/7/8 and the bias on transistors; outbuf and refbuf at typ.
+
+Prints (stdout, `name = number` only):
+  count_errors       divider periods that are not N input periods, plus restarts whose first div edge
+                     is not where cmos_div678 states it, over every frequency, ratio and restart phase run
+  power_div4_mw      cml_div4 supply power at 3.2 GHz
+  power_div678_mw    cmos_div678 supply power at 3.2 GHz, N = 32
+  div_delay_ps       input rising crossing to div rising edge at 3.2 GHz, N = 32 (the edge that div retimes)
+  bias_ua_min/max    the four bias outputs after a supply ramp from 0 with en high
+  bias_power_mw, bias_start_us
+  outbuf_duty_pct, outbuf_power_mw, refbuf_edge_ps, refbuf_power_mw   (typical corner only)
+"""
+import sys
+
+import numpy as np
+
+from millv import ngspice, wave
+
+CELLS = ["cml_div4", "cmos_div678", "bias"]
+
+
+def log(*a):
+    print(*a, file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------- bias
+def bias_deck(vdd, vcc, t_ramp=200e-9, t_stop=2e-6):
+    """Supplies ramp from 0; en follows vdd; each output into a consumer's diode NMOS through a 0 V sense."""
+    loads = "".join(
+        f"Vs_{n} ib_{n} d_{n} 0\nXMl_{n} d_{n} d_{n} 0 0 sg13_lv_nmos w=2u l=1u\n"
+        for n in ("dco", "div", "ob", "tdc"))
+    return f"""
+Vdd vdd 0 PWL(0 0 {t_ramp:g} {vdd})
+Vcc vcc 0 PWL(0 0 {t_ramp:g} {vcc})
+Xb vdd ib_dco ib_div ib_ob ib_tdc vdd vcc 0 bias
+{loads}
+.tran 1n {t_stop:g}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata bias.txt v(vdd) i(vdd) i(vs_dco) i(vs_div) i(vs_ob) i(vs_tdc)
+.endc
+"""
+
+
+def bias_measure(path, vdd, t_ramp=200e-9):
+    """(min uA, max uA, power mW, start us): outputs over the last 200 ns; start = all outputs within 10% of final."""
+    w = wave.read_wrdata(path, need=("i(vs_dco)", "i(vs_div)", "i(vs_ob)", "i(vs_tdc)", "i(vdd)"))
+    t = w["time"]
+    t1 = t[-1]
+    t0 = t1 - 200e-9
+    m = (t >= t0)
+    finals, starts = [], []
+    for n in ("dco", "div", "ob", "tdc"):
+        i = w[f"i(vs_{n})"]
+        f = float(np.mean(i[m]))
+        if not f > 1e-6:
+            raise wave.WaveformError(f"bias output {n} carries {f:g} A: the bias did not start")
+        finals.append(f)
+        off = np.nonzero(np.abs(i - f) > 0.1 * f)[0]
+        starts.append(t[off[-1] + 1] if len(off) else t[0])
+    if max(starts) > t0:
+        raise wave.WaveformError("bias still settling in the last 200 ns")
+    p = wave.mean_power(t, w["v(vdd)"], w["i(vdd)"], t0, t1)
+    # the outputs' power is drawn from vdd by the mirrors; count it as the bias's own
+    return min(finals) * 1e6, max(finals) * 1e6, p * 1e3, (max(starts) - t_ramp) * 1e6
+
+
+def run_bias(ctx):
+    ctx.run("bias", "bias start-up from a supply ramp", bias_deck(ctx.vdd, ctx.vcc))
+    return bias_measure(ctx.folder / "bias.txt", ctx.vdd)
+
+
+
+# ---------------------------------------------------------------- dividers
+NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}   # {nsel1, nsel0}: the logic's codes
+FIRST_EDGE = 5          # first div rising edge is clocked by the 5th ck edge after the sampling edge
+AMBIGUOUS_PS = 100      # a restart that falls within this of a ck edge may be taken there or one edge later
+AMP = 0.2               # single-ended amplitude of the ideal source, V (the DCO buffers' >= 200 mV)
+
+
+def schedule(f_in, ratios=(6, 7, 8), phases=3, periods=1):
+    """Restart pulses: (t_rise, t_fall, M) for each ratio and release phase; and the stop time.
+
+    Restart is held for 5 /4 periods (the synchroniser takes 2, the last 1.5 check that div stays low);
+    after release the bench waits for the
+    first edge (FIRST_EDGE + 1 periods), then `periods` whole div periods, then one spare /4 period.
+    Releases step by T4/phases plus a tenth of an input period, so they fall at different input phases.
+    """
+    t_in = 1 / f_in
+    t4 = 4 * t_in
+    t = 3e-9
+    out = []
+    for m in ratios:
+        for k in range(phases):
+            t_rise = t
+            t_fall = t_rise + 5 * t4 + (k / phases) * t4 + 0.1 * t_in
+            out.append((t_rise, t_fall, m))
+            t = t_fall + (FIRST_EDGE + 1 + periods * m + 1) * t4
+    return out, t
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{a:.6g} {b:.6g}" for a, b in points) + ")"
+
+
+def div_deck(vdd, f_in, sched, t_stop, steps=25):
+    """cml_div4 -> cmos_div678 from an ideal differential sine; bias from the bias block."""
+    edge = 50e-12
+    rs = [(0, vdd)]
+    n1 = [(0, NSEL[sched[0][2]][0] * vdd)]
+    n0 = [(0, NSEL[sched[0][2]][1] * vdd)]
+    for t_rise, t_fall, m in sched:
+        if t_rise > 0:
+            rs += [(t_rise, 0), (t_rise + edge, vdd)]
+        rs += [(t_fall, vdd), (t_fall + edge, 0)]
+        ts = t_rise + 0.5e-9          # the logic changes n_sel only while restart is high
+        b1, b0 = NSEL[m]
+        n1 += [(ts, n1[-1][1]), (ts + edge, b1 * vdd)]
+        n0 += [(ts, n0[-1][1]), (ts + edge, b0 * vdd)]
+    t_in = 1 / f_in
+    return f"""
+Vddb vddb 0 {vdd}
+Vdd4 vdd4 0 {vdd}
+Vdd6 vdd6 0 {vdd}
+Vip inp 0 SIN(1.2 {AMP} {f_in:.6g} 0 0 0)
+Vin inn 0 SIN(1.2 {AMP} {f_in:.6g} 0 0 180)
+Vrs restart 0 {pwl(rs)}
+Vn1 nsel1 0 {pwl(n1)}
+Vn0 nsel0 0 {pwl(n0)}
+Xb vddb ib_dco ib_div ib_ob ib_tdc vddb vddb 0 bias
+XMl1 ib_dco ib_dco 0 0 sg13_lv_nmos w=2u l=1u
+XMl2 ib_ob ib_ob 0 0 sg13_lv_nmos w=2u l=1u
+XMl3 ib_tdc ib_tdc 0 0 sg13_lv_nmos w=2u l=1u
+Xd4 inp inn ib_div o0p o0n o90p o90n vdd4 0 cml_div4
+Xdv o0p o0n nsel1 nsel0 restart div vdd6 0 cmos_div678
+Cl div 0 20f
+* a divider settles into one of its two phases from noise; a symmetric simulation needs a kick
+.ic v(xd4.m1p)=1.1 v(xd4.m1n)=0.9 v(o0p)=1.1 v(o0n)=0.9
+.tran {t_in / steps:.4g} {t_stop:.6g} 0 {t_in / steps:.4g}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata div.txt v(o0p) v(o0n) v(xdv.ck) v(div) v(restart) v(vdd4) i(vdd4) v(vdd6) i(vdd6)
+.endc
+"""
+
+
+def check_div(w, f_in, sched, vdd):
+    """Count wrong div periods and misplaced first edges; return (errors, delays, windows, notes).
+
+    delays: (M, div rising edge minus the input rising crossing behind the /4 edge that clocks it).
+    windows: (t0, t1, M) spans of steady counting, for power.
+    """
+    t = w["time"]
+    t_in = 1 / f_in
+    t4 = 4 * t_in
+    ck = wave.crossings(t, w["v(xdv.ck)"], vdd / 2, "rise")
+    o0 = wave.crossings(t, w["v(o0p)"] - w["v(o0n)"], 0.0, "rise")
+    dv = wave.crossings(t, w["v(div)"], vdd / 2, "rise")
+    if len(ck) < 10 or len(o0) < 10:
+        raise wave.WaveformError(f"{len(ck)} ck and {len(o0)} o0 edges: the /4 does not run")
+    errors, delays, windows, notes = 0, [], [], []
+    amb = AMBIGUOUS_PS * 1e-12
+    for i, (t_rise, t_fall, m) in enumerate(sched):
+        n = 4 * m
+        t_next = sched[i + 1][0] if i + 1 < len(sched) else t[-1]
+        # div must stay low while restart holds the counter (2 synchroniser edges + 1 allowed)
+        bad = dv[(dv > t_rise + 3.5 * t4) & (dv < t_fall)]
+        if len(bad):
+            errors += len(bad)
+            notes.append(f"M={m} release {t_fall:.4g}: {len(bad)} div edges while restart held")
+        # sampling edge(s) of restart's fall
+        j0 = int(np.searchsorted(ck, t_fall))
+        cands = [j0]
+        if j0 < len(ck) and ck[j0] - t_fall < amb:
+            cands.append(j0 + 1)
+        if j0 > 0 and t_fall - ck[j0 - 1] < amb:
+            cands.append(j0 - 1)
+        after = dv[(dv > t_fall) & (dv < t_next + 3 * t4)]
+        if len(after) == 0:
+            errors += 1
+            notes.append(f"M={m} release {t_fall:.4g}: no div edge")
+            continue
+        first = after[0]
+        ok = False
+        for j in cands:
+            jj = j + FIRST_EDGE
+            if jj < len(ck) and ck[jj] < first < ck[jj] + 0.8 * t4:
+                ok = True
+                # the o0 edge behind this ck edge, and the input edge behind that
+                e = o0[o0 < ck[jj]][-1]
+                t_edge = np.floor(e / t_in + 1e-9) * t_in
+                delays.append((m, first - t_edge))
+        if not ok:
+            errors += 1
+            where = (first - ck[j0]) / t4 if j0 < len(ck) else float("nan")
+            notes.append(f"M={m} release {t_fall:.4g}: first div edge {where:.2f} /4 periods after the "
+                         f"first ck edge, expected {FIRST_EDGE} (+<0.8)")
+        # every later period up to the next restart must be N input periods
+        steady = after[after < (t_next + 3 * t4 if i + 1 < len(sched) else t[-1])]
+        per = np.diff(steady)
+        if len(per) < 1:
+            errors += 1
+            notes.append(f"M={m} release {t_fall:.4g}: no whole div period seen after the first edge")
+        wrong = np.abs(per - n * t_in) > t_in / 4
+        if np.any(wrong):
+            errors += int(np.sum(wrong))
+            notes.append(f"M={m} release {t_fall:.4g}: periods {np.round(per / t_in, 2)} input periods, N={n}")
+        if len(steady) >= 2:
+            windows.append((steady[0], steady[-1], m))
+    return errors, delays, windows, notes
+
+
+def run_div(ctx, f_in, phases=3, name=None):
+    sched, t_stop = schedule(f_in, phases=phases)
+    name = name or f"div_{f_in / 1e9:.2f}"
+    ctx.run(name, f"dividers at {f_in / 1e9:.3g} GHz", div_deck(ctx.vdd, f_in, sched, t_stop))
+    w = wave.read_wrdata(ctx.folder / "div.txt",
+                         need=("v(o0p)", "v(o0n)", "v(xdv.ck)", "v(div)", "i(vdd4)", "i(vdd6)"))
+    errors, delays, windows, notes = check_div(w, f_in, sched, ctx.vdd)
+    return w, sched, errors, delays, windows, notes
+
+
+
+# ---------------------------------------------------------------- outbuf and refbuf (typical corner)
+def leaf_includes(ctx, cells):
+    """Leaves that this bench's cell list does not bring, included from spice/ (schematic only)."""
+    return [f"spice/{c}.sp" for c in cells if f".subckt {c} " not in ctx.netlist.lower()]
+
+
+def outbuf_deck(vdd, f=3.2e9, t_stop=20e-9, steps=100):
+    return f"""
+Vddb vddb 0 {vdd}
+Vdd vdd 0 {vdd}
+Vip inp 0 SIN(1.2 {AMP} {f:.6g} 0 0 0)
+Vin inn 0 SIN(1.2 {AMP} {f:.6g} 0 0 180)
+Xb vddb ib_dco ib_div ib_ob ib_tdc vddb vddb 0 bias
+XMl1 ib_dco ib_dco 0 0 sg13_lv_nmos w=2u l=1u
+XMl2 ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u
+XMl3 ib_tdc ib_tdc 0 0 sg13_lv_nmos w=2u l=1u
+Xo inp inn ib_ob out vdd 0 outbuf
+Cl out 0 100f
+.tran {1 / f / steps:.4g} {t_stop:.6g} 0 {1 / f / steps:.4g}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata outbuf.txt v(out) v(vdd) i(vdd)
+.endc
+"""
+
+
+def outbuf_measure(path, vdd, t_from=10e-9):
+    """(duty %, power mW) over whole cycles after t_from."""
+    w = wave.read_wrdata(path, need=("v(out)", "i(vdd)"))
+    t = w["time"]
+    d = wave.duty(t, w["v(out)"], vdd / 2, t_from=t_from, min_cycles=10)
+    lo, hi = np.min(w["v(out)"][t > t_from]), np.max(w["v(out)"][t > t_from])
+    if lo > 0.1 * vdd or hi < 0.9 * vdd:
+        raise wave.WaveformError(f"outbuf swings {lo:.3f}..{hi:.3f} V, not rail to rail")
+    r = wave.crossings(t, w["v(out)"], vdd / 2, "rise")
+    r = r[r >= t_from]
+    p = wave.mean_power(t, w["v(vdd)"], w["i(vdd)"], r[0], r[-1])
+    return 100 * d, p * 1e3
+
+
+def refbuf_deck(vdd, edge=0.5e-9, t_stop=40e-9):
+    return f"""
+Vdd vdd 0 {vdd}
+Vr ref_in 0 PULSE(0 {vdd} 2n {edge:.4g} {edge:.4g} {5e-9 - edge:.4g} 10n)
+Xr ref_in ref vdd 0 refbuf
+Cl ref 0 30f
+.tran 2p {t_stop:.6g} 0 2p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata refbuf.txt v(ref) v(vdd) i(vdd)
+.endc
+"""
+
+
+def edge_time(t, y, lo, hi, edge):
+    """10-90% transition times of every `edge` of y between levels lo and hi."""
+    a = wave.crossings(t, y, lo + 0.1 * (hi - lo), edge)
+    b = wave.crossings(t, y, lo + 0.9 * (hi - lo), edge)
+    if edge == "fall":
+        a, b = b, a
+    out = []
+    for x in a:
+        nb = b[b > x]
+        if len(nb):
+            out.append(nb[0] - x)
+    if not out:
+        raise wave.WaveformError(f"no {edge} edge to time")
+    return np.array(out)
+
+
+def refbuf_measure(path, vdd, t_from=10e-9):
+    """(worst 10-90% edge ps, power mW) over whole reference periods after t_from."""
+    w = wave.read_wrdata(path, need=("v(ref)", "i(vdd)"))
+    t = w["time"]
+    m = t >= t_from
+    tr = edge_time(t[m], w["v(ref)"][m], 0, vdd, "rise")
+    tf = edge_time(t[m], w["v(ref)"][m], 0, vdd, "fall")
+    if len(tr) < 2 or len(tf) < 2:
+        raise wave.WaveformError("refbuf: fewer than two edges of each kind")
+    p = wave.mean_power(t, w["v(vdd)"], w["i(vdd)"], 10e-9, 40e-9)
+    return max(tr.max(), tf.max()) * 1e12, p * 1e3
+
+
+def run_outbuf(ctx):
+    ctx.run("outbuf", "outbuf at 3.2 GHz into 100 fF", outbuf_deck(ctx.vdd), includes=leaf_includes(ctx, ["outbuf"]))
+    return outbuf_measure(ctx.folder / "outbuf.txt", ctx.vdd)
+
+
+def run_refbuf(ctx):
+    ctx.run("refbuf", "refbuf at 100 MHz into 30 fF", refbuf_deck(ctx.vdd), includes=leaf_includes(ctx, ["refbuf"]))
+    return refbuf_measure(ctx.folder / "refbuf.txt", ctx.vdd)
+
+
+# frequency (Hz) -> restart release phases run there; 3.2 GHz (N = 32) also gives power and delay
+PLAN = {3.2e9: 3, 2.4e9: 2, 2.8e9: 2, 1.85e9: 1, 4.1e9: 1}
+
+
+def main():
+    ctx = ngspice.Context("div", CELLS)
+    log(f"corner {ctx.corner}, folder {ctx.folder}")
+    lo, hi, p, ts = run_bias(ctx)
+    errors, p4, p678, delay = 0, None, None, None
+    for f_in, phases in PLAN.items():
+        w, sched, e, delays, windows, notes = run_div(ctx, f_in, phases)
+        log(f"{f_in / 1e9:.2f} GHz: {e} errors over {len(sched)} restarts" + "".join("\n  " + n for n in notes))
+        errors += e
+        if f_in == 3.2e9:
+            t = w["time"]
+            if not windows or windows[-1][2] != 8:
+                raise wave.WaveformError("no steady N = 32 window at 3.2 GHz for power")
+            t0, t1 = windows[-1][0], windows[-1][1]
+            p4 = wave.mean_power(t, w["v(vdd4)"], w["i(vdd4)"], t0, t1)
+            p678 = wave.mean_power(t, w["v(vdd6)"], w["i(vdd6)"], t0, t1)
+            d32 = [d for m, d in delays if m == 8]
+            if not d32:
+                raise wave.WaveformError("no N = 32 first edge where stated at 3.2 GHz: no delay")
+            delay = float(np.mean(d32))
+    wave.figure("count_errors", errors)
+    wave.figure("power_div4_mw", p4 * 1e3)
+    wave.figure("power_div678_mw", p678 * 1e3)
+    wave.figure("div_delay_ps", delay * 1e12)
+    wave.figure("bias_ua_min", lo)
+    wave.figure("bias_ua_max", hi)
+    wave.figure("bias_power_mw", p)
+    wave.figure("bias_start_us", ts)
+    if ctx.corner == "typ":
+        duty, pob = run_outbuf(ctx)
+        wave.figure("outbuf_duty_pct", duty)
+        wave.figure("outbuf_power_mw", pob)
+        edge, prb = run_refbuf(ctx)
+        wave.figure("refbuf_edge_ps", edge)
+        wave.figure("refbuf_power_mw", prb)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimError, wave.WaveformError) as e:
+        log(f"div bench failed: {e}")
+        sys.exit(1)

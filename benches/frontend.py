@@ -1,0 +1,612 @@
+"""Block bench of the TDC's front end: arbiter_a, arbiter_b, prelogic, ring_counter, tdc_hold.
+
+Not a signoff bench: run it by hand while working, at one corner a run,
+    CORNER=typ PYTHONPATH=. python3 benches/frontend.py [block ...]
+It prints figures `name = number` on stdout and keeps decks, logs and waveforms in
+build/frontend/<corner>/. The measurement functions are importable (the TDC bench and the loop
+bench may reuse them); each raises on a failed simulation or on a waveform that does not hold
+what the measurement needs.
+"""
+import os
+import sys
+import time
+
+import numpy as np
+
+from millv import ngspice, wave
+
+BENCH = "frontend"
+CELLS = ["arbiter_a", "arbiter_b", "prelogic", "ring_counter", "tdc_hold"]
+
+
+def log(*a):
+    print(*a, file=sys.stderr, flush=True)
+
+
+def supplies():
+    return "Vdd vdd 0 {vdd}\n"
+
+
+def edge_pwl(t0_ps, rising, vdd_expr="{vdd}", tr_ps=30.0, t_back_ps=None):
+    """A PWL from 0 with one edge at t0 (0-100% in tr), optionally returning at t_back."""
+    lo, hi = ("0", vdd_expr) if rising else (vdd_expr, "0")
+    pts = [("0", lo), (f"{t0_ps:.6f}p", lo), (f"{t0_ps + tr_ps:.6f}p", hi)]
+    if t_back_ps is not None:
+        pts += [(f"{t_back_ps:.6f}p", hi), (f"{t_back_ps + tr_ps:.6f}p", lo)]
+    return "PWL(" + " ".join(f"{t} {v}" for t, v in pts) + ")"
+
+
+# ---------------------------------------------------------------------------------------------
+# Arbiters
+# ---------------------------------------------------------------------------------------------
+ARB_T0_PS = 100.0      # first edge
+ARB_EDGE_PS = 30.0     # 0-100% input edge, about a ring tap's edge
+ARB_STOP_PS = 700.0    # 600 ps after the edges: far beyond a resolved decision
+ARB_LOAD_FF = 5.0      # q and qb each load an OR input and a hold flop's D
+
+
+def arbiter_body(kind, dt_ps, wr=None):
+    """One arbiter; a's edge at ARB_T0, b's edge dt later (dt > 0: a first). kind 'a' or 'b'."""
+    rising = kind == "a"
+    g1, g2 = ("n1", "n2") if rising else ("m1", "m2")
+    lines = [supplies(),
+             f"Va a 0 {edge_pwl(ARB_T0_PS, rising)}",
+             f"Vb b 0 {edge_pwl(ARB_T0_PS + dt_ps, rising)}",
+             f"X1 a b q qb vdd 0 arbiter_{kind}",
+             f"Cq q 0 {ARB_LOAD_FF}f",
+             f"Cqb qb 0 {ARB_LOAD_FF}f",
+             f".tran 0.2p {ARB_STOP_PS}p 0 0.5p",
+             f".meas tran vq find v(q) at={ARB_STOP_PS - 1}p",
+             f".meas tran vqb find v(qb) at={ARB_STOP_PS - 1}p",
+             f".meas tran vg1 find v(x1.{g1}) at={ARB_STOP_PS - 1}p",
+             f".meas tran vg2 find v(x1.{g2}) at={ARB_STOP_PS - 1}p"]
+    if wr:
+        lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata {wr} v(a) v(b) v(q) v(qb)", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def meas_values(text, names):
+    """Values of .meas lines `name = value` from an ngspice log; a missing one is an error."""
+    out = {}
+    for ln in text.splitlines():
+        parts = ln.split()
+        if len(parts) >= 3 and parts[1] == "=" and parts[0].lower() in names:
+            try:
+                out[parts[0].lower()] = float(parts[2])
+            except ValueError:
+                pass
+    missing = [n for n in names if n not in out]
+    if missing:
+        raise wave.WaveformError(f"measurements failed: {missing}")
+    return out
+
+
+def arbiter_decision(ctx, kind, dt_ps, name="arb"):
+    """+1 when the arbiter granted a, -1 when it granted b, 0 when still balanced at the end.
+
+    The outputs must agree with the grant nodes (exactly one of q, qb high). A symmetric latch
+    driven by exactly equal edges stays balanced in a simulation without noise: that is the
+    balance point itself and reads 0 (both outputs low, grant nodes within 0.1 mV). A latch still
+    resolving at the end (skews of a few fs) is read from its grant nodes. Both outputs high, or
+    outputs that disagree with the grant nodes, is an error.
+    """
+    m = meas_values(ctx.run(name, f"* arbiter_{kind} dt={dt_ps} ps", arbiter_body(kind, dt_ps)),
+                    ["vq", "vqb", "vg1", "vg2"])
+    vdd = ctx.vdd
+    qa, qb = m["vq"] > vdd / 2, m["vqb"] > vdd / 2
+    grant_a = (m["vg2"] - m["vg1"] > 0) if kind == "a" else (m["vg1"] - m["vg2"] > 0)
+    if not qa and not qb:
+        # still resolving 600 ps on (skews of a few fs): the grant nodes show the way it goes
+        return 0 if abs(m["vg2"] - m["vg1"]) < 1e-4 else (1 if grant_a else -1)
+    if qa == qb:
+        raise wave.WaveformError(f"arbiter_{kind} dt={dt_ps} ps: q={m['vq']:.3f} qb={m['vqb']:.3f}, "
+                                 "not one grant")
+    if grant_a != qa:
+        raise wave.WaveformError(f"arbiter_{kind} dt={dt_ps} ps: outputs disagree with the grant nodes")
+    return 1 if qa else -1
+
+
+def arbiter_offset(ctx, kind, span_ps=20.0, steps=12):
+    """Input skew dt (ps, b's edge minus a's) at which the grant changes hands, by bisection.
+
+    The bracket [-span, +0.81 span] must give a at its top and b at its bottom, else the arbiter
+    is broken. steps bisections leave 1.8 span / 2^steps of uncertainty (9 fs for the defaults).
+    """
+    lo, hi = -span_ps, 0.8137 * span_ps   # unequal ends: no bisection point falls on 0 exactly
+    if arbiter_decision(ctx, kind, hi, f"arb{kind}_hi") != 1 or arbiter_decision(ctx, kind, lo, f"arb{kind}_lo") != -1:
+        raise wave.WaveformError(f"arbiter_{kind}: wrong grant at +/-{span_ps} ps")
+    for k in range(steps):
+        mid = 0.5 * (lo + hi)
+        d = arbiter_decision(ctx, kind, mid, f"arb{kind}_bis")
+        if d == 0:
+            return mid
+        if d == 1:
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi)
+
+
+def arbiter_timing(ctx, kind, dts_ps=(30.0, 10.0, 3.0, 1.0, 0.3, 0.1)):
+    """Delay from the later input edge's midpoint to the winning output's midpoint, per skew.
+
+    Returns (list of (dt, delay_ps)), tau_ps) where tau is the metastability time constant from a
+    fit of delay = t0 - tau ln(dt) over the skews under 3 ps.
+    """
+    out = []
+    for dt in dts_ps:
+        wr = f"arb{kind}_t{dt:g}.txt"
+        ctx.run(f"arb{kind}_t", f"* arbiter_{kind} timing dt={dt}", arbiter_body(kind, dt, wr=wr))
+        w = wave.read_wrdata(ctx.folder / wr, need=["v(a)", "v(b)", "v(q)", "v(qb)"])
+        edge = "rise" if kind == "a" else "fall"
+        half = ctx.vdd / 2
+        tb = wave.crossings(w["time"], w["v(b)"], half, edge)
+        tq = wave.crossings(w["time"], w["v(q)"], half, "rise")
+        if len(tb) != 1 or len(tq) != 1:
+            raise wave.WaveformError(f"arbiter_{kind} dt={dt}: {len(tb)} b edges, {len(tq)} q edges")
+        out.append((dt, (tq[0] - tb[0]) * 1e12))
+    small = [(dt, d) for dt, d in out if dt <= 3.0]
+    if len(small) < 2:
+        raise wave.WaveformError("too few small skews for the metastability fit")
+    x = np.log([dt for dt, _ in small])
+    y = np.array([d for _, d in small])
+    tau = -np.polyfit(x, y, 1)[0]
+    return out, float(tau)
+
+
+def run_arbiters(ctx, seeds=0):
+    """Figures of both arbiters at the context's corner; with seeds > 0 also the mismatch spread."""
+    for kind in ("a", "b"):
+        t = time.time()
+        off = arbiter_offset(ctx, kind)
+        wave.figure(f"arb_{kind}_offset_ps", off)
+        table, tau = arbiter_timing(ctx, kind)
+        for dt, d in table:
+            log(f"arbiter_{kind}: skew {dt:g} ps -> output {d:.1f} ps after the later edge")
+        wave.figure(f"arb_{kind}_clk_to_q_ps", dict(table)[30.0])
+        wave.figure(f"arb_{kind}_tau_ps", tau)
+        log(f"arbiter_{kind}: nominal figures in {time.time() - t:.0f} s")
+    if seeds:
+        for kind in ("a", "b"):
+            offs = []
+            for s in range(1, seeds + 1):
+                sub = ngspice.Context(BENCH, CELLS, corner=ctx.corner)
+                sub.header = ngspice.corner_header(ctx.corner, mismatch=True, seed=s)
+                sub.folder = ctx.folder / f"mm_s{s}"
+                sub.folder.mkdir(parents=True, exist_ok=True)
+                offs.append(arbiter_offset(sub, kind, span_ps=30.0, steps=10))
+                log(f"arbiter_{kind}: seed {s}: offset {offs[-1]:+.3f} ps")
+            wave.figure(f"arb_{kind}_mm_sigma_ps", float(np.std(offs, ddof=1)))
+            wave.figure(f"arb_{kind}_mm_worst_ps", float(np.max(np.abs(offs))))
+
+
+# ---------------------------------------------------------------------------------------------
+# Prelogic (with the external sign arbiter, an arbiter_a, as in the TDC level)
+# ---------------------------------------------------------------------------------------------
+PRE_T0_NS = 2.0        # first reference edge (after the rst_n release at 1 ns)
+PRE_PERIOD_NS = 10.0   # 100 MHz
+PRE_EDGE_PS = 50.0     # input edges of a CMOS reference buffer and divider
+PRE_LOAD = """Cls lead 0 10f
+Clg lag 0 10f
+Crs rst_tdc 0 20f
+Cmx maxf 0 5f
+Csp sped 0 5f
+"""
+
+
+def clock_pwl(t_first_ns, cycles, period_ns=PRE_PERIOD_NS, duty=0.5, tr_ps=PRE_EDGE_PS, stop_after=None):
+    """A square wave at vdd from t_first; with stop_after = k only the first k edges come."""
+    pts = ["0 0"]
+    n = cycles if stop_after is None else min(cycles, stop_after)
+    for k in range(n):
+        t = t_first_ns * 1e3 + k * period_ns * 1e3
+        th = t + duty * period_ns * 1e3
+        pts += [f"{t:.4f}p 0", f"{t + tr_ps:.4f}p {{vdd}}", f"{th:.4f}p {{vdd}}", f"{th + tr_ps:.4f}p 0"]
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def done_pwl(cycles, delay_ns):
+    pts = ["0 0"]
+    for k in range(cycles):
+        t = PRE_T0_NS + k * PRE_PERIOD_NS + delay_ns
+        if t + 0.05 >= PRE_T0_NS + 8.0 + k * PRE_PERIOD_NS:
+            continue
+        pts += [f"{t:.4f}n 0", f"{t + 0.05:.4f}n {{vdd}}",
+                f"{PRE_T0_NS + 8.0 + k * PRE_PERIOD_NS:.4f}n {{vdd}}",
+                f"{PRE_T0_NS + 8.05 + k * PRE_PERIOD_NS:.4f}n 0"]
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def prelogic_body(t_in_ps, cycles=1, div_edges=None, cal_window_ns=None, done_delay_ns=3.0, wr=None,
+                  stop_ns=None):
+    """prelogic + sign arbiter; div's edges t_in after ref's (t_in < 0: div first).
+
+    done stands in for tdc_en: it rises done_delay after each reference edge and falls 8 ns after
+    it (tdc_en itself falls once the reset has stopped the rings).
+    """
+    stop = stop_ns or (PRE_T0_NS + cycles * PRE_PERIOD_NS - 1.0)
+    cal = "0"
+    if cal_window_ns:
+        a, b = cal_window_ns
+        cal = f"PWL(0 0 {a}n 0 {a + 0.05}n {{vdd}} {b}n {{vdd}} {b + 0.05}n 0)"
+    body = [supplies(),
+            f"Vref ref 0 {clock_pwl(PRE_T0_NS, cycles)}",
+            f"Vdiv div 0 {clock_pwl(PRE_T0_NS + t_in_ps * 1e-3, cycles, stop_after=div_edges)}",
+            "Vrst rst_n 0 PWL(0 0 1n 0 1.05n {vdd})",
+            f"Vcal cal 0 {cal}",
+            f"Vdone done 0 {done_pwl(cycles, done_delay_ns)}",
+            "Xpl ref div rst_n sign cal done s_ref s_div lead lag maxf rst_tdc sped vdd 0 prelogic",
+            "Xsa s_ref s_div sign signq_b vdd 0 arbiter_a",
+            PRE_LOAD,
+            f".tran 1p {stop}n 0 4p"]
+    if wr:
+        body += [".control", "run", "set wr_singlescale", "set wr_vecnames",
+                 f"wrdata {wr} v(ref) v(div) v(s_ref) v(s_div) v(sign) v(lead) v(lag) v(maxf) v(rst_tdc) "
+                 "v(sped) v(done) v(cal)", ".endc"]
+    return "\n".join(body) + "\n"
+
+
+def prelogic_run(ctx, t_in_ps, name="pre", **kw):
+    wr = f"{name}.txt"
+    ctx.run(name, f"* prelogic t_in={t_in_ps} ps", prelogic_body(t_in_ps, wr=wr, **kw))
+    return wave.read_wrdata(ctx.folder / wr, need=["v(lead)", "v(lag)", "v(sign)", "v(rst_tdc)"])
+
+
+def first_after(t, y, level, edge, t_from, t_to=None):
+    c = wave.crossings(t, y, level, edge)
+    c = c[c >= t_from]
+    if t_to is not None:
+        c = c[c <= t_to]
+    if len(c) == 0:
+        raise wave.WaveformError(f"no {edge} edge after {t_from:g} s")
+    return c[0]
+
+
+def prelogic_conversion(ctx, t_in_ps, name="pre"):
+    """One conversion: sign, lead-lag skew error, settle delay, reset timing, sped, maxf."""
+    w = prelogic_run(ctx, t_in_ps, name=name)
+    t, h = w["time"], ctx.vdd / 2
+    t0 = PRE_T0_NS * 1e-9
+    t_ref = first_after(t, w["v(ref)"], h, "rise", t0 - 1e-10)
+    t_div = first_after(t, w["v(div)"], h, "rise", t0 - 2e-9)
+    t_lead = first_after(t, w["v(lead)"], h, "rise", t0 - 1e-10)
+    t_lag = first_after(t, w["v(lag)"], h, "rise", t0 - 1e-10)
+    sign = 1 if w["v(sign)"][np.searchsorted(t, t_lead)] > h else 0
+    t_rst = first_after(t, w["v(rst_tdc)"], h, "rise", t0)
+    t_rst_end = first_after(t, w["v(rst_tdc)"], h, "fall", t_rst)
+    t_lead_fall = first_after(t, w["v(lead)"], h, "fall", t_lead)
+    i_mid = np.searchsorted(t, t_rst - 1e-10)
+    return {
+        "sign": sign,
+        "skew_err_ps": ((t_lag - t_lead) - abs(t_div - t_ref)) * 1e12,
+        "settle_ps": (t_lead - min(t_ref, t_div)) * 1e12,
+        "rst_after_ps": (t_rst - t0) * 1e12,
+        "rst_width_ps": (t_rst_end - t_rst) * 1e12,
+        "lead_fall_after_rst_ps": (t_lead_fall - t_rst) * 1e12,
+        "sped": 1 if w["v(sped)"][i_mid] > h else 0,
+        "maxf": 1 if w["v(maxf)"][i_mid] > h else 0,
+    }
+
+
+def prelogic_max_timer(ctx):
+    """div stops after its first edge... here: div absent, so lag never comes; T = maxf - lead."""
+    w = prelogic_run(ctx, 0.0, name="pre_max", div_edges=0, cycles=2)
+    t, h = w["time"], ctx.vdd / 2
+    t0 = PRE_T0_NS * 1e-9
+    t_lead = first_after(t, w["v(lead)"], h, "rise", t0 - 1e-10)
+    t_max = first_after(t, w["v(maxf)"], h, "rise", t_lead)
+    resets = wave.crossings(t, w["v(rst_tdc)"], h, "rise")
+    resets = resets[resets > 1.2e-9]
+    lead_high_end = w["v(lead)"][-1] > h
+    maxf_end = w["v(maxf)"][-1] > h
+    return (t_max - t_lead) * 1e12, len(resets), lead_high_end, maxf_end
+
+
+def prelogic_catchup_timer(ctx, t_in_ps=400.0):
+    """lag comes, but nothing stops the conversion: maxf rises T after lag (catch-up overdue)."""
+    w = prelogic_run(ctx, t_in_ps, name="pre_cu", done_delay_ns=8.0)
+    t, h = w["time"], ctx.vdd / 2
+    t0 = PRE_T0_NS * 1e-9
+    t_lag = first_after(t, w["v(lag)"], h, "rise", t0 - 1e-10)
+    t_max = first_after(t, w["v(maxf)"], h, "rise", t0)
+    return (t_max - t_lag) * 1e12
+
+
+def prelogic_cal(ctx):
+    """cal high over two reference cycles: lead and lag stay high, no reset, no maxf inside it."""
+    a, b = 6.5, 27.0
+    w = prelogic_run(ctx, 20.0, name="pre_cal", cycles=4, cal_window_ns=(a, b))
+    t, h = w["time"], ctx.vdd / 2
+    win = (t > (a + 1.0) * 1e-9) & (t < b * 1e-9)
+    ok = (np.all(w["v(lead)"][win] > h) and np.all(w["v(lag)"][win] > h)
+          and np.all(w["v(rst_tdc)"][win] < h) and np.all(w["v(maxf)"][win] < h))
+    # after cal: the next cycle converts normally (lead and lag edges, a reset)
+    after = t > (b + 1.0) * 1e-9
+    lead_edges = wave.crossings(t[after], w["v(lead)"][after], h, "rise")
+    rst_edges = wave.crossings(t[after], w["v(rst_tdc)"][after], h, "rise")
+    return 1 if ok and len(lead_edges) >= 1 and len(rst_edges) >= 1 else 0
+
+
+def run_prelogic(ctx, seeds=0):
+    res = {}
+    for tin in (20.0, -20.0):
+        r = prelogic_conversion(ctx, tin, name=f"pre_{'p' if tin > 0 else 'n'}")
+        res[tin] = r
+        log(f"prelogic t_in={tin:+g} ps: {r}")
+    ok_sign = res[20.0]["sign"] == 1 and res[-20.0]["sign"] == 0
+    wave.figure("pre_sign_ok", 1 if ok_sign else 0)
+    wave.figure("pre_offset_ref_first_ps", res[20.0]["skew_err_ps"])
+    wave.figure("pre_offset_div_first_ps", res[-20.0]["skew_err_ps"])
+    wave.figure("pre_settle_ps", res[20.0]["settle_ps"])
+    wave.figure("pre_rst_after_ns", res[20.0]["rst_after_ps"] * 1e-3)
+    wave.figure("pre_rst_width_ps", res[20.0]["rst_width_ps"])
+    small = prelogic_conversion(ctx, 60.0, name="pre_sped_small")
+    big = prelogic_conversion(ctx, 250.0, name="pre_sped_big")
+    wave.figure("pre_sped_ok", 1 if small["sped"] == 1 and big["sped"] == 0 else 0)
+    t_max, n_rst, lead_hi, max_hi = prelogic_max_timer(ctx)
+    wave.figure("pre_max_ns", t_max * 1e-3)
+    log(f"prelogic, div absent: {n_rst} resets, lead high at the end {lead_hi}, maxf high at the end {max_hi}")
+    wave.figure("pre_divstop_resets", n_rst)
+    wave.figure("pre_catchup_max_ns", prelogic_catchup_timer(ctx) * 1e-3)
+    wave.figure("pre_cal_ok", prelogic_cal(ctx))
+    if seeds:
+        offs = []
+        for s in range(1, seeds + 1):
+            sub = ngspice.Context(BENCH, CELLS, corner=ctx.corner)
+            sub.header = ngspice.corner_header(ctx.corner, mismatch=True, seed=s)
+            sub.folder = ctx.folder / f"mm_s{s}"
+            sub.folder.mkdir(parents=True, exist_ok=True)
+            p = prelogic_conversion(sub, 20.0, name="pre_p")["skew_err_ps"]
+            n = prelogic_conversion(sub, -20.0, name="pre_n")["skew_err_ps"]
+            # input-referred zero offset: the reading is +(x + p) for ref first, -(x + n) for div first
+            offs.append(0.5 * (p - n))
+            log(f"prelogic: seed {s}: skew error ref first {p:+.3f} ps, div first {n:+.3f} ps")
+        wave.figure("pre_mm_sigma_ps", float(np.std(offs, ddof=1)))
+        wave.figure("pre_mm_worst_ps", float(np.max(np.abs(offs))))
+
+
+# ---------------------------------------------------------------------------------------------
+# Ring counter
+# ---------------------------------------------------------------------------------------------
+RC_PORTS = (["nca%d" % i for i in range(5)] + ["ncb%d" % i for i in range(5)] + ["nfa%d" % i for i in range(5)]
+            + ["nfb%d" % i for i in range(5)] + ["cs%d" % i for i in range(12)] + ["cf%d" % i for i in range(12)])
+
+
+def gray_to_int(bits):
+    """bits[0] is the LSB of a Gray code; returns the integer it stands for."""
+    n, acc = 0, 0
+    for b in reversed(bits):
+        acc ^= b
+        n = (n << 1) | acc
+    return n
+
+
+def int_to_gray(n):
+    return n ^ (n >> 1)
+
+
+def square_pwl(t_start_ps, period_ps, t_end_ps, tr_ps=25.0, phase=0.0, first_rise=True):
+    """A tap: low until t_start + phase*period, then a square wave of the period, 50% duty."""
+    pts = ["0 0"]
+    t = t_start_ps + phase * period_ps
+    while t < t_end_ps:
+        pts += [f"{t:.3f}p 0", f"{t + tr_ps:.3f}p {{vdd}}", f"{t + period_ps / 2:.3f}p {{vdd}}",
+                f"{t + period_ps / 2 + tr_ps:.3f}p 0"]
+        t += period_ps
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def step_pwl(t_ps, tr_ps=25.0, t_back_ps=None):
+    pts = ["0 0", f"{t_ps:.3f}p 0", f"{t_ps + tr_ps:.3f}p {{vdd}}"]
+    if t_back_ps is not None:
+        pts += [f"{t_back_ps:.3f}p {{vdd}}", f"{t_back_ps + tr_ps:.3f}p 0"]
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def ring_counter_cases(ts_ps, tf_ps):
+    """(name, t_lag, t_catch) after the slow ring starts at 0, each 0.4 lap after an s1 or s8 edge.
+
+    Each sample time sits 0.4 lap after one counter's increment and 0.1 lap before the other's,
+    where both samples must hold the counts given by ring_counter_expect (both are settled).
+    """
+    return [("sped", 0.05 * ts_ps, 0.15 * ts_ps),        # small input: lag and catch-up before the first count
+            ("l1h2", 0.4 * ts_ps, 0.9 * ts_ps),          # catch-up in lap 1, second half
+            ("l2h1", 0.9 * ts_ps, 1.4 * ts_ps),          # lap 2, first half
+            ("l3h2", 1.4 * ts_ps, 2.9 * ts_ps),          # lap 3, second half
+            ("l4h1", 1.9 * ts_ps, 3.4 * ts_ps),          # lap 4, first half
+            ("l5h2", 2.4 * ts_ps, 4.9 * ts_ps)]          # lap 5, second half
+
+
+def ring_counter_expect(t_lag, t_c, ts):
+    """Counts each sample should hold (slow ring starts at 0, s1 rises at k*ts, s8 at (k+1/2)*ts)."""
+    def a(t):
+        return max(1, int(np.floor(t / ts)) + 1)
+
+    def b(t):
+        return int(np.floor(t / ts + 0.5)) + 1
+    return {"nca": a(t_lag), "ncb": b(t_lag), "nfa": a(t_c), "nfb": b(t_c)}
+
+
+RC_T0_PS = 1000.0   # the slow ring starts 1 ns after the reset is released
+
+
+def ring_counter_body(ts_ps, tf_ps, cases, cal_window=None, t_end_ps=None, wr="rc.txt"):
+    t_end = t_end_ps or RC_T0_PS + 5.0 * ts_ps + 300.0
+    lines = [supplies(), "Vrst rst 0 PWL(0 {vdd} 500p {vdd} 525p 0)"]
+    cal = "0" if not cal_window else step_pwl(cal_window[0], t_back_ps=cal_window[1])
+    lines.append(f"Vcal cal 0 {cal}")
+    vecs = []
+    for k, (name, t_lag, t_c) in enumerate(cases):
+        t0 = RC_T0_PS
+        lines += [f"Vs1_{k} s1_{k} 0 {square_pwl(t0, ts_ps, t_end)}",
+                  f"Vs8_{k} s8_{k} 0 {square_pwl(t0, ts_ps, t_end, phase=0.5)}",
+                  f"Vf1_{k} f1_{k} 0 {square_pwl(t0 + t_lag, tf_ps, t_end)}",
+                  f"Vf8_{k} f8_{k} 0 {square_pwl(t0 + t_lag, tf_ps, t_end, phase=0.5)}",
+                  f"Ved_{k} edge_{k} 0 {step_pwl(t0 + t_c) if t_c is not None else '0'}"]
+        ports = " ".join(f"{p}_{k}" for p in RC_PORTS)
+        lines.append(f"X{k} s1_{k} s8_{k} f1_{k} f8_{k} edge_{k} rst cal {ports} vdd 0 ring_counter")
+        lines += [f"C{p}_{k} {p}_{k} 0 2f" for p in RC_PORTS]
+        vecs += [f"v({p}_{k})" for p in RC_PORTS]
+    lines += [f".tran 2p {t_end:.0f}p 0 10p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {wr} " + " ".join(vecs), ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def read_counts(w, k, vdd, groups=(("nca", 5), ("ncb", 5), ("nfa", 5), ("nfb", 5), ("cs", 12), ("cf", 12))):
+    """Final logic levels of instance k's outputs; a level between the rails is an error."""
+    out = {}
+    for grp, n in groups:
+        bits = []
+        for i in range(n):
+            v = w[f"v({grp}{i}_{k})"][-1]
+            if 0.2 * vdd < v < 0.8 * vdd:
+                raise wave.WaveformError(f"ring_counter case {k}: {grp}{i} at {v:.3f} V, not a logic level")
+            bits.append(1 if v > vdd / 2 else 0)
+        out[grp] = bits
+    return out
+
+
+def run_ring_counter(ctx, ts_ps=700.0, tf_ps=560.0, label=""):
+    cases = ring_counter_cases(ts_ps, tf_ps)
+    t = time.time()
+    ctx.run("rc", f"* ring_counter counts, T_s={ts_ps} ps", ring_counter_body(ts_ps, tf_ps, cases))
+    w = wave.read_wrdata(ctx.folder / "rc.txt")
+    errors = 0
+    for k, (name, t_lag, t_c) in enumerate(cases):
+        got = read_counts(w, k, ctx.vdd)
+        exp = ring_counter_expect(t_lag, t_c, ts_ps)
+        dec = {g: gray_to_int(got[g]) for g in ("nca", "ncb", "nfa", "nfb")}
+        bad = [g for g in dec if dec[g] != exp[g]]
+        errors += len(bad)
+        log(f"ring_counter{label} {name}: got {dec}, expected {exp}" + (f"  WRONG {bad}" if bad else ""))
+    log(f"ring_counter{label}: count cases in {time.time() - t:.0f} s")
+    return errors
+
+
+def run_ring_counter_cal(ctx, ts_ps, tf_ps, laps=40, label=""):
+    """cal high for about `laps` slow laps: cs and cf must match the rising edges inside the window."""
+    t_on = RC_T0_PS - 200.0
+    t_off = RC_T0_PS + laps * ts_ps + 0.25 * ts_ps
+    t_end = t_off + 600.0
+    cases = [("cal", 0.0, None)]
+    ctx.run("rcc", f"* ring_counter calibration counts", ring_counter_body(ts_ps, tf_ps, cases, cal_window=(t_on, t_off),
+                                                                          t_end_ps=t_end, wr="rcc.txt"))
+    w = wave.read_wrdata(ctx.folder / "rcc.txt")
+    got = read_counts(w, 0, ctx.vdd, groups=(("cs", 12), ("cf", 12)))   # the N counters run on: no catch-up
+    cs = sum(b << i for i, b in enumerate(got["cs"]))
+    cf = sum(b << i for i, b in enumerate(got["cf"]))
+    # rising edges with the midpoint inside the cal window (the edges rise 25 ps after their start)
+    es = int(np.sum((RC_T0_PS + np.arange(0, 200) * ts_ps + 12.5 > t_on) & (RC_T0_PS + np.arange(0, 200) * ts_ps + 12.5 < t_off)))
+    ef = int(np.sum((RC_T0_PS + np.arange(0, 300) * tf_ps + 12.5 > t_on) & (RC_T0_PS + np.arange(0, 300) * tf_ps + 12.5 < t_off)))
+    log(f"ring_counter{label} cal: cs {cs} (expected {es}), cf {cf} (expected {ef})")
+    return abs(cs - es) + abs(cf - ef)
+
+
+# ---------------------------------------------------------------------------------------------
+# tdc_hold
+# ---------------------------------------------------------------------------------------------
+HOLD_BITS = ([f"nca{i}" for i in range(5)] + [f"ncb{i}" for i in range(5)] + [f"nfa{i}" for i in range(5)]
+             + [f"nfb{i}" for i in range(5)] + [f"th{i}" for i in range(14)] + ["sgn", "maxf"])
+
+
+def hold_patterns():
+    """Two different words for the 36 bits (maxf kept 0: it forces edge; it is tested apart)."""
+    a = [(k * 7 + 3) % 5 < 2 for k in range(len(HOLD_BITS))]
+    b = [not x for x in a]
+    a[-1] = b[-1] = False
+    return [int(x) for x in a], [int(x) for x in b]
+
+
+def tdc_hold_body(wr="hold.txt"):
+    """Conversion 1 (word A, flag e3 at 3 ns), reset at 6 ns with the inputs changed to word B,
+    conversion 2 (word B, flag e11 at 13 ns), reset at 16 ns; maxf alone at 23 ns (word A)."""
+    a, b = hold_patterns()
+    lines = [supplies(), "Vrst rst_n 0 PWL(0 0 1n 0 1.05n {vdd})"]
+
+    def word_pwl(k):
+        v = [a[k], b[k], a[k]]
+        # word A until 6 ns, B from 6.5 ns, A again from 16.5 ns
+        lv = ["0" if x == 0 else "{vdd}" for x in v]
+        return f"PWL(0 {lv[0]} 6n {lv[0]} 6.05n {lv[1]} 16.5n {lv[1]} 16.55n {lv[2]})"
+    for k, bit in enumerate(HOLD_BITS[:-1]):
+        lines.append(f"Vd{k} d_{bit} 0 {word_pwl(k)}")
+    lines.append("Vdmax d_maxf 0 PWL(0 0 23n 0 23.05n {vdd} 26n {vdd} 26.05n 0)")
+    es = []
+    for i in range(14):
+        if i == 3:
+            es.append(f"Ve{i} e{i} 0 PWL(0 0 3n 0 3.05n {{vdd}} 6n {{vdd}} 6.05n 0)")
+        elif i == 11:
+            es.append(f"Ve{i} e{i} 0 PWL(0 0 13n 0 13.05n {{vdd}} 16n {{vdd}} 16.05n 0)")
+        else:
+            es.append(f"Ve{i} e{i} 0 0")
+    lines += es
+    ports = (" ".join(f"e{i}" for i in range(14)) + " edge tdc_en " + " ".join(f"d_{x}" for x in HOLD_BITS)
+             + " " + " ".join(HOLD_BITS) + " valid rst_n vdd 0")
+    lines.append(f"Xh {ports} tdc_hold")
+    lines += [f"C{x} {x} 0 3f" for x in HOLD_BITS + ["valid"]]
+    lines += [".tran 2p 28n 0 10p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {wr} v(edge) v(tdc_en) v(valid) " + " ".join(f"v({x})" for x in HOLD_BITS), ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def run_tdc_hold(ctx):
+    ctx.run("hold", "* tdc_hold", tdc_hold_body())
+    w = wave.read_wrdata(ctx.folder / "hold.txt", need=["v(edge)", "v(tdc_en)", "v(valid)"])
+    t, h = w["time"], ctx.vdd / 2
+    a, b = hold_patterns()
+
+    def word_at(tt):
+        i = np.searchsorted(t, tt)
+        vals = [w[f"v({x})"][i] for x in HOLD_BITS]
+        if any(0.2 * ctx.vdd < v < 0.8 * ctx.vdd for v in vals):
+            raise wave.WaveformError(f"tdc_hold: an output between the rails at {tt:g} s")
+        return [1 if v > h else 0 for v in vals]
+    ok = 1
+    # after conversion 1 and after its reset (inputs already word B): word A
+    for tt, exp, what in ((5.5e-9, a, "conversion 1"), (12.5e-9, a, "held through reset 1"),
+                          (15.5e-9, b, "conversion 2"), (22.5e-9, b, "held through reset 2")):
+        got = word_at(tt)
+        if got[:-1] != exp[:-1]:
+            ok = 0
+            log(f"tdc_hold: {what}: wrong word")
+    t_edge = first_after(t, w["v(edge)"], h, "rise", 2.9e-9)
+    t_en = first_after(t, w["v(tdc_en)"], h, "rise", t_edge)
+    v_edges = wave.crossings(t, w["v(valid)"], h, "both")
+    maxf_forced = first_after(t, w["v(edge)"], h, "rise", 22.9e-9) < 23.5e-9
+    maxf_held = word_at(27.5e-9)[-1] == 1
+    wave.figure("hold_ok", ok)
+    wave.figure("hold_en_delay_ps", (t_en - t_edge) * 1e12)
+    wave.figure("hold_edge_delay_ps", (t_edge - 3.025e-9) * 1e12)
+    wave.figure("hold_valid_toggles", len(v_edges))
+    wave.figure("hold_maxf_ok", 1 if maxf_forced and maxf_held else 0)
+
+
+def main(argv):
+    blocks = argv or ["arbiters"]
+    ctx = ngspice.Context(BENCH, CELLS)
+    seeds = int(os.environ.get("FE_SEEDS", "10"))
+    for b in blocks:
+        if b == "arbiters":
+            run_arbiters(ctx, seeds=seeds)
+        elif b == "prelogic":
+            run_prelogic(ctx, seeds=seeds)
+        elif b == "tdc_hold":
+            run_tdc_hold(ctx)
+        elif b == "ring_counter":
+            e = run_ring_counter(ctx)
+            wave.figure("rc_count_errors", e)
+            wave.figure("rc_cal_errors", run_ring_counter_cal(ctx, 700.0, 560.0))
+            # speed: laps at 1.3x the slow corner's fastest rate (fast ring lap ~0.67 ns -> 0.51 ns)
+            wave.figure("rc_fast_count_errors", run_ring_counter(ctx, ts_ps=640.0, tf_ps=510.0, label=" (fast laps)"))
+            wave.figure("rc_fast_cal_errors", run_ring_counter_cal(ctx, 640.0, 510.0, label=" (fast laps)"))
+        else:
+            raise SystemExit(f"unknown block {b}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (ngspice.SimError, wave.WaveformError) as e:
+        log(f"frontend: {e}")
+        sys.exit(1)

@@ -1,0 +1,122 @@
+"""Signoff bench `tdc`: the Vernier TDC at one corner (and one mismatch sample).
+
+    PYTHONPATH=. python3 benches/tdc.py            (standalone: CORNER=typ|slow|fast, SEED=k)
+
+Prints, as `name = number` on stdout:
+  ta_gain              one value per input point over -100..+100 ps, after the replica trim
+                       (benches/tdc_ta.py: ta_gain_figures, the time-amplifier helper's function)
+  r_ps                 R = t_s - t_f from a direct two-edge run: the lead-lag gap's decrease per
+                       stage-edge over whole laps (tdc_core.r_direct)
+  r_lap_error_pct      |R from lap counts - R direct| / R direct, in %: both rings run together for
+                       the window, ring_counter's cs and cf count their laps (DR-4)
+  lap_jump_max_steps   the largest jump of the decoded t_in between adjacent inputs (R/2 apart),
+                       in steps R, across three lap boundaries (N_F 1->2, N_F 2->3, N_C 1->2; DR-8)
+  hold_ok              1 when tdc_hold's outputs still carry the conversion after the TDC's reset
+                       has cleared rings, arbiters and counters (DR-1)
+Everything else goes to stderr and to files in the run folder. A figure that cannot be measured
+is not printed, and the bench then exits non-zero.
+"""
+import os
+import sys
+import time
+import traceback
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+
+from millv import ngspice, wave  # noqa: E402
+import tdc_core  # noqa: E402
+
+CELLS = tdc_core.CELLS
+LAP_WINDOW_NS = 12.0
+
+
+def log(*a):
+    print(*a, file=sys.stderr, flush=True)
+
+
+def main():
+    ctx = ngspice.Context("tdc", CELLS)
+    log(f"tdc: corner {ctx.corner}, seed {ctx.seed}, folder {ctx.folder}")
+    failed = []
+    t_all = time.time()
+
+    # time-amplifier gain after trim (the TA helper's function)
+    t = time.time()
+    try:
+        import tdc_ta
+        gains = tdc_ta.ta_gain_figures(ctx)
+        if not gains:
+            raise wave.WaveformError("ta_gain_figures returned no gains")
+        for g in gains:
+            wave.figure("ta_gain", g)
+    except Exception:
+        log(traceback.format_exc())
+        failed.append("ta_gain")
+    log(f"tdc: ta_gain {time.time() - t:.0f} s")
+
+    # R direct, from one two-edge run (lead 400 ps ahead: the gap runs through 3 laps)
+    t = time.time()
+    r = t_s = t_f = None
+    try:
+        es, ef, _ = tdc_core.two_edge(ctx, "two_edge", 400.0)
+        r, t_s, t_f = tdc_core.r_direct(es, ef)
+        log(f"tdc: t_s = {t_s * 1e12:.2f} ps, t_f = {t_f * 1e12:.2f} ps, R = {r * 1e12:.3f} ps, "
+            f"lap T_s = {14 * t_s * 1e12:.0f} ps")
+        wave.figure("r_ps", r * 1e12)
+    except Exception:
+        log(traceback.format_exc())
+        failed.append("r_ps")
+    log(f"tdc: r_ps {time.time() - t:.0f} s")
+
+    # R from lap counts (ring calibration, DR-4)
+    t = time.time()
+    try:
+        if r is None:
+            raise wave.WaveformError("no direct R to compare with")
+        r_lap, cs, cf = tdc_core.r_from_laps(ctx, LAP_WINDOW_NS)
+        err = abs(r_lap - r) / r * 100
+        log(f"tdc: laps slow {cs:.3f}, fast {cf:.3f} in {LAP_WINDOW_NS} ns: R = {r_lap * 1e12:.3f} ps "
+            f"({err:.2f}% from direct)")
+        wave.figure("r_lap_error_pct", err)
+    except Exception:
+        log(traceback.format_exc())
+        failed.append("r_lap_error_pct")
+    log(f"tdc: r_lap_error_pct {time.time() - t:.0f} s")
+
+    # lap-boundary sweep (DR-8)
+    t = time.time()
+    try:
+        if r is None:
+            raise wave.WaveformError("no direct R for the sweep")
+        sweep = tdc_core.lap_sweep(ctx, r, 14 * t_f, 14 * t_s)
+        for label, rows in sweep.items():
+            for dt, n_c, n_f, th, dec in rows:
+                log(f"tdc: {label}: t_in {dt:7.2f} ps -> N_C {n_c} N_F {n_f} TH {th:2d} -> {dec:7.2f} ps")
+        wave.figure("lap_jump_max_steps", tdc_core.jump_steps(sweep, r))
+    except Exception:
+        log(traceback.format_exc())
+        failed.append("lap_jump_max_steps")
+    log(f"tdc: lap_jump_max_steps {time.time() - t:.0f} s")
+
+    # hold after the TDC's own reset (DR-1)
+    t = time.time()
+    try:
+        wave.figure("hold_ok", tdc_core.hold_ok(ctx))
+    except Exception:
+        log(traceback.format_exc())
+        failed.append("hold_ok")
+    log(f"tdc: hold_ok {time.time() - t:.0f} s")
+
+    log(f"tdc: devices in the TDC's leaves (MOSFETs and kit cells): "
+        f"{tdc_core.device_count(tdc_core.LEVEL_CELLS)}; total {time.time() - t_all:.0f} s")
+    if failed:
+        log(f"tdc: not measured: {', '.join(failed)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

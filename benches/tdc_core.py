@@ -1,0 +1,411 @@
+"""Measurements of the Vernier TDC's core: rings, tap arbiters, counters and the level's decode.
+
+Importable (the loop bench and benches/tdc.py use it):
+    measure_r(ctx)        -> (R_s, T_f/R): ring step R in seconds and the fast lap over R, at ctx's
+                             corner, from one direct two-edge run of both rings with their tap loads.
+    zero_offset_ps(ctx)   -> the input time (ps) at which the TDC's decoded output changes sign,
+                             by a bisection of bounded count (one sample's offset under a mismatch
+                             header).
+    r_direct(ctx)         -> R from the decay of the lead-lag gap over the stage-edges (two-edge run).
+    r_from_laps(ctx, ...) -> R from lap counts of both rings running together (ring calibration).
+    lap_sweep(ctx, ...)   -> decoded t_in over inputs across three lap boundaries.
+    decode(...)           -> t_in = (14 N_F - TH) R + T_f (N_C - 1), the contract's equation.
+
+Decks: the rings and the 14 tap arbiters are always the kit-level leaves (ring_slow, ring_fast,
+arbiter_a, arbiter_b); lead and lag enter through time_amp at ta_en low (gain 1, equal delays).
+Counts N_C, N_F and the position TH are read from the waveforms of the rings' taps and of the
+arbiters' catch-up outputs (see stage_edges and catch_up below).
+
+Stage-edge numbering (spice/tdc.sp): after start, tap t1 RISES at stage-edge 1, t2 falls at 2, ...
+t7 rises at 7, t1 falls at 8, ... t7 falls at 14; then the lap repeats. The arbiter of stage-edge e
+is A-type (rising) on tap e for odd e <= 7 and for even e - 7 >= 1, B-type (falling) otherwise.
+"""
+import os
+import sys
+
+import numpy as np
+
+from millv import ngspice, wave
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CELLS = ["prelogic", "arbiter_a", "arbiter_b", "ring_slow", "ring_fast", "ring_counter", "tdc_hold",
+         "time_amp", "ta_replica", "bias"]
+TSTEP = "10p"          # print step; the solver's own step control follows the ~40 ps edges
+T0_PS = 300.0          # first edge of a run
+EDGE_PS = 30.0         # 0-100% edge of the ideal lead and lag sources
+BISECT_STEPS = 7       # zero_offset_ps: bracket +/-16 ps to 0.25 ps
+BISECT_SPAN_PS = 16.0
+
+
+def log(*a):
+    print(*a, file=sys.stderr, flush=True)
+
+
+def edge_arb(e):
+    """Stage-edge e (1..14) -> (tap 1..7, 'a' for a rising edge, 'b' for a falling one)."""
+    k = (e - 1) % 7 + 1
+    rising = (k % 2 == 1) if e <= 7 else (k % 2 == 0)
+    return k, ("a" if rising else "b")
+
+
+def decode(n_c, n_f, th, r, t_f):
+    """The contract's equation: t_in = (14 N_F - TH) R + T_f (N_C - 1); T_f is the fast lap."""
+    return (14 * n_f - th) * r + t_f * (n_c - 1)
+
+
+# ---------------------------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------------------------
+def pulse_pwl(edges, vdd="{vdd}"):
+    """PWL through (t_rise, t_fall) pairs in ps, each edge EDGE_PS long, low at 0 (high at 0 when
+    the first pair rises at 0: the operating point is then taken in that state)."""
+    pts = [("0", vdd if edges and edges[0][0] <= 0 else "0")]
+    for r, f in edges:
+        if r <= 0:
+            pts += [(f"{f:.4f}p", vdd), (f"{f + EDGE_PS:.4f}p", "0")]
+            continue
+        pts += [(f"{r:.4f}p", "0"), (f"{r + EDGE_PS:.4f}p", vdd),
+                (f"{f:.4f}p", vdd), (f"{f + EDGE_PS:.4f}p", "0")]
+    return "PWL(" + " ".join(f"{t} {v}" for t, v in pts) + ")"
+
+
+def core_lines(lead_pwl, lag_pwl, rst_pwl="0", cal="0"):
+    """Ideal lead and lag into the rings, the 14 tap arbiters and ring_counter, wired as in
+    spice/tdc.sp. Stand-ins while their leaves are missing or in flux (bench only, never in
+    spice/): lead and lag come from ideal sources straight into the rings' start inputs (time_amp
+    and prelogic not in this deck), and edgedet is an ideal OR of the 14 catch-up outputs.
+    ibias: one 50 uA source shared by both rings, as the level wires the TDC's one bias output.
+    """
+    c_all = " ".join(f"v(ca{k})" for k in range(1, 8)) + " " + " ".join(f"v(cb{k})" for k in range(1, 8))
+    out = ["Vdd vdd 0 {vdd}",
+           "Iib vdd ib 50u",
+           f"Vlead lead_t 0 {lead_pwl}",
+           f"Vlag lag_t 0 {lag_pwl}",
+           f"Vrst rst 0 {rst_pwl}",
+           f"Vcal cal 0 {cal}",
+           "Ven en 0 {vdd}",
+           "Xrs lead_t en ib s1 s2 s3 s4 s5 s6 s7 vdd 0 ring_slow",
+           "Xrf lag_t en ib f1 f2 f3 f4 f5 f6 f7 vdd 0 ring_fast"]
+    for k in range(1, 8):
+        out.append(f"Xa{k} s{k} f{k} wa{k} ca{k} vdd 0 arbiter_a")
+        out.append(f"Xb{k} s{k} f{k} wb{k} cb{k} vdd 0 arbiter_b")
+    # edgedet stand-in: OR of the catch-up outputs, 30 ps edges
+    out.append(f"Bedge edge_i 0 V = {{vdd}} / 2 * (1 + tanh(40 * (({c_all.replace(' ', ' + ')}) - {{vdd}} / 2)))")
+    out.append("Redge edge_i edge 1k")
+    out.append("Cedge edge 0 20f")
+    out.append("Xcnt s1 s2 f1 f2 edge rst cal " + " ".join(f"{b}{i}" for b in ("nca", "ncb", "nfa", "nfb")
+                                                          for i in range(5))
+               + " " + " ".join(f"cs{i}" for i in range(12)) + " " + " ".join(f"cf{i}" for i in range(12))
+               + " vdd 0 ring_counter")
+    return out
+
+
+def nodesets(vdd, prefix=""):
+    """Initial guesses for the operating point: the rings' rest state and the tap arbiters' held
+    grant (slow first). At rest both rings present equal levels to every arbiter, so a latch holding
+    both inputs high (A-type) or low (B-type) has a metastable solution that Newton does not leave;
+    without these guesses the operating point fails."""
+    ns = []
+    for r, t in (("xrs", "s"), ("xrf", "f")):
+        for k in range(1, 8):
+            hi = k % 2 == 1
+            ns += [f"v({prefix}{r}.n{k})={vdd if hi else 0}", f"v({prefix}{t}{k})={0 if hi else vdd}"]
+    for k in range(1, 8):
+        ns += [f"v({prefix}xa{k}.n1)=0", f"v({prefix}xa{k}.n2)={vdd}",
+               f"v({prefix}xb{k}.m1)={vdd}", f"v({prefix}xb{k}.m2)=0"]
+    return ".nodeset " + " ".join(ns)
+
+
+def core_vectors():
+    v = ["v(lead_t)", "v(lag_t)", "v(edge)"] + [f"v(s{k})" for k in range(1, 8)] + [f"v(f{k})" for k in range(1, 8)]
+    v += [f"v(ca{k})" for k in range(1, 8)] + [f"v(cb{k})" for k in range(1, 8)]
+    v += [f"v({b}{i})" for b in ("nca", "ncb", "nfa", "nfb") for i in range(5)]
+    v += [f"v(cs{i})" for i in range(12)] + [f"v(cf{i})" for i in range(12)]
+    return v
+
+
+def run_core(ctx, name, lead_edges, lag_edges, t_stop_ps, rst_edges=((0.0, 180.0),), cal="0"):
+    body = core_lines(pulse_pwl(lead_edges), pulse_pwl(lag_edges),
+                      pulse_pwl(rst_edges) if rst_edges else "0", cal)
+    body += [nodesets(ctx.vdd), f".tran {TSTEP} {t_stop_ps:.1f}p",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {name}.txt " + " ".join(core_vectors()), ".endc"]
+    ctx.run(name, f"tdc core: {name}", "\n".join(body))
+    w = wave.read_wrdata(ctx.folder / f"{name}.txt", need=core_vectors())
+    quiet = (w["time"] > (T0_PS - 300.0) * 1e-12) & (w["time"] < (T0_PS - 5.0) * 1e-12)
+    for v in core_vectors()[3:17]:
+        y = w[v][quiet]
+        if len(y) == 0 or np.ptp(y) > 0.2 * ctx.vdd:
+            raise wave.WaveformError(f"{name}: {v} not at rest before the first edge")
+    return w
+
+
+# ---------------------------------------------------------------------------------------------
+# Waveform reading
+# ---------------------------------------------------------------------------------------------
+def stage_edges(w, ring, vdd, t_from, t_to):
+    """Times of the ring's stage-edges 1, 2, 3, ... after t_from (before t_to), checked in order.
+
+    Every tap's crossings of vdd/2 in both directions are merged; a ring passes one edge at a time,
+    so the merged sequence must run t1, t2, ..., t7, t1, ... with the polarity of the numbering.
+    """
+    p = ring[0]
+    ev = []
+    for k in range(1, 8):
+        y = w[f"v({p}{k})"]
+        for kind in ("rise", "fall"):
+            for t in wave.crossings(w["time"], y, vdd / 2, kind):
+                if t_from < t < t_to:
+                    ev.append((t, k, kind))
+    ev.sort()
+    if len(ev) < 2:
+        raise wave.WaveformError(f"{ring} ring: {len(ev)} stage-edges between {t_from:g} and {t_to:g} s")
+    times = []
+    for n, (t, k, kind) in enumerate(ev, start=1):
+        e = (n - 1) % 14 + 1
+        k_exp, ab = edge_arb(e)
+        if k != k_exp or kind != ("rise" if ab == "a" else "fall"):
+            raise wave.WaveformError(f"{ring} ring: stage-edge {n} is tap {k} {kind}, expected tap "
+                                     f"{k_exp} {'rise' if ab == 'a' else 'fall'}")
+        times.append(t)
+    return np.array(times)
+
+
+def catch_up(w, vdd, t_from, t_to):
+    """The first tap arbiter whose catch-up output (qb: the fast edge came first) rises in the window.
+
+    Returns (time, stage-edge e in 1..14)."""
+    best = None
+    for e in range(1, 15):
+        k, ab = edge_arb(e)
+        c = wave.crossings(w["time"], w[f"v(c{ab}{k})"], vdd / 2, "rise")
+        c = c[(c > t_from) & (c < t_to)]
+        if len(c) and (best is None or c[0] < best[0]):
+            best = (c[0], e)
+    if best is None:
+        raise wave.WaveformError(f"no catch-up between {t_from:g} and {t_to:g} s")
+    return best
+
+
+def conversion(w, vdd, t_lead, t_to):
+    """N_C, N_F, TH of one conversion whose lead edge (at the ring's start) is at t_lead.
+
+    N_C: 1 + the slow ring's lap starts (stage-edges 15, 29, ...) before the fast ring's stage-edge 1.
+    N_F: the slow-ring lap of the slow stage-edge that lost to the fast one at the catch-up.
+    TH = 14 - e, e the catch-up arbiter's stage-edge.
+    """
+    es = stage_edges(w, "slow", vdd, t_lead, t_to)
+    ef = stage_edges(w, "fast", vdd, t_lead, t_to)
+    n_c = 1 + int(np.sum(es[14::14] < ef[0]))
+    t_c, e = catch_up(w, vdd, ef[0], t_to)
+    # slow stage-edges with the same index e (mod 14); the one compared is the first after the
+    # fast edge that won, i.e. the first after the fast stage-edge that preceded t_c
+    idx = np.arange(1, len(es) + 1)
+    same = (idx - 1) % 14 + 1 == e
+    fe_idx = np.arange(1, len(ef) + 1)
+    f_same = ef[((fe_idx - 1) % 14 + 1 == e) & (ef < t_c)]
+    if len(f_same) == 0:
+        raise wave.WaveformError(f"catch-up at stage-edge {e} with no fast edge of that index before it")
+    later = idx[same & (es > f_same[-1])]
+    if len(later) == 0:
+        raise wave.WaveformError(f"catch-up at stage-edge {e}: the slow ring never reached it")
+    n_f = int((later[0] - 1) // 14 + 1)
+    return n_c, n_f, 14 - e
+
+
+# ---------------------------------------------------------------------------------------------
+# R two ways
+# ---------------------------------------------------------------------------------------------
+def two_edge(ctx, name="two_edge", dt_ps=None):
+    """Lead at T0, lag dt later, both held high: returns (slow edges, fast edges, vdd)."""
+    dt = 400.0 if dt_ps is None else dt_ps
+    stop = T0_PS + dt + 3300.0
+    w = run_core(ctx, name, [(T0_PS, stop + 1000)], [(T0_PS + dt, stop + 1000)], stop)
+    es = stage_edges(w, "slow", ctx.vdd, T0_PS * 1e-12, stop * 1e-12)
+    ef = stage_edges(w, "fast", ctx.vdd, T0_PS * 1e-12, stop * 1e-12)
+    return es, ef, w
+
+
+def r_direct(es, ef):
+    """R from the gap between the n-th stage-edges of the two rings: its decrease over whole laps,
+    skipping the first lap (the first stage's start differs from its running delay)."""
+    n = min(len(es), len(ef))
+    if n < 3 * 14:
+        raise wave.WaveformError(f"two-edge run: {n} stage-edges of both rings, 42 needed")
+    lo = 14
+    hi = lo + 14 * ((n - 1 - lo) // 14)        # whole laps: the taps' small differences cancel
+    gap = ef - es
+    r = (gap[lo] - gap[hi]) / (hi - lo)        # the gap shrinks by R a stage-edge
+    t_s = (es[hi] - es[lo]) / (hi - lo)
+    t_f = (ef[hi] - ef[lo]) / (hi - lo)
+    return r, t_s, t_f
+
+
+def measure_r(ctx):
+    """(R in s, T_f / R) at ctx's corner (and mismatch), from one direct two-edge run."""
+    es, ef, _ = two_edge(ctx, "measure_r", dt_ps=0.0)
+    r, t_s, t_f = r_direct(es, ef)
+    log(f"tdc_core.measure_r: t_s = {t_s * 1e12:.2f} ps, t_f = {t_f * 1e12:.2f} ps, R = {r * 1e12:.3f} ps")
+    return r, 14 * t_f / r
+
+
+def bits(w, name, n, t, vdd):
+    """Unsigned integer of bus name0..name{n-1} at time t (each bit read against vdd/2)."""
+    v = 0
+    for i in range(n):
+        y = float(np.interp(t, w["time"], w[f"v({name}{i})"]))
+        if 0.2 * vdd < y < 0.8 * vdd:
+            raise wave.WaveformError(f"{name}{i} = {y:.2f} V at {t:g} s: not a logic level")
+        v |= (y > vdd / 2) << i
+    return v
+
+
+def gray_to_bin(g):
+    b = 0
+    while g:
+        b ^= g
+        g >>= 1
+    return b
+
+
+def r_from_laps(ctx, window_ns=12.0):
+    """R from lap counts, as the ring calibration forms it (DR-4): cal high, both rings run together
+    for the window; ring_counter's cs and cf count t1's rising edges of each ring. Each count must
+    equal the laps seen on the taps (no lap lost). R = (W / L_s - W / L_f) / 14 with L = count plus
+    the fraction of a lap run since the last counted edge (from the taps). The fraction stands in
+    for the length of the logic's calibration (M = 130 cycles), whose integer-count error is
+    (T_s^2 + T_f^2) / (14 R M T_ref), about 0.5%; a bench-length window alone would read 10-20%.
+    Returns (R, L_s, L_f)."""
+    t_on = T0_PS
+    t_off = T0_PS + window_ns * 1e3
+    w = run_core(ctx, "laps", [(t_on, t_off)], [(t_on, t_off)], t_off + 300.0, cal="{vdd}")
+    win = (t_off - t_on) * 1e-12
+    laps = {}
+    for ring, bus in (("s", "cs"), ("f", "cf")):
+        rises = wave.crossings(w["time"], w[f"v({ring}1)"], ctx.vdd / 2, "rise")
+        rises = rises[(rises > t_on * 1e-12) & (rises < t_off * 1e-12)]
+        count = bits(w, bus, 12, (t_off + 250.0) * 1e-12, ctx.vdd)
+        if count != len(rises):
+            raise wave.WaveformError(f"{bus} = {count}, but the {ring} ring's t1 rose {len(rises)} times")
+        if count < 5:
+            raise wave.WaveformError(f"{bus} = {count}: rings not running")
+        lap = (rises[-1] - rises[0]) / (len(rises) - 1)
+        # whole laps between the first and the last counted edge, plus the parts of a lap before
+        # the first and after the last
+        laps[ring] = count - 1 + (t_off * 1e-12 - rises[-1]) / lap + (rises[0] - t_on * 1e-12) / lap
+    return (win / laps["s"] - win / laps["f"]) / 14, laps["s"], laps["f"]
+
+
+# ---------------------------------------------------------------------------------------------
+# Lap-boundary sweep
+# ---------------------------------------------------------------------------------------------
+def lap_sweep(ctx, r, t_f_lap, t_s_lap, points=5):
+    """Decoded t_in for inputs stepped by R/2 across three lap boundaries: N_F 1->2 (t_in ~ 14 R),
+    N_F 2->3 (~ 28 R) and N_C 1->2 (~ T_s). Conversions follow one another in one run, each given
+    the time to its catch-up plus 300 ps, then ring_counter's reset and 300 ps of rest.
+    TH comes from the first tap arbiter to report the catch-up; N_C and N_F from ring_counter's Gray
+    samples read 250 ps after edgedet, sample b when TH >= 7, else a (the contract's rule).
+    Returns {boundary: [(t_in_ps, n_c, n_f, th, decoded_ps)]}."""
+    rp = r * 1e12
+    t_s = t_s_lap * 1e12 / 14
+    t_f = t_f_lap * 1e12 / 14
+    centres = [("nf_1_2", 14 * rp), ("nf_2_3", 28 * rp), ("nc_1_2", t_s_lap * 1e12)]
+    plan = []
+    t = T0_PS
+    for label, c in centres:
+        for i in range(points):
+            dt = c + (i - (points - 1) / 2) * rp / 2
+            n_c = int(dt // (t_s_lap * 1e12)) + 1
+            resid = dt - (n_c - 1) * t_s_lap * 1e12
+            busy = dt + (resid / rp + 4) * t_f + 600.0
+            plan.append((label, dt, t, t + busy))
+            t += busy + 500.0
+    lead = [(t0, t1) for _, _, t0, t1 in plan]
+    lag = [(t0 + dt, t1) for _, dt, t0, t1 in plan]
+    rst = [(0.0, 180.0)] + [(t1 + 100.0, t1 + 300.0) for _, _, _, t1 in plan]
+    w = run_core(ctx, "lap_sweep", lead, lag, t + 100.0, rst_edges=rst)
+    e_rise = wave.crossings(w["time"], w["v(edge)"], ctx.vdd / 2, "rise")
+    out = {}
+    for label, dt, t0, t1 in plan:
+        ee = e_rise[(e_rise > t0 * 1e-12) & (e_rise < t1 * 1e-12)]
+        if len(ee) != 1:
+            raise wave.WaveformError(f"lap sweep: {len(ee)} edgedet rises in the slot of t_in {dt:.1f} ps")
+        t_rd = ee[0] + 250e-12
+        if t_rd > (t1 - 20.0) * 1e-12:
+            raise wave.WaveformError(f"lap sweep: t_in {dt:.1f} ps: catch-up too late in its slot")
+        _, e = catch_up(w, ctx.vdd, t0 * 1e-12, t1 * 1e-12)
+        th = 14 - e
+        side = "b" if th >= 7 else "a"
+        n_c = gray_to_bin(bits(w, f"nc{side}", 5, t_rd, ctx.vdd))
+        n_f = gray_to_bin(bits(w, f"nf{side}", 5, t_rd, ctx.vdd))
+        ref = conversion(w, ctx.vdd, t0 * 1e-12, t1 * 1e-12)
+        if ref != (n_c, n_f, th):
+            log(f"lap sweep: t_in {dt:.2f} ps: counters read N_C {n_c} N_F {n_f}, taps give {ref[:2]}")
+        dec = decode(n_c, n_f, th, r, t_f_lap)
+        out.setdefault(label, []).append((dt, n_c, n_f, th, dec * 1e12))
+    return out
+
+
+def jump_steps(sweep, r):
+    """Largest jump of the decoded t_in between adjacent inputs of a boundary's sweep, in steps R."""
+    worst = 0.0
+    for rows in sweep.values():
+        d = np.array([row[4] for row in rows])
+        worst = max(worst, float(np.max(np.abs(np.diff(d)))) / (r * 1e12))
+    return worst
+
+
+# ---------------------------------------------------------------------------------------------
+# Offset of the front end
+# ---------------------------------------------------------------------------------------------
+def signed_output(ctx, dt_ps, tag):
+    """Signed decoded output (ps) for lag - lead = dt at the rings' inputs: dt >= 0 feeds the
+    first edge to the slow ring as the level does; a negative dt swaps the two (the mux)."""
+    d = abs(dt_ps)
+    stop = T0_PS + d + 1200.0
+    w = run_core(ctx, f"offset_{tag}", [(T0_PS, stop + 500)], [(T0_PS + d, stop + 500)], stop)
+    n_c, n_f, th = conversion(w, ctx.vdd, T0_PS * 1e-12, stop * 1e-12)
+    return n_c, n_f, th
+
+
+def zero_offset_ps(ctx):
+    """Input time (ps) at which the decoded output changes sign, by bisection (BISECT_STEPS steps
+    over +/-BISECT_SPAN_PS). Without prelogic and its sign arbiter in the deck (first cut), the
+    sign flip is where the catch-up at the first stage-edge (TH = 13, N_F = 1) of the lead ring
+    turns into one of the lag ring: with lead and lag fed to the rings directly, the rings' first
+    stages, time_amp's gain-1 path and the tap arbiters set it."""
+    lo, hi = -BISECT_SPAN_PS, BISECT_SPAN_PS
+
+    def first_edge_win(dt):
+        # the slow ring starts at T0, the fast ring dt later; dt <= 0 means the fast ring led.
+        # The arbiter of stage-edge 1 decides which ring's first edge came first: this is the
+        # verdict the sign takes near zero (catch-up at e = 1 in lap 1 = the fast ring led).
+        stop = T0_PS + abs(dt) + 300.0
+        lead = [(T0_PS, stop + 500)]
+        lag = [(T0_PS + dt, stop + 500)]
+        w = run_core(ctx, f"offset_{dt:+.3f}", lead, lag, stop)
+        vq = w["v(ca1)"][-1]
+        return vq > ctx.vdd / 2   # True: the fast (lag) edge won stage-edge 1
+
+    if not first_edge_win(lo):
+        raise wave.WaveformError(f"offset bisection: lag {lo} ps early did not win stage-edge 1")
+    if first_edge_win(hi):
+        raise wave.WaveformError(f"offset bisection: lag {hi} ps late still won stage-edge 1")
+    for _ in range(BISECT_STEPS):
+        mid = (lo + hi) / 2
+        if first_edge_win(mid):
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
+def device_count(cells):
+    """MOSFETs and kit cells in spice/<cell>.sp (X lines naming sg13 devices or sg13g2 cells)."""
+    n = 0
+    for c in cells:
+        for ln in open(os.path.join(HERE, "..", "spice", f"{c}.sp")):
+            s = ln.split(";")[0].split()
+            if s and s[0][0] in "Xx" and any(x.startswith(("sg13_lv", "sg13g2_")) for x in s[1:]):
+                n += 1
+    return n

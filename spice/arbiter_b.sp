@@ -1,0 +1,58 @@
+* arbiter_b: falling-edge arbiter (B-type) of the Vernier TDC, a symmetric mutual-exclusion latch.
+*
+* Function. Idle with a = b = 1 (q = qb = 0). The first input to fall takes the grant: q = 1 when
+* a fell first, qb = 1 when b fell first, never both. The grant is held while either input is
+* still low and released only when both are high again (the dual of arbiter_a, which see).
+*
+* Circuit: the transistor dual of arbiter_a (NMOS and PMOS swapped, vdd and gnd swapped), so a
+* falling edge meets the same topology a rising edge meets in arbiter_a. Grant nodes m1, m2 idle
+* low: m1 = (a'.m2') + (ha'.b') is a cross-coupled NOR latch with hold terms, m2 its mirror; za, zb
+* are the active-low outputs of an NMOS metastability filter (za falls only once m1 - m2 exceeds
+* an NMOS threshold). Every a-side device has a twin on the b side with the same size and load.
+* One inverter a side makes q and qb active high; a second one (ha, hb) drives the hold gates.
+*
+* Devices: 28 MOSFETs.
+.subckt arbiter_b a b q qb vdd gnd
+* --- grant node m1 (high = a holds the grant) ---
+* Decision stack in PMOS: 2.0 um, as wide as arbiter_a's NMOS stack (a wider PMOS adds as much
+* load as current); sigma(Vt) ~4 mV each at this area (the kit's PMOS mismatch is lower).
+XMp1a x1 a   vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ; input device at the top rail: the m2 device below is already on
+XMp1c m1 m2  x1  vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ; cross-coupling, same width as the input device
+XMp1h x2 b   vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; hold term: keeps a resolved grant, half width (less load on b)
+XMp1g m1 ha  x2  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; hold term gated by ha, the buffered grant (active low)
+XMn1a m1 a   s1  gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; restores idle (m1 low); off during a's decision, so s1 is cut off m1
+XMn1c m1 m2  s1  gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; (a | m2) branch next to m1; 0.6 um so the losing node recovers fast
+XMn1h s1 b   gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; (b | ha) branch at the rail, in series
+XMn1g s1 ha  gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; releases m1 once ha rises and b is high
+* --- grant node m2 (high = b holds the grant): the mirror image of m1 ---
+XMp2a y1 b   vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ; twin of Mp1a
+XMp2c m2 m1  y1  vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ; twin of Mp1c
+XMp2h y2 a   vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; twin of Mp1h
+XMp2g m2 hb  y2  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; twin of Mp1g
+XMn2a m2 b   s2  gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; twin of Mn1a
+XMn2c m2 m1  s2  gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; twin of Mn1c
+XMn2h s2 a   gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; twin of Mn1h
+XMn2g s2 hb  gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; twin of Mn1g
+* --- metastability filter: za pulled to m2 while m1 is high; silent while m1 ~ m2 ---
+XMfa  za m1  m2  gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; source on m2: conducts only when m1 - m2 > Vtn; 0.5 um pulls za through the loser's pull-down
+XMfap za m1  vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 ; holds za high while m1 is low (idle)
+XMfb  zb m2  m1  gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; twin of Mfa
+XMfbp zb m2  vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 ; twin of Mfap
+* --- output inverters (active-low filter node to active-high output) ---
+XMoa  q  za  gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; drives an OR input and a hold flop, ~5 fF
+XMoap q  za  vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; 2:1 P/N; za's load stays small
+XMob  qb zb  gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; twin of Moa
+XMobp qb zb  vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; twin of Moap
+* --- hold drivers: q inverted again, so the hold gates load q and not the filter node ---
+XMha  ha q   gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; small: drives two hold gates (~2 fF)
+XMhap ha q   vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; 2:1 P/N
+XMhb  hb qb  gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; twin of Mha
+XMhbp hb qb  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; twin of Mhap
+* --- estimated wire loads (compact cell, ~5-10 um a net at ~0.15 fF/um) ---
+Ccw_m1 m1 gnd 1f  ; estimated wire load
+Ccw_m2 m2 gnd 1f  ; estimated wire load
+Ccw_za za gnd 0.8f ; estimated wire load
+Ccw_zb zb gnd 0.8f ; estimated wire load
+Ccw_q  q  gnd 2f  ; estimated wire load (output to the OR tree and hold flop, ~15 um)
+Ccw_qb qb gnd 2f  ; estimated wire load
+.ends arbiter_b

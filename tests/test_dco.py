@@ -1,0 +1,89 @@
+"""Known answers for the DCO bench's measurements (benches/dco.py), on inputs in tests/cases/."""
+import json
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import dco  # noqa: E402
+from millv import wave  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def geometric(step, span):
+    """Bands at f(b, 0) = 2 GHz * (1 + step)^b, f(b, 255) = f(b, 0) * (1 + span)."""
+    rows = []
+    for b in range(64):
+        lo = 2e9 * (1 + step) ** b
+        rows += [{"band": b, "fine": 0, "f_hz": lo, "power_mw": 4.0, "swing_mv": 300.0},
+                 {"band": b, "fine": 255, "f_hz": lo * (1 + span), "power_mw": 4.5, "swing_mv": 280.0}]
+    return rows
+
+
+def test_figures_overlapping_bands():
+    # step 2 %, span 6 %: adjacent bands share 4 % of the 6 % span, 66.7 %
+    fig = dco.figures(geometric(0.02, 0.06))
+    assert fig["f_low_ghz"] == pytest.approx(2.0)
+    assert fig["f_high_ghz"] == pytest.approx(2.0 * 1.02 ** 63 * 1.06)
+    assert fig["overlap_pct"] == pytest.approx(100 * 0.04 / 0.06)
+    assert fig["band_step_pct_min"] == pytest.approx(2.0)
+    assert fig["band_step_pct_max"] == pytest.approx(2.0)
+    assert fig["kfine_ppm_min"] == pytest.approx(0.06 / 255 / 1.03 * 1e6)
+    assert fig["kfine_ppm_max"] == pytest.approx(0.06 / 255 / 1.03 * 1e6)
+    assert fig["power_mw"] == pytest.approx(4.5)
+    assert fig["buf_swing_mv_min"] == pytest.approx(280.0)
+
+
+def test_figures_gap_is_negative():
+    # step 2 %, span 1 %: a gap of 1 % of f against a 1 % band, -100 %
+    fig = dco.figures(geometric(0.02, 0.01))
+    assert fig["overlap_pct"] == pytest.approx(-100.0)
+
+
+def test_figures_non_monotonic_band_shows():
+    rows = geometric(0.02, 0.06)
+    rows[2 * 10]["f_hz"] = rows[2 * 9]["f_hz"] * 0.99      # band 10 below band 9 at fine 0
+    assert dco.figures(rows)["band_step_pct_min"] == pytest.approx(-1.0)
+
+
+def test_figures_need_every_band():
+    with pytest.raises(ValueError):
+        dco.figures(geometric(0.02, 0.06)[:-2])
+
+
+def test_pick_band_nearest_mid_range():
+    lo = {4: 1.00e9, 5: 1.02e9, 6: 1.04e9}
+    hi = {4: 1.06e9, 5: 1.08e9, 6: 1.10e9}
+    # 1.05 GHz: band 4 at 5/6 of its range, band 5 at 1/2, band 6 at 1/6
+    b, x = dco.pick_band(lo, hi, 1.05e9)
+    assert b == 5 and x == pytest.approx(0.5)
+    assert dco.pick_band(lo, hi, 1.2e9) is None
+
+
+def test_measure_known_waveform():
+    r = dco.measure(CASES / "dco_wave_2ghz.txt", 7, 100, vcc=1.5, vdd=1.2)
+    assert r["f_hz"] == pytest.approx(2e9, rel=1e-4)
+    assert r["power_mw"] == pytest.approx(1.5 * 2.0 + 1.2 * 0.5)   # 3.6 mW
+    assert r["swing_mv"] == pytest.approx(300.0, rel=1e-3)          # bufp 0.3 V pk-pk < outp 0.4 V
+
+
+@pytest.mark.parametrize("name", ["dco_wave_garbled.txt", "dco_wave_stopped.txt", "dco_wave_missing.txt"])
+def test_measure_bad_waveform_fails(name):
+    with pytest.raises(wave.WaveformError):
+        dco.measure(CASES / name, 0, 0, vcc=1.5, vdd=1.2)
+
+
+def test_body_sets_codes_and_steps():
+    class Ctx:
+        vdd, vcc = 1.2, 1.5
+    text = dco.body(Ctx(), [(5, 0), (40, 255)], "t", f_est=[2e9, 4e9])
+    # band 40 = 0b101000, fine 255: bit 3 and bit 5 of the band high, every fine bit high
+    second = text.split("destroy all")[1]
+    assert "alter vb3 dc = 1.2" in second and "alter vb5 dc = 1.2" in second
+    assert "alter vb0 dc = 0.0" in second
+    assert all(f"alter vf{k} dc = 1.2" in second for k in range(8))
+    assert f"tran {1 / (50 * 1.1 * 4e9):.4g} {2.5e-9 + 6.5 / 4e9:.4g} " in second
+    assert text.count("wrdata") == 2

@@ -1,0 +1,139 @@
+"""Known answers for the div bench's measurements (benches/div.py).
+
+The waveforms in tests/cases/div_*.txt are written by tests/cases/div_make.py from the stated behaviour
+of cml_div4 / cmos_div678 (o0 at f/4, ck 150 ps after o0, div 300 ps after its ck edge, first div edge
+clocked by the 5th ck edge after the one that samples restart low), with faults planted by hand.
+"""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import div  # noqa: E402
+from millv import wave  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+F = 3.2e9
+T_IN = 1 / F
+
+
+def check(name, path=None):
+    w = wave.read_wrdata(path or CASES / name)
+    sched, _ = div.schedule(F, phases=1)
+    return div.check_div(w, F, sched, 1.2)
+
+
+def test_schedule_releases_at_different_phases():
+    sched, t_stop = div.schedule(F, phases=3)
+    assert [m for _, _, m in sched] == [6, 6, 6, 7, 7, 7, 8, 8, 8]
+    t4 = 4 * T_IN
+    ph = sorted({round(((b - a) % t4) / t4, 3) for a, b, _ in sched})
+    assert len(ph) == 3
+    assert all(b - a >= 5 * t4 for a, b, _ in sched)
+    assert t_stop > sched[-1][1] + (div.FIRST_EDGE + 1 + 8) * t4
+
+
+def test_right_divider_counts_no_error_and_its_delay():
+    errors, delays, windows, notes = check("div_ok.txt")
+    assert errors == 0, notes
+    # 0.3 T_in (o0 after the input edge) + 150 ps + 300 ps + 5 ps (half of each 10 ps edge)
+    assert [m for m, _ in delays] == [6, 7, 8]
+    for _, d in delays:
+        assert d == pytest.approx(0.3 * T_IN + 455e-12, abs=0.5e-12)
+    assert [m for _, _, m in windows] == [6, 7, 8]
+
+
+def test_late_first_edge_counts_the_edge_and_the_short_period():
+    errors, _, _, notes = check("div_late.txt")
+    assert errors == 2, notes
+    assert any("first div edge" in n for n in notes)
+    assert any("periods [24.]" in n for n in notes)
+
+
+def test_edge_while_restart_held_is_an_error():
+    errors, _, _, notes = check("div_held.txt")
+    assert errors == 1, notes
+    assert "while restart held" in notes[0]
+
+
+def test_divider_that_never_rises_counts_every_release(tmp_path):
+    w = wave.read_wrdata(CASES / "div_ok.txt")
+    p = tmp_path / "flat.txt"
+    names = ["v(o0p)", "v(o0n)", "v(xdv.ck)", "v(div)"]
+    with open(p, "w") as f:
+        f.write("time " + " ".join(names) + "\n")
+        for i in range(len(w["time"])):
+            vals = [w[n][i] if n != "v(div)" else 0.0 for n in names]
+            f.write(" ".join(f"{x:.9e}" for x in [w["time"][i]] + vals) + "\n")
+    errors, _, _, notes = check(None, p)
+    assert errors == 3
+    assert all("no div edge" in n for n in notes)
+
+
+def test_stopped_divider_is_not_a_pass(tmp_path):
+    w = wave.read_wrdata(CASES / "div_ok.txt")
+    p = tmp_path / "stopped.txt"
+    names = ["v(o0p)", "v(o0n)", "v(xdv.ck)", "v(div)"]
+    with open(p, "w") as f:
+        f.write("time " + " ".join(names) + "\n")
+        for i in range(len(w["time"])):
+            f.write(" ".join(f"{x:.9e}" for x in [w["time"][i], 1.0, 1.0, 0.0, 0.0]) + "\n")
+    with pytest.raises(wave.WaveformError):
+        check(None, p)
+
+
+def test_garbled_or_missing_waveform_fails(tmp_path):
+    lines = (CASES / "div_ok.txt").read_text().splitlines()
+    lines[100] = " ".join(lines[100].split()[:-1])
+    p = tmp_path / "garbled.txt"
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(wave.WaveformError):
+        check(None, p)
+    with pytest.raises(wave.WaveformError):
+        check(None, tmp_path / "missing.txt")
+    with pytest.raises(wave.WaveformError):
+        div.bias_measure(tmp_path / "missing.txt", 1.2)
+
+
+def test_bias_measure():
+    lo, hi, p, ts = div.bias_measure(CASES / "div_bias.txt", 1.2)
+    assert (lo, hi) == pytest.approx((45.0, 55.0))
+    assert p == pytest.approx(0.3)
+    assert ts == pytest.approx(0.3)     # outputs step up at 0.5 us, the ramp ends at 0.2 us
+
+
+def test_bias_that_does_not_start_fails(tmp_path):
+    lines = (CASES / "div_bias.txt").read_text().splitlines()
+    head = lines[0].split()
+    k = head.index("i(vs_ob)")
+    out = [lines[0]]
+    for ln in lines[1:]:
+        parts = ln.split()
+        parts[k] = "0"
+        out.append(" ".join(parts))
+    p = tmp_path / "dead.txt"
+    p.write_text("\n".join(out) + "\n")
+    with pytest.raises(wave.WaveformError):
+        div.bias_measure(p, 1.2)
+
+
+def test_outbuf_measure():
+    d, p = div.outbuf_measure(CASES / "div_outbuf.txt", 1.2)
+    assert d == pytest.approx(45.0, abs=0.01)
+    assert p == pytest.approx(1.2)
+
+
+def test_refbuf_measure():
+    e, p = div.refbuf_measure(CASES / "div_refbuf.txt", 1.2)
+    assert e == pytest.approx(32.0, abs=0.01)     # 80 % of a 40 ps linear edge
+    assert p == pytest.approx(0.024)
+
+
+def test_edge_time_known_ramp():
+    t = np.array([0, 1e-9, 1.1e-9, 3e-9])
+    y = np.array([0, 0, 1.2, 1.2])
+    assert div.edge_time(t, y, 0, 1.2, "rise")[0] == pytest.approx(80e-12)

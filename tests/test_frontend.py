@@ -1,0 +1,80 @@
+"""Known answers for the TDC front end's bench functions, and two short ngspice runs.
+
+The waveform and measurement readers must fail on garbled input; the arbiters must give the
+grant to the earlier input and flip it when the inputs are swapped.
+"""
+import pathlib
+import shutil
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import frontend as fe  # noqa: E402
+from millv import ngspice, wave  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def table(name):
+    rows = []
+    for ln in (CASES / name).read_text().splitlines():
+        if ln.strip() and not ln.startswith("#"):
+            rows.append(ln.split())
+    return rows
+
+
+def test_gray_code_hand_written():
+    for n, g in table("fe_gray_cases.txt"):
+        bits = [int(c) for c in reversed(g)]          # LSB first, as the ports nfa0..nfa4
+        assert fe.gray_to_int(bits) == int(n)
+        assert fe.int_to_gray(int(n)) == int(g, 2)
+
+
+def test_gray_counts_change_one_bit():
+    for n in range(30):
+        assert bin(fe.int_to_gray(n) ^ fe.int_to_gray(n + 1)).count("1") == 1
+
+
+def test_lap_counts_hand_counted():
+    ts = 700.0
+    for t, a, b in table("fe_lap_cases.txt"):
+        e = fe.ring_counter_expect(float(t) * ts, float(t) * ts, ts)
+        assert (e["nfa"], e["nfb"]) == (int(a), int(b)), t
+        assert (e["nca"], e["ncb"]) == (int(a), int(b)), t
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(wave.WaveformError):
+        wave.read_wrdata(CASES / "fe_garbled_wrdata.txt")
+    with pytest.raises(wave.WaveformError):
+        wave.read_wrdata(CASES / "fe_time_not_rising.txt")
+    with pytest.raises(wave.WaveformError):
+        wave.read_wrdata(CASES / "fe_no_such_file.txt")
+
+
+def test_failed_measurement_fails():
+    text = (CASES / "fe_failed_meas.log").read_text()
+    with pytest.raises(wave.WaveformError):
+        fe.meas_values(text, ["vq", "vqb"])
+
+
+def test_hold_words_differ_in_every_data_bit():
+    a, b = fe.hold_patterns()
+    assert len(a) == len(fe.HOLD_BITS) == 36
+    assert all(x != y for x, y in zip(a[:-1], b[:-1]))
+
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+
+
+@needs_ngspice
+@pytest.mark.parametrize("kind", ["a", "b"])
+def test_arbiter_grant_flips_with_swapped_inputs(kind, tmp_path):
+    ctx = ngspice.Context("frontend_test", ["arbiter_a", "arbiter_b"], corner="typ")
+    ctx.folder = tmp_path
+    assert fe.arbiter_decision(ctx, kind, +20.0, "p") == 1     # a first: q
+    assert fe.arbiter_decision(ctx, kind, -20.0, "n") == -1    # b first: qb
