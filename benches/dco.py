@@ -73,13 +73,14 @@ Vsob ib_ob 0 dc 0.6
 Vstdc ib_tdc 0 dc 0.6
 {nl}
 Xdco b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 f7 ibd outp outn bufp bufn vcc vdd 0 dco
-* loads as the divider and output buffer present them: AC coupling cap and 20 fF of input
+* loads: 20 fF an output for the divider's and the output buffer's coupling capacitors and inputs (estimate)
 Cbp bufp 0 20f
 Cbn bufn 0 20f
 Cop outp 0 20f
 Con outn 0 20f
-* start the ring off its metastable point
-.ic v(xdco.xring.p1)={vcc} v(xdco.xring.n1)={vcc - 0.3}
+* start the ring off its metastable point (p1 at vcc, as first written, failed the transient's
+* operating point at fast/125 C, band 63, fine 255; 50 mV below vcc converges)
+.ic v(xdco.xring.p1)={vcc - 0.05:.4g} v(xdco.xring.n1)={vcc - 0.3:.4g}
 .option method=trap
 .control
 set wr_singlescale

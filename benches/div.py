@@ -1,14 +1,17 @@
 """Bench `div`: the CML /4, the CMOS /6/7/8 and the bias on transistors; outbuf and refbuf at typ.
 
 Prints (stdout, `name = number` only):
-  count_errors       divider periods that are not N input periods, plus restarts whose first div edge
-                     is not where cmos_div678 states it, over every frequency, ratio and restart phase run
+  count_errors       divider periods that are not N input periods, restarts whose first div edge is not
+                     where cmos_div678 states it, and div edges while restart holds the counter, over
+                     every frequency, ratio and restart phase in PLAN (ideal 0.2 V-a-side sine source)
   power_div4_mw      cml_div4 supply power at 3.2 GHz
   power_div678_mw    cmos_div678 supply power at 3.2 GHz, N = 32
   div_delay_ps       input rising crossing to div rising edge at 3.2 GHz, N = 32 (the edge that div retimes)
   bias_ua_min/max    the four bias outputs after a supply ramp from 0 with en high
   bias_power_mw, bias_start_us
   outbuf_duty_pct, outbuf_power_mw, refbuf_edge_ps, refbuf_power_mw   (typical corner only)
+The divider deck sets an initial differential state on cml_div4 (.ic): a perfectly symmetric circuit
+driven by a balanced source otherwise stays balanced in simulation, where noise would start it.
 """
 import sys
 

@@ -45,7 +45,7 @@ ARB_STOP_PS = 700.0    # 600 ps after the edges: far beyond a resolved decision
 ARB_LOAD_FF = 5.0      # q and qb each load an OR input and a hold flop's D
 
 
-def arbiter_body(kind, dt_ps, wr=None):
+def arbiter_body(kind, dt_ps, wr=None, stop_ps=ARB_STOP_PS):
     """One arbiter; a's edge at ARB_T0, b's edge dt later (dt > 0: a first). kind 'a' or 'b'."""
     rising = kind == "a"
     g1, g2 = ("n1", "n2") if rising else ("m1", "m2")
@@ -55,11 +55,11 @@ def arbiter_body(kind, dt_ps, wr=None):
              f"X1 a b q qb vdd 0 arbiter_{kind}",
              f"Cq q 0 {ARB_LOAD_FF}f",
              f"Cqb qb 0 {ARB_LOAD_FF}f",
-             f".tran 0.2p {ARB_STOP_PS}p 0 0.5p",
-             f".meas tran vq find v(q) at={ARB_STOP_PS - 1}p",
-             f".meas tran vqb find v(qb) at={ARB_STOP_PS - 1}p",
-             f".meas tran vg1 find v(x1.{g1}) at={ARB_STOP_PS - 1}p",
-             f".meas tran vg2 find v(x1.{g2}) at={ARB_STOP_PS - 1}p"]
+             f".tran 0.2p {stop_ps}p 0 0.5p",
+             f".meas tran vq find v(q) at={stop_ps - 1}p",
+             f".meas tran vqb find v(qb) at={stop_ps - 1}p",
+             f".meas tran vg1 find v(x1.{g1}) at={stop_ps - 1}p",
+             f".meas tran vg2 find v(x1.{g2}) at={stop_ps - 1}p"]
     if wr:
         lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
                   f"wrdata {wr} v(a) v(b) v(q) v(qb)", ".endc"]
@@ -137,7 +137,7 @@ def arbiter_timing(ctx, kind, dts_ps=(30.0, 10.0, 3.0, 1.0, 0.3, 0.1)):
     out = []
     for dt in dts_ps:
         wr = f"arb{kind}_t{dt:g}.txt"
-        ctx.run(f"arb{kind}_t", f"* arbiter_{kind} timing dt={dt}", arbiter_body(kind, dt, wr=wr))
+        ctx.run(f"arb{kind}_t", f"* arbiter_{kind} timing dt={dt}", arbiter_body(kind, dt, wr=wr, stop_ps=1500.0))
         w = wave.read_wrdata(ctx.folder / wr, need=["v(a)", "v(b)", "v(q)", "v(qb)"])
         edge = "rise" if kind == "a" else "fall"
         half = ctx.vdd / 2
@@ -215,17 +215,18 @@ def done_pwl(cycles, delay_ns):
         pts += [f"{t:.4f}n 0", f"{t + 0.05:.4f}n {{vdd}}",
                 f"{PRE_T0_NS + 8.0 + k * PRE_PERIOD_NS:.4f}n {{vdd}}",
                 f"{PRE_T0_NS + 8.05 + k * PRE_PERIOD_NS:.4f}n 0"]
-    return "PWL(" + " ".join(pts) + ")"
+    return "PWL(" + " ".join(pts) + ")" if len(pts) > 1 else "0"
 
 
 def prelogic_body(t_in_ps, cycles=1, div_edges=None, cal_window_ns=None, done_delay_ns=3.0, wr=None,
-                  stop_ns=None):
+                  stop_ns=None, options=""):
     """prelogic + sign arbiter; div's edges t_in after ref's (t_in < 0: div first).
 
     done stands in for tdc_en: it rises done_delay after each reference edge and falls 8 ns after
     it (tdc_en itself falls once the reset has stopped the rings).
     """
-    stop = stop_ns or (PRE_T0_NS + cycles * PRE_PERIOD_NS - 1.0)
+    # an end time off the sources' breakpoints (ngspice wrote the 11 ns end point twice once)
+    stop = (stop_ns or (PRE_T0_NS + cycles * PRE_PERIOD_NS - 1.0)) + 0.0137
     cal = "0"
     if cal_window_ns:
         a, b = cal_window_ns
@@ -233,12 +234,15 @@ def prelogic_body(t_in_ps, cycles=1, div_edges=None, cal_window_ns=None, done_de
     body = [supplies(),
             f"Vref ref 0 {clock_pwl(PRE_T0_NS, cycles)}",
             f"Vdiv div 0 {clock_pwl(PRE_T0_NS + t_in_ps * 1e-3, cycles, stop_after=div_edges)}",
-            "Vrst rst_n 0 PWL(0 0 1n 0 1.05n {vdd})",
+            # rst_n released 1.75 ns before the first edge: the flops' clear comes through the
+            # reset-path delay cell, ~1.2 ns at the slow corner (a release at 1 ns missed the edge)
+            "Vrst rst_n 0 PWL(0 0 0.2n 0 0.25n {vdd})",
             f"Vcal cal 0 {cal}",
             f"Vdone done 0 {done_pwl(cycles, done_delay_ns)}",
             "Xpl ref div rst_n sign cal done s_ref s_div lead lag maxf rst_tdc sped vdd 0 prelogic",
             "Xsa s_ref s_div sign signq_b vdd 0 arbiter_a",
             PRE_LOAD,
+            options,
             f".tran 1p {stop}n 0 4p"]
     if wr:
         body += [".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -289,6 +293,18 @@ def prelogic_conversion(ctx, t_in_ps, name="pre"):
     }
 
 
+def prelogic_skew(ctx, t_in_ps, name="pre"):
+    """Only the lead-lag skew error of one conversion (a short run: the edges are in by 4.5 ns)."""
+    w = prelogic_run(ctx, t_in_ps, name=name, stop_ns=PRE_T0_NS + 2.5)
+    t, h = w["time"], ctx.vdd / 2
+    t0 = PRE_T0_NS * 1e-9
+    t_ref = first_after(t, w["v(ref)"], h, "rise", t0 - 1e-10)
+    t_div = first_after(t, w["v(div)"], h, "rise", t0 - 2e-9)
+    t_lead = first_after(t, w["v(lead)"], h, "rise", t0 - 1e-10)
+    t_lag = first_after(t, w["v(lag)"], h, "rise", t0 - 1e-10)
+    return ((t_lag - t_lead) - abs(t_div - t_ref)) * 1e12
+
+
 def prelogic_max_timer(ctx):
     """div stops after its first edge... here: div absent, so lag never comes; T = maxf - lead."""
     w = prelogic_run(ctx, 0.0, name="pre_max", div_edges=0, cycles=2)
@@ -297,7 +313,7 @@ def prelogic_max_timer(ctx):
     t_lead = first_after(t, w["v(lead)"], h, "rise", t0 - 1e-10)
     t_max = first_after(t, w["v(maxf)"], h, "rise", t_lead)
     resets = wave.crossings(t, w["v(rst_tdc)"], h, "rise")
-    resets = resets[resets > 1.2e-9]
+    resets = resets[resets > 0.5e-9]
     lead_high_end = w["v(lead)"][-1] > h
     maxf_end = w["v(maxf)"][-1] > h
     return (t_max - t_lead) * 1e12, len(resets), lead_high_end, maxf_end
@@ -316,7 +332,8 @@ def prelogic_catchup_timer(ctx, t_in_ps=400.0):
 def prelogic_cal(ctx):
     """cal high over two reference cycles: lead and lag stay high, no reset, no maxf inside it."""
     a, b = 6.5, 27.0
-    w = prelogic_run(ctx, 20.0, name="pre_cal", cycles=4, cal_window_ns=(a, b))
+    # gear integration: with trap the run stopped at 32 ns with "timestep too small" (typ)
+    w = prelogic_run(ctx, 20.0, name="pre_cal", cycles=4, cal_window_ns=(a, b), options=".option method=gear")
     t, h = w["time"], ctx.vdd / 2
     win = (t > (a + 1.0) * 1e-9) & (t < b * 1e-9)
     ok = (np.all(w["v(lead)"][win] > h) and np.all(w["v(lag)"][win] > h)
@@ -348,8 +365,14 @@ def run_prelogic(ctx, seeds=0):
     wave.figure("pre_max_ns", t_max * 1e-3)
     log(f"prelogic, div absent: {n_rst} resets, lead high at the end {lead_hi}, maxf high at the end {max_hi}")
     wave.figure("pre_divstop_resets", n_rst)
-    wave.figure("pre_catchup_max_ns", prelogic_catchup_timer(ctx) * 1e-3)
-    wave.figure("pre_cal_ok", prelogic_cal(ctx))
+    run_prelogic_rest(ctx, seeds)
+
+
+def run_prelogic_rest(ctx, seeds=0):
+    """The catch-up timer, calibration, and (seeds > 0) the mismatch spread of the lead/lag skew."""
+    if os.environ.get("FE_PRE_TIMERS", "1") == "1":
+        wave.figure("pre_catchup_max_ns", prelogic_catchup_timer(ctx) * 1e-3)
+        wave.figure("pre_cal_ok", prelogic_cal(ctx))
     if seeds:
         offs = []
         for s in range(1, seeds + 1):
@@ -357,8 +380,8 @@ def run_prelogic(ctx, seeds=0):
             sub.header = ngspice.corner_header(ctx.corner, mismatch=True, seed=s)
             sub.folder = ctx.folder / f"mm_s{s}"
             sub.folder.mkdir(parents=True, exist_ok=True)
-            p = prelogic_conversion(sub, 20.0, name="pre_p")["skew_err_ps"]
-            n = prelogic_conversion(sub, -20.0, name="pre_n")["skew_err_ps"]
+            p = prelogic_skew(sub, 20.0, name="pre_p")
+            n = prelogic_skew(sub, -20.0, name="pre_n")
             # input-referred zero offset: the reading is +(x + p) for ref first, -(x + n) for div first
             offs.append(0.5 * (p - n))
             log(f"prelogic: seed {s}: skew error ref first {p:+.3f} ps, div first {n:+.3f} ps")
@@ -576,7 +599,7 @@ def run_tdc_hold(ctx):
     maxf_forced = first_after(t, w["v(edge)"], h, "rise", 22.9e-9) < 23.5e-9
     maxf_held = word_at(27.5e-9)[-1] == 1
     wave.figure("hold_ok", ok)
-    wave.figure("hold_en_delay_ps", (t_en - t_edge) * 1e12)
+    wave.figure("hold_en_delay_ps", (t_en - t_edge) * 1e12)   # edge to tdc_en (done): settle + capture
     wave.figure("hold_edge_delay_ps", (t_edge - 3.025e-9) * 1e12)
     wave.figure("hold_valid_toggles", len(v_edges))
     wave.figure("hold_maxf_ok", 1 if maxf_forced and maxf_held else 0)
@@ -591,15 +614,20 @@ def main(argv):
             run_arbiters(ctx, seeds=seeds)
         elif b == "prelogic":
             run_prelogic(ctx, seeds=seeds)
+        elif b == "prelogic_rest":
+            run_prelogic_rest(ctx, seeds=seeds)
         elif b == "tdc_hold":
             run_tdc_hold(ctx)
         elif b == "ring_counter":
-            e = run_ring_counter(ctx)
-            wave.figure("rc_count_errors", e)
-            wave.figure("rc_cal_errors", run_ring_counter_cal(ctx, 700.0, 560.0))
-            # speed: laps at 1.3x the slow corner's fastest rate (fast ring lap ~0.67 ns -> 0.51 ns)
-            wave.figure("rc_fast_count_errors", run_ring_counter(ctx, ts_ps=640.0, tf_ps=510.0, label=" (fast laps)"))
-            wave.figure("rc_fast_cal_errors", run_ring_counter_cal(ctx, 640.0, 510.0, label=" (fast laps)"))
+            if ctx.corner != "slow":
+                wave.figure("rc_count_errors", run_ring_counter(ctx))
+                wave.figure("rc_cal_errors", run_ring_counter_cal(ctx, 700.0, 560.0))
+            else:
+                # speed, at the slow corner, 1.3x its lap rates: the N counters count the slow ring
+                # (lap ~0.9 ns -> 0.7 ns), the calibration counters the fast ring too (~0.67 ns -> 0.51 ns)
+                ts = float(os.environ.get("FE_RC_TS", "700"))
+                wave.figure("rc_fast_count_errors", run_ring_counter(ctx, ts_ps=ts, tf_ps=510.0, label=" (fast laps)"))
+                wave.figure("rc_fast_cal_errors", run_ring_counter_cal(ctx, ts, 510.0, label=" (fast laps)"))
         else:
             raise SystemExit(f"unknown block {b}")
 

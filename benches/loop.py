@@ -228,13 +228,20 @@ def compile_logic(folder, params, top="adpll_cosim", extra=()):
     return "logic.vvp"
 
 
-def stimulus(vdd, shift, step=STEP_S, invert=True):
+def stimulus(vdd, shift, step=STEP_S, invert=True, hold_reset=False):
     """Supplies, enable, ref_in (inverted for refbuf, whose three stages invert: spice/refbuf.sp),
-    rst_n and the divider's restart."""
+    rst_n (held low throughout with hold_reset: the loop open at the preset code) and the
+    divider's restart."""
+    rst = (f"Vrstn rst_n 0 0\n" if hold_reset else
+           f"Vrstn rst_n 0 PWL(0 0 {T_RSTN:g} 0 {T_RSTN + 50e-12:g} {vdd:.4g})\n")
     return (f"Vvdd vdd 0 {vdd:.4g}\nVvcc vcc 0 {{vcc}}\nVen en 0 {vdd:.4g}\n"
-            f"Vrefin ref_in 0 {ref_pwl(ref_edges(shift, step), vdd, invert)}\n"
-            f"Vrstn rst_n 0 PWL(0 0 {T_RSTN:g} 0 {T_RSTN + 50e-12:g} {vdd:.4g})\n"
+            f"Vrefin ref_in 0 {ref_pwl(ref_edges(shift, step), vdd, invert)}\n" + rst +
             f"Vrestart restart 0 PWL(0 {vdd:.4g} {T_RESTART:g} {vdd:.4g} {T_RESTART + 50e-12:g} 0)\n")
+
+
+def dco_start_ic(vcc, path="xadpll.xdco"):
+    """Start the ring off its metastable point, as benches/dco.py does (p1 50 mV under vcc)."""
+    return f".ic v({path}.xring.p1)={vcc - 0.05:.4g} v({path}.xring.n1)={vcc - 0.3:.4g}\n"
 
 
 def adpll_instance():
@@ -336,8 +343,9 @@ def presets(r_s, tf_over_r, band, fine_real, k_dco):
     return p, g
 
 
-def run_deck(ctx, name, shift, t_stop, vvp, step=STEP_S):
-    body = (stimulus(ctx.vdd, shift, step) + adpll_instance()
+def run_deck(ctx, name, shift, t_stop, vvp, step=STEP_S, hold_reset=False):
+    body = (stimulus(ctx.vdd, shift, step, hold_reset=hold_reset) + adpll_instance()
+            + dco_start_ic(ctx.vcc)
             + cosim_lines(din_map(), dout_map(), 64, 39, vvp, ctx.vdd)
             + tran_lines(t_stop, f"{name}.txt", probes(), 1.0 / (DCO_STEPS * N_DIV * F_REF)))
     t = time.time()
@@ -347,38 +355,90 @@ def run_deck(ctx, name, shift, t_stop, vvp, step=STEP_S):
     return read_run(ctx.folder / f"{name}.txt", need=probes()), dt
 
 
-def align(ctx, vvp):
-    """Short run: where the divider's first edge after restart falls, and refbuf's delay.
-    Returns the shift that puts cycle 0's ref edge (at the TDC) on that divider edge."""
-    w, dt = run_deck(ctx, "align", 0.0, T0 + 2e-9, vvp)
+ALIGN_CYCLES = 3        # divider periods the open-loop pre-run measures after the first edge
+
+
+def align_from(w, vdd):
+    """From the open-loop pre-run (logic held in reset, so the DCO sits at the preset's integer
+    code): the DCO frequency from the divider's period, and the shift that puts cycle 0's ref
+    edge (at the TDC) on the divider's edge nearest to cycle 0."""
     t = w["time"]
-    d = wave.crossings(t, w["v(div)"], ctx.vdd / 2, "rise")
-    r = wave.crossings(t, w["v(ref)"], ctx.vdd / 2, "rise")
-    r0 = r[r > T0 - 1e-9]
-    if len(r0) == 0:
-        raise wave.WaveformError("align: no reference edge near cycle 0")
+    d = wave.crossings(t, w["v(div)"], vdd / 2, "rise")
+    r = wave.crossings(t, w["v(ref)"], vdd / 2, "rise")
+    r0 = r[(r > T0 - 1e-9) & (r < T0 + 1e-9)]
+    if len(r0) != 1:
+        raise wave.WaveformError(f"align: {len(r0)} reference edges at cycle 0")
     d0 = d[(d > T0 - 5e-9) & (d < T0 + 5e-9)]
     if len(d0) != 1:
         raise wave.WaveformError(f"align: {len(d0)} divider edges within 5 ns of cycle 0")
-    return d0[0] - r0[0], dt
+    later = d[d > d0[0] + 1e-9]
+    if len(later) < ALIGN_CYCLES:
+        raise wave.WaveformError(f"align: {len(later)} divider edges after cycle 0; "
+                                 f"{ALIGN_CYCLES} needed")
+    f_dco = N_DIV * ALIGN_CYCLES / (later[ALIGN_CYCLES - 1] - d0[0])
+    return d0[0] - r0[0], f_dco
 
 
-def main():
+def align_stop():
+    return T0 + (ALIGN_CYCLES + 0.7) * T_REF
+
+
+def refine_preset(p, f_meas, k_dco, f_target=N_DIV * F_REF):
+    """The integrator preset for f_target from the frequency measured in the loop's own deck at
+    the preset's integer code (loads and supplies as in the run; Q8.8, within 1/256 LSB)."""
+    c0 = p["INTEG_PRESET"] // 256
+    fine = c0 + (f_target - f_meas) / k_dco
+    q = dict(p, INTEG_PRESET=int(round(min(max(fine, 1.0), 253.0) * 256)))
+    return q, fine
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="the loop bench (signoff runs it with no options)")
+    ap.add_argument("--cycles", type=int, default=N_CYCLES,
+                    help="working runs: a shorter lock run, timed only (no figures)")
+    ap.add_argument("--measured", default=None,
+                    help="working runs: 'R_s,tf_over_r,band,fine,k_dco' instead of measuring them")
+    a = ap.parse_args(argv)
     import dco
     import tdc_core
     ctx = ngspice.Context("loop", CELLS)
     log(f"loop: corner {ctx.corner}, folder {ctx.folder}")
-    r_s, tf_over_r = tdc_core.measure_r(ctx)
-    band, fine_real, k_dco, _ = dco.tune(ctx, N_DIV * F_REF)
+    t_meas = time.time()
+    if a.measured:
+        r_s, tf_over_r, band, fine_real, k_dco = (float(x) for x in a.measured.split(","))
+    else:
+        r_s, tf_over_r = tdc_core.measure_r(ctx)
+        band, fine_real, k_dco, _ = dco.tune(ctx, N_DIV * F_REF)
+    t_meas = time.time() - t_meas
     p, g = presets(r_s, tf_over_r, band, fine_real, k_dco)
     log(f"R = {r_s * 1e12:.3f} ps, T_f/R = {tf_over_r:.3f}, band {band}, fine {fine_real:.3f}, "
-        f"K_DCO = {k_dco / 1e3:.1f} kHz/LSB, alpha = {g['alpha']:.4f}, beta = {g['beta']:.5f}, {p}")
+        f"K_DCO = {k_dco / 1e3:.1f} kHz/LSB, alpha = {g['alpha']:.4f}, beta = {g['beta']:.5f}, "
+        f"{p} ({t_meas:.0f} s)")
+    log(f"measured: {r_s:.6e},{tf_over_r:.6f},{int(band)},{fine_real:.4f},{k_dco:.6e}")
     vvp = compile_logic(ctx.folder, p)
-    shift, t_align = align(ctx, vvp)
-    log(f"align: shift {shift * 1e12:.1f} ps ({t_align:.0f} s)")
+    w, t_align = run_deck(ctx, "align", 0.0, align_stop(), vvp, hold_reset=True)
+    shift, f_meas = align_from(w, ctx.vdd)
+    p, fine_loop = refine_preset(p, f_meas, k_dco)
+    log(f"align: shift {shift * 1e12:.1f} ps; f = {f_meas / 1e9:.6f} GHz at fine "
+        f"{p['INTEG_PRESET'] // 256} in the loop's deck: preset {fine_loop:.3f} "
+        f"(dco.tune {fine_real:.3f}) ({t_align:.0f} s)")
+    vvp = compile_logic(ctx.folder, p)
+    if a.cycles < N_CYCLES:
+        t_stop = T0 + shift + (a.cycles - 1) * T_REF + 1.5e-9
+        w, t_run = run_deck(ctx, f"short{a.cycles}", shift, t_stop, vvp)
+        pe, _ = cycle_phase_errors(w["time"], w["v(ref)"], w["v(div)"], ctx.vdd / 2,
+                                   T0 + shift - T_REF / 2, a.cycles)
+        log(f"short run: {a.cycles} cycles ({t_stop * 1e9:.1f} ns) in {t_run:.0f} s; "
+            f"phase errors {np.round(pe * 1e12, 2)} ps")
+        return
     t_stop = T0 + shift + (N_CYCLES - 1) * T_REF + STEP_S + 1.5e-9
     w, t_run = run_deck(ctx, "lock", shift, t_stop, vvp)
     res = analyse(w, ctx.vdd, ctx.vcc, shift)
+    np.savez(ctx.folder / "lock_summary.npz", pe=res["pe"], fine=res["fine"], e=res["e"],
+             ref_edges=res["ref_edges"])
+    for k, (pe, fc, e) in enumerate(zip(res["pe"], res["fine"], res["e"])):
+        log(f"cycle {k:2d}: {pe * 1e12:8.2f} ps, fine {fc:3d}, e {e:5d}")
     offsets = []
     for k in range(1, N_SEEDS + 1):
         mctx = ngspice.Context("loop", CELLS)
@@ -393,9 +453,7 @@ def main():
     static = static_error(res["mean_static"], offsets)
     import logic_power
     p_logic = logic_power.logic_power_mw()
-    log(f"runs: align {t_align:.0f} s, lock {t_run:.0f} s")
-    np.savez(ctx.folder / "lock_summary.npz", pe=res["pe"], fine=res["fine"], e=res["e"],
-             ref_edges=res["ref_edges"])
+    log(f"runs: measure {t_meas:.0f} s, align {t_align:.0f} s, lock {t_run:.0f} s")
     print_figures(res, static, p_logic)
 
 

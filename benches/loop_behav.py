@@ -106,9 +106,10 @@ def presets(ctx, trans):
     return p, g, (r_s, tf_over_r, band, fine_real, k_dco)
 
 
-def run(ctx, trans, name, shift, t_stop, vvp, max_step, step=loop.STEP_S):
+def run(ctx, trans, name, shift, t_stop, vvp, max_step, step=loop.STEP_S, hold_reset=False):
     din, dout = maps(trans)
-    body = (loop.stimulus(ctx.vdd, shift, step, invert="refbuf" in trans) + block_lines(trans)
+    body = (loop.stimulus(ctx.vdd, shift, step, invert="refbuf" in trans, hold_reset=hold_reset)
+            + block_lines(trans) + (loop.dco_start_ic(ctx.vcc, "xdco") if "dco" in trans else "")
             + loop.cosim_lines(din, dout, 65, 39, vvp, ctx.vdd)
             + loop.tran_lines(t_stop, f"{name}.txt", loop.probes(), max_step))
     inc = [str(BEHAV / "dco_behav.sp")] if "dco" not in trans else []
@@ -138,18 +139,14 @@ def main():
     loop.log(f"loop_behav: {sorted(trans) or 'all behavioural'}; R = {meas[0] * 1e12:.3f} ps, "
              f"T_f/R = {meas[1]:.3f}, band {meas[2]}, fine {meas[3]:.3f}, "
              f"K_DCO = {meas[4] / 1e3:.1f} kHz/LSB, alpha = {g['alpha']:.4f}, beta = {g['beta']:.5f}")
-    vvp = loop.compile_logic(ctx.folder, p, top="loop_behav_top",
-                             extra=[BEHAV / "loop_behav_top.sv", BEHAV / "tdc_behav.sv"])
-    w, t_al = run(ctx, trans, "align", 0.0, loop.T0 + 2e-9, vvp, max_step)
-    t = w["time"]
-    d = wave.crossings(t, w["v(div)"], ctx.vdd / 2, "rise")
-    r = wave.crossings(t, w["v(ref)"], ctx.vdd / 2, "rise")
-    d0 = d[(d > loop.T0 - 5e-9) & (d < loop.T0 + 5e-9)]
-    r0 = r[r > loop.T0 - 1e-9]
-    if len(d0) != 1 or len(r0) == 0:
-        raise wave.WaveformError(f"align: {len(d0)} divider edges near cycle 0")
-    shift = d0[0] - r0[0]
-    loop.log(f"align: shift {shift * 1e12:.1f} ps")
+    extra = [BEHAV / "loop_behav_top.sv", BEHAV / "tdc_behav.sv"]
+    vvp = loop.compile_logic(ctx.folder, p, top="loop_behav_top", extra=extra)
+    w, t_al = run(ctx, trans, "align", 0.0, loop.align_stop(), vvp, max_step, hold_reset=True)
+    shift, f_meas = loop.align_from(w, ctx.vdd)
+    p, fine_loop = loop.refine_preset(p, f_meas, meas[4])
+    loop.log(f"align: shift {shift * 1e12:.1f} ps; f = {f_meas / 1e9:.6f} GHz at fine "
+             f"{p['INTEG_PRESET'] // 256}: preset {fine_loop:.3f} (from tuning {meas[3]:.3f})")
+    vvp = loop.compile_logic(ctx.folder, p, top="loop_behav_top", extra=extra)
     t_stop = loop.T0 + shift + (loop.N_CYCLES - 1) * loop.T_REF + loop.STEP_S + 1.5e-9
     w, t_run = run(ctx, trans, "lock", shift, t_stop, vvp, max_step)
     res = loop.analyse(w, ctx.vdd, ctx.vcc, shift)

@@ -30,7 +30,7 @@ from millv import ngspice, wave  # noqa: E402
 import tdc_core  # noqa: E402
 
 CELLS = tdc_core.CELLS
-LAP_WINDOW_NS = 12.0
+LAP_WINDOW_NS = 8.0
 
 
 def log(*a):
@@ -91,7 +91,7 @@ def main():
     try:
         if r is None:
             raise wave.WaveformError("no direct R for the sweep")
-        sweep = tdc_core.lap_sweep(ctx, r, 14 * t_f, 14 * t_s)
+        sweep = tdc_core.lap_sweep(ctx, r, 14 * t_f, 14 * t_s, points=3)
         for label, rows in sweep.items():
             for dt, n_c, n_f, th, dec in rows:
                 log(f"tdc: {label}: t_in {dt:7.2f} ps -> N_C {n_c} N_F {n_f} TH {th:2d} -> {dec:7.2f} ps")
@@ -110,8 +110,8 @@ def main():
         failed.append("hold_ok")
     log(f"tdc: hold_ok {time.time() - t:.0f} s")
 
-    log(f"tdc: devices in the TDC's leaves (MOSFETs and kit cells): "
-        f"{tdc_core.device_count(tdc_core.LEVEL_CELLS)}; total {time.time() - t_all:.0f} s")
+    log(f"tdc: MOSFETs in the level (kit cells expanded): "
+        f"{tdc_core.device_count()}; total {time.time() - t_all:.0f} s")
     if failed:
         log(f"tdc: not measured: {', '.join(failed)}")
         return 1

@@ -11,10 +11,12 @@ Importable (the loop bench and benches/tdc.py use it):
     lap_sweep(ctx, ...)   -> decoded t_in over inputs across three lap boundaries.
     decode(...)           -> t_in = (14 N_F - TH) R + T_f (N_C - 1), the contract's equation.
 
-Decks: the rings and the 14 tap arbiters are always the kit-level leaves (ring_slow, ring_fast,
-arbiter_a, arbiter_b); lead and lag enter through time_amp at ta_en low (gain 1, equal delays).
-Counts N_C, N_F and the position TH are read from the waveforms of the rings' taps and of the
-arbiters' catch-up outputs (see stage_edges and catch_up below).
+Core decks: the leaves ring_slow, ring_fast, 14 tap arbiters (arbiter_a, arbiter_b) and ring_counter,
+wired as spice/tdc.sp wires them; lead and lag come from ideal sources straight into the rings'
+start inputs, and edgedet is an ideal OR of the catch-up outputs (bench-only stand-ins for
+prelogic, time_amp and tdc_hold's OR). TH is read from the first catch-up output, N_C and N_F from
+ring_counter's Gray samples (lap_sweep) or from the taps' edges (conversion). hold_ok runs the
+level itself.
 
 Stage-edge numbering (spice/tdc.sp): after start, tap t1 RISES at stage-edge 1, t2 falls at 2, ...
 t7 rises at 7, t1 falls at 8, ... t7 falls at 14; then the lap repeats. The arbiter of stage-edge e
@@ -31,10 +33,10 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 CELLS = ["prelogic", "arbiter_a", "arbiter_b", "ring_slow", "ring_fast", "ring_counter", "tdc_hold",
          "time_amp", "ta_replica", "bias"]
 TSTEP = "10p"          # print step; the solver's own step control follows the ~40 ps edges
-T0_PS = 300.0          # first edge of a run
+T0_PS = 400.0          # first edge of a run
 EDGE_PS = 30.0         # 0-100% edge of the ideal lead and lag sources
-BISECT_STEPS = 7       # zero_offset_ps: bracket +/-16 ps to 0.25 ps
-BISECT_SPAN_PS = 16.0
+BISECT_STEPS = 6       # zero_offset_ps: bracket +/-8 ps to 0.25 ps
+BISECT_SPAN_PS = 8.0
 
 
 def log(*a):
@@ -124,10 +126,14 @@ def core_vectors():
     return v
 
 
-def run_core(ctx, name, lead_edges, lag_edges, t_stop_ps, rst_edges=((0.0, 180.0),), cal="0"):
+def run_core(ctx, name, lead_edges, lag_edges, t_stop_ps, rst_edges=((0.0, 250.0),), cal="0"):
     body = core_lines(pulse_pwl(lead_edges), pulse_pwl(lag_edges),
                       pulse_pwl(rst_edges) if rst_edges else "0", cal)
-    body += [nodesets(ctx.vdd), f".tran {TSTEP} {t_stop_ps:.1f}p",
+    # Operating point: at rest every tap arbiter holds two equal inputs (a metastable solution)
+    # and ring_counter's dynamic nodes float, so Newton fails without help: initial guesses for
+    # the rings and arbiters (nodesets) and 1 GOhm from every node to ground (rshunt, ~1 nA a
+    # node, nothing against the ~10 uA edges of the dynamic nodes over a few ns).
+    body += [".option rshunt=1e9", nodesets(ctx.vdd), f".tran {TSTEP} {t_stop_ps:.1f}p",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {name}.txt " + " ".join(core_vectors()), ".endc"]
     ctx.run(name, f"tdc core: {name}", "\n".join(body))
@@ -234,7 +240,7 @@ def r_direct(es, ef):
         raise wave.WaveformError(f"two-edge run: {n} stage-edges of both rings, 42 needed")
     lo = 14
     hi = lo + 14 * ((n - 1 - lo) // 14)        # whole laps: the taps' small differences cancel
-    gap = ef - es
+    gap = ef[:n] - es[:n]
     r = (gap[lo] - gap[hi]) / (hi - lo)        # the gap shrinks by R a stage-edge
     t_s = (es[hi] - es[lo]) / (hi - lo)
     t_f = (ef[hi] - ef[lo]) / (hi - lo)
@@ -322,7 +328,7 @@ def lap_sweep(ctx, r, t_f_lap, t_s_lap, points=5):
             t += busy + 500.0
     lead = [(t0, t1) for _, _, t0, t1 in plan]
     lag = [(t0 + dt, t1) for _, dt, t0, t1 in plan]
-    rst = [(0.0, 180.0)] + [(t1 + 100.0, t1 + 300.0) for _, _, _, t1 in plan]
+    rst = [(0.0, 250.0)] + [(t1 + 100.0, t1 + 300.0) for _, _, _, t1 in plan]
     w = run_core(ctx, "lap_sweep", lead, lag, t + 100.0, rst_edges=rst)
     e_rise = wave.crossings(w["time"], w["v(edge)"], ctx.vdd / 2, "rise")
     out = {}
@@ -358,54 +364,131 @@ def jump_steps(sweep, r):
 # ---------------------------------------------------------------------------------------------
 # Offset of the front end
 # ---------------------------------------------------------------------------------------------
-def signed_output(ctx, dt_ps, tag):
-    """Signed decoded output (ps) for lag - lead = dt at the rings' inputs: dt >= 0 feeds the
-    first edge to the slow ring as the level does; a negative dt swaps the two (the mux)."""
-    d = abs(dt_ps)
-    stop = T0_PS + d + 1200.0
-    w = run_core(ctx, f"offset_{tag}", [(T0_PS, stop + 500)], [(T0_PS + d, stop + 500)], stop)
-    n_c, n_f, th = conversion(w, ctx.vdd, T0_PS * 1e-12, stop * 1e-12)
-    return n_c, n_f, th
-
-
 def zero_offset_ps(ctx):
-    """Input time (ps) at which the decoded output changes sign, by bisection (BISECT_STEPS steps
-    over +/-BISECT_SPAN_PS). Without prelogic and its sign arbiter in the deck (first cut), the
-    sign flip is where the catch-up at the first stage-edge (TH = 13, N_F = 1) of the lead ring
-    turns into one of the lag ring: with lead and lag fed to the rings directly, the rings' first
-    stages, time_amp's gain-1 path and the tap arbiters set it."""
+    """Input time (ps, lag - lead at the rings' start inputs) at which the TDC's verdict changes
+    sign, by bisection (BISECT_STEPS steps over +/-BISECT_SPAN_PS). Near zero the decoded output is
+    +/-(one step) and its sign is the verdict of the stage-edge-1 arbiter (A-type on t1): the fast
+    (lag) ring's first edge won, or the slow ring's did. The deck holds both rings' first stages and
+    tap buffers, the 14 tap arbiters and ring_counter as loads.
+    First cut: prelogic's sampling flops, the sign arbiter and time_amp's gain-1 path are not in
+    this deck (their offsets are the front-end and TA helpers' figures, to be added)."""
     lo, hi = -BISECT_SPAN_PS, BISECT_SPAN_PS
 
-    def first_edge_win(dt):
-        # the slow ring starts at T0, the fast ring dt later; dt <= 0 means the fast ring led.
-        # The arbiter of stage-edge 1 decides which ring's first edge came first: this is the
-        # verdict the sign takes near zero (catch-up at e = 1 in lap 1 = the fast ring led).
-        stop = T0_PS + abs(dt) + 300.0
-        lead = [(T0_PS, stop + 500)]
-        lag = [(T0_PS + dt, stop + 500)]
-        w = run_core(ctx, f"offset_{dt:+.3f}", lead, lag, stop)
-        vq = w["v(ca1)"][-1]
-        return vq > ctx.vdd / 2   # True: the fast (lag) edge won stage-edge 1
+    def lag_won(dt):
+        stop = T0_PS + abs(dt) + 260.0
+        w = run_core(ctx, f"offset_{dt:+.4f}", [(T0_PS, stop + 500)], [(T0_PS + dt, stop + 500)], stop)
+        t_rd = (T0_PS + abs(dt) + 220.0) * 1e-12        # before t1 falls again (stage-edge 8)
+        return float(np.interp(t_rd, w["time"], w["v(ca1)"])) > ctx.vdd / 2
 
-    if not first_edge_win(lo):
+    if not lag_won(lo):
         raise wave.WaveformError(f"offset bisection: lag {lo} ps early did not win stage-edge 1")
-    if first_edge_win(hi):
+    if lag_won(hi):
         raise wave.WaveformError(f"offset bisection: lag {hi} ps late still won stage-edge 1")
     for _ in range(BISECT_STEPS):
         mid = (lo + hi) / 2
-        if first_edge_win(mid):
+        if lag_won(mid):
             lo = mid
         else:
             hi = mid
     return (lo + hi) / 2
 
 
-def device_count(cells):
-    """MOSFETs and kit cells in spice/<cell>.sp (X lines naming sg13 devices or sg13g2 cells)."""
-    n = 0
-    for c in cells:
-        for ln in open(os.path.join(HERE, "..", "spice", f"{c}.sp")):
-            s = ln.split(";")[0].split()
-            if s and s[0][0] in "Xx" and any(x.startswith(("sg13_lv", "sg13g2_")) for x in s[1:]):
-                n += 1
-    return n
+def device_count():
+    """MOSFETs of the level spice/tdc.sp: each instance's leaf, kit cells expanded to their MOSFETs."""
+    import re
+    lib = open(ngspice.STDCELL.format(pdk=ngspice.pdk_root())).read()
+    kit = {m.group(1): sum(1 for ln in m.group(2).splitlines() if ln.strip()[:1] in "MmXx")
+           for m in re.finditer(r"\.subckt (\S+)(.*?)\.ends", lib, re.S)}
+
+    def leaf_mos(leaf):
+        n = 0
+        for ln in open(os.path.join(HERE, "..", "spice", f"{leaf}.sp")):
+            t = ln.split(";")[0].split()
+            if t and t[0][0] in "Xx":
+                n += 1 if any(x.startswith("sg13_lv") for x in t[1:]) else kit.get(t[-1], 0)
+        return n
+
+    total = 0
+    for ln in level_text().splitlines():
+        t = ln.split(";")[0].split()
+        if t and t[0][0] in "Xx":
+            total += leaf_mos(t[-1])
+    return total
+
+
+# ---------------------------------------------------------------------------------------------
+# Hold after the TDC's own reset (DR-1), on the level spice/tdc.sp
+# ---------------------------------------------------------------------------------------------
+LEVEL_CELLS = ["prelogic", "arbiter_a", "arbiter_b", "ring_slow", "ring_fast", "ring_counter",
+               "tdc_hold", "time_amp", "ta_replica"]
+HELD = ([f"{b}{i}" for b in ("nca", "ncb", "nfa", "nfb") for i in range(5)]
+        + [f"th{i}" for i in range(14)] + ["sgn", "maxf"])
+
+
+def level_text():
+    """spice/tdc.sp; while ta_replica.sp is missing or empty, without the replica race (its three
+    instances), which does not take part in a conversion."""
+    text = open(os.path.join(HERE, "..", "spice", "tdc.sp")).read()
+    rep = os.path.join(HERE, "..", "spice", "ta_replica.sp")
+    if not os.path.exists(rep) or os.path.getsize(rep) == 0:
+        log("tdc_core: ta_replica.sp missing: the level runs without its replica race")
+        text = "\n".join(ln for ln in text.splitlines() if not ln.startswith(("Xtarep ", "Xtacpy ", "Xtaarb ")))
+    return text + "\n"
+
+
+def level_ports():
+    return (["ref", "div", "rst_n", "cal", "ta_en", "chop", "rep_en"] + [f"tc{i}" for i in range(6)]
+            + ["ib"] + HELD[:34] + ["sgn", "maxf", "valid"] + [f"cs{i}" for i in range(12)]
+            + [f"cf{i}" for i in range(12)] + ["ta_up", "vdd", "0"])
+
+
+def hold_ok(ctx, lead_ps=100.0):
+    """1 when, after the TDC's reset has cleared rings, arbiters and counters, tdc_hold's outputs
+    still carry the conversion's values; else 0. One conversion on the level: ref rises at 1 ns,
+    div lead_ps later (ref first), both fall at 6 ns (the NOR x PFD x done reset follows). The
+    held bits are read 0.6 ns after tdc_en and again at 10.8 ns; the reset must have come between
+    (rst_tdc pulsed, edgedet low, both rings at rest over 9.5-10.8 ns), sgn must be 1, valid must
+    have toggled, and the held bits must be equal."""
+    v = "{vdd}"
+    body = [level_text(),
+            "Vdd vdd 0 {vdd}", "Iib vdd ib 50u",
+            f"Vref ref 0 PWL(0 0 1n 0 1.03n {v} 6n {v} 6.03n 0)",
+            f"Vdiv div 0 PWL(0 0 {1000 + lead_ps:.3f}p 0 {1030 + lead_ps:.3f}p {v} {6000 + lead_ps:.3f}p {v} "
+            f"{6030 + lead_ps:.3f}p 0)",
+            f"Vrstn rst_n 0 PWL(0 0 200p 0 230p {v})",
+            "Vz z 0 0", "Rtaup ta_up 0 1meg",
+            "Xtdc " + " ".join(level_ports()).replace(" cal ta_en chop rep_en tc0 tc1 tc2 tc3 tc4 tc5 ",
+                                                       " z z z z z z z z z z ") + " tdc",
+            ".option rshunt=1e9", nodesets(ctx.vdd, "xtdc."),
+            ".tran 10p 11n",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            "wrdata hold.txt " + " ".join(f"v({n})" for n in HELD + ["valid"])
+            + " v(xtdc.tdc_en) v(xtdc.rst_tdc) v(xtdc.edgedet) "
+            + " ".join(f"v(xtdc.s{k}) v(xtdc.f{k})" for k in range(1, 8)),
+            ".endc"]
+    ctx.run("hold", "tdc level: hold after reset", "\n".join(body))
+    w = wave.read_wrdata(ctx.folder / "hold.txt", need=[f"v({n})" for n in HELD])
+    vdd = ctx.vdd
+    en = wave.crossings(w["time"], w["v(xtdc.tdc_en)"], vdd / 2, "rise")
+    en = en[en > 1e-9]
+    if len(en) == 0:
+        raise wave.WaveformError("hold: tdc_en never rose")
+    t1, t2 = en[0] + 0.6e-9, 10.8e-9
+    h1 = [float(np.interp(t1, w["time"], w[f"v({n})"])) > vdd / 2 for n in HELD]
+    h2 = [float(np.interp(t2, w["time"], w[f"v({n})"])) > vdd / 2 for n in HELD]
+    rst = wave.crossings(w["time"], w["v(xtdc.rst_tdc)"], vdd / 2, "rise")
+    checks = {
+        "reset after tdc_en": bool(np.any(rst > en[0])),
+        "edgedet low at the end": float(np.interp(t2, w["time"], w["v(xtdc.edgedet)"])) < vdd / 2,
+        "rings at rest at the end": all(
+            np.ptp(w[f"v(xtdc.{r}{k})"][w["time"] > 9.5e-9]) < 0.2 * vdd for r in "sf" for k in range(1, 8)),
+        "sgn = 1 (ref first)": h1[HELD.index("sgn")],
+        "valid toggled": (w["v(valid)"][-1] > vdd / 2) != (float(np.interp(0.5e-9, w["time"], w["v(valid)"])) > vdd / 2),
+        "held bits unchanged": h1 == h2,
+    }
+    th = sum(h1[HELD.index(f"th{i}")] for i in range(14))
+    nf = [gray_to_bin(sum(h1[HELD.index(f"nf{s}{i}")] << i for i in range(5))) for s in "ab"]
+    nc = [gray_to_bin(sum(h1[HELD.index(f"nc{s}{i}")] << i for i in range(5))) for s in "ab"]
+    log(f"hold: tdc_en at {en[0] * 1e9:.3f} ns; held TH (ones) {th}, N_F a/b {nf}, N_C a/b {nc}; "
+        + "; ".join(f"{k}: {'yes' if c else 'NO'}" for k, c in checks.items()))
+    return 1.0 if all(checks.values()) else 0.0

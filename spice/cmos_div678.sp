@@ -28,7 +28,7 @@ XCa inp ia cap_cmim w=6u l=6u                               ; ~55 fF against ~3 
 XCb inn ib cap_cmim w=6u l=6u                               ; as XCa
 XRa ia ya gnd rhigh w=0.5u l=20u b=0                        ; ~55 kOhm feedback: biases the inverter at its trip point; 55 k x 55 fF = 3 ns (50 MHz corner)
 XRb ib yb gnd rhigh w=0.5u l=20u b=0                        ; as XRa
-XMan ya ia gnd gnd sg13_lv_nmos w=0.5u l=0.13u              ; self-biased inverter: gain ~5 at its trip point; small, its crowbar current is the converter's power
+XMan ya ia gnd gnd sg13_lv_nmos w=0.5u l=0.13u              ; self-biased inverter, small: its crowbar current at the trip point is most of the converter's power
 XMap ya ia vdd vdd sg13_lv_pmos w=1u l=0.13u                ; p/n 2 for a mid-supply trip point
 XMbn yb ib gnd gnd sg13_lv_nmos w=0.5u l=0.13u              ; as XMan
 XMbp yb ib vdd vdd sg13_lv_pmos w=1u l=0.13u                ; as XMap
@@ -44,7 +44,7 @@ XMa3n cka za gnd gnd sg13_lv_nmos w=1u l=0.13u              ; dummy third invert
 XMa3p cka za vdd vdd sg13_lv_pmos w=2u l=0.13u              ; dummy, as XMa3n
 XMb3n ckb zb gnd gnd sg13_lv_nmos w=1u l=0.13u              ; third inverter on the inn side: ckb = ~inn, in phase with inp
 XMb3p ckb zb vdd vdd sg13_lv_pmos w=2u l=0.13u              ; p/n 2, drives the clock buffer
-Xckbuf ck ckb vdd gnd sg13g2_buf_4                          ; clock buffer: drives 6 flops' clock pins (~15 fF) plus wire with ~30 ps edges
+Xckbuf ck ckb vdd gnd sg13g2_buf_4                          ; clock buffer: drives 6 flops' clock pins (~15 fF) plus ~8 fF of wire
 * --- ratio decode (static between restarts) ---
 Xl1 l1 nsel1 nsel0 vdd gnd sg13g2_nor2_1                    ; l1 = 1 for 00 (/6: L = 010)
 Xl0 l0 nsel1 nsel0 vdd gnd sg13g2_nor2b_1                   ; l0 = ~nsel1 & nsel0 = 1 for 01 (/7: L = 001)

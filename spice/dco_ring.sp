@@ -20,26 +20,26 @@
 * ---- bias mirrors (unit: W=10u L=1u carries 50 uA, Vov ~0.15 V; L=1u for output resistance
 * ---- and lower flicker of the tail currents, which the ring up-converts)
 XMb0  ibias  ibias  gnd gnd sg13_lv_nmos w=10u l=1u m=8   ; diode for the 400 uA reference from the band DAC, 50 uA a unit: 8 units so that its gm holds the ~2.5 pF tail gate line against the emitters' ripple (settles in 2 ns, 4 units took 6 ns)
-XMbd0 bandI  bandI  gnd gnd sg13_lv_nmos w=10u l=1u m=1   ; diode for band current into latch tails (0-113 uA); each stage takes 3x
+XMbd0 bandI  bandI  gnd gnd sg13_lv_nmos w=10u l=1u m=1   ; diode for the band current into the latch tails (0-113 uA); each stage takes 3x
 XMbc0 bandIc bandIc gnd gnd sg13_lv_nmos w=10u l=1u m=1   ; diode for band current into pair tails; each stage takes 3x
 XMfd0 fineI  fineI  gnd gnd sg13_lv_nmos w=2u l=1u m=6    ; fine diode, 6 units: each stage takes 1/6
 XMfc0 fineIc fineIc gnd gnd sg13_lv_nmos w=2u l=1u m=6    ; fine complement diode, same ratio
 
 * ---- three stages; stage k takes (ip, in) from stage k-1, stage 1 takes stage 3 crossed (odd inversion)
 * stage 1: inputs n3/p3 (crossed), outputs p1/n1
-XQa1 n1 n3 e1 gnd npn13G2 Nx=1   ; pair: 0.25-0.6 mA, Nx=1 keeps it well under ikf (2.25 mA)
+XQa1 n1 n3 e1 gnd npn13G2 Nx=1   ; pair: 0.25-0.6 mA; Nx=1 keeps it well under ikf (2.25 mA)
 XQb1 p1 p3 e1 gnd npn13G2 Nx=1   ; pair, other side
 XQc1 n1 p1 x1 gnd npn13G2 Nx=1   ; latch: 0.03-0.39 mA; its share slows the stage
 XQd1 p1 n1 x1 gnd npn13G2 Nx=1   ; latch, other side
 XRp1 vcc p1 gnd rppd w=1u l=1.6u   ; 450 ohm load: ~0.6 mA x 450 ohm ~ 0.27 V swing, base-collector stays reverse or < 0.3 V
 XRn1 vcc n1 gnd rppd w=1u l=1.6u   ; 450 ohm load, other side
-XC1  p1 n1 cap_cmim w=5.8u l=5.8u  ; 50 fF across the outputs (100 fF single-ended): slows the ring so that fast/-40 C reaches 2.1 GHz before the latch locks up
-XMt1a e1 ibias  gnd gnd sg13_lv_nmos w=10u l=1u m=5   ; pair tail, fixed 250 uA: keeps the latch share a <= 0.59, below lock-up at fast/-40 C
-XMt1b e1 bandIc gnd gnd sg13_lv_nmos w=10u l=1u m=3   ; pair tail, band part (3 x the DAC current)
-XMt1c e1 fineIc gnd gnd sg13_lv_nmos w=2u l=1u m=1    ; pair tail, fine part (1/6 of the DAC current)
+XC1  p1 n1 cap_cmim w=5.8u l=5.8u  ; 50 fF across the outputs (100 fF single-ended): slows the ring so that fast/-40 C reaches 1.97 GHz before the latch locks up
+XMt1a e1 ibias  gnd gnd sg13_lv_nmos w=10u l=1u m=5   ; pair tail, fixed 250 uA: keeps the latch share a <= 0.61, below lock-up (~0.65) at fast/-40 C
+XMt1b e1 bandIc gnd gnd sg13_lv_nmos w=10u l=1u m=3   ; pair tail, band part: 3 x bandIc (m=3 against the m=1 diode)
+XMt1c e1 fineIc gnd gnd sg13_lv_nmos w=2u l=1u m=1    ; pair tail, fine part: fineIc / 6 (m=1 against the m=6 diode)
 XMx1a x1 ibias  gnd gnd sg13_lv_nmos w=6u l=1u m=1    ; latch tail, fixed 30 uA: keeps the top band's latch out of its flat, gainless end
-XMx1b x1 bandI  gnd gnd sg13_lv_nmos w=10u l=1u m=3   ; latch tail, band part (3 x the DAC current)
-XMx1c x1 fineI  gnd gnd sg13_lv_nmos w=2u l=1u m=1    ; latch tail, fine part (1/6 of the DAC current)
+XMx1b x1 bandI  gnd gnd sg13_lv_nmos w=10u l=1u m=3   ; latch tail, band part: 3 x bandI (m=3 against the m=1 diode)
+XMx1c x1 fineI  gnd gnd sg13_lv_nmos w=2u l=1u m=1    ; latch tail, fine part: fineI / 6 (m=1 against the m=6 diode)
 Ccw_p1 p1 gnd 5f   ; estimated wire load, 30 um
 Ccw_n1 n1 gnd 5f   ; estimated wire load, 30 um
 Ccw_e1 e1 gnd 2f   ; estimated wire load
@@ -86,7 +86,7 @@ Ccw_x3 x3 gnd 2f   ; estimated wire load
 * ---- divider buffer on stage 1
 XQba bufn p1 eb gnd npn13G2 Nx=1   ; buffer pair: 300 uA switched fully by the ring's ~0.5 V differential swing
 XQbb bufp n1 eb gnd npn13G2 Nx=1   ; buffer pair, other side
-XRba vcc bufp gnd rppd w=1u l=2.8u  ; 750 ohm: 300 uA x ~900 ohm (with heads) ~ 300 mV single-ended; divider needs >= 200 mV
+XRba vcc bufp gnd rppd w=1u l=2.8u  ; ~900 ohm with heads: 300 uA gives 318-367 mV single-ended at typ; divider needs >= 200 mV
 XRbb vcc bufn gnd rppd w=1u l=2.8u  ; ~900 ohm, other side
 XMtb  eb ibias gnd gnd sg13_lv_nmos w=10u l=1u m=6   ; buffer tail, 300 uA
 Ccw_bufp bufp gnd 15f   ; estimated wire load, 100 um route to the divider
@@ -109,7 +109,7 @@ XQdb vcc n3 ed gnd npn13G2 Nx=1   ; dummy pair, other side
 XMtd  ed ibias gnd gnd sg13_lv_nmos w=10u l=1u m=6   ; dummy tail, 300 uA: same input capacitance as the others
 Ccw_ed ed gnd 2f        ; estimated wire load
 
-Ccw_ibias  ibias  gnd 10f   ; estimated wire load, 60 um from the bias block
+Ccw_ibias  ibias  gnd 10f   ; estimated wire load, 60 um from the band DAC
 Ccw_bandI  bandI  gnd 10f   ; estimated wire load, 60 um from the band DAC
 Ccw_bandIc bandIc gnd 10f   ; estimated wire load, 60 um from the band DAC
 Ccw_fineI  fineI  gnd 10f   ; estimated wire load, 60 um from the fine DAC

@@ -6,9 +6,8 @@
 * block for the external sign arbiter (an arbiter_a, a = s_ref, b = s_div), whose q comes back as
 * sign (1 = ref first). That arbiter holds its grant while either input is high.
 *
-* Lead/lag. s_ref and s_div each pass an equal delay line (~0.8 ns at typ, longer than the sign
-* arbiter needs to resolve a skew of about 0.3 ps), so that sign is settled before the edges
-* reach the multiplexer: lead = sign ? ref path : div path, lag the other. The multiplexer is two
+* Lead/lag. The sampled edges each pass an equal delay line (~0.8 ns at typ; with a 20 ps input
+* the sign settles ~0.35 ns before the edges reach the multiplexer), so that sign is set first: lead = sign ? ref path : div path, lag the other. The multiplexer is two
 * pairs of equal transmission gates, so both paths through it are the same path (no systematic
 * lead/lag offset from the mux). sign changes only while both paths are at the same level (it is
 * released by the reset, and both flops clear together), so no glitch reaches the rings. A skew
@@ -27,13 +26,16 @@
 * stay as they are, maxf stays high and tdc_en fires once, so valid stops toggling until div
 * returns (second review, case 3; the logic reads no toggle as no sample).
 *
-* Max timer. maxf rises when lag has not come within T = ~1.3 ns of lead (a flop clocked by lead
-* delayed by T samples lag), or T after lag (the catch-up, at most ~0.6 ns after lag, is then
-* overdue). Both causes stay until the reset. tdc_hold forces edgedet with maxf.
+* Max timer. maxf rises when lag has not come within T of lead (a flop clocked by lead delayed by
+* T samples lag), or T after lag (the catch-up, at most ~0.6 ns after lag, is then overdue). Both
+* causes stay until the reset; tdc_hold forces edgedet with maxf. T is three kit delay cells:
+* measured 1.40 ns at typ and 2.00 ns at the slow corner (over its 1.8 ns limit, docs/failures.md).
 *
-* SPED. sped = 1 when lag came less than ~130 ps after lead (a flop clocked by lag, delayed by a
-* short kit delay cell, samples lead delayed by an equal cell plus ~130 ps); the ring counter
-* then gives N_C = N_F = 1 (source thesis, section 3.2.5).
+* SPED. sped = 1 when lag came less than about one short kit delay cell (dlygate4sd1, nominally
+* ~130 ps; threshold not yet measured) after lead: a flop clocked by lag, delayed by one such
+* cell, samples lead delayed by two (source thesis, section 3.2.5). It is exported for the TDC
+* level; ring_counter already reads N_C = N_F = 1 for such inputs (its counts start at 1 and
+* skip the first lap edge), so the level may use sped as a check or leave it open.
 *
 * Loads: lead and lag each drive their ring's start input and two kit delay cell inputs (the max
 * timer's and the SPED's), so their loads match.
@@ -110,7 +112,7 @@ XMg1n lgn lgm gnd gnd sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 ; twin of Ml1n
 XMg1p lgn lgm vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ;
 XMg2n lag lgn gnd gnd sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1 ; twin of Ml2n
 XMg2p lag lgn vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 m=1 ;
-* ---------------- max timer: T ~1.3 ns at typ from kit delay cells ----------------
+* ---------------- max timer: T = three kit delay cells (1.40 ns typ, 2.00 ns slow) ----------------
 Xml1  ml1 lead vdd gnd sg13g2_dlygate4sd3_1 ; lead's timer, cell 1 of 3
 Xml2  ml2 ml1  vdd gnd sg13g2_dlygate4sd3_1 ; cell 2
 Xml3  ml3 ml2  vdd gnd sg13g2_dlygate4sd3_1 ; cell 3: lead + T

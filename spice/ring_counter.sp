@@ -15,8 +15,8 @@
 * lap away from sample a's, so for a catch-up at stage-edge j <= 7 sample b is settled and for
 * j >= 8 sample a is (the contract's rule: the logic takes b when TH >= 7, else a).
 * N_C (nca, ncb): both counters captured by latches that close on the fast ring's first rising f1
-* edge (lag's entry: GATE = NOR(f1, fseen), so they close within one NOR delay of f1 and stay
-* closed until the reset). The settled sample of N_C depends on where in the slow lap lag entered
+* edge (lag's entry), delayed by a kit delay cell as long as a count's own latency, so the count
+* and the capture refer to their taps alike (GATE = NOR(f1 delayed, fseen): closed until the reset). The settled sample of N_C depends on where in the slow lap lag entered
 * (b for stage-edges 1..7, a for 8..14), not on TH: see the report to the lead.
 * A Gray counter changes one bit a count; its next-state logic only toggles the bit whose input
 * differs, so a clock edge that races edge (a runt) leaves the old or the new count (+/-1), never
@@ -25,8 +25,8 @@
 * Calibration counts cs[11:0], cf[11:0]: 12-bit ripple up-counters of s1 and f1 rising edges while
 * cal is high (clocks s1 . cal, f1 . cal), cleared by rst. rst_tdc is suppressed during cal, so the
 * counts stand from the end of cal until the next conversion's reset, when the logic reads them.
-* Their toggle cells are hand-made C2MOS master-slave stages (14 devices; kit flops take 34):
-* dynamic, which is fine for counts read within a few reference cycles.
+* Their toggle cells are hand-made C2MOS master-slave stages with a weak keeper on the output
+* (16 devices; kit flops take 34); the master node is dynamic only while the clock is high.
 *
 * Latency: a count changes about 0.15-0.2 ns after its tap's edge (clock gate and flop), and the
 * counts freeze about 0.05 ns after edge rises. edge itself comes some stage-edges after the
@@ -37,7 +37,7 @@
 * one lap of the slow ring (>= 0.67 ns at the slow corner); the calibration counters' first cell
 * toggles at the fast ring's lap rate (~1.5-1.8 GHz).
 *
-* Loads: s1 and f1 each drive an and3/and2 clock gate, an inverter or NOR and the cal gate; s8 and f8 each
+* Loads: s1 drives a clock gate, an inverter and the cal gate; f1 a delay cell and the cal gate; s8 and f8 each
 * drive one gate input (f8 a dummy gate: matched loads on both rings' taps).
 .subckt ring_counter s1 s8 f1 f8 edge rst cal
 + nca0 nca1 nca2 nca3 nca4 ncb0 ncb1 ncb2 ncb3 ncb4 nfa0 nfa1 nfa2 nfa3 nfa4 nfb0 nfb1 nfb2 nfb3 nfb4
@@ -90,8 +90,10 @@ Xzb  zb pb g0sb vdd gnd sg13g2_and2_1     ; p . !g0, shared first level of T4
 Xt4b t4b zb g1nb g2nb nfb3 vdd gnd sg13g2_and4_1 ; T4 = p . !g0 . !g1 . !g2 . g3
 Xx4b d4b nfb4 t4b vdd gnd sg13g2_xor2_1
 * ---------------- N_C: both counts captured at lag's entry (first rising f1) ----------------
-Xfse  fseen f1 hi rstb vdd gnd sg13g2_dfrbpq_1 ; set by f1's first rising edge
-Xncg  ncg f1 fseen vdd gnd sg13g2_nor2_1       ; latches open until f1 first rises, then closed to the reset
+Xf1d  f1d f1 vdd gnd sg13g2_dlygate4sd1_1      ; f1 delayed like a count (clock gate + flop, ~0.2 ns): without it a count
+*                                              ; that changed 0.28 ns before lag's entry was missed (docs/failures.md)
+Xfse  fseen f1d hi rstb vdd gnd sg13g2_dfrbpq_1 ; set by the first delayed f1 edge
+Xncg  ncg f1d fseen vdd gnd sg13g2_nor2_1      ; latches open until the delayed f1 first rises, then closed to the reset
 Xla0  nca0 nfa0 ncg vdd gnd sg13g2_dlhq_1 ; N_C sample a, bit 0
 Xla1  nca1 nfa1 ncg vdd gnd sg13g2_dlhq_1 ; N_C sample a, bit 1
 Xla2  nca2 nfa2 ncg vdd gnd sg13g2_dlhq_1 ; N_C sample a, bit 2
@@ -119,6 +121,8 @@ XMis0 cs0 ck_s0 ns_s0 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjs0 ns_s0 m_s0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMks0 ck_s1 cs0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; output inverter: qn feeds back and clocks the next bit
 XMls0 ck_s1 cs0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMts0 cs0 ck_s1 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1 ; weak keeper on q (static between clocks): a dynamic q read 0.75 V at the slow corner
+XMus0 cs0 ck_s1 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1 ; keeper, ~1/10 of the slave's drive
 XMrs0 cs0 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; clear q: twice the slave's series pull-up
 XMss0 m_s0 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear m high (so the slave keeps q low): beats the master's 0.3 um series pull-down
 * bit 1: toggles on the rising edge of ck_s1; ck_s2 (= !cs1) clocks the next bit
@@ -134,6 +138,8 @@ XMis1 cs1 ck_s1 ns_s1 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjs1 ns_s1 m_s1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMks1 ck_s2 cs1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMls1 ck_s2 cs1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMts1 cs1 ck_s2 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMus1 cs1 ck_s2 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrs1 cs1 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMss1 m_s1 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 2: toggles on the rising edge of ck_s2; ck_s3 (= !cs2) clocks the next bit
@@ -149,6 +155,8 @@ XMis2 cs2 ck_s2 ns_s2 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjs2 ns_s2 m_s2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMks2 ck_s3 cs2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMls2 ck_s3 cs2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMts2 cs2 ck_s3 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMus2 cs2 ck_s3 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrs2 cs2 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMss2 m_s2 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 3: toggles on the rising edge of ck_s3; ck_s4 (= !cs3) clocks the next bit
@@ -164,6 +172,8 @@ XMis3 cs3 ck_s3 ns_s3 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjs3 ns_s3 m_s3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMks3 ck_s4 cs3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMls3 ck_s4 cs3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMts3 cs3 ck_s4 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMus3 cs3 ck_s4 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrs3 cs3 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMss3 m_s3 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 4: toggles on the rising edge of ck_s4; ck_s5 (= !cs4) clocks the next bit
@@ -179,6 +189,8 @@ XMis4 cs4 ck_s4 ns_s4 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjs4 ns_s4 m_s4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMks4 ck_s5 cs4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMls4 ck_s5 cs4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMts4 cs4 ck_s5 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMus4 cs4 ck_s5 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrs4 cs4 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMss4 m_s4 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 5: toggles on the rising edge of ck_s5; ck_s6 (= !cs5) clocks the next bit
@@ -194,6 +206,8 @@ XMis5 cs5 ck_s5 ns_s5 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjs5 ns_s5 m_s5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMks5 ck_s6 cs5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMls5 ck_s6 cs5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMts5 cs5 ck_s6 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMus5 cs5 ck_s6 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrs5 cs5 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMss5 m_s5 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 6: toggles on the rising edge of ck_s6; ck_s7 (= !cs6) clocks the next bit
@@ -209,6 +223,8 @@ XMis6 cs6 ck_s6 ns_s6 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjs6 ns_s6 m_s6 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMks6 ck_s7 cs6 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMls6 ck_s7 cs6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMts6 cs6 ck_s7 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMus6 cs6 ck_s7 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrs6 cs6 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMss6 m_s6 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 7: toggles on the rising edge of ck_s7; ck_s8 (= !cs7) clocks the next bit
@@ -224,6 +240,8 @@ XMis7 cs7 ck_s7 ns_s7 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjs7 ns_s7 m_s7 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMks7 ck_s8 cs7 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMls7 ck_s8 cs7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMts7 cs7 ck_s8 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMus7 cs7 ck_s8 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrs7 cs7 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMss7 m_s7 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 8: toggles on the rising edge of ck_s8; ck_s9 (= !cs8) clocks the next bit
@@ -239,6 +257,8 @@ XMis8 cs8 ck_s8 ns_s8 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjs8 ns_s8 m_s8 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMks8 ck_s9 cs8 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMls8 ck_s9 cs8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMts8 cs8 ck_s9 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMus8 cs8 ck_s9 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrs8 cs8 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMss8 m_s8 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 9: toggles on the rising edge of ck_s9; ck_s10 (= !cs9) clocks the next bit
@@ -254,6 +274,8 @@ XMis9 cs9 ck_s9 ns_s9 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjs9 ns_s9 m_s9 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMks9 ck_s10 cs9 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMls9 ck_s10 cs9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMts9 cs9 ck_s10 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMus9 cs9 ck_s10 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrs9 cs9 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMss9 m_s9 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 10: toggles on the rising edge of ck_s10; ck_s11 (= !cs10) clocks the next bit
@@ -269,6 +291,8 @@ XMis10 cs10 ck_s10 ns_s10 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjs10 ns_s10 m_s10 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMks10 ck_s11 cs10 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMls10 ck_s11 cs10 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMts10 cs10 ck_s11 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMus10 cs10 ck_s11 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrs10 cs10 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMss10 m_s10 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 11: toggles on the rising edge of ck_s11; qn_s11 (= !cs11) clocks the next bit
@@ -284,6 +308,8 @@ XMis11 cs11 ck_s11 ns_s11 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjs11 ns_s11 m_s11 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMks11 qn_s11 cs11 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMls11 qn_s11 cs11 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMts11 cs11 qn_s11 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMus11 cs11 qn_s11 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrs11 cs11 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMss11 m_s11 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 0: toggles on the rising edge of ck_f0; ck_f1 (= !cf0) clocks the next bit
@@ -299,6 +325,8 @@ XMif0 cf0 ck_f0 ns_f0 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjf0 ns_f0 m_f0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMkf0 ck_f1 cf0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; output inverter: qn feeds back and clocks the next bit
 XMlf0 ck_f1 cf0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtf0 cf0 ck_f1 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1 ; weak keeper on q (static between clocks): a dynamic q read 0.75 V at the slow corner
+XMuf0 cf0 ck_f1 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1 ; keeper, ~1/10 of the slave's drive
 XMrf0 cf0 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; clear q: twice the slave's series pull-up
 XMsf0 m_f0 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear m high (so the slave keeps q low): beats the master's 0.3 um series pull-down
 * bit 1: toggles on the rising edge of ck_f1; ck_f2 (= !cf1) clocks the next bit
@@ -314,6 +342,8 @@ XMif1 cf1 ck_f1 ns_f1 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjf1 ns_f1 m_f1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMkf1 ck_f2 cf1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMlf1 ck_f2 cf1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtf1 cf1 ck_f2 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMuf1 cf1 ck_f2 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrf1 cf1 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMsf1 m_f1 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 2: toggles on the rising edge of ck_f2; ck_f3 (= !cf2) clocks the next bit
@@ -329,6 +359,8 @@ XMif2 cf2 ck_f2 ns_f2 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjf2 ns_f2 m_f2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMkf2 ck_f3 cf2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMlf2 ck_f3 cf2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtf2 cf2 ck_f3 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMuf2 cf2 ck_f3 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrf2 cf2 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMsf2 m_f2 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 3: toggles on the rising edge of ck_f3; ck_f4 (= !cf3) clocks the next bit
@@ -344,6 +376,8 @@ XMif3 cf3 ck_f3 ns_f3 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjf3 ns_f3 m_f3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMkf3 ck_f4 cf3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMlf3 ck_f4 cf3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtf3 cf3 ck_f4 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMuf3 cf3 ck_f4 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrf3 cf3 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMsf3 m_f3 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 4: toggles on the rising edge of ck_f4; ck_f5 (= !cf4) clocks the next bit
@@ -359,6 +393,8 @@ XMif4 cf4 ck_f4 ns_f4 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjf4 ns_f4 m_f4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMkf4 ck_f5 cf4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMlf4 ck_f5 cf4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtf4 cf4 ck_f5 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMuf4 cf4 ck_f5 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrf4 cf4 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMsf4 m_f4 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 5: toggles on the rising edge of ck_f5; ck_f6 (= !cf5) clocks the next bit
@@ -374,6 +410,8 @@ XMif5 cf5 ck_f5 ns_f5 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjf5 ns_f5 m_f5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMkf5 ck_f6 cf5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMlf5 ck_f6 cf5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtf5 cf5 ck_f6 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMuf5 cf5 ck_f6 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrf5 cf5 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMsf5 m_f5 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 6: toggles on the rising edge of ck_f6; ck_f7 (= !cf6) clocks the next bit
@@ -389,6 +427,8 @@ XMif6 cf6 ck_f6 ns_f6 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjf6 ns_f6 m_f6 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMkf6 ck_f7 cf6 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMlf6 ck_f7 cf6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtf6 cf6 ck_f7 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMuf6 cf6 ck_f7 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrf6 cf6 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMsf6 m_f6 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 7: toggles on the rising edge of ck_f7; ck_f8 (= !cf7) clocks the next bit
@@ -404,6 +444,8 @@ XMif7 cf7 ck_f7 ns_f7 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjf7 ns_f7 m_f7 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMkf7 ck_f8 cf7 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMlf7 ck_f8 cf7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtf7 cf7 ck_f8 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMuf7 cf7 ck_f8 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrf7 cf7 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMsf7 m_f7 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 8: toggles on the rising edge of ck_f8; ck_f9 (= !cf8) clocks the next bit
@@ -419,6 +461,8 @@ XMif8 cf8 ck_f8 ns_f8 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjf8 ns_f8 m_f8 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMkf8 ck_f9 cf8 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMlf8 ck_f9 cf8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtf8 cf8 ck_f9 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMuf8 cf8 ck_f9 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrf8 cf8 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMsf8 m_f8 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 9: toggles on the rising edge of ck_f9; ck_f10 (= !cf9) clocks the next bit
@@ -434,6 +478,8 @@ XMif9 cf9 ck_f9 ns_f9 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjf9 ns_f9 m_f9 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMkf9 ck_f10 cf9 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMlf9 ck_f10 cf9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtf9 cf9 ck_f10 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMuf9 cf9 ck_f10 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrf9 cf9 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMsf9 m_f9 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 10: toggles on the rising edge of ck_f10; ck_f11 (= !cf10) clocks the next bit
@@ -449,6 +495,8 @@ XMif10 cf10 ck_f10 ns_f10 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjf10 ns_f10 m_f10 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMkf10 ck_f11 cf10 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMlf10 ck_f11 cf10 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtf10 cf10 ck_f11 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMuf10 cf10 ck_f11 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrf10 cf10 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMsf10 m_f10 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * bit 11: toggles on the rising edge of ck_f11; qn_f11 (= !cf11) clocks the next bit
@@ -464,6 +512,8 @@ XMif11 cf11 ck_f11 ns_f11 gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMjf11 ns_f11 m_f11 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMkf11 qn_f11 cf11 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMlf11 qn_f11 cf11 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtf11 cf11 qn_f11 vdd vdd sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
+XMuf11 cf11 qn_f11 gnd gnd sg13_lv_nmos w=0.22u l=0.5u ng=1 m=1
 XMrf11 cf11 rstc gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMsf11 m_f11 rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * ---------------- estimated wire loads ----------------

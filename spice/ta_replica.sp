@@ -16,7 +16,7 @@
 * Race. A rising edge of ref (gated by en) passes delay cell D0 (edge e0 at time 0) and then D1 (e1
 * at tau). The time_amp copy gets e0 as its lead and e1 as its lag. With gain G its lag output
 * comes at tau + D and its lead output at tau + D - G tau (D: the copy's late-side delay, which
-* does not depend on G or tau). Two more cells, the same cell, delay the lead output by 2 tau:
+* does not depend on G or tau; every path also passes one shaping cell and one mux). Two more cells, the same cell, delay the lead output by 2 tau:
 *     lead path at the arbiter: 3 tau + D - G tau,   lag path: tau + D,
 * so the lag path arrives first exactly when G < 2. tau and 2 tau are 1 and 2 of one cell, the ratio
 * 2 by construction; D cancels because both paths leave the same amplifier.
@@ -29,50 +29,66 @@
 * mean code). Each TA output feeds a fixed arbiter input, and each has its own 2-cell chain, used
 * in one chop state.
 *
-* ta_up = q latched by a flip-flop on ref delayed ~1 ns (the race is over in ~0.7 ns at typ).
+* ta_up = q latched by a flip-flop on ref delayed ~2.7 ns (not the plan's ~1 ns: the race through
+* the copy ends ~1.7 ns after ref at typ; the replica restores when ref falls, 5 ns after it rose).
 *
-* Delay cell: a kit buffer driving a cap_cmim of ~7 fF; tau ~65 ps at typ. Every cell output
-* drives one cell input and two mux inputs (dummy cells and dummy muxes where the race does not need
-* them), so all cells are loaded alike.
+* Delay cell: a kit buffer driving a cap_cmim of ~3.5 fF. Every cell output drives one cell input and
+* two mux inputs (dummy cells and dummy muxes where the race does not need them), so all cells are
+* loaded alike; and every cell that counts in tau or 2 tau is driven by another such cell (the
+* copy's outputs first pass one shaping cell each), so all see the same input edge.
 .subckt ta_replica ref en chop ya yb q xa xb ra rb ta_up vdd gnd
 * --- launch: ref gated by en (no edges, no power with the replica off) ---
 Xgo  s0 ref en vdd gnd sg13g2_and2_1 ; replica off: no edge reaches the cells or the copy
 * --- tau: D0 then D1 ---
 XD0  e0 s0 vdd gnd sg13g2_buf_1 ; launch cell: gives e0 the same driver as e1
-XC0  e0 gnd cap_cmim w=2.2u l=2.2u ; ~7 fF: sets tau ~65 ps with the pins below
+XC0  e0 gnd cap_cmim w=1.5u l=1.5u ; ~3.5 fF: sets tau with the pins below
 XD1  e1 e0 vdd gnd sg13g2_buf_1 ; tau = one cell
-XC1  e1 gnd cap_cmim w=2.2u l=2.2u ; as XC0
+XC1  e1 gnd cap_cmim w=1.5u l=1.5u ; as XC0
 XDd1 nd1 e1 vdd gnd sg13g2_buf_1 ; dummy cell: e1 drives a cell input like e0
 * --- chop multiplexers to the copy's inputs (e0, e1 each drive one A0 and one A1 pin) ---
 XMxa xa e0 e1 chop vdd gnd sg13g2_mux2_1 ; chop 0: e0 (lead) on the copy's inp
 XMxb xb e1 e0 chop vdd gnd sg13g2_mux2_1 ; chop 0: e1 (lag) on the copy's inn
-* --- 2 tau after the copy's outputs: ya -> DA1 -> DA2, yb -> DB1 -> DB2 ---
-XDA1 ya1 ya vdd gnd sg13g2_buf_1 ; first of 2 cells on outp's path
-XCA1 ya1 gnd cap_cmim w=2.2u l=2.2u ; as XC0
-XmA1 nma1 ya1 ya1 gnd vdd gnd sg13g2_mux2_1 ; dummy mux: two pins of load, as e0 has
+* --- after the copy: one shaping cell on each output (the copy's sharp edge becomes a cell-driven
+* edge, like e0's), then 2 tau on each: ya -> DA0 -> DA1 -> DA2, yb -> DB0 -> DB1 -> DB2 ---
+XDA0 ya0 ya vdd gnd sg13g2_buf_1 ; shaping cell: DA1 and DA2 then see the same input edge as D1
+XCA0 ya0 gnd cap_cmim w=1.5u l=1.5u ; as XC0
+XmA0 nma0 ya0 gnd gnd vdd gnd sg13g2_mux2_1 ; dummy mux pin: with XMrb's pin, ya0 drives DA1 and two mux pins
+XDA1 ya1 ya0 vdd gnd sg13g2_buf_1 ; first of the 2 tau cells on outp's path
+XCA1 ya1 gnd cap_cmim w=1.5u l=1.5u ; as XC0
+XmA1 nma1 ya1 ya1 gnd vdd gnd sg13g2_mux2_1 ; dummy mux, as XmA0
 XDA2 ya2 ya1 vdd gnd sg13g2_buf_1 ; second cell
-XCA2 ya2 gnd cap_cmim w=2.2u l=2.2u ; as XC0
+XCA2 ya2 gnd cap_cmim w=1.5u l=1.5u ; as XC0
 XDd2 nd2 ya2 vdd gnd sg13g2_buf_1 ; dummy cell input on ya2
-XmA2 nma2 ya2 gnd gnd vdd gnd sg13g2_mux2_1 ; dummy mux pin: ya2 drives two mux pins like e0
-XDB1 yb1 yb vdd gnd sg13g2_buf_1 ; first of 2 cells on outn's path
-XCB1 yb1 gnd cap_cmim w=2.2u l=2.2u ; as XC0
+XmA2 nma2 ya2 gnd gnd vdd gnd sg13g2_mux2_1 ; dummy mux pin: ya2 drives a cell and two mux pins like e0
+XDB0 yb0 yb vdd gnd sg13g2_buf_1 ; twin of XDA0
+XCB0 yb0 gnd cap_cmim w=1.5u l=1.5u ; as XC0
+XmB0 nmb0 yb0 gnd gnd vdd gnd sg13g2_mux2_1 ; dummy mux pin: with XMra's pin, yb0 drives DB1 and two mux pins
+XDB1 yb1 yb0 vdd gnd sg13g2_buf_1 ; twin of XDA1
+XCB1 yb1 gnd cap_cmim w=1.5u l=1.5u ; as XC0
 XmB1 nmb1 yb1 yb1 gnd vdd gnd sg13g2_mux2_1 ; dummy mux, as XmA1
-XDB2 yb2 yb1 vdd gnd sg13g2_buf_1 ; second cell
-XCB2 yb2 gnd cap_cmim w=2.2u l=2.2u ; as XC0
+XDB2 yb2 yb1 vdd gnd sg13g2_buf_1 ; twin of XDA2
+XCB2 yb2 gnd cap_cmim w=1.5u l=1.5u ; as XC0
 XDd3 nd3 yb2 vdd gnd sg13g2_buf_1 ; dummy cell input on yb2
 XmB2 nmb2 yb2 gnd gnd vdd gnd sg13g2_mux2_1 ; dummy mux pin, as XmA2
-* --- chop multiplexers to the arbiter (ya, yb each drive one cell and one mux pin) ---
-XMra ra yb yb2 chop vdd gnd sg13g2_mux2_1 ; chop 0: lag path (outn) first on a; chop 1: outn + 2 tau
-XMrb rb ya2 ya chop vdd gnd sg13g2_mux2_1 ; chop 0: outp + 2 tau; chop 1: outp (lag path)
-* --- verdict latch on ref delayed ~1 ns ---
-XL1  rl1 ref vdd gnd sg13g2_dlygate4sd3_1 ; ~0.3 ns each
-XL2  rl2 rl1 vdd gnd sg13g2_dlygate4sd3_1 ; ~0.3 ns
-XL3  rl3 rl2 vdd gnd sg13g2_dlygate4sd3_1 ; ~0.3 ns: ~1 ns in all with the flop's clock pin
+* --- chop multiplexers to the arbiter (lag path: after the shaping cell; lead path: after 2 tau more) ---
+XMra ra yb0 yb2 chop vdd gnd sg13g2_mux2_1 ; chop 0: lag path (outn) on a; chop 1: outn + 2 tau
+XMrb rb ya2 ya0 chop vdd gnd sg13g2_mux2_1 ; chop 0: outp + 2 tau; chop 1: outp (lag path)
+* --- verdict latch on ref delayed ~2.7 ns (the race ends ~1.7 ns after ref at typ) ---
+XL1  rl1 ref vdd gnd sg13g2_dlygate4sd3_1 ; ~0.34 ns each at typ
+XL2  rl2 rl1 vdd gnd sg13g2_dlygate4sd3_1 ; ~0.34 ns
+XL3  rl3 rl2 vdd gnd sg13g2_dlygate4sd3_1 ; ~0.34 ns
+XL4  rl4 rl3 vdd gnd sg13g2_dlygate4sd3_1 ; ~0.34 ns
+XL5  rl5 rl4 vdd gnd sg13g2_dlygate4sd3_1 ; ~0.34 ns
+XL6  rl6 rl5 vdd gnd sg13g2_dlygate4sd3_1 ; ~0.34 ns
+XL7  rl7 rl6 vdd gnd sg13g2_dlygate4sd3_1 ; ~0.34 ns
+XL8  rl8 rl7 vdd gnd sg13g2_dlygate4sd3_1 ; ~0.34 ns: ~2.7 ns at typ, ~4 ns at slow (ref stays high 5 ns)
 XTh  hi vdd gnd sg13g2_tiehi ; the flop is never reset
-XFF  ta_up rl3 q hi vdd gnd sg13g2_dfrbpq_1 ; ta_up = q at ref + ~1 ns, held for the logic's read
+XFF  ta_up rl8 q hi vdd gnd sg13g2_dfrbpq_1 ; ta_up = q at ref + ~2.7 ns, held for the logic's read
 * --- estimated wire loads (cell ~30 x 20 um) ---
 Ccw_e0  e0  gnd 1f ; estimated wire load
 Ccw_e1  e1  gnd 1f ; estimated wire load
+Ccw_ya0 ya0 gnd 1f ; estimated wire load
+Ccw_yb0 yb0 gnd 1f ; estimated wire load
 Ccw_ya1 ya1 gnd 1f ; estimated wire load
 Ccw_ya2 ya2 gnd 1f ; estimated wire load
 Ccw_yb1 yb1 gnd 1f ; estimated wire load

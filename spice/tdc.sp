@@ -24,13 +24,13 @@
 * tdc_hold makes edgedet = OR of the 14 catch-up outputs (e0..e13 = stage-edges 1..14), forced by
 *   maxf, and tdc_en = edgedet delayed past the counters' settling; its latches take N_C, N_F (both
 *   samples, Gray), th, sgn and maxf on tdc_en, are never cleared by rst_tdc, and it toggles valid.
-* time_amp's last port (vtr, the gate of its dummy tail branches) is tied to vdd here.
 * Reset: rst_tdc = NOR x PFD x done (prelogic), with done = tdc_en: the TDC's own reset clears rings
 *   (through lead and lag), arbiters and counters only after the hold has taken the conversion.
 * cal: prelogic holds lead and lag high (reset and max suppressed) so both rings run; ring_counter
 *   counts their laps into cs[11:0], cf[11:0] (binary, read when cal has fallen).
-* Replica: ta_replica (tau, 2 tau, chopped) -> a copy of time_amp at the trim code -> arbiter_a ->
-*   ta_up, latched on ref delayed ~1 ns.
+* Replica (instance lines as ta_replica.sp gives them): ta_replica makes tau and 2 tau from ref,
+*   chopped; a copy of time_amp at the trim code (en tied high: gain G) amplifies tau; an arbiter_a
+*   races the result against 2 tau; ta_replica latches the verdict as ta_up on ref delayed ~2.7 ns.
 * Bias: ibias is the TDC's one 50 uA (bias ib_tdc); the two rings' diodes share it, 25 uA each.
 *
 * Open point on th (reported to the lead): each tap arbiter re-decides every lap and releases half a
@@ -39,6 +39,10 @@
 *   thermometer of 14 - j ones. Counting ones in th is right only once the hold (or a latch per bit,
 *   set by c and cleared by rst_tdc, enabled for the catch-up lap only) captures edges j..14.
 *   Until then the logic must take j as the first one of the run.
+* Open point on edgedet (reported): at rest an inverting ring holds taps 2, 4, 6 high and 1, 3, 5, 7
+*   low, so seven tap arbiters keep the grant that the rings' collapse into rest decided, often
+*   'fast first'; their outputs hold edgedet high after the reset (hold run, typ). The arbiters need
+*   a clear from rst_tdc, or edgedet must take only grants made after lag entered.
 * Operating point: at rest both rings give every tap arbiter equal inputs, and a latch holding two
 *   equal inputs has a metastable solution; decks that include this level need .nodeset on the
 *   arbiters' grant nodes (benches/tdc_core.py: nodesets) or the operating point fails.
@@ -48,7 +52,7 @@
 Xpre ref div rst_n sgn_i cal tdc_en s_ref s_div lead lag maxf_i rst_tdc sped vdd gnd prelogic
 Xsgn s_ref s_div sgn_i sgn_b vdd gnd arbiter_a
 * --- time amplifier on the signal path (gain 2 with ta_en, gain 1 with equal delays without) ---
-Xta lead lag ta_en tc0 tc1 tc2 tc3 tc4 tc5 lead_t lag_t vdd gnd vdd time_amp
+Xta lead lag ta_en tc0 tc1 tc2 tc3 tc4 tc5 lead_t lag_t vdd gnd time_amp
 * --- Vernier rings ---
 Xrs lead_t rst_n ibias s1 s2 s3 s4 s5 s6 s7 vdd gnd ring_slow
 Xrf lag_t rst_n ibias f1 f2 f3 f4 f5 f6 f7 vdd gnd ring_fast
@@ -72,7 +76,7 @@ Xcnt s1 s2 f1 f2 edgedet rst_tdc cal rnca0 rnca1 rnca2 rnca3 rnca4 rncb0 rncb1 r
 * --- hold bank ---
 Xhold ca1 cb2 ca3 cb4 ca5 cb6 ca7 cb1 ca2 cb3 ca4 cb5 ca6 cb7 edgedet tdc_en rnca0 rnca1 rnca2 rnca3 rnca4 rncb0 rncb1 rncb2 rncb3 rncb4 rnfa0 rnfa1 rnfa2 rnfa3 rnfa4 rnfb0 rnfb1 rnfb2 rnfb3 rnfb4 cb7 ca6 cb5 ca4 cb3 ca2 cb1 ca7 cb6 ca5 cb4 ca3 cb2 ca1 sgn_i maxf_i nca0 nca1 nca2 nca3 nca4 ncb0 ncb1 ncb2 ncb3 ncb4 nfa0 nfa1 nfa2 nfa3 nfa4 nfb0 nfb1 nfb2 nfb3 nfb4 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 sgn maxf valid rst_n vdd gnd tdc_hold
 * --- replica race for the trim ---
-Xrep ref rep_en chop r_a r_b vdd gnd ta_replica
-Xtar r_a r_b rep_en tc0 tc1 tc2 tc3 tc4 tc5 r_ao r_bo vdd gnd vdd time_amp
-Xrar r_ao r_bo ta_up ta_up_b vdd gnd arbiter_a
+Xtarep ref rep_en chop rep_ya rep_yb rep_q rep_xa rep_xb rep_ra rep_rb ta_up vdd gnd ta_replica
+Xtacpy rep_xa rep_xb vdd tc0 tc1 tc2 tc3 tc4 tc5 rep_ya rep_yb vdd gnd time_amp
+Xtaarb rep_ra rep_rb rep_q rep_qb vdd gnd arbiter_a
 .ends tdc

@@ -1,15 +1,15 @@
 * tdc_hold: the TDC's edge detector and hold bank (DR-1).
 *
 * edge (edgedet, source thesis, sections 3.2.3 and 3.5) = OR of the 14 tap arbiters' catch-up
-* flags e0..e13, forced by maxf (d_maxf, from prelogic). tdc_en = edge delayed by one kit delay
-* cell (~0.5 ns at typ) so the ring counters (frozen ~0.05 ns after edge, settled ~0.2 ns later)
-* and any tap arbiter still resolving have settled. tdc_en goes to prelogic as done, and the
-* reset that follows (NOR x PFD x done) stops the rings, releases the arbiters and drops edge
-* and then tdc_en.
+* flags e0..e13, forced by maxf (d_maxf, from prelogic). cap = edge delayed by one kit delay
+* cell (~0.4 ns at typ) so the ring counters (frozen ~0.05 ns after edge, settled ~0.2 ns later)
+* and any tap arbiter still resolving have settled. tdc_en = cap delayed by a second cell, once
+* the capture is over; it goes to prelogic as done, and the reset that follows (NOR x PFD x done)
+* stops the rings, clears the counters, releases the arbiters and drops edge, cap and tdc_en.
 *
-* Hold bank: 36 kit latches, transparent only during a ~0.15 ns pulse made on tdc_en's rising
-* edge (tdc_en . !(tdc_en delayed)), so they take the conversion once and hold it until the next
-* tdc_en: the TDC's own reset never reaches them. Latches with a pulse cost 18 devices a bit
+* Hold bank: 36 kit latches, transparent only during a ~0.25 ns pulse made on cap's rising edge
+* (cap . !(cap delayed)), so they take the conversion once and hold it until the next one: the
+* TDC's own reset never reaches them. Latches with a pulse cost 18 devices a bit
 * against 32 for a kit flop. valid toggles on each tdc_en (a kit flop with D = Q_N), cleared only
 * by the logic's rst_n; no toggle between two reads of the logic means no new sample.
 * Bits held: nca[4:0], ncb[4:0], nfa[4:0], nfb[4:0], th[13:0], sgn, maxf (inputs d_<name>,
@@ -26,11 +26,15 @@ Xo1   o1 e4 e5 e6 e7 vdd gnd sg13g2_or4_1
 Xo2   o2 e8 e9 e10 e11 vdd gnd sg13g2_or4_1
 Xo3   o3 e12 e13 d_maxf lo vdd gnd sg13g2_or4_1       ; maxf forces edge (saturation)
 Xo4   edge o0 o1 o2 o3 vdd gnd sg13g2_or4_1         ; edge: also to ring_counter (freezes the counts)
-Xden  tdc_en edge vdd gnd sg13g2_dlygate4sd3_1      ; settle delay: counters and arbiters
-* ---------------- capture pulse on tdc_en's rising edge ----------------
-Xpd   tdd tdc_en vdd gnd sg13g2_dlygate4sd1_1       ; pulse width, ~0.15 ns at typ
-Xpi   tddn tdd vdd gnd sg13g2_inv_1
-Xpa   pg tdc_en tddn vdd gnd sg13g2_and2_1          ; pg = tdc_en . !(tdc_en delayed)
+Xden  cap edge vdd gnd sg13g2_dlygate4sd3_1         ; settle delay (~0.4 ns): counters and arbiters
+* ---------------- capture pulse on cap's rising edge ----------------
+Xpd   capd cap vdd gnd sg13g2_dlygate4sd2_1         ; pulse width (~0.25 ns): with a dlygate4sd1 and an and2_1 the
+*                                                   ; pulse was a 0.9 V runt that opened no latch (docs/failures.md)
+Xpi   capdn capd vdd gnd sg13g2_inv_1
+Xpa   pg cap capdn vdd gnd sg13g2_and2_2            ; pg = cap . !(cap delayed); x2 for the two buffers
+* ---------------- tdc_en: after the capture pulse has ended ----------------
+Xten  tdc_en cap vdd gnd sg13g2_dlygate4sd3_1       ; ~0.4 ns > the pulse: the reset (done = tdc_en) can only
+*                                                   ; clear the counters once the latches have closed
 Xpb1  pgb1 pg vdd gnd sg13g2_buf_8                  ; 36 GATE inputs (~1.6 fF each) and wire: two x8 buffers
 Xpb2  pgb2 pg vdd gnd sg13g2_buf_8
 * ---------------- hold latches ----------------
@@ -71,7 +75,7 @@ Xh_th13 th13 d_th13 pgb2 vdd gnd sg13g2_dlhq_1
 Xh_sgn sgn d_sgn pgb2 vdd gnd sg13g2_dlhq_1
 Xh_maxf maxf d_maxf pgb2 vdd gnd sg13g2_dlhq_1
 * ---------------- valid: toggles once per conversion ----------------
-Xv    valid nvalid tdc_en nvalid rst_n vdd gnd sg13g2_dfrbp_1 ; cleared by the logic's reset only
+Xv    valid nvalid tdc_en nvalid rst_n vdd gnd sg13g2_dfrbp_1 ; toggles after each capture; cleared by the logic's reset only
 * ---------------- estimated wire loads ----------------
 Ccw_edge edge gnd 5f  ; estimated wire load (to ring_counter, ~30 um)
 Ccw_pgb1 pgb1 gnd 8f  ; estimated wire load (gate line along 18 latches, ~50 um)

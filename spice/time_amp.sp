@@ -18,8 +18,17 @@
 * (s = a branch's strength at the tail's voltage). The lead node loses charge at I1 during the input
 * spacing dt and at I2 after; the lag node at I2 from its own edge; both detectors fire after the
 * same charge Q, so  t_out,lag - t_out,lead = G dt  with  G = I1 / I2 = 1 + s_x / (s_o + s_d).
-* p_a drives the own branch of a and the cross branch of b, so "a arrived" acts on both sides at
-* one instant; no inverter sits in one path only. Range: dt_max = Q / I1 (about 250 ps at typ).
+* One input buffer stage qa feeds both p_a (a's own branch) and x_a (b's cross branch), so "a
+* arrived" reaches both sides through one inverter each; no path holds an extra inversion.
+* Range: dt_max = Q / I1 (about 250 ps at typ).
+*
+* Tail settling. When a cross branch opens, its tail node moves to a new level within a time
+* constant tau_t (tens of ps). Left alone, the lead side then keeps I1 for about tau_t after the lag
+* arrives while the late side starts settled, which adds about (G - 1) tau_t to every output spacing
+* and bends the gain up at small inputs (+20% at +/-10 ps against +/-100 ps in a first run). The
+* cross driver x_a is therefore faster than the own driver p_a (3x the width on the same qa), so
+* each cross branch opens about tau_t ahead of the own branch of the same input: both sides' tails
+* have settled when their own branch's share matters.
 *
 * Trim. vtr = vdd - R1 I_dac(c): a current DAC of 63 binary-weighted unit sinks pulls the dummy's
 * gate below vdd, which weakens the dummy's share and raises G (code 0: vtr = vdd, lowest gain).
@@ -31,9 +40,9 @@
 * it fires when the node has fallen by |Vtp| (about 0.6 V). No static current flows after the
 * decision. d_x then goes through two inverters to the output.
 *
-* Known limits of this first cut (bench tdc_ta, typ): the tail node's settling (tens of ps) makes
-* the gain about 15% higher at +/-10 ps than at +/-100 ps, and the output offset under mismatch is
-* the latency (~0.45 ns) times the relative mismatch of the two sides' late-phase current.
+* Known limit of this first cut: the output offset under mismatch is about the latency (~0.45 ns)
+* times the relative mismatch of the two sides' late-phase currents and detector levels, a few ps,
+* which the replica trim cannot see (it trims a copy): the bench tdc_ta measures it per seed.
 *
 * Bias: a local reference (PMOS at full drive into a diode NMOS) feeds the tails and the trim DAC;
 * the gain depends on strength ratios only, the absolute current sets the range and the latency.
@@ -63,12 +72,14 @@ XMku5 mk5 vbn gnd gnd sg13_lv_nmos w=0.15u l=10u ng=1 m=32 ; bit 5: 32 unit sink
 * ======================= side a (input inp, output outp) =======================
 XMa1n qa   inp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small first stage: light load on the TDC front end
 XMa1p qa   inp vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; 2:1 P/N
-XMa2n p_a  qa  gnd gnd sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1 ; fan-out ~4 into ~20 fF: p_a switches own (a) and cross (b) at one instant
-XMa2p p_a  qa  vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 m=1 ; 2:1 P/N
+XMa2n p_a  qa  gnd gnd sg13_lv_nmos w=0.65u l=0.13u ng=1 m=1 ; own-side driver, 1/2.3 of the cross driver: opens a's own branch ~tau_t after b's cross branch
+XMa2p p_a  qa  vdd vdd sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1 ; 2:1 P/N
+XMa5n x_a  qa  gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 ; cross driver: fast, so b's cross branch steers ~the tail's settling time before a's own branch opens
+XMa5p x_a  qa  vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1 ; 2:1 P/N
 XMapre n_a p_a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; restores the node within ~0.5 ns of the input falling
-XMao   n_a p_a t_a gnd sg13_lv_nmos w=0.4u l=0.5u ng=1 m=1 ; own branch W/L 0.8: strong inversion, tail near 0.3 V, below the detector level
-XMad   vdd vtr t_a gnd sg13_lv_nmos w=0.4u l=0.5u ng=1 m=1 ; dummy W/L 0.8 on the trim voltage: keeps the tail settled before any edge; its share sets G
-XMax   vdd p_b xa_x gnd sg13_lv_nmos w=2.0u l=0.5u ng=1 m=1 ; cross branch W/L 4, gated by the other side: sets G at code 0 (about 1.6 at +/-100 ps, typ)
+XMao   n_a p_a t_a gnd sg13_lv_nmos w=0.4u l=0.5u ng=1 m=1 ; own branch W/L 0.8: strong inversion keeps the tail near 0.3 V, below the detector level
+XMad   vdd vtr t_a gnd sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 ; dummy W/L 0.6 on the trim voltage: keeps the tail settled before any edge; its share sets G
+XMax   vdd x_b xa_x gnd sg13_lv_nmos w=2.0u l=0.5u ng=1 m=1 ; cross branch W/L 4, gated by the other side: G ~1.75 at code 0, ~2 near code 40 (typ)
 XMasx  xa_x en  t_a gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; cross enable between cross device and tail: off (en low) it keeps the cross device's switching off the tail
 XMat   t_a vbn gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 m=2 ; tail ~35 uA: short and narrow, so the tail node settles fast (its lag bends the gain at small inputs)
 XMadp  d_a n_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; detector: fires at node ~ vdd-|Vtp|; 1 um for Vt matching
@@ -81,12 +92,14 @@ XMa4p  outp ra vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ; 2:1 P/N
 * ======================= side b (input inn, output outn): the twin of side a =======================
 XMb1n qb   inn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; twin of XMa1n
 XMb1p qb   inn vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; twin of XMa1p
-XMb2n p_b  qb  gnd gnd sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1 ; twin of XMa2n
-XMb2p p_b  qb  vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 m=1 ; twin of XMa2p
+XMb2n p_b  qb  gnd gnd sg13_lv_nmos w=0.65u l=0.13u ng=1 m=1 ; twin of XMa2n
+XMb2p p_b  qb  vdd vdd sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1 ; twin of XMa2p
+XMb5n x_b  qb  gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 ; twin of XMa5n
+XMb5p x_b  qb  vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1 ; twin of XMa5p
 XMbpre n_b p_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; twin of XMapre
 XMbo   n_b p_b t_b gnd sg13_lv_nmos w=0.4u l=0.5u ng=1 m=1 ; twin of XMao
-XMbd   vdd vtr t_b gnd sg13_lv_nmos w=0.4u l=0.5u ng=1 m=1 ; twin of XMad
-XMbx   vdd p_a xb_x gnd sg13_lv_nmos w=2.0u l=0.5u ng=1 m=1 ; twin of XMax
+XMbd   vdd vtr t_b gnd sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 ; twin of XMad
+XMbx   vdd x_a xb_x gnd sg13_lv_nmos w=2.0u l=0.5u ng=1 m=1 ; twin of XMax
 XMbsx  xb_x en  t_b gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; twin of XMasx
 XMbt   t_b vbn gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 m=2 ; twin of XMat
 XMbdp  d_b n_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twin of XMadp
@@ -99,6 +112,8 @@ XMb4p  outn rb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ; twin of XMa4p
 * --- estimated wire loads (cell about 30 x 25 um; ~0.15 fF/um) ---
 Ccw_p_a  p_a  gnd 3f   ; estimated wire load: p_a runs to both sides' branch rows, ~20 um
 Ccw_p_b  p_b  gnd 3f   ; estimated wire load: twin of Ccw_p_a
+Ccw_x_a  x_a  gnd 2f   ; estimated wire load: x_a runs to side b's cross branch, ~15 um
+Ccw_x_b  x_b  gnd 2f   ; estimated wire load: twin of Ccw_x_a
 Ccw_n_a  n_a  gnd 1.5f ; estimated wire load: node to detector, ~10 um
 Ccw_n_b  n_b  gnd 1.5f ; estimated wire load: twin of Ccw_n_a
 Ccw_t_a  t_a  gnd 1f   ; estimated wire load: tail strap, ~7 um

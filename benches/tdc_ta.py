@@ -1,0 +1,232 @@
+"""Time amplifier after replica trim: gain of the main time_amp over +/-100 ps at the trimmed code.
+
+The trim is the second review's case 5, run on transistors: the replica race (ta_replica, a time_amp
+copy, arbiter_a) decides one bit at a time, a 6-bit successive approximation with chop held at 0,
+then again with chop held at 1; the mean of the two codes (rounded) is applied to the main
+time_amp, whose gain is then measured as output spacing over input spacing at each input point.
+The main and the copy are separate instances in every deck, in the same order, so under mismatch
+(ctx.seed) they differ independently and each keeps its draws from run to run.
+
+    PYTHONPATH=. python3 benches/tdc_ta.py            (CORNER=typ|slow|fast, SEED=k)
+
+prints `ta_gain = x` for each input point and `ta_power_mw = x` (TA, copy and replica at 100 MHz);
+decks, logs, waveforms and a summary (ta_summary.json) stay in the run folder. The TDC bench
+imports ta_gain_figures(ctx).
+"""
+import json
+import sys
+import time
+
+import numpy as np
+
+from millv import ngspice, wave
+
+BENCH = "tdc_ta"
+CELLS = ["time_amp", "ta_replica", "arbiter_a"]
+POINTS_PS = [-100.0, -60.0, -30.0, -10.0, 10.0, 30.0, 60.0, 100.0]
+CODE_BITS = 6
+EDGE_PS = 30.0          # 0-100% input edges, like the front end's lead and lag
+GAIN_PERIOD_PS = 3000.0  # one conversion per 3 ns in the gain run: the amplifier restores in < 1 ns
+GAIN_T0_PS = 400.0
+GAIN_HIGH_PS = 1500.0   # inputs held high 1.5 ns a conversion
+RACE_T_PS = 300.0       # ref's rising edge in a race run
+RACE_STOP_PS = 4600.0   # the latch clocks near ref + 2.7 ns (typ), ~4 ns at slow
+LOAD_FF = 5.0           # the main amplifier's outputs each drive a ring start input
+
+
+def log(*a):
+    print(*a, file=sys.stderr, flush=True)
+
+
+def pwl(edges, vdd, tr_ps=EDGE_PS):
+    """PWL from 0 V: a list of (t_rise_ps, t_fall_ps) pulses."""
+    pts = ["0 0"]
+    for tr, tf in edges:
+        pts += [f"{tr:.4f}p 0", f"{tr + tr_ps:.4f}p {vdd}", f"{tf:.4f}p {vdd}", f"{tf + tr_ps:.4f}p 0"]
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def circuit(code, chop, rep_en, ta_en, vdd):
+    """Every deck's circuit, in one fixed order: main time_amp, replica, copy, arbiter.
+
+    The order and the instance names never change, so a mismatch seed gives each instance the
+    same draws in every run of the bench. Only the sources differ between runs.
+    """
+    bits = [(code >> k) & 1 for k in range(CODE_BITS)]
+    lines = [f"Vdd vdd 0 {vdd}",
+             f"Vtaen ta_en 0 {vdd * ta_en}",
+             f"Vrepen rep_en 0 {vdd * rep_en}",
+             f"Vchop chop 0 {vdd * chop}"]
+    lines += [f"Vtc{k} tc{k} 0 {vdd * b}" for k, b in enumerate(bits)]
+    lines += ["Xtamain lead lag ta_en tc0 tc1 tc2 tc3 tc4 tc5 outp outn vdd 0 time_amp",
+              f"Cop outp 0 {LOAD_FF}f",
+              f"Con outn 0 {LOAD_FF}f",
+              "Xtarep ref rep_en chop rep_ya rep_yb rep_q rep_xa rep_xb rep_ra rep_rb ta_up vdd 0 ta_replica",
+              "Xtacpy rep_xa rep_xb vdd tc0 tc1 tc2 tc3 tc4 tc5 rep_ya rep_yb vdd 0 time_amp",
+              "Xtaarb rep_ra rep_rb rep_q rep_qb vdd 0 arbiter_a"]
+    return "\n".join(lines) + "\n"
+
+
+def wr(file, vecs):
+    return [".control", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {file} " + " ".join(vecs), ".endc"]
+
+
+# ---------------------------------------------------------------------------------------------
+# Replica race and the trim
+# ---------------------------------------------------------------------------------------------
+def race(ctx, code, chop):
+    """One race at trim code `code`, chop held: returns (ta_up, t_ra - t_rb in s).
+
+    ta_up is the latched verdict read at the end of the run (1: the arbiter's a input came first).
+    t_ra - t_rb, from the same waveform, is kept for the summary (negative: a first).
+    """
+    vdd = ctx.vdd
+    name = f"race_c{code}_h{chop}"
+    body = circuit(code, chop, 1, 0, vdd)
+    body += "Vlead lead 0 0\nVlag lag 0 0\n"
+    body += f"Vref ref 0 {pwl([(RACE_T_PS, RACE_STOP_PS + 1000)], vdd)}\n"
+    body += "\n".join([f".tran 5p {RACE_STOP_PS}p 0 5p"] +
+                      wr(f"{name}.txt", ["v(ref)", "v(rep_ra)", "v(rep_rb)", "v(rep_q)", "v(ta_up)"]))
+    ctx.run(name, f"ta replica race code {code} chop {chop}", body)
+    w = wave.read_wrdata(ctx.folder / f"{name}.txt", need=["v(rep_ra)", "v(rep_rb)", "v(ta_up)"])
+    h = vdd / 2
+    ra = wave.crossings(w["time"], w["v(rep_ra)"], h, "rise")
+    rb = wave.crossings(w["time"], w["v(rep_rb)"], h, "rise")
+    if len(ra) != 1 or len(rb) != 1:
+        raise wave.WaveformError(f"{name}: race edges ra {len(ra)}, rb {len(rb)}; one each needed")
+    up_end = w["v(ta_up)"][-1]
+    if 0.2 * vdd < up_end < 0.8 * vdd:
+        raise wave.WaveformError(f"{name}: ta_up at {up_end:.3f} V, neither 0 nor 1")
+    clk = wave.crossings(w["time"], w["v(ta_up)"], h, "both")
+    if len(clk) > 1:
+        raise wave.WaveformError(f"{name}: ta_up toggled {len(clk)} times in one race")
+    return int(up_end > h), float(ra[0] - rb[0])
+
+
+def trim(ctx, chop):
+    """6-bit successive approximation on the replica's verdict with chop held.
+
+    chop 0: ta_up = 1 means gain too low, so the trial bit stays (a higher code raises the gain);
+    chop 1: the arbiter's inputs are swapped and ta_up = 1 means gain too high, so the bit goes.
+    Returns (code, [(trial, ta_up, t_ra - t_rb), ...]).
+    """
+    code, steps = 0, []
+    for bit in reversed(range(CODE_BITS)):
+        trial = code | (1 << bit)
+        up, skew = race(ctx, trial, chop)
+        steps.append((trial, up, skew))
+        log(f"  chop {chop} trial {trial:2d}: ta_up {up}, t_ra - t_rb {skew * 1e12:+.2f} ps")
+        if up ^ chop:
+            code = trial
+    return code, steps
+
+
+# ---------------------------------------------------------------------------------------------
+# The main amplifier's gain
+# ---------------------------------------------------------------------------------------------
+def spacings(ctx, code, ta_en, points_ps, name):
+    """Input and output spacings (s) of the main time_amp, one conversion per point.
+
+    A point dt > 0 means lead (inp) first. Both spacings are measured at vdd/2 on the waveform.
+    """
+    vdd = ctx.vdd
+    lead_edges, lag_edges = [], []
+    for k, dt in enumerate(points_ps):
+        base = GAIN_T0_PS + k * GAIN_PERIOD_PS
+        lead_edges.append((base + max(0.0, -dt), base + GAIN_HIGH_PS))
+        lag_edges.append((base + max(0.0, dt), base + GAIN_HIGH_PS))
+    stop = GAIN_T0_PS + len(points_ps) * GAIN_PERIOD_PS
+    body = circuit(code, 0, 0, ta_en, vdd)
+    body += f"Vlead lead 0 {pwl(lead_edges, vdd)}\nVlag lag 0 {pwl(lag_edges, vdd)}\nVref ref 0 0\n"
+    body += "\n".join([f".tran 1p {stop}p 0 2p"] +
+                      wr(f"{name}.txt", ["v(lead)", "v(lag)", "v(outp)", "v(outn)"]))
+    ctx.run(name, f"ta gain code {code} en {ta_en}", body)
+    w = wave.read_wrdata(ctx.folder / f"{name}.txt", need=["v(lead)", "v(lag)", "v(outp)", "v(outn)"])
+    return spacings_from_wave(w, vdd, len(points_ps))
+
+
+def spacings_from_wave(w, vdd, n):
+    """(input spacings, output spacings), lag minus lead, from a gain run's waveform.
+
+    Each of the four signals must rise exactly n times (one a conversion).
+    """
+    h = vdd / 2
+    e = {s: wave.crossings(w["time"], w[f"v({s})"], h, "rise") for s in ("lead", "lag", "outp", "outn")}
+    for s, c in e.items():
+        if len(c) != n:
+            raise wave.WaveformError(f"{s}: {len(c)} rising edges, {n} needed")
+    return e["lag"] - e["lead"], e["outn"] - e["outp"]
+
+
+def gains(din, dout):
+    """Output spacing over input spacing at each point; an input spacing under 1 ps is an error."""
+    din = np.asarray(din, float)
+    if np.any(np.abs(din) < 1e-12):
+        raise wave.WaveformError("input spacing under 1 ps: no gain defined")
+    return list(np.asarray(dout, float) / din)
+
+
+def ta_gain_figures(ctx, points_ps=POINTS_PS):
+    """Trim on the replica (chop 0, chop 1, mean), then the main amplifier's gain at each point."""
+    t0 = time.time()
+    c0, s0 = trim(ctx, 0)
+    c1, s1 = trim(ctx, 1)
+    code = int(np.floor((c0 + c1) / 2 + 0.5))
+    log(f"tdc_ta: {ctx.corner} seed {ctx.seed}: codes chop0 {c0}, chop1 {c1}, applied {code}")
+    din, dout = spacings(ctx, code, 1, points_ps, f"gain_c{code}")
+    g = gains(din, dout)
+    # Offset-free slope from the +/- pairs, for the record (the figure is the per-point ratio).
+    for dt, a, b, gg in zip(points_ps, din, dout, g):
+        log(f"  dt {dt:+6.1f} ps: in {a * 1e12:+8.3f} ps, out {b * 1e12:+9.3f} ps, gain {gg:.4f}")
+    summary = {"corner": ctx.corner, "seed": ctx.seed, "code_chop0": c0, "code_chop1": c1,
+               "code": code, "points_ps": list(points_ps), "din_ps": [x * 1e12 for x in din],
+               "dout_ps": [x * 1e12 for x in dout], "gain": g,
+               "race_chop0": s0, "race_chop1": s1, "seconds": time.time() - t0}
+    (ctx.folder / "ta_summary.json").write_text(json.dumps(summary, indent=1))
+    return g
+
+
+# ---------------------------------------------------------------------------------------------
+# Power: main amplifier converting every cycle, replica racing every cycle, at 100 MHz
+# ---------------------------------------------------------------------------------------------
+POWER_PERIOD_PS = 10000.0
+POWER_CYCLES = 3
+
+
+def ta_power_mw(ctx, code=32):
+    """Mean supply power (mW) of main time_amp, copy, replica and arbiter over the last 2 cycles."""
+    vdd = ctx.vdd
+    P = POWER_PERIOD_PS
+    lead = [(500 + k * P, 500 + k * P + P / 2) for k in range(POWER_CYCLES)]
+    lag = [(550 + k * P, 500 + k * P + P / 2) for k in range(POWER_CYCLES)]
+    ref = [(RACE_T_PS + k * P, RACE_T_PS + k * P + P / 2) for k in range(POWER_CYCLES)]
+    body = circuit(code, 0, 1, 1, vdd)
+    body += (f"Vlead lead 0 {pwl(lead, vdd)}\nVlag lag 0 {pwl(lag, vdd)}\n"
+             f"Vref ref 0 {pwl(ref, vdd)}\n")
+    stop = POWER_CYCLES * P
+    body += "\n".join([f".tran 2p {stop}p 0 5p"] + wr("power.txt", ["v(vdd)", "i(vdd)"]))
+    ctx.run("power", "ta power", body)
+    w = wave.read_wrdata(ctx.folder / "power.txt", need=["v(vdd)", "i(vdd)"])
+    return 1e3 * wave.mean_power(w["time"], w["v(vdd)"], w["i(vdd)"], P * 1e-12, stop * 1e-12)
+
+
+def main():
+    ctx = ngspice.Context(BENCH, CELLS)
+    t0 = time.time()
+    try:
+        g = ta_gain_figures(ctx)
+        p = ta_power_mw(ctx) if not ctx.seed else None
+    except (ngspice.SimError, wave.WaveformError) as e:
+        log(f"tdc_ta: {e}")
+        return 1
+    for x in g:
+        wave.figure("ta_gain", x)
+    if p is not None:
+        wave.figure("ta_power_mw", p)
+    log(f"tdc_ta: {ctx.corner} done in {time.time() - t0:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

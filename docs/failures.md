@@ -54,3 +54,242 @@ Newest last.
 - Figures after the last edit of rtl/ (same commands): filter path 6.8 ns typ, 10.6 ns slow
   (slack -0.8 ns), 5.2 ns fast_1p32V_m40C; TDC-input path 5.2 ns typ, 8.1 ns slow. abc's mapping
   moves these by a few tenths of a ns between equivalent RTL texts.
+
+## arbiter_a: slow resolution in the first cut
+- What failed: a 30 ps input skew took ~300 ps from the later edge to q (typ), with a metastability time constant of ~60 ps.
+- Cause: the hold transistors hung on the metastability filter's node, and that node charges only through the losing grant node, which is pulled up by two 0.6 um PMOS in series; the shared pull-up node also hung on the grant node during the decision.
+- Fix: hold terms gated by the buffered outputs q, qb; pull-up devices gated by a and n2 placed next to the grant node (off during the decision); 1.0 um pull-ups; 2.0 um decision stack. Now 208 ps and tau 52 ps (typ, benches/frontend.py arbiters). arbiter_b got the same changes (187 ps, tau 58 ps).
+
+## prelogic: lag glitch with a short lead/lag delay line
+- What failed: with 0.35 um channels in the lead/lag delay lines (~0.5 ns), a 20 ps ref-first input reached the multiplexer before the sign had switched; lag rose on the ref path and fell again.
+- Cause: the sign arbiter, loaded by the multiplexer's gates, needs ~0.7 ns from the sampled edges to settle for small skews.
+- Fix: 0.5 um channels (line ~0.8 ns), multiplexer gates halved to lighten sign.
+
+## prelogic: lead/lag skew error from input loading
+- What failed: the lead-lag skew came out 2.2 ps short for ref first and 0.2 ps short for div first (typ).
+- Cause: the PFD gate (an and4, different pins for s_ref and s_div) and the sign arbiter hung on the sampling flops' outputs, whose later edge meets a gate or latch that has already switched.
+- Fix: buffers between the flops and the arbiter/PFD gate, and the PFD term as two and2 with swapped pins. Now -1.43 ps (ref first) and -1.06 ps (div first), a mean offset of -0.19 ps.
+
+## ring_counter: runt count clock
+- What failed: a catch-up 175 ps after s1's edge left sample a one count short.
+- Cause: the and3_1 clock gate drove six flop clocks (~20 fF) and rose in ~150 ps; edge cut it to a 0.9 V runt that clocked nothing.
+- Fix: x2 clock gates (and3_2, and2_2).
+
+## ring_counter: N_C capture earlier than the counts
+- What failed: a lap count that changed 0.28 ns before lag's entry was captured as the old count (N_C one short, typ).
+- Cause: the N_C latches closed one NOR delay after f1, but a count changes ~0.25 ns after its own tap (clock gate and flop).
+- Fix: the latches close on f1 delayed by a kit delay cell of about a count's latency; all six lap cases now read right at typ.
+
+## dco_ring: too little tuning range (first cut)
+- Failed: 600 Ohm loads, 15 fF across each stage, 0.5 mA a stage with a 150 uA fixed latch tail ran
+  only 2.7-4.4 GHz at typ (1.6:1 against the 2.2:1 that 1.85-4.1 GHz needs).
+- Cause: the rppd heads made the loads ~640 Ohm, so the swing was 0.41-0.48 V (pairs near
+  saturation), and the latch share a spanned only 0.3-0.6.
+- Fix: 450 Ohm loads, ~0.63 mA a stage, a from 0.05 to 0.61 through current-steering DACs that keep
+  the stage total constant.
+
+## dco_ring: ring stops at fast/-40 C when the latch share is high
+- Failed: at fast/-40 C the ring stopped (the latch held against the pair) at a latch share of
+  0.67 and ran ~3.1 GHz just before, so the bottom could not reach 2.4 GHz; typ still ran at 0.7.
+- Cause: the latch's gain grows at cold and in the fast HBT corner; the oscillation dies abruptly
+  past a ~0.65 share, and the corner spread at a fixed code is ~1.5:1 (fast/-40 against slow/125).
+- Fix: the share is capped at 0.61 (fixed pair tail 250 uA) and the ring slowed by 50 fF across each
+  stage (cap_cmim 5.8 x 5.8 um): fast/-40 C now runs 1.97-5.22 GHz, slow/125 C 1.16-3.71 GHz.
+
+## dco_ring: no fine gain in the top band
+- Failed: with no fixed latch current, band 63 tuned 4.388 to 4.390 GHz over the whole fine code.
+- Cause: with only the fine current (< 17 uA a stage) in the latch, the latch has no effect.
+- Fix: a fixed 30 uA latch tail a stage; band 63 now spans 4.39-4.45 GHz at typ.
+
+## dco bench: frequency drifted 4% during the run
+- Failed: at typ, band 0, the period went from 707 ps to 679 ps over the first 15 ns, so a reading
+  from 3 ns on was ~2% off.
+- Cause: the ring's tail gate line (~2.5 pF of gates) was held by a 50 uA diode (tau ~5 ns), and the
+  emitters' ripple, coupled through the tails' Cgd, moves its mean once the ring oscillates.
+- Fix: the ring's bias diode takes 400 uA (8 units) from the band DAC: the period settles within
+  0.02% by 2 ns, and the bench measures from 2.5 ns.
+
+## dco bench: transient operating point failed at fast/125 C
+- Failed: band 63, fine 255 at fast/125 C: "Transient op failed, timestep too small" (source stepping
+  failed) with the start-up .ic holding ring node p1 at vcc.
+- Cause: p1 at vcc forces zero current in its load; with every latch current at its minimum this
+  state has no nearby solution the stepping finds.
+- Fix: the .ic holds p1 50 mV below vcc (n1 300 mV below); the same code then ran at 5.15 GHz.
+
+## dco: band step and fine gain far from uniform (target missed)
+- Failed: at typ the band step runs from 0.83% (top bands) to 6.6% (band 0 to 1), and K_fine/f from
+  51 to 675 ppm per LSB, against ~1.3% and 80-300 ppm in the plan.
+- Cause: frequency falls ever faster as the latch share nears its lock-up point, and the DACs are
+  linear in current. Overlap holds (67% at typ) because the fine span is a fixed 3.1 band LSBs of
+  current, whatever the local slope.
+- Fix: not done in this cut. A band DAC whose unit shrinks toward the low codes, or fewer steep
+  bands (a lower maximum share with more capacitance) would even the steps; the loop's gain
+  normalisation must cover K_fine of 0.23-1.09 MHz/LSB over all bands meanwhile. Within bands 10-34,
+  which cover 2.4-3.2 GHz at typ, the step is 1.0-2.5% and K_fine/f 136-304 ppm (0.44-0.70 MHz/LSB).
+
+## time_amp: trim current injected at the ramp node
+- What failed: a PMOS current-source trim into each side's precharged node (bench tdc_ta, first
+  sketch) trims only large inputs: the source has no drain-source headroom while the node sits at
+  vdd, so its current is near zero in the first part of the ramp, where the lead side spends small
+  input spacings. Moved to an NMOS current DAC hung on the node through a switch opened by the
+  own input: the switch node floated at code 0 and carried charge from one conversion to the next
+  (+9 ps output offset at 0 ps input right after a +100 ps conversion, -10 ps after -100 ps);
+  resetting it to gnd dumped its ~10 fF into the node at every edge and the gain fell to 1.13.
+- Cause: a trim on a timing node changes that node's charge, not only its current.
+- Fix: the trim is static: a current DAC pulls the dummy branch's gate (vtr) below vdd through
+  rhigh, which sets the dummy's share of the tail and so the gain; no timing node sees it.
+
+## time_amp: dummy-leg trim on the tail node
+- What failed: 63 unit dummy legs (0.15/6 um, gate vdd) on each tail node gave gain 1.38 where the
+  width ratio predicts 2.8, a latency that grew from 0.37 to 0.74 ns over five conversions and
+  +/-2.8 ps of offset that depended on the previous conversion.
+- Cause: ~0.5 pF of on-channel gate capacitance on the tail node: the tail settled over
+  nanoseconds, so the cross branch fed that capacitance instead of taking current from the own
+  branch.
+- Fix: no legs on the tail (static vtr trim, above); tail mirror 2u/0.5u x 2 (small drain).
+
+## time_amp: cross branch switching into the tail in gain-1 mode
+- What failed: with en low, gain 1.17 instead of 1.
+- Cause: the enable switch sat between vdd and the cross device; with it off, the cross device's
+  drain floated high and dumped its charge into the tail when the other input arrived.
+- Fix: the enable switch sits between the cross device and the tail (gain 1.000 to 1.005, typ).
+
+## time_amp: detector level above the tail node
+- What failed: with the branches in weak inversion (wide own, cross and dummy at 0.3 um), the tail
+  sat at 0.56-0.71 V, above the PMOS detector's level (vdd - |Vtp|, ~0.6 V): the nodes settled
+  at the tail's level and the outputs rose only when the inputs fell.
+- Fix: branches in strong inversion (W/L ~1, L 0.5 um), tail near 0.3 V.
+
+## time_amp: gain bent up at small inputs (tail settling)
+- What failed: trimmed to G = 2 at the replica's ~100 ps, the gain read 2.43 at +/-10 ps, 2.33 at
+  +/-30, 2.17 at +/-60 (typ).
+- Cause: a tail node settles within tens of ps after a cross branch opens; the lead side keeps its
+  fast current for that time after the lag arrives, which adds (G - 1) x that time to every output
+  spacing, an offset that looks like gain at small inputs.
+- Fix: a separate, 2.3x stronger cross driver x_a on the same first stage, so each cross branch
+  opens about a settling time before the own branch of the same input; 1.97-2.06 over
+  +/-10..100 ps at code 40 (typ, before trim).
+
+## time_amp: a shared tail with a swapped dummy (tried, dropped)
+- What failed: both own branches on one tail (G = 2 by construction) read 1.30-1.52.
+- Cause: the lead's own branch carries the whole tail current and leaves saturation well above the
+  detector level, so the share no longer sets the current near the decision.
+
+## ta_replica: 2 tau built after the amplifier read 1.75 tau
+- What failed: tau (cell D1, driven by cell D0) measured 122 ps, the two cells after the copy 214 ps.
+- Cause: the copy's output edge is much sharper than a cell's; a buffer's delay depends on its
+  input edge.
+- Fix: one shaping cell on each copy output before the 2 tau cells (and before the lag path), and
+  every cell output loaded by one cell input and two mux pins.
+
+## ta_replica: verdict latched before the race ended
+- What failed: with ta_up latched on ref + 1 ns (the plan's figure), the latch clocked 1.03 ns after
+  ref and the arbiter decided at 1.36 ns: ta_up stayed 0 whatever the gain.
+- Cause: the race passes two cells, a multiplexer, the copy (~0.45 ns), three cells, a multiplexer
+  and the arbiter: ~1.4 ns at typ.
+- Fix: eight delay gates (~2.7 ns at typ, ~4 ns at slow; ref stays high 5 ns).
+
+## tdc_hold: capture pulse too narrow
+- What failed: the hold bank kept its old word after a conversion (typ, benches/frontend.py tdc_hold).
+- Cause: the capture pulse came from a dlygate4sd1 (~0.15 ns) through an and2_1 into two buf_8: it peaked at 0.9 V at the and2 and 0.55 V at the latch gates.
+- Fix: a dlygate4sd2 pulse through an and2_2 (~0.25 ns), and tdc_en (done) taken a further delay cell after the pulse, so the reset it releases cannot clear the counters while the latches are open.
+
+## ring_slow, ring_fast: stages at twice the minimum length were 2.5x too slow
+- What failed: a NAND3-structure stage (start, en, feedback) with header and footer starve devices
+  in every stage, all at L = 0.26 um, ran at 240-300 ps a stage-edge at typ against ~50 ps.
+- Cause: a four-high NMOS stack at twice the minimum length, and the tap loads (an arbiter_a and an
+  arbiter_b input, ~10 fF) on the stage nodes.
+- Fix: NAND2-structure stages at Lmin (the static input, start or en, at the bottom and 8 um wide),
+  one shared header and footer per ring (one edge in flight, so the rails carry a steady current)
+  at 2 x Lmin, and a buffer on each tap: t_s = 55 ps, t_f = 45 ps at typ.
+
+## ring_fast: lag saw 2.3x the load of lead at the start inputs
+- What failed: with every width scaled per ring, ring_fast's start input was 2.3x ring_slow's, so
+  time_amp's lag output was loaded more than its lead output.
+- Cause: the start device scaled with the ring's widths.
+- Fix: the static-input NMOS is 8 um in both rings (start loads equal).
+
+## tdc level: the operating point fails
+- What failed: decks with the rings, the 14 tap arbiters and ring_counter stopped at "Transient op
+  failed, timestep too small".
+- Cause: at rest both rings give every arbiter equal inputs, so half of the latches hold two equal
+  inputs (a metastable solution), and ring_counter's dynamic nodes have no DC path.
+- Fix: .nodeset on the rings' rest state and the arbiters' grant nodes (tdc_core.nodesets) and
+  .option rshunt=1e9 in every deck holding the level.
+
+## tdc level: edgedet stands high after the TDC's reset (open)
+- What failed: the hold run on the level (benches/tdc_core.py hold_ok, typ): edgedet was high at
+  rest after the reset, and tdc_en fired 0.5 ns after ref, before the rings had run.
+- Cause: an inverting ring rests with taps 2, 4, 6 high and 1, 3, 5, 7 low; the A-type arbiters on
+  the high taps and the B-type arbiters on the low taps hold their last grant, which the collapse of
+  both rings into rest (or the start-up) decides in either order, so stale "fast first" grants feed
+  the OR.
+- Fix (not yet made): a clear on the tap arbiters driven by rst_tdc, or edgedet built only from
+  arbiters that decided after lag entered; reported to the lead and the front-end helper.
+
+## outbuf: no output at the slow corner (second cut)
+- Failed: the 51.6%-at-typ outbuf (two self-biased 2u/4u inverters with a cross-coupled pair, then
+  8u/10u and 14u/28u) gave no edges at all at 3.2 GHz at the slow corner (out 0..0.005 V): za swung
+  0.2-0.8 V, the pre-driver 0.3-1.1 V.
+- Cause: at ss, 125 C, 1.14 V the 2u/4u stages could not drive fan-outs of ~3 (the next stage plus
+  the cross-coupled pair) within a half period of 156 ps.
+- Fix: one self-biased chain on the in-phase side only (the other side carries a matched 15 fF
+  load), first two inverters 3u/6u, pre-driver NMOS 9u: duty 52.4 / 49.3 / 49.8% at slow / typ / fast,
+  1.51 / 1.94 / 2.25 mW. The window is narrow at slow: 8u gave 45.3%, 10u left out short of the rail.
+
+## refbuf: 73 ps edge (first cut)
+- Failed: ref's 10-90% edge into 30 fF (plus its 15 fF wire estimate) was 73 ps at typ against 60.
+- Cause: a 3u/6u driver for ~60 fF with its own drain capacitance.
+- Fix: stage 2 2u/4u, driver 6u/12u: 49.6 ps at typ, 36.6 ps at fast; 69.4 ps at slow (the 60 ps
+  budget is a typical-corner figure).
+
+## loop benches: d_cosim hung on a 67-bit input port
+- What failed: the first behavioural loop deck (logic, behavioural TDC and divider in one Icarus
+  model with din[66:0], dout[39:0]) never advanced past time 0: 0.1 ns of transient ran > 2 min.
+- Cause: ngspice 45's Icarus shim carries one 32-bit word a port; a wider port hangs the run (the
+  RTL helper found the same on adpll_cosim, note above).
+- Fix: benches/behav/loop_behav_top.sv takes din as ports of at most 32 bits, high word first
+  (din_x[64], din_hi[63:32], din_lo[31:0]); the deck lists the nodes MSB first. 400 ns then ran in 48 s.
+
+## loop benches: a divider pulse lost on its way out of Icarus
+- What failed: with the behavioural divider counting DCO edges inside the Icarus model, the analog
+  div node missed one whole pulse at cycle 34 of 40 (no divider edge within half a period of the
+  reference edge), though the Icarus side saw and converted that edge (printed conversion).
+- Cause: an output event of d_cosim was dropped when it came with input events at the same time
+  point (not isolated further); a clock that leaves the co-simulation is exposed to it, codes that
+  change once a reference cycle are not.
+- Fix: the behavioural divider became an analog B-source on the behavioural DCO's phase
+  (benches/behav/dco_behav.sp, div_behav); no clock leaves the co-simulation in any loop deck.
+
+## loop benches: fine code unknown for the whole run (Icarus X)
+- What failed: the fine bits sat at the dac_bridge's unknown level (vdd/2) for the whole run; the
+  behavioural DCO read them as 0 and the divider slipped.
+- Cause: dsm2 loads its fraction register from the filter output at reset; at the first reset edge
+  that output is still unknown in Icarus (the integrator is loaded on the same edge), and the
+  accumulators then carry X for ever. Hardware has no X; the simulation does.
+- Fix: the loop decks give the logic two reset edges (preamble reference pulses at 0.5 and 3 ns)
+  before rst_n rises at 5 ns. The RTL could reset the fraction register to 0 instead (reported).
+
+## loop benches: repeated time points in wrdata
+- What failed: millv.wave.read_wrdata rejected the loop run's waveform ("time does not rise").
+- Cause: with XSPICE event nodes, ngspice writes a time point again when events at that instant
+  call for another analog solution (3 repeats in a 14 ns run).
+- Fix: benches/loop.py read_run drops a row whose time is an exact repeat of the previous row's
+  (the last one stands) and leaves every other check to read_wrdata; tests/test_loop.py covers it.
+
+## ring_counter: Gray counters too slow at the slow corner at 1.56 GHz, dynamic count bit
+- What failed: at the slow corner with the slow ring's lap at 640 ps (1.56 GHz, more than its real ~0.9 ns lap there), the Gray counters miscounted from lap 3 on and N_C missed counts (7 wrong samples of 24); in the same run the calibration counter's bit cs0 read 0.75 V, 600 ps after cal ended.
+- Cause: clock gate, kit flop, and4 and xor do not fit in 640 ps at the slow corner; the first toggle cell's output q was a dynamic node.
+- Fix: the calibration toggle cells got a weak keeper on q. The Gray counters are kept and rerun at the slow corner with a 700 ps slow lap (1.3x the slow ring's rate there); see the report for the figure.
+
+## refbuf: 69 ps edge at the slow corner, and ref inverted
+- Failed: the three-inverter first cut gave a 69.4 ps 10-90% edge at slow (target < 60 ps), and ref was
+  the inverse of ref_in, so the loop would have locked to ref_in's falling edge.
+- Cause: one inversion too many for the polarity, and a driver (6u/12u) too weak for ~45 fF at ss/1.14 V/125 C.
+- Fix: four stages tapering by about 3 (2u, 2u, 4u, 8u NMOS; PMOS twice): ref follows ref_in; edge 55.2 ps
+  slow, 39.3 ps typ, 28.5 ps fast (div.run_refbuf at each corner, standalone).
+
+## prelogic: max timer over its limit at the slow corner (open)
+- What failed: the max timer (three kit dlygate4sd3 cells from lead to the sampling flop) measured 1.40 ns at typ and 2.00 ns at the slow corner, against ~1.3 ns and under 1.8 ns (benches/frontend.py prelogic).
+- Cause: the kit delay cells spread by about 1.43x from typ to slow; a timer of plain gate delays cannot stay inside 1.28-1.8 ns at every corner (fast is shorter still, not run).
+- Fix: not yet made. A timer whose delay follows the bias block's current (a current charging a cap_cmim to a threshold) or one counted in slow-ring laps is needed; until then the figure stands as missed.
