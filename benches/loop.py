@@ -239,9 +239,14 @@ def stimulus(vdd, shift, step=STEP_S, invert=True, hold_reset=False):
             f"Vrestart restart 0 PWL(0 {vdd:.4g} {T_RESTART:g} {vdd:.4g} {T_RESTART + 50e-12:g} 0)\n")
 
 
-def dco_start_ic(vcc, path="xadpll.xdco"):
-    """Start the ring off its metastable point, as benches/dco.py does (p1 50 mV under vcc)."""
-    return f".ic v({path}.xring.p1)={vcc - 0.05:.4g} v({path}.xring.n1)={vcc - 0.3:.4g}\n"
+T_KICK = 0.2e-9
+
+
+def dco_start_kick(path="xadpll.xdco"):
+    """Start the ring off its metastable point with a 100 ps, 300 uA current pulse into one
+    stage's output at T_KICK. (benches/dco.py sets .ic on the same nodes instead; in the whole
+    deck that operating point failed: timestep too small at the ring's first transistor.)"""
+    return f"Ikick 0 {path}.xring.p1 PULSE(0 300u {T_KICK:g} 20p 20p 100p)\n"
 
 
 def adpll_instance():
@@ -253,10 +258,13 @@ def adpll_instance():
     return "Xadpll " + " ".join(ports) + " adpll\nCclk_out clk_out 0 100f\n"
 
 
-def probes():
+def probes(extra=()):
     """Vectors written for the measurements."""
     return (["v(ref)", "v(div)"] + [f"v({n})" for n in BUS["fine"] + BUS["e"]]
-            + ["i(vvdd)", "i(vvcc)"])
+            + ["i(vvdd)", "i(vvcc)"] + list(extra))
+
+
+DCO_PROBE = ("v(xadpll.bufp)", "v(xadpll.bufn)")
 
 
 def tran_lines(t_stop, wrfile, vecs, max_step):
@@ -344,15 +352,16 @@ def presets(r_s, tf_over_r, band, fine_real, k_dco):
 
 
 def run_deck(ctx, name, shift, t_stop, vvp, step=STEP_S, hold_reset=False):
+    vecs = probes(DCO_PROBE)
     body = (stimulus(ctx.vdd, shift, step, hold_reset=hold_reset) + adpll_instance()
-            + dco_start_ic(ctx.vcc)
+            + dco_start_kick()
             + cosim_lines(din_map(), dout_map(), 64, 39, vvp, ctx.vdd)
-            + tran_lines(t_stop, f"{name}.txt", probes(), 1.0 / (DCO_STEPS * N_DIV * F_REF)))
+            + tran_lines(t_stop, f"{name}.txt", vecs, 1.0 / (DCO_STEPS * N_DIV * F_REF)))
     t = time.time()
     ctx.run(name, f"* loop: {name}", body, includes=LEVELS)
     dt = time.time() - t
     log(f"{name}: {dt:.0f} s")
-    return read_run(ctx.folder / f"{name}.txt", need=probes()), dt
+    return read_run(ctx.folder / f"{name}.txt", need=vecs), dt
 
 
 ALIGN_CYCLES = 3        # divider periods the open-loop pre-run measures after the first edge
@@ -419,6 +428,8 @@ def main(argv=None):
     vvp = compile_logic(ctx.folder, p)
     w, t_align = run_deck(ctx, "align", 0.0, align_stop(), vvp, hold_reset=True)
     shift, f_meas = align_from(w, ctx.vdd)
+    f_buf = wave.frequency(w["time"], w[DCO_PROBE[0]] - w[DCO_PROBE[1]], 0.0, t_from=T0)
+    log(f"align: DCO at its divider buffer {f_buf / 1e9:.6f} GHz after {T0 * 1e9:g} ns")
     p, fine_loop = refine_preset(p, f_meas, k_dco)
     log(f"align: shift {shift * 1e12:.1f} ps; f = {f_meas / 1e9:.6f} GHz at fine "
         f"{p['INTEG_PRESET'] // 256} in the loop's deck: preset {fine_loop:.3f} "

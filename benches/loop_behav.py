@@ -109,7 +109,7 @@ def presets(ctx, trans):
 def run(ctx, trans, name, shift, t_stop, vvp, max_step, step=loop.STEP_S, hold_reset=False):
     din, dout = maps(trans)
     body = (loop.stimulus(ctx.vdd, shift, step, invert="refbuf" in trans, hold_reset=hold_reset)
-            + block_lines(trans) + (loop.dco_start_ic(ctx.vcc, "xdco") if "dco" in trans else "")
+            + block_lines(trans) + (loop.dco_start_kick("xdco") if "dco" in trans else "")
             + loop.cosim_lines(din, dout, 65, 39, vvp, ctx.vdd)
             + loop.tran_lines(t_stop, f"{name}.txt", loop.probes(), max_step))
     inc = [str(BEHAV / "dco_behav.sp")] if "dco" not in trans else []

@@ -35,8 +35,8 @@ CELLS = ["prelogic", "arbiter_a", "arbiter_b", "ring_slow", "ring_fast", "ring_c
 TSTEP = "10p"          # print step; the solver's own step control follows the ~40 ps edges
 T0_PS = 400.0          # first edge of a run
 EDGE_PS = 30.0         # 0-100% edge of the ideal lead and lag sources
-BISECT_STEPS = 6       # zero_offset_ps: bracket +/-8 ps to 0.25 ps
-BISECT_SPAN_PS = 8.0
+BISECT_STEPS = 8       # zero_offset_ps: bracket +/-40 ps to 0.3 ps
+BISECT_SPAN_PS = 40.0
 
 
 def log(*a):
@@ -375,9 +375,9 @@ def zero_offset_ps(ctx):
     lo, hi = -BISECT_SPAN_PS, BISECT_SPAN_PS
 
     def lag_won(dt):
-        stop = T0_PS + abs(dt) + 260.0
+        stop = T0_PS + abs(dt) + 390.0
         w = run_core(ctx, f"offset_{dt:+.4f}", [(T0_PS, stop + 500)], [(T0_PS + dt, stop + 500)], stop)
-        t_rd = (T0_PS + abs(dt) + 220.0) * 1e-12        # before t1 falls again (stage-edge 8)
+        t_rd = (T0_PS + abs(dt) + 360.0) * 1e-12        # the arbiter has decided (~250 ps), t1 not yet fallen (stage-edge 8)
         return float(np.interp(t_rd, w["time"], w["v(ca1)"])) > ctx.vdd / 2
 
     if not lag_won(lo):

@@ -293,3 +293,13 @@ Newest last.
 - What failed: the max timer (three kit dlygate4sd3 cells from lead to the sampling flop) measured 1.40 ns at typ and 2.00 ns at the slow corner, against ~1.3 ns and under 1.8 ns (benches/frontend.py prelogic).
 - Cause: the kit delay cells spread by about 1.43x from typ to slow; a timer of plain gate delays cannot stay inside 1.28-1.8 ns at every corner (fast is shorter still, not run).
 - Fix: not yet made. A timer whose delay follows the bias block's current (a current charging a cap_cmim to a threshold) or one counted in slow-ring laps is needed; until then the figure stands as missed.
+
+## dco: top bands lose their fine gain at fast/-40 C (band_overlap fails there; open)
+- Failed: the full dco bench at fast/-40 C gives overlap_pct = -100: band 63 spans 5.2188 to
+  5.2186 GHz over the fine code (no fine gain) and bands 58-62 only 2.2% to 0.3% of f; every other
+  adjacent pair overlaps by >= 70%. The 2.4-3.2 GHz bands there (0-15) are not affected.
+- Cause: at cold in the fast corner the ring runs at its ceiling (~5.2 GHz) with the latch near its
+  fixed 30 uA: the latch is back in its flat, gainless end (as in the note on the top band above).
+- Fix: not run yet. A larger fixed latch tail (e.g. 60 uA a stage) moves band 63 out of the flat end;
+  it costs some top frequency (slow/125 C top is 3.71 GHz against 3.4 GHz targeted, 3.2 GHz locked).
+- Rerun (slow corner, 700 ps slow lap, 510 ps fast lap, keeper in place): the same 7 of 24 samples wrong, in the same pattern as at 640 ps (sample a reads 2 and sample b 1 in lap 5). Cause not yet established: the unchanged pattern between 640 and 700 ps points to a fault that is not a plain setup margin (a hold race between the x2 clock gate and the flops' next-state logic is the next suspect). Open.
