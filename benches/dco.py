@@ -25,41 +25,57 @@ from millv.wave import figure
 
 CELLS = ["dco_ring", "band_dac", "fine_dac", "bias"]
 LEVEL = ["spice/dco.sp"]
-T_STOP = 7e-9      # s: run length of a code with no estimate (>= 6 cycles at 1.4 GHz after T_FROM)
-T_FROM = 2.5e-9    # s: measure from here: the ring's bias settles to 0.02% of f by 2 ns (typ, band 0)
-CYCLES = 6.5       # cycles measured for a code with an estimate (>= 5 edges with f 20% below it)
-F_MAX = 6.5e9      # Hz: step for a code with no estimate: 50 steps a cycle at the fastest ring seen
+T_START = 2.5e-9   # s: the ring starts and its bias settles (0.02% of f by 2 ns at typ, band 0)
+T_SETTLE = 1.0e-9  # s: after a code step, before its cycles are counted (see settle check, --settle)
+CYCLES = 12        # cycles counted a code (f from the first to the last rising edge of the window)
+MIN_CYCLES = 8     # fewer rising edges than MIN_CYCLES + 1 in a window: the ring stopped, an error
+F_PRE = 6.5e9      # Hz: step of the pre-pass, 50 steps a cycle at the fastest ring seen (fast/-40 C)
+F_SLOW = 1.0e9     # Hz: segment length of a code with no estimate (below the slowest ring seen)
 STEPS = 50         # time steps a cycle (trap integration)
-MARGIN = 1.1       # the step is a 50th of the cycle at MARGIN x the estimated frequency
-PRE = (0, 8, 16, 24, 32, 40, 48, 56, 63)  # bands of the pre-pass (fine 255) that set each code's step
+MARGIN = 1.15      # a deck's step is a 50th of the cycle at MARGIN x the fastest code it holds
+T_EDGE = 20e-12    # s: rise and fall of a code bit
+PRE = (0, 12, 24, 40, 63)  # bands of the pre-pass (fine 255) that set each code's step and window
+CHUNK = 32         # codes a deck in the full sweep: each deck gets the step its own fastest code needs
 
 
 def bits(value, n):
     return [(value >> k) & 1 for k in range(n)]
 
 
-def body(ctx, codes, tag, f_est=None):
-    """Netlist and control text: one transient and one waveform file per (band, fine) code.
+def segments(codes, f_est=None):
+    """Start and end of each code's window (s): T_START before the first, then per code T_SETTLE
+    and CYCLES cycles at f_est, with 10% to spare; with no estimate, MIN_CYCLES + 1 cycles at F_SLOW."""
+    out, t = [], T_START
+    for i in range(len(codes)):
+        n = 1.1 * CYCLES / f_est[i] if f_est else (MIN_CYCLES + 1) / F_SLOW
+        t1 = t + T_SETTLE + n
+        out.append((t, t1))
+        t = t1
+    return out
 
-    f_est[i] (Hz), when given, sets code i's time step to a 50th of its cycle at MARGIN x f_est[i]
-    and its length to T_FROM + CYCLES cycles."""
+
+def pwl(level_of, segs, vdd):
+    """PWL text of one code bit: level_of[i] (0 or 1) during segment i, edges of T_EDGE at the starts."""
+    pts = [(0.0, vdd * level_of[0])]
+    for i in range(1, len(segs)):
+        if level_of[i] != level_of[i - 1]:
+            t = segs[i][0]
+            pts += [(t, vdd * level_of[i - 1]), (t + T_EDGE, vdd * level_of[i])]
+    return " ".join(f"{t:.6g} {v:.4g}" for t, v in pts)
+
+
+def body(ctx, codes, tag, f_est=None):
+    """Netlist and control text: one transient that steps through the (band, fine) codes.
+
+    Each code bit is a PWL source; code i holds over segments(codes, f_est)[i]. The time step is a
+    STEPS-th of the cycle at MARGIN x the fastest estimate (F_PRE with no estimate)."""
     vdd, vcc = ctx.vdd, ctx.vcc
-    b0, f0 = codes[0]
-    src = [f"Vb{k} b{k} 0 dc {vdd * v}" for k, v in enumerate(bits(b0, 6))]
-    src += [f"Vf{k} f{k} 0 dc {vdd * v}" for k, v in enumerate(bits(f0, 8))]
-    ctrl = []
-    for i, (b, f) in enumerate(codes):
-        for k, v in enumerate(bits(b, 6)):
-            ctrl.append(f"alter vb{k} dc = {vdd * v}")
-        for k, v in enumerate(bits(f, 8)):
-            ctrl.append(f"alter vf{k} dc = {vdd * v}")
-        dt = 1 / (STEPS * (MARGIN * f_est[i] if f_est else F_MAX))
-        stop = T_FROM + CYCLES / f_est[i] if f_est else T_STOP
-        ctrl += [f"tran {dt:.4g} {stop:.4g} 0 {dt:.4g}",
-                 f"wrdata {tag}_{i}.txt v(outp) v(outn) v(bufp) v(bufn) i(vccd) i(vddd)",
-                 "destroy all"]
+    segs = segments(codes, f_est)
+    src = [f"Vb{k} b{k} 0 pwl({pwl([bits(b, 6)[k] for b, _ in codes], segs, vdd)})" for k in range(6)]
+    src += [f"Vf{k} f{k} 0 pwl({pwl([bits(f, 8)[k] for _, f in codes], segs, vdd)})" for k in range(8)]
+    dt = 1 / (STEPS * (MARGIN * max(f_est) if f_est else F_PRE))
+    stop = segs[-1][1]
     nl = "\n".join(src)
-    ct = "\n".join(ctrl)
     return f"""
 * supplies: the DCO's own sources, so that its power is measured apart from the bias block
 Vccd vcc 0 dc {vcc}
@@ -71,6 +87,7 @@ Xbias en ibd ib_div ib_ob ib_tdc vddb vcc 0 bias
 Vsdiv ib_div 0 dc 0.6
 Vsob ib_ob 0 dc 0.6
 Vstdc ib_tdc 0 dc 0.6
+* code bits: {len(codes)} codes, one segment each
 {nl}
 Xdco b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 f7 ibd outp outn bufp bufn vcc vdd 0 dco
 * loads: 20 fF an output for the divider's and the output buffer's coupling capacitors and inputs (estimate)
@@ -78,41 +95,58 @@ Cbp bufp 0 20f
 Cbn bufn 0 20f
 Cop outp 0 20f
 Con outn 0 20f
-* start the ring off its metastable point (p1 at vcc, as first written, failed the transient's
-* operating point at fast/125 C, band 63, fine 255; 50 mV below vcc converges)
+* start the ring off its metastable point (p1 at vcc failed the transient's operating point at
+* fast/125 C, band 63, fine 255; 50 mV below vcc converges)
 .ic v(xdco.xring.p1)={vcc - 0.05:.4g} v(xdco.xring.n1)={vcc - 0.3:.4g}
 .option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-{ct}
+tran {dt:.4g} {stop:.6g} 0 {dt:.4g}
+wrdata {tag}.txt v(outp) v(outn) v(bufp) v(bufn) i(vccd) i(vddd)
 .endc
 """
 
 
-def measure(path, band, fine, vcc, vdd):
-    """Frequency, DCO power and least buffer swing of one code's waveform file.
+def measure_window(w, band, fine, t0, t1, vcc, vdd):
+    """Frequency, DCO power and least buffer swing of one code over [t0 + T_SETTLE, t1].
 
-    Raises WaveformError on a missing or garbled file, or when the ring does not oscillate."""
-    w = wave.read_wrdata(path, need=("v(outp)", "v(outn)", "v(bufp)", "i(vccd)", "i(vddd)"))
+    Raises WaveformError when the ring does not give MIN_CYCLES whole cycles in the window."""
     t = w["time"]
+    ta = t0 + T_SETTLE
+    m = (t >= ta) & (t <= t1)
+    y = w["v(outp)"] - w["v(outn)"]
     try:
-        fr = wave.frequency(t, w["v(outp)"] - w["v(outn)"], 0.0, t_from=T_FROM, min_cycles=4)
+        c = wave.crossings(t[m], y[m], 0.0, "rise")
+        if len(c) < MIN_CYCLES + 1:
+            raise wave.WaveformError(f"{len(c)} rising edges in {ta:g}..{t1:g} s; {MIN_CYCLES + 1} needed")
     except wave.WaveformError as e:
         raise wave.WaveformError(f"band {band} fine {fine}: the ring does not oscillate ({e})") from e
-    m = t >= T_FROM
-    p = (wave.mean_power(t, np.full_like(t, vcc), w["i(vccd)"], T_FROM, t[-1])
-         + wave.mean_power(t, np.full_like(t, vdd), w["i(vddd)"], T_FROM, t[-1]))
+    fr = (len(c) - 1) / (c[-1] - c[0])
+    p = (wave.mean_power(t, np.full_like(t, vcc), w["i(vccd)"], c[0], c[-1])
+         + wave.mean_power(t, np.full_like(t, vdd), w["i(vddd)"], c[0], c[-1]))
     sw = min(np.ptp(w["v(bufp)"][m]), np.ptp(w["v(outp)"][m]))
     return {"band": band, "fine": fine, "f_hz": float(fr), "power_mw": p * 1e3, "swing_mv": float(sw * 1e3)}
 
 
+NEED = ("v(outp)", "v(outn)", "v(bufp)", "i(vccd)", "i(vddd)")
+
+
+def measure(path, band, fine, vcc, vdd):
+    """One code held over a whole waveform file, counted from T_START (its settling) to the end."""
+    w = wave.read_wrdata(path, need=NEED)
+    return measure_window(w, band, fine, T_START - T_SETTLE, w["time"][-1], vcc, vdd)
+
+
 def sweep(ctx, codes, tag="sweep", f_est=None):
-    """Run every (band, fine) code; return a list of dicts with f_hz, power_mw and swing_mv."""
+    """Run the (band, fine) codes in one transient; return a list of dicts with f_hz, power_mw, swing_mv."""
     t0 = time.time()
     ctx.run(tag, f"dco {tag} {ctx.corner} {ctx.temp:g} C", body(ctx, codes, tag, f_est), includes=LEVEL)
-    out = [measure(ctx.folder / f"{tag}_{i}.txt", b, f, ctx.vcc, ctx.vdd)
-           for i, (b, f) in enumerate(codes)]
+    w = wave.read_wrdata(ctx.folder / f"{tag}.txt", need=NEED)
+    if w["time"][-1] < segments(codes, f_est)[-1][1] * (1 - 1e-6):
+        raise wave.WaveformError(f"{tag}: the waveform ends at {w['time'][-1]:g} s, before the last code")
+    out = [measure_window(w, b, f, s0, s1, ctx.vcc, ctx.vdd)
+           for (b, f), (s0, s1) in zip(codes, segments(codes, f_est))]
     print(f"dco: {tag}: {len(codes)} codes in {time.time() - t0:.0f} s", file=sys.stderr)
     return out
 
@@ -120,6 +154,24 @@ def sweep(ctx, codes, tag="sweep", f_est=None):
 def freq(ctx, band, fine):
     """Frequency in Hz at (band, fine) on transistors at ctx's corner."""
     return sweep(ctx, [(band, fine)], tag=f"freq_b{band}_f{fine}")[0]["f_hz"]
+
+
+def full_codes():
+    """Every band at fine 0 and 255, snaking (b0 f0, b0 f255, b1 f255, b1 f0, ...) so that every
+    other step moves only the band code."""
+    return [(b, f) for b in range(64) for f in ((0, 255) if b % 2 == 0 else (255, 0))]
+
+
+def full_sweep(ctx):
+    """The pre-pass (PRE bands at fine 255, one deck), then every band at fine 0 and 255 in decks
+    of CHUNK codes, each code's window set from the pre-pass's interpolated frequency."""
+    pre = sweep(ctx, [(b, 255) for b in PRE], tag="pre")
+    codes = full_codes()
+    est = list(np.interp([b for b, _ in codes], PRE, [r["f_hz"] for r in pre]))
+    rows = []
+    for k in range(0, len(codes), CHUNK):
+        rows += sweep(ctx, codes[k:k + CHUNK], tag=f"sweep{k // CHUNK}", f_est=est[k:k + CHUNK])
+    return rows
 
 
 def figures(rows):
@@ -227,10 +279,7 @@ def main():
             figure(k, v)
         return 0
     t0 = time.time()
-    pre = sweep(ctx, [(b, 255) for b in PRE], tag="pre")
-    codes = [(b, f) for b in range(64) for f in (0, 255)]
-    est = list(np.interp([b for b, _ in codes], PRE, [r["f_hz"] for r in pre]))
-    rows = sweep(ctx, codes, tag="sweep", f_est=est)
+    rows = full_sweep(ctx)
     (ctx.folder / "tuning.json").write_text(json.dumps(
         {"corner": ctx.corner, "temp": ctx.temp, "rows": rows}, indent=1))
     for k, v in figures(rows).items():

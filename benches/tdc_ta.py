@@ -3,15 +3,20 @@
 The trim is the second review's case 5, run on transistors: the replica race (ta_replica, a time_amp
 copy, arbiter_a) decides one bit at a time, a 6-bit successive approximation with chop held at 0,
 then again with chop held at 1; the mean of the two codes (rounded) is applied to the main
-time_amp, whose gain is then measured as output spacing over input spacing at each input point.
+time_amp. The main amplifier then converts the eight input points -100, -60, -30, -10, +10, +30,
++60, +100 ps, and the bench gives
+  ta_gain        the incremental gain over each of the seven segments between adjacent points,
+                 (out[i+1] - out[i]) / (in[i+1] - in[i]), with in and out the measured spacings;
+  ta_offset_ps   the input-referred offset, -intercept / slope of a straight-line fit of out
+                 against in (kept out of the gain, which no longer mixes it in);
+  ta_power_mw    TA, copy and replica at 100 MHz (without a mismatch seed only).
 The main and the copy are separate instances in every deck, in the same order, so under mismatch
 (ctx.seed) they differ independently and each keeps its draws from run to run.
 
     PYTHONPATH=. python3 benches/tdc_ta.py            (CORNER=typ|slow|fast, SEED=k)
 
-prints `ta_gain = x` for each input point and `ta_power_mw = x` (TA, copy and replica at 100 MHz);
-decks, logs, waveforms and a summary (ta_summary.json) stay in the run folder. The TDC bench
-imports ta_gain_figures(ctx).
+Decks, logs, waveforms and a summary (ta_summary.json) stay in the run folder. The TDC bench
+imports ta_gain_figures(ctx) (gains) or ta_figures(ctx) (gains and offset).
 """
 import json
 import sys
@@ -159,32 +164,62 @@ def spacings_from_wave(w, vdd, n):
     return e["lag"] - e["lead"], e["outn"] - e["outp"]
 
 
-def gains(din, dout):
-    """Output spacing over input spacing at each point; an input spacing under 1 ps is an error."""
+def segment_gains(din, dout):
+    """Incremental gain over each segment between adjacent input points.
+
+    Points are taken in the order of their input spacing; segment i gives
+    (out[i+1] - out[i]) / (in[i+1] - in[i]). Adjacent inputs closer than 1 ps are an error.
+    """
     din = np.asarray(din, float)
-    if np.any(np.abs(din) < 1e-12):
-        raise wave.WaveformError("input spacing under 1 ps: no gain defined")
-    return list(np.asarray(dout, float) / din)
+    dout = np.asarray(dout, float)
+    if din.shape != dout.shape or din.size < 2:
+        raise wave.WaveformError(f"need two or more matched points, got {din.size} and {dout.size}")
+    o = np.argsort(din)
+    dx, dy = np.diff(din[o]), np.diff(dout[o])
+    if np.any(dx < 1e-12):
+        raise wave.WaveformError("adjacent input spacings under 1 ps apart: no segment gain")
+    return list(dy / dx)
 
 
-def ta_gain_figures(ctx, points_ps=POINTS_PS):
-    """Trim on the replica (chop 0, chop 1, mean), then the main amplifier's gain at each point."""
+def offset_ps(din, dout):
+    """Input-referred offset (ps) from a straight-line fit of out against in: -intercept / slope."""
+    din = np.asarray(din, float)
+    dout = np.asarray(dout, float)
+    if din.size < 2 or np.ptp(din) < 1e-12:
+        raise wave.WaveformError("offset needs two or more distinct input points")
+    slope, icpt = np.polyfit(din, dout, 1)
+    if slope <= 0:
+        raise wave.WaveformError(f"fitted slope {slope:.3f}: the amplifier does not keep the sign")
+    return float(-icpt / slope * 1e12)
+
+
+def ta_figures(ctx, points_ps=POINTS_PS):
+    """Trim on the replica (chop 0, chop 1, mean), then the main amplifier at each point.
+
+    Returns (segment gains, input-referred offset in ps) of the main time_amp at the applied code.
+    """
     t0 = time.time()
     c0, s0 = trim(ctx, 0)
     c1, s1 = trim(ctx, 1)
     code = int(np.floor((c0 + c1) / 2 + 0.5))
     log(f"tdc_ta: {ctx.corner} seed {ctx.seed}: codes chop0 {c0}, chop1 {c1}, applied {code}")
     din, dout = spacings(ctx, code, 1, points_ps, f"gain_c{code}")
-    g = gains(din, dout)
-    # Offset-free slope from the +/- pairs, for the record (the figure is the per-point ratio).
-    for dt, a, b, gg in zip(points_ps, din, dout, g):
-        log(f"  dt {dt:+6.1f} ps: in {a * 1e12:+8.3f} ps, out {b * 1e12:+9.3f} ps, gain {gg:.4f}")
+    g = segment_gains(din, dout)
+    off = offset_ps(din, dout)
+    for dt, a, b in zip(points_ps, din, dout):
+        log(f"  dt {dt:+6.1f} ps: in {a * 1e12:+8.3f} ps, out {b * 1e12:+9.3f} ps")
+    log(f"  segment gains {' '.join(f'{x:.4f}' for x in g)}; offset {off:+.3f} ps (input-referred)")
     summary = {"corner": ctx.corner, "seed": ctx.seed, "code_chop0": c0, "code_chop1": c1,
                "code": code, "points_ps": list(points_ps), "din_ps": [x * 1e12 for x in din],
-               "dout_ps": [x * 1e12 for x in dout], "gain": g,
+               "dout_ps": [x * 1e12 for x in dout], "segment_gain": g, "offset_ps": off,
                "race_chop0": s0, "race_chop1": s1, "seconds": time.time() - t0}
     (ctx.folder / "ta_summary.json").write_text(json.dumps(summary, indent=1))
-    return g
+    return g, off
+
+
+def ta_gain_figures(ctx, points_ps=POINTS_PS):
+    """The segment gains alone (the TDC bench's figure ta_gain); ta_figures gives the offset too."""
+    return ta_figures(ctx, points_ps)[0]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -215,13 +250,14 @@ def main():
     ctx = ngspice.Context(BENCH, CELLS)
     t0 = time.time()
     try:
-        g = ta_gain_figures(ctx)
+        g, off = ta_figures(ctx)
         p = ta_power_mw(ctx) if not ctx.seed else None
     except (ngspice.SimError, wave.WaveformError) as e:
         log(f"tdc_ta: {e}")
         return 1
     for x in g:
         wave.figure("ta_gain", x)
+    wave.figure("ta_offset_ps", off)
     if p is not None:
         wave.figure("ta_power_mw", p)
     log(f"tdc_ta: {ctx.corner} done in {time.time() - t0:.0f} s")

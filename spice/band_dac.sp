@@ -15,9 +15,9 @@
 * ---- reference: ibias (50 uA) -> NMOS diode -> NMOS mirror -> PMOS diode of 28 units
 XMn0 ibias ibias gnd gnd sg13_lv_nmos w=10u l=1u m=1   ; diode for the 50 uA bias, Vov ~0.15 V
 XMn1 pref  ibias gnd gnd sg13_lv_nmos w=10u l=1u m=1   ; 1:1 copy that feeds the PMOS diode
-XMp0 pref  pref  vdd vdd sg13_lv_pmos w=2u l=2u m=28   ; PMOS diode, 28 units of 1.79 uA; L=2u for matching and flicker
-XMpf ifine pref  vdd vdd sg13_lv_pmos w=2u l=2u m=28   ; 50 uA to the fine DAC's reference diode
-XMpr iring pref  vdd vdd sg13_lv_pmos w=2u l=2u m=224  ; 400 uA to the ring's 8-unit bias diode (its gm settles the tail gate line in ~2 ns)
+XMp0 pref  pref  vdd vdd sg13_lv_pmos w=2u l=2u m=31   ; PMOS diode, 31 units of 1.61 uA; L=2u for matching and flicker; 31 so that 63 band units + 12 standing keep the latch share at b=0 near 0.59
+XMpf ifine pref  vdd vdd sg13_lv_pmos w=2u l=2u m=31   ; 50 uA to the fine DAC's reference diode
+XMpr iring pref  vdd vdd sg13_lv_pmos w=2u l=2u m=248  ; 400 uA to the ring's 8-unit bias diode (its gm settles the tail gate line in ~2 ns)
 
 * ---- control decode: true and complement of each cell's select, from kit cells at vdd
 XIt1 t1  b4 b5 vdd gnd sg13g2_or2_1    ; thermometer t1 = b4 | b5
@@ -37,6 +37,10 @@ XIp5 s5p s5n vdd gnd sg13g2_inv_1
 XIn6 s6n t3 vdd gnd sg13g2_inv_1
 XIp6 s6p s6n vdd gnd sg13g2_inv_1
 
+* ---- standing cells: always on, one into each output
+XMsl bandI  pref vdd vdd sg13_lv_pmos w=2u l=2u m=12   ; 12 units (19 uA) always into the latch diode: fixed latch tail 58 uA a stage
+XMsc bandIc pref vdd vdd sg13_lv_pmos w=2u l=2u m=12   ; 12 units always into the pair diode: keeps it biased at band 0 (fast settling)
+
 * ---- unit cells: PMOS source (units as labelled) and a PMOS switch pair
 * A cell's switch to bandIc is on when its select is 1 (gate = complement low), to bandI when 0.
 XMu0 c0 pref vdd vdd sg13_lv_pmos w=2u l=2u m=1    ; bit 0: 1 unit
@@ -49,16 +53,16 @@ XMu2 c2 pref vdd vdd sg13_lv_pmos w=2u l=2u m=4    ; bit 2: 4 units
 XMa2 bandIc s2n c2 vdd sg13_lv_pmos w=1u l=0.13u   ; switch, as cell 0
 XMb2 bandI  s2p c2 vdd sg13_lv_pmos w=1u l=0.13u   ; switch, as cell 0
 XMu3 c3 pref vdd vdd sg13_lv_pmos w=2u l=2u m=8    ; bit 3: 8 units
-XMa3 bandIc s3n c3 vdd sg13_lv_pmos w=2u l=0.13u   ; switch, twice as wide for 14 uA
+XMa3 bandIc s3n c3 vdd sg13_lv_pmos w=2u l=0.13u   ; switch, twice as wide for 13 uA
 XMb3 bandI  s3p c3 vdd sg13_lv_pmos w=2u l=0.13u   ; switch, as above
 XMu4 c4 pref vdd vdd sg13_lv_pmos w=2u l=2u m=16   ; unary cell t1: 16 units
-XMa4 bandIc s4n c4 vdd sg13_lv_pmos w=4u l=0.13u   ; switch for 29 uA
+XMa4 bandIc s4n c4 vdd sg13_lv_pmos w=4u l=0.13u   ; switch for 26 uA
 XMb4 bandI  s4p c4 vdd sg13_lv_pmos w=4u l=0.13u   ; switch, as above
 XMu5 c5 pref vdd vdd sg13_lv_pmos w=2u l=2u m=16   ; unary cell t2 = b5: 16 units
-XMa5 bandIc s5n c5 vdd sg13_lv_pmos w=4u l=0.13u   ; switch for 29 uA
+XMa5 bandIc s5n c5 vdd sg13_lv_pmos w=4u l=0.13u   ; switch for 26 uA
 XMb5 bandI  s5p c5 vdd sg13_lv_pmos w=4u l=0.13u   ; switch, as above
 XMu6 c6 pref vdd vdd sg13_lv_pmos w=2u l=2u m=16   ; unary cell t3: 16 units
-XMa6 bandIc s6n c6 vdd sg13_lv_pmos w=4u l=0.13u   ; switch for 29 uA
+XMa6 bandIc s6n c6 vdd sg13_lv_pmos w=4u l=0.13u   ; switch for 26 uA
 XMb6 bandI  s6p c6 vdd sg13_lv_pmos w=4u l=0.13u   ; switch, as above
 
 Ccw_pref   pref   gnd 20f   ; estimated wire load, gate line along the 7 cells (~120 um)

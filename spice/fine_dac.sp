@@ -1,7 +1,10 @@
 * fine_dac: 8-bit current-steering fine DAC for the DCO.
 *
 * As the band DAC: every unit cell conducts and its bit steers it to fineIc (bit = 1, faster) or
-* fineI (bit = 0, slower):  fineIc = f * v,  fineI = (255 - f) * v,  v = 50 uA / 128 = 0.39 uA.
+* fineI (bit = 0, slower), and a standing cell of 32 units feeds each output always:
+*   fineIc = (32 + f) * v,  fineI = (287 - f) * v,  v = 50 uA / 128 = 0.39 uA.
+* The standing 12.5 uA keeps the ring's fine diodes biased at codes 0 and 255, where one of them
+* would otherwise carry nothing and settle over tens of nanoseconds after a dither step.
 * The reference iref is a copy of the band DAC's own reference (50 uA), so the fine unit is tied
 * to the band unit: the ring mirrors band current 3:1 and fine current 1:6 per stage, so the
 * fine span is 255 * 0.39 / 6 = 16.6 uA per stage, 3.1 band LSBs (5.36 uA) at every band and corner,
@@ -13,6 +16,9 @@
 XMn0 iref iref gnd gnd sg13_lv_nmos w=10u l=1u m=1     ; diode for the 50 uA reference from the band DAC
 XMn1 pref iref gnd gnd sg13_lv_nmos w=10u l=1u m=1     ; 1:1 copy that feeds the PMOS diode
 XMp0 pref pref vdd vdd sg13_lv_pmos w=1u l=4u m=128    ; PMOS diode, 128 units of 0.39 uA; L=4u: Vov ~0.25 V at 0.39 uA, better matching
+
+XMsl fineI  pref vdd vdd sg13_lv_pmos w=1u l=4u m=32   ; standing 12.5 uA into the latch-side fine diode (settling at code 255)
+XMsc fineIc pref vdd vdd sg13_lv_pmos w=1u l=4u m=32   ; standing 12.5 uA into the pair-side fine diode (settling at code 0)
 
 XIt1 t1  f6 f7 vdd gnd sg13g2_or2_1    ; thermometer t1 = f6 | f7
 XIt3 t3  f6 f7 vdd gnd sg13g2_and2_1   ; thermometer t3 = f6 & f7

@@ -76,14 +76,44 @@ def test_measure_bad_waveform_fails(name):
         dco.measure(CASES / name, 0, 0, vcc=1.5, vdd=1.2)
 
 
-def test_body_sets_codes_and_steps():
+def test_body_steps_codes_by_pwl():
     class Ctx:
         vdd, vcc = 1.2, 1.5
-    text = dco.body(Ctx(), [(5, 0), (40, 255)], "t", f_est=[2e9, 4e9])
-    # band 40 = 0b101000, fine 255: bit 3 and bit 5 of the band high, every fine bit high
-    second = text.split("destroy all")[1]
-    assert "alter vb3 dc = 1.2" in second and "alter vb5 dc = 1.2" in second
-    assert "alter vb0 dc = 0.0" in second
-    assert all(f"alter vf{k} dc = 1.2" in second for k in range(8))
-    assert f"tran {1 / (50 * 1.1 * 4e9):.4g} {2.5e-9 + 6.5 / 4e9:.4g} " in second
-    assert text.count("wrdata") == 2
+    codes = [(5, 0), (40, 255)]
+    text = dco.body(Ctx(), codes, "t", f_est=[2e9, 4e9])
+    segs = dco.segments(codes, [2e9, 4e9])
+    t1 = segs[1][0]
+    assert segs[0][0] == pytest.approx(dco.T_START)
+    assert t1 == pytest.approx(dco.T_START + dco.T_SETTLE + 1.1 * dco.CYCLES / 2e9)
+    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith(("Vb", "Vf"))}
+    # band 5 = 0b000101 -> 40 = 0b101000: b0 falls, b3 rises at t1; b1 stays low throughout
+    assert f"pwl(0 1.2 {t1:.6g} 1.2 {t1 + dco.T_EDGE:.6g} 0)" in lines["Vb0"]
+    assert f"pwl(0 0 {t1:.6g} 0 {t1 + dco.T_EDGE:.6g} 1.2)" in lines["Vb3"]
+    assert "pwl(0 0)" in lines["Vb1"]
+    # fine 0 -> 255: every fine bit rises at t1
+    assert all(f"pwl(0 0 {t1:.6g} 0 {t1 + dco.T_EDGE:.6g} 1.2)" in lines[f"Vf{k}"] for k in range(8))
+    # one transient, its step a STEPS-th of the cycle at MARGIN x the fastest estimate
+    assert f"tran {1 / (dco.STEPS * dco.MARGIN * 4e9):.4g} {segs[1][1]:.6g} " in text
+    assert text.count("wrdata") == 1 and text.count("tran ") == 1
+
+
+def test_full_codes_snake_every_band_both_ends():
+    codes = dco.full_codes()
+    assert sorted(codes) == [(b, f) for b in range(64) for f in (0, 255)]
+    assert codes[:4] == [(0, 0), (0, 255), (1, 255), (1, 0)]
+
+
+def test_measure_windows_of_a_stepped_waveform():
+    # tests/cases/dco_wave_steps.txt (written by tests/cases/dco_make.py): the code's segments at 2.0,
+    # 2.5 and 3.2 GHz; each window is counted from T_SETTLE after its start
+    w = wave.read_wrdata(CASES / "dco_wave_steps.txt", need=dco.NEED)
+    codes = [(1, 0), (1, 255), (2, 255)]
+    segs = dco.segments(codes, [2.0e9, 2.5e9, 3.2e9])
+    got = [dco.measure_window(w, b, f, s0, s1, 1.5, 1.2)["f_hz"] for (b, f), (s0, s1) in zip(codes, segs)]
+    assert got == pytest.approx([2.0e9, 2.5e9, 3.2e9], rel=1e-4)
+
+
+def test_measure_window_stopped_ring_fails():
+    w = wave.read_wrdata(CASES / "dco_wave_stopped.txt", need=dco.NEED)
+    with pytest.raises(wave.WaveformError):
+        dco.measure_window(w, 0, 0, 0.0, w["time"][-1], 1.5, 1.2)

@@ -303,3 +303,9 @@ Newest last.
 - Fix: not run yet. A larger fixed latch tail (e.g. 60 uA a stage) moves band 63 out of the flat end;
   it costs some top frequency (slow/125 C top is 3.71 GHz against 3.4 GHz targeted, 3.2 GHz locked).
 - Rerun (slow corner, 700 ps slow lap, 510 ps fast lap, keeper in place): the same 7 of 24 samples wrong, in the same pattern as at 640 ps (sample a reads 2 and sample b 1 in lap 5). Cause not yet established: the unchanged pattern between 640 and 700 ps points to a fault that is not a plain setup margin (a hold race between the x2 clock gate and the flops' next-state logic is the next suspect). Open.
+
+## prelogic: lead/lag mismatch far over budget (open)
+- What failed: over 10 fixed mismatch seeds at typ, the input-referred offset of the lead/lag paths (half the difference of the ref-first and div-first skew errors at 20 ps) has a sigma of 5.1 ps and a worst sample of 8.7 ps, against a front-end mismatch budget of 5 ps worst.
+- Cause: the two ~0.8 ns delay lines (0.5 um channels, 1-2 um^2 gates) and the kit sampling flops are not matched at this length; the lines are that long because the sign arbiter needs ~0.7 ns to settle.
+- Fix: not yet made. Next: a faster sign decision so the lines can shrink, and larger-area devices in whatever line remains; or move the sampling and delay into one shared path.
+- Same rerun: the calibration counters (toggle cells with the new keeper) read cs = 0 and cf = 0 against 41 and 56 at the slow corner; at typ, before the keeper, they read 41 and 51, both right. Not yet rerun at typ with the keeper; cause open (keeper against the slave at 125 C, or the clear). Open.
