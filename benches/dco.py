@@ -1,7 +1,9 @@
 """Bench `dco`: tuning curves of the DCO on transistors at one corner and temperature.
 
-Runs every band at fine code 0 and 255 in one ngspice deck (one transient a code), with the
-bias block feeding ibias, and prints:
+Runs every band at fine code 0 and 255, with the bias block feeding ibias. One transient steps
+through many codes (each code bit a PWL source): after each step it waits T_SETTLE, then counts
+CYCLES cycles. A pre-pass of PRE bands sets each code's window and each deck's time step; the
+codes go in decks of bands within SPREAD of frequency. Prints:
   f_low_ghz          lowest band, fine 0
   f_high_ghz         highest band, fine 255
   overlap_pct        least overlap of adjacent bands, as a share of the narrower band (negative: a gap)
@@ -10,8 +12,9 @@ bias block feeding ibias, and prints:
   band_step_pct_min/max  f(b+1, 0) / f(b, 0) - 1 over bands (min < 0 would be a non-monotonic band)
   buf_swing_mv_min   least single-ended peak-to-peak swing at bufp and outp
 Importable: sweep(), freq(), tune(), figures() for the loop and model benches.
-Standalone: CORNER=typ TEMP=-40 PYTHONPATH=. python3 benches/dco.py [--ends | --drift]
+Standalone: CORNER=typ TEMP=-40 PYTHONPATH=. python3 benches/dco.py [--ends | --settle | --drift]
   --ends   bands 0, 1, 62, 63 only (a quick check of the range rows; not the signoff figures)
+  --settle how far f is from settled T_SETTLE after the sweep's steps (settle_ppm_max)
   --drift  second review, case 1: drift of f at band 32, fine 128 from -40 to 125 C against the fine span
 """
 import json
@@ -25,17 +28,21 @@ from millv.wave import figure
 
 CELLS = ["dco_ring", "band_dac", "fine_dac", "bias"]
 LEVEL = ["spice/dco.sp"]
-T_START = 2.5e-9   # s: the ring starts and its bias settles (0.02% of f by 2 ns at typ, band 0)
-T_SETTLE = 1.0e-9  # s: after a code step, before its cycles are counted (see settle check, --settle)
-CYCLES = 12        # cycles counted a code (f from the first to the last rising edge of the window)
-MIN_CYCLES = 8     # fewer rising edges than MIN_CYCLES + 1 in a window: the ring stopped, an error
+T_START = 5.0e-9   # s: the ring starts and its bias settles (first code of a deck; with T_SETTLE
+                   # ~200 ppm of f at typ, band 0, where the HBTs' self-heating (tau ~5 ns) lags)
+T_SETTLE = 1.5e-9  # s: after a code step, before its cycles are counted (--settle gives the error
+                   # left in the window; a 1-LSB band step at band 62 settles with tau ~0.8 ns)
+CYCLES = 5         # cycles counted a code (f from the first to the last rising edge of the window)
+MIN_CYCLES = 4     # fewer rising edges than MIN_CYCLES + 1 in a window: the ring stopped, an error
 F_PRE = 6.5e9      # Hz: step of the pre-pass, 50 steps a cycle at the fastest ring seen (fast/-40 C)
 F_SLOW = 1.0e9     # Hz: segment length of a code with no estimate (below the slowest ring seen)
-STEPS = 50         # time steps a cycle (trap integration)
-MARGIN = 1.15      # a deck's step is a 50th of the cycle at MARGIN x the fastest code it holds
+STEPS = 40         # time steps a cycle (trap integration): with MARGIN, 40-44 at every code
+MARGIN = 1.1       # a deck's step is a STEPS-th of the cycle at MARGIN x the fastest code it holds
 T_EDGE = 20e-12    # s: rise and fall of a code bit
-PRE = (0, 12, 24, 40, 63)  # bands of the pre-pass (fine 255) that set each code's step and window
-CHUNK = 32         # codes a deck in the full sweep: each deck gets the step its own fastest code needs
+PRE = (0, 6, 20, 63)  # bands of the pre-pass (fine 255) that set each code's step and window
+FINE0 = 0.85       # estimate of f(b, 0) / f(b, 255) for the windows (0.86 at band 0, typ, is the least)
+SPREAD = 1.3       # a deck of the full sweep holds codes within 1.3:1 of estimated f, so that its
+                   # step (set by its fastest code) oversamples its slowest by at most that
 
 
 def bits(value, n):
@@ -102,7 +109,7 @@ Con outn 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-tran {dt:.4g} {stop:.6g} 0 {dt:.4g}
+tran {dt:.4g} {stop:.9g} 0 {dt:.4g}
 wrdata {tag}.txt v(outp) v(outn) v(bufp) v(bufn) i(vccd) i(vddd)
 .endc
 """
@@ -164,14 +171,29 @@ def full_codes():
 
 def full_sweep(ctx):
     """The pre-pass (PRE bands at fine 255, one deck), then every band at fine 0 and 255 in decks
-    of CHUNK codes, each code's window set from the pre-pass's interpolated frequency."""
+    of whole bands within SPREAD of estimated f, each code's window set from the pre-pass's
+    interpolated frequency."""
     pre = sweep(ctx, [(b, 255) for b in PRE], tag="pre")
     codes = full_codes()
     est = list(np.interp([b for b, _ in codes], PRE, [r["f_hz"] for r in pre]))
+    ranges = decks(est)     # by the fine-255 estimate: a band's pair of codes is not split
+    est = [e * (FINE0 if f == 0 else 1.0) for e, (_, f) in zip(est, codes)]
     rows = []
-    for k in range(0, len(codes), CHUNK):
-        rows += sweep(ctx, codes[k:k + CHUNK], tag=f"sweep{k // CHUNK}", f_est=est[k:k + CHUNK])
+    for k, (a, z) in enumerate(ranges):
+        rows += sweep(ctx, codes[a:z], tag=f"sweep{k}", f_est=est[a:z])
     return rows
+
+
+def decks(est):
+    """(start, stop) index ranges of the full sweep's decks: whole bands (pairs of codes), each
+    deck's estimates within SPREAD of its first."""
+    out, a = [], 0
+    for i in range(2, len(est), 2):
+        if max(est[i], est[i + 1]) > SPREAD * min(est[a:i]):
+            out.append((a, i))
+            a = i
+    out.append((a, len(est)))
+    return out
 
 
 def figures(rows):
@@ -234,7 +256,9 @@ def tune(ctx, f_target):
         raise ValueError(f"{f_target:g} Hz is outside every band near band {lo_b} at {ctx.corner}")
     b, x = pick
     f0 = int(round(min(max(x * 255, 16), 239)))
-    rows = sweep(ctx, [(b, f0 - 16), (b, f0), (b, f0 + 16)], tag="tune_k")
+    # a lead code first, so that all three measured codes follow a small step (the first code
+    # of a deck follows the start-up, whose slow thermal tail would bias K_DCO)
+    rows = sweep(ctx, [(b, f0), (b, f0 - 16), (b, f0), (b, f0 + 16)], tag="tune_k")[1:]
     k = (rows[2]["f_hz"] - rows[0]["f_hz"]) / 32
     if k <= 0:
         raise ValueError(f"band {b}: fine gain {k:g} Hz/LSB is not positive")
@@ -260,12 +284,47 @@ def drift(ctx, band=32, fine=128):
             "fine_span_pct": 100 * (res[27][2]["f_hz"] - res[27][1]["f_hz"]) / f27}
 
 
+def settle_check(ctx, long_cycles=25):
+    """How far f still is from its settled value T_SETTLE after the sweep's steps, in ppm.
+
+    At both ends of the band code, one deck steps as the full sweep does (fine 0 -> 255, then the
+    band up by one) but holds each code for long_cycles; the settled f is the mean of the last 8
+    periods, and the figure is the deviation of the mean period over the sweep's window (T_SETTLE
+    on, CYCLES cycles) from it. Returns the worst deviation over the steps (the first code, which
+    follows the start, is left out)."""
+    global CYCLES
+    worst = 0.0
+    for a, f_guess in ((0, 1.5e9), (62, 4.4e9)):
+        codes = [(a, 0), (a, 255), (a + 1, 255), (a + 1, 0)]
+        keep, CYCLES = CYCLES, long_cycles
+        try:
+            segs = segments(codes, [f_guess] * 4)
+            tag = f"settle{a}"
+            ctx.run(tag, f"dco {tag}", body(ctx, codes, tag, [f_guess] * 4), includes=LEVEL)
+        finally:
+            CYCLES = keep
+        w = wave.read_wrdata(ctx.folder / f"{tag}.txt", need=NEED)
+        c = wave.crossings(w["time"], w["v(outp)"] - w["v(outn)"], 0.0, "rise")
+        for (b, f), (s0, s1) in list(zip(codes, segs))[1:]:
+            cc = c[(c >= s0) & (c <= s1)]
+            if len(cc) < 20:
+                raise wave.WaveformError(f"{tag}: band {b} fine {f}: {len(cc)} edges")
+            settled = np.mean(np.diff(cc[-9:]))
+            win = cc[cc >= s0 + T_SETTLE][:CYCLES + 1]
+            dev = 1e6 * (np.mean(np.diff(win)) / settled - 1)
+            print(f"dco: settle: band {b} fine {f}: {dev:+.0f} ppm of the period", file=sys.stderr)
+            worst = max(worst, abs(dev))
+    return worst
+
+
 def main():
     ctx = ngspice.Context("dco", CELLS)
     if "--ends" in sys.argv:
         # quick check of the range rows: the two lowest and two highest bands at fine 0 and 255
-        codes = [(b, f) for b in (0, 1, 62, 63) for f in (0, 255)]
-        r = {(x["band"], x["fine"]): x["f_hz"] for x in sweep(ctx, codes, tag="ends")}
+        r = {}
+        for a in (0, 62):   # one deck each end: a jump across the bands would need a longer settle
+            codes = [(a, 0), (a, 255), (a + 1, 255), (a + 1, 0)]
+            r.update({(x["band"], x["fine"]): x["f_hz"] for x in sweep(ctx, codes, tag=f"ends{a}")})
         figure("f_low_ghz", r[(0, 0)] / 1e9)
         figure("f_high_ghz", r[(63, 255)] / 1e9)
         for a in (0, 62):
@@ -273,6 +332,9 @@ def main():
             hi = [r[(a, 255)], r[(a + 1, 255)]]
             inter = min(hi) - max(lo)
             figure(f"overlap_b{a}_pct", 100 * inter / min(hi[0] - lo[0], hi[1] - lo[1]))
+        return 0
+    if "--settle" in sys.argv:
+        figure("settle_ppm_max", settle_check(ctx))
         return 0
     if "--drift" in sys.argv:
         for k, v in drift(ctx).items():

@@ -52,7 +52,8 @@ def arbiter_body(kind, dt_ps, wr=None, stop_ps=ARB_STOP_PS):
     lines = [supplies(),
              f"Va a 0 {edge_pwl(ARB_T0_PS, rising)}",
              f"Vb b 0 {edge_pwl(ARB_T0_PS + dt_ps, rising)}",
-             f"X1 a b q qb vdd 0 arbiter_{kind}",
+             (f"X1 a b q qb vdd 0 arbiter_{kind}" if kind == "a"
+              else f"X1 a b 0 vdd q qb vdd 0 arbiter_{kind}"),     # clr low, clrb high: never cleared
              f"Cq q 0 {ARB_LOAD_FF}f",
              f"Cqb qb 0 {ARB_LOAD_FF}f",
              f".tran 0.2p {stop_ps}p 0 0.5p",

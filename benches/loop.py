@@ -4,13 +4,16 @@ Steps, at the corner signoff names (or $CORNER standalone):
   1. measure the TDC step R and T_f/R (tdc_core.measure_r) and the DCO's tuning at 3.2 GHz
      (dco.tune: band, fine code, K_DCO) on the corner's transistors;
   2. preset the logic: band, integrator (Q8.8, within 1/256 LSB of the needed fine code), and the
-     plan's gains for d = 3 (Kp = 0.135, Ki = 0.002 per cycle), converted to fine-code LSB per R/2
+     loop gains for the RTL's delay d = 4 (Kp = 0.118, Ki = 0.0016 per cycle: 3.9 MHz, 0.9 dB;
+     see rtl/adpll_logic.sv), converted to fine-code LSB per R/2
      code of e:  alpha = Kp (R/2) N f_ref^2 / K_DCO,  beta = Ki (R/2) N f_ref^2 / K_DCO
      (a phase error e R/2 seconds moves the next divider edge by Kp e R/2 when the DCO frequency
      moves by Kp e (R/2) f_out f_ref);
-  3. a short run of the whole deck finds where the divider's first edge falls after restart, and
-     the reference edges are placed on it (near lock); then the full run: 40 reference cycles,
-     ref_in's edges 100 ps later from cycle 20 on;
+  3. an open-loop run of the whole deck (logic held in reset, DCO at the preset's integer code,
+     ~4 reference cycles) measures the DCO's frequency through the divider in the loop's own
+     deck and where the divider's edge falls near cycle 0; the integrator preset is refined from
+     that frequency and the reference edges are placed on that divider edge (near lock); then the
+     full run: 40 reference cycles, ref_in's edges 100 ps later from cycle 20 on;
   4. prints locked, static_phase_error_ps, power_mw, power_analog_mw, power_logic_mw and
      pe_cycle_NN (ps) for every cycle.
 
@@ -20,7 +23,6 @@ windows "cycles 10-20" and "35-40" are the half-open spans [10, 20) and [35, 40)
 10..19 and 35..39: the step moves edge 20 and every later edge, so the static window ends
 where the step begins. Power is the mean over the same span (edge 10 to edge 20).
 """
-import os
 import pathlib
 import subprocess
 import sys
@@ -41,7 +43,7 @@ F_REF = 100e6
 N_CYCLES = 40
 STEP_CYCLE = 20         # first reference edge moved by the step
 STEP_S = 100e-12        # reference phase step
-KP, KI = 0.135, 0.002   # the plan's gains for d = 3
+KP, KI = 0.118, 0.0016  # gains for the RTL's loop delay d = 4 (rtl/adpll_logic.sv)
 LOCK_S = 20e-12         # lock window
 WIN_STATIC = (10, 20)   # half-open cycle spans
 WIN_LATE = (35, 40)
@@ -228,10 +230,14 @@ def compile_logic(folder, params, top="adpll_cosim", extra=()):
     return "logic.vvp"
 
 
-def stimulus(vdd, shift, step=STEP_S, invert=True, hold_reset=False):
-    """Supplies, enable, ref_in (inverted for refbuf, whose three stages invert: spice/refbuf.sp),
-    rst_n (held low throughout with hold_reset: the loop open at the preset code) and the
-    divider's restart."""
+REF_INVERT = False      # ref_in as driven: refbuf follows ref_in (four stages, spice/refbuf.sp)
+
+
+def stimulus(vdd, shift, step=STEP_S, invert=None, hold_reset=False):
+    """Supplies, enable, ref_in, rst_n (held low throughout with hold_reset: the loop open at the
+    preset code) and the divider's restart. invert drives ref_in as the complement (the
+    reference's rising edges then come half a period after `edges`), default REF_INVERT."""
+    invert = REF_INVERT if invert is None else invert
     rst = (f"Vrstn rst_n 0 0\n" if hold_reset else
            f"Vrstn rst_n 0 PWL(0 0 {T_RSTN:g} 0 {T_RSTN + 50e-12:g} {vdd:.4g})\n")
     return (f"Vvdd vdd 0 {vdd:.4g}\nVvcc vcc 0 {{vcc}}\nVen en 0 {vdd:.4g}\n"
@@ -336,7 +342,7 @@ def log(*a):
 
 # ---------------------------------------------------------------- the transistor bench
 
-CELLS = ["refbuf", "prelogic", "arbiter_a", "arbiter_b", "ring_slow", "ring_fast", "ring_counter",
+CELLS = ["refbuf", "prelogic", "arbiter_a", "arbiter_b", "arbiter_c", "ring_slow", "ring_fast", "ring_counter",
          "tdc_hold", "time_amp", "ta_replica", "dco_ring", "band_dac", "fine_dac", "cml_div4",
          "cmos_div678", "bias", "outbuf"]
 LEVELS = ["spice/tdc.sp", "spice/dco.sp", "spice/adpll.sp"]
@@ -408,6 +414,13 @@ def main(argv=None):
                     help="working runs: a shorter lock run, timed only (no figures)")
     ap.add_argument("--measured", default=None,
                     help="working runs: 'R_s,tf_over_r,band,fine,k_dco' instead of measuring them")
+    ap.add_argument("--aligned", default=None,
+                    help="working runs: 'shift_s,f_hz' from an earlier align run (skips it)")
+    ap.add_argument("--ref-inverted", action="store_true",
+                    help="working runs: drive ref_in inverted (as an earlier align run did)")
+    ap.add_argument("--stage", choices=["measure", "full"], default="full",
+                    help="measure: stop after measuring R, T_f/R and the DCO's tuning at the corner and "
+                         "print them (no lock figures); full: the whole run")
     a = ap.parse_args(argv)
     import dco
     import tdc_core
@@ -425,27 +438,43 @@ def main(argv=None):
         f"K_DCO = {k_dco / 1e3:.1f} kHz/LSB, alpha = {g['alpha']:.4f}, beta = {g['beta']:.5f}, "
         f"{p} ({t_meas:.0f} s)")
     log(f"measured: {r_s:.6e},{tf_over_r:.6f},{int(band)},{fine_real:.4f},{k_dco:.6e}")
+    if a.stage == "measure":
+        wave.figure("r_ps", r_s * 1e12)
+        wave.figure("tf_over_r", tf_over_r)
+        wave.figure("dco_band", band)
+        wave.figure("dco_fine", fine_real)
+        wave.figure("kdco_khz", k_dco / 1e3)
+        log("loop: --stage measure: the whole-deck align and lock runs were not started, so no lock, "
+            "static phase error or power figure is printed (signoff/pending says why)")
+        return
+    global REF_INVERT
+    REF_INVERT = a.ref_inverted
+    half = T_REF / 2 if REF_INVERT else 0.0   # where the reference's rising edges fall
     vvp = compile_logic(ctx.folder, p)
-    w, t_align = run_deck(ctx, "align", 0.0, align_stop(), vvp, hold_reset=True)
-    shift, f_meas = align_from(w, ctx.vdd)
-    f_buf = wave.frequency(w["time"], w[DCO_PROBE[0]] - w[DCO_PROBE[1]], 0.0, t_from=T0)
-    log(f"align: DCO at its divider buffer {f_buf / 1e9:.6f} GHz after {T0 * 1e9:g} ns")
+    if a.aligned:
+        shift, f_meas = (float(x) for x in a.aligned.split(","))
+        t_align = 0.0
+    else:
+        w, t_align = run_deck(ctx, "align", 0.0, align_stop(), vvp, hold_reset=True)
+        shift, f_meas = align_from(w, ctx.vdd)
+        f_buf = wave.frequency(w["time"], w[DCO_PROBE[0]] - w[DCO_PROBE[1]], 0.0, t_from=T0)
+        log(f"align: DCO at its divider buffer {f_buf / 1e9:.6f} GHz after {T0 * 1e9:g} ns")
     p, fine_loop = refine_preset(p, f_meas, k_dco)
     log(f"align: shift {shift * 1e12:.1f} ps; f = {f_meas / 1e9:.6f} GHz at fine "
         f"{p['INTEG_PRESET'] // 256} in the loop's deck: preset {fine_loop:.3f} "
         f"(dco.tune {fine_real:.3f}) ({t_align:.0f} s)")
     vvp = compile_logic(ctx.folder, p)
     if a.cycles < N_CYCLES:
-        t_stop = T0 + shift + (a.cycles - 1) * T_REF + 1.5e-9
+        t_stop = T0 + shift + half + (a.cycles - 1) * T_REF + 1.5e-9
         w, t_run = run_deck(ctx, f"short{a.cycles}", shift, t_stop, vvp)
         pe, _ = cycle_phase_errors(w["time"], w["v(ref)"], w["v(div)"], ctx.vdd / 2,
-                                   T0 + shift - T_REF / 2, a.cycles)
+                                   T0 + shift + half - T_REF / 2, a.cycles)
         log(f"short run: {a.cycles} cycles ({t_stop * 1e9:.1f} ns) in {t_run:.0f} s; "
             f"phase errors {np.round(pe * 1e12, 2)} ps")
         return
-    t_stop = T0 + shift + (N_CYCLES - 1) * T_REF + STEP_S + 1.5e-9
+    t_stop = T0 + shift + half + (N_CYCLES - 1) * T_REF + STEP_S + 1.5e-9
     w, t_run = run_deck(ctx, "lock", shift, t_stop, vvp)
-    res = analyse(w, ctx.vdd, ctx.vcc, shift)
+    res = analyse(w, ctx.vdd, ctx.vcc, shift + half)
     np.savez(ctx.folder / "lock_summary.npz", pe=res["pe"], fine=res["fine"], e=res["e"],
              ref_edges=res["ref_edges"])
     for k, (pe, fc, e) in enumerate(zip(res["pe"], res["fine"], res["e"])):

@@ -28,7 +28,7 @@ BEHAV = HERE / "behav"
 BLOCKS = ("refbuf", "bias", "dco", "div", "outbuf", "tdc")
 LEAVES = {"refbuf": ["refbuf"], "bias": ["bias"], "dco": ["dco_ring", "band_dac", "fine_dac"],
           "div": ["cml_div4", "cmos_div678"], "outbuf": ["outbuf"],
-          "tdc": ["prelogic", "arbiter_a", "arbiter_b", "ring_slow", "ring_fast", "ring_counter",
+          "tdc": ["prelogic", "arbiter_a", "arbiter_b", "arbiter_c", "ring_slow", "ring_fast", "ring_counter",
                   "tdc_hold", "time_amp", "ta_replica"]}
 LEVELS = {"dco": "spice/dco.sp", "tdc": "spice/tdc.sp"}
 
@@ -108,7 +108,7 @@ def presets(ctx, trans):
 
 def run(ctx, trans, name, shift, t_stop, vvp, max_step, step=loop.STEP_S, hold_reset=False):
     din, dout = maps(trans)
-    body = (loop.stimulus(ctx.vdd, shift, step, invert="refbuf" in trans, hold_reset=hold_reset)
+    body = (loop.stimulus(ctx.vdd, shift, step, hold_reset=hold_reset)
             + block_lines(trans) + (loop.dco_start_kick("xdco") if "dco" in trans else "")
             + loop.cosim_lines(din, dout, 65, 39, vvp, ctx.vdd)
             + loop.tran_lines(t_stop, f"{name}.txt", loop.probes(), max_step))

@@ -10,7 +10,11 @@ Prints, as `name = number` on stdout:
   r_lap_error_pct      |R from lap counts - R direct| / R direct, in %: both rings run together for
                        the window, ring_counter's cs and cf count their laps (DR-4)
   lap_jump_max_steps   the largest jump of the decoded t_in between adjacent inputs (R/2 apart),
-                       in steps R, across three lap boundaries (N_F 1->2, N_F 2->3, N_C 1->2; DR-8)
+                       in steps R, across three boundaries (N_F 1->2, the half-lap 7 t_s where ph
+                       turns on, N_C 1->2 at T_s; DR-8), each word decoded as rtl/tdc_calc.sv does
+  fe_offset_ps         input time at which the verdict changes sign (tdc_core.zero_offset_ps: the
+                       rings' first stages and the tap arbiters; prelogic, the sign arbiter and the
+                       TA path are not in its deck yet)
   hold_ok              1 when tdc_hold's outputs still carry the conversion after the TDC's reset
                        has cleared rings, arbiters and counters (DR-1)
 Everything else goes to stderr and to files in the run folder. A figure that cannot be measured
@@ -93,13 +97,22 @@ def main():
             raise wave.WaveformError("no direct R for the sweep")
         sweep = tdc_core.lap_sweep(ctx, r, 14 * t_f, 14 * t_s, points=3)
         for label, rows in sweep.items():
-            for dt, n_c, n_f, th, dec in rows:
-                log(f"tdc: {label}: t_in {dt:7.2f} ps -> N_C {n_c} N_F {n_f} TH {th:2d} -> {dec:7.2f} ps")
+            for dt, ph, th, dec in rows:
+                log(f"tdc: {label}: t_in {dt:7.2f} ps -> ph {ph} flags {th} -> {dec:7.2f} ps")
         wave.figure("lap_jump_max_steps", tdc_core.jump_steps(sweep, r))
     except Exception:
         log(traceback.format_exc())
         failed.append("lap_jump_max_steps")
     log(f"tdc: lap_jump_max_steps {time.time() - t:.0f} s")
+
+    # offset of the front end (the core deck's part of it)
+    t = time.time()
+    try:
+        wave.figure("fe_offset_ps", tdc_core.zero_offset_ps(ctx))
+    except Exception:
+        log(traceback.format_exc())
+        failed.append("fe_offset_ps")
+    log(f"tdc: fe_offset_ps {time.time() - t:.0f} s")
 
     # hold after the TDC's own reset (DR-1)
     t = time.time()

@@ -30,7 +30,7 @@ import numpy as np
 from millv import ngspice, wave
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-CELLS = ["prelogic", "arbiter_a", "arbiter_b", "ring_slow", "ring_fast", "ring_counter", "tdc_hold",
+CELLS = ["prelogic", "arbiter_a", "arbiter_c", "arbiter_b", "ring_slow", "ring_fast", "ring_counter", "tdc_hold",
          "time_amp", "ta_replica", "bias"]
 TSTEP = "10p"          # print step; the solver's own step control follows the ~40 ps edges
 T0_PS = 400.0          # first edge of a run
@@ -75,7 +75,8 @@ def core_lines(lead_pwl, lag_pwl, rst_pwl="0", cal="0"):
     """Ideal lead and lag into the rings, the 14 tap arbiters and ring_counter, wired as in
     spice/tdc.sp. Stand-ins while their leaves are missing or in flux (bench only, never in
     spice/): lead and lag come from ideal sources straight into the rings' start inputs (time_amp
-    and prelogic not in this deck), and edgedet is an ideal OR of the 14 catch-up outputs.
+    and prelogic not in this deck; ring_counter's lead and lag take the same sources), edgedet is an
+    ideal OR of the 14 catch-up outputs and run its complement (tdc_hold's gates), held high in cal.
     ibias: one 50 uA source shared by both rings, as the level wires the TDC's one bias output.
     """
     c_all = " ".join(f"v(ca{k})" for k in range(1, 8)) + " " + " ".join(f"v(cb{k})" for k in range(1, 8))
@@ -86,16 +87,20 @@ def core_lines(lead_pwl, lag_pwl, rst_pwl="0", cal="0"):
            f"Vrst rst 0 {rst_pwl}",
            f"Vcal cal 0 {cal}",
            "Ven en 0 {vdd}",
-           "Xrs lead_t en ib s1 s2 s3 s4 s5 s6 s7 vdd 0 ring_slow",
-           "Xrf lag_t en ib f1 f2 f3 f4 f5 f6 f7 vdd 0 ring_fast"]
+           "Xrs lead_t en run lag_t ph ib s1 s2 s3 s4 s5 s6 s7 sr1 sr2 hs hfs clr clrb vdd 0 ring_slow",
+           "Xrf lag_t en run lead_t 0 ib f1 f2 f3 f4 f5 f6 f7 fr1 fr2 hsf hf clrf clrbf vdd 0 ring_fast",
+           "Xph hs hf ph phn vdd 0 arbiter_a"]
     for k in range(1, 8):
-        out.append(f"Xa{k} s{k} f{k} wa{k} ca{k} vdd 0 arbiter_a")
-        out.append(f"Xb{k} s{k} f{k} wb{k} cb{k} vdd 0 arbiter_b")
-    # edgedet stand-in: OR of the catch-up outputs, 30 ps edges
+        out.append(f"Xa{k} s{k} f{k} clr clrb wa{k} ca{k} vdd 0 arbiter_c")
+        out.append(f"Xb{k} s{k} f{k} clr clrb wb{k} cb{k} vdd 0 arbiter_b")
+    # edgedet stand-in: OR of the catch-up outputs, 30 ps edges; run = NOT edge unless cal
     out.append(f"Bedge edge_i 0 V = {{vdd}} / 2 * (1 + tanh(40 * (({c_all.replace(' ', ' + ')}) - {{vdd}} / 2)))")
     out.append("Redge edge_i edge 1k")
     out.append("Cedge edge 0 20f")
-    out.append("Xcnt s1 s2 f1 f2 edge rst cal " + " ".join(f"{b}{i}" for b in ("nca", "ncb", "nfa", "nfb")
+    out.append("Brun run_i 0 V = max(v(cal), {vdd} - v(edge))")
+    out.append("Rrun run_i run 1k")
+    out.append("Crun run 0 20f")
+    out.append("Xcnt sr1 sr2 fr1 fr2 edge rst cal lead_t lag_t " + " ".join(f"{b}{i}" for b in ("nca", "ncb", "nfa", "nfb")
                                                           for i in range(5))
                + " " + " ".join(f"cs{i}" for i in range(12)) + " " + " ".join(f"cf{i}" for i in range(12))
                + " vdd 0 ring_counter")
@@ -103,18 +108,29 @@ def core_lines(lead_pwl, lag_pwl, rst_pwl="0", cal="0"):
 
 
 def nodesets(vdd, prefix=""):
-    """Initial guesses for the operating point: the rings' rest state and the tap arbiters' held
-    grant (slow first). At rest both rings present equal levels to every arbiter, so a latch holding
-    both inputs high (A-type) or low (B-type) has a metastable solution that Newton does not leave;
-    without these guesses the operating point fails."""
+    """Initial guesses for the operating point: both rings at rest (start low: n1 = 1, n2 = 0, ...,
+    n7 = 1), their tap cells passing NOT n (ph = 0), and the tap arbiters as the clear leaves them
+    (lag low holds clr high): an arbiter whose inputs both stand at its active level (A-type on the
+    taps 2, 4, 6, B-type on 1, 3, 5, 7) holds the slow-first grant, the others are idle. Without the
+    guesses Newton needs gmin and source stepping (whose warnings void a run)."""
     ns = []
     for r, t in (("xrs", "s"), ("xrf", "f")):
+        ns += [f"v({prefix}{r}.phb)={vdd}", f"v({prefix}{r}.runb)=0", f"v({prefix}{r}.hfa)={vdd}",
+               f"v({prefix}{r}.hfk)=0", f"v({prefix}{r}.stb)={vdd}"]
         for k in range(1, 8):
             hi = k % 2 == 1
-            ns += [f"v({prefix}{r}.n{k})={vdd if hi else 0}", f"v({prefix}{t}{k})={0 if hi else vdd}"]
+            n = vdd if hi else 0
+            ns += [f"v({prefix}{r}.n{k})={n}", f"v({prefix}{r}.m{k})={n}", f"v({prefix}{t}{k})={vdd - n}"]
+            if k > 2:
+                ns.append(f"v({prefix}{r}.u{k})={vdd - n}")
     for k in range(1, 8):
-        ns += [f"v({prefix}xa{k}.n1)=0", f"v({prefix}xa{k}.n2)={vdd}",
-               f"v({prefix}xb{k}.m1)={vdd}", f"v({prefix}xb{k}.m2)=0"]
+        if k % 2 == 1:      # taps low at rest: A idle, B holds the slow grant
+            ns += [f"v({prefix}xa{k}.n1)={vdd}", f"v({prefix}xa{k}.n2)={vdd}",
+                   f"v({prefix}xb{k}.m1)={vdd}", f"v({prefix}xb{k}.m2)=0"]
+        else:               # taps high at rest: A holds the slow grant, B idle
+            ns += [f"v({prefix}xa{k}.n1)=0", f"v({prefix}xa{k}.n2)={vdd}",
+                   f"v({prefix}xb{k}.m1)=0", f"v({prefix}xb{k}.m2)=0"]
+    ns += [f"v({prefix}xph.n1)={vdd}", f"v({prefix}xph.n2)={vdd}"]    # the half-lap race, idle at rest
     return ".nodeset " + " ".join(ns)
 
 
@@ -123,6 +139,7 @@ def core_vectors():
     v += [f"v(ca{k})" for k in range(1, 8)] + [f"v(cb{k})" for k in range(1, 8)]
     v += [f"v({b}{i})" for b in ("nca", "ncb", "nfa", "nfb") for i in range(5)]
     v += [f"v(cs{i})" for i in range(12)] + [f"v(cf{i})" for i in range(12)]
+    v += ["v(ph)", "v(clr)", "v(run)", "v(sr1)", "v(sr2)", "v(fr1)", "v(hs)", "v(hf)"]
     return v
 
 
@@ -133,7 +150,7 @@ def run_core(ctx, name, lead_edges, lag_edges, t_stop_ps, rst_edges=((0.0, 250.0
     # and ring_counter's dynamic nodes float, so Newton fails without help: initial guesses for
     # the rings and arbiters (nodesets) and 1 GOhm from every node to ground (rshunt, ~1 nA a
     # node, nothing against the ~10 uA edges of the dynamic nodes over a few ns).
-    body += [".option rshunt=1e9", nodesets(ctx.vdd), f".tran {TSTEP} {t_stop_ps:.1f}p",
+    body += [".option rshunt=1e8", nodesets(ctx.vdd), f".tran {TSTEP} {t_stop_ps:.1f}p",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {name}.txt " + " ".join(core_vectors()), ".endc"]
     ctx.run(name, f"tdc core: {name}", "\n".join(body))
@@ -226,7 +243,8 @@ def two_edge(ctx, name="two_edge", dt_ps=None):
     """Lead at T0, lag dt later, both held high: returns (slow edges, fast edges, vdd)."""
     dt = 400.0 if dt_ps is None else dt_ps
     stop = T0_PS + dt + 3300.0
-    w = run_core(ctx, name, [(T0_PS, stop + 1000)], [(T0_PS + dt, stop + 1000)], stop)
+    # cal high keeps the taps running (no freeze at the catch-up), as in the ring calibration
+    w = run_core(ctx, name, [(T0_PS, stop + 1000)], [(T0_PS + dt, stop + 1000)], stop, cal="{vdd}")
     es = stage_edges(w, "slow", ctx.vdd, T0_PS * 1e-12, stop * 1e-12)
     ef = stage_edges(w, "fast", ctx.vdd, T0_PS * 1e-12, stop * 1e-12)
     return es, ef, w
@@ -305,30 +323,42 @@ def r_from_laps(ctx, window_ns=12.0):
 # ---------------------------------------------------------------------------------------------
 # Lap-boundary sweep
 # ---------------------------------------------------------------------------------------------
+def core_word(w, t_rd, vdd):
+    """The word the hold bank would take at t_rd from a core deck: th by the fast stage-edges'
+    arbiters, the Gray counts and ph (on nca4), as dict of bits named as HELD."""
+    word = {}
+    for e in range(1, 15):
+        k, ab = edge_arb(e)
+        word[f"th{14 - e}"] = int(float(np.interp(t_rd, w["time"], w[f"v(c{ab}{k})"])) > vdd / 2)
+    for name in ("nca", "ncb", "nfa", "nfb"):
+        g = bits(w, name, 5, t_rd, vdd)
+        for i in range(5):
+            word[f"{name}{i}"] = (g >> i) & 1
+    word["nca4"] = int(float(np.interp(t_rd, w["time"], w["v(ph)"])) > vdd / 2)
+    word["sgn"], word["maxf"] = 1, 0
+    return word
+
+
 def lap_sweep(ctx, r, t_f_lap, t_s_lap, points=5):
-    """Decoded t_in for inputs stepped by R/2 across three lap boundaries: N_F 1->2 (t_in ~ 14 R),
-    N_F 2->3 (~ 28 R) and N_C 1->2 (~ T_s). Conversions follow one another in one run, each given
-    the time to its catch-up plus 300 ps, then ring_counter's reset and 300 ps of rest.
-    TH comes from the first tap arbiter to report the catch-up; N_C and N_F from ring_counter's Gray
-    samples read 250 ps after edgedet, sample b when TH >= 7, else a (the contract's rule).
-    Returns {boundary: [(t_in_ps, n_c, n_f, th, decoded_ps)]}."""
+    """Decoded t_in for inputs stepped by R/2 across three boundaries: N_F 1->2 (t_in ~ 14 R),
+    the half-lap (ph 0->1, t_in ~ 7 t_s) and N_C 1->2 (~ T_s). Conversions follow one another in
+    one core run, each given 2.6 ns after lag (the longest catch-up at the slow corner's rates is
+    about half a lap of gap: 7 t_s t_f / R), then 1.3 ns of rest (the clear, the rings' collapse).
+    Each word is read 300 ps after edgedet and decoded as rtl/tdc_calc.sv decodes it.
+    Returns {boundary: [(t_in_ps, ph, j_run, decoded_ps)]}."""
     rp = r * 1e12
-    t_s = t_s_lap * 1e12 / 14
-    t_f = t_f_lap * 1e12 / 14
-    centres = [("nf_1_2", 14 * rp), ("nf_2_3", 28 * rp), ("nc_1_2", t_s_lap * 1e12)]
+    centres = [("nf_1_2", 14 * rp), ("half_lap", t_s_lap * 1e12 / 2), ("nc_1_2", t_s_lap * 1e12)]
     plan = []
     t = T0_PS
     for label, c in centres:
         for i in range(points):
             dt = c + (i - (points - 1) / 2) * rp / 2
-            n_c = int(dt // (t_s_lap * 1e12)) + 1
-            resid = dt - (n_c - 1) * t_s_lap * 1e12
-            busy = dt + (resid / rp + 4) * t_f + 600.0
+            busy = dt + 2600.0
             plan.append((label, dt, t, t + busy))
-            t += busy + 500.0
+            t += busy + 1300.0
     lead = [(t0, t1) for _, _, t0, t1 in plan]
     lag = [(t0 + dt, t1) for _, dt, t0, t1 in plan]
-    rst = [(0.0, 250.0)] + [(t1 + 100.0, t1 + 300.0) for _, _, _, t1 in plan]
+    rst = [(0.0, 250.0)] + [(t1 + 100.0, t1 + 400.0) for _, _, _, t1 in plan]
     w = run_core(ctx, "lap_sweep", lead, lag, t + 100.0, rst_edges=rst)
     e_rise = wave.crossings(w["time"], w["v(edge)"], ctx.vdd / 2, "rise")
     out = {}
@@ -336,19 +366,12 @@ def lap_sweep(ctx, r, t_f_lap, t_s_lap, points=5):
         ee = e_rise[(e_rise > t0 * 1e-12) & (e_rise < t1 * 1e-12)]
         if len(ee) != 1:
             raise wave.WaveformError(f"lap sweep: {len(ee)} edgedet rises in the slot of t_in {dt:.1f} ps")
-        t_rd = ee[0] + 250e-12
-        if t_rd > (t1 - 20.0) * 1e-12:
-            raise wave.WaveformError(f"lap sweep: t_in {dt:.1f} ps: catch-up too late in its slot")
-        _, e = catch_up(w, ctx.vdd, t0 * 1e-12, t1 * 1e-12)
-        th = 14 - e
-        side = "b" if th >= 7 else "a"
-        n_c = gray_to_bin(bits(w, f"nc{side}", 5, t_rd, ctx.vdd))
-        n_f = gray_to_bin(bits(w, f"nf{side}", 5, t_rd, ctx.vdd))
-        ref = conversion(w, ctx.vdd, t0 * 1e-12, t1 * 1e-12)
-        if ref != (n_c, n_f, th):
-            log(f"lap sweep: t_in {dt:.2f} ps: counters read N_C {n_c} N_F {n_f}, taps give {ref[:2]}")
-        dec = decode(n_c, n_f, th, r, t_f_lap)
-        out.setdefault(label, []).append((dt, n_c, n_f, th, dec * 1e12))
+        word = core_word(w, ee[0] + 300e-12, ctx.vdd)
+        dec = decode_held(word, r, t_f_lap)
+        if dec is None:
+            raise wave.WaveformError(f"lap sweep: t_in {dt:.1f} ps: no run of catch-up flags")
+        th = "".join(str(word[f"th{14 - e}"]) for e in range(1, 15))
+        out.setdefault(label, []).append((dt, word["nca4"], th, dec * 1e12))
     return out
 
 
@@ -356,7 +379,7 @@ def jump_steps(sweep, r):
     """Largest jump of the decoded t_in between adjacent inputs of a boundary's sweep, in steps R."""
     worst = 0.0
     for rows in sweep.values():
-        d = np.array([row[4] for row in rows])
+        d = np.array([row[-1] for row in rows])
         worst = max(worst, float(np.max(np.abs(np.diff(d)))) / (r * 1e12))
     return worst
 
@@ -375,9 +398,9 @@ def zero_offset_ps(ctx):
     lo, hi = -BISECT_SPAN_PS, BISECT_SPAN_PS
 
     def lag_won(dt):
-        stop = T0_PS + abs(dt) + 390.0
+        stop = T0_PS + abs(dt) + 700.0
         w = run_core(ctx, f"offset_{dt:+.4f}", [(T0_PS, stop + 500)], [(T0_PS + dt, stop + 500)], stop)
-        t_rd = (T0_PS + abs(dt) + 360.0) * 1e-12        # the arbiter has decided (~250 ps), t1 not yet fallen (stage-edge 8)
+        t_rd = (T0_PS + abs(dt) + 650.0) * 1e-12        # taps ~180 ps, the decision ~250 ps; the freeze holds it
         return float(np.interp(t_rd, w["time"], w["v(ca1)"])) > ctx.vdd / 2
 
     if not lag_won(lo):
@@ -419,7 +442,7 @@ def device_count():
 # ---------------------------------------------------------------------------------------------
 # Hold after the TDC's own reset (DR-1), on the level spice/tdc.sp
 # ---------------------------------------------------------------------------------------------
-LEVEL_CELLS = ["prelogic", "arbiter_a", "arbiter_b", "ring_slow", "ring_fast", "ring_counter",
+LEVEL_CELLS = ["prelogic", "arbiter_a", "arbiter_c", "arbiter_b", "ring_slow", "ring_fast", "ring_counter",
                "tdc_hold", "time_amp", "ta_replica"]
 HELD = ([f"{b}{i}" for b in ("nca", "ncb", "nfa", "nfb") for i in range(5)]
         + [f"th{i}" for i in range(14)] + ["sgn", "maxf"])
@@ -459,7 +482,7 @@ def hold_ok(ctx, lead_ps=100.0):
             "Vz z 0 0", "Rtaup ta_up 0 1meg",
             "Xtdc " + " ".join(level_ports()).replace(" cal ta_en chop rep_en tc0 tc1 tc2 tc3 tc4 tc5 ",
                                                        " z z z z z z z z z z ") + " tdc",
-            ".option rshunt=1e9", nodesets(ctx.vdd, "xtdc."),
+            ".option rshunt=1e8", nodesets(ctx.vdd, "xtdc."),
             ".tran 10p 11n",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
             "wrdata hold.txt " + " ".join(f"v({n})" for n in HELD + ["valid"])
@@ -492,3 +515,86 @@ def hold_ok(ctx, lead_ps=100.0):
     log(f"hold: tdc_en at {en[0] * 1e9:.3f} ns; held TH (ones) {th}, N_F a/b {nf}, N_C a/b {nc}; "
         + "; ".join(f"{k}: {'yes' if c else 'NO'}" for k, c in checks.items()))
     return 1.0 if all(checks.values()) else 0.0
+
+
+# ---------------------------------------------------------------------------------------------
+# Conversions on the level, and the held word decoded as rtl/tdc_calc.sv decodes it
+# ---------------------------------------------------------------------------------------------
+def decode_held(word, r, t_f_lap):
+    """|t_in| in seconds from one held word (dict of 0/1 bits named as HELD), exactly as
+    rtl/tdc_calc.sv forms raw (before its rounding to R/2): None when th holds no run of flags.
+    nca4 is the half-lap bit ph."""
+    f = [word[f"th{14 - e}"] for e in range(1, 15)]            # f[e - 1]: flag of fast stage-edge e
+    starts = [e for e in range(1, 15) if f[e - 1] and not f[(e - 2) % 14]]
+    if not starts:
+        return None
+    two = [e for e in starts if f[e % 14]]
+    j = (two or starts)[0]
+    ph = word["nca4"]
+    j_s = j + 7 * ph
+    j_s = j_s - 14 if j_s > 14 else j_s
+    length = sum(f)
+
+    def count(name, n):
+        return gray_to_bin(sum(word[f"{name}{i}"] << i for i in range(n)))
+
+    nf_a, nf_b = count("nfa", 5), count("nfb", 5)
+    nc_a, nc_b = count("nca", 4), count("ncb", 5)
+    n_f = nf_a if (j_s >= 2 and j_s + length <= 13) else nf_b - (1 if j_s >= 9 else 0)
+    n_c = nc_a if ph else nc_b
+    return (14 * n_f - 14 + j_s) * r + t_f_lap * (n_c - 1) + ph * t_f_lap / 2
+
+
+def tf_code(r, t_f_lap):
+    """T_f / R as the logic's 8.8 register (hex)."""
+    return f"{int(round(t_f_lap / r * 256)) & 0xffff:04x}"
+
+
+def level_convert(ctx, name, dts_ps, period_ns=10.0, t0_ns=1.0):
+    """One conversion a reference cycle on the level spice/tdc.sp: ref rises at t0 + k period, div
+    dt later (dt < 0: div first), both fall half a period later (the NOR x PFD x done reset
+    follows). Middle mode (ta_en low), no calibration. Returns, per conversion, the held word
+    (dict of bits, read 0.1 ns before the next ref edge) and whether valid toggled for it."""
+    v = "{vdd}"
+    ref, div = ["0 0"], ["0 0"]
+    for k, dt in enumerate(dts_ps):
+        tr = (t0_ns + k * period_ns) * 1e3
+        for pts, t in ((ref, tr), (div, tr + dt)):
+            pts += [f"{t:.3f}p 0", f"{t + 30:.3f}p {v}", f"{t + period_ns * 500:.3f}p {v}",
+                    f"{t + period_ns * 500 + 30:.3f}p 0"]
+    t_stop = (t0_ns + len(dts_ps) * period_ns) * 1e3
+    vecs = [f"v({n})" for n in HELD + ["valid"]] + ["v(xtdc.tdc_en)", "v(xtdc.edgedet)", "v(xtdc.clr)",
+                                                    "v(xtdc.run)", "v(xtdc.lead_t)", "v(xtdc.lag_t)"]
+    body = [level_text(), "Vdd vdd 0 {vdd}", "Iib vdd ib 50u",
+            f"Vref ref 0 PWL({' '.join(ref)})", f"Vdiv div 0 PWL({' '.join(div)})",
+            f"Vrstn rst_n 0 PWL(0 0 200p 0 230p {v})", "Vz z 0 0", "Rtaup ta_up 0 1meg",
+            "Xtdc " + " ".join(level_ports()).replace(" cal ta_en chop rep_en tc0 tc1 tc2 tc3 tc4 tc5 ",
+                                                       " z z z z z z z z z z ") + " tdc",
+            ".option rshunt=1e8", nodesets(ctx.vdd, "xtdc."), f".tran 10p {t_stop:.0f}p",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt " + " ".join(vecs), ".endc"]
+    ctx.run(name, "tdc level: conversions", "\n".join(body))
+    w = wave.read_wrdata(ctx.folder / f"{name}.txt", need=vecs)
+    vdd = ctx.vdd
+    out = []
+    for k, dt in enumerate(dts_ps):
+        t_rd = (t0_ns + (k + 1) * period_ns - 0.1) * 1e-9
+        t_prev = (t0_ns + k * period_ns - 0.1) * 1e-9
+        word = {n: int(float(np.interp(t_rd, w["time"], w[f"v({n})"])) > vdd / 2) for n in HELD}
+        for n in HELD:
+            y = float(np.interp(t_rd, w["time"], w[f"v({n})"]))
+            if 0.2 * vdd < y < 0.8 * vdd:
+                raise wave.WaveformError(f"{name}: {n} = {y:.2f} V at the read of conversion {k}")
+        toggled = ((float(np.interp(t_rd, w["time"], w["v(valid)"])) > vdd / 2)
+                   != (float(np.interp(t_prev, w["time"], w["v(valid)"])) > vdd / 2))
+        out.append((dt, word, toggled))
+    return out
+
+
+def stim_line(word, valid, r, t_f_lap, rst_n=1):
+    """One line of tests/cases/rtl_tb_tdc_calc.sv's stimulus from a held word."""
+    def g(name, n):
+        return "".join(str(word[f"{name}{i}"]) for i in range(n - 1, -1, -1))
+    th = "".join(str(word[f"th{i}"]) for i in range(13, -1, -1))
+    return (f"{rst_n} {valid} {word['sgn']} {word['maxf']} 0 {word['nca4']} 0{g('nca', 4)} {g('ncb', 5)} "
+            f"{g('nfa', 5)} {g('nfb', 5)} {th} {tf_code(r, t_f_lap)}")

@@ -31,11 +31,13 @@ CELLS = ["time_amp", "ta_replica", "arbiter_a"]
 POINTS_PS = [-100.0, -60.0, -30.0, -10.0, 10.0, 30.0, 60.0, 100.0]
 CODE_BITS = 6
 EDGE_PS = 30.0          # 0-100% input edges, like the front end's lead and lag
-GAIN_PERIOD_PS = 3000.0  # one conversion per 3 ns in the gain run: the amplifier restores in < 1 ns
+GAIN_PERIOD_PS = 2600.0  # one conversion per 2.6 ns in the gain run: the amplifier restores in < 1 ns
 GAIN_T0_PS = 400.0
-GAIN_HIGH_PS = 1500.0   # inputs held high 1.5 ns a conversion
+GAIN_HIGH_PS = 1400.0   # inputs held high 1.4 ns a conversion (latency ~0.7 ns typ, ~1 ns slow)
+GAIN_MAXSTEP_PS = 4.0   # edges are found by interpolation; the step control keeps them to < 0.05 ps
 RACE_T_PS = 300.0       # ref's rising edge in a race run
-RACE_STOP_PS = 4600.0   # the latch clocks near ref + 2.7 ns (typ), ~4 ns at slow
+# A race run stops ~0.5 ns after the verdict latch clocks (ref + ~2.1 / 2.7 / 4 ns at fast / typ / slow).
+RACE_STOP_PS = {"fast": 2900.0, "typ": 3500.0, "slow": 4600.0}
 LOAD_FF = 5.0           # the main amplifier's outputs each drive a ring start input
 
 
@@ -90,12 +92,19 @@ def race(ctx, code, chop):
     name = f"race_c{code}_h{chop}"
     body = circuit(code, chop, 1, 0, vdd)
     body += "Vlead lead 0 0\nVlag lag 0 0\n"
-    body += f"Vref ref 0 {pwl([(RACE_T_PS, RACE_STOP_PS + 1000)], vdd)}\n"
-    body += "\n".join([f".tran 5p {RACE_STOP_PS}p 0 5p"] +
-                      wr(f"{name}.txt", ["v(ref)", "v(rep_ra)", "v(rep_rb)", "v(rep_q)", "v(ta_up)"]))
+    stop = RACE_STOP_PS.get(ctx.corner, max(RACE_STOP_PS.values()))
+    body += f"Vref ref 0 {pwl([(RACE_T_PS, stop + 1000)], vdd)}\n"
+    body += "\n".join([f".tran 5p {stop}p 0 5p"] +
+                      wr(f"{name}.txt", ["v(ref)", "v(rep_ra)", "v(rep_rb)", "v(rep_q)", "v(ta_up)",
+                                         "v(xtarep.rl8)"]))
     ctx.run(name, f"ta replica race code {code} chop {chop}", body)
-    w = wave.read_wrdata(ctx.folder / f"{name}.txt", need=["v(rep_ra)", "v(rep_rb)", "v(ta_up)"])
+    w = wave.read_wrdata(ctx.folder / f"{name}.txt",
+                         need=["v(rep_ra)", "v(rep_rb)", "v(ta_up)", "v(xtarep.rl8)"])
     h = vdd / 2
+    clk_latch = wave.crossings(w["time"], w["v(xtarep.rl8)"], h, "rise")
+    if len(clk_latch) != 1 or clk_latch[0] > w["time"][-1] - 100e-12:
+        raise wave.WaveformError(f"{name}: the verdict latch did not clock within the run "
+                                 f"({len(clk_latch)} clock edges)")
     ra = wave.crossings(w["time"], w["v(rep_ra)"], h, "rise")
     rb = wave.crossings(w["time"], w["v(rep_rb)"], h, "rise")
     if len(ra) != 1 or len(rb) != 1:
@@ -103,9 +112,12 @@ def race(ctx, code, chop):
     up_end = w["v(ta_up)"][-1]
     if 0.2 * vdd < up_end < 0.8 * vdd:
         raise wave.WaveformError(f"{name}: ta_up at {up_end:.3f} V, neither 0 nor 1")
-    clk = wave.crossings(w["time"], w["v(ta_up)"], h, "both")
-    if len(clk) > 1:
-        raise wave.WaveformError(f"{name}: ta_up toggled {len(clk)} times in one race")
+    # Before its clock the flop holds whatever state the operating point gave it (in the level, the
+    # previous race's verdict); from the clock on, ta_up may change once and must then hold.
+    moves = wave.crossings(w["time"], w["v(ta_up)"], h, "both")
+    after = moves[moves > clk_latch[0]]
+    if len(after) > 1:
+        raise wave.WaveformError(f"{name}: ta_up toggled {len(after)} times after its clock")
     return int(up_end > h), float(ra[0] - rb[0])
 
 
@@ -144,7 +156,7 @@ def spacings(ctx, code, ta_en, points_ps, name):
     stop = GAIN_T0_PS + len(points_ps) * GAIN_PERIOD_PS
     body = circuit(code, 0, 0, ta_en, vdd)
     body += f"Vlead lead 0 {pwl(lead_edges, vdd)}\nVlag lag 0 {pwl(lag_edges, vdd)}\nVref ref 0 0\n"
-    body += "\n".join([f".tran 1p {stop}p 0 2p"] +
+    body += "\n".join([f".tran 1p {stop}p 0 {GAIN_MAXSTEP_PS}p"] +
                       wr(f"{name}.txt", ["v(lead)", "v(lag)", "v(outp)", "v(outn)"]))
     ctx.run(name, f"ta gain code {code} en {ta_en}", body)
     w = wave.read_wrdata(ctx.folder / f"{name}.txt", need=["v(lead)", "v(lag)", "v(outp)", "v(outn)"])

@@ -38,7 +38,7 @@ module adpll_cosim #(
     parameter int BETA_M       = 219,       // beta = 219 / 2^15 = 0.0067 fine LSB per code
     parameter int BETA_S       = 15,
     parameter int SIGN_STEP    = 0,         // 1/256 fine LSB
-    parameter int TF_OVER_R    = 'h0400,    // 4.0 (8.8)
+    parameter int TF_OVER_R    = 'h4000,    // 64.0 (8.8): T_f/R, a whole fast lap over R (typ ~64)
     parameter int NARROW       = 0,
     parameter int NSEL         = 2,         // N = 32
     parameter int TC           = 32,

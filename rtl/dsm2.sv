@@ -39,7 +39,7 @@ module dsm2 #(
             acc1 <= 8'd0;
             acc2 <= 8'd0;
             c2_q <= 1'b0;
-            f_q  <= x[7:0];
+            f_q  <= 8'd0;           // known after one reset edge, whatever x holds then
             fine <= x[15:8];
         end else begin
             acc1 <= s1[7:0];

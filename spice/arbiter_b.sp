@@ -11,15 +11,21 @@
 * an NMOS threshold). Every a-side device has a twin on the b side with the same size and load.
 * One inverter a side makes q and qb active high; a second one (ha, hb) drives the hold gates.
 *
-* Devices: 28 MOSFETs.
-.subckt arbiter_b a b q qb vdd gnd
+* Clear (clr high, clrb its complement): the dual of arbiter_a's clear. Forces the slow-first grant
+* (m1 high, m2 low: q = 1, qb = 0) and cuts both hold terms; m1 is pulled high only while a or b is
+* low, so an idle arbiter (a = b = 1) sees no fight. On release the arbiter keeps q = 1 or goes idle,
+* in every input state.
+*
+* Devices: 36 MOSFETs.
+.subckt arbiter_b a b clr clrb q qb vdd gnd
 * --- grant node m1 (high = a holds the grant) ---
 * Decision stack in PMOS: 2.0 um, as wide as arbiter_a's NMOS stack (a wider PMOS adds as much
 * load as current); sigma(Vt) ~4 mV each at this area (the kit's PMOS mismatch is lower).
 XMp1a x1 a   vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ; input device at the top rail: the m2 device below is already on
 XMp1c m1 m2  x1  vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ; cross-coupling, same width as the input device
 XMp1h x2 b   vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; hold term: keeps a resolved grant, half width (less load on b)
-XMp1g m1 ha  x2  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; hold term gated by ha, the buffered grant (active low)
+XMp1k x2k clr x2 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; cuts the hold term during the clear; as wide as the hold devices
+XMp1g m1 ha  x2k vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; hold term gated by ha, the buffered grant (active low)
 XMn1a m1 a   s1  gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; restores idle (m1 low); off during a's decision, so s1 is cut off m1
 XMn1c m1 m2  s1  gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; (a | m2) branch next to m1; 0.6 um so the losing node recovers fast
 XMn1h s1 b   gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; (b | ha) branch at the rail, in series
@@ -28,7 +34,15 @@ XMn1g s1 ha  gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; releases m1 once ha 
 XMp2a y1 b   vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ; twin of Mp1a
 XMp2c m2 m1  y1  vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ; twin of Mp1c
 XMp2h y2 a   vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; twin of Mp1h
-XMp2g m2 hb  y2  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; twin of Mp1g
+XMp2k y2k clr y2 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; twin of Mp1k
+XMp2g m2 hb  y2k vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; twin of Mp1g
+* --- clear: m1 high while (a or b) is low, m2 low; off twins keep the grant nodes' loads equal ---
+XMp1r m1 clrb xr vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; clear pull-up on m1
+XMpra xr a   vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; ... only while a is low
+XMprb xr b   vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; ... or b is low (an idle arbiter is left alone)
+XMp2r m2 vdd vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; off twin of Mp1r (drain load on m2)
+XMn2r m2 clr gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; clear pull-down on m2
+XMn1r m1 gnd gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; off twin of Mn2r (drain load on m1)
 XMn2a m2 b   s2  gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; twin of Mn1a
 XMn2c m2 m1  s2  gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; twin of Mn1c
 XMn2h s2 a   gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; twin of Mn1h

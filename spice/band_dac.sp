@@ -1,8 +1,12 @@
 * band_dac: 6-bit current-steering band DAC for the DCO (coarse tuning).
 *
 * Every unit cell always conducts; its bit steers it either to bandIc (bit = 1: the ring's
-* differential-pair tails, faster) or to bandI (bit = 0: the latch tails, slower), so
-*   bandIc = b * u,  bandI = (63 - b) * u,  u = 50 uA / 28 = 1.79 uA,  b = band[5:0].
+* differential-pair tails, faster) or to bandI (bit = 0: the latch tails, slower), and two
+* standing cells of 12 units feed the outputs always, so
+*   bandIc = (12 + b) * u,  bandI = (75 - b) * u,  u = 50 uA / 31 = 1.61 uA,  b = band[5:0].
+* The standing 12 units (19 uA, 58 uA a ring stage) are the ring's fixed latch tail: they keep the
+* top band's latch out of its gainless end at fast/-40 C, track the band unit, and keep both of the
+* ring's band diodes above 19 uA, so that a code step settles with tau < 1 ns at every band.
 * The ring's total current, and so its swing, does not move with the code; frequency rises with b.
 * Bits 3:0 are binary cells (1, 2, 4, 8 units); bits 5:4 drive three unary cells of 16 units
 * (thermometer t1 = b4|b5, t2 = b5, t3 = b4&b5), so the largest carry (code 15 -> 16, 31 -> 32,
@@ -12,10 +16,10 @@
 * Inputs are CMOS levels at vdd. Outputs sit at the ring's NMOS diodes (~0.55-0.7 V).
 .subckt band_dac b0 b1 b2 b3 b4 b5 ibias bandI bandIc ifine iring vdd gnd
 
-* ---- reference: ibias (50 uA) -> NMOS diode -> NMOS mirror -> PMOS diode of 28 units
+* ---- reference: ibias (50 uA) -> NMOS diode -> NMOS mirror -> PMOS diode of 31 units
 XMn0 ibias ibias gnd gnd sg13_lv_nmos w=10u l=1u m=1   ; diode for the 50 uA bias, Vov ~0.15 V
 XMn1 pref  ibias gnd gnd sg13_lv_nmos w=10u l=1u m=1   ; 1:1 copy that feeds the PMOS diode
-XMp0 pref  pref  vdd vdd sg13_lv_pmos w=2u l=2u m=31   ; PMOS diode, 31 units of 1.61 uA; L=2u for matching and flicker; 31 so that 63 band units + 12 standing keep the latch share at b=0 near 0.59
+XMp0 pref  pref  vdd vdd sg13_lv_pmos w=2u l=2u m=31   ; PMOS diode, 31 units of 1.61 uA; L=2u for matching and flicker; 31 so that 63 band units + 12 standing keep the latch share at b=0 near 0.57
 XMpf ifine pref  vdd vdd sg13_lv_pmos w=2u l=2u m=31   ; 50 uA to the fine DAC's reference diode
 XMpr iring pref  vdd vdd sg13_lv_pmos w=2u l=2u m=248  ; 400 uA to the ring's 8-unit bias diode (its gm settles the tail gate line in ~2 ns)
 

@@ -3,8 +3,9 @@
 * Each stage is a differential pair (tail e) in parallel with a cross-coupled pair (tail x) on
 * shared rppd loads. Their split a = I(x) / (I(e) + I(x)) sets the stage delay: more latch current,
 * slower stage. The current-steering DACs move current between the two tails, so the total per
-* stage stays at about 640 uA (200 fixed + 3 x 87 band units of 1.61 uA + 3 x 4.2 fine) and the
-* swing near 0.3 V at every code; a runs from 0.59 (band 0, fine 0) to 0.09 (band 63, fine 255).
+* stage stays at about 690 uA (250 fixed + 3 x 87 band units of 1.61 uA + 3 x 4.2 fine) and the
+* swing near 0.3 V at every code; by these nominal currents a runs from ~0.57 (band 0, fine 0)
+* to ~0.09 (band 63, fine 255).
 * a stays below ~0.65, where the ring locks up at fast/-40 C (latch beats pair).
 *   bandI  : current into this leaf for the latch tails (band DAC: (75 - b) units of 1.61 uA, of
 *            which 12 units are standing: a latch tail of >= 58 uA a stage keeps the top band's
@@ -23,8 +24,8 @@
 * ---- bias mirrors (unit: W=10u L=1u carries 50 uA, Vov ~0.15 V; L=1u for output resistance
 * ---- and lower flicker of the tail currents, which the ring up-converts)
 XMb0  ibias  ibias  gnd gnd sg13_lv_nmos w=10u l=1u m=8   ; diode for the 400 uA reference from the band DAC, 50 uA a unit: 8 units so that its gm holds the ~2.5 pF tail gate line against the emitters' ripple (settles in 2 ns, 4 units took 6 ns)
-XMbd0 bandI  bandI  gnd gnd sg13_lv_nmos w=10u l=1u m=1   ; diode for the band current into the latch tails (19-121 uA); each stage takes 3x
-XMbc0 bandIc bandIc gnd gnd sg13_lv_nmos w=10u l=1u m=1   ; diode for band current into the pair tails (19-121 uA); each stage takes 3x
+XMbd0 bandI  bandI  gnd gnd sg13_lv_nmos w=5u l=0.5u m=1  ; diode for the band current into the latch tails (19-121 uA); each stage takes 3x. L=0.5u: at 1u the line's ~1.3 pF of gates settled with tau 2-3 ns at 19 uA (band 63), too slow after a code step
+XMbc0 bandIc bandIc gnd gnd sg13_lv_nmos w=5u l=0.5u m=1  ; diode for the band current into the pair tails (19-121 uA); each stage takes 3x; L=0.5u as the latch side
 XMfd0 fineI  fineI  gnd gnd sg13_lv_nmos w=2u l=1u m=6    ; fine diode, 6 units: each stage takes 1/6
 XMfc0 fineIc fineIc gnd gnd sg13_lv_nmos w=2u l=1u m=6    ; fine complement diode, same ratio
 
@@ -36,11 +37,11 @@ XQc1 n1 p1 x1 gnd npn13G2 Nx=1   ; latch: 0.06-0.38 mA; its share slows the stag
 XQd1 p1 n1 x1 gnd npn13G2 Nx=1   ; latch, other side
 XRp1 vcc p1 gnd rppd w=1u l=1.6u   ; 450 ohm load: ~0.6 mA x 450 ohm ~ 0.27 V swing, base-collector stays reverse or < 0.3 V
 XRn1 vcc n1 gnd rppd w=1u l=1.6u   ; 450 ohm load, other side
-XC1  p1 n1 cap_cmim w=5.8u l=5.8u  ; 50 fF across the outputs (100 fF single-ended): slows the ring so that fast/-40 C reaches 1.97 GHz before the latch locks up
-XMt1a e1 ibias  gnd gnd sg13_lv_nmos w=10u l=1u m=4   ; pair tail, fixed 200 uA; with the band's standing 58 uA the pair keeps >= 258 uA, so a <= 0.59, below lock-up (~0.65) at fast/-40 C
-XMt1b e1 bandIc gnd gnd sg13_lv_nmos w=10u l=1u m=3   ; pair tail, band part: 3 x bandIc (m=3 against the m=1 diode)
+XC1  p1 n1 cap_cmim w=5.8u l=5.8u  ; 50 fF across the outputs (100 fF single-ended): slows the ring so that fast/-40 C reaches 2.09 GHz (band 0, fine 0) before the latch locks up
+XMt1a e1 ibias  gnd gnd sg13_lv_nmos w=10u l=1u m=5   ; pair tail, fixed 250 uA; with the band's standing ~60 uA the pair keeps >= 310 uA, so a <= ~0.57, below lock-up (~0.65) at fast/-40 C
+XMt1b e1 bandIc gnd gnd sg13_lv_nmos w=5u l=0.5u m=3    ; pair tail, band part: 3 x bandIc (m=3 against the m=1 diode)
 XMt1c e1 fineIc gnd gnd sg13_lv_nmos w=2u l=1u m=1    ; pair tail, fine part: fineIc / 6 (m=1 against the m=6 diode)
-XMx1b x1 bandI  gnd gnd sg13_lv_nmos w=10u l=1u m=3   ; latch tail, band part: 3 x bandI (m=3 against the m=1 diode)
+XMx1b x1 bandI  gnd gnd sg13_lv_nmos w=5u l=0.5u m=3    ; latch tail, band part: 3 x bandI (m=3 against the m=1 diode)
 XMx1c x1 fineI  gnd gnd sg13_lv_nmos w=2u l=1u m=1    ; latch tail, fine part: fineI / 6 (m=1 against the m=6 diode)
 Ccw_p1 p1 gnd 5f   ; estimated wire load, 30 um
 Ccw_n1 n1 gnd 5f   ; estimated wire load, 30 um
@@ -55,10 +56,10 @@ XQd2 p2 n2 x2 gnd npn13G2 Nx=1   ; latch
 XRp2 vcc p2 gnd rppd w=1u l=1.6u   ; 450 ohm load, as stage 1
 XRn2 vcc n2 gnd rppd w=1u l=1.6u   ; 450 ohm load, as stage 1
 XC2  p2 n2 cap_cmim w=5.8u l=5.8u  ; 50 fF across the outputs
-XMt2a e2 ibias  gnd gnd sg13_lv_nmos w=10u l=1u m=4   ; pair tail, fixed 200 uA; with the band's standing 58 uA the pair keeps >= 258 uA, so a <= 0.59, below lock-up (~0.65) at fast/-40 C
-XMt2b e2 bandIc gnd gnd sg13_lv_nmos w=10u l=1u m=3   ; pair tail, band part
+XMt2a e2 ibias  gnd gnd sg13_lv_nmos w=10u l=1u m=5   ; pair tail, fixed 250 uA; with the band's standing ~60 uA the pair keeps >= 310 uA, so a <= ~0.57, below lock-up (~0.65) at fast/-40 C
+XMt2b e2 bandIc gnd gnd sg13_lv_nmos w=5u l=0.5u m=3    ; pair tail, band part
 XMt2c e2 fineIc gnd gnd sg13_lv_nmos w=2u l=1u m=1    ; pair tail, fine part
-XMx2b x2 bandI  gnd gnd sg13_lv_nmos w=10u l=1u m=3   ; latch tail, band part
+XMx2b x2 bandI  gnd gnd sg13_lv_nmos w=5u l=0.5u m=3    ; latch tail, band part
 XMx2c x2 fineI  gnd gnd sg13_lv_nmos w=2u l=1u m=1    ; latch tail, fine part
 Ccw_p2 p2 gnd 5f   ; estimated wire load, 30 um
 Ccw_n2 n2 gnd 5f   ; estimated wire load, 30 um
@@ -73,10 +74,10 @@ XQd3 p3 n3 x3 gnd npn13G2 Nx=1   ; latch
 XRp3 vcc p3 gnd rppd w=1u l=1.6u   ; 450 ohm load, as stage 1
 XRn3 vcc n3 gnd rppd w=1u l=1.6u   ; 450 ohm load, as stage 1
 XC3  p3 n3 cap_cmim w=5.8u l=5.8u  ; 50 fF across the outputs
-XMt3a e3 ibias  gnd gnd sg13_lv_nmos w=10u l=1u m=4   ; pair tail, fixed 200 uA; with the band's standing 58 uA the pair keeps >= 258 uA, so a <= 0.59, below lock-up (~0.65) at fast/-40 C
-XMt3b e3 bandIc gnd gnd sg13_lv_nmos w=10u l=1u m=3   ; pair tail, band part
+XMt3a e3 ibias  gnd gnd sg13_lv_nmos w=10u l=1u m=5   ; pair tail, fixed 250 uA; with the band's standing ~60 uA the pair keeps >= 310 uA, so a <= ~0.57, below lock-up (~0.65) at fast/-40 C
+XMt3b e3 bandIc gnd gnd sg13_lv_nmos w=5u l=0.5u m=3    ; pair tail, band part
 XMt3c e3 fineIc gnd gnd sg13_lv_nmos w=2u l=1u m=1    ; pair tail, fine part
-XMx3b x3 bandI  gnd gnd sg13_lv_nmos w=10u l=1u m=3   ; latch tail, band part
+XMx3b x3 bandI  gnd gnd sg13_lv_nmos w=5u l=0.5u m=3    ; latch tail, band part
 XMx3c x3 fineI  gnd gnd sg13_lv_nmos w=2u l=1u m=1    ; latch tail, fine part
 Ccw_p3 p3 gnd 5f   ; estimated wire load, 30 um
 Ccw_n3 n3 gnd 5f   ; estimated wire load, 30 um

@@ -3,7 +3,10 @@
 * Inputs. s1 and s8: taps of the slow ring that rise once a lap, at stage-edge 1 and half a lap
 * later at stage-edge 8; f1 (and f8): the fast ring's taps at the same positions. edge: the
 * catch-up flag (edgedet, the OR of the tap arbiters, forced by maxf), high until the reset.
-* rst: the TDC's reset (rst_tdc, active high). cal: ring calibration.
+* rst: the TDC's reset (rst_tdc, active high): clears the calibration counts. lead (prelogic's lead,
+* ahead of the time amplifier): while it is low the N_F, N_C counters and their lap-seen flops are
+* held cleared, so the rings' collapse into rest after a conversion counts nothing (rst_tdc ends
+* before lead and lag fall); lag drives a twin inverter only. cal: ring calibration.
 *
 * N_F, sample a (nfa[4:0]): a Gray counter of s1's rising edges, frozen when edge rises (its
 * clock is s1 . !edge). It starts at Gray(1) and skips s1's first rising edge (a flop clocked by
@@ -39,7 +42,7 @@
 *
 * Loads: s1 drives a clock gate, an inverter and the cal gate; f1 a delay cell and the cal gate; s8 and f8 each
 * drive one gate input (f8 a dummy gate: matched loads on both rings' taps).
-.subckt ring_counter s1 s8 f1 f8 edge rst cal
+.subckt ring_counter s1 s8 f1 f8 edge rst cal lead lag
 + nca0 nca1 nca2 nca3 nca4 ncb0 ncb1 ncb2 ncb3 ncb4 nfa0 nfa1 nfa2 nfa3 nfa4 nfb0 nfb1 nfb2 nfb3 nfb4
 + cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cf0 cf1 cf2 cf3 cf4 cf5 cf6 cf7 cf8 cf9 cf10 cf11
 + vdd gnd
@@ -47,20 +50,23 @@
 Xtie  hi vdd gnd sg13g2_tiehi                ; D of the lap-seen flops
 Xrsi  rstb rst vdd gnd sg13g2_inv_2           ; active-low clear for 14 flops (~30 fF): the x2 inverter
 Xedi  edgeb edge vdd gnd sg13g2_inv_1         ; counters stop at the catch-up
+Xnl1  leadb lead vdd gnd sg13g2_inv_1         ; N counters held cleared while lead is low: through the rings'
+Xnl2  nclrb leadb vdd gnd sg13g2_inv_2        ; ... collapse into rest, released before lead_t starts the slow ring
+Xnld  lagb lag vdd gnd sg13g2_inv_1           ; load twin on lag (lead and lag stay matched)
 * ---------------- clocks of the two N counters ----------------
 Xs1i  s1b s1 vdd gnd sg13g2_inv_1             ; s1's falling edge
-Xsee  seen s1b hi rstb vdd gnd sg13g2_dfrbpq_1 ; set by s1's first falling edge: skips s1's first rising edge
+Xsee  seen s1b hi nclrb vdd gnd sg13g2_dfrbpq_1 ; set by s1's first falling edge: skips s1's first rising edge
 Xcka  cka s1 seen edgeb vdd gnd sg13g2_and3_2 ; clock of sample a: s1 . seen . !edge; x2 drive for six flop clocks (~20 fF): with and3_1 it rose in 150 ps and a catch-up 175 ps after s1 cut it to a runt
 Xckb  ckb s8 edgeb vdd gnd sg13g2_and2_2      ; clock of sample b: s8 . !edge; x2 drive as for cka
 Xf8d  f8d f8 vdd gnd sg13g2_inv_1             ; dummy load on f8, matches s8's clock gate input
 * ---------------- Gray counter, sample a (starts at Gray(1) = 00001) ----------------
 * p (count parity) and g0 are stored inverted, so a clear gives p = 1, g0 = 1.
-Xpa  psa pa cka pa rstb vdd gnd sg13g2_dfrbp_1   ; parity: toggles every count (D = its Q_N); pa = parity
-Xg0a g0sa nfa0 cka d0a rstb vdd gnd sg13g2_dfrbp_1 ; g0 (inverted store): Q_N is the output bit
-Xg1a nfa1 g1na cka d1a rstb vdd gnd sg13g2_dfrbp_1 ; g1, with Q_N for the g3/g4 terms
-Xg2a nfa2 g2na cka d2a rstb vdd gnd sg13g2_dfrbp_1 ; g2, with Q_N for the g4 term
-Xg3a nfa3 cka d3a rstb vdd gnd sg13g2_dfrbpq_1 ; g3
-Xg4a nfa4 cka d4a rstb vdd gnd sg13g2_dfrbpq_1 ; g4
+Xpa  psa pa cka pa nclrb vdd gnd sg13g2_dfrbp_1   ; parity: toggles every count (D = its Q_N); pa = parity
+Xg0a g0sa nfa0 cka d0a nclrb vdd gnd sg13g2_dfrbp_1 ; g0 (inverted store): Q_N is the output bit
+Xg1a nfa1 g1na cka d1a nclrb vdd gnd sg13g2_dfrbp_1 ; g1, with Q_N for the g3/g4 terms
+Xg2a nfa2 g2na cka d2a nclrb vdd gnd sg13g2_dfrbp_1 ; g2, with Q_N for the g4 term
+Xg3a nfa3 cka d3a nclrb vdd gnd sg13g2_dfrbpq_1 ; g3
+Xg4a nfa4 cka d4a nclrb vdd gnd sg13g2_dfrbpq_1 ; g4
 Xx0a d0a g0sa psa vdd gnd sg13g2_xor2_1   ; g0 toggles on even counts (T0 = !p)
 Xt1a t1a pa nfa0 vdd gnd sg13g2_and2_1    ; T1 = p . g0
 Xx1a d1a nfa1 t1a vdd gnd sg13g2_xor2_1
@@ -73,12 +79,12 @@ Xt4a t4a za g1na g2na nfa3 vdd gnd sg13g2_and4_1 ; T4 = p . !g0 . !g1 . !g2 . g3
 Xx4a d4a nfa4 t4a vdd gnd sg13g2_xor2_1
 * ---------------- Gray counter, sample b (starts at Gray(1) = 00001) ----------------
 * p (count parity) and g0 are stored inverted, so a clear gives p = 1, g0 = 1.
-Xpb  psb pb ckb pb rstb vdd gnd sg13g2_dfrbp_1   ; parity: toggles every count (D = its Q_N); pb = parity
-Xg0b g0sb nfb0 ckb d0b rstb vdd gnd sg13g2_dfrbp_1 ; g0 (inverted store): Q_N is the output bit
-Xg1b nfb1 g1nb ckb d1b rstb vdd gnd sg13g2_dfrbp_1 ; g1, with Q_N for the g3/g4 terms
-Xg2b nfb2 g2nb ckb d2b rstb vdd gnd sg13g2_dfrbp_1 ; g2, with Q_N for the g4 term
-Xg3b nfb3 ckb d3b rstb vdd gnd sg13g2_dfrbpq_1 ; g3
-Xg4b nfb4 ckb d4b rstb vdd gnd sg13g2_dfrbpq_1 ; g4
+Xpb  psb pb ckb pb nclrb vdd gnd sg13g2_dfrbp_1   ; parity: toggles every count (D = its Q_N); pb = parity
+Xg0b g0sb nfb0 ckb d0b nclrb vdd gnd sg13g2_dfrbp_1 ; g0 (inverted store): Q_N is the output bit
+Xg1b nfb1 g1nb ckb d1b nclrb vdd gnd sg13g2_dfrbp_1 ; g1, with Q_N for the g3/g4 terms
+Xg2b nfb2 g2nb ckb d2b nclrb vdd gnd sg13g2_dfrbp_1 ; g2, with Q_N for the g4 term
+Xg3b nfb3 ckb d3b nclrb vdd gnd sg13g2_dfrbpq_1 ; g3
+Xg4b nfb4 ckb d4b nclrb vdd gnd sg13g2_dfrbpq_1 ; g4
 Xx0b d0b g0sb psb vdd gnd sg13g2_xor2_1   ; g0 toggles on even counts (T0 = !p)
 Xt1b t1b pb nfb0 vdd gnd sg13g2_and2_1    ; T1 = p . g0
 Xx1b d1b nfb1 t1b vdd gnd sg13g2_xor2_1
@@ -92,7 +98,7 @@ Xx4b d4b nfb4 t4b vdd gnd sg13g2_xor2_1
 * ---------------- N_C: both counts captured at lag's entry (first rising f1) ----------------
 Xf1d  f1d f1 vdd gnd sg13g2_dlygate4sd1_1      ; f1 delayed like a count (clock gate + flop, ~0.2 ns): without it a count
 *                                              ; that changed 0.28 ns before lag's entry was missed (docs/failures.md)
-Xfse  fseen f1d hi rstb vdd gnd sg13g2_dfrbpq_1 ; set by the first delayed f1 edge
+Xfse  fseen f1d hi nclrb vdd gnd sg13g2_dfrbpq_1 ; set by the first delayed f1 edge
 Xncg  ncg f1d fseen vdd gnd sg13g2_nor2_1      ; latches open until the delayed f1 first rises, then closed to the reset
 Xla0  nca0 nfa0 ncg vdd gnd sg13g2_dlhq_1 ; N_C sample a, bit 0
 Xla1  nca1 nfa1 ncg vdd gnd sg13g2_dlhq_1 ; N_C sample a, bit 1

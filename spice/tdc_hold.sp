@@ -12,10 +12,14 @@
 * TDC's own reset never reaches them. Latches with a pulse cost 18 devices a bit
 * against 32 for a kit flop. valid toggles on each tdc_en (a kit flop with D = Q_N), cleared only
 * by the logic's rst_n; no toggle between two reads of the logic means no new sample.
-* Bits held: nca[4:0], ncb[4:0], nfa[4:0], nfb[4:0], th[13:0], sgn, maxf (inputs d_<name>,
+* run (to both rings' tap drivers) = NOT (edge . NOT cal): the taps freeze in place at the catch-up,
+* so every tap arbiter keeps its verdict (and the run of catch-up flags stays where the freeze left it)
+* until the TDC's clear; in calibration the rings run free.
+* Bits held: nca[4:0] (nca4 carries the half-lap bit ph), ncb[4:0], nfa[4:0], nfb[4:0], th[13:0], sgn, maxf (inputs d_<name>,
 * outputs <name>). cs, cf are not held here: ring_counter keeps them from the end of cal to the
 * next conversion's reset.
 .subckt tdc_hold e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 edge tdc_en
++ cal run
 + d_nca0 d_nca1 d_nca2 d_nca3 d_nca4 d_ncb0 d_ncb1 d_ncb2 d_ncb3 d_ncb4 d_nfa0 d_nfa1 d_nfa2 d_nfa3 d_nfa4 d_nfb0 d_nfb1 d_nfb2 d_nfb3 d_nfb4 d_th0 d_th1 d_th2 d_th3 d_th4 d_th5 d_th6 d_th7 d_th8 d_th9 d_th10 d_th11 d_th12 d_th13 d_sgn d_maxf
 + nca0 nca1 nca2 nca3 nca4 ncb0 ncb1 ncb2 ncb3 ncb4 nfa0 nfa1 nfa2 nfa3 nfa4 nfb0 nfb1 nfb2 nfb3 nfb4 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 sgn maxf
 + valid rst_n vdd gnd
@@ -27,6 +31,8 @@ Xo2   o2 e8 e9 e10 e11 vdd gnd sg13g2_or4_1
 Xo3   o3 e12 e13 d_maxf lo vdd gnd sg13g2_or4_1       ; maxf forces edge (saturation)
 Xo4   edge o0 o1 o2 o3 vdd gnd sg13g2_or4_1         ; edge: also to ring_counter (freezes the counts)
 Xden  cap edge vdd gnd sg13g2_dlygate4sd3_1         ; settle delay (~0.4 ns): counters and arbiters
+Xrun  run cal edge vdd gnd sg13g2_nand2b_2          ; run = NOT (edge . NOT cal): the taps freeze at the catch-up
+*                                                   ; (not in calibration, where both rings run free); x2 for 14 tap drivers
 * ---------------- capture pulse on cap's rising edge ----------------
 Xpd   capd cap vdd gnd sg13g2_dlygate4sd2_1         ; pulse width (~0.25 ns): with a dlygate4sd1 and an and2_1 the
 *                                                   ; pulse was a 0.9 V runt that opened no latch (docs/failures.md)
@@ -78,6 +84,7 @@ Xh_maxf maxf d_maxf pgb2 vdd gnd sg13g2_dlhq_1
 Xv    valid nvalid tdc_en nvalid rst_n vdd gnd sg13g2_dfrbp_1 ; toggles after each capture; cleared by the logic's reset only
 * ---------------- estimated wire loads ----------------
 Ccw_edge edge gnd 5f  ; estimated wire load (to ring_counter, ~30 um)
+Ccw_run run gnd 10f  ; estimated wire load (to both rings' tap drivers, ~60 um)
 Ccw_pgb1 pgb1 gnd 8f  ; estimated wire load (gate line along 18 latches, ~50 um)
 Ccw_pgb2 pgb2 gnd 8f  ; estimated wire load
 Ccw_tdc_en tdc_en gnd 5f ; estimated wire load (to prelogic's done, ~30 um)

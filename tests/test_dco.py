@@ -93,7 +93,7 @@ def test_body_steps_codes_by_pwl():
     # fine 0 -> 255: every fine bit rises at t1
     assert all(f"pwl(0 0 {t1:.6g} 0 {t1 + dco.T_EDGE:.6g} 1.2)" in lines[f"Vf{k}"] for k in range(8))
     # one transient, its step a STEPS-th of the cycle at MARGIN x the fastest estimate
-    assert f"tran {1 / (dco.STEPS * dco.MARGIN * 4e9):.4g} {segs[1][1]:.6g} " in text
+    assert f"tran {1 / (dco.STEPS * dco.MARGIN * 4e9):.4g} {segs[1][1]:.9g} " in text
     assert text.count("wrdata") == 1 and text.count("tran ") == 1
 
 
@@ -103,11 +103,15 @@ def test_full_codes_snake_every_band_both_ends():
     assert codes[:4] == [(0, 0), (0, 255), (1, 255), (1, 0)]
 
 
-def test_measure_windows_of_a_stepped_waveform():
+def test_measure_windows_of_a_stepped_waveform(monkeypatch):
     # tests/cases/dco_wave_steps.txt (written by tests/cases/dco_make.py): the code's segments at 2.0,
     # 2.5 and 3.2 GHz; each window is counted from T_SETTLE after its start
+    sys.path.insert(0, str(CASES))
+    import dco_make
+    for k, v in dco_make.TIMING.items():
+        monkeypatch.setattr(dco, k, v)
     w = wave.read_wrdata(CASES / "dco_wave_steps.txt", need=dco.NEED)
-    codes = [(1, 0), (1, 255), (2, 255)]
+    codes = dco_make.CODES
     segs = dco.segments(codes, [2.0e9, 2.5e9, 3.2e9])
     got = [dco.measure_window(w, b, f, s0, s1, 1.5, 1.2)["f_hz"] for (b, f), (s0, s1) in zip(codes, segs)]
     assert got == pytest.approx([2.0e9, 2.5e9, 3.2e9], rel=1e-4)
@@ -117,3 +121,12 @@ def test_measure_window_stopped_ring_fails():
     w = wave.read_wrdata(CASES / "dco_wave_stopped.txt", need=dco.NEED)
     with pytest.raises(wave.WaveformError):
         dco.measure_window(w, 0, 0, 0.0, w["time"][-1], 1.5, 1.2)
+
+
+def test_decks_whole_bands_within_spread():
+    est = [2e9 * 1.02 ** (i // 2) for i in range(128)]
+    ranges = dco.decks(est)
+    assert ranges[0][0] == 0 and ranges[-1][1] == 128
+    assert all(a % 2 == 0 and z % 2 == 0 for a, z in ranges)
+    assert all(ranges[k][1] == ranges[k + 1][0] for k in range(len(ranges) - 1))
+    assert all(max(est[a:z]) <= dco.SPREAD * min(est[a:z]) for a, z in ranges)

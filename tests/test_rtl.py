@@ -46,7 +46,7 @@ def tdc_cases():
             continue
         ins, exp = body.split("|")
         ins, exp = ins.split(), exp.split()
-        assert len(ins) == 11 and len(exp) == 2, ln
+        assert len(ins) == 12 and len(exp) == 2, ln
         rows.append((" ".join(ins), exp, ln))
     return rows
 
@@ -66,13 +66,13 @@ def test_tdc_calc_known_answers(tmp_path):
 
 def test_tdc_calc_sign_flips_with_swapped_inputs(tmp_path):
     """Every count pattern read with sgn = 1 and again with sgn = 0 gives e and -e."""
-    pats = [("00001", "00001", "01111111111111"), ("00001", "00011", "00000001111111"),
-            ("00011", "00011", "00001111111111"), ("00111", "11110", "00000000000111")]
-    lines, v = ["0 0 1 0 0 00001 00001 00001 00001 00000000000000 0400"], 0
-    for nc, nf, th in pats:
+    pats = [("0", "00001", "00001", "11100000000000"), ("0", "00001", "00011", "00000001110000"),
+            ("1", "00011", "00011", "00001111000000"), ("1", "00111", "11110", "00000000000111")]
+    lines, v = ["0 0 1 0 0 0 00001 00001 00001 00001 00000000000000 0400"], 0
+    for ph, nc, nf, th in pats:
         for sgn in (1, 0):
             v ^= 1
-            lines.append(f"1 {v} {sgn} 0 0 {nc} {nc} {nf} {nf} {th} 0480")
+            lines.append(f"1 {v} {sgn} 0 0 {ph} {nc} {nc} {nf} {nf} {th} 0480")
     out = simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"], lines)
     e = [int(x.split()[0]) for x in out[1:]]
     for k in range(0, len(e), 2):
@@ -82,7 +82,7 @@ def test_tdc_calc_sign_flips_with_swapped_inputs(tmp_path):
 def test_tdc_calc_garbled_stimulus_fails(tmp_path):
     with pytest.raises(AssertionError):
         simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"],
-                 ["0 0 1 0 0 00001 00001 00001 00001 00000000000000 0400", "1 1 1 0 0 00001"])
+                 ["0 0 1 0 0 0 00001 00001 00001 00001 00000000000000 0400", "1 1 1 0 0 0 00001"])
 
 
 # ---------------------------------------------------------------- dlf
@@ -206,13 +206,13 @@ def test_dsm2_never_wraps_at_the_clamps(tmp_path, y, lo_, hi_):
 LATENCY_LINES = [
     "0 0 1 0 00001 01111111111111", "0 0 1 0 00001 01111111111111",
     "1 0 1 0 00001 01111111111111",      # 2: no toggle
-    "1 1 1 0 00001 00000000000000",      # 3: new sample of conversion 2 (N_F = 1, TH = 0: e = 27)
-    "1 1 1 0 00001 00000000000000",      # 4
-    "1 1 1 0 00001 00000000000000",      # 5
-    "1 1 1 1 00001 00000000000000",      # 6: narrow requested: ta_en rises at this falling edge
-    "1 0 1 1 00001 00000000000000",      # 7: conversion 6 (ta_en was low): e = 27
-    "1 1 1 1 00001 00000000000000",      # 8: conversion 7 (ta_en high, narrow): e = 14
-    "1 1 1 1 00001 00000000000000"]      # 9
+    "1 1 1 0 00001 00000000000100",      # 3: new sample of conversion 2 (N_F = 1, catch-up j = 12: e = 23)
+    "1 1 1 0 00001 00000000000100",      # 4
+    "1 1 1 0 00001 00000000000100",      # 5
+    "1 1 1 1 00001 00000000000100",      # 6: narrow requested: ta_en rises at this falling edge
+    "1 0 1 1 00001 00000000000100",      # 7: conversion 6 (ta_en was low): e = 23
+    "1 1 1 1 00001 00000000000100",      # 8: conversion 7 (ta_en high, narrow): e = 12
+    "1 1 1 1 00001 00000000000100"]      # 9
 
 
 def latency_run(tmp, read_reg):
@@ -228,16 +228,16 @@ def latency_run(tmp, read_reg):
 def test_adpll_logic_latency_and_falling_edge_stage(tmp_path):
     """d = 3: the results read at edge 3 give e at edge 3 and the fine code (100 + 1 x e) at 4."""
     fine, e, ta_p, n = latency_run(tmp_path, 0)
-    assert fine[1:] == [100, 100, 100, 127, 127, 127, 127, 127, 114]
-    assert e[2:] == [0, 27, 27, 27, 27, 27, 14, 14]
+    assert fine[1:] == [100, 100, 100, 123, 123, 123, 123, 123, 112]
+    assert e[2:] == [0, 23, 23, 23, 23, 23, 12, 12]
     assert ta_p[6] == 0 and n[6] == 1 and n[5] == 0      # ta_en changes on the falling edge
 
 
 def test_adpll_logic_read_register_adds_one_cycle(tmp_path):
     """READ_REG = 1 (d = 4): e at edge 4, fine code at 5; narrow still follows its conversion."""
     fine, e, ta_p, n = latency_run(tmp_path, 1)
-    assert fine[1:] == [100, 100, 100, 100, 127, 127, 127, 127, 127]
-    assert e[2:] == [0, 0, 27, 27, 27, 27, 27, 14]
+    assert fine[1:] == [100, 100, 100, 100, 123, 123, 123, 123, 123]
+    assert e[2:] == [0, 0, 23, 23, 23, 23, 23, 12]
     assert ta_p[6] == 0 and n[6] == 1 and n[5] == 0
 
 
@@ -257,9 +257,11 @@ def test_cosim_node_order_probe(tmp_path):
 
 
 def cosim_deck(vdd=1.2):
-    """adpll_cosim through d_cosim: N_F = N_C = 1, TH = 0, sgn = 1 every cycle (e = 27)."""
+    """adpll_cosim through d_cosim: N_F = N_C = 1, catch-up flag at stage-edge 12 only (th[2]),
+    sgn = 1 every cycle (e = 23)."""
     const = {k: 0 for k in range(64)}
     const[2] = const[7] = const[12] = const[17] = 1        # Gray 00001 on nca, ncb, nfa, nfb
+    const[24] = 1                                          # th[2]: stage-edge 12
     const[36] = 1                                          # sgn
     src = []
     for k in range(64):
@@ -310,12 +312,43 @@ def test_cosim_bit_map(tmp_path):
         return v - (1 << bits) if v >> (bits - 1) else v
 
     # rst_n rises at 22 ns; valid first toggles at 18 ns (swallowed by reset), then 38, 58, 78 ns;
-    # the edge at 45 ns reads the toggle of 38 ns (e = 27), the edge at 55 ns registers fine.
+    # the edge at 45 ns reads the toggle of 38 ns (e = 23), the edge at 55 ns registers fine.
     t = 98e-9
     assert word(t, 0, 5) == 40                       # band
     assert word(t, 15, 20) == 33                     # tc
     assert word(t, 24, 25) == 2                      # nsel
     assert word(t, 14, 14) == 0 and word(t, 21, 23) == 0 and word(t, 26, 27) == 0
-    assert signed(word(t, 28, 38), 11) == 27         # e
-    assert word(t, 6, 13) == 127                     # fine = 100 + alpha e
+    assert signed(word(t, 28, 38), 11) == 23         # e
+    assert word(t, 6, 13) == 123                     # fine = 100 + alpha e
     assert word(30e-9, 6, 13) == 100                 # before the first sample
+
+
+# ---------------------------------------------------------------- tdc_calc on transistor words
+
+def level_cases():
+    """tests/cases/tdc_level_cases.txt: words the transistor level (spice/tdc.sp, typ) held after
+    its own reset, one a line: t_in (ps, + when ref came first), R (ps) | the stimulus fields of
+    rtl_tb_tdc_calc (valid already toggling line to line)."""
+    rows = []
+    for ln in (CASES / "tdc_level_cases.txt").read_text().splitlines():
+        body = ln.split("#", 1)[0].strip()
+        if not body:
+            continue
+        meta, stim = body.split("|")
+        t_in, r = map(float, meta.split())
+        assert len(stim.split()) == 12, ln
+        rows.append((t_in, r, stim.strip()))
+    return rows
+
+
+def test_tdc_calc_decodes_transistor_conversions_within_one_step(tmp_path):
+    rows = level_cases()
+    assert len(rows) >= 4
+    lines = ["0 0 1 0 0 0 00001 00001 00001 00001 00000000000000 0400"]
+    lines += [stim for _, _, stim in rows]
+    out = simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"], lines)
+    assert len(out) == len(lines)
+    for (t_in, r, stim), got in zip(rows, out[1:]):
+        e, new = map(int, got.split())
+        assert new == 1, f"no sample for t_in {t_in} ps: {stim}"
+        assert abs(e * r / 2 - t_in) <= r, f"t_in {t_in} ps decoded as {e * r / 2} ps (R {r} ps): {stim}"

@@ -179,7 +179,7 @@ def test_level_ports_follow_the_contract():
 
 
 def test_level_holds_only_leaf_instances():
-    leaves = {"prelogic", "arbiter_a", "arbiter_b", "ring_slow", "ring_fast", "ring_counter",
+    leaves = {"prelogic", "arbiter_a", "arbiter_b", "arbiter_c", "ring_slow", "ring_fast", "ring_counter",
               "tdc_hold", "time_amp", "ta_replica"}
     body = False
     for ln in (ROOT / "spice" / "tdc.sp").read_text().splitlines():
@@ -195,8 +195,53 @@ def test_level_holds_only_leaf_instances():
 
 @pytest.mark.parametrize("ring", ["ring_slow", "ring_fast"])
 def test_ring_ports_and_stages(ring):
-    assert subckt_ports(f"{ring}.sp", ring) == "start en ibias t1 t2 t3 t4 t5 t6 t7 vdd gnd".split()
+    assert subckt_ports(f"{ring}.sp", ring) == ("start en run smp ph ibias t1 t2 t3 t4 t5 t6 t7 r1 r2 hs hf "
+                                                "clr clrb vdd gnd").split()
     text = (ROOT / "spice" / f"{ring}.sp").read_text()
     for k in range(1, 8):
-        assert f"XMni{k} n{k} " in text and f"XMbn{k} t{k} n{k} " in text
+        # every tap: the mux on n (ph = 0) and on NOT n (ph = 1), a tri-state driver gated by run
+        assert f"XMni{k} n{k} " in text and f"XMt0n{k} m{k} phb n{k} " in text
+        assert f"XMon{k} t{k} b2{k} " in text and f"XMoe{k} xo{k} run " in text
     assert "XMng1 x1 start " in text           # stage 1 is gated by start
+
+
+# ---- the held word's decode (tdc_core.decode_held) against the RTL's known answers ----------
+def case_words():
+    """(word, tf, expected e) from tests/cases/rtl_tdc_calc_cases.txt: middle-mode lines that take a
+    sample without maxf (the lines the Python decode must reproduce)."""
+    rows = []
+    for ln in (CASES / "rtl_tdc_calc_cases.txt").read_text().splitlines():
+        body = ln.split("#", 1)[0].strip()
+        if not body:
+            continue
+        ins, exp = body.split("|")
+        rst_n, valid, sgn, maxf, narrow, ph, nca, ncb, nfa, nfb, th, tf = ins.split()
+        e, new = exp.split()
+        if rst_n != "1" or maxf != "0" or narrow != "0" or new != "1":
+            continue
+        word = {"sgn": int(sgn), "maxf": 0}
+        for name, val in (("nca", nca), ("ncb", ncb), ("nfa", nfa), ("nfb", nfb)):
+            for i in range(5):
+                word[f"{name}{i}"] = int(val[4 - i])
+        word["nca4"] = int(ph)
+        for i in range(14):
+            word[f"th{i}"] = int(th[13 - i])
+        rows.append((word, int(tf, 16) / 256.0, int(e)))
+    return rows
+
+
+def test_decode_held_matches_rtl_known_answers():
+    rows = case_words()
+    assert len(rows) >= 12
+    for word, tf, e in rows:
+        raw = tdc_core.decode_held(word, 1.0, tf)        # in units of R (r = 1)
+        mag = min(1023, int(np.floor(2 * raw - 0.5)))
+        assert (mag if word["sgn"] else -mag) == e, (word, tf, e, raw)
+
+
+def test_decode_held_no_run_is_no_sample():
+    word = {f"th{i}": 0 for i in range(14)}
+    word.update({f"{n}{i}": 0 for n in ("nca", "ncb", "nfa", "nfb") for i in range(5)})
+    assert tdc_core.decode_held(word, 10e-12, 600e-12) is None
+    word.update({f"th{i}": 1 for i in range(14)})
+    assert tdc_core.decode_held(word, 10e-12, 600e-12) is None

@@ -13,9 +13,12 @@ import dco
 
 FREQS = [2.0e9, 2.5e9, 3.2e9]
 CODES = [(1, 0), (1, 255), (2, 255)]
+TIMING = {"T_START": 5.0e-9, "T_SETTLE": 1.5e-9, "CYCLES": 5}   # the bench's, as the file was written
 
 
 def main():
+    for k, v in TIMING.items():
+        setattr(dco, k, v)
     segs = dco.segments(CODES, FREQS)
     t = np.arange(0.0, segs[-1][1] + 1e-12, 10e-12)
     f = np.full_like(t, FREQS[0])

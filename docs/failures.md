@@ -309,3 +309,107 @@ Newest last.
 - Cause: the two ~0.8 ns delay lines (0.5 um channels, 1-2 um^2 gates) and the kit sampling flops are not matched at this length; the lines are that long because the sign arbiter needs ~0.7 ns to settle.
 - Fix: not yet made. Next: a faster sign decision so the lines can shrink, and larger-area devices in whatever line remains; or move the sampling and delay into one shared path.
 - Same rerun: the calibration counters (toggle cells with the new keeper) read cs = 0 and cf = 0 against 41 and 56 at the slow corner; at typ, before the keeper, they read 41 and 51, both right. Not yet rerun at typ with the keeper; cause open (keeper against the slave at 125 C, or the clear). Open.
+
+## loop: the whole transistor deck's operating point failed with the DCO's .ic
+- What failed: the first whole-deck run (spice/adpll.sp with the logic) stopped at the transient's
+  operating point: "timestep too small; trouble with xadpll.xdco.xring.xqa1" (6 min of solver time).
+- Cause: the .ic on the ring's p1/n1 (vcc - 0.05 V, vcc - 0.3 V) that the dco bench uses converges in
+  the DCO's own deck but not with the dividers' and buffer's AC-coupled loads, the logic's bridges
+  (fine bits unknown at t = 0) and the TDC around it.
+- Fix: no .ic; the loop decks start the ring with a 300 uA, 100 ps current pulse into p1 at 0.2 ns
+  (benches/loop.py dco_start_kick). The operating point then converges (~4 min at typ) and the ring
+  runs at 3.1996 GHz at fine 130 by 12 ns.
+
+## loop: reference polarity changed under the bench
+- What failed: the open-loop align run (49 ns of the whole deck, 2386 s) found no reference edge at
+  cycle 0; ref rose 5 ns later than planned.
+- Cause: the bench drove ref_in inverted for a three-stage (inverting) refbuf; refbuf.sp was redrawn
+  with four stages (ref follows ref_in) while the run was queued.
+- Fix: ref_in is driven true (loop.REF_INVERT = False, from refbuf.sp's stated polarity); that run's
+  data was reused with --ref-inverted and the shift that puts its rising ref edge on the divider's.
+
+## dco: top bands without fine gain at fast/-40 C (fixed)
+- Failed: first cut, full dco bench at fast/-40 C: band 63 tuned 5.2188 to 5.2186 GHz over the
+  whole fine code (overlap_pct = -100), bands 58-62 only 0.3-2.2% of f.
+- Cause: the fixed latch tail (30 uA a stage) left the top bands' latch in its flat, gainless end
+  where the ring runs at its ceiling.
+- Fix: the fixed latch tail is now a standing 12-unit cell of the band DAC into the latch diode
+  (58 uA a stage, tracks the band unit), the band unit 1.61 uA (31-unit reference) so that band 0
+  keeps its latch share, and the pair's fixed tail 250 uA. Full bench at fast/-40 C: 2.10-5.56 GHz,
+  least overlap 74.3%; at typ 1.65-4.50 GHz, 71.1%.
+
+## dco: a code step took 5-10 ns to settle (fixed in part)
+- Failed: stepping the code inside one transient (bench speed-up), a one-LSB band step at band
+  62 left f 1.3% off at 0.4 ns and still 0.3% off at 3.6 ns (tau 2-3 ns); a fine step at band 0
+  needed ~4 ns to come within 300 ppm. The loop steps the fine code every 10 ns.
+- Cause: the ring's band mirror line (10u/1u gates, ~1.3 pF) hung on a diode carrying only
+  0-20 uA at the band ends, and the fine DAC's diodes carried nothing at codes 0 and 255 (their
+  nodes then decay in subthreshold). The HBTs' self-heating (npn13G2 Nx=1: rth*cth ~5 ns) adds a
+  small slow tail.
+- Fix: standing currents in every DAC output (12 band units, 32 fine units), band mirrors at
+  5u/0.5u: a band step at band 62 now has tau ~0.8 ns, a fine step ~0.5 ns (settle run at typ).
+  Shorter mirrors raise the latch current at band 0 through Vds mismatch (band 0 fell from 1.42 to
+  1.22 GHz at fine 255); the pair's fixed tail went from 200 to 250 uA to keep the share there.
+  The bench waits T_SETTLE = 1.5 ns after each step; dco.py --settle gives the error left.
+
+## dco bench: 15-28 minutes a corner (fixed)
+- Failed: one transient per code, each with its own operating point and 2.5 ns start: 14.7 min at
+  typ and 27.7 min at fast/-40 C, against signoff's 30 and six runs of it.
+- Cause: ~4-7 ms per time point (device load: 22 HICUM HBTs and ~180 PSP MOS), and the start-up
+  and operating point paid 137 times.
+- Fix: code bits as PWL sources, many codes per transient (snake order, so each step is one band
+  or one fine swing), decks of bands within 1.3:1 of frequency with their own step, 40-44 steps a
+  cycle, 1.5 ns settle and 5 counted cycles a code.
+- Correction to the cause above: npn13G2 is the kit's VBIC model (level 9), not HICUM; ~22 VBIC HBTs.
+
+## tdc: tap arbiters read half a slow lap at most (architecture)
+- What failed: core deck (rings, 14 tap arbiters, counters; ideal lead/lag), typ, first-cut leaves:
+  with lag entering while the slow ring was in the second half of its lap (t_in mod T_s above about
+  7 t_s, e.g. 385-770 ps at typ) the decode of the contract could not hold: the catch-up flags came
+  from arbiters that had let go of the slow ring's pass.
+- Cause: a tap arbiter releases half a lap after its decision (when the slow tap returns), so it can
+  only compare the fast edge with a slow edge less than half a lap ahead; a larger gap reads as the
+  fast edge being first. The stale grants at rest (the first cut's blocker) have the same root.
+- Fix (made): a clear on every tap arbiter (new leaf arbiter_c, and arbiter_b) held from lag's fall
+  to just after lag_t rises; the taps freeze in place at edgedet (tri-state tap drivers, run); a
+  half-lap bit ph from an arbiter_a racing the slow ring's stage-edge 8 against the fast ring's
+  stage-edge 1; with ph = 1 the slow taps are inverted (fast stage-edge e against slow e + 7) and
+  the decode adds T_f / 2. Open: see the next note.
+
+## tdc: the half-lap bit settles after the fast ring's first tap edges (open)
+- What failed: core deck, typ: inputs of 5, 150, 400 ps (ph = 0) decode to within one step; 500,
+  700, 800, 1000, 1280 ps (ph = 1) read catch-ups at the fast ring's first stage-edges (800 and
+  1000 ps decode to the same word; 700 ps decodes one step above 800 ps).
+- Cause: ph is decided at node level about 0.25 ns after the fast ring's stage-edge 1 (detector
+  gates on the rings' slow node edges, ~0.15 ns, then the race) and reaches the slow taps through
+  the mux and two buffers (~0.12 ns); the fast ring's first tap edge reaches the arbiters ~0.18 ns
+  after lag_t, so the first comparisons use the wrong polarity.
+- Fix (not made): make the tap path longer than the ph path, e.g. the mux as the last stage (two
+  tri-state drivers per tap selected by ph, ~40 ps) plus faster detectors, or hold the clear until
+  ph has settled and accept a blind first stage-edge; rerun the sweep across 7 t_s and T_s.
+
+## tdc core: operating point failed with rshunt = 1e9
+- What failed: the core deck with the new leaves: "gmin stepping failed", "source stepping failed".
+- Cause: ring_counter's dynamic nodes and the floating tap drivers; 1 GOhm was too weak a guide.
+- Fix: .option rshunt=1e8 (12 nA a node at vdd, nothing against the uA edges) and nodesets for the
+  tap cells, the half-lap detectors and both states of the tap arbiters (tdc_core.nodesets).
+
+## ring_slow, ring_fast: tri-state tap drivers gave 180 ps edges
+- What failed: 0.8/1.6 um tri-state drivers (series with the run devices) into the taps' ~13 fF:
+  10-90% edges ~180 ps, and stage-edges paired up 80/38 ps apart (typ, core deck).
+- Cause: the series stack halves the drive of the first cut's 1/2 um buffer.
+- Fix: two tapering inverters after the mux and a 2/4 um tri-state stack (the old buffer's strength).
+  The rings now carry more fixed load: R = 16.9 ps (t_s 65.7, t_f 48.8) at typ against ~10 (open: the
+  slow ring's widths need retuning).
+
+## ring_slow, ring_fast: half-lap detectors raced from unequal loads
+- What failed: hs and hf taken from r1 (the counters' raw tap) raced 30 ps apart, the wrong way
+  (ph = 0 above the boundary, typ).
+- Cause: ring_counter loads the slow ring's r1 and the fast ring's r1 with different cells.
+- Fix: a dedicated inverter h1 = NOT n1 in both rings for the detectors; hs and hf now 151/153 ps
+  after their node edges, boundary at p_0 = 7.15 stage-edges (safe side).
+
+## ph latch: the kit latch missed a 98 ps margin
+- What failed: a sg13g2_dllrq_1 sampling NOT n7 at lag_t kept ph = 0 with n7 falling 98 ps before lag_t.
+- Cause: D to the internal node took ~100 ps (weak transmission gate) against ~25 ps for the gate path.
+- Fix: replaced by the arbiter race (above).
