@@ -434,7 +434,7 @@ def main(argv=None):
         band, fine_real, k_dco, _ = dco.tune(ctx, N_DIV * F_REF)
     t_meas = time.time() - t_meas
     p, g = presets(r_s, tf_over_r, band, fine_real, k_dco)
-    log(f"R = {r_s * 1e12:.3f} ps, T_f/R = {tf_over_r:.3f}, band {band}, fine {fine_real:.3f}, "
+    log(f"loop: measured R = {r_s * 1e12:.3f} ps, T_f/R = {tf_over_r:.3f}, band {band}, fine {fine_real:.3f}, "
         f"K_DCO = {k_dco / 1e3:.1f} kHz/LSB, alpha = {g['alpha']:.4f}, beta = {g['beta']:.5f}, "
         f"{p} ({t_meas:.0f} s)")
     log(f"measured: {r_s:.6e},{tf_over_r:.6f},{int(band)},{fine_real:.4f},{k_dco:.6e}")

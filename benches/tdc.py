@@ -2,9 +2,12 @@
 
     PYTHONPATH=. python3 benches/tdc.py            (standalone: CORNER=typ|slow|fast, SEED=k)
 
-Prints, as `name = number` on stdout:
-  ta_gain              one value per input point over -100..+100 ps, after the replica trim
-                       (benches/tdc_ta.py: ta_gain_figures, the time-amplifier helper's function)
+A run with a mismatch seed (signoff's samples of the rows ta_gain and ta_offset) measures the time
+amplifier only; the run without a seed at each corner measures the rest. Prints, as `name = number`:
+  ta_gain              (seeded runs) the incremental gain over each of the seven segments between the
+                       inputs -100, -60, -30, -10, +10, +30, +60, +100 ps, after the replica trim
+                       (benches/tdc_ta.py: ta_figures)
+  ta_offset_ps         (seeded runs) the main amplifier's input-referred offset, from a line fit
   r_ps                 R = t_s - t_f from a direct two-edge run: the lead-lag gap's decrease per
                        stage-edge over whole laps (tdc_core.r_direct)
   r_lap_error_pct      |R from lap counts - R direct| / R direct, in %: both rings run together for
@@ -47,19 +50,23 @@ def main():
     failed = []
     t_all = time.time()
 
-    # time-amplifier gain after trim (the TA helper's function)
-    t = time.time()
-    try:
-        import tdc_ta
-        gains = tdc_ta.ta_gain_figures(ctx)
-        if not gains:
-            raise wave.WaveformError("ta_gain_figures returned no gains")
-        for g in gains:
-            wave.figure("ta_gain", g)
-    except Exception:
-        log(traceback.format_exc())
-        failed.append("ta_gain")
-    log(f"tdc: ta_gain {time.time() - t:.0f} s")
+    # time-amplifier gain and offset after trim: the sample rows' runs (benches/tdc_ta.py)
+    if ctx.seed:
+        t = time.time()
+        try:
+            import tdc_ta
+            gains, off = tdc_ta.ta_figures(ctx)
+            if not gains:
+                raise wave.WaveformError("ta_figures returned no gains")
+            for g in gains:
+                wave.figure("ta_gain", g)
+            wave.figure("ta_offset_ps", off)
+        except Exception:
+            log(traceback.format_exc())
+            log("tdc: ta_gain, ta_offset_ps not measured")
+            return 1
+        log(f"tdc: ta_gain and ta_offset {time.time() - t:.0f} s")
+        return 0
 
     # R direct, from one two-edge run (lead 400 ps ahead: the gap runs through 3 laps)
     t = time.time()

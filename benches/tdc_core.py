@@ -550,7 +550,7 @@ def tf_code(r, t_f_lap):
     return f"{int(round(t_f_lap / r * 256)) & 0xffff:04x}"
 
 
-def level_convert(ctx, name, dts_ps, period_ns=10.0, t0_ns=1.0):
+def level_convert(ctx, name, dts_ps, period_ns=10.0, t0_ns=2.0):
     """One conversion a reference cycle on the level spice/tdc.sp: ref rises at t0 + k period, div
     dt later (dt < 0: div first), both fall half a period later (the NOR x PFD x done reset
     follows). Middle mode (ta_en low), no calibration. Returns, per conversion, the held word

@@ -16,8 +16,9 @@ row starts fresh at one temperature, so none sees it.
 
 The fix belongs to the band and fine DACs and the sequencer: a slow tracking DAC that recentres the fine code
 while locked, sized for the full drift from any lock point, and a locked temperature ramp in both directions as
-its test. State: still open, listed in signoff/pending under ``temp_tracking``, with the drift measured by the
-``dco`` bench at the typical corner (figures in the README).
+its test. Measured at the typical corner (``benches/dco.py --drift``, second DCO pass): at band 32 and fine code
+128 the frequency moves -4.61% of f from -40 to 125 C, against a fine span of 4.26% of f there, so the case holds
+for this DCO too. State: still open, listed in signoff/pending under ``temp_tracking``.
 
 2. Gain normalisation saturating the TDC
 ----------------------------------------

@@ -1,7 +1,8 @@
 """Waveform reading and the measurements every bench uses.
 
 Waveforms come from ngspice's `wrdata` with `set wr_singlescale` and `set wr_vecnames`: one header
-line of vector names, then one time column and one column a vector. Anything else is an error: a
+line of vector names, then one time column and one column a vector. Lines starting with '#' may
+stand before the header (a generated test case says where it came from). Anything else is an error: a
 missing or empty file, a short row, a non-number, time that does not rise, or too few edges to
 measure never yields a figure.
 """
@@ -21,6 +22,8 @@ def read_wrdata(path, need=()):
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform")
     lines = path.read_text(errors="replace").splitlines()
+    while lines and lines[0].startswith("#"):
+        lines = lines[1:]
     if len(lines) < 3:
         raise WaveformError(f"{path}: too few lines ({len(lines)})")
     names = lines[0].split()

@@ -3,7 +3,7 @@
 * Ports: start (lead_t for ring_slow, lag_t for ring_fast), en (high runs the ring; low forces n2..n7
 * high and stops it; the logic's reset), run (high: the taps follow the ring; low: every tap driver
 * floats and holds its level, the freeze at edgedet), smp (the other ring's start: ring_slow gets lag_t,
-* ring_fast lead_t, so lead_t and lag_t carry equal loads), ibias (nominal 50 uA into the diode Mdn; in
+* ring_fast lead_t, so lead_t and lag_t carry equal loads; the level gives them prelogic's lag and lead), ibias (nominal 50 uA into the diode Mdn; in
 * the level the two rings share the TDC's one 50 uA, 25 uA each), t1..t7 (taps to the arbiters), r1, r2
 * (raw taps NOT n1, NOT n2 to the lap counters: never muxed, never frozen), ph (the half-lap bit, input),
 * hs, hf (the half-lap race's inputs), clr, clrb (the tap arbiters' clear, from smp), vdd, gnd.
@@ -125,10 +125,10 @@ XMb1n1 b11 m1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; second-stage buffers: m carr
 XMb1p1 b11 m1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; 2:1 P/N
 XMb2n1 b21 b11 gnd gnd sg13_lv_nmos w=1.0u l=0.13u ; taper x2 toward the driver
 XMb2p1 b21 b11 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ;
-XMon1 t1 b21 xo1 gnd sg13_lv_nmos w=2.0u l=0.13u ; tri-state driver, signal device at the output; 2/4 um in series with the run devices act as the first cut's 1/2 um tap buffer (0.8/1.6 um gave 180 ps edges)
-XMoe1 xo1 run gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; run device at the rail: off freezes the tap
-XMop1 t1 b21 yo1 vdd sg13_lv_pmos w=4.0u l=0.13u ; 
-XMoq1 yo1 runb vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; 
+XMon1 xo1 b21 gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; tri-state driver: signal device at the rail, run device at the output (with the signal device at the output the frozen taps drifted: its switching source node shared charge with the tap); 2/4 um stacks act as the first cut's 1/2 um buffer
+XMoe1 t1 run xo1 gnd sg13_lv_nmos w=2.0u l=0.13u ; run device at the output: off isolates the tap
+XMop1 yo1 b21 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; 
+XMoq1 t1 runb yo1 vdd sg13_lv_pmos w=4.0u l=0.13u ; 
 XMun2 r2 n2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as tap 1
 XMup2 r2 n2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; as tap 1
 XMt0n2 m2 phb n2 gnd sg13_lv_nmos w=0.3u l=0.13u ; as tap 1
@@ -139,10 +139,10 @@ XMb1n2 b12 m2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as tap 1
 XMb1p2 b12 m2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 XMb2n2 b22 b12 gnd gnd sg13_lv_nmos w=1.0u l=0.13u ; as tap 1
 XMb2p2 b22 b12 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon2 t2 b22 xo2 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
-XMoe2 xo2 run gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
-XMop2 t2 b22 yo2 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
-XMoq2 yo2 runb vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
+XMon2 xo2 b22 gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
+XMoe2 t2 run xo2 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
+XMop2 yo2 b22 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
+XMoq2 t2 runb yo2 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
 XMun3 u3 n3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as tap 1
 XMup3 u3 n3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; as tap 1
 XMt0n3 m3 phb n3 gnd sg13_lv_nmos w=0.3u l=0.13u ; as tap 1
@@ -153,10 +153,10 @@ XMb1n3 b13 m3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as tap 1
 XMb1p3 b13 m3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 XMb2n3 b23 b13 gnd gnd sg13_lv_nmos w=1.0u l=0.13u ; as tap 1
 XMb2p3 b23 b13 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon3 t3 b23 xo3 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
-XMoe3 xo3 run gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
-XMop3 t3 b23 yo3 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
-XMoq3 yo3 runb vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
+XMon3 xo3 b23 gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
+XMoe3 t3 run xo3 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
+XMop3 yo3 b23 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
+XMoq3 t3 runb yo3 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
 XMun4 u4 n4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as tap 1
 XMup4 u4 n4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; as tap 1
 XMt0n4 m4 phb n4 gnd sg13_lv_nmos w=0.3u l=0.13u ; as tap 1
@@ -167,10 +167,10 @@ XMb1n4 b14 m4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as tap 1
 XMb1p4 b14 m4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 XMb2n4 b24 b14 gnd gnd sg13_lv_nmos w=1.0u l=0.13u ; as tap 1
 XMb2p4 b24 b14 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon4 t4 b24 xo4 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
-XMoe4 xo4 run gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
-XMop4 t4 b24 yo4 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
-XMoq4 yo4 runb vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
+XMon4 xo4 b24 gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
+XMoe4 t4 run xo4 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
+XMop4 yo4 b24 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
+XMoq4 t4 runb yo4 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
 XMun5 u5 n5 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as tap 1
 XMup5 u5 n5 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; as tap 1
 XMt0n5 m5 phb n5 gnd sg13_lv_nmos w=0.3u l=0.13u ; as tap 1
@@ -181,10 +181,10 @@ XMb1n5 b15 m5 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as tap 1
 XMb1p5 b15 m5 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 XMb2n5 b25 b15 gnd gnd sg13_lv_nmos w=1.0u l=0.13u ; as tap 1
 XMb2p5 b25 b15 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon5 t5 b25 xo5 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
-XMoe5 xo5 run gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
-XMop5 t5 b25 yo5 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
-XMoq5 yo5 runb vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
+XMon5 xo5 b25 gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
+XMoe5 t5 run xo5 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
+XMop5 yo5 b25 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
+XMoq5 t5 runb yo5 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
 XMun6 u6 n6 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as tap 1
 XMup6 u6 n6 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; as tap 1
 XMt0n6 m6 phb n6 gnd sg13_lv_nmos w=0.3u l=0.13u ; as tap 1
@@ -195,10 +195,10 @@ XMb1n6 b16 m6 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as tap 1
 XMb1p6 b16 m6 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 XMb2n6 b26 b16 gnd gnd sg13_lv_nmos w=1.0u l=0.13u ; as tap 1
 XMb2p6 b26 b16 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon6 t6 b26 xo6 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
-XMoe6 xo6 run gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
-XMop6 t6 b26 yo6 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
-XMoq6 yo6 runb vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
+XMon6 xo6 b26 gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
+XMoe6 t6 run xo6 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
+XMop6 yo6 b26 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
+XMoq6 t6 runb yo6 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
 XMun7 u7 n7 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as tap 1
 XMup7 u7 n7 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; as tap 1
 XMt0n7 m7 phb n7 gnd sg13_lv_nmos w=0.3u l=0.13u ; as tap 1
@@ -209,10 +209,10 @@ XMb1n7 b17 m7 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as tap 1
 XMb1p7 b17 m7 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 XMb2n7 b27 b17 gnd gnd sg13_lv_nmos w=1.0u l=0.13u ; as tap 1
 XMb2p7 b27 b17 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon7 t7 b27 xo7 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
-XMoe7 xo7 run gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
-XMop7 t7 b27 yo7 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
-XMoq7 yo7 runb vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
+XMon7 xo7 b27 gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
+XMoe7 t7 run xo7 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
+XMop7 yo7 b27 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
+XMoq7 t7 runb yo7 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
 Rr1 r1 r1 1 ; the counters' tap 1 is r1 itself (a 1 Ohm link keeps the port name)
 Rr2 r2 r2 1 ; the counters' tap 2 is r2 itself
 * --- estimated wire loads ---

@@ -18,7 +18,8 @@
 *   reads N over 1..8, N + 1 over 9..14), frozen at edgedet: N_F = nfa when j_s >= 2 and
 *   j_s + L <= 13 (L = number of set flags), else nfb - (j_s >= 9).
 *   nca[3:0], ncb: both counts captured as lag entered: N_C = nca when ph, else ncb.
-*   sgn = 1 when ref's edge came first; maxf saturates (catch-up or lag overdue); valid toggles once
+*   sgn = 1 when ref's edge came first; maxf saturates (lag or the catch-up overdue; held only
+*   when no catch-up flag is set); valid toggles once
 *   a conversion; cs, cf: lap counts of calibration (cal high), binary.
 * Polarities and wiring:
 *   Sign arbiter: arbiter_a, a = s_ref, b = s_div. lead starts ring_slow, lag ring_fast, both through
@@ -28,9 +29,12 @@
 *   Tap arbiters, one rising (arbiter_c) and one falling (arbiter_b) per tap, a = slow tap, b = fast
 *   tap; q (wK) = slow first, qb (cK) = fast first. Fast stage-edge e -> arbiter:
 *     1:A1  2:B2  3:A3  4:B4  5:A5  6:B6  7:A7  8:B1  9:A2  10:B3  11:A4  12:B5  13:A6  14:B7.
-*   clr, clrb (from ring_slow, lag_t delayed by three inverters) hold every tap arbiter in the
-*   slow-first grant (or idle) from lag's fall to ~0.15 ns after lag_t rises, before the fast ring's
-*   first tap edge: no verdict from the rings' collapse into rest survives into a conversion.
+*   clr, clrb (from ring_slow, prelogic's lag delayed by three inverters: ahead of lag_t by the time
+*   amplifier's delay) hold every tap arbiter in the slow-first grant (or idle) from lag's fall to
+*   before the fast ring starts: no verdict from the rings' collapse into rest survives into a
+*   conversion, and the fast ring's first tap edge meets released arbiters (with the clear taken
+*   from lag_t it came ~0.19 ns after lag_t, with the first tap edge, at typ). While the fast ring
+*   is at rest no arbiter can grant it, so the early release costs nothing.
 *   Half-lap race: arbiter_a Xph, a = ring_slow's hs (n1 . NOT n7: rises at slow stage-edge 8),
 *   b = ring_fast's hf (rises at fast stage-edge 1, held to the reset): ph = q.
 *   Freeze: tdc_hold's run = NOT (edgedet . NOT cal) floats every tap driver of both rings, so each
@@ -52,8 +56,8 @@ Xsgn s_ref s_div sgn_i sgn_b vdd gnd arbiter_a
 * --- time amplifier on the signal path (gain 2 with ta_en, gain 1 with equal delays without) ---
 Xta lead lag ta_en tc0 tc1 tc2 tc3 tc4 tc5 lead_t lag_t vdd gnd time_amp
 * --- Vernier rings ---
-Xrs lead_t rst_n run lag_t ph_i ibias s1 s2 s3 s4 s5 s6 s7 sr1 sr2 hs_s hf_s clr clrb vdd gnd ring_slow
-Xrf lag_t rst_n run lead_t gnd ibias f1 f2 f3 f4 f5 f6 f7 fr1 fr2 hs_f hf_f clr_f clrb_f vdd gnd ring_fast
+Xrs lead_t rst_n run lag ph_i ibias s1 s2 s3 s4 s5 s6 s7 sr1 sr2 hs_s hf_s clr clrb vdd gnd ring_slow
+Xrf lag_t rst_n run lead gnd ibias f1 f2 f3 f4 f5 f6 f7 fr1 fr2 hs_f hf_f clr_f clrb_f vdd gnd ring_fast
 * --- half-lap race: ph = 1 when the slow ring passed its stage-edge 8 before the fast ring its stage-edge 1 ---
 Xph hs_s hf_f ph_i ph_n vdd gnd arbiter_a
 * --- tap arbiters: wK = slow first, cK = fast first (caught up) ---

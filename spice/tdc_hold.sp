@@ -28,8 +28,13 @@ Xtlo  lo vdd gnd sg13g2_tielo                       ; the 16th OR input
 Xo0   o0 e0 e1 e2 e3 vdd gnd sg13g2_or4_1           ; first level: four or4, each four flags
 Xo1   o1 e4 e5 e6 e7 vdd gnd sg13g2_or4_1
 Xo2   o2 e8 e9 e10 e11 vdd gnd sg13g2_or4_1
-Xo3   o3 e12 e13 d_maxf lo vdd gnd sg13g2_or4_1       ; maxf forces edge (saturation)
-Xo4   edge o0 o1 o2 o3 vdd gnd sg13g2_or4_1         ; edge: also to ring_counter (freezes the counts)
+Xo3   o3 e12 e13 lo lo vdd gnd sg13g2_or4_1         ; the last two flags
+Xo4   any o0 o1 o2 o3 vdd gnd sg13g2_or4_1          ; any catch-up flag
+Xo5   edge any d_maxf vdd gnd sg13g2_or2_1          ; maxf forces edge (saturation); edge also stops the counts
+Xmxi  anyb any vdd gnd sg13g2_inv_1
+Xmxa  mx d_maxf anyb vdd gnd sg13g2_and2_1          ; maxf held only without a catch-up flag: the timer's
+*                                                   ; catch-up branch (lag + T) can fire after a late but
+*                                                   ; complete conversion, inside the capture pulse
 Xden  cap edge vdd gnd sg13g2_dlygate4sd3_1         ; settle delay (~0.4 ns): counters and arbiters
 Xrun  run cal edge vdd gnd sg13g2_nand2b_2          ; run = NOT (edge . NOT cal): the taps freeze at the catch-up
 *                                                   ; (not in calibration, where both rings run free); x2 for 14 tap drivers
@@ -79,7 +84,7 @@ Xh_th11 th11 d_th11 pgb2 vdd gnd sg13g2_dlhq_1
 Xh_th12 th12 d_th12 pgb2 vdd gnd sg13g2_dlhq_1
 Xh_th13 th13 d_th13 pgb2 vdd gnd sg13g2_dlhq_1
 Xh_sgn sgn d_sgn pgb2 vdd gnd sg13g2_dlhq_1
-Xh_maxf maxf d_maxf pgb2 vdd gnd sg13g2_dlhq_1
+Xh_maxf maxf mx pgb2 vdd gnd sg13g2_dlhq_1
 * ---------------- valid: toggles once per conversion ----------------
 Xv    valid nvalid tdc_en nvalid rst_n vdd gnd sg13g2_dfrbp_1 ; toggles after each capture; cleared by the logic's reset only
 * ---------------- estimated wire loads ----------------

@@ -25,7 +25,7 @@
 * follow it:
 *   - the tail is an NMOS in deep triode with its gate on vdd (3u/4u, ~12 um2), not a mirror off a
 *     0.44 V diode: the mirror sat in weak inversion and gave 1.4 ps of offset per mV;
-*   - own, dummy and cross branches at L = 1.4 um (4-10x the area of attempt 1) and in strong
+*   - own, dummy and cross branches at L = 1.4 um (2.5-8x the area of attempt 1) and in strong
 *     inversion;
 *   - no enable switch in series with the cross device (it carried a 0.24 V drop and was the largest
 *     single term): en gates the cross driver instead (x_x held low with en low);
@@ -47,9 +47,11 @@
 * Detector: a PMOS whose gate is the node and whose drain d_x is reset low while the input is low;
 * it fires when the node has fallen by about |Vtp|. d_x then goes through two inverters to the output.
 *
-* Known limits (bench tdc_ta): with kit mismatch the main amplifier's input-referred offset is
-* ~2 ps rms (attempt 1: ~12 ps rms), still above the plan's 2 ps for some seeds; the gain bends down
-* by ~8% at the +/-100 ps ends at typ and ~15% at fast. Power ~0.23 mW a copy at typ.
+* Known limits (bench tdc_ta, see docs/failures.md "time_amp: attempt 2"): with kit mismatch the
+* main amplifier's input-referred offset is ~2 ps rms (main-only deck, typ, seeds 1-10; attempt 1:
+* ~12 ps rms), over 2 ps in 3 of those 10 seeds (up to 4.4 ps). The transfer is log-shaped (the node
+* ends on the tail level), so the +/-100 ps end segments read ~13% below the middle at typ and ~25%
+* at fast. TA, copy and replica draw 0.45 mW at typ (the triode tails conduct at rest).
 *
 * Bias: a local reference (PMOS at full drive into a diode NMOS) feeds the trim DAC only.
 *

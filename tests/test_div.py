@@ -87,7 +87,7 @@ def test_stopped_divider_is_not_a_pass(tmp_path):
 
 
 def test_garbled_or_missing_waveform_fails(tmp_path):
-    lines = (CASES / "div_ok.txt").read_text().splitlines()
+    lines = [ln for ln in (CASES / "div_ok.txt").read_text().splitlines() if not ln.startswith("#")]
     lines[100] = " ".join(lines[100].split()[:-1])
     p = tmp_path / "garbled.txt"
     p.write_text("\n".join(lines) + "\n")
@@ -107,7 +107,7 @@ def test_bias_measure():
 
 
 def test_bias_that_does_not_start_fails(tmp_path):
-    lines = (CASES / "div_bias.txt").read_text().splitlines()
+    lines = [ln for ln in (CASES / "div_bias.txt").read_text().splitlines() if not ln.startswith("#")]
     head = lines[0].split()
     k = head.index("i(vs_ob)")
     out = [lines[0]]

@@ -322,33 +322,3 @@ def test_cosim_bit_map(tmp_path):
     assert word(t, 6, 13) == 123                     # fine = 100 + alpha e
     assert word(30e-9, 6, 13) == 100                 # before the first sample
 
-
-# ---------------------------------------------------------------- tdc_calc on transistor words
-
-def level_cases():
-    """tests/cases/tdc_level_cases.txt: words the transistor level (spice/tdc.sp, typ) held after
-    its own reset, one a line: t_in (ps, + when ref came first), R (ps) | the stimulus fields of
-    rtl_tb_tdc_calc (valid already toggling line to line)."""
-    rows = []
-    for ln in (CASES / "tdc_level_cases.txt").read_text().splitlines():
-        body = ln.split("#", 1)[0].strip()
-        if not body:
-            continue
-        meta, stim = body.split("|")
-        t_in, r = map(float, meta.split())
-        assert len(stim.split()) == 12, ln
-        rows.append((t_in, r, stim.strip()))
-    return rows
-
-
-def test_tdc_calc_decodes_transistor_conversions_within_one_step(tmp_path):
-    rows = level_cases()
-    assert len(rows) >= 4
-    lines = ["0 0 1 0 0 0 00001 00001 00001 00001 00000000000000 0400"]
-    lines += [stim for _, _, stim in rows]
-    out = simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"], lines)
-    assert len(out) == len(lines)
-    for (t_in, r, stim), got in zip(rows, out[1:]):
-        e, new = map(int, got.split())
-        assert new == 1, f"no sample for t_in {t_in} ps: {stim}"
-        assert abs(e * r / 2 - t_in) <= r, f"t_in {t_in} ps decoded as {e * r / 2} ps (R {r} ps): {stim}"

@@ -201,7 +201,7 @@ def test_ring_ports_and_stages(ring):
     for k in range(1, 8):
         # every tap: the mux on n (ph = 0) and on NOT n (ph = 1), a tri-state driver gated by run
         assert f"XMni{k} n{k} " in text and f"XMt0n{k} m{k} phb n{k} " in text
-        assert f"XMon{k} t{k} b2{k} " in text and f"XMoe{k} xo{k} run " in text
+        assert f"XMon{k} xo{k} b2{k} " in text and f"XMoe{k} t{k} run xo{k} " in text
     assert "XMng1 x1 start " in text           # stage 1 is gated by start
 
 

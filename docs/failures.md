@@ -413,3 +413,70 @@ Newest last.
 - What failed: a sg13g2_dllrq_1 sampling NOT n7 at lag_t kept ph = 0 with n7 falling 98 ps before lag_t.
 - Cause: D to the internal node took ~100 ps (weak transmission gate) against ~25 ps for the gate path.
 - Fix: replaced by the arbiter race (above).
+
+## time_amp: attempt 2
+- What failed (attempt 1, the bench's figures re-read as segment gains and a fitted offset): at typ
+  without mismatch the +/-100 ps end segments read 1.84 and 1.86 (1.59 and 1.60 at fast); with kit
+  mismatch the main amplifier carried ~12 ps rms of input-referred offset (main alone, code 43, seeds
+  1-5 of a main-only deck: +19.5 +13.6 -6.2 -10.9 +7.1 ps; +21.2 ps at seed 1 in the bench).
+- Cause: a gate-offset run (+5 mV on each device in turn, typ) ranked the terms: the tail mirror,
+  biased from a 0.44 V diode, sat in weak inversion (1.4 ps per mV); the cross enable switch in
+  series with the cross device carried 0.24 V and was the largest single term; 0.2 um2 own, dummy
+  and cross devices; a 0.5u first stage whose ~150 ps fall turned the drivers' mismatch into time;
+  and the node settled onto the tail level, so the detector fired on a slow exponential tail
+  (under 1 mV/ps at the trip, from the detector's sensitivity).
+- Tried: the enable moved into the cross driver (a NOR with en); a rppd tail (good linearity, but the
+  kit's rppd mismatch gave the same sign of offset in all six seeds run, -7 to -25 ps: not used);
+  a long-channel mirror tail (range too small); an inverter detector in place of the reset PMOS
+  (no gain); node capacitors (more range, but ~0.2 ns more latency at slow); 2-4x larger branches.
+- Fix (spice/time_amp.sp): tail as a deep-triode NMOS (3u/4u, gate on vdd), own, dummy and cross at
+  L = 1.4 um, NOR-gated cross driver (no series switch), 1.5u/3u first stage, 4u/0.2u detector,
+  per-side RC on the trim line (a tail's kick through the shared vtr bent the gain-1 path to 1.02),
+  trim resistor 48 squares (G ~1.9-2.3 over the code at typ). Replica: tau cells with 1.7 fF (tau
+  ~0.1 ns, inside the +/-100 ps range) and the copy's outputs loaded like the main's.
+- Figures after (CORNER=<c> [SEED=k] PYTHONPATH=. python3 benches/tdc_ta.py; segment gains from
+  -100 to +100 ps, offset input-referred): typ 1.888 2.044 2.128 2.172 2.130 2.047 1.892, -0.04 ps
+  (code 24); slow 2.017 2.091 2.136 2.163 2.138 2.094 2.019, -0.02 ps (code 38); fast 1.660 1.958
+  2.145 2.219 2.148 1.961 1.663, -0.03 ps (code 26); typ seed 1 1.872-2.141, -1.09 ps (codes 44
+  and 0 in the two chop states); typ seed 2 1.896-2.288, +4.44 ps (codes 58 and 19). Main alone
+  (main-only deck, typ, code 32, seeds 1-10): -0.88 +4.35 -0.01 -0.77 -2.83 -3.52 +0.56 +0.72
+  -0.41 -0.84 ps, 2.06 ps rms. Gain-1 path (en low, code 32): segments 1.000-1.005 typ,
+  1.000-1.006 slow, 1.000-1.003 fast (attempt 1: 1.000-1.012, 1.001-1.006, 1.003-1.006). One run
+  of the bench takes 144-157 s with a seed, and 207 s (typ), 279 s (slow), 206 s (fast) with the
+  power run (attempt 1: 250-365 s).
+- Bench: in one typ race the replica's flop left its operating-point state (ta_up rose 1.4 ns before
+  its clock) and the one-toggle check stopped the run. The race now requires one clock edge of the
+  latch within the run and judges ta_up only from that edge on.
+- Remains: the offset is over 2 ps in 3 of 10 main-only seeds (best figure 2.06 ps rms, worst
+  4.4 ps); it is still the latency (~0.7 ns) times the sides' mismatch, and under 2 ps in every
+  seed needs about half the present terms again (own branch, detector, dummy, cross, first stage,
+  each 0.7-1.5 ps at 1 sigma). The transfer is log-shaped (the node still ends on the tail level),
+  so the +/-100 ps end segments read ~13% below the middle at typ and ~25% at fast: no trim code
+  puts every segment in 1.85-2.15 at typ or fast. A detector that fires while the own branch is
+  still saturated (a higher trip level, or the own gate driven below vdd) is the next step. The
+  copy's two chop states still land 39-44 codes apart under mismatch (one at a code end), so the
+  applied mean carries part of that asymmetry. Power (TA, copy, replica) rose from 0.335 to
+  0.447 mW at typ (0.312 slow, 0.636 fast): the triode tails conduct at rest.
+
+## tdc level: arbiters' clear released with the fast ring's first tap edge
+- What failed: level (prelogic, time_amp at gain 1, hold), typ, 20 ps input: clr fell 0.19 ns after
+  lag_t, as the fast ring's first tap edge arrived; the flags of the first stage-edges were lost.
+- Cause: lag_t from the time amplifier has slower edges than the core deck's ideal source.
+- Fix: ring_slow's clear driver takes prelogic's lag (ahead of lag_t by the amplifier's delay);
+  ring_fast's twin takes lead. No arbiter can grant a fast ring at rest, so the early release is safe.
+
+## tdc level: maxf held after a complete conversion
+- What failed: level, typ, 20 ps input: maxf = 1 in the hold bank (the word saturated).
+- Cause: the max timer's catch-up branch (lag + 1.4 ns) fired inside the capture pulse of a
+  conversion whose edgedet came 0.79 ns after lag_t (taps ~0.18 ns behind the nodes now).
+- Fix: tdc_hold holds maxf only when no catch-up flag is set. Open: the longest catch-up at R = 16.9 ps
+  is ~1.8 ns after lag_t, beyond the timer (-300 ps read maxf = 1); the timer must track the rings.
+
+## tdc level: catch-up flags of the rest-high taps' falling arbiters missing (open)
+- What failed: level, typ, inputs 5, -5, 20, 150, -150, -250 ps: valid toggles, sgn is right, but th
+  has no flag from B2, B4, B6 (and A6), so the run breaks into pieces and the decode reads 50-355 ps
+  (5 ps read as 355 ps). The core deck (ideal lead/lag, clear from lag_t) gave clean runs.
+- Cause: not isolated in the time given. Suspects: the earlier clear release (prelogic's lag) meeting
+  the slow ring's first half-lap on the taps that rest high; frozen tap drivers drifting over the
+  ~0.5 ns to the capture (the run devices were moved next to the outputs; no change).
+- Fix: not made. Next: probe B2's inputs and grant nodes in one level conversion at 5 ps.
