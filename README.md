@@ -36,7 +36,7 @@ Every figure names the run that made it; all runs are of 2026-12-20, on this rep
 
 | block | figure | typ | slow | fast | target | run |
 |---|---|---|---|---|---|---|
-| DCO | lowest / highest frequency, GHz (27 C at typ; -40 C and 125 C) | 1.645 / 4.503; 1.653 / 4.566; 1.611 / 4.371 | 1.350 / 3.744 (-40); 1.322 / 3.621 (125) | 2.099 / 5.557 (-40); 2.034 / 5.308 (125) | <= 2.4 / >= 3.2 | dco standalone, each corner and temperature |
+| DCO | lowest / highest frequency, GHz (27 C at typ; -40 C and 125 C; `make test` judged the -40 and 125 C runs: met) | 1.645 / 4.503; 1.653 / 4.566; 1.611 / 4.371 | 1.350 / 3.744 (-40); 1.322 / 3.621 (125) | 2.099 / 5.557 (-40); 2.034 / 5.308 (125) | <= 2.4 / >= 3.2 | dco standalone, each corner and temperature |
 | DCO | least overlap of adjacent bands, % | 71.1 (27), 72.2 (-40), 71.2 (125) | 72.0 (-40), 71.2 (125) | 74.3 (-40), 70.8 (125) | >= 25 | same |
 | DCO | power, mW | 6.06 | 3.53 (-40) to 6.27 (125) | 6.52 (-40) to 10.65 (125) | <= 6 (typ) | same |
 | DCO | K_fine/f, ppm per LSB; band step, % of f | 107-492; 0.69-3.57 | 111-435; 0.70-3.15 | 98-636; 0.61-4.39 | 80-300; ~1.3 | same |
@@ -47,6 +47,8 @@ Every figure names the run that made it; all runs are of 2026-12-20, on this rep
 | outbuf | duty at 3.2 GHz into 100 fF, %; power, mW | 49.3; 1.94 | 52.4; 1.51 | 49.8; 2.25 | 50 +/- 5; <= 2.5 | div standalone and scratch runs of its functions |
 | bias | output current, uA; power, mW | 47.6; 0.29 | 55.8; 0.32 | 44.3; 0.28 | 50 +/- 20%; <= 0.4 | div standalone |
 | time_amp (attempt 2) | segment gains after trim over +/-100 ps | 1.888-2.172 | 2.017-2.163 | 1.660-2.219 | 1.85-2.15 | tdc_ta standalone, no mismatch |
+| time_amp (attempt 2) | segment gains, 10 seeds each at typ, slow, fast | 1.64-2.40 over all 210, 58 outside | | | 1.85-2.15 | `make test` (CI run of commit 7d306c5) |
+| time_amp (attempt 2) | offset, 10 seeds each at typ, slow, fast, ps | -8.35 to +5.08, 9 of 30 outside | | | +/-2 | same |
 | time_amp (attempt 2) | input-referred offset, 10 seeds at typ, ps | 2.06 rms, worst +4.4 | | | < 2 | scratch deck of the main amplifier alone |
 | time_amp + replica | power, mW | 0.447 | 0.312 | 0.636 | <= 0.4 | tdc_ta standalone |
 | Vernier rings (reworked) | R = t_s - t_f, ps | 16.9 | not run | not run | ~10 (7-14) | tdc_core core deck, scratch |
@@ -107,10 +109,11 @@ quiet machine is faster. signoff runs the corners and samples of the benches sid
 | dco | 3 corners x 2 temperatures | 424-688 s (typ 27 C 493, typ -40 579, typ 125 468, slow -40 508, slow 125 424, fast -40 688, fast 125 575) | dco standalone; fast also under signoff sim |
 | div | 3 corners | 594-660 s | div standalone (typ), signoff sim (slow, fast) |
 | tdc, with a mismatch seed (time amplifier) | 3 corners x 10 seeds | 144-250 s | tdc_ta standalone (typ, seeds 1 and 2) |
-| tdc, without a seed (rings, counters, hold) | 3 corners | over 775 s at typ: R direct 155 s, R from lap counts 196 s, lap-boundary sweep 424 s, then the front-end offset and the hold case (a run stops at the bench's 30-minute limit at worst) | tdc standalone, typ |
+| tdc, without a seed (rings, counters, hold) | 3 corners | over 30 minutes: stopped at the bench's limit at every corner in `make test`; at typ R direct 155 s, R from lap counts 196 s, lap-boundary sweep 424 s, then the front-end offset and the hold case | tdc standalone (typ); CI run of commit 7d306c5 |
 | loop, --stage measure | 3 corners | 403 s (typ) | signoff sim |
 | loop, whole transistor deck | not run in `make test` | 2386 s for 49 ns at typ (align run, logic in reset; operating point ~4 min): ~49 s per simulated ns, so ~5.5 h for the 40-cycle run | loop.py align run, typ |
-| pytest | once | 39 s (158 tests) | `make pytest` |
+| pytest | once | 30-39 s (159 tests) | `make pytest`; CI run |
+| the whole of `make test` | once | about 48 minutes on 8 cores (signoff's spec check 2708 s) | CI run of commit 7d306c5, clean clone, empty HOME |
 
 The loop bench's `minutes` (signoff's limit for one run) is 30, set for the measuring stage; the 40-cycle
 stage gets its limit from a timed run once the deck is fast enough (DR-10). A 4-cycle whole-deck run was
