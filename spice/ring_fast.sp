@@ -213,8 +213,6 @@ XMon7 xo7 b27 gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
 XMoe7 t7 run xo7 gnd sg13_lv_nmos w=2.0u l=0.13u ; as tap 1
 XMop7 yo7 b27 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
 XMoq7 t7 runb yo7 vdd sg13_lv_pmos w=4.0u l=0.13u ; as tap 1
-Rr1 r1 r1 1 ; the counters' tap 1 is r1 itself (a 1 Ohm link keeps the port name)
-Rr2 r2 r2 1 ; the counters' tap 2 is r2 itself
 * --- estimated wire loads ---
 Ccw_n1 n1 gnd 1.5f ; estimated wire load: stage to next stage and buffer, ~10 um
 Ccw_n2 n2 gnd 1.5f ; estimated wire load: stage to next stage and buffer, ~10 um
