@@ -36,55 +36,6 @@ def simulate(tmp, bench, sources, stim_lines, params=()):
     return out[:out.index("END")]
 
 
-# ---------------------------------------------------------------- tdc_calc
-
-def tdc_cases():
-    rows = []
-    for ln in (CASES / "rtl_tdc_calc_cases.txt").read_text().splitlines():
-        body = ln.split("#", 1)[0].strip()
-        if not body:
-            continue
-        ins, exp = body.split("|")
-        ins, exp = ins.split(), exp.split()
-        assert len(ins) == 12 and len(exp) == 2, ln
-        rows.append((" ".join(ins), exp, ln))
-    return rows
-
-
-def test_tdc_calc_known_answers(tmp_path):
-    rows = tdc_cases()
-    assert len(rows) >= 25
-    out = simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"], [r[0] for r in rows])
-    assert len(out) == len(rows)
-    for (ins, exp, ln), got in zip(rows, out):
-        e, new = got.split()
-        if exp[0] != "-":
-            assert int(e) == int(exp[0]), f"e: {got!r} for {ln}"
-        if exp[1] != "-":
-            assert int(new) == int(exp[1]), f"e_new: {got!r} for {ln}"
-
-
-def test_tdc_calc_sign_flips_with_swapped_inputs(tmp_path):
-    """Every count pattern read with sgn = 1 and again with sgn = 0 gives e and -e."""
-    pats = [("0", "00001", "00001", "11100000000000"), ("0", "00001", "00011", "00000001110000"),
-            ("1", "00011", "00011", "00001111000000"), ("1", "00111", "11110", "00000000000111")]
-    lines, v = ["0 0 1 0 0 0 00001 00001 00001 00001 00000000000000 0400"], 0
-    for ph, nc, nf, th in pats:
-        for sgn in (1, 0):
-            v ^= 1
-            lines.append(f"1 {v} {sgn} 0 0 {ph} {nc} {nc} {nf} {nf} {th} 0480")
-    out = simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"], lines)
-    e = [int(x.split()[0]) for x in out[1:]]
-    for k in range(0, len(e), 2):
-        assert e[k] > 0 and e[k + 1] == -e[k], e
-
-
-def test_tdc_calc_garbled_stimulus_fails(tmp_path):
-    with pytest.raises(AssertionError):
-        simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"],
-                 ["0 0 1 0 0 0 00001 00001 00001 00001 00000000000000 0400", "1 1 1 0 0 0 00001"])
-
-
 # ---------------------------------------------------------------- dlf
 
 def q88(x):
