@@ -1,22 +1,6 @@
-"""Bench `dco`: tuning curves of the DCO on transistors at one corner and temperature.
-
-Runs every band at fine code 0 and 255, with the bias block feeding ibias. One transient steps
-through many codes (each code bit a PWL source): after each step it waits T_SETTLE, then counts
-CYCLES cycles. A pre-pass of PRE bands sets each code's window and each deck's time step; the
-codes go in decks of bands within SPREAD of frequency. Prints:
-  f_low_ghz          lowest band, fine 0
-  f_high_ghz         highest band, fine 255
-  overlap_pct        least overlap of adjacent bands, as a share of the narrower band (negative: a gap)
-  power_mw           DCO power (vcc and vdd of the dco level, bias block excluded), worst code
-  kfine_ppm_min/max  fine gain per LSB as parts per million of f, over bands
-  band_step_pct_min/max  f(b+1, 0) / f(b, 0) - 1 over bands (min < 0 would be a non-monotonic band)
-  buf_swing_mv_min   least single-ended peak-to-peak swing at bufp and outp
-Importable: sweep(), freq(), tune(), figures() for the loop and model benches.
-Standalone: CORNER=typ TEMP=-40 PYTHONPATH=. python3 benches/dco.py [--ends | --settle | --drift]
-  --ends   bands 0, 1, 62, 63 only (a quick check of the range rows; not the signoff figures)
-  --settle how far f is from settled T_SETTLE after the sweep's steps (settle_ppm_max)
-  --drift  second review, case 1: drift of f at band 32, fine 128 from -40 to 125 C against the fine span
-"""
+# ============================================================================
+# dco.py  DCO tuning curves on transistors
+# ============================================================================
 import json
 import sys
 import time
@@ -28,21 +12,21 @@ from millv.wave import figure
 
 CELLS = ["dco_ring", "band_dac", "fine_dac", "bias"]
 LEVEL = ["spice/dco.sp"]
-T_START = 5.0e-9   # s: the ring starts and its bias settles (first code of a deck; with T_SETTLE
-                   # ~200 ppm of f at typ, band 0, where the HBTs' self-heating (tau ~5 ns) lags)
-T_SETTLE = 1.5e-9  # s: after a code step, before its cycles are counted (--settle gives the error
-                   # left in the window; a 1-LSB band step at band 62 settles with tau ~0.8 ns)
-CYCLES = 5         # cycles counted a code (f from the first to the last rising edge of the window)
-MIN_CYCLES = 4     # fewer rising edges than MIN_CYCLES + 1 in a window: the ring stopped, an error
-F_PRE = 6.5e9      # Hz: step of the pre-pass, 50 steps a cycle at the fastest ring seen (fast/-40 C)
-F_SLOW = 1.0e9     # Hz: segment length of a code with no estimate (below the slowest ring seen)
-STEPS = 40         # time steps a cycle (trap integration): with MARGIN, 40-44 at every code
-MARGIN = 1.1       # a deck's step is a STEPS-th of the cycle at MARGIN x the fastest code it holds
-T_EDGE = 20e-12    # s: rise and fall of a code bit
-PRE = (0, 6, 20, 63)  # bands of the pre-pass (fine 255) that set each code's step and window
-FINE0 = 0.85       # estimate of f(b, 0) / f(b, 255) for the windows (0.86 at band 0, typ, is the least)
-SPREAD = 1.3       # a deck of the full sweep holds codes within 1.3:1 of estimated f, so that its
-                   # step (set by its fastest code) oversamples its slowest by at most that
+
+# ---- sweep timing ----------------------------------------------------------
+# T_START leaves ~200 ppm of f at typ, band 0, where the HBTs' self-heating (tau ~5 ns) still lags.
+T_START = 5.0e-9         # s, ring start-up
+T_SETTLE = 1.5e-9        # s, after a code step (band 62 step settles with tau ~0.8 ns)
+CYCLES = 5               # cycles counted a code
+MIN_CYCLES = 4           # fewer whole cycles in a window is a stopped ring
+F_PRE = 6.5e9            # Hz, sets the pre-pass step (fastest ring, fast/-40 C)
+F_SLOW = 1.0e9           # Hz, window of a code with no estimate
+STEPS = 40               # time steps a cycle, trap
+MARGIN = 1.1             # x the fastest code of a deck, for its step
+T_EDGE = 20e-12          # s, code bit edges
+PRE = (0, 6, 20, 63)     # pre-pass bands, fine 255
+FINE0 = 0.85             # f(b, 0) / f(b, 255) estimate, least seen 0.86
+SPREAD = 1.3             # largest f ratio within one deck
 
 
 def bits(value, n):
@@ -50,8 +34,7 @@ def bits(value, n):
 
 
 def segments(codes, f_est=None):
-    """Start and end of each code's window (s): T_START before the first, then per code T_SETTLE
-    and CYCLES cycles at f_est, with 10% to spare; with no estimate, MIN_CYCLES + 1 cycles at F_SLOW."""
+    """(start, end) of each code's window in s."""
     out, t = [], T_START
     for i in range(len(codes)):
         n = 1.1 * CYCLES / f_est[i] if f_est else (MIN_CYCLES + 1) / F_SLOW
@@ -62,7 +45,7 @@ def segments(codes, f_est=None):
 
 
 def pwl(level_of, segs, vdd):
-    """PWL text of one code bit: level_of[i] (0 or 1) during segment i, edges of T_EDGE at the starts."""
+    """PWL text of one code bit, level_of[i] in segment i."""
     pts = [(0.0, vdd * level_of[0])]
     for i in range(1, len(segs)):
         if level_of[i] != level_of[i - 1]:
@@ -72,10 +55,7 @@ def pwl(level_of, segs, vdd):
 
 
 def body(ctx, codes, tag, f_est=None):
-    """Netlist and control text: one transient that steps through the (band, fine) codes.
-
-    Each code bit is a PWL source; code i holds over segments(codes, f_est)[i]. The time step is a
-    STEPS-th of the cycle at MARGIN x the fastest estimate (F_PRE with no estimate)."""
+    """One transient stepping through the (band, fine) codes."""
     vdd, vcc = ctx.vdd, ctx.vcc
     segs = segments(codes, f_est)
     src = [f"Vb{k} b{k} 0 pwl({pwl([bits(b, 6)[k] for b, _ in codes], segs, vdd)})" for k in range(6)]
@@ -116,9 +96,7 @@ wrdata {tag}.txt v(outp) v(outn) v(bufp) v(bufn) i(vccd) i(vddd)
 
 
 def measure_window(w, band, fine, t0, t1, vcc, vdd):
-    """Frequency, DCO power and least buffer swing of one code over [t0 + T_SETTLE, t1].
-
-    Raises WaveformError when the ring does not give MIN_CYCLES whole cycles in the window."""
+    """Frequency, DCO power and least buffer swing over [t0 + T_SETTLE, t1]."""
     t = w["time"]
     ta = t0 + T_SETTLE
     m = (t >= ta) & (t <= t1)
@@ -140,13 +118,13 @@ NEED = ("v(outp)", "v(outn)", "v(bufp)", "i(vccd)", "i(vddd)")
 
 
 def measure(path, band, fine, vcc, vdd):
-    """One code held over a whole waveform file, counted from T_START (its settling) to the end."""
+    """One code held over a whole waveform file."""
     w = wave.read_wrdata(path, need=NEED)
     return measure_window(w, band, fine, T_START - T_SETTLE, w["time"][-1], vcc, vdd)
 
 
 def sweep(ctx, codes, tag="sweep", f_est=None):
-    """Run the (band, fine) codes in one transient; return a list of dicts with f_hz, power_mw, swing_mv."""
+    """Rows of f_hz, power_mw and swing_mv for the codes, from one transient."""
     t0 = time.time()
     ctx.run(tag, f"dco {tag} {ctx.corner} {ctx.temp:g} C", body(ctx, codes, tag, f_est), includes=LEVEL)
     w = wave.read_wrdata(ctx.folder / f"{tag}.txt", need=NEED)
@@ -164,19 +142,16 @@ def freq(ctx, band, fine):
 
 
 def full_codes():
-    """Every band at fine 0 and 255, snaking (b0 f0, b0 f255, b1 f255, b1 f0, ...) so that every
-    other step moves only the band code."""
+    """Every band at fine 0 and 255, snaking so every other step moves only the band."""
     return [(b, f) for b in range(64) for f in ((0, 255) if b % 2 == 0 else (255, 0))]
 
 
 def full_sweep(ctx):
-    """The pre-pass (PRE bands at fine 255, one deck), then every band at fine 0 and 255 in decks
-    of whole bands within SPREAD of estimated f, each code's window set from the pre-pass's
-    interpolated frequency."""
+    """Pre-pass, then every band at fine 0 and 255 in decks within SPREAD."""
     pre = sweep(ctx, [(b, 255) for b in PRE], tag="pre")
     codes = full_codes()
     est = list(np.interp([b for b, _ in codes], PRE, [r["f_hz"] for r in pre]))
-    ranges = decks(est)     # by the fine-255 estimate: a band's pair of codes is not split
+    ranges = decks(est)     # on the fine-255 estimate, so a band's two codes share a deck
     est = [e * (FINE0 if f == 0 else 1.0) for e, (_, f) in zip(est, codes)]
     rows = []
     for k, (a, z) in enumerate(ranges):
@@ -185,8 +160,7 @@ def full_sweep(ctx):
 
 
 def decks(est):
-    """(start, stop) index ranges of the full sweep's decks: whole bands (pairs of codes), each
-    deck's estimates within SPREAD of its first."""
+    """(start, stop) code ranges of whole bands within SPREAD."""
     out, a = [], 0
     for i in range(2, len(est), 2):
         if max(est[i], est[i + 1]) > SPREAD * min(est[a:i]):
@@ -197,7 +171,7 @@ def decks(est):
 
 
 def figures(rows):
-    """The bench's figures from a full sweep (every band at fine 0 and 255)."""
+    """Bench figures from a full sweep; overlap_pct is negative for a gap."""
     lo = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 0}
     hi = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 255}
     bands = sorted(lo)
@@ -221,7 +195,7 @@ def figures(rows):
 
 
 def pick_band(lo, hi, f_target):
-    """Of the bands whose fine range holds f_target, the one where it sits nearest mid-range."""
+    """(band, position) with f_target nearest mid-range, or None."""
     best = None
     for b in lo:
         if lo[b] <= f_target <= hi[b]:
@@ -232,14 +206,11 @@ def pick_band(lo, hi, f_target):
 
 
 def tune(ctx, f_target):
-    """(band, fine_real, k_dco_hz_per_lsb, power_mw) for f_target at ctx's corner.
-
-    Bisects the bands on their mid code, checks the neighbours' fine ranges, picks the band whose
-    range holds f_target nearest mid-range, then steps the fine code +/-16 LSB around the
-    interpolated code for K_DCO and interpolates the fine code on that slope.
-    """
+    """(band, fine_real, k_dco_hz_per_lsb, power_mw) for f_target at ctx's corner."""
     lo_b, hi_b = 0, 63
     mids = {}
+
+    # band bisection on fine 128
     while hi_b - lo_b > 1:                       # at most 6 runs
         m = (lo_b + hi_b) // 2
         mids[m] = sweep(ctx, [(m, 128)], tag=f"tune_mid{m}")[0]["f_hz"]
@@ -247,6 +218,8 @@ def tune(ctx, f_target):
             lo_b = m
         else:
             hi_b = m
+
+    # neighbours' fine ranges
     cand = sorted({max(0, lo_b - 1), lo_b, hi_b, min(63, hi_b + 1)})
     rows = sweep(ctx, [(b, f) for b in cand for f in (0, 255)], tag="tune_ends")
     lo = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 0}
@@ -256,8 +229,9 @@ def tune(ctx, f_target):
         raise ValueError(f"{f_target:g} Hz is outside every band near band {lo_b} at {ctx.corner}")
     b, x = pick
     f0 = int(round(min(max(x * 255, 16), 239)))
-    # a lead code first, so that all three measured codes follow a small step (the first code
-    # of a deck follows the start-up, whose slow thermal tail would bias K_DCO)
+
+    # K_DCO from +/-16 LSB. A lead code goes first, because the first code of a deck follows the
+    # start-up, whose slow thermal tail would bias K_DCO.
     rows = sweep(ctx, [(b, f0), (b, f0 - 16), (b, f0), (b, f0 + 16)], tag="tune_k")[1:]
     k = (rows[2]["f_hz"] - rows[0]["f_hz"]) / 32
     if k <= 0:
@@ -267,8 +241,7 @@ def tune(ctx, f_target):
 
 
 def drift(ctx, band=32, fine=128):
-    """Second review, case 1: drift of f at a fixed code from -40 to 125 C (% of f), and the
-    fine span (% of f) at that band at 27 C. Runs at ctx's corner with its temperature replaced."""
+    """Drift of f from -40 to 125 C and the fine span at 27 C, both in % of f."""
     base = ctx.header
     res = {}
     try:
@@ -285,13 +258,7 @@ def drift(ctx, band=32, fine=128):
 
 
 def settle_check(ctx, long_cycles=25):
-    """How far f still is from its settled value T_SETTLE after the sweep's steps, in ppm.
-
-    At both ends of the band code, one deck steps as the full sweep does (fine 0 -> 255, then the
-    band up by one) but holds each code for long_cycles; the settled f is the mean of the last 8
-    periods, and the figure is the deviation of the mean period over the sweep's window (T_SETTLE
-    on, CYCLES cycles) from it. Returns the worst deviation over the steps (the first code, which
-    follows the start, is left out)."""
+    """Worst period error in ppm left T_SETTLE after a sweep step, against the last 8 periods."""
     global CYCLES
     worst = 0.0
     for a, f_guess in ((0, 1.5e9), (62, 4.4e9)):
@@ -320,7 +287,7 @@ def settle_check(ctx, long_cycles=25):
 def main():
     ctx = ngspice.Context("dco", CELLS)
     if "--ends" in sys.argv:
-        # quick check of the range rows: the two lowest and two highest bands at fine 0 and 255
+        # bands 0, 1, 62 and 63 only, a quick range check
         r = {}
         for a in (0, 62):   # one deck each end: a jump across the bands would need a longer settle
             codes = [(a, 0), (a, 255), (a + 1, 255), (a + 1, 0)]

@@ -1,18 +1,6 @@
-"""Bench `div`: the CML /4, the CMOS /6/7/8 and the bias on transistors; outbuf and refbuf at typ.
-
-Prints (stdout, `name = number` only):
-  count_errors       divider periods that are not N input periods, restarts whose first div edge is not
-                     where cmos_div678 states it, and div edges while restart holds the counter, over
-                     every frequency, ratio and restart phase in PLAN (ideal 0.2 V-a-side sine source)
-  power_div4_mw      cml_div4 supply power at 3.2 GHz
-  power_div678_mw    cmos_div678 supply power at 3.2 GHz, N = 32
-  div_delay_ps       input rising crossing to div rising edge at 3.2 GHz, N = 32 (the edge that div retimes)
-  bias_ua_min/max    the four bias outputs after a supply ramp from 0 with en high
-  bias_power_mw, bias_start_us
-  outbuf_duty_pct, outbuf_power_mw, refbuf_edge_ps, refbuf_power_mw   (typical corner only)
-The divider deck sets an initial differential state on cml_div4 (.ic): a perfectly symmetric circuit
-driven by a balanced source otherwise stays balanced in simulation, where noise would start it.
-"""
+# ============================================================================
+# div.py  dividers, bias and buffers on transistors
+# ============================================================================
 import sys
 
 import numpy as np
@@ -26,9 +14,9 @@ def log(*a):
     print(*a, file=sys.stderr, flush=True)
 
 
-# ---------------------------------------------------------------- bias
+# ---- bias ------------------------------------------------------------------
 def bias_deck(vdd, vcc, t_ramp=200e-9, t_stop=2e-6):
-    """Supplies ramp from 0; en follows vdd; each output into a consumer's diode NMOS through a 0 V sense."""
+    """Supply ramp from 0, each output into a diode NMOS through a 0 V sense."""
     loads = "".join(
         f"Vs_{n} ib_{n} d_{n} 0\nXMl_{n} d_{n} d_{n} 0 0 sg13_lv_nmos w=2u l=1u\n"
         for n in ("dco", "div", "ob", "tdc"))
@@ -48,7 +36,7 @@ wrdata bias.txt v(vdd) i(vdd) i(vs_dco) i(vs_div) i(vs_ob) i(vs_tdc)
 
 
 def bias_measure(path, vdd, t_ramp=200e-9):
-    """(min uA, max uA, power mW, start us): outputs over the last 200 ns; start = all outputs within 10% of final."""
+    """(min uA, max uA, power mW, start us), start when all outputs are within 10%."""
     w = wave.read_wrdata(path, need=("i(vs_dco)", "i(vs_div)", "i(vs_ob)", "i(vs_tdc)", "i(vdd)"))
     t = w["time"]
     t1 = t[-1]
@@ -66,7 +54,7 @@ def bias_measure(path, vdd, t_ramp=200e-9):
     if max(starts) > t0:
         raise wave.WaveformError("bias still settling in the last 200 ns")
     p = wave.mean_power(t, w["v(vdd)"], w["i(vdd)"], t0, t1)
-    # the outputs' power is drawn from vdd by the mirrors; count it as the bias's own
+    # output currents come from vdd through the mirrors and count as bias power
     return min(finals) * 1e6, max(finals) * 1e6, p * 1e3, (max(starts) - t_ramp) * 1e6
 
 
@@ -75,22 +63,15 @@ def run_bias(ctx):
     return bias_measure(ctx.folder / "bias.txt", ctx.vdd)
 
 
-
-# ---------------------------------------------------------------- dividers
-NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}   # {nsel1, nsel0}: the logic's codes
-FIRST_EDGE = 5          # first div rising edge is clocked by the 5th ck edge after the sampling edge
-AMBIGUOUS_PS = 100      # a restart that falls within this of a ck edge may be taken there or one edge later
-AMP = 0.2               # single-ended amplitude of the ideal source, V (the DCO buffers' >= 200 mV)
+# ---- dividers --------------------------------------------------------------
+NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}   # {nsel1, nsel0}
+FIRST_EDGE = 5          # ck edges from restart sampled low to the first div rise
+AMBIGUOUS_PS = 100      # restart this close to a ck edge may be taken one edge later
+AMP = 0.2               # V, single-ended sine amplitude
 
 
 def schedule(f_in, ratios=(6, 7, 8), phases=3, periods=1):
-    """Restart pulses: (t_rise, t_fall, M) for each ratio and release phase; and the stop time.
-
-    Restart is held for 5 /4 periods (the synchroniser takes 2, the last 1.5 check that div stays low);
-    after release the bench waits for the
-    first edge (FIRST_EDGE + 1 periods), then `periods` whole div periods, then one spare /4 period.
-    Releases step by T4/phases plus a tenth of an input period, so they fall at different input phases.
-    """
+    """Restart pulses (t_rise, t_fall, M) at spread release phases, and the stop time."""
     t_in = 1 / f_in
     t4 = 4 * t_in
     t = 3e-9
@@ -109,7 +90,7 @@ def pwl(points):
 
 
 def div_deck(vdd, f_in, sched, t_stop, steps=25):
-    """cml_div4 -> cmos_div678 from an ideal differential sine; bias from the bias block."""
+    """cml_div4 and cmos_div678 from an ideal differential sine, bias block included."""
     edge = 50e-12
     rs = [(0, vdd)]
     n1 = [(0, NSEL[sched[0][2]][0] * vdd)]
@@ -118,7 +99,7 @@ def div_deck(vdd, f_in, sched, t_stop, steps=25):
         if t_rise > 0:
             rs += [(t_rise, 0), (t_rise + edge, vdd)]
         rs += [(t_fall, vdd), (t_fall + edge, 0)]
-        ts = t_rise + 0.5e-9          # the logic changes n_sel only while restart is high
+        ts = t_rise + 0.5e-9          # nsel moves only while restart is high
         b1, b0 = NSEL[m]
         n1 += [(ts, n1[-1][1]), (ts + edge, b1 * vdd)]
         n0 += [(ts, n0[-1][1]), (ts + edge, b0 * vdd)]
@@ -152,11 +133,7 @@ wrdata div.txt v(o0p) v(o0n) v(xdv.ck) v(div) v(restart) v(vdd4) i(vdd4) v(vdd6)
 
 
 def check_div(w, f_in, sched, vdd):
-    """Count wrong div periods and misplaced first edges; return (errors, delays, windows, notes).
-
-    delays: (M, div rising edge minus the input rising crossing behind the /4 edge that clocks it).
-    windows: (t0, t1, M) spans of steady counting, for power.
-    """
+    """(errors, delays, windows, notes), each delay as (M, div rise - input edge behind it)."""
     t = w["time"]
     t_in = 1 / f_in
     t4 = 4 * t_in
@@ -170,12 +147,12 @@ def check_div(w, f_in, sched, vdd):
     for i, (t_rise, t_fall, m) in enumerate(sched):
         n = 4 * m
         t_next = sched[i + 1][0] if i + 1 < len(sched) else t[-1]
-        # div must stay low while restart holds the counter (2 synchroniser edges + 1 allowed)
+        # div low while restart holds, after 2 synchroniser edges and 1 spare
         bad = dv[(dv > t_rise + 3.5 * t4) & (dv < t_fall)]
         if len(bad):
             errors += len(bad)
             notes.append(f"M={m} release {t_fall:.4g}: {len(bad)} div edges while restart held")
-        # sampling edge(s) of restart's fall
+        # sampling edges of the release
         j0 = int(np.searchsorted(ck, t_fall))
         cands = [j0]
         if j0 < len(ck) and ck[j0] - t_fall < amb:
@@ -193,7 +170,7 @@ def check_div(w, f_in, sched, vdd):
             jj = j + FIRST_EDGE
             if jj < len(ck) and ck[jj] < first < ck[jj] + 0.8 * t4:
                 ok = True
-                # the o0 edge behind this ck edge, and the input edge behind that
+                # input edge behind the o0 edge behind this ck edge
                 e = o0[o0 < ck[jj]][-1]
                 t_edge = np.floor(e / t_in + 1e-9) * t_in
                 delays.append((m, first - t_edge))
@@ -202,7 +179,7 @@ def check_div(w, f_in, sched, vdd):
             where = (first - ck[j0]) / t4 if j0 < len(ck) else float("nan")
             notes.append(f"M={m} release {t_fall:.4g}: first div edge {where:.2f} /4 periods after the "
                          f"first ck edge, expected {FIRST_EDGE} (+<0.8)")
-        # every later period up to the next restart must be N input periods
+        # N input periods up to the next restart
         steady = after[after < (t_next + 3 * t4 if i + 1 < len(sched) else t[-1])]
         per = np.diff(steady)
         if len(per) < 1:
@@ -227,10 +204,9 @@ def run_div(ctx, f_in, phases=3, name=None):
     return w, sched, errors, delays, windows, notes
 
 
-
-# ---------------------------------------------------------------- outbuf and refbuf (typical corner)
+# ---- outbuf and refbuf, typ only -------------------------------------------
 def leaf_includes(ctx, cells):
-    """Leaves that this bench's cell list does not bring, included from spice/ (schematic only)."""
+    """Schematic includes for leaves missing from the netlist."""
     return [f"spice/{c}.sp" for c in cells if f".subckt {c} " not in ctx.netlist.lower()]
 
 
@@ -287,7 +263,7 @@ wrdata refbuf.txt v(ref) v(vdd) i(vdd)
 
 
 def edge_time(t, y, lo, hi, edge):
-    """10-90% transition times of every `edge` of y between levels lo and hi."""
+    """10-90% times of every edge of y between lo and hi."""
     a = wave.crossings(t, y, lo + 0.1 * (hi - lo), edge)
     b = wave.crossings(t, y, lo + 0.9 * (hi - lo), edge)
     if edge == "fall":
@@ -303,7 +279,7 @@ def edge_time(t, y, lo, hi, edge):
 
 
 def refbuf_measure(path, vdd, t_from=10e-9):
-    """(worst 10-90% edge ps, power mW) over whole reference periods after t_from."""
+    """(worst 10-90% edge ps, power mW) after t_from."""
     w = wave.read_wrdata(path, need=("v(ref)", "i(vdd)"))
     t = w["time"]
     m = t >= t_from
@@ -325,7 +301,8 @@ def run_refbuf(ctx):
     return refbuf_measure(ctx.folder / "refbuf.txt", ctx.vdd)
 
 
-# frequency (Hz) -> restart release phases run there; 3.2 GHz (N = 32) also gives power and delay
+# ---- plan ------------------------------------------------------------------
+# release phases by input frequency, with power and delay at 3.2 GHz
 PLAN = {3.2e9: 3, 2.4e9: 2, 2.8e9: 2, 1.85e9: 1, 4.1e9: 1}
 
 

@@ -1,8 +1,6 @@
-"""Plot the DCO's tuning curves from a dco bench run: every band at fine code 0 and 255.
-
-Usage: PYTHONPATH=. python3 benches/plot_dco.py [build/dco/typ/tuning.json] [docs/plots/dco_tuning_typ.png]
-The run folder and corner are named in the title.
-"""
+# ============================================================================
+# plot_dco.py  DCO tuning curves from a dco bench run
+# ============================================================================
 import json
 import pathlib
 import sys
@@ -16,7 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import dco  # noqa: E402
 
 
-def main(src="build/dco/typ/tuning.json", dst="docs/plots/dco_tuning_typ.png"):
+def main(src="build/dco/typ/tuning.json", dst="doc/plots/dco_tuning_typ.png"):
     run = json.loads(pathlib.Path(src).read_text())
     rows = run["rows"]
     fig_ = dco.figures(rows)

@@ -1,68 +1,324 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-Six cases came from a second reading of the plan and the specification (issue 4). Each was read
-against the plan as it stood; all six held for it. Each is listed with what the project now does
-about it and the test, row or pending entry that carries it. States are those of the commit that
-last changed this file.
+This document holds every failing case found by the design reviews of mill-vernier in one table. Each row
+gives the case, its severity, the fix or the reason for none, the test or run that fails if the fault comes
+back, and the state of that test or run in the present files.
 
-1. Lock lost as the die warms
------------------------------
-The band is chosen once, at lock. The fine code's span (256 LSB at K_fine/f of 0.8-3e-4) is all that can follow a
-drift of the ring's frequency with temperature and supply afterwards; half a band step may already be spent by
-the search. A ring that drifts more than the remaining span over -40 to 125 C rails the fine code, loses lock and
-either relocks through a fresh band search (sweeping the memory clock) or, with relock off, stays unlocked. Every
-row starts fresh at one temperature, so none sees it.
+1. Sources
+----------
 
-The fix belongs to the band and fine DACs and the sequencer: a slow tracking DAC that recentres the fine code
-while locked, sized for the full drift from any lock point, and a locked temperature ramp in both directions as
-its test. Measured at the typical corner (``benches/dco.py --drift``, second DCO pass): at band 32 and fine code
-128 the frequency moves -4.61% of f from -40 to 125 C, against a fine span of 4.26% of f there, so the case holds
-for this DCO too. State: still open, listed in signoff/pending under ``temp_tracking``.
+The prefix of an id names the reading that found the case.
 
-2. Gain normalisation saturating the TDC
-----------------------------------------
-Only the CMOS divider restarts, from a free-running divide-by-4, so the phase after a restart lands anywhere in
-four DCO periods (1.25-1.67 ns). A 16-LSB fine step at the highest K_fine/f drifts up to 1.2 ns over the 25-cycle
-minimum segment; from a bad start the TDC saturates, the drift reads short, two readings of three can be short,
-and the median then sets the gains up to 2.7 times too high.
+- DR-1 to DR-10 come from the review of the plan, made before any circuit existed.
+- C-1 to C-6 come from a second reading of the plan and the specification. The plan as it stood did not
+  cover them.
+- DR-11 to DR-17 come from the review of the amended plan.
+- RV-1 to RV-10 come from the review of the first loop, which read its netlists, plots and pending list
+  and reran some of its benches.
 
-Rule for gain_norm (not built yet, listed as ``gain_norm``): end each segment before the TDC reaches max, divide by
-the cycles actually counted, and repeat segments that are too short; the model and the cocotb bench place the
-restart phase at random over one divide-by-4 period. State: not built yet.
+2. Severity and state
+---------------------
 
-3. Lock status that outlives the feedback clock
------------------------------------------------
-If div stops, the TDC's reset (NOR x PFD x done) waits for a div edge that never comes, valid stops toggling, and
-tdc_calc reads no sample. Lock detection that counts only max results or large errors never trips, so STATUS
-keeps reporting lock with no output clock.
+Severity is read from the failing case.
 
-Rule for lock_detect (not built yet, listed as ``lock_detect``): a reference cycle without a valid toggle counts
-as a max cycle, so four in a row declare loss of lock; the cocotb bench stops div. State: not built yet.
+- A critical case keeps the loop from locking or leaves a row of the check unjudged.
+- A major case fails a row at one corner or more, or lets a figure pass a faulty design.
+- A minor case concerns documentation or margin.
 
-4. Static phase error whose terms cancel
-----------------------------------------
-The plan added the loop's signed mean error to the single "worst" front-end offset of ten seeds. An offset of the
-opposite sign to the mean then hides a seed whose own error is out of limits (mean -8 ps, offsets -8 to +9 ps:
-figure +1 ps, while the seed at -8 ps has -16 ps).
+The state is one of four words, followed by the signoff/pending keys that carry the case.
 
-Fixed in the loop bench: the mean is added to each seed's signed offset, and the figure is the sum of largest
-magnitude, with its sign. tests/test_loop.py holds the example above as a known answer (-16 ps).
+- covered means that the test or run exists and passes.
+- open means that the test or run exists and fails, and its row stands on signoff/pending.
+- not built means that the part the test needs is not built yet.
+- in work means that the fix is being made in the present work.
 
-5. Chopping that does not cancel offsets in a one-bit trim
-----------------------------------------------------------
-With the chop sign applied, alternate cycles give sign(x + o) and sign(x - o); while the gain error x at the race
-is smaller than the offset o, the verdicts alternate, the counter toggles by one LSB and the trim stops at the edge
-of a dead band |o|/tau wide instead of at x = 0.
+3. Review table
+---------------
 
-Fixed in the TDC bench's trim: run to convergence with chop fixed at 0, again with chop fixed at 1, and apply the
-mean of the two codes. The rule stands in the description of ta_trim (not built yet, listed as ``ta_trim``).
+Table 1 lists the cases in the order of the sources above.
 
-6. Divide-by-6 and divide-by-7 never run on transistors
--------------------------------------------------------
-The loop run holds N = 32 from near lock and never restarts the divider; the DCO bench measures tuning alone; so
-swapped nsel codes or a wrong divide-by-7 state would pass every row.
+.. list-table:: Table 1. Failing cases, fixes and coverage
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
 
-Fixed: the ``div`` bench runs the CML divide-by-4 and the CMOS divide-by-6/7/8 on transistors at all three ratios
-with the logic's nsel codes, restarts released at several input phases, at every corner, and counts every wrong
-period and every misplaced first edge; the project's row ``div_ratio`` requires zero.
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - DR-1
+     - The TDC's own reset clears rings, arbiters, counters and tdc_en about 5 ns after ref, before the
+       logic reads the word at the next edge. e reads zero every cycle and the loop never locks. ta_up is
+       lost the same way.
+     - critical
+     - The word is captured on tdc_en outside the TDC's reset (now tdc_capture in the logic) with a valid
+       toggle. ta_up is latched on a delayed ref. ta_en, cal and chop change on the falling edge of ref.
+     - tdc bench figure hold_ok (row tdc_hold_ok). Loop run at typ (row lock_typ).
+     - open (tdc_hold_ok, lock_typ)
+   * - DR-2
+     - At 3.2 GHz a sign-only band search with the fine code at mid leaves the target up to a band step
+       above. The fine span reaches 0.675 step, so about a third of targets rail the fine code and lock
+       never sets.
+     - critical
+     - After the 6-bit search, band b is compared with b+1 and the nearer is kept. An 8-bit fine search
+       presets the integrator, and a result within 10% of an end steps the band. Anti-windup at the clamp.
+       A lock timeout returns to band search.
+     - cocotb bench with the model. Targets at 0, 0.5, 0.9 and 1.0 band steps above a band at each N
+       must all lock.
+     - not built (band_search, cocotb)
+   * - DR-3
+     - The loop gains ignored the loop delay. With it, Kp = 0.2 and Ki = 0.004 give 7.5 MHz instead of
+       4.0, and a gain spread of +/-17.5% spans 5.6 to 9.3 MHz.
+     - major
+     - Gains are stated for the RTL's delay d and normalised within +/-5%. The model reads d from the RTL.
+       The RTL has d = 4 with Kp = 0.118 and Ki = 0.0016 (3.9 MHz, 0.9 dB).
+     - Model rows bandwidth and peaking at every corner. A model test at gain x0.875 and x1.125 stays in
+       3 to 5 MHz. cocotb checks that the RTL's d equals the model's.
+     - not built (model)
+   * - DR-4
+     - In ring calibration the prelogic keeps resetting lead and lag, so the rings run about half of each
+       period and R reads about twice its value. The lap counts never reach the logic, so T_f/R is never
+       formed.
+     - major
+     - cal holds lead and lag high with the reset and max suppressed. The lap counts go to the logic (now
+       5-bit Gray lap counters sampled at every ref edge).
+     - tdc bench figure r_lap_error_pct (row tdc_r_lap), within 3% at every corner. The first-cut counters
+       gave 2.8% at typ.
+     - open (tdc_r_lap)
+   * - DR-5
+     - The fine gain was stated in MHz and the band step in percent of f. The overlap falls to 16% at
+       3.2 GHz and vanishes in the top bands.
+     - major
+     - K_fine/f of 0.8 to 3 x 10^-4 per LSB, with the fine LSB ratioed from the band current. The fine span
+       is at least 1.5 band steps at every band and corner.
+     - dco bench row band_overlap at every corner, at -40 and 125 C. Least overlap 70.8 to 74.3% (CI run of
+       commit 7d306c5).
+     - covered
+   * - DR-6
+     - A resistor-loaded CML ring loses about 20% at slow and 125 C, so its top is near 3.1 GHz. Fast at
+       -40 C lifts the bottom to about 2.55 GHz.
+     - major
+     - 6-bit band DAC. The typical schematic with wire loads covers 1.85 to 4.1 GHz, with first-cut
+       targets of at least 3.4 GHz at slow and 125 C and at most 2.25 GHz at fast and -40 C.
+     - dco bench rows range_low and range_high at every corner, at -40 and 125 C. Lowest frequency 1.32 to
+       2.10 GHz, highest 3.62 to 5.56 GHz (CI run of commit 7d306c5).
+     - covered
+   * - DR-7
+     - The replica trim settles where the offsets balance, not at gain 2. With 2 ps of TA offset and a
+       3-sigma arbiter offset of -5.5 ps it stops at G = 1.82. The trim also tunes a copy, not the TA in
+       the signal path.
+     - major
+     - The replica race is chopped on alternate cycles and ta_up is counted times the chop sign. tau is 50
+       to 100 ps. Budget of 0.04 for the trim, 0.06 for copy mismatch and 0.05 for flatness.
+     - tdc bench row ta_gain with 10 seeds at every corner. A planted fault that removes the chop must
+       fail it (not built).
+     - open (ta_gain, ta_offset, faults)
+   * - DR-8
+     - A catch-up near S1's tap races the count increment, and a Gray count can still be one off. That
+       error is 14 R on N_F and a whole T_f on N_C, larger than the drift that band search and gain
+       normalisation measure.
+     - major
+     - Each count is sampled twice, half a lap apart. tdc_calc picks the sample by the half lap that TH
+       is in. Gain normalisation takes the median of 3.
+     - Hand-counted tdc_calc cases on both sides of each lap boundary (tests/test_tdc_calc.py, passing).
+       tdc bench figure lap_jump_max_steps (row tdc_lap_jump).
+     - open (tdc_lap_jump)
+   * - DR-9
+     - Static phase error had no budget. At slow, a narrow-mode dead zone of R/2, 5 ps of systematic
+       offsets, 2.8 ps of arbiter mismatch and 6 to 16 ps of unsettled step sum to about 21 ps against
+       +/-15 ps.
+     - major
+     - Sign path in dlf and the model, giving a sub-LSB step. Budget of 4 ps systematic, 5 ps mismatch,
+       2 ps settling and 4 ps margin. The loop run presets the integrator within 0.1 LSB.
+     - Loop row static_phase_error at every corner with the front end's mismatch seeds. The sign path is
+       tested in tests/test_rtl.py.
+     - open (static_phase_error)
+   * - DR-10
+     - CI time was not costed. A 40-cycle transistor loop at slow with about 3,000 devices and the ISF and
+       .noise runs takes an estimated 100 minutes on one core, over signoff's 30 minutes a run.
+     - critical
+     - The loop bench measures only R and K_DCO, and noise belongs to the model bench. 100 steps a DCO
+       cycle. A timed short loop run, a bench-time table in the README and minutes set on each bench.
+     - README bench-time table from timed runs. CI under 75 minutes on 8 cores. CI took about 48 minutes
+       (commit 7d306c5), but the tdc bench's runs without a seed stopped at their 30-minute limit.
+     - open (tdc_r, lock_typ)
+   * - C-1
+     - The band is chosen once. At band 32 and fine code 128 the DCO moves -4.61% of f from -40 to 125 C
+       (typ) against a fine span of 4.26%, so the fine code rails and lock is lost as the die warms.
+     - major
+     - Band tracking in the logic. In lock, an integrator beyond 1/8 or 7/8 of its span steps the band and
+       moves the integrator by the measured band step.
+     - cocotb bench with a locked temperature ramp in both directions.
+     - not built (temp_tracking)
+   * - C-2
+     - Only the CMOS divider restarts, so its phase lands anywhere in four DCO periods. A fine step can
+       drift the TDC into max within a segment, two readings of three come out short, and the median sets
+       the gains up to 2.7 times too high.
+     - major
+     - Each segment ends before the TDC reaches max and is divided by the cycles counted. Short segments
+       are repeated. The model and the cocotb bench restart the divider at a random phase over one
+       divide-by-4 period.
+     - cocotb bench with random restart phases. Model rows bandwidth and peaking.
+     - not built (gain_norm)
+   * - C-3
+     - If div stops, the TDC's reset waits for a div edge that never comes and valid stops toggling. Lock
+       detection that counts only max cycles never trips, so STATUS reports lock with no output clock.
+     - major
+     - A reference cycle without a valid toggle counts as a max cycle. Four in a row declare loss of lock.
+     - cocotb bench case that stops div.
+     - not built (lock_detect)
+   * - C-4
+     - Adding the loop's mean error to the single worst seed offset lets terms of opposite sign cancel.
+       A mean of -8 ps with offsets from -8 to +9 ps gives +1 ps while one seed is at -16 ps.
+     - major
+     - The mean is added to each seed's signed offset, and the sum of largest magnitude is kept with its
+       sign.
+     - Known answer of -16 ps for that example in tests/test_loop.py.
+     - covered
+   * - C-5
+     - With the chop sign applied, alternate cycles give sign(x + o) and sign(x - o). While the gain error
+       x is smaller than the offset o the verdicts alternate, and the trim stops at the edge of a dead band
+       as wide as the offset over tau.
+     - major
+     - Trim to convergence with chop fixed at 0, again with chop fixed at 1, and apply the mean of the two
+       codes. benches/tdc_ta.py does so on transistors.
+     - tdc bench row ta_gain. ta_trim in the cocotb bench.
+     - not built (ta_trim)
+   * - C-6
+     - The loop run holds N = 32 and never restarts the divider, and the DCO bench measures tuning alone.
+       Swapped nsel codes or a wrong divide-by-7 state would pass every row.
+     - major
+     - The div bench runs both dividers on transistors at all three ratios with the logic's nsel codes, and
+       releases restarts at several input phases.
+     - div bench row div_ratio (wrong periods and misplaced first edges) at every corner. Zero at typ,
+       slow and fast.
+     - covered
+   * - DR-11
+     - A settling run whose behavioural DCO still has 3.2 GHz outputs needs a 6.25 ps time step. About
+       2,550 devices over 400 ns then take about 98 minutes a corner against the loop bench's 60.
+     - critical
+     - The behavioural DCO and divider emit only div edges. Both runs are timed before minutes is set.
+     - Timed settling and transistor runs at typ (README).
+     - in work
+   * - DR-12
+     - The settling run and the model take K_fine from the same fit. A transistor DCO whose gain at the
+       locked code is 20% off would still agree.
+     - major
+     - The transistor run carries the 100 ps step and its first cycles are printed against the model. The
+       whole 40-cycle transistor run is recorded once at typ.
+     - Make target loop-full at typ, recorded.
+     - in work
+   * - DR-13
+     - A two-flop hand-over of the valid toggle adds 1 to 2 cycles. At d = 6 the stated gains give 2.31 dB
+       of peaking, and 3.45 dB at +12.5% gain.
+     - major
+     - tdc_en is timed as a clock generated from ref with at most 6.5 ns of latency. One register reads the
+       word and the toggle at the next ref edge, so d = 4.
+     - cocotb and STA check that the RTL's d equals the model's. Rows bandwidth and peaking.
+     - in work
+   * - DR-14
+     - After the 100 ps step the PI zero's slow tail leaves a correct loop 9 to 22 ps off zero at cycles
+       35 to 39. A fixed 20 ps window there fails it.
+     - major
+     - Lock is judged before the step (cycles 10 to 19). The response after the step is held to the model.
+     - Rows lock_typ, lock and step_agreement.
+     - in work
+   * - DR-15
+     - The dither moves the fine code by up to +/-3 LSB every cycle against a 3.6 LSB kick from +50 ps. A
+       sign-reversed loop passes a correction check about 97% of the time.
+     - critical
+     - The sign is read on the filter's undithered output and on the divider period.
+     - Sign figure of the transistor run.
+     - in work
+   * - DR-16
+     - Band tracking over -40 to 125 C needs 3 to 4 band steps (277 LSB of drift against steps of 59 to 74
+       LSB), not 2. Each LSB of error in the step costs about 14.5 ps of peak phase error.
+     - major
+     - Up to four band steps in lock. gain_norm measures the band step within 1 LSB.
+     - cocotb bench with a locked temperature ramp in both directions.
+     - in work
+   * - DR-17
+     - A Gray lap sample can be one count off. At 31.25 laps a reference period one period in four reads
+       0 laps, and the lap reads 34% long.
+     - major
+     - At most 30 counts a reference period at the fast corner.
+     - tdc bench row tdc_r_lap (within 3%) at the fast corner.
+     - in work
+   * - RV-1
+     - In the TDC level at typ, inputs of 500 to 1280 ps decode wrong and 5 ps reads 355 ps. The half-lap bit
+       settles about 0.25 ns after the fast ring's first tap edge, and flags of the falling arbiters are
+       missing.
+     - critical
+     - The half-lap decision must settle before the first tap comparison that it steers.
+     - tdc bench sweep across 7 t_s and T_s in R/2 steps at every corner (wrong_conversions = 0).
+     - in work
+   * - RV-2
+     - The whole deck has 4,260 devices, 3,660 of them in the TDC (mostly the hold bank and 12-bit
+       counters). It runs at 49 s per simulated ns, so 40 cycles take 5.5 h a corner.
+     - critical
+     - Capture moves into the logic on tdc_en. Calibration counts come from Gray lap counters sampled by
+       the logic.
+     - Device count of the TDC level under 2,500 (README). Timed runs.
+     - in work
+   * - RV-3
+     - The loop bench runs only its measuring stage, so lock, static error, power and agreement are never
+       measured.
+     - critical
+     - The specification's two-run form, a settling run and a transistor run.
+     - Rows lock_typ and lock.
+     - in work
+   * - RV-4
+     - In CI the tdc bench's runs without a seed stopped at the 30-minute limit at every corner, and no
+       TDC row got a figure.
+     - critical
+     - The run without a seed fits 15 minutes a corner. Long sweeps become make targets with recorded
+       results.
+     - README bench-time table from a timed run.
+     - in work
+   * - RV-5
+     - The locked limits file lacked the specification's rows for lock on transistors, and the project
+       carried lock_typ as a row of its own.
+     - major
+     - lock_typ and lock are added to the locked file.
+     - signoff's lock check.
+     - in work
+   * - RV-6
+     - time_amp attempt 2 gives segment gains of 1.888 to 2.172 at typ and 1.660 to 2.219 at fast without
+       mismatch. The transfer is log-shaped, so no trim code holds every segment in 1.85 to 2.15.
+     - major
+     - A third attempt. If the row is still out, it stays on signoff/pending with three records.
+     - Row ta_gain, 10 seeds at every corner.
+     - in work
+   * - RV-7
+     - The former review table's DR-10 row held DR-1's text, and review results were split over two
+       files in two folders.
+     - minor
+     - One table in doc/design_review.rst with severity and state.
+     - Reading this table.
+     - in work
+   * - RV-8
+     - File heads of 20 to 60 lines summarise ports and steps, and comments explain routine devices in
+       whole sentences.
+     - minor
+     - The specification's Style paragraph applies to every file written or touched.
+     - Reading the files.
+     - in work
+   * - RV-9
+     - In the behavioural loop with a 100 ps reference step, the phase error stays at 94 to 101 ps for 20 cycles
+       and e reads 0. tdc_behav writes TH as the old thermometer while tdc_calc decodes a circular run of
+       flags, picks N_F = 0 and clamps e to 0. The lock plot predates that change.
+     - critical
+     - tdc_behav writes what tdc_calc decodes. The lock plot is made again from a current run.
+     - pytest of tdc_behav with tdc_calc over -1.28 to +1.28 ns in R/2 steps, both signs, e within one
+       step.
+     - in work
+   * - RV-10
+     - make loop on a fresh clone measures for 13 minutes (R 16.7 ps, band 26, K_DCO 653 kHz/LSB at typ),
+       then reports every loop row as not measured and exits with 2.
+     - major
+     - The main job runs the settling run at typ and prints its figures. It exits with 0 when the run
+       completes.
+     - make loop on a fresh clone.
+     - in work

@@ -1,1 +1,3 @@
-"""mill-vernier bench support: ngspice runs, corner headers and waveform measurements."""
+# ============================================================================
+# __init__.py  millv, ngspice runs and waveform measures
+# ============================================================================

@@ -1,8 +1,6 @@
-"""Run ngspice in a folder of its own, one thread, and fail loudly.
-
-Benches under signoff get their corner header from $SIGNOFF_HEADER; block work outside signoff
-builds the same header from the locked corners with corner_header().
-"""
+# ============================================================================
+# ngspice.py  ngspice runs, corner headers and bench context
+# ============================================================================
 import os
 import pathlib
 import subprocess
@@ -13,13 +11,13 @@ LIMITS = ROOT / "signoff" / "mill-vernier.limits.toml"
 MODELS = "{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
 STDCELL = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Lines in a log that void a run (ngspice goes on after many of them).
+# ngspice carries on after many of these, so any one of them voids the run.
 FATAL = ("error", "singular matrix", "timestep too small", "no such", "unknown subckt",
          "could not find", "aborted", "failed")
 
 
 class SimError(RuntimeError):
-    """A simulation that did not run to its end, or reported an error."""
+    """A run that stopped early or logged an error."""
 
 
 def pdk_root():
@@ -30,7 +28,7 @@ def pdk_root():
 
 
 def spiceinit():
-    """The start-up file: the kit's compiled models, one thread, the kit's cell netlists on the path."""
+    """The .spiceinit of a run folder."""
     osdi = pathlib.Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {p}" for p in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
@@ -44,7 +42,7 @@ def corners():
 
 
 def corner_header(name, mismatch=False, seed=1):
-    """Model sections, temperature and supplies of a locked corner, as signoff writes them."""
+    """Header of a locked corner, as signoff writes it."""
     c = corners()[name]
     models = MODELS.format(pdk=pdk_root())
     mm = "_mismatch" if mismatch else ""
@@ -65,7 +63,7 @@ def corner_header(name, mismatch=False, seed=1):
 
 
 def header_from_env():
-    """The corner header signoff wrote for this run, or None outside signoff."""
+    """Corner header from signoff, or None outside it."""
     h = os.environ.get("SIGNOFF_HEADER")
     return pathlib.Path(h).read_text() if h else None
 
@@ -75,10 +73,7 @@ def stdcell_include():
 
 
 def run(deck, folder, name="run", timeout_s=None):
-    """Write deck to folder/name.sp, run ngspice in batch there, return the log text.
-
-    Raises SimError when ngspice exits non-zero, times out, or its log holds an error line.
-    """
+    """Run deck in batch as folder/name.sp and return the log text."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -113,12 +108,7 @@ def tail(text, n=20):
 
 
 class Context:
-    """What a bench run has to work with: corner header, cell netlist, run folder and corner name.
-
-    Under signoff these come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. Outside it
-    (block work, tests) the header is built from the locked corner named by $CORNER (default typ),
-    the netlist from spice/<cell>.sp of the cells named, and the folder is build/<bench>/<corner>.
-    """
+    """Corner, netlist and run folder, from signoff or from $CORNER, $SEED and $TEMP."""
 
     def __init__(self, bench, cells, corner=None):
         self.under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
@@ -147,7 +137,7 @@ class Context:
         self.vcc = float(os.environ.get("SIGNOFF_VCC", c.get("params", {}).get("vcc", 1.5)))
 
     def deck(self, title, body, includes=()):
-        """A whole deck: title, header, cell netlist, extra includes (levels such as spice/dco.sp), body."""
+        """Title, header, netlist, level includes and body as one deck."""
         inc = "".join(f".include {ROOT / p}\n" for p in includes)
         return f"{title}\n{self.header}\n{self.netlist}\n{inc}\n{body}\n.end\n"
 

@@ -1,11 +1,6 @@
-"""Waveform reading and the measurements every bench uses.
-
-Waveforms come from ngspice's `wrdata` with `set wr_singlescale` and `set wr_vecnames`: one header
-line of vector names, then one time column and one column a vector. Lines starting with '#' may
-stand before the header (a generated test case says where it came from). Anything else is an error: a
-missing or empty file, a short row, a non-number, time that does not rise, or too few edges to
-measure never yields a figure.
-"""
+# ============================================================================
+# wave.py  wrdata reader and shared waveform measures
+# ============================================================================
 import math
 import pathlib
 
@@ -13,15 +8,16 @@ import numpy as np
 
 
 class WaveformError(ValueError):
-    """A waveform that is missing, garbled, or does not hold what the measurement needs."""
+    """A waveform that is missing, garbled or too short to measure."""
 
 
 def read_wrdata(path, need=()):
-    """Return {name: array} from a wrdata file; need lists vectors that must be present."""
+    """{name: array} from wrdata with wr_singlescale and wr_vecnames; need names required vectors."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform")
     lines = path.read_text(errors="replace").splitlines()
+    # '#' lines are allowed above the header only, where a generated case names its generator
     while lines and lines[0].startswith("#"):
         lines = lines[1:]
     if len(lines) < 3:
@@ -52,7 +48,7 @@ def read_wrdata(path, need=()):
 
 
 def crossings(t, y, level, edge="rise"):
-    """Times at which y crosses level, linearly interpolated; edge is rise, fall or both."""
+    """Interpolated times where y crosses level; edge is rise, fall or both."""
     t = np.asarray(t, float)
     y = np.asarray(y, float) - level
     s = np.signbit(y)
@@ -68,7 +64,7 @@ def crossings(t, y, level, edge="rise"):
 
 
 def frequency(t, y, level, t_from=0.0, min_cycles=3):
-    """Mean frequency from rising crossings after t_from: (edges - 1) over the span they cover."""
+    """Mean frequency from rising crossings after t_from."""
     c = crossings(t, y, level, "rise")
     c = c[c >= t_from]
     if len(c) < min_cycles + 1:
@@ -77,7 +73,7 @@ def frequency(t, y, level, t_from=0.0, min_cycles=3):
 
 
 def duty(t, y, level, t_from=0.0, min_cycles=3):
-    """Share of the period that y spends above level, from whole cycles after t_from."""
+    """Fraction of each whole cycle after t_from spent above level, averaged."""
     r = crossings(t, y, level, "rise")
     f = crossings(t, y, level, "fall")
     r = r[r >= t_from]
@@ -93,7 +89,7 @@ def duty(t, y, level, t_from=0.0, min_cycles=3):
 
 
 def delay(t, a, b, level_a, level_b=None, edge_a="rise", edge_b="rise", t_from=0.0):
-    """Time from the first edge of a after t_from to the first edge of b after it."""
+    """First edge of a after t_from to the next edge of b."""
     level_b = level_a if level_b is None else level_b
     ca = crossings(t, a, level_a, edge_a)
     ca = ca[ca >= t_from]
@@ -107,10 +103,7 @@ def delay(t, a, b, level_a, level_b=None, edge_a="rise", edge_b="rise", t_from=0
 
 
 def phase_errors(t_ref, t_div, period):
-    """Per reference edge, t_div - t_ref of the divider edge nearest to it (within half a period).
-
-    A reference edge with no divider edge within half a period is an error: the loop has slipped.
-    """
+    """t_div - t_ref for each reference edge, from the nearest divider edge (a slip raises)."""
     t_div = np.asarray(t_div, float)
     out = []
     for r in np.asarray(t_ref, float):
@@ -125,7 +118,7 @@ def phase_errors(t_ref, t_div, period):
 
 
 def mean_power(t, v, i, t0, t1):
-    """Mean of -v*i over [t0, t1] (a source's current flows into its + node, so supplies read negative)."""
+    """Mean of -v*i over [t0, t1], for a source whose current is read into its + node."""
     t = np.asarray(t, float)
     if t0 < t[0] or t1 > t[-1] or t1 <= t0:
         raise WaveformError(f"window {t0:g}..{t1:g} s outside the waveform {t[0]:g}..{t[-1]:g} s")
@@ -136,7 +129,7 @@ def mean_power(t, v, i, t0, t1):
 
 
 def figure(name, value, fmt="{:.6g}"):
-    """Print one figure for signoff: `name = number`. A non-finite value is an error, not a figure."""
+    """Print `name = number` for signoff; a non-finite value raises."""
     if value is None or not math.isfinite(value):
         raise WaveformError(f"figure {name} has no finite value ({value})")
     print(f"{name} = {fmt.format(value)}", flush=True)

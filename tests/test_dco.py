@@ -1,4 +1,6 @@
-"""Known answers for the DCO bench's measurements (benches/dco.py), on inputs in tests/cases/."""
+# ============================================================================
+# test_dco.py  dco bench measurements, known answers
+# ============================================================================
 import json
 import pathlib
 import sys
@@ -14,7 +16,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def geometric(step, span):
-    """Bands at f(b, 0) = 2 GHz * (1 + step)^b, f(b, 255) = f(b, 0) * (1 + span)."""
+    """Rows with f(b, 0) = 2 GHz * (1 + step)^b and f(b, 255) = f(b, 0) * (1 + span)."""
     rows = []
     for b in range(64):
         lo = 2e9 * (1 + step) ** b
@@ -104,8 +106,7 @@ def test_full_codes_snake_every_band_both_ends():
 
 
 def test_measure_windows_of_a_stepped_waveform(monkeypatch):
-    # tests/cases/dco_wave_steps.txt (written by tests/cases/dco_make.py): the code's segments at 2.0,
-    # 2.5 and 3.2 GHz; each window is counted from T_SETTLE after its start
+    # dco_wave_steps.txt from dco_make.py, segments at 2.0, 2.5 and 3.2 GHz
     sys.path.insert(0, str(CASES))
     import dco_make
     for k, v in dco_make.TIMING.items():

@@ -1,9 +1,6 @@
-"""Known answers for the div bench's measurements (benches/div.py).
-
-The waveforms in tests/cases/div_*.txt are written by tests/cases/div_make.py from the stated behaviour
-of cml_div4 / cmos_div678 (o0 at f/4, ck 150 ps after o0, div 300 ps after its ck edge, first div edge
-clocked by the 5th ck edge after the one that samples restart low), with faults planted by hand.
-"""
+# ============================================================================
+# test_div.py  div bench measurements, known answers
+# ============================================================================
 import pathlib
 import sys
 
@@ -16,7 +13,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import div  # noqa: E402
 from millv import wave  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
+CASES = ROOT / "tests" / "cases"      # div_*.txt written by div_make.py
 F = 3.2e9
 T_IN = 1 / F
 

@@ -1,7 +1,6 @@
-"""Known answers for the shared waveform measures (millv.wave) on made-up waveforms.
-
-The inputs are written here or in tests/cases/; a garbled or missing waveform must raise.
-"""
+# ============================================================================
+# test_wave.py  shared waveform measures, known answers
+# ============================================================================
 import pathlib
 
 import numpy as np
@@ -13,7 +12,7 @@ CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def square(t, f, t0=0.0, duty=0.5, vhi=1.2, edge=20e-12):
-    """A trapezoidal square wave of frequency f whose rising 50% crossings sit at t0 + k/f."""
+    """Trapezoidal square wave with rising 50% crossings at t0 + k/f."""
     ph = ((t - t0) * f) % 1.0
     tr = edge * f
     y = np.clip(np.minimum(ph + tr / 2, duty + tr / 2 - ph) / tr, 0, 1)

@@ -1,8 +1,6 @@
-"""Writes the div bench's known-answer waveforms (tests/cases/div_*.txt) from the dividers' stated behaviour.
-
-Run from the repository root: PYTHONPATH=.:benches python3 tests/cases/div_make.py
-Each file is a wrdata table (one time column, then vectors) on a grid that holds every transition.
-"""
+# ============================================================================
+# div_make.py  generator of the div bench's known-answer waveforms
+# ============================================================================
 import pathlib
 
 import numpy as np
@@ -20,7 +18,7 @@ EDGE = 10e-12       # 0-100 % transition time of every synthetic edge
 
 
 def counter_edges(sched, ck, t_stop, late_first=None):
-    """div rising and falling times from the cmos_div678 behaviour its header states."""
+    """div rise and fall times from cmos_div678's stated restart timing."""
     rs1 = rs = 1
     state = 4
     div_hi = False
@@ -46,7 +44,7 @@ def counter_edges(sched, ck, t_stop, late_first=None):
 
 
 def square(times_up, times_down, t_grid, lo=0.0, hi=VDD):
-    """Piecewise-linear logic waveform on t_grid from its rising and falling start times."""
+    """Piecewise-linear logic waveform on t_grid from its edge start times."""
     ev = sorted([(t, 1) for t in times_up] + [(t, 0) for t in times_down])
     val = np.zeros(len(t_grid))
     cur = 0.0
@@ -141,6 +139,7 @@ def refbuf_case():
                              "i(vdd)": np.full(len(grid), -20e-6)}, grid)
 
 
+# run from the repository root with PYTHONPATH=.:benches
 if __name__ == "__main__":
     divider_case("div_ok.txt")
     divider_case("div_late.txt", late_first=1)

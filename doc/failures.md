@@ -1,0 +1,521 @@
+# Design failures
+
+Each note records one design failure of mill-vernier, in the order found, with its cause and its fix.
+
+## adpll_cosim: d_cosim ports wider than 32 bits hang or drop bits
+- Failed: adpll_cosim with a 64-bit input port and a 39-bit output port never finished a 3 ns transient in
+  ngspice 45 (stopped after 60 s). A 64-to-39-bit pass-through ran, but with one wrong output bit high and
+  the rest low.
+- Cause: the Icarus shim of this ngspice (ivlng) keeps each port's value in one 32-bit word, so bits 32 and
+  up fall out of range, and the output bit scan never clears them and spins.
+- Fix: every vector is split into ports of at most 32 bits, declared high word first (din_hi = din[63:32],
+  din_lo = din[31:0], dout_hi = dout[38:32], dout_lo = dout[31:0]). d_cosim fills the ports in declared
+  order, MSB first, so the node order stays din[63] to din[0] and dout[38] to dout[0].
+  tests/test_rtl.py::test_cosim_bit_map reads the map back through ngspice. Every other d_cosim top needs
+  the same split.
+
+## cml_div4: latches did not hold (first cut)
+- Failed: with tail-less latches (clock pair sources on gnd, gates AC-coupled to a diode bias) the first
+  stage divided only from 0.5 V amplitude. With tails and 3u/2u pairs on 600-750 Ohm loads neither stage
+  divided at typ from 0.2 V a side, and the differential state decayed to zero.
+- Cause: the hold loop gain gm R = I R / Vov was about 0.95 (Vov about 0.3 V in 2-3 um devices at 0.2 mA a
+  side, I R = 0.29 V). At the slow corner (125 C) gm/I is lower still, and stage 2 stalled with 8u pairs.
+- Fix: tails on every latch, 0.4 V swing, wide cross pairs (stage 1 21u at 0.6 mA, stage 2 16u at 0.3 mA)
+  and 8u clock pairs. The clock pairs' bias came down from vb + 0.25 V to vb + 0.15 V, because the higher
+  bias left them no Vds above the tails at slow. Stage 1's cross pair has a narrow window at slow from
+  0.1 V amplitude (18u fails 1.85 GHz, 24u fails 4.1 GHz, 21u divides both; scratch runs, not a bench
+  figure).
+
+## outbuf: 41% duty at 3.2 GHz (first cut)
+- Failed: the duty of out into 100 fF was 40.6% against 50 +/- 5%. With 1u/2u inverters the chain did not
+  reach the rails (out 0 to 0.8 V).
+- Cause: the pre-driver's falling edge (out's rising edge) was slow into 42u of driver gate. A larger driver
+  PMOS made it worse (39.5%). The nodes up to the pre-driver were at 49-52%.
+- Fix: inverters 2u/4u, pre-driver NMOS 8u against a 10u PMOS, driver 14u/28u. 51.6% at typ.
+
+## adpll_logic: the loop logic misses 100 MHz at the slow Liberty (open)
+- Failed: synthesised at the typical Liberty (make -C rtl synth) and timed by OpenSTA with ideal clocks, the
+  path from the e register through the filter and dither to the fine code and integrator registers took
+  6.6 ns at typ_1p20V_25C and 10.2 ns at slow_1p08V_125C (10 ns clock, -0.4 ns slack). The path from the
+  TDC's inputs to the e register took 5.6 ns (typ) and 8.6 ns (slow), while a loop delay of d = 3 leaves it
+  only about 3.5 ns between the end of a slow-corner conversion (up to 6.5 ns after ref) and the next ref
+  edge.
+- Cause: the first cut wrote the filter as multiply, barrel shift, add, clamp and add in series (15 ns at
+  typ), and the TDC arithmetic after the popcount and the sample pick (9.5 ns at typ).
+- Fix: gains registered as shifted coefficients, the filter's multiply-accumulate as one carry-save tree
+  with a prefix adder, the dither's fraction taken from the previous cycle, both TDC samples decoded side
+  by side and picked at the end, Kogge-Stone carries, delay-driven mapping with sizing. The TDC-input path
+  cannot fit 3.5 ns, so adpll_logic has READ_REG = 1 (a read register at k+1, d = 4) with the loop gains
+  for d = 4. After the last edit of rtl/ (same commands) the filter path takes 6.8 ns at typ, 10.6 ns at
+  slow (slack -0.8 ns) and 5.2 ns at fast_1p32V_m40C, and the TDC-input path 5.2 ns at typ and 8.1 ns at
+  slow. abc's mapping moves these by a few tenths of a ns between equivalent RTL texts. Open: the flow's
+  buffering of the e register (fanout about 100) and sizing must recover the remaining slack.
+
+## arbiter_a: slow resolution (first cut)
+- Failed: a 30 ps input skew took about 300 ps from the later edge to q (typ), with a metastability time
+  constant of about 60 ps.
+- Cause: the hold devices hung on the metastability filter's node, which charges only through the losing
+  grant node, pulled up by two 0.6 um PMOS in series. The shared pull-up node also loaded the grant node
+  during the decision.
+- Fix: hold terms gated by the buffered outputs q and qb, pull-ups gated by a and n2 placed next to the
+  grant node (off during the decision), 1.0 um pull-ups and a 2.0 um decision stack. Now 208 ps and tau
+  52 ps (typ, benches/frontend.py arbiters). arbiter_b got the same changes (187 ps, tau 58 ps).
+
+## prelogic: lag glitch with a short lead/lag delay line
+- Failed: with 0.35 um channels in the delay lines (about 0.5 ns), a 20 ps ref-first input reached the
+  multiplexer before sign had switched, and lag rose on the ref path and fell again.
+- Cause: the sign arbiter, loaded by the multiplexer's gates, needs about 0.7 ns from the sampled edges to
+  settle for small skews.
+- Fix: 0.5 um channels (line about 0.8 ns) and multiplexer gates halved to lighten sign.
+
+## prelogic: lead/lag skew error from input loading
+- Failed: the lead-lag skew came out 2.2 ps short for ref first and 0.2 ps short for div first (typ).
+- Cause: the PFD gate (an and4 with different pins for s_ref and s_div) and the sign arbiter hung on the
+  sampling flops' outputs, so the later edge met a gate or latch that had already switched.
+- Fix: buffers between the flops and the arbiter and PFD gate, and the PFD term as two and2 with swapped
+  pins. Now -1.43 ps (ref first) and -1.06 ps (div first), a mean offset of -0.19 ps.
+
+## ring_counter: runt count clock
+- Failed: a catch-up 175 ps after s1's edge left sample a one count short.
+- Cause: the and3_1 clock gate drove six flop clocks (about 20 fF) and rose in about 150 ps, and edge cut it
+  to a 0.9 V runt that clocked nothing.
+- Fix: x2 clock gates (and3_2, and2_2).
+
+## ring_counter: N_C captured before the counts settled
+- Failed: a lap count that changed 0.28 ns before lag's entry was captured as the old count (N_C one short,
+  typ).
+- Cause: the N_C latches closed one NOR delay after f1, but a count changes about 0.25 ns after its own tap
+  (clock gate and flop).
+- Fix: the latches close on f1 delayed by a kit delay cell of about one count's latency. All six lap cases
+  read right at typ.
+
+## dco_ring: too little tuning range (first cut)
+- Failed: 600 Ohm loads, 15 fF across each stage and 0.5 mA a stage with a fixed 150 uA latch tail ran only
+  2.7-4.4 GHz at typ (1.6:1 against the 2.2:1 that 1.85-4.1 GHz needs).
+- Cause: the rppd heads made the loads about 640 Ohm, so the swing was 0.41-0.48 V with the pairs near
+  saturation, and the latch share spanned only 0.3-0.6.
+- Fix: 450 Ohm loads, about 0.63 mA a stage, and a latch share from 0.05 to 0.61 through current-steering
+  DACs that keep the stage total constant.
+
+## dco_ring: ring stops at fast/-40 C with a high latch share
+- Failed: at fast/-40 C the ring stopped (the latch held against the pair) at a latch share of 0.67 and ran
+  at about 3.1 GHz just before, so the bottom could not reach 2.4 GHz. Typ still ran at 0.7.
+- Cause: the latch's gain grows at cold and in the fast HBT corner. The oscillation dies abruptly past a
+  share of about 0.65, and the corner spread at a fixed code is about 1.5:1 (fast/-40 C against
+  slow/125 C).
+- Fix: the share is capped at 0.61 (fixed pair tail 250 uA) and the ring is slowed by 50 fF across each
+  stage (cap_cmim 5.8 x 5.8 um). fast/-40 C runs 1.97-5.22 GHz and slow/125 C 1.16-3.71 GHz.
+
+## dco_ring: no fine gain in the top band
+- Failed: with no fixed latch current, band 63 tuned 4.388 to 4.390 GHz over the whole fine code.
+- Cause: with only the fine current (under 17 uA a stage) in the latch, the latch has no effect.
+- Fix: a fixed 30 uA latch tail a stage. Band 63 spans 4.39-4.45 GHz at typ.
+
+## dco bench: frequency drifted 4% during the run
+- Failed: at typ, band 0, the period went from 707 ps to 679 ps over the first 15 ns, so a reading from
+  3 ns on was about 2% off.
+- Cause: the ring's tail gate line (about 2.5 pF of gates) was held by a 50 uA diode (tau about 5 ns), and
+  the emitters' ripple, coupled through the tails' Cgd, moves its mean once the ring oscillates.
+- Fix: the ring's bias diode takes 400 uA (8 units) from the band DAC. The period settles within 0.02% by
+  2 ns, and the bench measures from 2.5 ns.
+
+## dco bench: transient operating point failed at fast/125 C
+- Failed: band 63, fine 255 at fast/125 C stopped with "Transient op failed, timestep too small" (source
+  stepping failed) while the start-up .ic held ring node p1 at vcc.
+- Cause: p1 at vcc forces zero current in its load, and with every latch current at its minimum the
+  stepping finds no nearby solution.
+- Fix: the .ic holds p1 50 mV and n1 300 mV below vcc. The same code then ran at 5.15 GHz.
+
+## dco: band step and fine gain far from uniform (target missed)
+- Failed: at typ the band step runs from 0.83% (top bands) to 6.6% (band 0 to 1) and K_fine/f from 51 to
+  675 ppm per LSB, against about 1.3% and 80-300 ppm planned.
+- Cause: the frequency falls ever faster as the latch share nears its lock-up point, while the DACs are
+  linear in current. The overlap holds (67% at typ) because the fine span is a fixed 3.1 band LSBs of
+  current, whatever the local slope.
+- Fix: not made in this cut. A band DAC whose unit shrinks toward the low codes, or fewer steep bands (a
+  lower maximum share with more capacitance), would even the steps. Gain normalisation must cover K_fine
+  of 0.23-1.09 MHz/LSB over all bands meanwhile. Within bands 10-34, which cover 2.4-3.2 GHz at typ, the
+  step is 1.0-2.5% and K_fine/f 136-304 ppm (0.44-0.70 MHz/LSB).
+
+## time_amp: trim current injected at the ramp node
+- Failed: a PMOS current-source trim into each side's precharged node (first sketch, bench tdc_ta) trimmed
+  only large inputs, because the source has no headroom while the node sits at vdd. An NMOS current DAC hung
+  on the node through a switch opened by its own input then floated at code 0 and carried charge from one
+  conversion to the next (+9 ps output offset at 0 ps right after a +100 ps conversion, -10 ps after
+  -100 ps). Resetting the switch node to gnd dumped its 10 fF or so into the node at every edge, and the
+  gain fell to 1.13.
+- Cause: a trim on a timing node changes that node's charge, not only its current.
+- Fix: a static trim. A current DAC pulls the dummy branch's gate (vtr) below vdd through rhigh, which sets
+  the dummy's share of the tail and so the gain. No timing node sees it.
+
+## time_amp: dummy-leg trim on the tail node
+- Failed: 63 unit dummy legs (0.15/6 um, gate at vdd) on each tail node gave a gain of 1.38 where the width
+  ratio predicts 2.8, a latency that grew from 0.37 to 0.74 ns over five conversions, and +/-2.8 ps of
+  offset that depended on the previous conversion.
+- Cause: about 0.5 pF of channel gate capacitance on the tail node. The tail settled over nanoseconds, so
+  the cross branch fed that capacitance instead of taking current from the own branch.
+- Fix: no legs on the tail (static vtr trim, above) and a tail mirror of 2u/0.5u x 2 for a small drain.
+
+## time_amp: cross branch switching into the tail in gain-1 mode
+- Failed: with en low the gain was 1.17 instead of 1.
+- Cause: the enable switch sat between vdd and the cross device. With it off, the cross device's drain
+  floated high and dumped its charge into the tail when the other input arrived.
+- Fix: the enable switch sits between the cross device and the tail (gain 1.000 to 1.005, typ).
+
+## time_amp: detector level above the tail node
+- Failed: the tail sat at 0.56-0.71 V, above the PMOS detector's level (vdd - |Vtp|, about 0.6 V). The nodes
+  settled at the tail's level, and the outputs rose only when the inputs fell.
+- Cause: the branches (wide own, cross and dummy devices at 0.3 um) ran in weak inversion, which holds the
+  tail that high.
+- Fix: branches in strong inversion (W/L about 1, L 0.5 um), with the tail near 0.3 V.
+
+## time_amp: gain bent up at small inputs (tail settling)
+- Failed: trimmed to G = 2 at the replica's 100 ps or so, the gain read 2.43 at +/-10 ps, 2.33 at +/-30 ps
+  and 2.17 at +/-60 ps (typ).
+- Cause: a tail node settles within tens of ps after a cross branch opens. The lead side keeps its fast
+  current for that time after the lag arrives, which adds (G - 1) times that time to every output spacing,
+  an offset that looks like gain at small inputs.
+- Fix: a separate cross driver x_a, 2.3x stronger, on the same first stage, so that each cross branch opens
+  about a settling time before the own branch of the same input. 1.97-2.06 over +/-10 to 100 ps at code 40
+  (typ, before trim).
+
+## time_amp: a shared tail with a swapped dummy (tried, dropped)
+- Failed: both own branches on one tail (G = 2 by construction) read 1.30-1.52.
+- Cause: the lead's own branch carries the whole tail current and leaves saturation well above the
+  detector level, so the share no longer sets the current near the decision.
+- Fix: not used.
+
+## ta_replica: 2 tau built after the amplifier read 1.75 tau
+- Failed: tau (cell D1, driven by cell D0) measured 122 ps, and the two cells after the copy 214 ps.
+- Cause: the copy's output edge is much sharper than a cell's, and a buffer's delay depends on its input
+  edge.
+- Fix: one shaping cell on each copy output before the 2 tau cells (and before the lag path), and every
+  cell output loaded by one cell input and two mux pins.
+
+## ta_replica: verdict latched before the race ended
+- Failed: with ta_up latched on ref + 1 ns, the latch clocked 1.03 ns after ref and the arbiter decided at
+  1.36 ns, so ta_up stayed 0 whatever the gain.
+- Cause: the race passes two cells, a multiplexer, the copy (about 0.45 ns), three cells, a multiplexer and
+  the arbiter, about 1.4 ns at typ.
+- Fix: eight delay gates (about 2.7 ns at typ and 4 ns at slow, while ref stays high for 5 ns).
+
+## tdc_hold: capture pulse too narrow
+- Failed: the hold bank kept its old word after a conversion (typ, benches/frontend.py tdc_hold).
+- Cause: the capture pulse came from a dlygate4sd1 (about 0.15 ns) through an and2_1 into two buf_8, and
+  peaked at 0.9 V at the and2 and 0.55 V at the latch gates.
+- Fix: a dlygate4sd2 pulse through an and2_2 (about 0.25 ns), and tdc_en (done) taken a further delay cell
+  after the pulse, so that the reset it releases cannot clear the counters while the latches are open.
+
+## ring_slow, ring_fast: stages at twice the minimum length were 2.5x too slow
+- Failed: a NAND3-structure stage (start, en, feedback) with header and footer starve devices in every
+  stage, all at L = 0.26 um, ran at 240-300 ps a stage-edge at typ against about 50 ps.
+- Cause: a four-high NMOS stack at twice the minimum length, and the tap loads (an arbiter_a and an
+  arbiter_b input, about 10 fF) on the stage nodes.
+- Fix: NAND2-structure stages at Lmin (the static input, start or en, at the bottom and 8 um wide), one
+  shared header and footer a ring at 2 x Lmin (one edge in flight, so the rails carry a steady current),
+  and a buffer on each tap. t_s = 55 ps and t_f = 45 ps at typ.
+
+## ring_fast: lag saw 2.3x the load of lead at the start inputs
+- Failed: with every width scaled per ring, ring_fast's start input was 2.3x ring_slow's, so time_amp's lag
+  output was loaded more than its lead output.
+- Cause: the start device scaled with the ring's widths.
+- Fix: the static-input NMOS is 8 um in both rings, so the start loads are equal.
+
+## tdc level: the operating point fails
+- Failed: decks with the rings, the 14 tap arbiters and ring_counter stopped at "Transient op failed,
+  timestep too small".
+- Cause: at rest both rings give every arbiter equal inputs, so half of the latches hold two equal inputs (a
+  metastable solution), and ring_counter's dynamic nodes have no DC path.
+- Fix: .nodeset on the rings' rest state and the arbiters' grant nodes (tdc_core.nodesets), and
+  .option rshunt=1e9 in every deck holding the level (later 1e8, see "tdc core: operating point failed
+  with rshunt = 1e9").
+
+## tdc level: edgedet stands high after the TDC's reset (open)
+- Failed: in the hold run on the level (benches/tdc_core.py hold_ok, typ), edgedet was high at rest after
+  the reset, and tdc_en fired 0.5 ns after ref, before the rings had run.
+- Cause: an inverting ring rests with taps 2, 4, 6 high and 1, 3, 5, 7 low. The A-type arbiters on the high
+  taps and the B-type arbiters on the low taps hold their last grant, which the collapse of both rings into
+  rest (or the start-up) decides in either order, so stale "fast first" grants feed the OR.
+- Fix: not made. A clear on the tap arbiters driven by rst_tdc, or edgedet built only from arbiters that
+  decided after lag entered. The clear later put on every tap arbiter (see "tdc: tap arbiters read half a
+  slow lap at most") acts on the same stale grants.
+
+## outbuf: no output at the slow corner (second cut)
+- Failed: the outbuf that gave 51.6% at typ (two self-biased 2u/4u inverters with a cross-coupled pair,
+  then 8u/10u and 14u/28u) gave no edges at 3.2 GHz at the slow corner (out 0 to 0.005 V). za swung
+  0.2-0.8 V and the pre-driver 0.3-1.1 V.
+- Cause: at ss, 125 C and 1.14 V the 2u/4u stages could not drive fan-outs of about 3 (the next stage and
+  the cross-coupled pair) within a half period of 156 ps.
+- Fix: one self-biased chain on the in-phase side only (the other side carries a matched 15 fF load), first
+  two inverters 3u/6u, pre-driver NMOS 9u. Duty 52.4, 49.3 and 49.8% and power 1.51, 1.94 and 2.25 mW at
+  slow, typ and fast. The window is narrow at slow (8u gave 45.3%, and 10u left out short of the rail).
+
+## refbuf: 73 ps edge (first cut)
+- Failed: ref's 10-90% edge into 30 fF (plus its 15 fF wire estimate) was 73 ps at typ against 60 ps.
+- Cause: a 3u/6u driver for about 60 fF with its own drain capacitance.
+- Fix: stage 2 at 2u/4u and the driver at 6u/12u. 49.6 ps at typ, 36.6 ps at fast and 69.4 ps at slow (see
+  the second refbuf note).
+
+## loop benches: d_cosim hung on a 67-bit input port
+- Failed: the first behavioural loop deck (logic, behavioural TDC and divider in one Icarus model with
+  din[66:0] and dout[39:0]) never advanced past time 0, and 0.1 ns of transient ran for over 2 min.
+- Cause: ngspice 45's Icarus shim carries one 32-bit word a port, as in the adpll_cosim note.
+- Fix: benches/behav/loop_behav_top.sv takes din as ports of at most 32 bits, high word first (din_x[64],
+  din_hi[63:32], din_lo[31:0]), and the deck lists the nodes MSB first. 400 ns then ran in 48 s.
+
+## loop benches: a divider pulse lost on its way out of Icarus
+- Failed: with the behavioural divider counting DCO edges inside the Icarus model, the analog div node
+  missed a whole pulse at cycle 34 of 40 (no divider edge within half a period of the reference edge),
+  though the Icarus side saw and converted that edge.
+- Cause: an output event of d_cosim was dropped when it came with input events at the same time point (not
+  isolated further). A clock that leaves the co-simulation is exposed to it, while codes that change once a
+  reference cycle are not.
+- Fix: the behavioural divider became an analog B-source on the behavioural DCO's phase
+  (benches/behav/dco_behav.sp, div_behav). No clock leaves the co-simulation in any loop deck.
+
+## loop benches: fine code unknown for the whole run (Icarus X)
+- Failed: the fine bits sat at the dac_bridge's unknown level (vdd/2) for the whole run. The behavioural
+  DCO read them as 0 and the divider slipped.
+- Cause: dsm2 loads its fraction register from the filter output at reset, and at the first reset edge that
+  output is still unknown in Icarus (the integrator is loaded on the same edge), so the accumulators carry X
+  for ever. Hardware has no X, the simulation does.
+- Fix: the loop decks give the logic two reset edges (reference pulses at 0.5 and 3 ns) before rst_n rises
+  at 5 ns. A reset of the fraction register to 0 in the RTL would serve as well.
+
+## loop benches: repeated time points in wrdata
+- Failed: millv.wave.read_wrdata rejected the loop run's waveform ("time does not rise").
+- Cause: with XSPICE event nodes, ngspice writes a time point again when events at that instant call for
+  another analog solution (3 repeats in a 14 ns run).
+- Fix: benches/loop.py read_run drops a row whose time exactly repeats the previous row's (the last one
+  stands) and leaves every other check to read_wrdata. tests/test_loop.py covers it.
+
+## ring_counter: Gray counters too slow at the slow corner, dynamic count bit (open)
+- Failed: at the slow corner with the slow ring's lap at 640 ps (1.56 GHz, faster than its real lap of
+  about 0.9 ns there), the Gray counters miscounted from lap 3 on and N_C missed counts (7 wrong samples of
+  24). In the same run the calibration counter's bit cs0 read 0.75 V, 600 ps after cal ended.
+- Cause: clock gate, kit flop, and4 and xor do not fit in 640 ps at the slow corner, and the first toggle
+  cell's output q was a dynamic node.
+- Fix: a weak keeper on q of the calibration toggle cells. A rerun at the slow corner with a 700 ps slow lap
+  (1.3x the slow ring's rate there) and a 510 ps fast lap, keeper in place, gave the same 7 of 24 samples
+  wrong in the same pattern (sample a reads 2 and sample b 1 in lap 5). The unchanged pattern points to a
+  fault other than a setup margin, and a hold race between the x2 clock gate and the flops' next-state
+  logic is the next suspect. In the same rerun the calibration counters read cs = 0 and cf = 0 against 41
+  and 56 (at typ, before the keeper, they read 41 and 51, both right). Not rerun at typ with the keeper.
+  Open, with the keeper fighting the slave at 125 C or the clear as suspects.
+
+## refbuf: 69 ps edge at the slow corner, and ref inverted
+- Failed: the three-inverter first cut gave a 69.4 ps 10-90% edge at slow (target under 60 ps), and ref was
+  the inverse of ref_in, so the loop would have locked to ref_in's falling edge.
+- Cause: one inversion too many for the polarity, and a 6u/12u driver too weak for about 45 fF at ss,
+  1.14 V and 125 C.
+- Fix: four stages tapering by about 3 (NMOS 2u, 2u, 4u, 8u, PMOS twice), so ref follows ref_in. Edge
+  55.2 ps at slow, 39.3 ps at typ, 28.5 ps at fast (div.run_refbuf at each corner, standalone).
+
+## prelogic: max timer over its limit at the slow corner (open)
+- Failed: the max timer (three kit dlygate4sd3 cells from lead to the sampling flop) measured 1.40 ns at typ
+  and 2.00 ns at slow, against about 1.3 ns and under 1.8 ns (benches/frontend.py prelogic).
+- Cause: the kit delay cells spread by about 1.43x from typ to slow, so a timer of plain gate delays cannot
+  stay inside 1.28-1.8 ns at every corner (fast is shorter still, not run).
+- Fix: not made. The timer's delay must follow the bias block's current (a current charging a cap_cmim to a
+  threshold) or be counted in slow-ring laps. Until then the figure stands as missed.
+
+## prelogic: lead/lag mismatch far over budget (open)
+- Failed: over 10 fixed mismatch seeds at typ, the input-referred offset of the lead/lag paths (half the
+  difference of the ref-first and div-first skew errors at 20 ps) has a sigma of 5.1 ps and a worst sample
+  of 8.7 ps, against a front-end mismatch budget of 5 ps worst.
+- Cause: the two delay lines of about 0.8 ns (0.5 um channels, 1-2 um^2 gates) and the kit sampling flops do
+  not match at this length. The lines are that long because the sign arbiter needs about 0.7 ns to settle.
+- Fix: not made. A faster sign decision would let the lines shrink, with larger-area devices in what line
+  remains, or the sampling and delay could move into one shared path.
+
+## loop: the whole deck's operating point failed with the DCO's .ic
+- Failed: the first whole-deck run (spice/adpll.sp with the logic) stopped at the transient's operating
+  point with "timestep too small; trouble with xadpll.xdco.xring.xqa1" after 6 min of solver time.
+- Cause: the .ic on the ring's p1 and n1 (vcc - 0.05 V, vcc - 0.3 V) converges in the DCO's own deck, but
+  not with the dividers' and buffer's AC-coupled loads, the logic's bridges (fine bits unknown at t = 0)
+  and the TDC around it.
+- Fix: no .ic. The loop decks start the ring with a 300 uA, 100 ps current pulse into p1 at 0.2 ns
+  (benches/loop.py dco_start_kick). The operating point then converges in about 4 min at typ, and the ring
+  runs at 3.1996 GHz at fine 130 by 12 ns.
+
+## loop: reference polarity changed under the bench
+- Failed: the open-loop align run (49 ns of the whole deck, 2386 s) found no reference edge at cycle 0, and
+  ref rose 5 ns later than planned.
+- Cause: the bench drove ref_in inverted for a three-stage (inverting) refbuf, and refbuf.sp was redrawn
+  with four stages (ref follows ref_in) while the run was queued.
+- Fix: ref_in is driven true (loop.REF_INVERT = False, from refbuf.sp's stated polarity). That run's data
+  was reused with --ref-inverted and the shift that puts its rising ref edge on the divider's.
+
+## dco: top bands without fine gain at fast/-40 C
+- Failed: the full dco bench at fast/-40 C gave overlap_pct = -100. Band 63 tuned 5.2188 to 5.2186 GHz over
+  the whole fine code and bands 58-62 only 0.3-2.2% of f. Every other adjacent pair overlapped by at least
+  70%, and the 2.4-3.2 GHz bands there (0-15) were not affected.
+- Cause: at cold in the fast corner the ring runs at its ceiling (about 5.2 GHz), and the fixed 30 uA latch
+  tail left the top bands' latch in its flat, gainless end, as in the note on the top band above.
+- Fix: the fixed latch tail is now a standing 12-unit cell of the band DAC into the latch diode (58 uA a
+  stage, tracking the band unit), with a band unit of 1.61 uA (31-unit reference) so that band 0 keeps its
+  latch share, and the pair's fixed tail at 250 uA. A larger tail was expected to cost top frequency
+  (slow/125 C topped at 3.71 GHz before, against 3.4 GHz targeted). Full bench at fast/-40 C 2.10-5.56 GHz
+  with a least overlap of 74.3%, at typ 1.65-4.50 GHz and 71.1%.
+
+## dco: a code step took 5-10 ns to settle (fixed in part)
+- Failed: with the code stepped inside one transient, a one-LSB band step at band 62 left f 1.3% off at
+  0.4 ns and still 0.3% off at 3.6 ns (tau 2-3 ns). A fine step at band 0 needed about 4 ns to come within
+  300 ppm. The loop steps the fine code every 10 ns.
+- Cause: the ring's band mirror line (10u/1u gates, about 1.3 pF) hung on a diode carrying only 0-20 uA at
+  the band ends, and the fine DAC's diodes carried nothing at codes 0 and 255, so their nodes decayed in
+  subthreshold. The HBTs' self-heating (npn13G2 Nx=1, rth*cth about 5 ns) adds a small slow tail.
+- Fix: standing currents in every DAC output (12 band units, 32 fine units) and band mirrors at 5u/0.5u. A
+  band step at band 62 now has tau about 0.8 ns and a fine step about 0.5 ns (settle run at typ). The
+  shorter mirrors raised the latch current at band 0 through Vds mismatch (band 0 fell from 1.42 to
+  1.22 GHz at fine 255), so the pair's fixed tail went from 200 to 250 uA to keep the share there. The
+  bench waits T_SETTLE = 1.5 ns after each step, and dco.py --settle gives the error left.
+
+## dco bench: 15-28 minutes a corner
+- Failed: one transient per code, each with its own operating point and 2.5 ns start, took 14.7 min at typ
+  and 27.7 min at fast/-40 C, against signoff's 30 minutes and six runs of it.
+- Cause: about 4-7 ms per time point (about 22 npn13G2 HBTs, the kit's VBIC model at level 9, and about 180
+  PSP MOS), and the start-up and operating point paid 137 times.
+- Fix: code bits as PWL sources, many codes per transient (snake order, so each step is one band or one fine
+  swing), decks of bands within 1.3:1 of frequency with their own step, 40-44 steps a cycle, 1.5 ns
+  settle and 5 counted cycles a code.
+
+## tdc: tap arbiters read half a slow lap at most (architecture)
+- Failed: in the core deck (rings, 14 tap arbiters, counters, ideal lead/lag) at typ with the first-cut
+  leaves, lag entering while the slow ring was in the second half of its lap (t_in mod T_s above about
+  7 t_s, for example 385-770 ps at typ) could not be decoded. The catch-up flags came from arbiters that
+  had let go of the slow ring's pass.
+- Cause: a tap arbiter releases half a lap after its decision (when the slow tap returns), so it can only
+  compare the fast edge with a slow edge less than half a lap ahead, and a larger gap reads as the fast
+  edge first. The stale grants at rest, the first cut's blocker, have the same root.
+- Fix: a clear on every tap arbiter (new leaf arbiter_c, and arbiter_b), held from lag's fall to just after
+  lag_t rises. The taps freeze in place at edgedet (tri-state tap drivers, run). A half-lap bit ph comes
+  from an arbiter_a racing the slow ring's stage-edge 8 against the fast ring's stage-edge 1. With ph = 1
+  the slow taps are inverted (fast stage-edge e against slow e + 7) and the decode adds T_f / 2. The timing
+  of ph is open (next note).
+
+## tdc: the half-lap bit settles after the fast ring's first tap edges (open)
+- Failed: core deck, typ. Inputs of 5, 150 and 400 ps (ph = 0) decode within one step. Inputs of 500, 700,
+  800, 1000 and 1280 ps (ph = 1) read catch-ups at the fast ring's first stage-edges, 800 and 1000 ps
+  decode to the same word, and 700 ps decodes one step above 800 ps.
+- Cause: ph is decided about 0.25 ns after the fast ring's stage-edge 1 (detector gates on the rings' slow
+  node edges, about 0.15 ns, then the race) and reaches the slow taps through the mux and two buffers
+  (about 0.12 ns), while the fast ring's first tap edge reaches the arbiters about 0.18 ns after lag_t. The
+  first comparisons use the wrong polarity.
+- Fix: not made. The tap path must be longer than the ph path, for example with the mux as the last stage
+  (two tri-state drivers a tap selected by ph, about 40 ps) and faster detectors, or the clear must be held
+  until ph has settled, giving up the first stage-edge. The sweep across 7 t_s and T_s is then run again.
+
+## tdc core: operating point failed with rshunt = 1e9
+- Failed: the core deck with the new leaves stopped with "gmin stepping failed" and "source stepping
+  failed".
+- Cause: ring_counter's dynamic nodes and the floating tap drivers, for which 1 GOhm was too weak a guide.
+- Fix: .option rshunt=1e8 (12 nA a node at vdd, nothing against the uA edges) and nodesets for the tap
+  cells, the half-lap detectors and both states of the tap arbiters (tdc_core.nodesets).
+
+## ring_slow, ring_fast: tri-state tap drivers gave 180 ps edges
+- Failed: 0.8/1.6 um tri-state drivers (in series with the run devices) into the taps' 13 fF or so gave
+  10-90% edges of about 180 ps, and stage-edges paired up 80 and 38 ps apart (typ, core deck).
+- Cause: the series stack halves the drive of the first cut's 1/2 um buffer.
+- Fix: two tapering inverters after the mux and a 2/4 um tri-state stack (the old buffer's strength). The
+  rings now carry more fixed load, so R = 16.9 ps (t_s 65.7 ps, t_f 48.8 ps) at typ against about 10 ps.
+  Open: the slow ring's widths need retuning.
+
+## ring_slow, ring_fast: half-lap detectors raced from unequal loads
+- Failed: hs and hf taken from r1 (the counters' raw tap) raced 30 ps apart the wrong way (ph = 0 above the
+  boundary, typ).
+- Cause: ring_counter loads the slow ring's r1 and the fast ring's r1 with different cells.
+- Fix: a dedicated inverter h1 = NOT n1 in both rings for the detectors. hs and hf now come 151 and 153 ps
+  after their node edges, with the boundary at p_0 = 7.15 stage-edges (the safe side).
+
+## ph latch: the kit latch missed a 98 ps margin
+- Failed: a sg13g2_dllrq_1 sampling NOT n7 at lag_t kept ph = 0 with n7 falling 98 ps before lag_t.
+- Cause: D to the internal node took about 100 ps (weak transmission gate) against about 25 ps for the gate
+  path.
+- Fix: replaced by the arbiter race (see "tdc: tap arbiters read half a slow lap at most").
+
+## time_amp: attempt 1
+- Failed: the bench's figures, read again as segment gains and a fitted offset. At typ without mismatch the
+  +/-100 ps end segments read 1.84 and 1.86 (1.59 and 1.60 at fast). With kit mismatch the main amplifier
+  carried about 12 ps rms of input-referred offset (main alone, code 43, seeds 1-5 of a main-only deck:
+  +19.5, +13.6, -6.2, -10.9, +7.1 ps), and +21.2 ps at seed 1 in the bench. The gain-1 path gave segments
+  of 1.000-1.012 at typ, 1.001-1.006 at slow and 1.003-1.006 at fast. One bench run with the power run took
+  250-365 s. The power of TA, copy and replica was 0.335 mW at typ.
+- Cause: a gate-offset run (+5 mV on each device in turn, typ) ranked the terms. The tail mirror, biased from
+  a 0.44 V diode, sat in weak inversion (1.4 ps per mV). The cross enable switch in series with the cross
+  device carried 0.24 V and was the largest single term. Further terms were the 0.2 um^2 own, dummy and
+  cross devices, a 0.5u first stage whose fall of about 150 ps turned the drivers' mismatch into time, and
+  the node settling onto the tail level, so that the detector fired on a slow exponential tail (under
+  1 mV/ps at the trip, from the detector's sensitivity).
+- Tried: the enable moved into the cross driver (a NOR with en). A rppd tail, with good linearity, was not
+  used because the kit's rppd mismatch gave the same sign of offset in all six seeds run (-7 to -25 ps). A
+  long-channel mirror tail had too small a range. An inverter detector in place of the reset PMOS gave no
+  gain. Node capacitors gave more range but about 0.2 ns more latency at slow. Branches 2-4x larger.
+- Fix: attempt 2 (next note).
+
+## time_amp: attempt 2 (open)
+- Design (spice/time_amp.sp): the tail is a deep-triode NMOS (3u/4u, gate at vdd), own, dummy and cross
+  devices are at L = 1.4 um, the cross driver is NOR-gated (no series switch), the first stage is 1.5u/3u
+  and the detector 4u/0.2u. Each side has its own RC on the trim line, because a tail's kick through the
+  shared vtr bent the gain-1 path to 1.02. The trim resistor has 48 squares (G about 1.9-2.3 over the code
+  at typ). The replica's tau cells carry 1.7 fF (tau about 0.1 ns, inside the +/-100 ps range) and the
+  copy's outputs are loaded like the main's.
+- Failed: segment gains from -100 to +100 ps and input-referred offset (CORNER=c [SEED=k] PYTHONPATH=.
+  python3 benches/tdc_ta.py):
+
+  | run                  | segment gains                                 | offset, ps | trim code |
+  |----------------------|-----------------------------------------------|-----------:|-----------|
+  | typ                  | 1.888 2.044 2.128 2.172 2.130 2.047 1.892     |      -0.04 | 24        |
+  | slow                 | 2.017 2.091 2.136 2.163 2.138 2.094 2.019     |      -0.02 | 38        |
+  | fast                 | 1.660 1.958 2.145 2.219 2.148 1.961 1.663     |      -0.03 | 26        |
+  | typ, seed 1          | 1.872-2.141                                   |      -1.09 | 44 and 0  |
+  | typ, seed 2          | 1.896-2.288                                   |      +4.44 | 58 and 19 |
+
+  The two trim codes of a seed are those of the two chop states. The main amplifier alone (main-only deck,
+  typ, code 32, seeds 1-10) gave -0.88, +4.35, -0.01, -0.77, -2.83, -3.52, +0.56, +0.72, -0.41 and -0.84 ps
+  of offset, 2.06 ps rms. The gain-1 path (en low, code 32) gave segments of 1.000-1.005 at typ,
+  1.000-1.006 at slow and 1.000-1.003 at fast. In CI (commit 7d306c5, 10 seeds at each of typ, slow and
+  fast) the 210 segment gains spread from 1.64 to 2.40 with 58 outside 1.85-2.15, and the offsets from
+  -8.35 to +5.08 ps with 9 of 30 outside +/-2 ps. One bench run takes 144-157 s with a seed, and 207 s
+  (typ), 279 s (slow) and 206 s (fast) with the power run. The power of TA, copy and replica rose to
+  0.447 mW at typ (0.312 mW slow, 0.636 mW fast), because the triode tails conduct at rest.
+- Cause: the offset is over 2 ps in 3 of the 10 main-only seeds (2.06 ps rms, worst 4.4 ps). It is still
+  the latency (about 0.7 ns) times the sides' mismatch, and under 2 ps in every seed needs about half the
+  present terms again (own branch, detector, dummy, cross and first stage, each 0.7-1.5 ps at 1 sigma).
+  The transfer is log-shaped because the node still ends on the tail level, so the
+  +/-100 ps end segments read about 13% below the middle at typ and 25% at fast, and no trim code puts every
+  segment in 1.85-2.15 at typ or fast. The copy's two chop states land 39-44 codes apart under mismatch (one
+  at a code end), so the applied mean carries part of that asymmetry.
+- Fix: not made. A detector that fires while the own branch is still saturated (a higher trip level, or the
+  own gate driven below vdd) is the next step.
+
+## tdc_ta bench: replica flop left its operating-point state
+- Failed: in one typ race ta_up rose 1.4 ns before its clock, and the one-toggle check stopped the run.
+- Cause: the replica's flop left the state that the operating point had given it.
+- Fix: the race requires one clock edge of the latch within the run and judges ta_up only from that edge
+  on.
+
+## tdc level: arbiters' clear released with the fast ring's first tap edge
+- Failed: in the level (prelogic, time_amp at gain 1, hold) at typ with a 20 ps input, clr fell 0.19 ns
+  after lag_t, as the fast ring's first tap edge arrived, and the flags of the first stage-edges were lost.
+- Cause: lag_t from the time amplifier has slower edges than the core deck's ideal source.
+- Fix: ring_slow's clear driver takes prelogic's lag (ahead of lag_t by the amplifier's delay), and
+  ring_fast's twin takes lead. No arbiter can grant a fast ring at rest, so the early release is safe.
+
+## tdc level: maxf held after a complete conversion (open)
+- Failed: in the level at typ with a 20 ps input, the hold bank held maxf = 1 (the word saturated).
+- Cause: the max timer's catch-up branch (lag + 1.4 ns) fired inside the capture pulse of a conversion whose
+  edgedet came 0.79 ns after lag_t (the taps are now about 0.18 ns behind the nodes).
+- Fix: tdc_hold holds maxf only when no catch-up flag is set. Open: the longest catch-up at R = 16.9 ps comes
+  about 1.8 ns after lag_t, beyond the timer (-300 ps read maxf = 1), so the timer must track the rings.
+
+## tdc level: catch-up flags of the rest-high taps' falling arbiters missing (open)
+- Failed: in the level at typ with inputs of 5, -5, 20, 150, -150 and -250 ps, valid toggles and sgn is
+  right, but th has no flag from B2, B4, B6 (and A6). The run breaks into pieces and the decode reads
+  50-355 ps (5 ps reads as 355 ps). The core deck (ideal lead/lag, clear from lag_t) gave clean runs.
+- Cause: not isolated. The suspects are the earlier clear release (prelogic's lag) meeting the slow ring's
+  first half-lap on the taps that rest high, and frozen tap drivers drifting over the 0.5 ns or so to the
+  capture (moving the run devices next to the outputs changed nothing).
+- Fix: not made. The next step is to probe B2's inputs and grant nodes in one level conversion at 5 ps.
+
+## Second loop
