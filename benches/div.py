@@ -8,10 +8,21 @@ import numpy as np
 from millv import ngspice, wave
 
 CELLS = ["cml_div4", "cmos_div678", "bias"]
+DCO_CELLS = ["dco_ring", "band_dac", "fine_dac"]
+DCO_LEVEL = ["spice/dco.sp"]
 
 
 def log(*a):
     print(*a, file=sys.stderr, flush=True)
+
+
+def leaf_includes(ctx, cells):
+    """Schematic includes for leaves missing from the netlist."""
+    return [f"spice/{c}.sp" for c in cells if f".subckt {c} " not in ctx.netlist.lower()]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{a:.6g} {b:.6g}" for a, b in points) + ")"
 
 
 # ---- bias ------------------------------------------------------------------
@@ -63,11 +74,115 @@ def run_bias(ctx):
     return bias_measure(ctx.folder / "bias.txt", ctx.vdd)
 
 
+# ---- clock source ----------------------------------------------------------
+SOURCE_CODES = ((0, 0), (16, 128), (32, 128), (48, 128), (63, 255))   # (band, fine)
+SOURCE_START = 6e-9       # s, ring start-up
+SOURCE_SETTLE = 1.5e-9    # s, after a code step
+SOURCE_WINDOW = 4e-9      # s, measured a code, 5 cycles of band 0 at slow
+SOURCE_CYCLES = 3         # fewer whole cycles in a window is a stopped ring
+SOURCE_STEP = 4e-12       # s, 40 steps a cycle of the fastest ring (fast, -40 C)
+CODE_EDGE = 20e-12        # s, code bit edges
+ROUTE_F = 15e-15          # F, Ccw_bufp and Ccw_outp of dco_ring
+
+
+def source_windows():
+    """(start, end) of each code's measured window; the code steps at start - SOURCE_SETTLE."""
+    t = SOURCE_START
+    out = []
+    for _ in SOURCE_CODES:
+        out.append((t + SOURCE_SETTLE, t + SOURCE_SETTLE + SOURCE_WINDOW))
+        t += SOURCE_SETTLE + SOURCE_WINDOW
+    return out
+
+
+def code_sources(vdd):
+    """PWL sources of the band and fine bits, one code a window."""
+    steps = [a - SOURCE_SETTLE for a, _ in source_windows()]
+    lines = []
+    for name, width, pick in (("b", 6, 0), ("f", 8, 1)):
+        for k in range(width):
+            level = [(code[pick] >> k) & 1 for code in SOURCE_CODES]
+            pts = [(0.0, level[0] * vdd)]
+            for i in range(1, len(level)):
+                if level[i] != level[i - 1]:
+                    pts += [(steps[i], level[i - 1] * vdd), (steps[i] + CODE_EDGE, level[i] * vdd)]
+            lines.append(f"V{name}{k} {name}{k} 0 {pwl(pts)}")
+    return "\n".join(lines)
+
+
+def source_deck(vdd, vcc):
+    """The DCO level at five codes, both buffers unloaded but for their routes."""
+    t_stop = source_windows()[-1][1]
+    return f"""
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Xb vdd ib_dco ib_div ib_ob ib_tdc vdd vcc 0 bias
+XMl1 ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u
+XMl2 ib_ob ib_ob 0 0 sg13_lv_nmos w=2u l=1u
+XMl3 ib_tdc ib_tdc 0 0 sg13_lv_nmos w=2u l=1u
+{code_sources(vdd)}
+Xdco b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 f7 ib_dco outp outn bufp bufn vcc vdd 0 dco
+* p1 at vcc fails the operating point at fast, 125 C: start 50 mV below
+.ic v(xdco.xring.p1)={vcc - 0.05:.4g} v(xdco.xring.n1)={vcc - 0.3:.4g}
+.option method=trap
+.tran {SOURCE_STEP:.4g} {t_stop:.6g} 0 {SOURCE_STEP:.4g}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata source.txt v(bufp) v(bufn) v(outp) v(outn)
+.endc
+"""
+
+
+def cycle_mean(t, y, t0, t1):
+    grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
+    return float(np.trapezoid(np.interp(grid, t, y), grid) / (t1 - t0))
+
+
+def source_measure(path, windows):
+    """{pair: (common mode V, least single-ended peak-to-peak V)} over whole cycles of every window."""
+    w = wave.read_wrdata(path, need=("v(bufp)", "v(bufn)", "v(outp)", "v(outn)"))
+    t = w["time"]
+    out = {}
+    for pair in ("buf", "out"):
+        vp, vn = w[f"v({pair}p)"], w[f"v({pair}n)"]
+        means, swings = [], []
+        for t0, t1 in windows:
+            m = (t >= t0) & (t <= t1)
+            c = wave.crossings(t[m], (vp - vn)[m], 0.0, "rise")
+            if len(c) < SOURCE_CYCLES + 1:
+                raise wave.WaveformError(f"{pair}p: {max(len(c) - 1, 0)} whole cycles in {t0:g}..{t1:g} s, "
+                                         f"the DCO does not run")
+            k = (t >= c[0]) & (t <= c[-1])
+            means.append(cycle_mean(t, (vp + vn) / 2, c[0], c[-1]))
+            swings.append(min(np.ptp(vp[k]), np.ptp(vn[k])))
+        out[pair] = (float(np.mean(means)), float(min(swings)))
+    return out
+
+
+def run_source(ctx):
+    ctx.run("source", "DCO buffers unloaded", source_deck(ctx.vdd, ctx.vcc),
+            includes=leaf_includes(ctx, DCO_CELLS) + DCO_LEVEL)
+    return source_measure(ctx.folder / "source.txt", source_windows())
+
+
+# The least unloaded swing of the five codes drives every frequency. That swing grows with
+# frequency, so the top of the divider's range is driven with less than the DCO gives it.
+def thevenin(cm, swing, f, plus="inp", minus="inn"):
+    """A CML buffer seen from its load: a sine behind the buffer's collector resistors and its route."""
+    return f"""Vsp vsp 0 SIN({cm:.4f} {swing / 2:.4f} {f:.6g} 0 0 0)
+Vsn vsn 0 SIN({cm:.4f} {swing / 2:.4f} {f:.6g} 0 0 180)
+XRsp vsp {plus} 0 rppd w=1u l=2.8u
+XRsn vsn {minus} 0 rppd w=1u l=2.8u
+Ccw_{plus} {plus} 0 {ROUTE_F:.3g}
+Ccw_{minus} {minus} 0 {ROUTE_F:.3g}"""
+
+
 # ---- dividers --------------------------------------------------------------
 NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}   # {nsel1, nsel0}
 FIRST_EDGE = 5          # ck edges from restart sampled low to the first div rise
 AMBIGUOUS_PS = 100      # restart this close to a ck edge may be taken one edge later
-AMP = 0.2               # V, single-ended sine amplitude
 
 
 def schedule(f_in, ratios=(6, 7, 8), phases=3, periods=1):
@@ -85,12 +200,8 @@ def schedule(f_in, ratios=(6, 7, 8), phases=3, periods=1):
     return out, t
 
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{a:.6g} {b:.6g}" for a, b in points) + ")"
-
-
-def div_deck(vdd, f_in, sched, t_stop, steps=25):
-    """cml_div4 and cmos_div678 from an ideal differential sine, bias block included."""
+def div_deck(vdd, f_in, sched, t_stop, source, steps=25):
+    """cml_div4 and cmos_div678 from the DCO buffer's equivalent, bias block included."""
     edge = 50e-12
     rs = [(0, vdd)]
     n1 = [(0, NSEL[sched[0][2]][0] * vdd)]
@@ -108,8 +219,7 @@ def div_deck(vdd, f_in, sched, t_stop, steps=25):
 Vddb vddb 0 {vdd}
 Vdd4 vdd4 0 {vdd}
 Vdd6 vdd6 0 {vdd}
-Vip inp 0 SIN(1.2 {AMP} {f_in:.6g} 0 0 0)
-Vin inn 0 SIN(1.2 {AMP} {f_in:.6g} 0 0 180)
+{thevenin(*source, f_in)}
 Vrs restart 0 {pwl(rs)}
 Vn1 nsel1 0 {pwl(n1)}
 Vn0 nsel0 0 {pwl(n0)}
@@ -127,7 +237,7 @@ Cl div 0 20f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata div.txt v(o0p) v(o0n) v(xdv.ck) v(div) v(restart) v(vdd4) i(vdd4) v(vdd6) i(vdd6)
+wrdata div.txt v(o0p) v(o0n) v(xdv.ck) v(div) v(restart) v(vdd4) i(vdd4) v(vdd6) i(vdd6) v(inp) v(inn)
 .endc
 """
 
@@ -194,28 +304,22 @@ def check_div(w, f_in, sched, vdd):
     return errors, delays, windows, notes
 
 
-def run_div(ctx, f_in, phases=3, name=None):
+def run_div(ctx, f_in, source, phases=3, name=None):
     sched, t_stop = schedule(f_in, phases=phases)
     name = name or f"div_{f_in / 1e9:.2f}"
-    ctx.run(name, f"dividers at {f_in / 1e9:.3g} GHz", div_deck(ctx.vdd, f_in, sched, t_stop))
-    w = wave.read_wrdata(ctx.folder / "div.txt",
-                         need=("v(o0p)", "v(o0n)", "v(xdv.ck)", "v(div)", "i(vdd4)", "i(vdd6)"))
+    ctx.run(name, f"dividers at {f_in / 1e9:.3g} GHz", div_deck(ctx.vdd, f_in, sched, t_stop, source))
+    w = wave.read_wrdata(ctx.folder / "div.txt", need=("v(o0p)", "v(o0n)", "v(xdv.ck)", "v(div)", "i(vdd4)",
+                                                       "i(vdd6)", "v(inp)", "v(inn)"))
     errors, delays, windows, notes = check_div(w, f_in, sched, ctx.vdd)
     return w, sched, errors, delays, windows, notes
 
 
 # ---- outbuf and refbuf, typ only -------------------------------------------
-def leaf_includes(ctx, cells):
-    """Schematic includes for leaves missing from the netlist."""
-    return [f"spice/{c}.sp" for c in cells if f".subckt {c} " not in ctx.netlist.lower()]
-
-
-def outbuf_deck(vdd, f=3.2e9, t_stop=20e-9, steps=100):
+def outbuf_deck(vdd, source, f=3.2e9, t_stop=20e-9, steps=100):
     return f"""
 Vddb vddb 0 {vdd}
 Vdd vdd 0 {vdd}
-Vip inp 0 SIN(1.2 {AMP} {f:.6g} 0 0 0)
-Vin inn 0 SIN(1.2 {AMP} {f:.6g} 0 0 180)
+{thevenin(*source, f)}
 Xb vddb ib_dco ib_div ib_ob ib_tdc vddb vddb 0 bias
 XMl1 ib_dco ib_dco 0 0 sg13_lv_nmos w=2u l=1u
 XMl2 ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u
@@ -291,8 +395,9 @@ def refbuf_measure(path, vdd, t_from=10e-9):
     return max(tr.max(), tf.max()) * 1e12, p * 1e3
 
 
-def run_outbuf(ctx):
-    ctx.run("outbuf", "outbuf at 3.2 GHz into 100 fF", outbuf_deck(ctx.vdd), includes=leaf_includes(ctx, ["outbuf"]))
+def run_outbuf(ctx, source):
+    ctx.run("outbuf", "outbuf at 3.2 GHz into 100 fF", outbuf_deck(ctx.vdd, source),
+            includes=leaf_includes(ctx, ["outbuf"]))
     return outbuf_measure(ctx.folder / "outbuf.txt", ctx.vdd)
 
 
@@ -310,13 +415,18 @@ def main():
     ctx = ngspice.Context("div", CELLS)
     log(f"corner {ctx.corner}, folder {ctx.folder}")
     lo, hi, p, ts = run_bias(ctx)
+    source = run_source(ctx)
+    for pair, (cm, swing) in source.items():
+        log(f"{pair}p, {pair}n unloaded: common mode {cm:.4f} V, least swing {swing * 1e3:.0f} mV peak to peak")
     errors, p4, p678, delay = 0, None, None, None
     for f_in, phases in PLAN.items():
-        w, sched, e, delays, windows, notes = run_div(ctx, f_in, phases)
-        log(f"{f_in / 1e9:.2f} GHz: {e} errors over {len(sched)} restarts" + "".join("\n  " + n for n in notes))
+        w, sched, e, delays, windows, notes = run_div(ctx, f_in, source["buf"], phases)
+        t = w["time"]
+        at_input = min(np.ptp(w["v(inp)"][t > t[-1] / 2]), np.ptp(w["v(inn)"][t > t[-1] / 2]))
+        log(f"{f_in / 1e9:.2f} GHz: {at_input * 1e3:.0f} mV peak to peak at inp, inn; "
+            f"{e} errors over {len(sched)} restarts" + "".join("\n  " + n for n in notes))
         errors += e
         if f_in == 3.2e9:
-            t = w["time"]
             if not windows or windows[-1][2] != 8:
                 raise wave.WaveformError("no steady N = 32 window at 3.2 GHz for power")
             t0, t1 = windows[-1][0], windows[-1][1]
@@ -335,7 +445,7 @@ def main():
     wave.figure("bias_power_mw", p)
     wave.figure("bias_start_us", ts)
     if ctx.corner == "typ":
-        duty, pob = run_outbuf(ctx)
+        duty, pob = run_outbuf(ctx, source["out"])
         wave.figure("outbuf_duty_pct", duty)
         wave.figure("outbuf_power_mw", pob)
         edge, prb = run_refbuf(ctx)

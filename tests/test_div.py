@@ -134,3 +134,62 @@ def test_edge_time_known_ramp():
     t = np.array([0, 1e-9, 1.1e-9, 3e-9])
     y = np.array([0, 0, 1.2, 1.2])
     assert div.edge_time(t, y, 0, 1.2, "rise")[0] == pytest.approx(80e-12)
+
+
+# ---- clock source ----------------------------------------------------------
+SOURCE_WINDOWS = [(0.6e-9, 2.8e-9), (3.6e-9, 5.8e-9), (6.6e-9, 8.8e-9)]   # within div_make.SOURCE_SEGMENTS
+
+
+def test_source_measure_picks_the_least_swing_of_either_side_and_the_mean():
+    r = div.source_measure(CASES / "div_source.txt", SOURCE_WINDOWS)
+    # bufp smallest in the last window, outn smallest in the first
+    assert r["buf"] == pytest.approx((1.36, 0.34), abs=1e-5)
+    assert r["out"] == pytest.approx((1.33, 0.28), abs=1e-5)
+
+
+def test_source_measure_stopped_ring_fails(tmp_path):
+    w = wave.read_wrdata(CASES / "div_source.txt")
+    names = ["v(bufp)", "v(bufn)", "v(outp)", "v(outn)"]
+    p = tmp_path / "stopped.txt"
+    with open(p, "w") as f:
+        f.write("time " + " ".join(names) + "\n")
+        for i, t in enumerate(w["time"]):
+            held = 3e-9 <= t < 6e-9
+            vals = [1.36 if held else w[n][i] for n in names]
+            f.write(" ".join(f"{x:.9e}" for x in [t] + vals) + "\n")
+    with pytest.raises(wave.WaveformError, match="does not run"):
+        div.source_measure(p, SOURCE_WINDOWS)
+
+
+def test_source_measure_garbled_or_missing_fails(tmp_path):
+    lines = [ln for ln in (CASES / "div_source.txt").read_text().splitlines() if not ln.startswith("#")]
+    lines[200] = lines[200].replace("e+00", "e+0x", 1)
+    p = tmp_path / "garbled.txt"
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(wave.WaveformError):
+        div.source_measure(p, SOURCE_WINDOWS)
+    with pytest.raises(wave.WaveformError):
+        div.source_measure(tmp_path / "missing.txt", SOURCE_WINDOWS)
+
+
+def test_thevenin_source_is_half_the_swing_behind_the_buffer_resistor():
+    text = div.thevenin(1.36, 0.34, 3.2e9)
+    assert "Vsp vsp 0 SIN(1.3600 0.1700 3.2e+09 0 0 0)" in text
+    assert "Vsn vsn 0 SIN(1.3600 0.1700 3.2e+09 0 0 180)" in text
+    assert "XRsp vsp inp 0 rppd w=1u l=2.8u" in text
+    assert "XRsn vsn inn 0 rppd w=1u l=2.8u" in text
+    assert "Ccw_inp inp 0 1.5e-14" in text
+
+
+def test_code_sources_hold_each_code_in_its_window():
+    sources = {}
+    for line in div.code_sources(1.2).splitlines():
+        name, node, _, text = line.split(" ", 3)
+        nums = [float(x) for x in text[4:-1].split()]
+        sources[node] = (np.array(nums[0::2]), np.array(nums[1::2]))
+    assert len(sources) == 14
+    for (t0, t1), (band, fine) in zip(div.source_windows(), div.SOURCE_CODES):
+        mid = (t0 + t1) / 2
+        level = {n: np.interp(mid, *pts) for n, pts in sources.items()}
+        assert sum(round(level[f"b{k}"] / 1.2) << k for k in range(6)) == band
+        assert sum(round(level[f"f{k}"] / 1.2) << k for k in range(8)) == fine

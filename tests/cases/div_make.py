@@ -139,6 +139,27 @@ def refbuf_case():
                              "i(vdd)": np.full(len(grid), -20e-6)}, grid)
 
 
+# 3 ns segments: f (Hz), bufp and bufn amplitudes, outp and outn amplitudes (V)
+SOURCE_SEGMENTS = ((2e9, (0.20, 0.20), (0.15, 0.14)),
+                   (3e9, (0.19, 0.18), (0.16, 0.17)),
+                   (4e9, (0.17, 0.18), (0.16, 0.16)))
+SOURCE_CM = {"buf": 1.36, "out": 1.33}
+
+
+def source_case():
+    # sin x + 0.25 cos 2x: peak to peak exactly 2 A, mean cm, midpoint cm - A / 4
+    t_all, cols = [], {f"v({pair}{side})": [] for pair in ("buf", "out") for side in "pn"}
+    for k, (f, buf, out) in enumerate(SOURCE_SEGMENTS):
+        t = 3e-9 * k + np.arange(0, round(3e-9 * f * 48)) / (48 * f)
+        x = 2 * np.pi * f * (t - 3e-9 * k)
+        t_all.append(t)
+        for pair, (a_p, a_n) in (("buf", buf), ("out", out)):
+            cm = SOURCE_CM[pair]
+            cols[f"v({pair}p)"].append(cm + a_p * (np.sin(x) + 0.25 * np.cos(2 * x)))
+            cols[f"v({pair}n)"].append(cm + a_n * (-np.sin(x) + 0.25 * np.cos(2 * x)))
+    write("div_source.txt", {n: np.concatenate(v) for n, v in cols.items()}, np.concatenate(t_all))
+
+
 # run from the repository root with PYTHONPATH=.:benches
 if __name__ == "__main__":
     divider_case("div_ok.txt")
@@ -147,3 +168,4 @@ if __name__ == "__main__":
     bias_case()
     outbuf_case()
     refbuf_case()
+    source_case()
