@@ -1,12 +1,6 @@
-"""Block bench of the TDC's front end: arbiter_a, arbiter_b, prelogic, ring_counter, tdc_hold.
-
-Not a signoff bench: run it by hand while working, at one corner a run,
-    CORNER=typ PYTHONPATH=. python3 benches/frontend.py [block ...]
-It prints figures `name = number` on stdout and keeps decks, logs and waveforms in
-build/frontend/<corner>/. The measurement functions are importable (the TDC bench and the loop
-bench may reuse them); each raises on a failed simulation or on a waveform that does not hold
-what the measurement needs.
-"""
+# ============================================================================
+# frontend.py  block bench of the arbiters and the prelogic
+# ============================================================================
 import os
 import sys
 import time
@@ -16,7 +10,7 @@ import numpy as np
 from millv import ngspice, wave
 
 BENCH = "frontend"
-CELLS = ["arbiter_a", "arbiter_b", "prelogic", "ring_counter", "tdc_hold"]
+CELLS = ["arbiter_a", "arbiter_b", "prelogic"]
 
 
 def log(*a):
@@ -191,8 +185,6 @@ PRE_EDGE_PS = 50.0     # input edges of a CMOS reference buffer and divider
 PRE_LOAD = """Cls lead 0 10f
 Clg lag 0 10f
 Crs rst_tdc 0 20f
-Cmx maxf 0 5f
-Csp sped 0 5f
 """
 
 
@@ -240,15 +232,15 @@ def prelogic_body(t_in_ps, cycles=1, div_edges=None, cal_window_ns=None, done_de
             "Vrst rst_n 0 PWL(0 0 0.2n 0 0.25n {vdd})",
             f"Vcal cal 0 {cal}",
             f"Vdone done 0 {done_pwl(cycles, done_delay_ns)}",
-            "Xpl ref div rst_n sign cal done s_ref s_div lead lag maxf rst_tdc sped vdd 0 prelogic",
+            "Xpl ref div rst_n sign cal done s_ref s_div lead lag rst_tdc vdd 0 prelogic",
             "Xsa s_ref s_div sign signq_b vdd 0 arbiter_a",
             PRE_LOAD,
             options,
             f".tran 1p {stop}n 0 4p"]
     if wr:
         body += [".control", "run", "set wr_singlescale", "set wr_vecnames",
-                 f"wrdata {wr} v(ref) v(div) v(s_ref) v(s_div) v(sign) v(lead) v(lag) v(maxf) v(rst_tdc) "
-                 "v(sped) v(done) v(cal)", ".endc"]
+                 f"wrdata {wr} v(ref) v(div) v(s_ref) v(s_div) v(sign) v(lead) v(lag) v(rst_tdc) "
+                 "v(done) v(cal)", ".endc"]
     return "\n".join(body) + "\n"
 
 
@@ -269,7 +261,7 @@ def first_after(t, y, level, edge, t_from, t_to=None):
 
 
 def prelogic_conversion(ctx, t_in_ps, name="pre"):
-    """One conversion: sign, lead-lag skew error, settle delay, reset timing, sped, maxf."""
+    """One conversion: sign, lead-lag skew error, settle delay, reset timing."""
     w = prelogic_run(ctx, t_in_ps, name=name)
     t, h = w["time"], ctx.vdd / 2
     t0 = PRE_T0_NS * 1e-9
@@ -281,7 +273,6 @@ def prelogic_conversion(ctx, t_in_ps, name="pre"):
     t_rst = first_after(t, w["v(rst_tdc)"], h, "rise", t0)
     t_rst_end = first_after(t, w["v(rst_tdc)"], h, "fall", t_rst)
     t_lead_fall = first_after(t, w["v(lead)"], h, "fall", t_lead)
-    i_mid = np.searchsorted(t, t_rst - 1e-10)
     return {
         "sign": sign,
         "skew_err_ps": ((t_lag - t_lead) - abs(t_div - t_ref)) * 1e12,
@@ -289,8 +280,6 @@ def prelogic_conversion(ctx, t_in_ps, name="pre"):
         "rst_after_ps": (t_rst - t0) * 1e12,
         "rst_width_ps": (t_rst_end - t_rst) * 1e12,
         "lead_fall_after_rst_ps": (t_lead_fall - t_rst) * 1e12,
-        "sped": 1 if w["v(sped)"][i_mid] > h else 0,
-        "maxf": 1 if w["v(maxf)"][i_mid] > h else 0,
     }
 
 
@@ -306,30 +295,6 @@ def prelogic_skew(ctx, t_in_ps, name="pre"):
     return ((t_lag - t_lead) - abs(t_div - t_ref)) * 1e12
 
 
-def prelogic_max_timer(ctx):
-    """div stops after its first edge... here: div absent, so lag never comes; T = maxf - lead."""
-    w = prelogic_run(ctx, 0.0, name="pre_max", div_edges=0, cycles=2)
-    t, h = w["time"], ctx.vdd / 2
-    t0 = PRE_T0_NS * 1e-9
-    t_lead = first_after(t, w["v(lead)"], h, "rise", t0 - 1e-10)
-    t_max = first_after(t, w["v(maxf)"], h, "rise", t_lead)
-    resets = wave.crossings(t, w["v(rst_tdc)"], h, "rise")
-    resets = resets[resets > 0.5e-9]
-    lead_high_end = w["v(lead)"][-1] > h
-    maxf_end = w["v(maxf)"][-1] > h
-    return (t_max - t_lead) * 1e12, len(resets), lead_high_end, maxf_end
-
-
-def prelogic_catchup_timer(ctx, t_in_ps=400.0):
-    """lag comes, but nothing stops the conversion: maxf rises T after lag (catch-up overdue)."""
-    w = prelogic_run(ctx, t_in_ps, name="pre_cu", done_delay_ns=8.0)
-    t, h = w["time"], ctx.vdd / 2
-    t0 = PRE_T0_NS * 1e-9
-    t_lag = first_after(t, w["v(lag)"], h, "rise", t0 - 1e-10)
-    t_max = first_after(t, w["v(maxf)"], h, "rise", t0)
-    return (t_max - t_lag) * 1e12
-
-
 def prelogic_cal(ctx):
     """cal high over two reference cycles: lead and lag stay high, no reset, no maxf inside it."""
     a, b = 6.5, 27.0
@@ -338,7 +303,7 @@ def prelogic_cal(ctx):
     t, h = w["time"], ctx.vdd / 2
     win = (t > (a + 1.0) * 1e-9) & (t < b * 1e-9)
     ok = (np.all(w["v(lead)"][win] > h) and np.all(w["v(lag)"][win] > h)
-          and np.all(w["v(rst_tdc)"][win] < h) and np.all(w["v(maxf)"][win] < h))
+          and np.all(w["v(rst_tdc)"][win] < h))
     # after cal: the next cycle converts normally (lead and lag edges, a reset)
     after = t > (b + 1.0) * 1e-9
     lead_edges = wave.crossings(t[after], w["v(lead)"][after], h, "rise")
@@ -359,20 +324,12 @@ def run_prelogic(ctx, seeds=0):
     wave.figure("pre_settle_ps", res[20.0]["settle_ps"])
     wave.figure("pre_rst_after_ns", res[20.0]["rst_after_ps"] * 1e-3)
     wave.figure("pre_rst_width_ps", res[20.0]["rst_width_ps"])
-    small = prelogic_conversion(ctx, 60.0, name="pre_sped_small")
-    big = prelogic_conversion(ctx, 250.0, name="pre_sped_big")
-    wave.figure("pre_sped_ok", 1 if small["sped"] == 1 and big["sped"] == 0 else 0)
-    t_max, n_rst, lead_hi, max_hi = prelogic_max_timer(ctx)
-    wave.figure("pre_max_ns", t_max * 1e-3)
-    log(f"prelogic, div absent: {n_rst} resets, lead high at the end {lead_hi}, maxf high at the end {max_hi}")
-    wave.figure("pre_divstop_resets", n_rst)
     run_prelogic_rest(ctx, seeds)
 
 
 def run_prelogic_rest(ctx, seeds=0):
-    """The catch-up timer, calibration, and (seeds > 0) the mismatch spread of the lead/lag skew."""
-    if os.environ.get("FE_PRE_TIMERS", "1") == "1":
-        wave.figure("pre_catchup_max_ns", prelogic_catchup_timer(ctx) * 1e-3)
+    """Calibration, and (seeds > 0) the mismatch spread of the lead/lag skew."""
+    if os.environ.get("FE_PRE_CAL", "1") == "1":
         wave.figure("pre_cal_ok", prelogic_cal(ctx))
     if seeds:
         offs = []
@@ -391,219 +348,20 @@ def run_prelogic_rest(ctx, seeds=0):
 
 
 # ---------------------------------------------------------------------------------------------
-# Ring counter
+# Gray counts
 # ---------------------------------------------------------------------------------------------
-RC_PORTS = (["nca%d" % i for i in range(5)] + ["ncb%d" % i for i in range(5)] + ["nfa%d" % i for i in range(5)]
-            + ["nfb%d" % i for i in range(5)] + ["cs%d" % i for i in range(12)] + ["cf%d" % i for i in range(12)])
-
-
 def gray_to_int(bits):
-    """bits[0] is the LSB of a Gray code; returns the integer it stands for."""
-    n, acc = 0, 0
-    for b in reversed(bits):
-        acc ^= b
-        n = (n << 1) | acc
+    """Binary value of a Gray count given LSB first."""
+    g = sum(b << i for i, b in enumerate(bits))
+    n = 0
+    while g:
+        n ^= g
+        g >>= 1
     return n
 
 
 def int_to_gray(n):
     return n ^ (n >> 1)
-
-
-def square_pwl(t_start_ps, period_ps, t_end_ps, tr_ps=25.0, phase=0.0, first_rise=True):
-    """A tap: low until t_start + phase*period, then a square wave of the period, 50% duty."""
-    pts = ["0 0"]
-    t = t_start_ps + phase * period_ps
-    while t < t_end_ps:
-        pts += [f"{t:.3f}p 0", f"{t + tr_ps:.3f}p {{vdd}}", f"{t + period_ps / 2:.3f}p {{vdd}}",
-                f"{t + period_ps / 2 + tr_ps:.3f}p 0"]
-        t += period_ps
-    return "PWL(" + " ".join(pts) + ")"
-
-
-def step_pwl(t_ps, tr_ps=25.0, t_back_ps=None):
-    pts = ["0 0", f"{t_ps:.3f}p 0", f"{t_ps + tr_ps:.3f}p {{vdd}}"]
-    if t_back_ps is not None:
-        pts += [f"{t_back_ps:.3f}p {{vdd}}", f"{t_back_ps + tr_ps:.3f}p 0"]
-    return "PWL(" + " ".join(pts) + ")"
-
-
-def ring_counter_cases(ts_ps, tf_ps):
-    """(name, t_lag, t_catch) after the slow ring starts at 0, each 0.4 lap after an s1 or s8 edge.
-
-    Each sample time sits 0.4 lap after one counter's increment and 0.1 lap before the other's,
-    where both samples must hold the counts given by ring_counter_expect (both are settled).
-    """
-    return [("sped", 0.05 * ts_ps, 0.15 * ts_ps),        # small input: lag and catch-up before the first count
-            ("l1h2", 0.4 * ts_ps, 0.9 * ts_ps),          # catch-up in lap 1, second half
-            ("l2h1", 0.9 * ts_ps, 1.4 * ts_ps),          # lap 2, first half
-            ("l3h2", 1.4 * ts_ps, 2.9 * ts_ps),          # lap 3, second half
-            ("l4h1", 1.9 * ts_ps, 3.4 * ts_ps),          # lap 4, first half
-            ("l5h2", 2.4 * ts_ps, 4.9 * ts_ps)]          # lap 5, second half
-
-
-def ring_counter_expect(t_lag, t_c, ts):
-    """Counts each sample should hold (slow ring starts at 0, s1 rises at k*ts, s8 at (k+1/2)*ts)."""
-    def a(t):
-        return max(1, int(np.floor(t / ts)) + 1)
-
-    def b(t):
-        return int(np.floor(t / ts + 0.5)) + 1
-    return {"nca": a(t_lag), "ncb": b(t_lag), "nfa": a(t_c), "nfb": b(t_c)}
-
-
-RC_T0_PS = 1000.0   # the slow ring starts 1 ns after the reset is released
-
-
-def ring_counter_body(ts_ps, tf_ps, cases, cal_window=None, t_end_ps=None, wr="rc.txt"):
-    t_end = t_end_ps or RC_T0_PS + 5.0 * ts_ps + 300.0
-    lines = [supplies(), "Vrst rst 0 PWL(0 {vdd} 500p {vdd} 525p 0)"]
-    cal = "0" if not cal_window else step_pwl(cal_window[0], t_back_ps=cal_window[1])
-    lines.append(f"Vcal cal 0 {cal}")
-    vecs = []
-    for k, (name, t_lag, t_c) in enumerate(cases):
-        t0 = RC_T0_PS
-        lines += [f"Vs1_{k} s1_{k} 0 {square_pwl(t0, ts_ps, t_end)}",
-                  f"Vs8_{k} s8_{k} 0 {square_pwl(t0, ts_ps, t_end, phase=0.5)}",
-                  f"Vf1_{k} f1_{k} 0 {square_pwl(t0 + t_lag, tf_ps, t_end)}",
-                  f"Vf8_{k} f8_{k} 0 {square_pwl(t0 + t_lag, tf_ps, t_end, phase=0.5)}",
-                  f"Ved_{k} edge_{k} 0 {step_pwl(t0 + t_c) if t_c is not None else '0'}"]
-        ports = " ".join(f"{p}_{k}" for p in RC_PORTS)
-        lines.append(f"X{k} s1_{k} s8_{k} f1_{k} f8_{k} edge_{k} rst cal {ports} vdd 0 ring_counter")
-        lines += [f"C{p}_{k} {p}_{k} 0 2f" for p in RC_PORTS]
-        vecs += [f"v({p}_{k})" for p in RC_PORTS]
-    lines += [f".tran 2p {t_end:.0f}p 0 10p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {wr} " + " ".join(vecs), ".endc"]
-    return "\n".join(lines) + "\n"
-
-
-def read_counts(w, k, vdd, groups=(("nca", 5), ("ncb", 5), ("nfa", 5), ("nfb", 5), ("cs", 12), ("cf", 12))):
-    """Final logic levels of instance k's outputs; a level between the rails is an error."""
-    out = {}
-    for grp, n in groups:
-        bits = []
-        for i in range(n):
-            v = w[f"v({grp}{i}_{k})"][-1]
-            if 0.2 * vdd < v < 0.8 * vdd:
-                raise wave.WaveformError(f"ring_counter case {k}: {grp}{i} at {v:.3f} V, not a logic level")
-            bits.append(1 if v > vdd / 2 else 0)
-        out[grp] = bits
-    return out
-
-
-def run_ring_counter(ctx, ts_ps=700.0, tf_ps=560.0, label=""):
-    cases = ring_counter_cases(ts_ps, tf_ps)
-    t = time.time()
-    ctx.run("rc", f"* ring_counter counts, T_s={ts_ps} ps", ring_counter_body(ts_ps, tf_ps, cases))
-    w = wave.read_wrdata(ctx.folder / "rc.txt")
-    errors = 0
-    for k, (name, t_lag, t_c) in enumerate(cases):
-        got = read_counts(w, k, ctx.vdd)
-        exp = ring_counter_expect(t_lag, t_c, ts_ps)
-        dec = {g: gray_to_int(got[g]) for g in ("nca", "ncb", "nfa", "nfb")}
-        bad = [g for g in dec if dec[g] != exp[g]]
-        errors += len(bad)
-        log(f"ring_counter{label} {name}: got {dec}, expected {exp}" + (f"  WRONG {bad}" if bad else ""))
-    log(f"ring_counter{label}: count cases in {time.time() - t:.0f} s")
-    return errors
-
-
-def run_ring_counter_cal(ctx, ts_ps, tf_ps, laps=40, label=""):
-    """cal high for about `laps` slow laps: cs and cf must match the rising edges inside the window."""
-    t_on = RC_T0_PS - 200.0
-    t_off = RC_T0_PS + laps * ts_ps + 0.25 * ts_ps
-    t_end = t_off + 600.0
-    cases = [("cal", 0.0, None)]
-    ctx.run("rcc", f"* ring_counter calibration counts", ring_counter_body(ts_ps, tf_ps, cases, cal_window=(t_on, t_off),
-                                                                          t_end_ps=t_end, wr="rcc.txt"))
-    w = wave.read_wrdata(ctx.folder / "rcc.txt")
-    got = read_counts(w, 0, ctx.vdd, groups=(("cs", 12), ("cf", 12)))   # the N counters run on: no catch-up
-    cs = sum(b << i for i, b in enumerate(got["cs"]))
-    cf = sum(b << i for i, b in enumerate(got["cf"]))
-    # rising edges with the midpoint inside the cal window (the edges rise 25 ps after their start)
-    es = int(np.sum((RC_T0_PS + np.arange(0, 200) * ts_ps + 12.5 > t_on) & (RC_T0_PS + np.arange(0, 200) * ts_ps + 12.5 < t_off)))
-    ef = int(np.sum((RC_T0_PS + np.arange(0, 300) * tf_ps + 12.5 > t_on) & (RC_T0_PS + np.arange(0, 300) * tf_ps + 12.5 < t_off)))
-    log(f"ring_counter{label} cal: cs {cs} (expected {es}), cf {cf} (expected {ef})")
-    return abs(cs - es) + abs(cf - ef)
-
-
-# ---------------------------------------------------------------------------------------------
-# tdc_hold
-# ---------------------------------------------------------------------------------------------
-HOLD_BITS = ([f"nca{i}" for i in range(5)] + [f"ncb{i}" for i in range(5)] + [f"nfa{i}" for i in range(5)]
-             + [f"nfb{i}" for i in range(5)] + [f"th{i}" for i in range(14)] + ["sgn", "maxf"])
-
-
-def hold_patterns():
-    """Two different words for the 36 bits (maxf kept 0: it forces edge; it is tested apart)."""
-    a = [(k * 7 + 3) % 5 < 2 for k in range(len(HOLD_BITS))]
-    b = [not x for x in a]
-    a[-1] = b[-1] = False
-    return [int(x) for x in a], [int(x) for x in b]
-
-
-def tdc_hold_body(wr="hold.txt"):
-    """Conversion 1 (word A, flag e3 at 3 ns), reset at 6 ns with the inputs changed to word B,
-    conversion 2 (word B, flag e11 at 13 ns), reset at 16 ns; maxf alone at 23 ns (word A)."""
-    a, b = hold_patterns()
-    lines = [supplies(), "Vrst rst_n 0 PWL(0 0 1n 0 1.05n {vdd})"]
-
-    def word_pwl(k):
-        v = [a[k], b[k], a[k]]
-        # word A until 6 ns, B from 6.5 ns, A again from 16.5 ns
-        lv = ["0" if x == 0 else "{vdd}" for x in v]
-        return f"PWL(0 {lv[0]} 6n {lv[0]} 6.05n {lv[1]} 16.5n {lv[1]} 16.55n {lv[2]})"
-    for k, bit in enumerate(HOLD_BITS[:-1]):
-        lines.append(f"Vd{k} d_{bit} 0 {word_pwl(k)}")
-    lines.append("Vdmax d_maxf 0 PWL(0 0 23n 0 23.05n {vdd} 26n {vdd} 26.05n 0)")
-    es = []
-    for i in range(14):
-        if i == 3:
-            es.append(f"Ve{i} e{i} 0 PWL(0 0 3n 0 3.05n {{vdd}} 6n {{vdd}} 6.05n 0)")
-        elif i == 11:
-            es.append(f"Ve{i} e{i} 0 PWL(0 0 13n 0 13.05n {{vdd}} 16n {{vdd}} 16.05n 0)")
-        else:
-            es.append(f"Ve{i} e{i} 0 0")
-    lines += es
-    ports = (" ".join(f"e{i}" for i in range(14)) + " edge tdc_en " + " ".join(f"d_{x}" for x in HOLD_BITS)
-             + " " + " ".join(HOLD_BITS) + " valid rst_n vdd 0")
-    lines.append(f"Xh {ports} tdc_hold")
-    lines += [f"C{x} {x} 0 3f" for x in HOLD_BITS + ["valid"]]
-    lines += [".tran 2p 28n 0 10p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {wr} v(edge) v(tdc_en) v(valid) " + " ".join(f"v({x})" for x in HOLD_BITS), ".endc"]
-    return "\n".join(lines) + "\n"
-
-
-def run_tdc_hold(ctx):
-    ctx.run("hold", "* tdc_hold", tdc_hold_body())
-    w = wave.read_wrdata(ctx.folder / "hold.txt", need=["v(edge)", "v(tdc_en)", "v(valid)"])
-    t, h = w["time"], ctx.vdd / 2
-    a, b = hold_patterns()
-
-    def word_at(tt):
-        i = np.searchsorted(t, tt)
-        vals = [w[f"v({x})"][i] for x in HOLD_BITS]
-        if any(0.2 * ctx.vdd < v < 0.8 * ctx.vdd for v in vals):
-            raise wave.WaveformError(f"tdc_hold: an output between the rails at {tt:g} s")
-        return [1 if v > h else 0 for v in vals]
-    ok = 1
-    # after conversion 1 and after its reset (inputs already word B): word A
-    for tt, exp, what in ((5.5e-9, a, "conversion 1"), (12.5e-9, a, "held through reset 1"),
-                          (15.5e-9, b, "conversion 2"), (22.5e-9, b, "held through reset 2")):
-        got = word_at(tt)
-        if got[:-1] != exp[:-1]:
-            ok = 0
-            log(f"tdc_hold: {what}: wrong word")
-    t_edge = first_after(t, w["v(edge)"], h, "rise", 2.9e-9)
-    t_en = first_after(t, w["v(tdc_en)"], h, "rise", t_edge)
-    v_edges = wave.crossings(t, w["v(valid)"], h, "both")
-    maxf_forced = first_after(t, w["v(edge)"], h, "rise", 22.9e-9) < 23.5e-9
-    maxf_held = word_at(27.5e-9)[-1] == 1
-    wave.figure("hold_ok", ok)
-    wave.figure("hold_en_delay_ps", (t_en - t_edge) * 1e12)   # edge to tdc_en (done): settle + capture
-    wave.figure("hold_edge_delay_ps", (t_edge - 3.025e-9) * 1e12)
-    wave.figure("hold_valid_toggles", len(v_edges))
-    wave.figure("hold_maxf_ok", 1 if maxf_forced and maxf_held else 0)
 
 
 def main(argv):
@@ -617,18 +375,6 @@ def main(argv):
             run_prelogic(ctx, seeds=seeds)
         elif b == "prelogic_rest":
             run_prelogic_rest(ctx, seeds=seeds)
-        elif b == "tdc_hold":
-            run_tdc_hold(ctx)
-        elif b == "ring_counter":
-            if ctx.corner != "slow":
-                wave.figure("rc_count_errors", run_ring_counter(ctx))
-                wave.figure("rc_cal_errors", run_ring_counter_cal(ctx, 700.0, 560.0))
-            else:
-                # speed, at the slow corner, 1.3x its lap rates: the N counters count the slow ring
-                # (lap ~0.9 ns -> 0.7 ns), the calibration counters the fast ring too (~0.67 ns -> 0.51 ns)
-                ts = float(os.environ.get("FE_RC_TS", "700"))
-                wave.figure("rc_fast_count_errors", run_ring_counter(ctx, ts_ps=ts, tf_ps=510.0, label=" (fast laps)"))
-                wave.figure("rc_fast_cal_errors", run_ring_counter_cal(ctx, ts, 510.0, label=" (fast laps)"))
         else:
             raise SystemExit(f"unknown block {b}")
 

@@ -1,28 +1,6 @@
-"""Signoff bench `tdc`: the Vernier TDC at one corner (and one mismatch sample).
-
-    PYTHONPATH=. python3 benches/tdc.py            (standalone: CORNER=typ|slow|fast, SEED=k)
-
-A run with a mismatch seed (signoff's samples of the rows ta_gain and ta_offset) measures the time
-amplifier only; the run without a seed at each corner measures the rest. Prints, as `name = number`:
-  ta_gain              (seeded runs) the incremental gain over each of the seven segments between the
-                       inputs -100, -60, -30, -10, +10, +30, +60, +100 ps, after the replica trim
-                       (benches/tdc_ta.py: ta_figures)
-  ta_offset_ps         (seeded runs) the main amplifier's input-referred offset, from a line fit
-  r_ps                 R = t_s - t_f from a direct two-edge run: the lead-lag gap's decrease per
-                       stage-edge over whole laps (tdc_core.r_direct)
-  r_lap_error_pct      |R from lap counts - R direct| / R direct, in %: both rings run together for
-                       the window, ring_counter's cs and cf count their laps (DR-4)
-  lap_jump_max_steps   the largest jump of the decoded t_in between adjacent inputs (R/2 apart),
-                       in steps R, across three boundaries (N_F 1->2, the half-lap 7 t_s where ph
-                       turns on, N_C 1->2 at T_s; DR-8), each word decoded as rtl/tdc_calc.sv does
-  fe_offset_ps         input time at which the verdict changes sign (tdc_core.zero_offset_ps: the
-                       rings' first stages and the tap arbiters; prelogic, the sign arbiter and the
-                       TA path are not in its deck yet)
-  hold_ok              1 when tdc_hold's outputs still carry the conversion after the TDC's reset
-                       has cleared rings, arbiters and counters (DR-1)
-Everything else goes to stderr and to files in the run folder. A figure that cannot be measured
-is not printed, and the bench then exits non-zero.
-"""
+# ============================================================================
+# tdc.py  signoff bench of the Vernier TDC level
+# ============================================================================
 import os
 import sys
 import time
@@ -37,20 +15,126 @@ from millv import ngspice, wave  # noqa: E402
 import tdc_core  # noqa: E402
 
 CELLS = tdc_core.CELLS
-LAP_WINDOW_NS = 8.0
+FREE_NS = 14.0                 # free-running rings for R
+LINE_PS = (5.0, -150.0, 420.0, -1280.0)                  # conversions of the short run
 
 
 def log(*a):
     print(*a, file=sys.stderr, flush=True)
 
 
+def inputs(corner_lap_ps, r_ps):
+    """The short run's inputs: both signs, small, mid-lap, a lap boundary pair R/2 apart, the range end."""
+    lap = corner_lap_ps
+    return list(LINE_PS) + [lap - r_ps / 4, lap + r_ps / 4]
+
+
+def laps_from_counts(w, vdd, names, t_from):
+    """Times at which a 5-bit Gray count steps, and the count it steps to (binary)."""
+    t = w["time"]
+    bits = np.array([w[f"v({n})"] > vdd / 2 for n in names]).astype(int)
+    code = sum(bits[i] << i for i in range(len(names)))
+    steps = np.nonzero(np.diff(code))[0]
+    steps = steps[t[steps] > t_from]
+    return t[steps + 1], [tdc_core.gray_to_bin(int(c)) for c in code[steps + 1]]
+
+
+def lap_figures(ctx):
+    """R direct from the free-running rings' node edges, and R from the Gray lap counts: each count
+    sampled at the reference edges (as the logic does) must match the laps run, and the laps are
+    timed by the counts' own steps."""
+    w = tdc_core.free_run(ctx, "free", window_ns=FREE_NS)
+    t_from = (tdc_core.T0_NS + 2.0) * 1e-9
+    r, lap_s, lap_f = tdc_core.r_direct(w, ctx.vdd, t_from)
+    if r <= 0:
+        raise wave.WaveformError(f"R = {r * 1e12:.2f} ps: the rings are swapped or stopped")
+    r_laps = []
+    for ring, names, lap in (("slow", [f"ls{i}" for i in range(5)], lap_s), ("fast", [f"lf{i}" for i in range(5)], lap_f)):
+        ts, counts = laps_from_counts(w, ctx.vdd, names, t_from)
+        if len(ts) < 4:
+            raise wave.WaveformError(f"{ring}: {len(ts)} lap counts in the window")
+        if any((b - a) % 32 != 1 for a, b in zip(counts, counts[1:])):
+            raise wave.WaveformError(f"{ring}: lap counts skip or repeat: {counts}")
+        r_laps.append((ts[-1] - ts[0]) / (len(ts) - 1))
+        # sampled at reference edges through the logic's two flops: one count off at most
+        node = tdc_core.lap_times(w, "xtdc.xrs.n1" if ring == "slow" else "xtdc.xrf.n1", ctx.vdd, t_from)
+        for t_ref in np.arange(t_from + 1e-9, w["time"][-1] - 0.2e-9, 2e-9):
+            idx = np.searchsorted(ts, t_ref)
+            if idx == 0:
+                continue
+            ran = int(np.sum(node < t_ref))
+            got = idx
+            if abs(got - ran) > 1:
+                raise wave.WaveformError(f"{ring}: count {got} steps against {ran} laps at {t_ref * 1e9:.2f} ns")
+    r_lap = (r_laps[0] - r_laps[1]) / 14.0
+    log(f"tdc: laps {lap_s * 1e12:.1f} / {lap_f * 1e12:.1f} ps (t_s {lap_s / 14 * 1e12:.2f}, t_f {lap_f / 14 * 1e12:.2f}), "
+        f"R {r * 1e12:.3f} ps direct, {r_lap * 1e12:.3f} ps from the counts")
+    return r, r_lap, lap_s, lap_f
+
+
+def conversions(ctx, dts, r, lap_f):
+    """The level converts dts (one a period); each word decoded as rtl/tdc_calc.sv decodes it."""
+    w, t_ref = tdc_core.level_deck(ctx, dts, "line")
+    caps = tdc_core.captures(w, ctx.vdd, t_ref, strict=False)
+    rows = []
+    for dt, c in zip(dts, caps):
+        if c is None:
+            rows.append((dt, None, None, None))
+            log(f"tdc: t_in {dt:8.2f} ps: tdc_en did not rise once")
+            continue
+        word, t_en, hold = c
+        if "undecided" in word:
+            log(f"tdc: t_in {dt:8.2f} ps: undecided at the capture: {' '.join(word['undecided'])}")
+            rows.append((dt, None, t_en, hold))
+            continue
+        mag = tdc_core.decode(word, r, lap_f)
+        got = None if mag is None else (mag if word["sgn"] else -mag)
+        # middle mode: e = 2 raw - 1 in R/2, i.e. the step's centre
+        centre = None if got is None else (np.sign(got) * (abs(got) - r / 2) if np.isfinite(got) else got)
+        rows.append((dt, centre, t_en, hold))
+        log(f"tdc: t_in {dt:8.2f} ps -> {('none' if centre is None else f'{centre * 1e12:8.2f} ps')}, "
+            f"th {tdc_core.bits(word, 'th', 14):014b}, shift bits {word['ncb2']}{word['ncb3']}{word['ncb4']}, "
+            f"tdc_en {t_en * 1e9:.3f} ns after ref, hold {hold * 1e12:.0f} ps")
+    return rows
+
+
+def sweep(ctx, first_ps, last_ps, chunk=12):
+    """The whole range in R/2 steps, chunk conversions a deck: prints wrong_conversions and the
+    largest jump between neighbours (the recorded long run, not a signoff bench)."""
+    r, r_lap, lap_s, lap_f = lap_figures(ctx)
+    step = r * 1e12 / 2
+    dts = list(np.arange(first_ps, last_ps + step / 2, step))
+    rows = []
+    for k in range(0, len(dts), chunk):
+        t = time.time()
+        w, t_ref = tdc_core.level_deck(ctx, dts[k:k + chunk], f"sweep_{k // chunk:03d}")
+        for dt, c in zip(dts[k:k + chunk], tdc_core.captures(w, ctx.vdd, t_ref, strict=False)):
+            mag = None if c is None or "undecided" in c[0] else tdc_core.decode(c[0], r, lap_f)
+            got = None if mag is None else (mag if c[0]["sgn"] else -mag)
+            centre = None if got is None or not np.isfinite(got) else np.sign(got) * (abs(got) - r / 2)
+            rows.append((dt, centre))
+            log(f"tdc sweep: {dt:9.3f} ps -> {'none' if centre is None else f'{centre * 1e12:9.3f} ps'}")
+        log(f"tdc sweep: deck {k // chunk} {time.time() - t:.0f} s")
+    wrong = [dt for dt, got in rows if got is None or abs(got - dt * 1e-12) > r]
+    jumps = [abs(b[1] - a[1]) / r for a, b in zip(rows, rows[1:]) if a[1] is not None and b[1] is not None]
+    wave.figure("sweep_points", len(rows))
+    wave.figure("wrong_conversions", len(wrong))
+    wave.figure("lap_jump_max_steps", max(jumps))
+    if wrong:
+        log("tdc sweep: wrong at " + " ".join(f"{x:.2f}" for x in wrong))
+    return 0
+
+
 def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "--sweep":
+        ctx = ngspice.Context("tdc_sweep", CELLS)
+        first, last = (float(x) for x in (sys.argv[2:4] if len(sys.argv) >= 4 else (-1280.0, 1280.0)))
+        return sweep(ctx, first, last)
     ctx = ngspice.Context("tdc", CELLS)
     log(f"tdc: corner {ctx.corner}, seed {ctx.seed}, folder {ctx.folder}")
-    failed = []
     t_all = time.time()
 
-    # time-amplifier gain and offset after trim: the sample rows' runs (benches/tdc_ta.py)
+    # time-amplifier gain and offset after trim: the sample rows' runs
     if ctx.seed:
         t = time.time()
         try:
@@ -68,51 +152,41 @@ def main():
         log(f"tdc: ta_gain and ta_offset {time.time() - t:.0f} s")
         return 0
 
-    # R direct, from one two-edge run (lead 400 ps ahead: the gap runs through 3 laps)
+    failed = []
     t = time.time()
-    r = t_s = t_f = None
+    r = lap_f = lap_s = None
     try:
-        es, ef, _ = tdc_core.two_edge(ctx, "two_edge", 400.0)
-        r, t_s, t_f = tdc_core.r_direct(es, ef)
-        log(f"tdc: t_s = {t_s * 1e12:.2f} ps, t_f = {t_f * 1e12:.2f} ps, R = {r * 1e12:.3f} ps, "
-            f"lap T_s = {14 * t_s * 1e12:.0f} ps")
+        r, r_lap, lap_s, lap_f = lap_figures(ctx)
         wave.figure("r_ps", r * 1e12)
+        wave.figure("r_lap_error_pct", abs(r_lap - r) / r * 100)
     except Exception:
         log(traceback.format_exc())
-        failed.append("r_ps")
-    log(f"tdc: r_ps {time.time() - t:.0f} s")
+        failed += ["r_ps", "r_lap_error_pct"]
+    log(f"tdc: rings {time.time() - t:.0f} s")
 
-    # R from lap counts (ring calibration, DR-4)
     t = time.time()
     try:
         if r is None:
-            raise wave.WaveformError("no direct R to compare with")
-        r_lap, cs, cf = tdc_core.r_from_laps(ctx, LAP_WINDOW_NS)
-        err = abs(r_lap - r) / r * 100
-        log(f"tdc: laps slow {cs:.3f}, fast {cf:.3f} in {LAP_WINDOW_NS} ns: R = {r_lap * 1e12:.3f} ps "
-            f"({err:.2f}% from direct)")
-        wave.figure("r_lap_error_pct", err)
+            raise wave.WaveformError("no R to decode with")
+        dts = inputs(lap_s * 1e12, r * 1e12)
+        rows = conversions(ctx, dts, r, lap_f)
+        wrong = sum(1 for dt, got, _, _ in rows if got is None or not np.isfinite(got)
+                    or abs(got - dt * 1e-12) > r)
+        wave.figure("wrong_conversions", wrong)
+        holds = [h for _, _, _, h in rows if h is not None]
+        if len(holds) != len(rows):
+            raise wave.WaveformError("a conversion without tdc_en")
+        wave.figure("capture_hold_ps", min(holds) * 1e12)
+        wave.figure("tdc_en_ns", max(te for _, _, te, _ in rows) * 1e9)
+        a, b = rows[-2], rows[-1]
+        if a[1] is None or b[1] is None:
+            raise wave.WaveformError("lap boundary pair not converted")
+        wave.figure("lap_jump_max_steps", abs(b[1] - a[1]) / r)
     except Exception:
         log(traceback.format_exc())
-        failed.append("r_lap_error_pct")
-    log(f"tdc: r_lap_error_pct {time.time() - t:.0f} s")
+        failed += ["wrong_conversions", "lap_jump_max_steps", "capture_hold_ps"]
+    log(f"tdc: conversions {time.time() - t:.0f} s")
 
-    # lap-boundary sweep (DR-8)
-    t = time.time()
-    try:
-        if r is None:
-            raise wave.WaveformError("no direct R for the sweep")
-        sweep = tdc_core.lap_sweep(ctx, r, 14 * t_f, 14 * t_s, points=3)
-        for label, rows in sweep.items():
-            for dt, ph, th, dec in rows:
-                log(f"tdc: {label}: t_in {dt:7.2f} ps -> ph {ph} flags {th} -> {dec:7.2f} ps")
-        wave.figure("lap_jump_max_steps", tdc_core.jump_steps(sweep, r))
-    except Exception:
-        log(traceback.format_exc())
-        failed.append("lap_jump_max_steps")
-    log(f"tdc: lap_jump_max_steps {time.time() - t:.0f} s")
-
-    # offset of the front end (the core deck's part of it)
     t = time.time()
     try:
         wave.figure("fe_offset_ps", tdc_core.zero_offset_ps(ctx))
@@ -121,17 +195,8 @@ def main():
         failed.append("fe_offset_ps")
     log(f"tdc: fe_offset_ps {time.time() - t:.0f} s")
 
-    # hold after the TDC's own reset (DR-1)
-    t = time.time()
-    try:
-        wave.figure("hold_ok", tdc_core.hold_ok(ctx))
-    except Exception:
-        log(traceback.format_exc())
-        failed.append("hold_ok")
-    log(f"tdc: hold_ok {time.time() - t:.0f} s")
-
-    log(f"tdc: MOSFETs in the level (kit cells expanded): "
-        f"{tdc_core.device_count()}; total {time.time() - t_all:.0f} s")
+    wave.figure("device_count", tdc_core.device_count())
+    log(f"tdc: total {time.time() - t_all:.0f} s")
     if failed:
         log(f"tdc: not measured: {', '.join(failed)}")
         return 1

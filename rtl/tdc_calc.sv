@@ -1,64 +1,30 @@
 `timescale 1ns / 1ps
-// tdc_calc: the Vernier TDC's held results to a signed phase error e.
-//
-// What the TDC holds (spice/tdc.sp, head):
-//   th[13:0]  catch-up flags by the FAST ring's stage-edge e = 1..14: th[14 - e] = 1 when the tap
-//             arbiter of stage-edge e saw the fast edge first. The rings freeze at edgedet, so the set
-//             flags form one circular run that starts at the catch-up j and ends where the freeze
-//             left the fast edge (a few stage-edges on, always well under a lap).
-//   ph        (held on nca[4]; N_C <= 3 leaves the count's upper bits free)
-//             the slow ring's half-lap bit when lag entered: 1 = second half (after its stage-edge 7).
-//             With ph = 1 the slow taps reach the arbiters inverted, so fast stage-edge e was raced
-//             against slow stage-edge e + 7: the slow stage-edge of the catch-up is j_s = j + 7 ph
-//             (less 14 when above 14).
-//   nfa, nfb  Gray lap counts of the slow ring, frozen at edgedet: a steps at slow stage-edge 1 of
-//             each lap after the first (reads the lap N), b at stage-edge 9 (reads N over 1..8 and
-//             N + 1 over 9..14).
-//   nca, ncb  the same two counts captured as lag entered.
-// Equation (fast stage-edge k raced against slow stage-edge k + 7 h, h = 2 (N_C - 1) + ph half-laps):
-//   t_in = K R + 7 h t_f = (14 N_F - 14 + j_s) R + T_f (N_C - 1) + ph T_f / 2,
-//   K = 14 (N_F - 1) + j_s, the slow ring's stage-edge that lost the race.
-// Sample picks (a count is wrong only near its own step):
-//   N_F: a when the slow ring passed its stage-edge 1 well before the catch-up (j_s >= 2) and cannot
-//        have reached the next one before the counts froze (j_s + L <= 13, L = number of set flags:
-//        how far the fast edge ran on before the freeze); else b, less one when j_s >= 9 (b steps at 9).
-//   N_C: a when ph = 1 (lag entered at slow stage-edges 7..14, far from a's step at 1), else b
-//        (stage-edges 0..7, far from b's step at 9).
-// A th of all zeros or all ones without maxf is no conversion: no sample (e_new stays low). When a
-// frozen front leaves a lone flag after a gap (two runs), the run of two or more flags is taken.
-//
-// Output e is in units of R/2, signed 11 bits, saturating at +/-EMAX.
-//   middle mode (narrow = 0): e = 2 raw - 1. A catch-up at step k means t_in in ((k-1)R, kR], whose
-//     centre is (2k-1) R/2, so subtracting one R/2 unit centres the half-step: the levels are the
-//     odd numbers +/-1, +/-3, ... and the characteristic is odd-symmetric about t_in = 0.
-//   narrow mode (narrow = 1, ta_en was high for this conversion): the TA doubled the input, so raw
-//     already counts R/2. Its half-step (R/4) is below the output LSB and is not subtracted.
-//   raw is summed with 8 fractional bits (from T_f/R) and rounded once, half up.
-// Sign: sgn = 1 (ref first, div lags, DCO slow) gives e > 0, so a positive e must raise the fine code.
-// maxf saturates e to +/-EMAX with sgn. A sample is taken only when valid toggled since the last
-// read (and th is a conversion); otherwise e holds and e_new stays low.
+// ============================================================================
+// tdc_calc.sv  TDC word to signed phase error e
+// ============================================================================
 module tdc_calc (
     input  logic               clk,
     input  logic               rst_n,
-    input  logic [4:0]         nca,        // [4]: ph, the slow ring's half-lap at lag's entry; [3:0] Gray N_C, a sample
-    input  logic [4:0]         ncb,        // Gray N_C, b sample
-    input  logic [4:0]         nfa,        // Gray N_F, a sample
-    input  logic [4:0]         nfb,        // Gray N_F, b sample
-    input  logic [13:0]        th,         // catch-up flags, th[14 - e] for fast stage-edge e
-    input  logic               sgn,        // 1: div lags ref
-    input  logic               maxf,       // saturation
-    input  logic               valid,      // toggles once per conversion
-    input  logic [15:0]        tf_over_r,  // T_f / R, 8.8 fixed point
-    input  logic               narrow,     // ta_en in effect for this conversion
-    output logic signed [10:0] e,          // phase error, units of R/2
-    output logic               e_sgn,      // sgn of the sample in e
-    output logic               e_new       // 1 for one cycle when e holds a new sample
+    input  logic [4:0]         nca,
+    input  logic [4:0]         ncb,
+    input  logic [4:0]         nfa,
+    input  logic [4:0]         nfb,
+    input  logic [13:0]        th,
+    input  logic               sgn,
+    input  logic               maxf,
+    input  logic               valid,
+    input  logic [15:0]        tf_over_r,  // 8.8
+    input  logic               narrow,
+    output logic signed [10:0] e,          // R/2 units
+    output logic               e_sgn,
+    output logic               e_new
 );
-    localparam int EMAX = 1023;
-
-    logic valid_q;  // valid as last read
-    logic ph;       // the half-lap bit, held on nca[4]
-    assign ph = nca[4];
+    localparam int EMAX        = 1023;
+    localparam int LINE_STAGES = 8;   // fast ring starts eight slow stages after lag
+    // A tap arbiter resolves a near tie too late to keep it, so the run starts three edges late.
+    localparam int CATCH_LAG   = 3;
+    localparam int FREEZE_FAST = 0;   // counts freeze this many stage-edges past the run's end
+    localparam int FREEZE_SLOW = -3;  // the slow ring trails the fast one after the catch-up
 
     function automatic logic [4:0] gray2bin(input logic [4:0] g);
         logic [4:0] b;
@@ -67,69 +33,98 @@ module tdc_calc (
         return b;
     endfunction
 
-    function automatic logic [3:0] ones14(input logic [13:0] v);
-        logic [3:0] n;
-        n = 4'd0;
-        for (int i = 0; i < 14; i++) n = n + {3'd0, v[i]};
-        return n;
+    function automatic logic [1:0] johnson2(input logic [1:0] q);
+        case (q)
+            2'b00:   return 2'd0;
+            2'b01:   return 2'd1;
+            2'b11:   return 2'd2;
+            default: return 2'd3;
+        endcase
     endfunction
 
-    // flags by stage-edge: f[e - 1] = th[14 - e]
-    logic [13:0] f, f_prev, f_next, start, start2;
-    always_comb begin
-        for (int i = 0; i < 14; i++) f[i] = th[13 - i];
-        f_prev = {f[12:0], f[13]};   // f_prev[i] = f[i - 1] (cyclic)
-        f_next = {f[0], f[13:1]};    // f_next[i] = f[i + 1] (cyclic)
-        start  = f & ~f_prev;
-        start2 = start & f_next;
-    end
+    // floor(x / 14) for x >= -28
+    function automatic int floor14(input int x);
+        return (x + 28) / 14 - 2;
+    endfunction
 
-    // j: the start of the run (of two or more flags when there is one), 1..14
-    logic [3:0] j, j_s, len;
-    logic [4:0] j_7;
-    logic       no_run;
+    // Lap of an edge from the Gray count (steps at position 1) and the Johnson count (mod 4,
+    // steps at position 8), both frozen phi positions into that edge's lap. The Gray count is
+    // trusted only away from its own step.
+    function automatic logic signed [7:0] lap_of(input logic [4:0] count_a, input logic [1:0] count_b,
+                                                 input int phi);
+        int from_a, wrap_b, pos;
+        logic signed [7:0] lap;
+        from_a = int'(count_a) - floor14(phi - 1);
+        pos    = phi - 14 * floor14(phi);
+        wrap_b = floor14(phi - 8);
+        lap    = 8'(from_a);
+        if (pos < 4 || pos > 11) begin
+            for (int d = -1; d <= 1; d++)
+                if (((from_a + d + wrap_b - int'(count_b)) & 3) == 0) lap = 8'(from_a + d);
+        end
+        return lap;
+    endfunction
+
+    // ---- catch-up run --------------------------------------------------------------
+    logic [13:0] f_prev, f_next, start, start2;
+    logic [3:0]  j, len;
+    logic        no_run;
     always_comb begin
+        f_prev = {th[12:0], th[13]};
+        f_next = {th[0], th[13:1]};
+        start  = th & ~f_prev;
+        start2 = start & f_next;
         j = 4'd0;
         for (int i = 13; i >= 0; i--) if (start[i]) j = 4'(i + 1);
         for (int i = 13; i >= 0; i--) if (start2[i]) j = 4'(i + 1);
+        len = 4'd0;
+        for (int i = 0; i < 14; i++) len = len + {3'd0, th[i]};
         no_run = (start == 14'd0);
-        j_7 = {1'b0, j} + (ph ? 5'd7 : 5'd0);
-        j_s = (j_7 > 5'd14) ? 4'(j_7 - 5'd14) : j_7[3:0];
-        len = ones14(th);
     end
 
-    logic [4:0] nf_a, nf_b, nc_a, nc_b, n_f, n_c;
-    logic       pick_fa;
+    // ---- shift, laps, coarse count ------------------------------------------------------
+    int   shift, p_s, big_f, big_s, m_edge, coarse;
+    logic bad_sel;
     always_comb begin
-        nf_a = gray2bin(nfa);
-        nf_b = gray2bin(nfb);
-        nc_a = gray2bin({1'b0, nca[3:0]});
-        nc_b = gray2bin(ncb);
-        pick_fa = (j_s >= 4'd2) && (({1'b0, j_s} + {1'b0, len}) <= 5'd13);
-        n_f = pick_fa ? nf_a : (nf_b - {4'd0, (j_s >= 4'd9)});
-        n_c = ph ? nc_a : nc_b;
+        bad_sel = 1'b0;
+        case (ncb[4:2])
+            3'b001:  shift = 0;
+            3'b010:  shift = 6;
+            3'b100:  shift = 12;
+            default: begin shift = 0; bad_sel = 1'b1; end
+        endcase
+        if (nfb[4:2] != 3'b000) bad_sel = 1'b1;
+        p_s    = (int'(j) + shift - 1) % 14 + 1;
+        big_f  = int'(lap_of(gray2bin(nca), johnson2(ncb[1:0]), int'(j) + int'(len) + FREEZE_FAST));
+        big_s  = int'(lap_of(gray2bin(nfa), johnson2(nfb[1:0]), p_s + int'(len) + FREEZE_SLOW));
+        m_edge = 14 * (big_s - 1) + p_s;
+        coarse = big_s - big_f - ((int'(j) + shift > 14) ? 1 : 0);
     end
 
-    // 256 t_in / R plus the rounding constant k:
-    //   (14 N_F - 14 + j_s) 256 + (T_f/R)(2 N_C - 2 + ph) / 2 + k
-    logic signed [23:0] k, raw, steps, coarse;
+    // ---- t_in / R in 8.8: (m - 8 - 3) + (c + (s - 8) / 14) T_f / R --------------------
+    // 1/14 is taken as 4681 / 2^16 (3.7e-5 low).
+    logic signed [31:0] steps, frac_num, coarse_r, raw, k;
+    logic signed [47:0] product;
     logic signed [15:0] mag_r;
     logic [9:0]         mag;
     always_comb begin
-        k      = narrow ? 24'sd128 : -24'sd64;
-        steps  = $signed({10'd0, n_f, 9'd0}) * 24'sd7 - 24'sd3584 + $signed({12'd0, j_s, 8'd0});
-        coarse = ($signed({8'd0, tf_over_r}) * $signed({18'd0, n_c, 1'b0} + {23'd0, ph} - 24'sd2)) >>> 1;
-        raw    = steps + coarse + k;
-        mag_r  = narrow ? 16'(raw >>> 8) : 16'(raw >>> 7);
-        mag    = (maxf || mag_r > 16'sd1023) ? 10'(EMAX) : (mag_r < 16'sd0) ? 10'd0 : mag_r[9:0];
+        steps    = 32'(m_edge - LINE_STAGES - CATCH_LAG) <<< 8;
+        frac_num = 32'(14 * coarse + shift - LINE_STAGES);
+        product  = $signed({32'd0, tf_over_r}) * 48'(frac_num) * 48'sd4681;
+        coarse_r = 32'(product >>> 16);
+        k        = narrow ? 32'sd0 : -32'sd64;
+        raw      = steps + coarse_r + k;
+        mag_r    = narrow ? 16'(raw >>> 8) : 16'(raw >>> 7);
+        mag      = (maxf || mag_r > 16'sd1023) ? 10'(EMAX) : (mag_r < 16'sd0) ? 10'd0 : mag_r[9:0];
     end
 
-    logic take;
-    assign take = (valid ^ valid_q) && (maxf || !no_run);
+    // ---- sample ---------------------------------------------------------------------
+    logic valid_q, take;
+    assign take = (valid ^ valid_q) && (maxf || (!no_run && !bad_sel && coarse >= 0));
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            valid_q <= valid;   // no sample from whatever the hold bank holds at reset
+            valid_q <= valid;
             e       <= 11'sd0;
             e_sgn   <= 1'b0;
             e_new   <= 1'b0;

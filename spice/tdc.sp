@@ -1,86 +1,113 @@
-* tdc: the level of the Vernier-ring TDC. Instantiates leaves only (no devices of its own).
-*
-* Contract with the logic (read at the next rising edge of ref, after the TDC's own reset):
-*   t_in = (14 N_F - 14 + j_s) R + T_f (N_C - 1) + ph T_f / 2,   R = t_s - t_f, T_f = 14 t_f,
-*   j = the fast ring's stage-edge of the catch-up, j_s = j + 7 ph (less 14 above 14): the slow
-*   ring's stage-edge that lost the race, in its lap N_F.
-* Ports (unchanged from the first cut): ref div rst_n cal ta_en chop rep_en tc0..tc5 ibias,
-*   nca0..4 ncb0..4 nfa0..4 nfb0..4 th0..th13 sgn maxf valid cs0..11 cf0..11 ta_up vdd gnd.
-*   Meanings that changed: th[14 - e] = 1 when the tap arbiter of the FAST ring's stage-edge e saw
-*   the fast edge first; the set flags form one circular run from j on (the rings' taps freeze at
-*   edgedet, so the run stays well under a lap). The decode takes j = the flag whose cyclic
-*   predecessor is clear (the start of a run of two or more when a frozen front leaves a lone flag),
-*   TH_s = 14 - j_s, and reads a th of all zeros or all ones without maxf as no conversion.
-*   nca4 carries ph (N_C <= 3 needs nca1..0 only): 1 when lag entered while the slow ring was in the
-*   second half of its lap; then the slow taps reach the arbiters inverted (a half-lap shift), so
-*   the gap the fast ring closes is always under half a lap, the tap arbiters' range.
-*   nfa (steps at slow stage-edge 1 of laps 2, 3, ...: reads N) and nfb (steps at stage-edge 9:
-*   reads N over 1..8, N + 1 over 9..14), frozen at edgedet: N_F = nfa when j_s >= 2 and
-*   j_s + L <= 13 (L = number of set flags), else nfb - (j_s >= 9).
-*   nca[3:0], ncb: both counts captured as lag entered: N_C = nca when ph, else ncb.
-*   sgn = 1 when ref's edge came first; maxf saturates (lag or the catch-up overdue; held only
-*   when no catch-up flag is set); valid toggles once
-*   a conversion; cs, cf: lap counts of calibration (cal high), binary.
-* Polarities and wiring:
-*   Sign arbiter: arbiter_a, a = s_ref, b = s_div. lead starts ring_slow, lag ring_fast, both through
-*   time_amp (gain 2 with ta_en, gain 1 with equal delays without).
-*   Rings: start low is rest (n1 = 1); taps t_k = NOT n_k when ph = 0 (n_k when ph = 1), so with
-*   ph = 0 stage-edge 1 is t1 rising, 2 is t2 falling, ..., 8 is t1 falling, ... 14 is t7 falling.
-*   Tap arbiters, one rising (arbiter_c) and one falling (arbiter_b) per tap, a = slow tap, b = fast
-*   tap; q (wK) = slow first, qb (cK) = fast first. Fast stage-edge e -> arbiter:
-*     1:A1  2:B2  3:A3  4:B4  5:A5  6:B6  7:A7  8:B1  9:A2  10:B3  11:A4  12:B5  13:A6  14:B7.
-*   clr, clrb (from ring_slow, prelogic's lag delayed by three inverters: ahead of lag_t by the time
-*   amplifier's delay) hold every tap arbiter in the slow-first grant (or idle) from lag's fall to
-*   before the fast ring starts: no verdict from the rings' collapse into rest survives into a
-*   conversion, and the fast ring's first tap edge meets released arbiters (with the clear taken
-*   from lag_t it came ~0.19 ns after lag_t, with the first tap edge, at typ). While the fast ring
-*   is at rest no arbiter can grant it, so the early release costs nothing.
-*   Half-lap race: arbiter_a Xph, a = ring_slow's hs (n1 . NOT n7: rises at slow stage-edge 8),
-*   b = ring_fast's hf (rises at fast stage-edge 1, held to the reset): ph = q.
-*   Freeze: tdc_hold's run = NOT (edgedet . NOT cal) floats every tap driver of both rings, so each
-*   arbiter keeps its verdict until the clear; the rings themselves run on until lead and lag fall.
-*   Counters: ring_counter counts the raw taps r1 (s1, f1) and r2 (s8, f8), never muxed or frozen;
-*   edgedet stops the N counts; lead (before the TA) holds the N counters cleared between
-*   conversions; rst_tdc clears cs, cf.
-* tdc_hold: edgedet = OR of the 14 catch-up outputs, forced by maxf; its latches take the word on a
-*   pulse after edgedet and are never cleared by rst_tdc; tdc_en (done) follows the pulse.
-* Reset: rst_tdc = NOR x PFD x done (prelogic), done = tdc_en.
-* Bias: ibias is the TDC's one 50 uA; the two rings' diodes share it, 25 uA each.
-* Operating point: decks that include this level need benches/tdc_core.py's nodesets(vdd, prefix)
-*   and .option rshunt=1e8 (1e9 left the operating point to gmin and source stepping, which failed).
-*
-.subckt tdc ref div rst_n cal ta_en chop rep_en tc0 tc1 tc2 tc3 tc4 tc5 ibias nca0 nca1 nca2 nca3 nca4 ncb0 ncb1 ncb2 ncb3 ncb4 nfa0 nfa1 nfa2 nfa3 nfa4 nfb0 nfb1 nfb2 nfb3 nfb4 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 sgn maxf valid cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cf0 cf1 cf2 cf3 cf4 cf5 cf6 cf7 cf8 cf9 cf10 cf11 ta_up vdd gnd
-* --- front end: sampling, sign, lead/lag, reset, max, SPED ---
-Xpre ref div rst_n sgn_i cal tdc_en s_ref s_div lead lag maxf_i rst_tdc sped vdd gnd prelogic
-Xsgn s_ref s_div sgn_i sgn_b vdd gnd arbiter_a
-* --- time amplifier on the signal path (gain 2 with ta_en, gain 1 with equal delays without) ---
-Xta lead lag ta_en tc0 tc1 tc2 tc3 tc4 tc5 lead_t lag_t vdd gnd time_amp
-* --- Vernier rings ---
-Xrs lead_t rst_n run lag ph_i ibias s1 s2 s3 s4 s5 s6 s7 sr1 sr2 hs_s hf_s clr clrb vdd gnd ring_slow
-Xrf lag_t rst_n run lead gnd ibias f1 f2 f3 f4 f5 f6 f7 fr1 fr2 hs_f hf_f clr_f clrb_f vdd gnd ring_fast
-* --- half-lap race: ph = 1 when the slow ring passed its stage-edge 8 before the fast ring its stage-edge 1 ---
-Xph hs_s hf_f ph_i ph_n vdd gnd arbiter_a
-* --- tap arbiters: wK = slow first, cK = fast first (caught up) ---
-Xa1 s1 f1 clr clrb wa1 ca1 vdd gnd arbiter_c
-Xb1 s1 f1 clr clrb wb1 cb1 vdd gnd arbiter_b
-Xa2 s2 f2 clr clrb wa2 ca2 vdd gnd arbiter_c
-Xb2 s2 f2 clr clrb wb2 cb2 vdd gnd arbiter_b
-Xa3 s3 f3 clr clrb wa3 ca3 vdd gnd arbiter_c
-Xb3 s3 f3 clr clrb wb3 cb3 vdd gnd arbiter_b
-Xa4 s4 f4 clr clrb wa4 ca4 vdd gnd arbiter_c
-Xb4 s4 f4 clr clrb wb4 cb4 vdd gnd arbiter_b
-Xa5 s5 f5 clr clrb wa5 ca5 vdd gnd arbiter_c
-Xb5 s5 f5 clr clrb wb5 cb5 vdd gnd arbiter_b
-Xa6 s6 f6 clr clrb wa6 ca6 vdd gnd arbiter_c
-Xb6 s6 f6 clr clrb wb6 cb6 vdd gnd arbiter_b
-Xa7 s7 f7 clr clrb wa7 ca7 vdd gnd arbiter_c
-Xb7 s7 f7 clr clrb wb7 cb7 vdd gnd arbiter_b
-* --- lap counters ---
-Xcnt sr1 sr2 fr1 fr2 edgedet rst_tdc cal lead lag rnca0 rnca1 rnca2 rnca3 rnca4 rncb0 rncb1 rncb2 rncb3 rncb4 rnfa0 rnfa1 rnfa2 rnfa3 rnfa4 rnfb0 rnfb1 rnfb2 rnfb3 rnfb4 cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cf0 cf1 cf2 cf3 cf4 cf5 cf6 cf7 cf8 cf9 cf10 cf11 vdd gnd ring_counter
-* --- hold bank ---
-Xhold ca1 cb2 ca3 cb4 ca5 cb6 ca7 cb1 ca2 cb3 ca4 cb5 ca6 cb7 edgedet tdc_en cal run rnca0 rnca1 rnca2 rnca3 ph_i rncb0 rncb1 rncb2 rncb3 rncb4 rnfa0 rnfa1 rnfa2 rnfa3 rnfa4 rnfb0 rnfb1 rnfb2 rnfb3 rnfb4 cb7 ca6 cb5 ca4 cb3 ca2 cb1 ca7 cb6 ca5 cb4 ca3 cb2 ca1 sgn_i maxf_i nca0 nca1 nca2 nca3 nca4 ncb0 ncb1 ncb2 ncb3 ncb4 nfa0 nfa1 nfa2 nfa3 nfa4 nfb0 nfb1 nfb2 nfb3 nfb4 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 sgn maxf valid rst_n vdd gnd tdc_hold
-* --- replica race for the trim ---
+* ============================================================================
+* tdc.sp  Vernier-ring TDC level
+* ============================================================================
+.subckt tdc ref div rst_n cal ta_en chop rep_en tc0 tc1 tc2 tc3 tc4 tc5 ibias
++ nca0 nca1 nca2 nca3 nca4 ncb0 ncb1 ncb2 ncb3 ncb4 nfa0 nfa1 nfa2 nfa3 nfa4 nfb0 nfb1 nfb2 nfb3 nfb4
++ th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 sgn maxf tdc_en
++ ls0 ls1 ls2 ls3 ls4 lf0 lf1 lf2 lf3 lf4 ta_up vdd gnd
+
+* ---- front end -------------------------------------------------------------
+Xpre  ref div rst_n sgn cal done s_ref s_div lead lag rst_tdc vdd gnd prelogic
+Xsgn  s_ref s_div sgn sgn_b vdd gnd arbiter_a
+Xta   lead lag ta_en tc0 tc1 tc2 tc3 tc4 tc5 lead_t lag_t vdd gnd time_amp
+
+* ---- ring starts and the fast ring's delay line ----------------------------
+Xst   lead_t lag_t rst_n cal lead_s lag_s lag_b smp vdd gnd ring_start
+
+* ---- rings -----------------------------------------------------------------
+Xrs   lead_s ren run smp ncb2 ncb3 ncb4 ibias s1 s2 s3 s4 s5 s6 s7 sr1 h1 h4 h5 clr clrb vdd gnd ring_slow
+Xrf   lag_s ren run ibias f1 f2 f3 f4 f5 f6 f7 fr1 vdd gnd ring_fast
+
+* ---- window: which slow node each tap races (ncb2 = shift 0, ncb3 = 6, ncb4 = 12) ---
+* Flops sample NOT n4, NOT n5 and n1 at lag, eight stages before the fast ring starts, so
+* the selects settle before any tap comparison. Arbiters here re-granted a window that had
+* closed within ~0.15 ns of lag through their hold term, so flops are used.
+Xwa   wqa wqan lag_b h4 rst_n vdd gnd sg13g2_dfrbp_1   ; wqan: slow ring in stages 4.5-11.5 at lag
+Xwb   wqb wqbn lag_b h5 rst_n vdd gnd sg13g2_dfrbp_1   ; wqbn: stages 12.5-19.5
+Xwc   wqc wqcn lag_b sr1 rst_n vdd gnd sg13g2_dfrbp_1  ; wqc: stages 8.5-15.5; shift 12 out of reset
+Xs12  ncb4 wqa wqc vdd gnd sg13g2_nor2_1
+Xs0   ncb2 wqcn wqbn vdd gnd sg13g2_nor2_1
+Xs6   ncb3 wqb wqan vdd gnd sg13g2_nor2_1
+
+* ---- tap arbiters: th[e - 1] = fast first at fast stage-edge e -------------
+Xa1   s1 f1 clr clrb wa1 th0  vdd gnd arbiter_c
+Xb2   s2 f2 clr clrb wb2 th1  vdd gnd arbiter_b
+Xa3   s3 f3 clr clrb wa3 th2  vdd gnd arbiter_c
+Xb4   s4 f4 clr clrb wb4 th3  vdd gnd arbiter_b
+Xa5   s5 f5 clr clrb wa5 th4  vdd gnd arbiter_c
+Xb6   s6 f6 clr clrb wb6 th5  vdd gnd arbiter_b
+Xa7   s7 f7 clr clrb wa7 th6  vdd gnd arbiter_c
+Xb1   s1 f1 clr clrb wb1 th7  vdd gnd arbiter_b
+Xa2   s2 f2 clr clrb wa2 th8  vdd gnd arbiter_c
+Xb3   s3 f3 clr clrb wb3 th9  vdd gnd arbiter_b
+Xa4   s4 f4 clr clrb wa4 th10 vdd gnd arbiter_c
+Xb5   s5 f5 clr clrb wb5 th11 vdd gnd arbiter_b
+Xa6   s6 f6 clr clrb wa6 th12 vdd gnd arbiter_c
+Xb7   s7 f7 clr clrb wb7 th13 vdd gnd arbiter_b
+
+* ---- lap counters ----------------------------------------------------------
+Xcnt  sr1 fr1 edgedet lead lag cal nfa0 nfa1 nfa2 nfa3 nfa4 nfb0 nfb1
++     nca0 nca1 nca2 nca3 nca4 ncb0 ncb1 maxf vdd gnd ring_counter
+
+* ---- freeze, edgedet, tdc_en, done -----------------------------------------
+* run is a ratioed NOR of the 14 flags and maxf: one stage from the first resolved flag to the
+* frozen taps, so the sticky flags stop before they wrap round a lap. The load draws ~25 uA
+* from the freeze to the reset; the flags are clear whenever the restore device is on.
+XMrl  run gnd vdd vdd sg13_lv_pmos w=0.5u l=0.5u       ; weak load: the flags' pull-downs win by ~10x
+XMrc  run clrb vdd vdd sg13_lv_pmos w=2.0u l=0.13u     ; restores run during the clear (the load alone took 3 ns)
+XMr0   run th0 gnd gnd sg13_lv_nmos w=1.5u l=0.13u      ; ~50 fF of tap enables falls in ~60 ps
+XMr1   run th1 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMr2   run th2 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMr3   run th3 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMr4   run th4 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMr5   run th5 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMr6   run th6 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMr7   run th7 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMr8   run th8 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMr9   run th9 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMr10  run th10 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMr11  run th11 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMr12  run th12 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMr13  run th13 gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMrm  run maxf gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+Xedg  edgedet run vdd gnd sg13g2_inv_2                 ; no flag and no maxf in cal: the clear holds through it
+Xten  tdc_en edgedet vdd gnd sg13g2_dlygate4sd3_1    ; counts frozen and flags resolved before the capture
+Xdon  done tdc_en vdd gnd sg13g2_dlygate4sd3_1       ; the capture's hold, and then the reset
+* The rings stop at edgedet, so no stage keeps kicking the frozen taps through the drivers, and
+* edgedet stays high until the reset has taken lead and lag down, so a ring never restarts with
+* its start still high.
+Xren  renx edgedet rst_n vdd gnd sg13g2_nor2b_1
+Xrbf  ren renx vdd gnd sg13g2_buf_8                   ; 14 static gates of 8 um, ~160 fF
+
+* ---- lap counts out, unused word bits --------------------------------------
+* ls and lf are the Gray counts themselves, strapped to their own pins.
+XRl0  nfa0 ls0 gnd rsil w=0.5u l=0.5u
+XRl1  nfa1 ls1 gnd rsil w=0.5u l=0.5u
+XRl2  nfa2 ls2 gnd rsil w=0.5u l=0.5u
+XRl3  nfa3 ls3 gnd rsil w=0.5u l=0.5u
+XRl4  nfa4 ls4 gnd rsil w=0.5u l=0.5u
+XRf0  nca0 lf0 gnd rsil w=0.5u l=0.5u
+XRf1  nca1 lf1 gnd rsil w=0.5u l=0.5u
+XRf2  nca2 lf2 gnd rsil w=0.5u l=0.5u
+XRf3  nca3 lf3 gnd rsil w=0.5u l=0.5u
+XRf4  nca4 lf4 gnd rsil w=0.5u l=0.5u
+XRz2  nfb2 gnd gnd rsil w=0.5u l=0.5u
+XRz3  nfb3 gnd gnd rsil w=0.5u l=0.5u
+XRz4  nfb4 gnd gnd rsil w=0.5u l=0.5u
+
+* ---- replica race for the trim ---------------------------------------------
 Xtarep ref rep_en chop rep_ya rep_yb rep_q rep_xa rep_xb rep_ra rep_rb ta_up vdd gnd ta_replica
 Xtacpy rep_xa rep_xb vdd tc0 tc1 tc2 tc3 tc4 tc5 rep_ya rep_yb vdd gnd time_amp
 Xtaarb rep_ra rep_rb rep_q rep_qb vdd gnd arbiter_a
+
+* ---- estimated wire loads --------------------------------------------------
+Ccw_edge edgedet gnd 5f
+Ccw_run  run     gnd 12f      ; to both rings and 15 drains, ~70 um
+Ccw_ren  ren     gnd 10f
+Ccw_ten  tdc_en  gnd 5f
+Ccw_done done    gnd 5f
+Ccw_lagb lag_b   gnd 3f
+Ccw_sel0 ncb2    gnd 3f
+Ccw_sel6 ncb3    gnd 3f
+Ccw_sel12 ncb4   gnd 3f
 .ends tdc

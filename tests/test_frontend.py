@@ -1,8 +1,6 @@
-"""Known answers for the TDC front end's bench functions, and two short ngspice runs.
-
-The waveform and measurement readers must fail on garbled input; the arbiters must give the
-grant to the earlier input and flip it when the inputs are swapped.
-"""
+# ============================================================================
+# test_frontend.py  arbiter and prelogic bench helpers, known answers
+# ============================================================================
 import pathlib
 import shutil
 import sys
@@ -39,14 +37,6 @@ def test_gray_counts_change_one_bit():
         assert bin(fe.int_to_gray(n) ^ fe.int_to_gray(n + 1)).count("1") == 1
 
 
-def test_lap_counts_hand_counted():
-    ts = 700.0
-    for t, a, b in table("fe_lap_cases.txt"):
-        e = fe.ring_counter_expect(float(t) * ts, float(t) * ts, ts)
-        assert (e["nfa"], e["nfb"]) == (int(a), int(b)), t
-        assert (e["nca"], e["ncb"]) == (int(a), int(b)), t
-
-
 def test_garbled_waveform_fails():
     with pytest.raises(wave.WaveformError):
         wave.read_wrdata(CASES / "fe_garbled_wrdata.txt")
@@ -60,12 +50,6 @@ def test_failed_measurement_fails():
     text = (CASES / "fe_failed_meas.log").read_text()
     with pytest.raises(wave.WaveformError):
         fe.meas_values(text, ["vq", "vqb"])
-
-
-def test_hold_words_differ_in_every_data_bit():
-    a, b = fe.hold_patterns()
-    assert len(a) == len(fe.HOLD_BITS) == 36
-    assert all(x != y for x, y in zip(a[:-1], b[:-1]))
 
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")

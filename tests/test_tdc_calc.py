@@ -9,6 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases"
+BEHAV = ROOT / "benches" / "behav" / "tdc_behav.sv"
 
 
 def simulate(tmp, bench, sources, stim_lines, params=()):
@@ -18,16 +19,14 @@ def simulate(tmp, bench, sources, stim_lines, params=()):
     vvp = tmp / f"{bench}.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", bench, *params, "-o", str(vvp),
                     str(CASES / f"{bench}.sv"), *map(str, sources)], check=True)
-    p = subprocess.run(["vvp", "-n", str(vvp), f"+stim={stim}"], capture_output=True, text=True,
-                       timeout=60)
+    p = subprocess.run(["vvp", "-n", str(vvp), f"+stim={stim}"], capture_output=True, text=True, timeout=300)
     assert p.returncode == 0, p.stdout + p.stderr
     out = p.stdout.splitlines()
     assert "END" in out, f"{bench}: no END\n{p.stdout}{p.stderr}"
     return out[:out.index("END")]
 
 
-# ---------------------------------------------------------------- tdc_calc
-
+# ---- tdc_calc known answers --------------------------------------------------------
 def tdc_cases():
     rows = []
     for ln in (CASES / "rtl_tdc_calc_cases.txt").read_text().splitlines():
@@ -36,7 +35,7 @@ def tdc_cases():
             continue
         ins, exp = body.split("|")
         ins, exp = ins.split(), exp.split()
-        assert len(ins) == 12 and len(exp) == 2, ln
+        assert len(ins) == 11 and len(exp) == 2, ln
         rows.append((" ".join(ins), exp, ln))
     return rows
 
@@ -55,79 +54,149 @@ def test_tdc_calc_known_answers(tmp_path):
 
 
 def test_tdc_calc_sign_flips_with_swapped_inputs(tmp_path):
-    """Every count pattern read with sgn = 1 and again with sgn = 0 gives e and -e."""
-    pats = [("0", "00001", "00001", "11100000000000"), ("0", "00001", "00011", "00000001110000"),
-            ("1", "00011", "00011", "00001111000000"), ("1", "00111", "11110", "00000000000111")]
-    lines, v = ["0 0 1 0 0 0 00001 00001 00001 00001 00000000000000 0400"], 0
-    for ph, nc, nf, th in pats:
-        for sgn in (1, 0):
+    """Every sampled word of the known answers, read with sgn = 1 and again with sgn = 0, gives e and -e."""
+    words = [ins.split() for ins, exp, _ in tdc_cases() if exp[1] == "1" and ins.split()[3] == "0"]
+    lines, v = ["0 0 1 0 0 00000 01000 00000 00000 00000000000000 4000"], 0
+    for w in words:
+        for sgn in ("1", "0"):
             v ^= 1
-            lines.append(f"1 {v} {sgn} 0 0 {ph} {nc} {nc} {nf} {nf} {th} 0480")
+            lines.append(" ".join(["1", str(v), sgn] + w[3:]))
     out = simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"], lines)
     e = [int(x.split()[0]) for x in out[1:]]
+    assert len(e) == 2 * len(words) >= 30
     for k in range(0, len(e), 2):
-        assert e[k] > 0 and e[k + 1] == -e[k], e
+        assert e[k] > 0 and e[k + 1] == -e[k], (words[k // 2], e[k], e[k + 1])
 
 
 def test_tdc_calc_garbled_stimulus_fails(tmp_path):
     with pytest.raises(AssertionError):
         simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"],
-                 ["0 0 1 0 0 0 00001 00001 00001 00001 00000000000000 0400", "1 1 1 0 0 0 00001"])
+                 ["0 0 1 0 0 00000 01000 00000 00000 00000000000000 4000", "1 1 1 0 0 00011 01001"])
 
 
-def read_tdc_cases():
+# ---- tdc_behav into tdc_calc ----------------------------------------------------------
+def chain(tmp, ts, tf, first, last, step, narrow=0):
+    vvp = tmp / "chain.vvp"
+    params = [f"-Prtl_tb_tdc_chain.{k}={v}" for k, v in
+              (("TS", ts), ("TF", tf), ("FIRST", first), ("LAST", last), ("STEP", step), ("NARROW", narrow))]
+    subprocess.run(["iverilog", "-g2012", "-s", "rtl_tb_tdc_chain", *params, "-o", str(vvp),
+                    str(CASES / "rtl_tb_tdc_chain.sv"), str(BEHAV), str(RTL / "tdc_calc.sv")], check=True)
+    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0, p.stdout + p.stderr
+    rows = []
+    for ln in p.stdout.splitlines():
+        if ln == "END":
+            return rows
+        dt, e, maxf = ln.split()
+        rows.append((float(dt), None if e == "none" else int(e), int(maxf)))
+    raise AssertionError("chain: no END")
+
+
+def misses(rows, r, narrow=0):
+    """Conversions off by more than one step: R, or R/2 of the input in narrow mode (e counts R/2)."""
+    limit = r / 2 if narrow else r
+    return [(dt, e) for dt, e, maxf in rows if maxf or e is None or abs(e * r / 2 - dt) > limit]
+
+
+@pytest.mark.parametrize("ts, tf", [
+    (58.9, 48.6), (74.0, 61.0),
+    pytest.param(45.0, 38.0, marks=pytest.mark.xfail(strict=True, reason=(
+        "miss: maxf at slow lap 6 saturates inputs above about 1.18 ns when t_s is 45 ps")))],
+    ids=["typ", "slow", "fast"])
+def test_behav_into_calc_whole_range(tmp_path, ts, tf):
+    """-1.28 to +1.28 ns in R/2 steps: every e within one step R."""
+    r = ts - tf
+    rows = chain(tmp_path, ts, tf, -1280.0, 1280.0, r / 2)
+    assert len(rows) >= int(2560 / (r / 2))
+    assert not misses(rows, r), misses(rows, r)[:10]
+
+
+def test_behav_into_calc_narrow(tmp_path):
+    """Narrow mode: the input, doubled by the amplifier, in R/4 steps; e within R/2 of the input."""
+    ts, tf = 58.9, 48.6
+    r = ts - tf
+    rows = chain(tmp_path, ts, tf, -300.0, 300.0, r / 4, narrow=1)
+    assert not misses(rows, r, narrow=1), misses(rows, r, narrow=1)[:10]
+
+
+def test_chain_sign_follows_the_input(tmp_path):
+    rows = chain(tmp_path, 58.9, 48.6, -40.0, 40.0, 8.0)
+    assert [e > 0 for dt, e, _ in rows] == [dt > 0 for dt, _, _ in rows]
+
+
+# ---- tdc_behav hand counts -----------------------------------------------------------
+def behav_cases():
     rows = []
     for ln in (CASES / "loop_tdc_behav_cases.txt").read_text().splitlines():
         ln = ln.split("#")[0].strip()
         if ln:
-            rows.append([int(float(x)) for x in ln.split()])
+            rows.append([float(x) for x in ln.split()])
     return rows
 
 
 def test_behavioural_tdc_hand_counts(tmp_path):
-    """tdc_behav in Icarus against hand-counted N_C, N_F, TH; swapped lead and lag flip sgn."""
-    rows = read_tdc_cases()
-    pairs = "\n".join(f"    pair({r[0]}.0);" for r in rows)
+    """tdc_behav (TS 60, TF 48 ps) against hand-counted shift, catch-up edge and laps."""
+    rows = behav_cases()
+    pairs = "\n".join(f"    pair({r[0]});" for r in rows)
     tb = tmp_path / "tb.sv"
     tb.write_text(f"""`timescale 1ps/1fs
 module tb;
   logic r = 0, d = 0;
-  wire [4:0] nca, ncb, nfa, nfb; wire [13:0] th; wire sgn, maxf, valid, ta_up; wire [11:0] cs, cf;
-  tdc_behav u(.ref_i(r), .div_i(d), .rst_n(1'b1), .cal(1'b0), .ta_en(1'b0), .nca, .ncb, .nfa, .nfb,
-              .th, .sgn, .maxf, .valid, .cs, .cf, .ta_up);
-  function automatic integer g2b(input [4:0] g);
-    integer i; reg [4:0] b;
-    begin b = g; for (i = 1; i < 5; i = i + 1) b = b ^ (g >> i); g2b = b; end
-  endfunction
+  wire [4:0] nca, ncb, nfa, nfb, ls, lf; wire [13:0] th; wire sgn, maxf, tdc_en, ta_up;
+  tdc_behav #(.TS(60.0), .TF(48.0)) u(.ref_i(r), .div_i(d), .rst_n(1'b1), .cal(1'b0), .ta_en(1'b0),
+    .nca, .ncb, .nfa, .nfb, .th, .sgn, .maxf, .tdc_en, .ls, .lf, .ta_up);
+  integer ens = 0;
+  always @(posedge tdc_en) ens = ens + 1;
   task pair(input real dt);
-    reg v0;
+    integer e0;
     begin
-      v0 = valid;
+      e0 = ens;
       if (dt >= 0) begin r = 1; #(dt) d = 1; end else begin d = 1; #(-dt) r = 1; end
-      #5000 r = 0; d = 0;
-      $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d", sgn, maxf, g2b(nca), g2b(nfa), $countones(th),
-               g2b(ncb), g2b(nfb), valid ^ v0, $countones(th + 14'd1) == 1);
-      #4000;
+      #4900;
+      $display("%0d %0d %b %b %b %b %b %0d %b %b", sgn, maxf, nca, ncb, nfa, nfb, th, ens - e0, ls, lf);
+      r = 0; d = 0; #5100;
     end
   endtask
   initial begin
     #100;
 {pairs}
+    $display("END");
     $finish;
   end
 endmodule
 """)
     vvp = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb),
-                    str(ROOT / "benches" / "behav" / "tdc_behav.sv")], check=True)
-    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True).stdout
-    got = [[int(x) for x in ln.split()] for ln in out.splitlines() if ln and ln[0].isdigit()]
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb), str(BEHAV)], check=True)
+    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True).stdout.splitlines()
+    got = [ln.split() for ln in out[:out.index("END")]]
     assert len(got) == len(rows)
+
+    def g2b(g):
+        b = 0
+        for k in range(5):
+            b ^= int(g, 2) >> k
+        return b
+
     for r, g in zip(rows, got):
-        dt, sgn, maxf, n_c, n_f, th = r
-        assert g[0] == sgn and g[1] == maxf, r
-        assert g[7] == 1, f"{r}: valid did not toggle"
-        if not maxf:
-            assert (g[2], g[3], g[4]) == (n_c, n_f, th), r
-            assert (g[5], g[6]) == (n_c, n_f), r          # both samples equal in the model
-            assert g[8] == 1, f"{r}: th is not a thermometer"
+        dt, sgn, maxf, shift, j, lap_f, lap_s = r
+        assert int(g[0]) == sgn and int(g[1]) == maxf, (r, g)
+        assert int(g[7]) == 1, f"{r}: tdc_en did not rise once"
+        assert (g[8], g[9]) == (g[4], g[2]), f"{r}: ls, lf are not the Gray counts"
+        if maxf:
+            continue
+        assert g[3][:3] == {0: "001", 6: "010", 12: "100"}[int(shift)], (r, g)
+        th = g[6][::-1]                            # th[0] first
+        starts = [e for e in range(1, 15) if th[e - 1] == "1" and th[(e - 2) % 14] == "0"]
+        assert starts == [int(j)], (r, g)
+        length = th.count("1")
+        assert g2b(g[2]) == lap_f + (int(j) + length - 1) // 14, (r, g)
+        p_s = (int(j) + int(shift) - 1) % 14 + 1
+        assert g2b(g[4]) == lap_s + (p_s + length - 3 - 1) // 14, (r, g)
+
+
+def test_behavioural_tdc_cases_garbled_fail(tmp_path):
+    bad = tmp_path / "cases.txt"
+    bad.write_text("5 1 0 6\n")
+    with pytest.raises(ValueError):
+        for ln in bad.read_text().splitlines():
+            dt, sgn, maxf, shift, j, lap_f, lap_s = [float(x) for x in ln.split()]

@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
-// Bench for tdc_calc: reads one line a cycle from +stim=<file> (rst_n valid sgn maxf narrow ph nca
-// ncb nfa nfb th tf; binary counts and th, hex tf), applies it before the rising edge and prints
-// "e e_new" just after the edge. ph goes to the DUT as nca[4], where the TDC holds it.
+// ============================================================================
+// rtl_tb_tdc_calc.sv  tdc_calc driven one stimulus line a cycle
+// ============================================================================
 module rtl_tb_tdc_calc;
-    logic clk = 1'b0, rst_n, sgn, maxf, valid, narrow, ph;
+    logic clk = 1'b0, rst_n, sgn, maxf, valid, narrow;
     logic [4:0] nca, ncb, nfa, nfb;
     logic [13:0] th;
     logic [15:0] tf;
@@ -11,23 +11,23 @@ module rtl_tb_tdc_calc;
     logic e_sgn, e_new;
     integer fd, n;
     string path;
-    logic r, v, s, m, w, p;
+    logic r, v, s, m, w;
 
-    tdc_calc dut (.clk, .rst_n, .nca({ph, nca[3:0]}), .ncb, .nfa, .nfb, .th, .sgn, .maxf, .valid,
-                  .tf_over_r(tf), .narrow, .e, .e_sgn, .e_new);
+    tdc_calc dut (.clk, .rst_n, .nca, .ncb, .nfa, .nfb, .th, .sgn, .maxf, .valid, .tf_over_r(tf), .narrow,
+                  .e, .e_sgn, .e_new);
 
+    // line: rst_n valid sgn maxf narrow nca ncb nfa nfb th (binary) tf (hex); prints "e e_new"
     initial begin
         if (!$value$plusargs("stim=%s", path)) $fatal(1, "no +stim");
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "cannot open %s", path);
         while (!$feof(fd)) begin
-            n = $fscanf(fd, "%b %b %b %b %b %b %b %b %b %b %b %h\n",
-                        r, v, s, m, w, p, nca, ncb, nfa, nfb, th, tf);
-            if (n != 12) begin
+            n = $fscanf(fd, "%b %b %b %b %b %b %b %b %b %b %h\n", r, v, s, m, w, nca, ncb, nfa, nfb, th, tf);
+            if (n != 11) begin
                 if (n > 0) $fatal(1, "short stimulus line (%0d fields)", n);
                 break;
             end
-            rst_n = r; valid = v; sgn = s; maxf = m; narrow = w; ph = p;
+            rst_n = r; valid = v; sgn = s; maxf = m; narrow = w;
             #4 clk = 1'b1;
             #1 $display("%0d %0d", e, e_new);
             #5 clk = 1'b0;
