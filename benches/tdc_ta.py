@@ -1,23 +1,6 @@
-"""Time amplifier after replica trim: gain of the main time_amp over +/-100 ps at the trimmed code.
-
-The trim is the second review's case 5, run on transistors: the replica race (ta_replica, a time_amp
-copy, arbiter_a) decides one bit at a time, a 6-bit successive approximation with chop held at 0,
-then again with chop held at 1; the mean of the two codes (rounded) is applied to the main
-time_amp. The main amplifier then converts the eight input points -100, -60, -30, -10, +10, +30,
-+60, +100 ps, and the bench gives
-  ta_gain        the incremental gain over each of the seven segments between adjacent points,
-                 (out[i+1] - out[i]) / (in[i+1] - in[i]), with in and out the measured spacings;
-  ta_offset_ps   the input-referred offset, -intercept / slope of a straight-line fit of out
-                 against in (kept out of the gain, which no longer mixes it in);
-  ta_power_mw    TA, copy and replica at 100 MHz (without a mismatch seed only).
-The main and the copy are separate instances in every deck, in the same order, so under mismatch
-(ctx.seed) they differ independently and each keeps its draws from run to run.
-
-    PYTHONPATH=. python3 benches/tdc_ta.py            (CORNER=typ|slow|fast, SEED=k)
-
-Decks, logs, waveforms and a summary (ta_summary.json) stay in the run folder. The TDC bench
-imports ta_gain_figures(ctx) (gains) or ta_figures(ctx) (gains and offset).
-"""
+# ============================================================================
+# tdc_ta.py  time amplifier gain and offset after replica trim
+# ============================================================================
 import json
 import sys
 import time
@@ -26,19 +9,21 @@ import numpy as np
 
 from millv import ngspice, wave
 
-BENCH = "tdc_ta"
-CELLS = ["time_amp", "ta_replica", "arbiter_a"]
+BENCH     = "tdc_ta"
+CELLS     = ["time_amp", "ta_replica", "arbiter_a"]
 POINTS_PS = [-100.0, -60.0, -30.0, -10.0, 10.0, 30.0, 60.0, 100.0]
 CODE_BITS = 6
-EDGE_PS = 30.0          # 0-100% input edges, like the front end's lead and lag
-GAIN_PERIOD_PS = 2600.0  # one conversion per 2.6 ns in the gain run: the amplifier restores in < 1 ns
-GAIN_T0_PS = 400.0
-GAIN_HIGH_PS = 1400.0   # inputs held high 1.4 ns a conversion (latency ~0.7 ns typ, ~1 ns slow)
-GAIN_MAXSTEP_PS = 4.0   # edges are found by interpolation; the step control keeps them to < 0.05 ps
-RACE_T_PS = 300.0       # ref's rising edge in a race run
+
+EDGE_PS         = 30.0      # 0-100% input edges, as the front end's lead and lag
+GAIN_PERIOD_PS  = 2600.0
+GAIN_T0_PS      = 400.0
+GAIN_HIGH_PS    = 1400.0    # inputs held past the slow corner's latency
+GAIN_MAXSTEP_PS = 4.0
+RACE_T_PS       = 300.0
+LOAD_FF         = 5.0       # a ring start input on each output
+
 # A race run stops ~0.5 ns after the verdict latch clocks (ref + ~2.1 / 2.7 / 4 ns at fast / typ / slow).
 RACE_STOP_PS = {"fast": 2900.0, "typ": 3500.0, "slow": 4600.0}
-LOAD_FF = 5.0           # the main amplifier's outputs each drive a ring start input
 
 
 def log(*a):
@@ -46,7 +31,6 @@ def log(*a):
 
 
 def pwl(edges, vdd, tr_ps=EDGE_PS):
-    """PWL from 0 V: a list of (t_rise_ps, t_fall_ps) pulses."""
     pts = ["0 0"]
     for tr, tf in edges:
         pts += [f"{tr:.4f}p 0", f"{tr + tr_ps:.4f}p {vdd}", f"{tf:.4f}p {vdd}", f"{tf + tr_ps:.4f}p 0"]
@@ -54,11 +38,8 @@ def pwl(edges, vdd, tr_ps=EDGE_PS):
 
 
 def circuit(code, chop, rep_en, ta_en, vdd):
-    """Every deck's circuit, in one fixed order: main time_amp, replica, copy, arbiter.
-
-    The order and the instance names never change, so a mismatch seed gives each instance the
-    same draws in every run of the bench. Only the sources differ between runs.
-    """
+    # Keep the instance order and names: a mismatch seed then gives each instance the same draws
+    # in every deck of the bench.
     bits = [(code >> k) & 1 for k in range(CODE_BITS)]
     lines = [f"Vdd vdd 0 {vdd}",
              f"Vtaen ta_en 0 {vdd * ta_en}",
@@ -79,15 +60,8 @@ def wr(file, vecs):
             f"wrdata {file} " + " ".join(vecs), ".endc"]
 
 
-# ---------------------------------------------------------------------------------------------
-# Replica race and the trim
-# ---------------------------------------------------------------------------------------------
+# ---- replica race and trim ---------------------------------------------------
 def race(ctx, code, chop):
-    """One race at trim code `code`, chop held: returns (ta_up, t_ra - t_rb in s).
-
-    ta_up is the latched verdict read at the end of the run (1: the arbiter's a input came first).
-    t_ra - t_rb, from the same waveform, is kept for the summary (negative: a first).
-    """
     vdd = ctx.vdd
     name = f"race_c{code}_h{chop}"
     body = circuit(code, chop, 1, 0, vdd)
@@ -112,8 +86,8 @@ def race(ctx, code, chop):
     up_end = w["v(ta_up)"][-1]
     if 0.2 * vdd < up_end < 0.8 * vdd:
         raise wave.WaveformError(f"{name}: ta_up at {up_end:.3f} V, neither 0 nor 1")
-    # Before its clock the flop holds whatever state the operating point gave it (in the level, the
-    # previous race's verdict); from the clock on, ta_up may change once and must then hold.
+    # Before its clock the flop holds its operating-point state, so ta_up is judged from the clock
+    # on, where it may change once and must then hold.
     moves = wave.crossings(w["time"], w["v(ta_up)"], h, "both")
     after = moves[moves > clk_latch[0]]
     if len(after) > 1:
@@ -122,12 +96,7 @@ def race(ctx, code, chop):
 
 
 def trim(ctx, chop):
-    """6-bit successive approximation on the replica's verdict with chop held.
-
-    chop 0: ta_up = 1 means gain too low, so the trial bit stays (a higher code raises the gain);
-    chop 1: the arbiter's inputs are swapped and ta_up = 1 means gain too high, so the bit goes.
-    Returns (code, [(trial, ta_up, t_ra - t_rb), ...]).
-    """
+    # chop 0: ta_up = 1 is gain too low, so the bit stays; chop 1 swaps the arbiter's inputs.
     code, steps = 0, []
     for bit in reversed(range(CODE_BITS)):
         trial = code | (1 << bit)
@@ -139,14 +108,9 @@ def trim(ctx, chop):
     return code, steps
 
 
-# ---------------------------------------------------------------------------------------------
-# The main amplifier's gain
-# ---------------------------------------------------------------------------------------------
+# ---- main amplifier ------------------------------------------------------------
 def spacings(ctx, code, ta_en, points_ps, name):
-    """Input and output spacings (s) of the main time_amp, one conversion per point.
-
-    A point dt > 0 means lead (inp) first. Both spacings are measured at vdd/2 on the waveform.
-    """
+    # dt > 0: inp first
     vdd = ctx.vdd
     lead_edges, lag_edges = [], []
     for k, dt in enumerate(points_ps):
@@ -164,10 +128,7 @@ def spacings(ctx, code, ta_en, points_ps, name):
 
 
 def spacings_from_wave(w, vdd, n):
-    """(input spacings, output spacings), lag minus lead, from a gain run's waveform.
-
-    Each of the four signals must rise exactly n times (one a conversion).
-    """
+    # lag minus lead, in and out; every signal rises exactly n times
     h = vdd / 2
     e = {s: wave.crossings(w["time"], w[f"v({s})"], h, "rise") for s in ("lead", "lag", "outp", "outn")}
     for s, c in e.items():
@@ -177,11 +138,7 @@ def spacings_from_wave(w, vdd, n):
 
 
 def segment_gains(din, dout):
-    """Incremental gain over each segment between adjacent input points.
-
-    Points are taken in the order of their input spacing; segment i gives
-    (out[i+1] - out[i]) / (in[i+1] - in[i]). Adjacent inputs closer than 1 ps are an error.
-    """
+    # points in the order of their input spacing
     din = np.asarray(din, float)
     dout = np.asarray(dout, float)
     if din.shape != dout.shape or din.size < 2:
@@ -194,7 +151,7 @@ def segment_gains(din, dout):
 
 
 def offset_ps(din, dout):
-    """Input-referred offset (ps) from a straight-line fit of out against in: -intercept / slope."""
+    # input-referred: -intercept / slope of a line fit
     din = np.asarray(din, float)
     dout = np.asarray(dout, float)
     if din.size < 2 or np.ptp(din) < 1e-12:
@@ -206,10 +163,7 @@ def offset_ps(din, dout):
 
 
 def ta_figures(ctx, points_ps=POINTS_PS):
-    """Trim on the replica (chop 0, chop 1, mean), then the main amplifier at each point.
-
-    Returns (segment gains, input-referred offset in ps) of the main time_amp at the applied code.
-    """
+    # trim with chop 0, then chop 1, apply the mean code
     t0 = time.time()
     c0, s0 = trim(ctx, 0)
     c1, s1 = trim(ctx, 1)
@@ -229,20 +183,13 @@ def ta_figures(ctx, points_ps=POINTS_PS):
     return g, off
 
 
-def ta_gain_figures(ctx, points_ps=POINTS_PS):
-    """The segment gains alone (the TDC bench's figure ta_gain); ta_figures gives the offset too."""
-    return ta_figures(ctx, points_ps)[0]
-
-
-# ---------------------------------------------------------------------------------------------
-# Power: main amplifier converting every cycle, replica racing every cycle, at 100 MHz
-# ---------------------------------------------------------------------------------------------
+# ---- power at 100 MHz ------------------------------------------------------------
 POWER_PERIOD_PS = 10000.0
-POWER_CYCLES = 3
+POWER_CYCLES    = 3
 
 
 def ta_power_mw(ctx, code=32):
-    """Mean supply power (mW) of main time_amp, copy, replica and arbiter over the last 2 cycles."""
+    # main converting and replica racing every cycle; the first cycle is dropped
     vdd = ctx.vdd
     P = POWER_PERIOD_PS
     lead = [(500 + k * P, 500 + k * P + P / 2) for k in range(POWER_CYCLES)]
