@@ -519,3 +519,207 @@ Each note records one design failure of mill-vernier, in the order found, with i
 - Fix: not made. The next step is to probe B2's inputs and grant nodes in one level conversion at 5 ps.
 
 ## Second loop
+
+## tdc: arbiter clear lost against unequal inputs
+- Failed: level, typ, 5 ps input: the falling tap arbiter B7 gave a fast-first flag 0.16 ns
+  after the clear was released, before the fast ring had started; edgedet fired on it.
+- Cause: with the slow tap high and the fast tap low (a rest state once the slow taps race
+  another node), the clear's 1 um pull-up on m1 met the restore stack (a high, q low) and both
+  stood at a stable 0.35 V / 0.16 V; on release the grant fell to the fast side. arbiter_c has
+  the dual fault (a low, b high). An isolated arbiter started from that state reproduced it.
+- Fix: clear devices 2 um (arbiter_b, PMOS) and 1 um (arbiter_c, NMOS), twins included; the
+  same start state then resolves to the slow grant at typ, slow and fast.
+
+## tdc: catch-up flags released before the freeze
+- Failed: level, typ: the flags read at tdc_en were a run that did not contain the
+  catch-up edge; earlier flags had dropped again (th11 rose at 5.28 ns and fell at 5.63 ns).
+- Cause: a tap arbiter releases a grant when both taps return, half a lap after the comparison;
+  edgedet came ~0.7 ns after the catch-up (arbiter decision ~0.3 ns, OR tree ~0.33 ns, freeze
+  driver ~0.17 ns), more than half a fast lap (~0.34 ns).
+- Fix: the fast grant is sticky to the clear (the release device of the fast-grant node is left
+  as a gate load), so the flags run from the catch-up to the freeze; the OR tree and the run
+  driver became one ratioed NOR (run) with 14 flag pull-downs and maxf: first resolved flag to
+  frozen taps in ~90 ps. The run must stay under 14 edges: measured 7-9 at typ.
+
+## tdc: run line slow to recover after the reset
+- Failed: level, typ, second conversion: tdc_en rose 3.4 ns after ref with a garbage word.
+- Cause: the ratioed NOR's weak load (0.5/0.5 um) took ~3 ns to pull run back up after the
+  flags cleared, so done and the frozen taps carried over into the next reference period.
+- Fix: a 2 um PMOS on run gated by clrb restores it during the clear.
+
+## tdc: window arbiters re-granted a closed window
+- Failed: level, typ, -400 ps: no shift selected (all three window grants high).
+- Cause: arbiter_a's hold term (q . b) re-takes the old grant when lag arrives within its
+  release latency (~0.15 ns) after the window signal fell; with the 0.2 ns window chain the
+  effective boundary moved by ~6 stages.
+- Fix: three kit flops (dfrbp_1) clocked by lag sample NOT n4, NOT n5 and n1 directly; the
+  window chains are gone.
+
+## tdc: tap arbiters too slow for near ties (open, calibrated)
+- Failed: level, typ: fast-first comparisons of 2-6 ps were never flagged; the run started
+  at the first comparison of ~20 ps, about two stage-edges after the catch-up, so the decode
+  read 1.8-2.7 R high.
+- Cause: the tap arbiters take ~0.3-0.4 ns to resolve 2-20 ps; a comparison still unresolved
+  when both taps return (half a lap) is reset, sticky or not.
+- Fix: the decode takes a fixed CATCH_LAG of stage-edges out (tdc_calc, tdc_core,
+  tdc_behav): 2 with the first rings (R ~10 ps, run 9 below), 3 with the final rings (R 9.4 ps,
+  run 15 below). The lag is really a separation of ~25-30 ps, so in stage-edges it moves with R
+  and over corners. Not made: a faster tap arbiter (grant nodes with less load, the sticky hold
+  and the slow-grant release taken from the filter output instead of the buffered q, qb) would
+  remove the lag and its spread; that is the next step for this block.
+
+## tdc: frozen taps kicked after the freeze
+- Failed: level, typ (run 14): flags set 0.9 ns after their comparison, after the freeze
+  (e1..e3 flagged with the slow tap clearly first).
+- Cause: the rings ran on to done; the tap buffers kept switching behind the floating tri-state
+  outputs and coupled into them, and the sticky arbiters kept whatever that produced.
+- Fix: the rings stop at edgedet (en = rst_n . NOT edgedet); edgedet stays high until the
+  clear after the reset, so a ring never restarts with its start high.
+
+## tdc: delay line shorter than eight ring stages
+- Failed: D = 455 ps against 8 t_s = 471 ps at typ (first cut of ring_start).
+- Cause: the line's nodes missed part of a ring node's load (the mux node behind the open
+  transmission gate, two off mux drains).
+- Fix: an open transmission gate into a dummy mux node with its first-buffer load on every line
+  node, and 3.55 fF of wire estimate: D = 471 ps (run 7).
+- Again open after the last resize (node buffers, slow stages 0.72/0.9 um): D = 459 ps against
+  8 t_s = 439 ps in run 15, 20 ps (2 R) long. The decode's CATCH_LAG of 3 takes that out together
+  with the arbiters' lag at typ; the line must be matched again (its first cell is driven by the
+  time amplifier's slower edge, the ring's by a stage) and CATCH_LAG brought back to the
+  arbiters' own share (~1 stage-edge).
+
+## ring_slow, ring_fast: starving coupled through the shared bias node
+- Failed: level, typ: the slow ring's half-laps ran 369, 381, 413, 400 ps in the first
+  conversion (402, 360, 391, 400 in the next); the first conversion's catch-up came six edges
+  late (t_in 5 ps decoded 5.4 R high).
+- Cause: the header and footer gates hung on the TDC's one bias node (three diodes, ~100 fF of
+  footer gates); each ring's switching coupled into it with a ~1 ns time constant.
+- Fix: rail switches fully on (header gate gnd, footer gate vdd); ibias only feeds one diode a
+  ring.
+
+## ring_slow: the window mux kicked the stage nodes
+- Failed: level, typ, after the rail fix: the slow ring's first lap still ran 722-774 ps
+  against 783 ps steady, different in every conversion; conversions whose shift changed from the
+  previous one decoded 2-7 R off (5 ps read 35 ps), the others within 0.7 R.
+- Cause: the transmission-gate muxes hung on the stage nodes; when a select changed at lag, each
+  node was connected to a mux node charged to another node's level, and the charge sharing
+  moved that node's edge.
+- Fix: one 0.5/1 um buffer on every stage node (u = NOT n) and the muxes behind them; the tap
+  chain lost one inverter to keep its polarity, the delay line's nodes carry the same buffer.
+
+## tdc: rising tap arbiters held a slow grant into the next comparison
+- Failed: level, typ, with the node buffers (rings then at t_s 51.4 ps, t_f 39.8 ps): the
+  rising (arbiter_c) flags were mostly missing even for 40-110 ps fast leads; the falling ones
+  were set. An isolated arbiter_c given the level's sequence still held q at 1.14 V 0.29 ns
+  after both inputs had fallen.
+- Cause: the slow grant is released only after both taps are low, through the filter and two
+  output inverters (~0.3 ns); the hold term q.b then re-took the slow grant when the fast tap
+  rose again. With the faster rings the both-low window between a tap's comparisons was ~0.27 ns.
+- Fix (in run): both rings slowed back toward t_f ~48 ps (slow 0.6/0.75 um, fast 1.1/1.4 um)
+  to widen that window. A release that does not wait for the buffered q (hold gated by the
+  filter output) would remove the dependence.
+
+## ring_slow, ring_fast: R 16.9 ps (first landing)
+- Fix: slow ring stages 1.8/2.25 um, window chains and half-lap latch removed, one sense
+  inverter on the used nodes and its gate load as a capacitor on the others:
+  t_s 57.7-58.9 ps, t_f 47.8-48.6 ps, R 9.9-10.3 ps at typ (level runs).
+
+## time_amp: attempt 3
+- What failed (attempt 2, re-measured): the log-shaped transfer came mostly from the late side. Its
+  delay grew with the spacing (538, 547, 557, 567 ps at 10, 30, 60, 100 ps, typ) while the early
+  side's fell linearly.
+- Cause: the late side's cross opened on the early side's edge, before the late side's own edge.
+  Its tail (three branches at L = 1.4 um, tens of fF) was still settling toward the three-branch
+  level when the late input came, so the late side's current depended on the spacing, with a time
+  constant near the +/-100 ps range. The detector's low trip (the node near 0.6 V, where an own
+  branch with its gate on vdd leaves saturation) adds compression when the early node has fallen
+  far before the late input.
+- Fix (spice/time_amp.sp): both crosses open on the second input (symmetric NAND, one fast inverter
+  a side); a standby twin of the own branch keeps the tail's load constant at the own edge; a
+  saturated tail sink (4u/2u) on the local diode; 2u dummies put G = 2 at code 15-47 over the
+  corners. Without mismatch the trimmed segment gains are 1.953-2.012 (typ), 1.980-2.044 (slow),
+  1.916-2.036 (fast), offsets under 0.2 ps (attempt 2: 1.888-2.172, 2.017-2.163, 1.660-2.219).
+- Tried and dropped: own, cross and standby gates driven from a lower rail (0.95 V) keep the own
+  branch saturated to ~0.5 V and were linear with an ideal rail (1.78-1.835, typ), but the rail
+  must give ~50 fC an edge; a follower rail with 0.6-2 pF moved the gain by 0.1-0.3 and drifted from
+  conversion to conversion. Branches with their gates on a DC bias and a series switch left the
+  tail in triode (gain 1.2-1.35) or dumped a floating switch node into the ramp at the edge. One
+  shared sink split between the two sides' switches (G = 2 by construction) discharged its common
+  node at rest and read 3.9-5.1 in the middle segment.
+
+- Open (final netlist, section 2): every corner meets 1.85-2.15 without mismatch (1.916-2.044)
+  with offsets under 0.2 ps, but with kit mismatch 31 of 210 segment gains fall outside (1.809 to
+  2.186) and offsets run -12.72 to +7.76 ps (20 of 30 beyond 2 ps). Two things set the misses. The
+  main's gain differs from the copy's by up to ~0.1 at the code where the copy reads 2 (DR-7's
+  budget is 0.06), from the mismatch of own, standby, dummy and cross (1.5-2.8 um2 each). The
+  offset is, by estimate, still led by the two tail sinks (8 um2 at ~0.3 V overdrive over ~0.65 ns
+  of latency), not measured device by device. The trim range is also too narrow for the chop
+  split under mismatch: chop states clamp at code 0 in 9 runs and at 63 in 3 (slow), and at slow
+  G = 2 sits at code 47 of 63. Power is 0.486 mW at typ against 0.4. Next: a large sink under a
+  small cascode (the tail node keeps a small capacitance), 4x the area of the four branches, and a
+  trim range widened both ways.
+
+## time_amp: stack order of the both-inputs gate
+- Failed: with a three-high NAND (inp on top, inn in the middle) the copy in the replica read
+  G 2.166 with inp leading and 1.897 with inn leading (typ, code 14), so the trim's chop states
+  landed 18 codes apart at typ and at 22 and 63 (the code end) at slow.
+- Cause: the replica drives the copy from kit muxes whose edges are slower than the bench's 30 ps;
+  the NAND switches at a different time for its top and middle input, so the crosses opened early
+  for one order and late for the other.
+- Fix: two stacks in parallel with the inputs in opposite order (2.022 and 2.022, same run; chop
+  states 8/8 at typ, 29/29 at slow, 10/10 at fast).
+
+## time_amp: tail sink mismatch
+- Failed: draft D (2u/1u tail sinks, 2 um2) with kit mismatch: input-referred offsets -8.07 and
+  +6.03 ps (typ seeds 1, 2), -5.96 and +4.59 ps (fast seeds 1, 2); the copy's offset pushed the
+  chop-0 trim to code 0 in all four runs, so the applied mean sat low (segments down to 1.869).
+- Cause: each side's I2 is set by its own tail sink, so the sinks' current mismatch goes straight
+  into the late side's delay (~0.6 ns at typ); at ~0.3 V overdrive a 2 um2 sink mismatches by a few
+  percent.
+- Fix: 4u/2u sinks (8 um2, same W/L) and 2u dummies, which centre the trim (G = 2 at code 20 at
+  typ): typ seed 1 reads -1.06 ps with chop states 14 and 23.
+
+## time_amp: power of the first draft
+- Failed: 0.573 mW at typ for TA, copy and replica (3u tails conducting at rest, a 4.6 fF
+  cap_cmim on each node, a 0.5u/1u reference).
+- Fix: 2u tails, no node capacitor, a 0.3u/2u reference into a 0.25u/1u diode: 0.441 mW at typ
+  (0.595 mW fast). The 4u/2u tails of the final netlist (for matching) raise it to 0.486 mW at typ
+  (0.358 slow, 0.664 fast), over the 0.4 mW budget: the four tails conduct at rest.
+
+## adpll_logic: capture reset on a signal that is also a synchronous reset
+- Failed: Verilator -Wall (SYNCASYNCNET) on the first tdc_capture, whose registers took rst_n asynchronously
+  while the ref domain used it synchronously.
+- Cause: tdc_en does not run during reset, so the capture needs an asynchronous reset of its own.
+- Fix: the capture's reset is a register of rst_n in the ref domain (cap_rst_n).
+
+## loop tests: cleaned waveforms written into tests/cases
+- Failed: tests/cases/loop_*.clean.txt appeared in the tree after a pytest run.
+- Cause: read_run wrote its cleaned copy beside the waveform it read.
+- Fix: the cleaned copy goes to a temporary folder, and the three generated files were removed.
+
+## adpll_logic: register-to-register path at the slow Liberty (open)
+- Failed: make -C rtl timing at the slow Liberty (1.08 V, 125 C) gives -1.29 ns of setup slack with the
+  capture in the logic, against -1.04 ns on the logic before it (same synthesis).
+- Cause: the path runs through tdc_calc and dlf, not through the capture.
+- Fix: not made. It stays with the logic's timing closure and the flow.
+
+## cmos_div678: no division at slow, -40 C above 3.2 GHz (open)
+- Failed: bench div at the crossing slow, -40 C (standalone, CORNER=slow TEMP=-40): at 4.1 GHz and at
+  3.7 GHz (the DCO's top there) the divider's internal clock ck never moved, so the bench exited 1. The
+  old ideal 0.4 V source fails at 4.1 GHz the same way.
+- Cause: the bias gives 30.6 uA there (-36% from typ), so cml_div4's o0 swings only about 190 mV, and the
+  converter's cross pair holds za low and zb high.
+- Fix: not made. A bias that holds its current when cold, more gain ahead of the cross pair, or a weaker
+  cross pair.
+
+## cmos_div678: restart taken one clock late at slow, -40 C (open)
+- Failed: the same crossing run at 3.2 GHz counted one error: a restart released 112 ps before a ck edge
+  was taken one ck edge late.
+- Cause: the synchroniser flop's setup window at that corner is wider than the bench's 100 ps allowance.
+- Fix: not made. The allowance comes from the flop's setup and hold, characterised at each corner.
+
+## bias: output current over the crossings (open)
+- Failed: 30.6 uA at slow, -40 C and 76.2 uA (0.437 mW) at fast, 125 C, low supply (div bench at the
+  crossings), against 50 uA +/- 20% and 0.4 mW.
+- Cause: not analysed yet.
+- Fix: not made.
