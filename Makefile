@@ -1,15 +1,23 @@
-# mill-vernier: top-level targets.
-#   make loop    the main job: the typical-corner transistor loop and its results
-#   make test    the tests: pytest, then the whole sign-off (signoff run), then the pending list
+# ============================================================================
+# Makefile  mill-vernier top-level targets
+# ============================================================================
 CONFIG  := signoff/mill-vernier.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: loop test pytest signoff pending rtl plots clean
+.PHONY: loop loop-full test pytest signoff pending rtl plots clean
 
+# ---- main job: the loop at the typical corner --------------------------------
 loop:
-	$(SIGNOFF) sim $(CONFIG) loop --corner typ
+	CORNER=typ PYTHONPATH=. $(PYTHON) benches/loop.py
+	PYTHONPATH=. $(PYTHON) benches/plot_loop.py build/loop/typ/settle/lock_summary.npz doc/plots/lock_typ.png \
+	  --title "settling run at typ: transistor TDC, refbuf and bias, behavioural DCO and divider (benches/loop.py)"
 
+# The whole 40-cycle transistor deck takes hours: never part of CI.
+loop-full:
+	CORNER=typ PYTHONPATH=. $(PYTHON) benches/loop_trans.py --full
+
+# ---- tests -------------------------------------------------------------------
 pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
@@ -20,8 +28,7 @@ pending:
 	@echo "== signoff/pending: rows not met yet, and parts not built yet =="
 	@cat signoff/pending
 
-# pytest and sign-off both run; the pending list is printed whatever they gave, and the
-# target fails when either failed.
+# pytest and sign-off both run and the pending list is printed whatever they gave.
 test:
 	@rc=0; $(MAKE) --no-print-directory pytest || rc=1; \
 	$(MAKE) --no-print-directory signoff || rc=1; \

@@ -1,25 +1,20 @@
-"""Power of the synthesised loop logic at the kit's typical Liberty, 100 MHz, from OpenSTA.
-
-logic_power_mw(folder=None) synthesises rtl/ (make -C rtl synth: Yosys read_slang, kit cells via
-dfflibmap and abc, typical Liberty), reads the netlist into OpenSTA (`sta`) with a 10 ns clock on
-clk and returns report_power's total in mW.
-
-Activity assumed: set_power_activity -global -activity 0.1, i.e. every net that is not a clock
-makes 0.1 transitions per 10 ns clock period (the clock's own from create_clock). Activities
-propagated from the inputs instead were tried and rejected: OpenSTA's density propagation through
-the multipliers and adders gives 30-36 mW, far beyond the 0.8 mW of a 0.1 default on every net, and
-the two differ by more than any plausible glitching.
-
-Run as a bench it prints power_logic_mw (stdout) and the activity assumed (stderr).
-"""
+# ============================================================================
+# logic_power.py  power of the synthesised logic from OpenSTA
+# ============================================================================
 import os
 import pathlib
 import re
+import signal
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD_NS = 10.0
+SYNTH_S = 900
+
+# Every non-clock net makes 0.1 transitions a clock period. Activities propagated from the inputs
+# gave 30-36 mW through the multipliers and adders, against 0.8 mW here, which no plausible
+# glitching explains.
 ACTIVITY = 0.1
 
 
@@ -36,13 +31,19 @@ def default_folder():
 
 
 def synthesise(folder):
-    """Run the rtl Makefile's synthesis into folder; return the netlist path."""
     folder.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run(["make", "-C", str(ROOT / "rtl"), "synth", f"OUT={folder}",
-                        f"LIB={liberty()}"], capture_output=True, text=True)
+    # own process group, so that a time-out stops yosys and abc too
+    p = subprocess.Popen(["make", "-C", str(ROOT / "rtl"), "synth", f"OUT={folder}", f"LIB={liberty()}"],
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        out, err = p.communicate(timeout=SYNTH_S)
+    except subprocess.TimeoutExpired as e:
+        os.killpg(p.pid, signal.SIGKILL)
+        p.communicate()
+        raise RuntimeError(f"synthesis ran past {SYNTH_S} s") from e
     net = folder / "adpll_logic_syn.v"
     if p.returncode != 0 or not net.is_file():
-        raise RuntimeError(f"synthesis failed:\n{p.stdout[-2000:]}\n{p.stderr[-2000:]}")
+        raise RuntimeError(f"synthesis failed:\n{out[-2000:]}\n{err[-2000:]}")
     return net
 
 
@@ -51,7 +52,8 @@ def sta_script(netlist):
 read_verilog {netlist}
 link_design adpll_logic
 create_clock -name clk -period {PERIOD_NS} [get_ports clk]
-set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+create_clock -name tdc_en -period {PERIOD_NS} -waveform {{6.5 7.5}} [get_ports tdc_en]
+set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports {{clk tdc_en}}]]
 set_output_delay 0 -clock clk [all_outputs]
 set_power_activity -global -activity {ACTIVITY}
 report_power -digits 6
@@ -61,7 +63,7 @@ exit
 
 
 def logic_power_mw(folder=None):
-    """Total power of the synthesised adpll_logic at typical Liberty and 100 MHz, in mW."""
+    """Total at the typical Liberty and 100 MHz, mW."""
     folder = pathlib.Path(folder) if folder else default_folder()
     net = synthesise(folder)
     tcl = folder / "power.tcl"

@@ -1,20 +1,14 @@
-# The loop logic: lint, synthesis at the kit's typical Liberty, and the co-simulation binary.
-#   make lint    Verilator 5 -Wall on adpll_logic and adpll_cosim, Icarus 13 and Yosys read_slang parses
-#   make synth   Yosys (read_slang) -> synth -top adpll_logic (multiply-adds unmapped to
-#                multipliers and adders, carry chains as Kogge-Stone prefix adders) -> kit cells via
-#                dfflibmap and abc (delay-driven, with buffering and sizing)
-#   make timing  OpenSTA on the synthesised netlist with ideal 10 ns clocks, at the typical, slow and
-#                fast Liberty: the worst path from the TDC's inputs (arriving at the edge) and the
-#                worst register-to-register path
-#   make cosim   the vvp image that ngspice's d_cosim loads (presets by PARAMS="-Padpll_cosim.BAND=40 ...")
-# Outputs go to $(OUT) (default ../build/rtl), never into rtl/.
+# ============================================================================
+# Makefile  loop logic: lint, synthesis, timing, co-simulation image
+# ============================================================================
+# Outputs go to $(OUT), never into rtl/.
 
 PDK_ROOT ?= /opt/pdk
 LIB      ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 OUT      ?= ../build/rtl
 PARAMS   ?=
 
-LOGIC := tdc_calc.sv dlf.sv dsm2.sv adpll_logic.sv
+LOGIC := tdc_capture.sv tdc_calc.sv dlf.sv dsm2.sv lap_count.sv adpll_logic.sv
 COSIM := adpll_cosim.sv $(LOGIC)
 
 .PHONY: all lint synth timing cosim clean
@@ -31,7 +25,7 @@ lint: | $(OUT)
 
 synth: $(OUT)/adpll_logic_syn.v
 
-# abc: delay-driven mapping against the 10 ns clock, then buffering and gate sizing.
+# delay-driven mapping, buffering, sizing
 ABC_SCRIPT := strash; dc2; dretime; strash; &get -n; &dch -f; &nf {D}; &put; buffer -p; \
               upsize {D}; dnsize {D}; stime -p
 
@@ -55,8 +49,9 @@ $(OUT)/adpll_logic_syn.v: $(LOGIC) Makefile | $(OUT)
 
 LIBDIR  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-TDC_IN  := nca* ncb* nfa* nfb* th* sgn maxf valid
+TDC_IN  := nca* ncb* nfa* nfb* th* sgn maxf
 
+# tdc_en is timed as a clock at the latest the max timer allows (6.5 ns after ref).
 timing: $(OUT)/adpll_logic_syn.v
 	@for c in $(CORNERS); do \
 	  printf '%s\n' \
@@ -64,9 +59,11 @@ timing: $(OUT)/adpll_logic_syn.v
 	    "read_verilog $(OUT)/adpll_logic_syn.v" \
 	    "link_design adpll_logic" \
 	    "create_clock -name clk -period 10 [get_ports clk]" \
-	    "set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]" \
-	    "puts {$$c: from the TDC's inputs}" \
-	    "report_checks -path_delay max -from [get_ports {$(TDC_IN)}] -format end" \
+	    "create_clock -name tdc_en -period 10 -waveform {6.5 7.5} [get_ports tdc_en]" \
+	    "set_input_delay 0 -clock clk [get_ports {rst_n ls* lf* ta_up}]" \
+	    "set_input_delay 0 -clock tdc_en [get_ports {$(TDC_IN)}]" \
+	    "puts {$$c: capture to read register, tdc_en at 6.5 ns}" \
+	    "report_checks -path_delay max -from [get_clocks tdc_en] -to [get_clocks clk] -format end" \
 	    "puts {$$c: register to register}" \
 	    "report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins] -format end" \
 	    > $(OUT)/timing_$$c.tcl; \

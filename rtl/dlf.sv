@@ -1,29 +1,14 @@
+// ============================================================================
+// dlf.sv  PI loop filter with sign path
+// ============================================================================
 `timescale 1ns / 1ps
-// dlf: proportional-integral loop filter with a sign path.
-//
-//   y = alpha e + beta sum(e) + sign_step (+1 if e_sgn else -1)
-//   alpha = alpha_m 2^-alpha_s, beta = beta_m 2^-beta_s   (fine-code LSB per R/2 code of e)
-// The sign path is a second proportional path: a sub-LSB step from the TDC's sign alone, so that a
-// phase error inside the TDC's first step still moves the DCO (against the dead zone, DR-9; as in
-// "Design of All-Digital PLL using Time-to-Digital Converter with 2x Time Amplifier and Vernier
-// Ring", section 3.2, on the TDC's dead zone). sign_step is in 1/256 fine-code LSB.
-// Fixed point with FRAC = 16 fractional bits of a fine-code LSB; shifts above 16 read as 16
-// (beta down to 2^-16 per code; with a full mantissa, 128 to 255, down to 2^-9).
-//
-// Timing: the gains are registered as coefficients ca = alpha 2^16, cb = beta 2^16 and
-// cab = ca + cb (a preset change takes effect one cycle later), so that the path from the e
-// register to the fine code is one multiply-accumulate:
-//   y_sum = integ + e (step ? cab : ca) + sign term,   step = e_new and not freeze
-//   y     = clamp(y_sum) to [Y_MIN, Y_MAX], Q8.8
-// Integrator: integ += e cb on each step, loaded from preset (Q8.8) by load or reset, kept inside
-// [Y_MIN, Y_MAX], and held when the step would put the output beyond a clamp in the step's
-// direction (y_sum > Y_MAX with e > 0, or y_sum < Y_MIN with e < 0): no wind-up.
-// y is combinational from the e register and the integrator, so the fine code registered by dsm2
-// at the next edge already carries the sample (d = 3 from TDC edge to DCO code). With no new
-// sample the integrator holds and the proportional terms repeat the last sample: y holds.
+// y = alpha e + beta sum(e) + sign_step sgn(e), alpha = alpha_m 2^-alpha_s, beta = beta_m 2^-beta_s.
+// The sign path moves the DCO on the TDC's sign alone, against the dead zone of its first step
+// ("Design of All-Digital PLL using Time-to-Digital Converter with 2x Time Amplifier and Vernier
+// Ring", section 3.2). Shifts above 16 read as 16.
 module dlf #(
-    parameter logic [15:0] Y_MIN = 16'h0100,   // 1.0: dsm2 may subtract one
-    parameter logic [15:0] Y_MAX = 16'hFDFF    // 253 + 255/256: dsm2 may add two
+    parameter logic [15:0] Y_MIN = 16'h0100,   // dsm2 may subtract one
+    parameter logic [15:0] Y_MAX = 16'hFDFF    // dsm2 may add two
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -57,10 +42,8 @@ module dlf #(
         return {((a & b) | (a & d) | (b & d)) << 1, a ^ b ^ d};
     endfunction
 
-    // a0 + a1 + x c (x signed 11 bits, c unsigned) as one carry-save tree: the eleven partial
-    // products (the sign row of x[10] as its complement plus one), a0 and a1 make 14 operands,
-    // six 3:2 levels take them to two (14, 10, 7, 5, 4, 3, 2) and one prefix add finishes. A
-    // multiplier followed by adders rippled through every row and missed the 10 ns clock.
+    // a0 + a1 + x c as one carry-save tree of 14 operands and one final add. A multiplier
+    // followed by adders rippled through every row and missed the 10 ns clock.
     function automatic logic signed [W-1:0] mac(input logic signed [10:0] x,
                                                 input logic [24:0] c,
                                                 input logic signed [W-1:0] a0,

@@ -1,16 +1,9 @@
+// ============================================================================
+// dsm2.sv  second-order MASH 1-1 dither of the fine code
+// ============================================================================
 `timescale 1ns / 1ps
-// dsm2: second-order MASH 1-1 delta-sigma dither of the fine code's 8 fractional bits.
-//
-//   s1 = acc1 + f, c1 = carry(s1);  s2 = acc2 + s1[7:0], c2 = carry(s2)
-//   fine = x_int + c1 + c2 - c2(n-1)
-// The quantisation error is shaped by (1 - z^-1)^2 and the mean of fine equals x (to 1/256 over
-// 256 cycles from reset). The dither term c1 + c2 - c2(n-1) lies in -1..+2, so the input is
-// clamped to [Y_MIN, Y_MAX] = [1.0, 253 + 255/256] and fine never wraps past 0 or 255.
-// Timing: the integer part x_int enters at once (the loop's delay d = 3 holds for it); the
-// fraction f is the previous cycle's, registered, so the dither term comes from registers alone
-// and the path from the filter to the fine register is one 8-bit add. A sub-LSB part one cycle
-// late changes neither the mean nor the noise shaping.
-// fine is a register (clean edges into the fine DAC), updated at every rising edge of clk.
+// The fraction enters one cycle late so that the dither comes from registers alone and the
+// path into fine is one 8-bit add. The integer part enters at once, so the loop delay holds.
 module dsm2 #(
     parameter logic [15:0] Y_MIN = 16'h0100,
     parameter logic [15:0] Y_MAX = 16'hFDFF

@@ -42,9 +42,15 @@ module tdc_calc (
         endcase
     endfunction
 
-    // floor(x / 14) for x >= -28
+    // floor(x / 14) for -28 <= x < 70, by comparison: a divider would dominate the synthesis
     function automatic int floor14(input int x);
-        return (x + 28) / 14 - 2;
+        if (x >= 56)       return 4;
+        else if (x >= 42)  return 3;
+        else if (x >= 28)  return 2;
+        else if (x >= 14)  return 1;
+        else if (x >= 0)   return 0;
+        else if (x >= -14) return -1;
+        else               return -2;
     endfunction
 
     // Lap of an edge from the Gray count (steps at position 1) and the Johnson count (mod 4,
@@ -94,7 +100,7 @@ module tdc_calc (
             default: begin shift = 0; bad_sel = 1'b1; end
         endcase
         if (nfb[4:2] != 3'b000) bad_sel = 1'b1;
-        p_s    = (int'(j) + shift - 1) % 14 + 1;
+        p_s    = (int'(j) + shift > 14) ? int'(j) + shift - 14 : int'(j) + shift;
         big_f  = int'(lap_of(gray2bin(nca), johnson2(ncb[1:0]), int'(j) + int'(len) + FREEZE_FAST));
         big_s  = int'(lap_of(gray2bin(nfa), johnson2(nfb[1:0]), p_s + int'(len) + FREEZE_SLOW));
         m_edge = 14 * (big_s - 1) + p_s;
@@ -103,14 +109,15 @@ module tdc_calc (
 
     // ---- t_in / R in 8.8: (m - 8 - 3) + (c + (s - 8) / 14) T_f / R --------------------
     // 1/14 is taken as 4681 / 2^16 (3.7e-5 low).
-    logic signed [31:0] steps, frac_num, coarse_r, raw, k;
+    logic signed [31:0] steps, coarse_r, raw, k;
+    logic signed [9:0]  frac_num;
     logic signed [47:0] product;
     logic signed [15:0] mag_r;
     logic [9:0]         mag;
     always_comb begin
         steps    = 32'(m_edge - LINE_STAGES - CATCH_LAG) <<< 8;
-        frac_num = 32'(14 * coarse + shift - LINE_STAGES);
-        product  = $signed({32'd0, tf_over_r}) * 48'(frac_num) * 48'sd4681;
+        frac_num = 10'(14 * coarse + shift - LINE_STAGES);
+        product  = 48'($signed({1'b0, tf_over_r}) * frac_num) * 48'sd4681;
         coarse_r = 32'(product >>> 16);
         k        = narrow ? 32'sd0 : -32'sd64;
         raw      = steps + coarse_r + k;

@@ -1,8 +1,6 @@
-"""Known answers for the loop bench's measurements (benches/loop.py) on made-up waveforms, and for
-the behavioural TDC that closes the loop before the transistor TDC is in.
-
-Waveforms are written here or kept in tests/cases/loop_*; a garbled or missing waveform must fail.
-"""
+# ============================================================================
+# test_loop.py  known answers for the loop bench's measurements
+# ============================================================================
 import pathlib
 import re
 import subprocess
@@ -16,14 +14,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
+import loop_settle  # noqa: E402
+import loop_trans  # noqa: E402
 from millv import wave  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
+F_DCO = 3.2e9
 
 
 def square(t, edges, high=5e-9, edge=20e-12, vhi=VDD):
-    """Trapezoids whose rising 50% crossings sit at edges, each high for `high`."""
+    """Trapezoids with rising 50% crossings at edges, each high for `high`."""
     y = np.zeros_like(t)
     for te in edges:
         up = np.clip((t - te) / edge + 0.5, 0, 1)
@@ -32,111 +33,227 @@ def square(t, edges, high=5e-9, edge=20e-12, vhi=VDD):
     return vhi * y
 
 
-def made_up_run(pe, t0=12e-9, i_vdd=-5e-3, i_vcc=-2e-3, fine=130, e=-3):
-    """A run's waveform: ref edges every 10 ns from t0, div edges pe[k] after them, constant
-    supply currents, the fine code and e as bits at vdd."""
+def put_bus(w, name, values, t, edges):
+    """Bus bits at vdd, each value set 1 ns after its ref edge and held."""
+    values = np.asarray(values)
+    idx = np.clip(np.searchsorted(edges + 1e-9, t, side="right") - 1, 0, len(values) - 1)
+    code = values[idx] & ((1 << len(loop.BUS[name])) - 1)
+    for i, n in enumerate(loop.BUS[name]):
+        w[f"v({n})"] = VDD * ((code >> i) & 1).astype(float)
+
+
+def made_up_run(pe, t0=loop.T0, fine=130, e=-3, y=None, points=400001):
+    """ref edges every 10 ns from t0, div edges pe[k] after them, codes a cycle."""
     n = len(pe)
-    t = np.linspace(0, t0 + n * 10e-9, 400001)
-    ref_edges = t0 + 10e-9 * np.arange(n)
-    w = {"time": t, "v(ref)": square(t, ref_edges), "v(div)": square(t, ref_edges + np.asarray(pe))}
-    for i in range(8):
-        w[f"v(f{i})"] = np.full_like(t, VDD * ((fine >> i) & 1))
-    ec = e & 0x7FF
-    for i in range(11):
-        w[f"v(e{i})"] = np.full_like(t, VDD * ((ec >> i) & 1))
-    w["i(vvdd)"] = np.full_like(t, i_vdd)
-    w["i(vvcc)"] = np.full_like(t, i_vcc)
+    t = np.linspace(0, t0 + n * 10e-9, points)
+    ref = t0 + 10e-9 * np.arange(n)
+    w = {"time": t, "v(ref)": square(t, ref), "v(div)": square(t, ref + np.asarray(pe))}
+    put_bus(w, "fine", np.broadcast_to(fine, n), t, ref)
+    put_bus(w, "e", np.broadcast_to(e, n), t, ref)
+    put_bus(w, "y", np.broadcast_to(128 * 256 if y is None else y, n), t, ref)
     return w
 
+
+# ---- phase error ---------------------------------------------------------------
 
 def test_phase_error_per_cycle():
     pe = np.linspace(-30e-12, 30e-12, 40)
     w = made_up_run(pe)
-    got, r = loop.cycle_phase_errors(w["time"], w["v(ref)"], w["v(div)"], VDD / 2, 7e-9)
-    assert len(got) == 40
+    got, r = loop.cycle_phase_errors(w["time"], w["v(ref)"], w["v(div)"], VDD / 2, 7e-9, 40)
     assert got == pytest.approx(pe, abs=0.05e-12)
-    assert r[0] == pytest.approx(12e-9, abs=1e-14)
+    assert r[0] == pytest.approx(loop.T0, abs=1e-14)
+
+
+def test_phase_error_sign_div_late_is_positive():
+    w = made_up_run(np.full(12, 40e-12))
+    got, _ = loop.cycle_phase_errors(w["time"], w["v(ref)"], w["v(div)"], VDD / 2, 7e-9, 10)
+    assert np.all(got > 39e-12)
+    w["v(ref)"], w["v(div)"] = w["v(div)"], w["v(ref)"]
+    got, _ = loop.cycle_phase_errors(w["time"], w["v(ref)"], w["v(div)"], VDD / 2, 7e-9, 10)
+    assert np.all(got < -39e-12)
 
 
 def test_phase_error_needs_every_cycle():
-    pe = np.zeros(30)
-    w = made_up_run(pe)
+    w = made_up_run(np.zeros(30))
     with pytest.raises(wave.WaveformError):
-        loop.cycle_phase_errors(w["time"], w["v(ref)"], w["v(div)"], VDD / 2, 7e-9)
+        loop.cycle_phase_errors(w["time"], w["v(ref)"], w["v(div)"], VDD / 2, 7e-9, 40)
 
 
 def test_missing_divider_edge_fails():
-    pe = np.zeros(40)
-    w = made_up_run(pe)
+    w = made_up_run(np.zeros(40))
     t = w["time"]
-    w["v(div)"] = np.where((t > 100e-9) & (t < 110e-9), 0.0, w["v(div)"])   # one div pulse gone
+    w["v(div)"] = np.where((t > 100e-9) & (t < 110e-9), 0.0, w["v(div)"])
     with pytest.raises(wave.WaveformError):
-        loop.cycle_phase_errors(t, w["v(ref)"], w["v(div)"], VDD / 2, 7e-9)
+        loop.cycle_phase_errors(t, w["v(ref)"], w["v(div)"], VDD / 2, 7e-9, 40)
 
 
-def test_lock_decision():
+# ---- lock and static error ------------------------------------------------------
+
+def test_lock_decision_before_the_step():
+    span = loop_settle.WIN_LOCK
     pe = np.zeros(40)
-    assert loop.is_locked(pe) == 1
-    pe[20:35] = -100e-12                 # the step's transient is outside both windows
-    assert loop.is_locked(pe) == 1
-    pe[19] = 20.5e-12                    # last cycle of the static window
-    assert loop.is_locked(pe) == 0
+    pe[20:] = -100e-12                   # after the step: not judged
+    assert loop.is_locked(pe, span) == 1
+    pe[19] = 20.5e-12
+    assert loop.is_locked(pe, span) == 0
     pe[19] = -20e-12                     # on the limit counts as within
-    assert loop.is_locked(pe) == 1
-    pe[39] = 25e-12                      # last cycle of the run
-    assert loop.is_locked(pe) == 0
-    pe[39] = 0.0
-    pe[10] = 21e-12                      # first cycle of the static window
-    assert loop.is_locked(pe) == 0
+    assert loop.is_locked(pe, span) == 1
+    pe[10] = -21e-12
+    assert loop.is_locked(pe, span) == 0
     pe[10] = 0.0
-    pe[9] = 50e-12                       # before the window: not judged
-    pe[34] = 50e-12
-    assert loop.is_locked(pe) == 1
+    pe[9] = 50e-12                       # before the window
+    assert loop.is_locked(pe, span) == 1
 
 
-def test_lock_needs_forty_cycles():
+def test_lock_needs_the_whole_window():
     with pytest.raises(wave.WaveformError):
-        loop.is_locked(np.zeros(38))
+        loop.is_locked(np.zeros(18), (10, 20))
 
 
-def test_static_error_case_4():
-    # second review, case 4: mean -8 ps, ten seeds' offsets from -8 to +9 ps -> -16 ps
+def test_static_error_keeps_the_largest_sum_with_its_sign():
     offsets = np.linspace(-8e-12, 9e-12, 10)
     assert loop.static_error(-8e-12, offsets) == pytest.approx(-16e-12)
-    # the sign is kept: a positive mean and offsets that reach further up
     assert loop.static_error(4e-12, [-3e-12, 6e-12]) == pytest.approx(10e-12)
+    assert loop.static_error(4e-12, [6e-12, -3e-12]) == pytest.approx(10e-12)
+    assert loop.static_error(-4e-12, [3e-12, -6e-12]) == pytest.approx(-10e-12)
     with pytest.raises(ValueError):
         loop.static_error(0.0, [])
 
 
-def test_analyse_power_window_and_codes():
+def test_settle_analysis():
     pe = np.full(40, 3e-12)
-    pe[20:] = -97e-12                    # after the step
-    w = made_up_run(pe, i_vdd=-5e-3, i_vcc=-2e-3, fine=130, e=-3)
-    # a current burst outside cycles 10-20 must not count
-    t = w["time"]
-    w["i(vvdd)"] = np.where(t > 12e-9 + 20 * 10e-9 + 1e-9, -50e-3, w["i(vvdd)"])
-    res = loop.analyse(w, VDD, 1.5, shift=0.0)
-    assert res["locked"] == 0            # cycles 35-39 sit at -97 ps
+    pe[20:] = -97e-12
+    fine = np.arange(40) + 100
+    e = np.where(np.arange(40) % 2, 5, -7)
+    y = 120 * 256 + np.arange(40) * 3
+    w = made_up_run(pe, fine=fine, e=e, y=y)
+    res = loop_settle.analyse(w, VDD)
+    assert res["locked"] == 1
     assert res["mean_static"] == pytest.approx(3e-12, abs=0.05e-12)
-    assert res["power_vdd"] == pytest.approx(6e-3, rel=1e-6)
-    assert res["power_vcc"] == pytest.approx(3e-3, rel=1e-6)
-    assert np.all(res["fine"] == 130)
-    assert np.all(res["e"] == -3)
+    assert list(res["fine"]) == list(np.concatenate([[100], fine[:-1]]))
+    assert list(res["e"][1:]) == list(e[:-1])
+    assert res["y"][5] == pytest.approx((120 * 256 + 12) / 256)
+    w = made_up_run(np.where(np.arange(40) == 15, 25e-12, 3e-12))
+    assert loop_settle.analyse(w, VDD)["locked"] == 0
 
 
-def test_mean_power_over_a_window():
-    t = np.linspace(0, 10e-9, 1001)
-    i = np.where(t < 5e-9, -1e-3, -3e-3)
-    assert loop.wave.mean_power(t, np.full_like(t, 1.2), i, 5e-9, 10e-9) == pytest.approx(3.6e-3)
-    # half the window at 1.2 mW, half at 3.6 mW, plus the 10 ps ramp between the samples at
-    # 4.99 and 5.00 ns (trapezoid: 2.4 mW there instead of 1.2): 2.4 + 1.2 * 0.01 / 5 = 2.4024 mW
-    assert loop.wave.mean_power(t, np.full_like(t, 1.2), i, 2.5e-9, 7.5e-9) == pytest.approx(2.4024e-3,
-                                                                                          rel=1e-9)
+# ---- divider counts ---------------------------------------------------------------
 
+def dco_run(n_periods=4, drop=None, extra=None, n=32):
+    """A 3.2 GHz sine and a divider edge every n DCO rising crossings; drop removes one DCO
+    cycle (a missing edge), extra adds one."""
+    t_dco = 1 / F_DCO
+    t = np.arange(0, (n_periods * n + 20) * t_dco, t_dco / 50)
+    ph = t / t_dco
+    if drop is not None:
+        ph = ph - np.clip((t - drop) / t_dco, 0, 1)
+    if extra is not None:
+        ph = ph + np.clip((t - extra) / t_dco, 0, 1)
+    v = np.sin(2 * np.pi * (ph - 0.25))
+    d = (5.5 + n * np.arange(n_periods + 1)) * t_dco
+    return t, v, square(t, d, high=2e-9, edge=10e-12)
+
+
+def test_divider_counts_n():
+    t, v, div = dco_run()
+    counts, d = loop.divider_counts(t, v, div, VDD / 2)
+    assert list(counts) == [32] * 4 and len(d) == 5
+
+
+def test_divider_counts_missing_and_extra_dco_edge():
+    t, v, div = dco_run(drop=50.2 / F_DCO)
+    counts, _ = loop.divider_counts(t, v, div, VDD / 2)
+    assert list(counts) == [32, 31, 32, 32]
+    t, v, div = dco_run(extra=80.2 / F_DCO)
+    counts, _ = loop.divider_counts(t, v, div, VDD / 2)
+    assert list(counts) == [32, 32, 33, 32]
+
+
+def test_divider_counts_need_dco_and_div():
+    t, v, div = dco_run()
+    with pytest.raises(wave.WaveformError):
+        loop.divider_counts(t, np.full_like(t, 0.3), div, VDD / 2)
+    with pytest.raises(wave.WaveformError):
+        loop.divider_counts(t, v, np.zeros_like(t), VDD / 2)
+    with pytest.raises(wave.WaveformError):
+        loop.divider_counts(t, np.where(t > 100 / F_DCO, 0.3, v), div, VDD / 2)
+
+
+# ---- sign of the correction ---------------------------------------------------------
+
+def step_case(dy, dp, dpe=-100e-12):
+    pe = np.array([0.0, 0.0] + [dpe] * 8)
+    y = np.full(10, 120.0)
+    y[5:] += dy                        # e at edge 4, read before edge 5
+    periods = np.array([np.nan] + [10e-9] * 9)
+    periods[6:] += dp
+    return pe, y, periods
+
+
+def test_sign_check_both_signs():
+    # reference later: div leads, the DCO must slow: y down, period up
+    assert loop.sign_check(*step_case(-9.0, +1.5e-12), 2) == 1
+    assert loop.sign_check(*step_case(+9.0, -1.5e-12), 2) == 0
+    # reference earlier: div lags, the DCO must speed up: y up, period down
+    assert loop.sign_check(*step_case(+9.0, -1.5e-12, dpe=+100e-12), 2) == 1
+    assert loop.sign_check(*step_case(-9.0, +1.5e-12, dpe=+100e-12), 2) == 0
+    # y right but the divider moves the wrong way, and the reverse
+    assert loop.sign_check(*step_case(-9.0, -1.5e-12), 2) == 0
+    assert loop.sign_check(*step_case(+9.0, +1.5e-12), 2) == 0
+    # no movement is no correction
+    assert loop.sign_check(*step_case(0.0, +1.5e-12), 2) == 0
+
+
+def test_sign_check_reads_cycle_step_plus_d():
+    pe, y, periods = step_case(-9.0, +1.5e-12)
+    y[6:] = 130.0                      # too late to count: y at cycle 6 is the one judged
+    assert loop.sign_check(pe, y, periods, 2) == 0
+    with pytest.raises(wave.WaveformError):
+        loop.sign_check(pe[:6], y[:6], periods[:6], 2)
+
+
+def trans_run(dp, dy, n=10):
+    """The transistor run's vectors: ref moved 100 ps later from cycle 2, div edges on the
+    10 ns grid until the period ending at cycle 6 changes by dp, y moving by dy after edge 4,
+    and a DCO of 32 cycles in every divider period."""
+    k = np.arange(n)
+    ref = loop.T0 + 10e-9 * k + np.where(k >= 2, 100e-12, 0.0)
+    div = loop.T0 + 10e-9 * k + np.where(k >= 6, dp * (k - 5), 0.0)
+    t = np.linspace(0, ref[-1] + 1e-9, 200001)
+    w = {"time": t, "v(ref)": square(t, ref), "v(div)": square(t, div)}
+    y = np.where(k >= 4, 120 * 256 + dy * 256, 120 * 256)
+    put_bus(w, "y", y, t, ref)
+    put_bus(w, "fine", np.full(n, 120), t, ref)
+    put_bus(w, "e", np.zeros(n, int), t, ref)
+    grid = np.concatenate([[0.0], div, [t[-1] + 1e-9]])
+    cycles = np.concatenate([[-32 * loop.T0 / 10e-9], 32 * k, [32 * n]])
+    ph = np.interp(t, grid, cycles)
+    w["v(xadpll.bufp)"] = 0.2 * np.sin(2 * np.pi * (ph - 0.25))
+    w["v(xadpll.bufn)"] = -w["v(xadpll.bufp)"]
+    w["i(vvdd)"] = np.full_like(t, -5e-3)
+    w["i(vvcc)"] = np.full_like(t, -2e-3)
+    return w
+
+
+def test_transistor_analysis_correcting_loop():
+    res = loop_trans.analyse(trans_run(+1.5e-12, -9), VDD, 1.5, 10, 2, 0.0)
+    assert res["counts_ok"] == 1 and list(res["counts"]) == [32] * 9
+    assert res["pe"][1] == pytest.approx(0.0, abs=0.1e-12)
+    assert res["pe"][3] == pytest.approx(-100e-12, abs=0.1e-12)
+    assert res["sign_ok"] == 1
+    assert res["power_analog_mw"] == pytest.approx(9.0, rel=1e-6)
+
+
+def test_transistor_analysis_wrong_sign_and_no_move():
+    assert loop_trans.analyse(trans_run(-1.5e-12, +9), VDD, 1.5, 10, 2, 0.0)["sign_ok"] == 0
+    assert loop_trans.analyse(trans_run(+1.5e-12, +9), VDD, 1.5, 10, 2, 0.0)["sign_ok"] == 0
+    assert loop_trans.analyse(trans_run(0.0, 0), VDD, 1.5, 10, 2, 0.0)["sign_ok"] == 0
+
+
+# ---- filter gains and stimulus ------------------------------------------------------
 
 def test_gain_words():
-    # R = 10 ps, K_DCO = 480 kHz/LSB, N = 32: alpha = 0.135 * 5e-12 * 32 * 1e16 / 4.8e5 = 0.45
+    # R = 10 ps, K = 480 kHz/LSB, N = 32: alpha = 0.135 * 5e-12 * 32 * 1e16 / 4.8e5 = 0.45
     g = loop.gain_words(0.135, 0.002, 10e-12, 480e3)
     assert g["alpha"] == pytest.approx(0.45)
     assert g["beta"] == pytest.approx(0.0066667, rel=1e-4)
@@ -147,27 +264,24 @@ def test_gain_words():
 
 def test_reference_pwl_edges_and_step():
     shift = -1.234e-9
-    edges = loop.ref_edges(shift)
-    assert len(edges) == len(loop.T_PRE) + loop.N_CYCLES + 1
+    edges = loop.ref_edges(shift, 40, 20)
+    assert len(edges) == len(loop.T_PRE) + 41
     main = edges[len(loop.T_PRE):]
     assert main[19] == pytest.approx(loop.T0 + shift + 19 * 10e-9)
     assert main[20] == pytest.approx(loop.T0 + shift + 20 * 10e-9 + 100e-12)
-    for invert in (False, True):
-        pwl = loop.ref_pwl(edges, VDD, invert=invert)
-        nums = np.array([float(x) for x in pwl[4:-1].split()])
-        tp, vp = nums[0::2], nums[1::2]
-        t = np.linspace(0, main[-1] + 1e-9, 2000001)
-        v = np.interp(t, tp, vp)
-        if invert:
-            v = VDD - v
-        r = wave.crossings(t, v, VDD / 2, "rise")
-        assert r == pytest.approx(edges, abs=0.5e-12)
+    pwl = loop.ref_pwl(edges, VDD)
+    nums = np.array([float(x) for x in pwl[4:-1].split()])
+    t = np.linspace(0, main[-1] + 1e-9, 2000001)
+    r = wave.crossings(t, np.interp(t, nums[0::2], nums[1::2]), VDD / 2, "rise")
+    assert r == pytest.approx(edges, abs=0.5e-12)
 
+
+# ---- waveform files and deck ----------------------------------------------------------
 
 def test_read_run_drops_repeated_time_points():
     w = loop.read_run(CASES / "loop_dup_time.txt")
     assert list(w["time"]) == pytest.approx([0.0, 1e-9, 2e-9])
-    assert w["v(ref)"][1] == pytest.approx(1.2)          # the last of the repeated rows stands
+    assert w["v(ref)"][1] == pytest.approx(1.2)
     assert w["v(div)"][1] == pytest.approx(0.4)
 
 
@@ -178,10 +292,32 @@ def test_read_run_fails_on_bad_waveforms(name):
 
 
 def test_cosim_lines_list_vectors_msb_first():
-    din = {0: "ref", 1: "rst_n", 2: "nca0"}
-    dout = {0: "b0", 5: "b5"}
-    text = loop.cosim_lines(din, dout, 4, 6, "x.vvp", VDD)
+    text = loop.cosim_lines({0: "ref", 1: "rst_n", 2: "nca0"}, {0: "b0", 5: "b5"}, 4, 6, "x.vvp", VDD)
     inst = [ln for ln in text.splitlines() if ln.startswith("Alg ")][0]
     ins, outs = re.findall(r"\[([^\]]*)\]", inst)
     assert ins.split() == ["dg_lg_lo", "dg_nca0", "dg_rst_n", "dg_ref"]
     assert outs.split() == ["dq_b5", "dq_nc4", "dq_nc3", "dq_nc2", "dq_nc1", "dq_b0"]
+
+
+def test_cosim_maps_follow_adpll_cosim():
+    din, dout = loop.din_map(), loop.dout_map()
+    assert (din[0], din[1], din[2], din[3], din[22], din[23], din[36]) == \
+        ("ref", "rst_n", "tdc_en", "nca0", "nfb4", "th0", "th13")
+    assert (din[37], din[38], din[39], din[48], din[49]) == ("sgn", "maxf", "ls0", "lf4", "ta_up")
+    assert (dout[6], dout[13], dout[14], dout[28], dout[38], dout[39], dout[54]) == \
+        ("f0", "f7", "ta_en", "e0", "e10", "y0", "y15")
+    assert len(din) == 50 and max(dout) == 54
+
+
+# ---- behavioural DCO and divider ------------------------------------------------------
+
+def test_dco_div_behav_phase_carries_over_a_code_change(tmp_path):
+    vvp = tmp_path / "dd.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_tb_dco_div", "-o", str(vvp),
+                    str(CASES / "loop_tb_dco_div.sv"), str(ROOT / "benches/behav/dco_div_behav.sv")],
+                   check=True)
+    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60).stdout
+    assert "END" in out
+    edges = [float(x.split()[1]) for x in out.splitlines() if x.startswith("D ")]
+    # half a period at 100 MHz, then half a cycle at 3.232 GHz / 32 = 101 MHz
+    assert edges == pytest.approx([1000.0, 11000.0, 20950.495, 30851.485, 40752.475], abs=1e-3)

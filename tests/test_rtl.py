@@ -1,13 +1,6 @@
-"""Known answers for the loop logic (rtl/), simulated with Icarus Verilog, and d_cosim's node order.
-
-tdc_calc: hand-counted N_C, N_F, TH cases on both sides of lap and half-lap boundaries, swapped lead
-and lag, maxf, narrow mode, no valid toggle (tests/cases/rtl_tdc_calc_cases.txt).
-dlf: proportional and integral step responses, clamp without wind-up, preset, freeze, sign path.
-dsm2: mean of the dithered code over 256 cycles, no wrap at the clamps.
-adpll_logic: loop delay (sample read at k+1, fine code at k+2) and the falling-edge stage.
-adpll_cosim: the bit map through ngspice's d_cosim, and the node-order probe.
-A bench that prints fewer lines than cycles, or no END, fails.
-"""
+# ============================================================================
+# test_rtl.py  known answers for the loop logic in Icarus and d_cosim
+# ============================================================================
 import pathlib
 import shutil
 import subprocess
@@ -18,11 +11,12 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases"
-LOGIC = [RTL / f for f in ("tdc_calc.sv", "dlf.sv", "dsm2.sv", "adpll_logic.sv")]
+LOGIC = [RTL / f for f in ("tdc_capture.sv", "tdc_calc.sv", "dlf.sv", "dsm2.sv", "lap_count.sv",
+                           "adpll_logic.sv")]
 
 
 def simulate(tmp, bench, sources, stim_lines, params=()):
-    """Compile bench with sources, feed stim_lines, return the printed lines (END checked)."""
+    """Lines the bench printed before END."""
     stim = tmp / f"{bench}.stim"
     stim.write_text("".join(ln + "\n" for ln in stim_lines))
     vvp = tmp / f"{bench}.vvp"
@@ -154,42 +148,109 @@ def test_dsm2_never_wraps_at_the_clamps(tmp_path, y, lo_, hi_):
 
 # ---------------------------------------------------------------- adpll_logic
 
+# Two TDC words of the contract (tests/cases/rtl_tdc_calc_cases.txt): 24.5 R in middle mode and
+# 20.3 R in narrow mode, with T_f/R = 4000/256. The tests below time them through the logic and
+# take their values from tdc_calc itself, so only a nonzero e is asked of the decode.
+WORD_MID = "00010 01010 00110 00010 01111000000000"
+WORD_NARROW = "00010 01010 00010 00010 00000111100000"
+IDLE = "00000 00000 00000 00000 00000000000000"
+
 LATENCY_LINES = [
-    "0 0 1 0 00001 01111111111111", "0 0 1 0 00001 01111111111111",
-    "1 0 1 0 00001 01111111111111",      # 2: no toggle
-    "1 1 1 0 00001 00000000000100",      # 3: new sample of conversion 2 (N_F = 1, catch-up j = 12: e = 23)
-    "1 1 1 0 00001 00000000000100",      # 4
-    "1 1 1 0 00001 00000000000100",      # 5
-    "1 1 1 1 00001 00000000000100",      # 6: narrow requested: ta_en rises at this falling edge
-    "1 0 1 1 00001 00000000000100",      # 7: conversion 6 (ta_en was low): e = 23
-    "1 1 1 1 00001 00000000000100",      # 8: conversion 7 (ta_en high, narrow): e = 12
-    "1 1 1 1 00001 00000000000100"]      # 9
+    f"0 0 1 0 {IDLE}", f"0 0 1 0 {IDLE}",
+    f"1 0 1 0 {IDLE}",             # 2: no conversion
+    f"1 1 1 0 {WORD_MID}",         # 3: conversion 2
+    f"1 0 1 0 {IDLE}",             # 4
+    f"1 0 1 0 {IDLE}",             # 5
+    f"1 0 1 1 {IDLE}",             # 6: narrow requested: ta_en rises at this falling edge
+    f"1 1 1 1 {WORD_MID}",         # 7: conversion 6, ta_en was low
+    f"1 1 1 1 {WORD_NARROW}",      # 8: conversion 7, ta_en high
+    f"1 0 1 1 {IDLE}"]             # 9
 
 
-def latency_run(tmp, read_reg):
-    out = simulate(tmp, "rtl_tb_adpll_logic", LOGIC, LATENCY_LINES,
-                   params=[f"-Prtl_tb_adpll_logic.READ_REG={read_reg}"])
+def latency_run(tmp, lines=LATENCY_LINES):
+    out = simulate(tmp, "rtl_tb_adpll_logic", LOGIC, lines)
     p = [x.split()[1:] for x in out if x.startswith("P ")]
     n = [int(x.split()[1]) for x in out if x.startswith("N ")]
-    assert len(p) == len(n) == len(LATENCY_LINES)
-    p = [[0, 0, 0]] + [list(map(int, r)) for r in p[1:]]   # before the first edges: x
-    return [r[0] for r in p], [r[1] for r in p], [r[2] for r in p], n
+    assert len(p) == len(n) == len(lines)
+    p = [[0, 0, 0, 0]] + [list(map(int, r)) for r in p[1:]]   # before the first edges: x
+    return [r[0] for r in p], [r[1] for r in p], [r[2] for r in p], [r[3] for r in p], n
 
 
-def test_adpll_logic_latency_and_falling_edge_stage(tmp_path):
-    """d = 3: the results read at edge 3 give e at edge 3 and the fine code (100 + 1 x e) at 4."""
-    fine, e, ta_p, n = latency_run(tmp_path, 0)
-    assert fine[1:] == [100, 100, 100, 123, 123, 123, 123, 123, 112]
-    assert e[2:] == [0, 23, 23, 23, 23, 23, 12, 12]
+def test_adpll_logic_loop_delay(tmp_path):
+    """A word captured on tdc_en before edge 3 is read at 3, gives e at 4 and the fine code
+    (100 + 1 x e) at 5 (d = 4); the word is cleared after tdc_en and must not leak through."""
+    fine, e, ta_p, y, n = latency_run(tmp_path)
+    mid, narrow = e[4], e[9]
+    assert mid > 0 and narrow > 0 and narrow != mid
+    assert e[2:] == [0, 0, mid, mid, mid, mid, mid, narrow]
+    assert fine[1:] == [100, 100, 100, 100] + [100 + mid] * 5
+    assert y[4:9] == [(100 + mid) * 256] * 5 and y[9] == (100 + narrow) * 256
     assert ta_p[6] == 0 and n[6] == 1 and n[5] == 0      # ta_en changes on the falling edge
 
 
-def test_adpll_logic_read_register_adds_one_cycle(tmp_path):
-    """READ_REG = 1 (d = 4): e at edge 4, fine code at 5; narrow still follows its conversion."""
-    fine, e, ta_p, n = latency_run(tmp_path, 1)
-    assert fine[1:] == [100, 100, 100, 100, 123, 123, 123, 123, 123]
-    assert e[2:] == [0, 0, 23, 23, 23, 23, 23, 12]
-    assert ta_p[6] == 0 and n[6] == 1 and n[5] == 0
+def test_adpll_logic_no_tdc_en_no_sample(tmp_path):
+    """Without a tdc_en pulse the word is never read, whatever sits on the TDC's outputs."""
+    lines = [ln[:2] + "0" + ln[3:] for ln in LATENCY_LINES]
+    lines = [ln[:8] + (WORD_MID if k > 2 else IDLE) for k, ln in enumerate(lines)]
+    fine, e, _, _, _ = latency_run(tmp_path, lines)
+    assert fine[1:] == [100] * 9 and e[2:] == [0] * 8
+
+
+def test_adpll_logic_sign_swapped(tmp_path):
+    """sgn = 0 (div leads ref) gives the same magnitude with the sign flipped."""
+    _, e_pos, _, _, _ = latency_run(tmp_path)
+    lines = [ln[:4] + "0" + ln[5:] for ln in LATENCY_LINES]
+    fine, e, _, y, _ = latency_run(tmp_path, lines)
+    assert e[4] == -e_pos[4] and e_pos[4] > 0
+    assert fine[5] == 100 - e_pos[4] and y[4] == (100 - e_pos[4]) * 256
+
+
+# ---------------------------------------------------------------- lap_count
+
+def lap_run(tmp, rows):
+    out = simulate(tmp, "rtl_tb_lap_count", [RTL / "lap_count.sv"],
+                   [" ".join(map(str, r)) for r in rows])
+    got = [tuple(map(int, x.split()[1:])) for x in out if x.startswith("L ")]
+    assert len(got) == len(rows)
+    return got
+
+
+def test_lap_count_sums_whole_periods_modulo_32(tmp_path):
+    # slow ring 27 laps a period, fast ring 30 (the most the logic allows), both wrapping past 31
+    rows = [(0, 0, 0, 0)] * 2
+    ls = lf = 0
+    cal = [0, 0, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0]
+    for c in cal:
+        rows.append((1, c, ls % 32, lf % 32))
+        ls += 27 if c else 3
+        lf += 30 if c else 5
+    got = lap_run(tmp_path, rows)
+    # cal high at lines 4..9 bounds five whole periods; the sums are complete 3 edges later
+    assert got[-1] == (5 * 27, 5 * 30, 5)
+    assert got[4] == (0, 0, 0)
+
+
+def test_lap_count_clears_at_a_new_calibration(tmp_path):
+    rows = [(0, 0, 0, 0)] * 2
+    ls = 0
+    for c in [1, 1, 1, 0, 0, 0, 1, 1, 0, 0, 0, 0]:
+        rows.append((1, c, ls % 32, (2 * ls) % 32))
+        ls += 7
+    got = lap_run(tmp_path, rows)
+    assert got[7] == (14, 28, 2)
+    assert got[-1] == (7, 14, 1)
+
+
+def test_lap_count_one_count_off_sample(tmp_path):
+    # a count read one high at one edge is taken back at the next: the sum is unchanged
+    rows = [(0, 0, 0, 0)] * 2
+    seq = [0, 20, 8, 28, 16, 4]
+    for v in seq:
+        rows.append((1, 1, v, v))
+    rows[4] = (1, 1, 9, 9)
+    rows += [(1, 0, 4, 4)] * 4
+    got = lap_run(tmp_path, rows)
+    assert got[-1] == (100, 100, 5)
 
 
 # ---------------------------------------------------------------- d_cosim
@@ -208,28 +269,30 @@ def test_cosim_node_order_probe(tmp_path):
 
 
 def cosim_deck(vdd=1.2):
-    """adpll_cosim through d_cosim: N_F = N_C = 1, catch-up flag at stage-edge 12 only (th[2]),
-    sgn = 1 every cycle (e = 23)."""
-    const = {k: 0 for k in range(64)}
-    const[2] = const[7] = const[12] = const[17] = 1        # Gray 00001 on nca, ncb, nfa, nfb
-    const[24] = 1                                          # th[2]: stage-edge 12
-    const[36] = 1                                          # sgn
+    """adpll_cosim through d_cosim: WORD_MID with sgn = 1 and a tdc_en pulse 3 ns after every
+    ref edge."""
+    const = {k: 0 for k in range(50)}
+    fields = WORD_MID.split()
+    for lo, bits in zip((3, 8, 13, 18, 23), fields):
+        for i, b in enumerate(reversed(bits)):
+            const[lo + i] = int(b)
+    const[37] = 1                                          # sgn
     src = []
-    for k in range(64):
+    for k in range(50):
         if k == 0:
             src.append(f"vd0 a0 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)")
         elif k == 1:
             src.append(f"vd1 a1 0 pwl(0 0 22n 0 22.05n {vdd})")
-        elif k == 38:                                      # valid toggles 3 ns after each ref edge
-            src.append(f"vd38 a38 0 pulse(0 {vdd} 18n 50p 50p 9.95n 20n)")
+        elif k == 2:
+            src.append(f"vd2 a2 0 pulse(0 {vdd} 8n 50p 50p 1n 10n)")
         else:
             src.append(f"vd{k} a{k} 0 {vdd * const[k]}")
-    ins = " ".join(f"d{k}" for k in range(63, -1, -1))
-    outs = " ".join(f"q{k}" for k in range(38, -1, -1))
-    ana = " ".join(f"o{k}" for k in range(38, -1, -1))
+    ins = " ".join(f"d{k}" for k in range(49, -1, -1))
+    outs = " ".join(f"q{k}" for k in range(54, -1, -1))
+    ana = " ".join(f"o{k}" for k in range(54, -1, -1))
     return "\n".join([
         "* adpll_cosim bit map through d_cosim", *src,
-        f"aadc [{' '.join(f'a{k}' for k in range(63, -1, -1))}] [{ins}] adc",
+        f"aadc [{' '.join(f'a{k}' for k in range(49, -1, -1))}] [{ins}] adc",
         f".model adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
         f"alogic [{ins}] [{outs}] null logic",
         '.model logic d_cosim simulation="ivlng" sim_args=["adpll_cosim"]',
@@ -245,7 +308,7 @@ def test_cosim_bit_map(tmp_path):
     from millv.wave import read_wrdata
     params = ["-Padpll_cosim.BAND=40", "-Padpll_cosim.INTEG_PRESET=25600", "-Padpll_cosim.ALPHA_M=1",
               "-Padpll_cosim.ALPHA_S=0", "-Padpll_cosim.BETA_M=0", "-Padpll_cosim.TC=33",
-              "-Padpll_cosim.NSEL=2"]
+              "-Padpll_cosim.NSEL=2", "-Padpll_cosim.TF_OVER_R=4000"]
     subprocess.run(["iverilog", "-g2012", "-s", "adpll_cosim", *params, "-o",
                     str(tmp_path / "adpll_cosim"), str(RTL / "adpll_cosim.sv"), *map(str, LOGIC)],
                    check=True)
@@ -253,7 +316,7 @@ def test_cosim_bit_map(tmp_path):
     p = subprocess.run(["ngspice", "-b", "cosim.cir"], cwd=tmp_path, capture_output=True,
                        text=True, timeout=120)
     assert p.returncode == 0, p.stdout + p.stderr
-    w = read_wrdata(tmp_path / "cosim.txt", need=[f"o{k}" for k in range(39)])
+    w = read_wrdata(tmp_path / "cosim.txt", need=[f"o{k}" for k in range(55)])
 
     def word(t, lo, hi):
         i = np.searchsorted(w["time"], t)
@@ -262,14 +325,17 @@ def test_cosim_bit_map(tmp_path):
     def signed(v, bits):
         return v - (1 << bits) if v >> (bits - 1) else v
 
-    # rst_n rises at 22 ns; valid first toggles at 18 ns (swallowed by reset), then 38, 58, 78 ns;
-    # the edge at 45 ns reads the toggle of 38 ns (e = 23), the edge at 55 ns registers fine.
+    # rst_n rises at 22 ns and the capture leaves reset at the 25 ns edge; the tdc_en pulse at
+    # 28 ns is read at 35 ns, e follows at 45 ns and the fine code at 55 ns.
     t = 98e-9
     assert word(t, 0, 5) == 40                       # band
     assert word(t, 15, 20) == 33                     # tc
     assert word(t, 24, 25) == 2                      # nsel
     assert word(t, 14, 14) == 0 and word(t, 21, 23) == 0 and word(t, 26, 27) == 0
-    assert signed(word(t, 28, 38), 11) == 23         # e
-    assert word(t, 6, 13) == 123                     # fine = 100 + alpha e
-    assert word(30e-9, 6, 13) == 100                 # before the first sample
-
+    e = signed(word(t, 28, 38), 11)
+    assert e > 0
+    assert word(t, 6, 13) == 100 + e                 # fine = 100 + alpha e
+    assert word(t, 39, 54) == (100 + e) * 256        # y, Q8.8
+    assert word(50e-9, 6, 13) == 100                 # before the first sample
+    assert word(58e-9, 6, 13) == 100 + e
+    assert signed(word(40e-9, 28, 38), 11) == 0 and signed(word(48e-9, 28, 38), 11) == e

@@ -1,9 +1,9 @@
-* d_cosim node order with Icarus (ivlng): compile first with
-*   iverilog -g2012 -o rtl_cosim_probe rtl_cosim_probe.v
-* Only the second listed input node (i1) is high. Seen with ngspice 45 / Icarus 13:
-*   o0 o1 o2 o3 o4 o5 o6 o7 = 0 1 0 0 0 0 1 1
-* dout = 0011 sits on o7 o6 (the last nodes), and i1 reaches o1: the listed nodes map onto each
-* vector from its left-most bit down (i0 = din[3], i1 = din[2]; o0 = dout[7], o7 = dout[0]).
+* ============================================================================
+* rtl_cosim_probe.cir  d_cosim node order with Icarus
+* ============================================================================
+* Compile first: iverilog -g2012 -o rtl_cosim_probe rtl_cosim_probe.v
+* Only i1 is high. With ngspice 45 and Icarus 13 o0..o7 read 0 1 0 0 0 0 1 1, so the listed
+* nodes map onto each vector from its left-most bit down (i0 = din[3], o0 = dout[7]).
 v0 a0 0 0
 v1 a1 0 1.2
 v2 a2 0 0

@@ -1,47 +1,62 @@
+// ============================================================================
+// rtl_tb_adpll_logic.sv  adpll_logic latency and capture testbench
+// ============================================================================
 `timescale 1ns / 1ps
-// Bench for adpll_logic's latency and falling-edge stage: reads one line a cycle from +stim=<file>
-// (rst_n valid sgn narrow nf th; nf the Gray count given to both samples of N_F and N_C, binary;
-// th binary). Presets: alpha = 1 (fine LSB per code), beta = 0, no sign path, integrator 100.0,
-// T_f/R = 4.0. Prints "P fine e ta_en" 1 ns after each rising edge and "N ta_en" 1 ns after
-// each falling edge. READ_REG as adpll_logic's (iverilog -P rtl_tb_adpll_logic.READ_REG=1).
-module rtl_tb_adpll_logic #(parameter int READ_REG = 0);
-    logic clk = 1'b0, rst_n, sgn, valid, narrow;
-    logic [4:0] nf;
-    logic [13:0] th;
+// One stimulus line a cycle: rst_n conv sgn narrow nca ncb nfa nfb th (binary). conv = 1 gives
+// a tdc_en pulse 3 ns before the rising edge, after which the word is cleared as the TDC's own
+// reset would clear it.
+module rtl_tb_adpll_logic;
+    logic clk = 1'b0, tdc_en = 1'b0, rst_n, sgn, narrow;
+    logic [4:0] ca, cb, fa, fb, w_nca, w_ncb, w_nfa, w_nfb;
+    logic [13:0] th, word_th;
+    logic word_sgn;
     logic [5:0] band, tc;
     logic [7:0] fine;
     logic [1:0] nsel;
     logic restart, ta_en, cal, chop, rep_en, locked;
     logic signed [10:0] e;
+    logic [15:0] y, laps_s, laps_f;
+    logic [9:0] lap_periods;
     integer fd, n;
     string path;
-    logic r, v, s, w;
+    logic r, c, s, w;
 
-    adpll_logic #(.READ_REG(READ_REG)) dut (
-        .clk, .rst_n, .nca(nf), .ncb(nf), .nfa(nf), .nfb(nf), .th, .sgn, .maxf(1'b0), .valid,
-        .cs(12'd0), .cf(12'd0), .ta_up(1'b0),
+    adpll_logic dut (
+        .clk, .rst_n, .tdc_en, .nca(w_nca), .ncb(w_ncb), .nfa(w_nfa), .nfb(w_nfb),
+        .th(word_th), .sgn(word_sgn), .maxf(1'b0), .ls(5'd0), .lf(5'd0), .ta_up(1'b0),
         .band_in(6'd40), .integ_preset(16'h6400), .alpha_m(8'd1), .alpha_s(5'd0),
-        .beta_m(8'd0), .beta_s(5'd0), .sign_step(8'd0), .tf_over_r(16'h0400), .narrow,
+        .beta_m(8'd0), .beta_s(5'd0), .sign_step(8'd0), .tf_over_r(16'd4000), .narrow,
         .nsel_in(2'd2), .tc_in(6'd33),
-        .band, .fine, .nsel, .restart, .ta_en, .tc, .cal, .chop, .rep_en, .locked, .e
+        .band, .fine, .nsel, .restart, .ta_en, .tc, .cal, .chop, .rep_en, .locked, .e, .y,
+        .laps_s, .laps_f, .lap_periods
     );
 
     initial begin
+        {w_nca, w_ncb, w_nfa, w_nfb} = '0; word_th = '0; word_sgn = 1'b0;
         if (!$value$plusargs("stim=%s", path)) $fatal(1, "no +stim");
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "cannot open %s", path);
         while (!$feof(fd)) begin
-            n = $fscanf(fd, "%b %b %b %b %b %b\n", r, v, s, w, nf, th);
-            if (n != 6) begin
+            n = $fscanf(fd, "%b %b %b %b %b %b %b %b %b\n", r, c, s, w, ca, cb, fa, fb, th);
+            if (n != 9) begin
                 if (n > 0) $fatal(1, "short stimulus line (%0d fields)", n);
                 break;
             end
-            rst_n = r; valid = v; sgn = s; narrow = w;
-            #2 clk = 1'b1;
-            #1 $display("P %0d %0d %0d", fine, e, ta_en);
+            rst_n = r; narrow = w;
+            if (c) begin
+                {w_nca, w_ncb, w_nfa, w_nfb} = {ca, cb, fa, fb}; word_th = th; word_sgn = s;
+                #1 tdc_en = 1'b1;
+                #0.3 {w_nca, w_ncb, w_nfa, w_nfb} = '0; word_th = '0; word_sgn = ~s;
+                #0.7 tdc_en = 1'b0;
+                #1;
+            end else begin
+                #3;
+            end
+            clk = 1'b1;
+            #1 $display("P %0d %0d %0d %0d", fine, e, ta_en, y);
             #4 clk = 1'b0;
             #1 $display("N %0d", ta_en);
-            #2;
+            #1;
         end
         $display("END");
         $finish;

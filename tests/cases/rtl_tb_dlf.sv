@@ -1,7 +1,9 @@
+// ============================================================================
+// rtl_tb_dlf.sv  dlf testbench
+// ============================================================================
 `timescale 1ns / 1ps
-// Bench for dlf: reads one line a cycle from +stim=<file> (rst_n e e_sgn e_new alpha_m alpha_s
-// beta_m beta_s sign_step preset load freeze; decimal), applies it and prints y (the Q8.8 word as
-// an unsigned integer) just before the rising edge, i.e. the word that dsm2 registers at that edge.
+// Stimulus lines: rst_n e e_sgn e_new alpha_m alpha_s beta_m beta_s sign_step preset load freeze.
+// y is printed just before the rising edge, as dsm2 registers it.
 module rtl_tb_dlf;
     logic clk = 1'b0, rst_n, e_sgn, e_new, load, freeze;
     logic signed [10:0] e;

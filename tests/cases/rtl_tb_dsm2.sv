@@ -1,6 +1,8 @@
+// ============================================================================
+// rtl_tb_dsm2.sv  dsm2 testbench
+// ============================================================================
 `timescale 1ns / 1ps
-// Bench for dsm2: reads one line a cycle from +stim=<file> (rst_n y; decimal, y the Q8.8 word as
-// an unsigned integer) and prints fine just after the rising edge.
+// Stimulus lines: rst_n y (Q8.8 as an integer). fine is printed just after the rising edge.
 module rtl_tb_dsm2;
     logic clk = 1'b0, rst_n;
     logic [15:0] y;
