@@ -5,7 +5,7 @@ CONFIG  := signoff/mill-vernier.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: loop loop-full test pytest signoff pending rtl plots clean
+.PHONY: loop loop-full tdc-sweep test pytest signoff pending rtl clean
 
 # ---- main job: the loop at the typical corner --------------------------------
 loop:
@@ -16,6 +16,10 @@ loop:
 # The whole 40-cycle transistor deck takes hours: never part of CI.
 loop-full:
 	CORNER=typ PYTHONPATH=. $(PYTHON) benches/loop_trans.py --full
+
+# The R/2-step sweep of +/-1.28 ns takes about 10 h a corner: never part of CI.
+tdc-sweep:
+	CORNER=$(or $(CORNER),typ) PYTHONPATH=. $(PYTHON) benches/tdc.py --sweep -1280 1280
 
 # ---- tests -------------------------------------------------------------------
 pytest:

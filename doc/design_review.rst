@@ -26,12 +26,11 @@ Severity is read from the failing case.
 - A major case fails a row at one corner or more, or lets a figure pass a faulty design.
 - A minor case concerns documentation or margin.
 
-The state is one of four words, followed by the signoff/pending keys that carry the case.
+The state is one of three words, followed by the signoff/pending keys that carry the case.
 
 - covered means that the test or run exists and passes.
 - open means that the test or run exists and fails, and its row stands on signoff/pending.
 - not built means that the part the test needs is not built yet.
-- in work means that the fix is being made in the present work.
 
 3. Review table
 ---------------
@@ -55,8 +54,8 @@ Table 1 lists the cases in the order of the sources above.
      - critical
      - The word is captured on tdc_en outside the TDC's reset (now tdc_capture in the logic) with a valid
        toggle. ta_up is latched on a delayed ref. ta_en, cal and chop change on the falling edge of ref.
-     - tdc bench figure hold_ok (row tdc_hold_ok). Loop run at typ (row lock_typ).
-     - open (tdc_hold_ok, lock_typ)
+     - tdc bench figure capture_hold_ps (row tdc_capture_hold). Loop runs at typ (row lock_typ).
+     - open (tdc_capture_hold, lock_typ)
    * - DR-2
      - At 3.2 GHz a sign-only band search with the fine code at mid leaves the target up to a band step
        above. The fine span reaches 0.675 step, so about a third of targets rail the fine code and lock
@@ -201,7 +200,7 @@ Table 1 lists the cases in the order of the sources above.
      - critical
      - The behavioural DCO and divider emit only div edges. Both runs are timed before minutes is set.
      - Timed settling and transistor runs at typ (README).
-     - in work
+     - open (lock_typ): settling run 68 min and transistor run 45.5 min at typ, run apart
    * - DR-12
      - The settling run and the model take K_fine from the same fit. A transistor DCO whose gain at the
        locked code is 20% off would still agree.
@@ -209,7 +208,7 @@ Table 1 lists the cases in the order of the sources above.
      - The transistor run carries the 100 ps step and its first cycles are printed against the model. The
        whole 40-cycle transistor run is recorded once at typ.
      - Make target loop-full at typ, recorded.
-     - in work
+     - open (loop_full): the transistor run carries the step; loop-full not run
    * - DR-13
      - A two-flop hand-over of the valid toggle adds 1 to 2 cycles. At d = 6 the stated gains give 2.31 dB
        of peaking, and 3.45 dB at +12.5% gain.
@@ -217,35 +216,35 @@ Table 1 lists the cases in the order of the sources above.
      - tdc_en is timed as a clock generated from ref with at most 6.5 ns of latency. One register reads the
        word and the toggle at the next ref edge, so d = 4.
      - cocotb and STA check that the RTL's d equals the model's. Rows bandwidth and peaking.
-     - in work
+     - not built (model, cocotb): d = 4 holds in tests/test_rtl.py and make -C rtl timing
    * - DR-14
      - After the 100 ps step the PI zero's slow tail leaves a correct loop 9 to 22 ps off zero at cycles
        35 to 39. A fixed 20 ps window there fails it.
      - major
      - Lock is judged before the step (cycles 10 to 19). The response after the step is held to the model.
      - Rows lock_typ, lock and step_agreement.
-     - in work
+     - not built (step_agreement): lock is judged over cycles 10 to 19
    * - DR-15
      - The dither moves the fine code by up to +/-3 LSB every cycle against a 3.6 LSB kick from +50 ps. A
        sign-reversed loop passes a correction check about 97% of the time.
      - critical
      - The sign is read on the filter's undithered output and on the divider period.
      - Sign figure of the transistor run.
-     - in work
+     - open (lock_typ): trans_sign_ok = 1 at typ in a run apart
    * - DR-16
      - Band tracking over -40 to 125 C needs 3 to 4 band steps (277 LSB of drift against steps of 59 to 74
        LSB), not 2. Each LSB of error in the step costs about 14.5 ps of peak phase error.
      - major
      - Up to four band steps in lock. gain_norm measures the band step within 1 LSB.
      - cocotb bench with a locked temperature ramp in both directions.
-     - in work
+     - not built (band_tracking)
    * - DR-17
      - A Gray lap sample can be one count off. At 31.25 laps a reference period one period in four reads
        0 laps, and the lap reads 34% long.
      - major
      - At most 30 counts a reference period at the fast corner.
      - tdc bench row tdc_r_lap (within 3%) at the fast corner.
-     - in work
+     - open (tdc_r_lap): 0.33% at fast, 5.30% at slow
    * - RV-1
      - In the TDC level at typ, inputs of 500 to 1280 ps decode wrong and 5 ps reads 355 ps. The half-lap bit
        settles about 0.25 ns after the fast ring's first tap edge, and flags of the falling arbiters are
@@ -253,7 +252,7 @@ Table 1 lists the cases in the order of the sources above.
      - critical
      - The half-lap decision must settle before the first tap comparison that it steers.
      - tdc bench sweep across 7 t_s and T_s in R/2 steps at every corner (wrong_conversions = 0).
-     - in work
+     - open (tdc_wrong_conversions)
    * - RV-2
      - The whole deck has 4,260 devices, 3,660 of them in the TDC (mostly the hold bank and 12-bit
        counters). It runs at 49 s per simulated ns, so 40 cycles take 5.5 h a corner.
@@ -261,14 +260,14 @@ Table 1 lists the cases in the order of the sources above.
      - Capture moves into the logic on tdc_en. Calibration counts come from Gray lap counters sampled by
        the logic.
      - Device count of the TDC level under 2,500 (README). Timed runs.
-     - in work
+     - open (tdc_devices): 2,424 MOSFETs, figure withheld by the bench's exit
    * - RV-3
      - The loop bench runs only its measuring stage, so lock, static error, power and agreement are never
        measured.
      - critical
      - The specification's two-run form, a settling run and a transistor run.
      - Rows lock_typ and lock.
-     - in work
+     - open (lock_typ, lock)
    * - RV-4
      - In CI the tdc bench's runs without a seed stopped at the 30-minute limit at every corner, and no
        TDC row got a figure.
@@ -276,35 +275,35 @@ Table 1 lists the cases in the order of the sources above.
      - The run without a seed fits 15 minutes a corner. Long sweeps become make targets with recorded
        results.
      - README bench-time table from a timed run.
-     - in work
+     - covered: 529 to 572 s a corner; the sweep is not run (tdc_sweep)
    * - RV-5
      - The locked limits file lacked the specification's rows for lock on transistors, and the project
        carried lock_typ as a row of its own.
      - major
      - lock_typ and lock are added to the locked file.
      - signoff's lock check.
-     - in work
+     - covered
    * - RV-6
      - time_amp attempt 2 gives segment gains of 1.888 to 2.172 at typ and 1.660 to 2.219 at fast without
        mismatch. The transfer is log-shaped, so no trim code holds every segment in 1.85 to 2.15.
      - major
      - A third attempt. If the row is still out, it stays on signoff/pending with three records.
      - Row ta_gain, 10 seeds at every corner.
-     - in work
+     - open (ta_gain, ta_offset): three records in doc/failures.md
    * - RV-7
      - The former review table's DR-10 row held DR-1's text, and review results were split over two
        files in two folders.
      - minor
      - One table in doc/design_review.rst with severity and state.
      - Reading this table.
-     - in work
+     - covered
    * - RV-8
      - File heads of 20 to 60 lines summarise ports and steps, and comments explain routine devices in
        whole sentences.
      - minor
      - The specification's Style paragraph applies to every file written or touched.
      - Reading the files.
-     - in work
+     - covered for the files of this revision
    * - RV-9
      - In the behavioural loop with a 100 ps reference step, the phase error stays at 94 to 101 ps for 20 cycles
        and e reads 0. tdc_behav writes TH as the old thermometer while tdc_calc decodes a circular run of
@@ -313,7 +312,7 @@ Table 1 lists the cases in the order of the sources above.
      - tdc_behav writes what tdc_calc decodes. The lock plot is made again from a current run.
      - pytest of tdc_behav with tdc_calc over -1.28 to +1.28 ns in R/2 steps, both signs, e within one
        step.
-     - in work
+     - open: passes at t_s 50 ps, strict xfail at t_s 45 ps above 1.18 ns
    * - RV-10
      - make loop on a fresh clone measures for 13 minutes (R 16.7 ps, band 26, K_DCO 653 kHz/LSB at typ),
        then reports every loop row as not measured and exits with 2.
@@ -321,4 +320,4 @@ Table 1 lists the cases in the order of the sources above.
      - The main job runs the settling run at typ and prints its figures. It exits with 0 when the run
        completes.
      - make loop on a fresh clone.
-     - in work
+     - open: make loop now runs both runs; not run on a fresh clone
