@@ -297,7 +297,7 @@ def log(*a):
 # ============================================================================
 
 TDC_CELLS = ["prelogic", "arbiter_a", "arbiter_b", "arbiter_c", "ring_slow", "ring_fast", "ring_start",
-             "ring_counter", "time_amp", "ta_replica"]
+             "ring_counter", "tdc_ctl", "time_amp", "ta_replica"]
 CELLS = (["refbuf", "bias"] + TDC_CELLS
          + ["dco_ring", "band_dac", "fine_dac", "cml_div4", "cmos_div678", "outbuf"])
 

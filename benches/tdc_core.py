@@ -12,7 +12,7 @@ from millv import ngspice, wave
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
 CELLS = ["prelogic", "arbiter_a", "arbiter_b", "arbiter_c", "ring_slow", "ring_fast", "ring_start",
-         "ring_counter", "time_amp", "ta_replica", "bias"]
+         "ring_counter", "tdc_ctl", "time_amp", "ta_replica", "bias"]
 
 # ---- TDC word ------------------------------------------------------------------
 WORD = ([f"{b}{i}" for b in ("nca", "ncb", "nfa", "nfb") for i in range(5)]

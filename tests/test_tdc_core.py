@@ -182,13 +182,15 @@ def test_level_ports_follow_the_contract():
     assert len(tdc_core.level_ports()) == len(expect)
 
 
-def test_level_holds_leaves_kit_cells_and_devices():
+def test_level_holds_only_leaf_instances():
     text = re.sub(r"\n\+", " ", (ROOT / "spice" / "tdc.sp").read_text())
     for ln in text.splitlines():
         t = ln.split(";")[0].split()
-        if t and t[0][0] in "Xx":
+        if t and not t[0].startswith(("*", ".")):
+            assert t[0][0] in "Xx", ln
             name = [x for x in t[1:] if "=" not in x][-1]
-            assert name.startswith(("sg13g2_", "sg13_lv", "rsil")) or (ROOT / "spice" / f"{name}.sp").exists(), ln
+            assert (ROOT / "spice" / f"{name}.sp").exists(), ln
+            assert name in tdc_core.CELLS, ln
 
 
 def test_device_count_under_budget():

@@ -15,9 +15,10 @@ This revision is not signed off. Section 5 and `signoff/pending` list what is op
 ref_in -> refbuf -> ref ------------------------------------------------------------> logic clock
                      |
 div ----------> prelogic (sampling flops, sign arbiter, lead/lag mux, reset) -> time_amp (x2 narrow, x1 middle)
-                     -> ring_start (fast ring starts eight slow stages after lag; window choice at lag)
+                     -> ring_start (fast ring starts eight slow stages after lag)
                      -> ring_slow / ring_fast (7 stages) -> 14 tap arbiters -> th
-                     -> ring_counter (Gray lap counts, Johnson half-lap counts, edgedet -> tdc_en)
+                     -> ring_counter (Gray lap counts, Johnson half-lap counts)
+                     -> tdc_ctl (window choice, freeze, edgedet -> tdc_en -> done)
                      |   ta_replica + time_amp copy + arbiter -> ta_up
 logic (rtl/, clk = ref): tdc_capture (on tdc_en) -> read register -> tdc_calc -> dlf -> dsm2 -> fine[7:0]
                      |   lap_count (Gray lap counts sampled at ref)                         band[5:0]
@@ -150,7 +151,7 @@ The loop bench's `minutes` is 60.
 
 | path | contents |
 |---|---|
-| `spice/` | one leaf a file; levels `tdc.sp`, `dco.sp`, `adpll.sp` |
+| `spice/` | one leaf a file; levels `tdc.sp`, `dco.sp`, `adpll.sp`, which hold leaf instances only |
 | `rtl/` | the loop logic, one module a file; `make -C rtl lint synth timing` |
 | `benches/` | the benches `dco`, `div`, `tdc`, `loop` and their parts, around plain ngspice decks |
 | `millv/` | the ngspice runner and the waveform measures |

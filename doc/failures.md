@@ -723,3 +723,12 @@ Each note records one design failure of mill-vernier, in the order found, with i
   crossings), against 50 uA +/- 20% and 0.4 mW.
 - Cause: not analysed yet.
 - Fix: not made.
+
+## tdc level: a kit cell of the level missing under signoff
+- Failed: in the CI run of commit 6766599 the tdc bench's level decks and the loop bench's measuring stage
+  stopped with "unknown subckt ... sg13g2_inv_2" at every corner; standalone runs had passed.
+- Cause: the level spice/tdc.sp held devices and kit cells of its own (window flops, the freeze NOR, edgedet,
+  tdc_en, done, the lap-count straps). signoff's netlist carries the kit cells of the listed leaves only, and no
+  leaf used sg13g2_inv_2. Standalone runs include the whole kit library.
+- Fix: those devices moved unchanged into a new leaf, tdc_ctl, listed in the library and the benches; the level
+  holds leaf instances only again (tests/test_tdc_core.py checks it).
