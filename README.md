@@ -144,6 +144,7 @@ Each time is of one run with one ngspice thread, on this 8-core machine shared w
 | tdc, without a seed | 3 corners | 529-572 s | tdc standalone |
 | loop | 3 corners | not measured whole; parts at typ: measuring stage 480 s and 435 s (now side by side), settling run 68 min, transistor run 45.5 min, offsets 8 min, before xtrtol | loop_settle.py, loop_trans.py |
 | pytest | once | about 1 minute | `make pytest` |
+| the whole of `make test` | once | 44 min, with the tdc bench's level decks and the loop bench stopped at once by a kit cell missing from signoff's netlist (mended since, in the leaf tdc_ctl); with both running, the loop bench alone may take its 60 minutes (not measured) | CI run of commit 6766599, clean clone, empty HOME |
 
 The loop bench's `minutes` is 60.
 
