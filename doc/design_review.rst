@@ -200,7 +200,7 @@ Table 1 lists the cases in the order of the sources above.
      - critical
      - The behavioural DCO and divider emit only div edges. Both runs are timed before minutes is set.
      - Timed settling and transistor runs at typ (README).
-     - open (lock_typ): settling run 68 min and transistor run 45.5 min at typ, run apart
+     - open (lock_typ): the loop bench took about 50 min at typ in signoff sim, not yet timed in a whole run
    * - DR-12
      - The settling run and the model take K_fine from the same fit. A transistor DCO whose gain at the
        locked code is 20% off would still agree.
@@ -267,7 +267,7 @@ Table 1 lists the cases in the order of the sources above.
      - critical
      - The specification's two-run form, a settling run and a transistor run.
      - Rows lock_typ and lock.
-     - open (lock_typ, lock)
+     - open (lock_typ, lock): locked = 1 at typ in signoff sim; no whole signoff run shows it yet
    * - RV-4
      - In CI the tdc bench's runs without a seed stopped at the 30-minute limit at every corner, and no
        TDC row got a figure.

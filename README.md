@@ -83,7 +83,16 @@ Table 1 gives the block figures.
 | logic | register-to-register slack at 100 MHz, ns | -3.33 | -10.74 | +1.20 | >= 0 | make -C rtl timing (OpenSTA, ideal clocks) |
 | logic | power at activity 0.1, mW | 1.91 | | | | benches/logic_power.py, with the first landing's tdc_calc |
 
-Table 2 gives the loop figures at typ. The two runs were made apart, on the TDC level as it stood during its rework (an earlier state of
+Table 2 gives the loop bench's figures at typ from one run of `signoff sim signoff/mill-vernier.toml loop --corner
+typ` on commit 97ed080 (about 50 minutes, the settling run and the transistor run side by side).
+
+| figure | value | run time |
+|---|---|---|
+| locked (settle_locked, trans_counts_ok, trans_sign_ok) | 1 (1, 1, 1) | settling run 2531 s, transistor run 2366 s |
+| static_phase_error_ps (settling-run mean plus seed 3's front-end offset) | -16.54 | offsets of seeds 1-10 side by side |
+| power_mw (analog over the transistor run, logic at activity 0.1) | 14.19 (12.16 + 2.02) | |
+
+Table 3 gives the earlier figures at typ. The two runs were made apart, on the TDC level as it stood during its rework (an earlier state of
 the committed level), not inside one run of the loop bench.
 
 | run | figure | value | run time |
@@ -112,11 +121,12 @@ deck at typ (hours), and `make tdc-sweep` the R/2-step sweep of +/-1.28 ns (abou
 
 ## 5. State
 
-The loop is closed on transistors at typ in the specification's two-run form, each run made once and apart: the
-settling run locks and the transistor run counts right and corrects with the right sign. What is open:
-- The loop bench has not finished both runs inside its 60 minutes. Run apart, the settling run took 68 minutes and
-  the transistor run 45.5. The bench now runs them side by side, with the time-step control that d_cosim had
-  tightened for the whole deck set back to the default (1.5x on a 42 ns piece), but its whole time is not measured.
+The loop is closed on transistors at typ in the specification's two-run form: in one run of the loop bench under
+signoff at typ the settling run locks, and the transistor run counts right and corrects with the right sign. What
+is open:
+- No whole `signoff run` has shown the loop rows yet. The loop bench took about 50 of its 60 minutes on a quiet
+  machine, with its runs side by side and the time-step control that d_cosim had tightened for the whole deck set
+  back to the default. The static phase error at typ is -16.54 ps against +/-15, and slow and fast are not run.
 - The TDC converts small inputs within one step at every corner, not the whole +/-1.28 ns range. Its tap arbiters
   resolve near ties too slowly, and the decode takes out a fixed lag.
 - The time amplifier meets its gain window at every corner without mismatch, but not under kit mismatch, after
@@ -142,7 +152,7 @@ Each time is of one run with one ngspice thread, on this 8-core machine shared w
 | div | 3 corners | 889-962 s | div standalone |
 | tdc, with a seed (time amplifier) | 3 corners x 10 seeds | 223-311 s | tdc_ta standalone |
 | tdc, without a seed | 3 corners | 529-572 s | tdc standalone |
-| loop | 3 corners | not measured whole; parts at typ: measuring stage 480 s and 435 s (now side by side), settling run 68 min, transistor run 45.5 min, offsets 8 min, before xtrtol | loop_settle.py, loop_trans.py |
+| loop | 3 corners | about 50 min at typ (settling run 2531 s and transistor run 2366 s side by side, after the measuring stage) | signoff sim loop --corner typ, commit 97ed080 |
 | pytest | once | about 1 minute | `make pytest` |
 | the whole of `make test` | once | 44 min, with the tdc bench's level decks and the loop bench stopped at once by a kit cell missing from signoff's netlist (mended since, in the leaf tdc_ctl); with both running, the loop bench alone may take its 60 minutes (not measured) | CI run of commit 6766599, clean clone, empty HOME |
 
