@@ -292,6 +292,14 @@ def log(*a):
     print(*a, file=sys.stderr, flush=True)
 
 
+def log_cycles(res):
+    """One stderr line a reference cycle: phase error, codes, and the divider period where measured."""
+    for k in range(len(res["pe"])):
+        period = f", period {res['periods'][k] * 1e12:10.2f} ps" if "periods" in res else ""
+        log(f"cycle {k:2d}: {res['pe'][k] * 1e12:8.2f} ps, fine {res['fine'][k]:3d}, "
+            f"e {res['e'][k]:5d}, y {res['y'][k]:8.3f}{period}")
+
+
 # ============================================================================
 # bench
 # ============================================================================

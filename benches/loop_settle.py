@@ -142,9 +142,7 @@ def run(ctx, m, tdc="transistor", model=None):
     res.update({"t_align_s": t_al, "t_run_s": t_run, "tdc": tdc})
     np.savez(folder_of(ctx, tdc) / "lock_summary.npz", pe=res["pe"], fine=res["fine"], e=res["e"],
              y=res["y"], ref_edges=res["ref_edges"])
-    for k in range(N_CYCLES):
-        loop.log(f"cycle {k:2d}: {res['pe'][k] * 1e12:8.2f} ps, fine {res['fine'][k]:3d}, "
-                 f"e {res['e'][k]:5d}, y {res['y'][k]:8.3f}")
+    loop.log_cycles(res)
     return res
 
 

@@ -112,9 +112,7 @@ def run(ctx, m, n_cycles=N_CYCLES, step_cycle=STEP_CYCLE):
     res.update({"t_align_s": t_al, "t_run_s": t_run})
     np.savez(ctx.folder / "trans" / f"run{n_cycles}_summary.npz", pe=res["pe"], fine=res["fine"],
              e=res["e"], y=res["y"], counts=res["counts"], ref_edges=res["ref_edges"])
-    for k in range(n_cycles):
-        loop.log(f"cycle {k:2d}: {res['pe'][k] * 1e12:8.2f} ps, fine {res['fine'][k]:3d}, "
-                 f"e {res['e'][k]:5d}, y {res['y'][k]:8.3f}, period {res['periods'][k] * 1e12:10.2f} ps")
+    loop.log_cycles(res)
     loop.log(f"loop_trans: divider counts {[int(c) for c in res['counts']]}, tdc_en rising at "
              f"{np.round(wave.crossings(w['time'], w['v(tdc_en)'], ctx.vdd / 2, 'rise') * 1e9, 2)} ns")
     return res
