@@ -56,8 +56,7 @@ BUS = {
     "y":    [f"y{i}" for i in range(16)],
 }
 
-RTL = ["adpll_cosim.sv", "adpll_logic.sv", "tdc_capture.sv", "tdc_calc.sv", "dlf.sv", "dsm2.sv",
-       "lap_count.sv"]
+RTL = ["adpll_cosim.sv"] + (ROOT / "rtl" / "sources.f").read_text().split()
 
 
 # ============================================================================

@@ -8,7 +8,7 @@ LIB      ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_ty
 OUT      ?= ../build/rtl
 PARAMS   ?=
 
-LOGIC := tdc_capture.sv tdc_calc.sv dlf.sv dsm2.sv lap_count.sv adpll_logic.sv
+LOGIC := $(shell cat sources.f)
 COSIM := adpll_cosim.sv $(LOGIC)
 
 .PHONY: all lint synth timing cosim clean
@@ -28,9 +28,13 @@ synth: $(OUT)/adpll_logic_syn.v
 # delay-driven mapping, buffering, sizing
 ABC_SCRIPT := strash; dc2; dretime; strash; &get -n; &dch -f; &nf {D}; &put; buffer -p; \
               upsize {D}; dnsize {D}; stime -p
+# The cone from the tdc_en capture to the read register has 3.5 ns, not 10, so it is mapped on
+# its own first. Mapped with the rest, area recovery stretched it to the depth of the 10 ns paths.
+ABC_CAPTURE := strash; dc2; strash; &get -n; &dch -f; &nf -p; &put; buffer -p; upsize; dnsize; stime -p
 
-$(OUT)/adpll_logic_syn.v: $(LOGIC) Makefile | $(OUT)
+$(OUT)/adpll_logic_syn.v: $(LOGIC) sources.f Makefile | $(OUT)
 	printf '%s\n' '$(ABC_SCRIPT)' > $(OUT)/abc.script
+	printf '%s\n' '$(ABC_CAPTURE)' > $(OUT)/abc_capture.script
 	yosys -l $(OUT)/synth.log -q -p "\
 	  read_slang $(LOGIC) --top adpll_logic; \
 	  synth -top adpll_logic -flatten -run :fine; \
@@ -38,6 +42,8 @@ $(OUT)/adpll_logic_syn.v: $(LOGIC) Makefile | $(OUT)
 	  techmap -map +/techmap.v -map +/choices/kogge-stone.v; \
 	  synth -top adpll_logic -flatten -run fine:; \
 	  dfflibmap -liberty $(LIB); \
+	  read_liberty -lib $(LIB); \
+	  abc -liberty $(LIB) -script $(OUT)/abc_capture.script w:tdc_en %co*:-[D]; \
 	  abc -liberty $(LIB) -D 5000 -script $(OUT)/abc.script; \
 	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 	  opt_clean -purge; \
@@ -49,26 +55,17 @@ $(OUT)/adpll_logic_syn.v: $(LOGIC) Makefile | $(OUT)
 
 LIBDIR  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-TDC_IN  := nca* ncb* nfa* nfb* th* sgn maxf
+SLOW    := slow_1p08V_125C
+DERATE  := 1.05
 
-# tdc_en is timed as a clock at the latest the max timer allows (6.5 ns after ref).
+# Setup and hold at every corner, late derate at the slow one, non-zero exit on a negative slack
 timing: $(OUT)/adpll_logic_syn.v
-	@for c in $(CORNERS); do \
-	  printf '%s\n' \
-	    "read_liberty $(LIBDIR)/sg13g2_stdcell_$$c.lib" \
-	    "read_verilog $(OUT)/adpll_logic_syn.v" \
-	    "link_design adpll_logic" \
-	    "create_clock -name clk -period 10 [get_ports clk]" \
-	    "create_clock -name tdc_en -period 10 -waveform {6.5 7.5} [get_ports tdc_en]" \
-	    "set_input_delay 0 -clock clk [get_ports {rst_n ls* lf* ta_up}]" \
-	    "set_input_delay 0 -clock tdc_en [get_ports {$(TDC_IN)}]" \
-	    "puts {$$c: capture to read register, tdc_en at 6.5 ns}" \
-	    "report_checks -path_delay max -from [get_clocks tdc_en] -to [get_clocks clk] -format end" \
-	    "puts {$$c: register to register}" \
-	    "report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins] -format end" \
-	    > $(OUT)/timing_$$c.tcl; \
-	  sta -no_init -no_splash -exit $(OUT)/timing_$$c.tcl | grep -E "^(typ|slow|fast)_|VIOLATED|MET"; \
-	done
+	@fail=0; for c in $(CORNERS); do \
+	  d=1.0; [ $$c = $(SLOW) ] && d=$(DERATE); \
+	  LIB=$(LIBDIR)/sg13g2_stdcell_$$c.lib NETLIST=$(OUT)/adpll_logic_syn.v CORNER=$$c DERATE=$$d \
+	    sta -no_init -no_splash -exit timing.tcl > $(OUT)/timing_$$c.log 2>&1 || fail=1; \
+	  grep -E "^$$c|rror" $(OUT)/timing_$$c.log; \
+	done; exit $$fail
 
 cosim: $(OUT)/adpll_cosim
 

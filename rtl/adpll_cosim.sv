@@ -37,10 +37,11 @@ module adpll_cosim #(
     assign dout_hi = dout[54:32];
     assign dout_lo = dout[31:0];
 
-    // lap sums stay inside until gain_norm reads them
+    // lap sums and the register bus stay inside
     /* verilator lint_off UNUSEDSIGNAL */
     logic [15:0] laps_s, laps_f;
     logic [9:0]  lap_periods;
+    logic [15:0] reg_rdata;
     /* verilator lint_on UNUSEDSIGNAL */
 
     adpll_logic u_logic (
@@ -55,6 +56,7 @@ module adpll_cosim #(
         .band(dout[5:0]), .fine(dout[13:6]), .ta_en(dout[14]), .tc(dout[20:15]), .cal(dout[21]),
         .chop(dout[22]), .rep_en(dout[23]), .nsel(dout[25:24]), .restart(dout[26]),
         .locked(dout[27]), .e(dout[38:28]), .y(dout[54:39]),
-        .laps_s, .laps_f, .lap_periods
+        .laps_s, .laps_f, .lap_periods,
+        .reg_addr(4'd0), .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata
     );
 endmodule

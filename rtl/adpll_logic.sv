@@ -51,10 +51,54 @@ module adpll_logic (
     output logic [15:0]        y,
     output logic [15:0]        laps_s,
     output logic [15:0]        laps_f,
-    output logic [9:0]         lap_periods
+    output logic [9:0]         lap_periods,
+
+    // ---- register bus -------------------------------------------------------
+    input  logic [3:0]         reg_addr,
+    input  logic [15:0]        reg_wdata,
+    input  logic               reg_we,
+    output logic [15:0]        reg_rdata
 );
     logic        e_sgn, e_new;
     logic        ta_en_k, ta_en_conv;
+
+    // ---- loop sources chosen by the sequencer -------------------------------
+    logic [7:0]  loop_alpha_m, loop_beta_m, loop_sign_step;
+    logic [4:0]  loop_alpha_s, loop_beta_s;
+    logic [15:0] loop_preset, loop_tf_over_r;
+    logic        loop_load, loop_freeze;
+
+    // ---- sequencer and calibrations -----------------------------------------
+    localparam logic [3:0] S_IDLE = 4'd0, S_BIAS = 4'd1, S_RING_CAL = 4'd2, S_BAND_SEARCH = 4'd3,
+                           S_GAIN_NORM = 4'd4, S_ACQUIRE = 4'd5, S_LOCKED = 4'd7, S_ERROR = 4'd9;
+
+    logic        preset_mode, open_loop, closed_loop;
+    logic [3:0]  seq_state;
+    logic        seq_cal, seq_restart, seq_narrow, seq_error;
+    logic [2:0]  seq_error_code;
+    logic        trim_start, ring_start, search_start, gain_start, acquire_start, lock_clear;
+    logic        loss_event, timeout_event;
+    logic        reg_start, reg_manual, reg_nsel_changed, reg_narrow_en, reg_relock, reg_track;
+    logic [1:0]  reg_nsel;
+    logic [5:0]  lock_win, loss_win;
+    logic [5:0]  trim_tc, tc_chop0;
+    logic        trim_chop, trim_rep_en, trim_done, ta_clamp;
+    logic [5:0]  search_band, search_band_drive;
+    logic [7:0]  search_fine;
+    logic        search_done, search_error, search_restart, gain_restart;
+    logic [15:0] r_step, cal_tf_over_r, band_step;
+    logic [10:0] wrap_codes;
+    logic        ring_done, ring_error;
+    logic [5:0]  gain_band;
+    logic [7:0]  gain_fine;
+    logic [7:0]  gain_alpha_m, gain_beta_m;
+    logic [4:0]  gain_alpha_s, gain_beta_s;
+    logic [5:0]  lock_win_cal, loss_win_cal;
+    logic        gain_done, gain_error;
+    logic [5:0]  track_band, band_now, band_held;
+    logic        track_load;
+    logic [15:0] track_preset;
+    logic        lock_locked, lock_loss;
 
     // ---- capture on tdc_en --------------------------------------------------
     logic [4:0]  c_nca, c_ncb, c_nfa, c_nfb;
@@ -73,17 +117,9 @@ module adpll_logic (
     );
 
     // ---- read register ------------------------------------------------------
-    // tdc_en is a clock generated from ref with up to 6.5 ns of latency, so the word is read
-    // with one register at the next ref edge and no synchroniser. This register is what sets
-    // the loop delay to d = 4, and tdc_calc needs the whole cycle behind it at the slow corner.
-    logic [4:0]  r_nca, r_ncb, r_nfa, r_nfb;
-    logic [13:0] r_th;
-    logic        r_sgn, r_maxf, r_valid;
-
-    always_ff @(posedge clk) begin
-        {r_nca, r_ncb, r_nfa, r_nfb, r_th, r_sgn, r_maxf, r_valid}
-            <= {c_nca, c_ncb, c_nfa, c_nfb, c_th, c_sgn, c_maxf, c_valid};
-    end
+    // tdc_en is a clock generated from ref with up to 6.5 ns of latency, so tdc_calc reads the
+    // captured word with one register at the next ref edge and no synchroniser. That register
+    // sets the loop delay to d = 4.
 
     // ta_en travels with the conversion it was set for
     always_ff @(posedge clk) begin
@@ -98,19 +134,132 @@ module adpll_logic (
 
     // ---- phase error, filter, dither ----------------------------------------
     tdc_calc u_calc (
-        .clk, .rst_n, .nca(r_nca), .ncb(r_ncb), .nfa(r_nfa), .nfb(r_nfb), .th(r_th), .sgn(r_sgn),
-        .maxf(r_maxf), .valid(r_valid), .tf_over_r, .narrow(ta_en_conv), .e, .e_sgn, .e_new
+        .clk, .rst_n, .nca(c_nca), .ncb(c_ncb), .nfa(c_nfa), .nfb(c_nfb), .th(c_th), .sgn(c_sgn),
+        .maxf(c_maxf), .valid(c_valid), .tf_over_r(loop_tf_over_r), .narrow(ta_en_conv), .e, .e_sgn, .e_new
     );
 
     dlf u_dlf (
-        .clk, .rst_n, .e, .e_sgn, .e_new, .alpha_m, .alpha_s, .beta_m, .beta_s, .sign_step,
-        .preset(integ_preset), .load(1'b0), .freeze(1'b0), .y
+        .clk, .rst_n, .e, .e_sgn, .e_new, .alpha_m(loop_alpha_m), .alpha_s(loop_alpha_s),
+        .beta_m(loop_beta_m), .beta_s(loop_beta_s), .sign_step(loop_sign_step),
+        .preset(loop_preset), .load(loop_load), .freeze(loop_freeze), .y
     );
 
     dsm2 u_dsm (.clk, .rst_n, .y, .fine);
 
     // ---- ring calibration counts --------------------------------------------
     lap_count u_laps (.clk, .rst_n, .cal, .ls, .lf, .laps_s, .laps_f, .periods(lap_periods));
+
+    // ---- register block -----------------------------------------------------
+    regs u_regs (
+        .clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+        .start(reg_start), .manual(reg_manual), .nsel(reg_nsel), .nsel_changed(reg_nsel_changed),
+        .narrow_en(reg_narrow_en), .relock(reg_relock), .track(reg_track), .lock_win, .loss_win,
+        .state(seq_state), .locked, .loss_event, .timeout_event, .error(seq_error),
+        .error_code(seq_error_code), .narrow_active(ta_en), .band_now, .band_found(search_band),
+        .fine_now(fine), .fine_found(search_fine), .r_step, .alpha_m(gain_alpha_m),
+        .alpha_s(gain_alpha_s), .beta_m(gain_beta_m), .beta_s(gain_beta_s), .tc(trim_tc), .tc_chop0,
+        .ta_clamp, .trim_done, .e, .tf_over_r(cal_tf_over_r), .band_step,
+        .windows_load(acquire_start), .lock_win_cal, .loss_win_cal
+    );
+
+    // ---- sequencer ----------------------------------------------------------
+    sequencer u_seq (
+        .clk, .rst_n, .start(reg_start), .manual(reg_manual), .nsel_changed(reg_nsel_changed),
+        .relock(reg_relock), .narrow_en(reg_narrow_en), .lap_periods, .trim_done, .ring_done,
+        .ring_error, .search_done, .search_error, .gain_done, .gain_error, .lock_locked, .lock_loss,
+        .e, .e_new, .loss_win, .state(seq_state), .cal(seq_cal), .restart(seq_restart), .trim_start,
+        .ring_start, .search_start, .gain_start, .acquire_start, .lock_clear, .narrow(seq_narrow),
+        .error(seq_error), .error_code(seq_error_code), .loss_event, .timeout_event
+    );
+
+    // ---- calibrations -------------------------------------------------------
+    ta_trim u_trim (
+        .clk, .rst_n, .start(trim_start), .ta_up, .tc(trim_tc), .chop(trim_chop),
+        .rep_en(trim_rep_en), .done(trim_done), .tc_chop0, .clamped(ta_clamp)
+    );
+
+    band_search u_search (
+        .clk, .rst_n, .start(search_start), .wrap_codes, .e, .e_new, .band(search_band),
+        .band_drive(search_band_drive),
+        .fine(search_fine), .restart(search_restart), .done(search_done), .error(search_error)
+    );
+
+    gain_norm u_gain (
+        .clk, .rst_n, .start_ring(ring_start), .laps_s, .laps_f, .periods(lap_periods), .r_step,
+        .tf_over_r(cal_tf_over_r), .wrap_codes, .ring_done, .ring_error, .start_loop(gain_start),
+        .band_found(search_band), .fine_found(search_fine), .e, .e_new, .band(gain_band),
+        .fine(gain_fine), .restart(gain_restart), .alpha_m(gain_alpha_m), .alpha_s(gain_alpha_s),
+        .beta_m(gain_beta_m), .beta_s(gain_beta_s), .band_step, .lock_win(lock_win_cal),
+        .loss_win(loss_win_cal), .done(gain_done), .error(gain_error)
+    );
+
+    band_track u_track (
+        .clk, .rst_n, .init(acquire_start), .band_init(search_band),
+        .enable(seq_state == S_LOCKED && reg_track), .y, .e, .e_sgn, .alpha_m(loop_alpha_m),
+        .alpha_s(loop_alpha_s), .sign_step(loop_sign_step), .band_step, .band(track_band),
+        .load(track_load), .preset(track_preset)
+    );
+
+    lock_detect u_lock (
+        .clk, .rst_n, .clear(lock_clear), .e, .e_new, .lock_win, .loss_win, .locked(lock_locked),
+        .loss(lock_loss)
+    );
+
+    // ---- loop sources by state ----------------------------------------------
+    // The preset ports rule in reset too, so that one reset edge defines the loop as before.
+    assign preset_mode = !rst_n || seq_state == S_IDLE;
+    assign open_loop   = seq_state >= S_BIAS && seq_state <= S_GAIN_NORM;
+    assign closed_loop = seq_state >= S_ACQUIRE && seq_state < S_ERROR;
+
+    always_comb begin
+        loop_alpha_m   = gain_alpha_m;
+        loop_alpha_s   = gain_alpha_s;
+        loop_beta_m    = gain_beta_m;
+        loop_beta_s    = gain_beta_s;
+        loop_sign_step = sign_step;
+        loop_tf_over_r = cal_tf_over_r;
+        loop_preset    = acquire_start ? {search_fine, 8'd0} : track_preset;
+        loop_load      = closed_loop && (acquire_start || track_load);
+        loop_freeze    = !preset_mode && !closed_loop;
+        band_now       = acquire_start ? search_band : track_band;
+
+        if (preset_mode) begin
+            loop_alpha_m   = alpha_m;
+            loop_alpha_s   = alpha_s;
+            loop_beta_m    = beta_m;
+            loop_beta_s    = beta_s;
+            loop_tf_over_r = tf_over_r;
+            loop_preset    = integ_preset;
+            band_now       = band_in;
+        end else if (!closed_loop) begin
+            loop_alpha_m   = '0;
+            loop_beta_m    = '0;
+            loop_sign_step = '0;
+            loop_load      = open_loop;
+            band_now       = band_held;
+            case (seq_state)
+                S_BAND_SEARCH: begin
+                    loop_preset = {search_fine, 8'd0};
+                    band_now    = search_band_drive;
+                end
+                S_GAIN_NORM: begin
+                    loop_preset = {gain_fine, 8'd0};
+                    band_now    = gain_band;
+                end
+                S_BIAS, S_RING_CAL: begin
+                    loop_preset = 16'h8000;
+                    band_now    = 6'd32;
+                end
+                default: loop_preset = 16'h8000;
+            endcase
+        end
+    end
+
+    // band kept through an error
+    always_ff @(posedge clk) begin
+        if (!rst_n)                   band_held <= band_in;
+        else if (seq_state != S_ERROR) band_held <= band_now;
+    end
 
     // ---- falling-edge stage to the TDC --------------------------------------
     always_ff @(negedge clk) begin
@@ -121,20 +270,17 @@ module adpll_logic (
             chop   <= 1'b0;
             rep_en <= 1'b0;
         end else begin
-            ta_en  <= narrow;
-            tc     <= tc_in;
-            cal    <= 1'b0;
-            chop   <= 1'b0;
-            rep_en <= 1'b0;
+            ta_en  <= preset_mode ? narrow : seq_narrow;
+            tc     <= preset_mode ? tc_in : trim_tc;
+            cal    <= seq_cal;
+            chop   <= !preset_mode && trim_chop;
+            rep_en <= !preset_mode && trim_rep_en;
         end
     end
 
-    // ---- held at presets until the sequencer is in --------------------------
-    assign band    = band_in;
-    assign nsel    = nsel_in;
-    assign restart = 1'b0;
-    assign locked  = 1'b0;
-
-    logic unused_trim;
-    assign unused_trim = ta_up;
+    // ---- outputs by state ---------------------------------------------------
+    assign band    = band_now;
+    assign nsel    = preset_mode ? nsel_in : reg_nsel;
+    assign restart = !preset_mode && (seq_restart || search_restart || gain_restart);
+    assign locked  = preset_mode ? lock_locked : seq_state == S_LOCKED;
 endmodule

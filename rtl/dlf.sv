@@ -42,89 +42,81 @@ module dlf #(
         return {((a & b) | (a & d) | (b & d)) << 1, a ^ b ^ d};
     endfunction
 
-    // a0 + a1 + x c as one carry-save tree of 14 operands and one final add. A multiplier
-    // followed by adders rippled through every row and missed the 10 ns clock.
-    function automatic logic signed [W-1:0] mac(input logic signed [10:0] x,
-                                                input logic [24:0] c,
-                                                input logic signed [W-1:0] a0,
-                                                input logic signed [W-1:0] a1);
-        logic [W-1:0] cw, p0, p1, p2, p3, p4, p5, p6, p7, p8, p9, p10, p11;
-        logic [W-1:0] q0, q1, q2, q3, q4, q5, q6, q7;      // level 1 (with a0, a1: 10)
-        logic [W-1:0] r0, r1, r2, r3, r4, r5;              // level 2 (with a1: 7)
-        logic [W-1:0] t0, t1, t2, t3;                      // level 3 (with a1: 5)
-        logic [W-1:0] u0, u1;                              // level 4 (with t3, a1: 4)
-        logic [W-1:0] v0, v1;                              // level 5 (with a1: 3)
-        logic [W-1:0] w0, w1;                              // level 6: 2
-        cw  = W'(c);
-        p0  = x[0] ? cw        : '0;
-        p1  = x[1] ? cw << 1   : '0;
-        p2  = x[2] ? cw << 2   : '0;
-        p3  = x[3] ? cw << 3   : '0;
-        p4  = x[4] ? cw << 4   : '0;
-        p5  = x[5] ? cw << 5   : '0;
-        p6  = x[6] ? cw << 6   : '0;
-        p7  = x[7] ? cw << 7   : '0;
-        p8  = x[8] ? cw << 8   : '0;
-        p9  = x[9] ? cw << 9   : '0;
-        p10 = x[10] ? ~(cw << 10) : '0;    // -c 2^10 = ~(c 2^10) + 1
-        p11 = W'(x[10]);                   // ... the + 1
-        {q1, q0} = fa(p0, p1, p2);
-        {q3, q2} = fa(p3, p4, p5);
-        {q5, q4} = fa(p6, p7, p8);
-        {q7, q6} = fa(p9, p10, p11);
+    // x c + a0 + a1 as carry-save words {carry, sum}, two bits of x a row from the registered
+    // multiples c and 3c. A multiplier followed by adders rippled through every row and missed
+    // the 10 ns clock.
+    function automatic logic [2*W-1:0] mac(input logic signed [10:0] x, input logic [24:0] c1,
+                                           input logic [26:0] c3, input logic [W-1:0] a0,
+                                           input logic [W-1:0] a1);
+        logic [W-1:0] p [5];
+        logic [W-1:0] n, q0, q1, q2, q3, r0, r1, r2, r3, t0, t1;
+        for (int k = 0; k < 5; k++) begin
+            case (x[2*k +: 2])
+                2'd1:    p[k] = W'(c1) << (2 * k);
+                2'd2:    p[k] = W'(c1) << (2 * k + 1);
+                2'd3:    p[k] = W'(c3) << (2 * k);
+                default: p[k] = '0;
+            endcase
+        end
+        n = x[10] ? ~(W'(c1) << 10) : '0;   // -c 2^10 = ~(c 2^10) + 1
+        p[1][0] = x[10];                    // ... the + 1
+        {q1, q0} = fa(p[0], p[1], p[2]);
+        {q3, q2} = fa(p[3], p[4], n);
         {r1, r0} = fa(q0, q1, q2);
-        {r3, r2} = fa(q3, q4, q5);
-        {r5, r4} = fa(q6, q7, a0);
+        {r3, r2} = fa(q3, a0, a1);
         {t1, t0} = fa(r0, r1, r2);
-        {t3, t2} = fa(r3, r4, r5);
-        {u1, u0} = fa(t0, t1, t2);
-        {v1, v0} = fa(u0, u1, t3);
-        {w1, w0} = fa(v0, v1, a1);
-        return $signed(w0 + w1);
+        return fa(t0, t1, r3);
     endfunction
 
-    function automatic logic signed [W-1:0] clamp(input logic signed [W-1:0] v);
-        if (v < LO)      return LO;
-        else if (v > HI) return HI;
-        else             return v;
+    // carry-save word below k, decided beside the final add rather than after it
+    function automatic logic below(input logic [2*W-1:0] v, input logic [W-1:0] k);
+        logic [W-1:0] s, d, r;
+        {d, s} = fa(v[W-1:0], v[2*W-1:W], ~k);
+        r = s + d + W'(1);
+        return r[W-1];
     endfunction
 
     logic [23:0]         ca, cb;      // alpha 2^16, beta 2^16
     logic [24:0]         cab;         // their sum
+    logic [25:0]         ca3, cb3;    // three times each
+    logic [26:0]         cab3;
     logic [23:0]         integ;       // beta sum(e), Q8.16, always inside [LO, HI]
-    logic signed [W-1:0] integ_w;     // ... as a signed W-bit word
+    logic [W-1:0]        s_step, s_term;
+    logic [2*W-1:0]      y_cs, i_cs;
     /* verilator lint_off UNUSEDSIGNAL */
-    logic signed [W-1:0] i_new;       // inside [LO, HI]: fits the 24 bits of integ
-    /* verilator lint_on UNUSEDSIGNAL */
-    logic signed [W-1:0] s_term, y_sum, i_sum;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic signed [W-1:0] y_sat;       // inside [LO, HI]: only the Q8.8 bits are output
+    logic [W-1:0]        y_sum, i_sum;  // only the Q8.8 and Q8.16 bits are used
     /* verilator lint_on UNUSEDSIGNAL */
     logic [24:0]         c;
-    logic                step, hold;
+    logic [26:0]         c3;
+    logic                step, hold, y_lo, y_hi, i_lo, i_hi;
     logic                have;        // a sample has arrived since reset: the sign path is live
 
     always_ff @(posedge clk) begin
-        ca  <= coef(alpha_m, alpha_s);
-        cb  <= coef(beta_m, beta_s);
-        cab <= {1'b0, coef(alpha_m, alpha_s)} + {1'b0, coef(beta_m, beta_s)};
+        ca   <= coef(alpha_m, alpha_s);
+        cb   <= coef(beta_m, beta_s);
+        cab  <= {1'b0, coef(alpha_m, alpha_s)} + {1'b0, coef(beta_m, beta_s)};
+        ca3  <= 26'(coef(alpha_m, alpha_s)) * 26'd3;
+        cb3  <= 26'(coef(beta_m, beta_s)) * 26'd3;
+        cab3 <= (27'(coef(alpha_m, alpha_s)) + 27'(coef(beta_m, beta_s))) * 27'd3;
     end
 
-    always_comb begin
-        step   = e_new && !freeze;
-        c      = step ? cab : {1'b0, ca};
-        s_term = W'(sign_step) <<< (FRAC - 8);
-        if (!have && !e_new) s_term = '0;
-        else if (!e_sgn)     s_term = -s_term;
-        i_new  = clamp(i_sum);
-        hold   = ((y_sum > HI) && (e > 0)) || ((y_sum < LO) && (e < 0));
-        y_sat  = clamp(y_sum);
-    end
-    assign y = y_sat[FRAC+7:FRAC-8];
+    // ---- sum and clamp -----------------------------------------------------
+    assign step   = e_new && !freeze;
+    assign c      = step ? cab : {1'b0, ca};
+    assign c3     = step ? cab3 : {1'b0, ca3};
+    assign s_step = W'(sign_step) << (FRAC - 8);
+    assign s_term = (!have && !e_new) ? '0 : e_sgn ? s_step : -s_step;
 
-    assign integ_w = W'(integ);
-    assign y_sum   = mac(e, c, integ_w, s_term);
-    assign i_sum   = mac(e, {1'b0, cb}, integ_w, '0);
+    assign y_cs  = mac(e, c, c3, W'(integ), s_term);
+    assign i_cs  = mac(e, {1'b0, cb}, {1'b0, cb3}, W'(integ), '0);
+    assign y_sum = y_cs[W-1:0] + y_cs[2*W-1:W];
+    assign i_sum = i_cs[W-1:0] + i_cs[2*W-1:W];
+    assign y_lo  = below(y_cs, LO);
+    assign y_hi  = !below(y_cs, HI + 1);
+    assign i_lo  = below(i_cs, LO);
+    assign i_hi  = !below(i_cs, HI + 1);
+    assign hold  = (y_hi && e > 0) || (y_lo && e < 0);
+    assign y     = y_lo ? LO[FRAC+7:FRAC-8] : y_hi ? HI[FRAC+7:FRAC-8] : y_sum[FRAC+7:FRAC-8];
 
     always_ff @(posedge clk) begin
         if (!rst_n)     have <= 1'b0;
@@ -134,6 +126,6 @@ module dlf #(
     always_ff @(posedge clk) begin
         if (!rst_n || load)     integ <= {(preset < Y_MIN) ? Y_MIN : (preset > Y_MAX) ? Y_MAX : preset,
                                           8'd0};       // Q8.8 -> Q8.16, inside the clamp
-        else if (step && !hold) integ <= i_new[23:0];
+        else if (step && !hold) integ <= i_lo ? LO[23:0] : i_hi ? HI[23:0] : i_sum[23:0];
     end
 endmodule

@@ -11,8 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases"
-LOGIC = [RTL / f for f in ("tdc_capture.sv", "tdc_calc.sv", "dlf.sv", "dsm2.sv", "lap_count.sv",
-                           "adpll_logic.sv")]
+LOGIC = [RTL / f for f in (RTL / "sources.f").read_text().split()]
 
 
 def simulate(tmp, bench, sources, stim_lines, params=()):

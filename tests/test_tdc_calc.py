@@ -2,6 +2,7 @@
 # test_tdc_calc.py  tdc_calc and the behavioural TDC, known answers
 # ============================================================================
 import pathlib
+import re
 import subprocess
 
 import pytest
@@ -66,6 +67,34 @@ def test_tdc_calc_sign_flips_with_swapped_inputs(tmp_path):
     assert len(e) == 2 * len(words) >= 30
     for k in range(0, len(e), 2):
         assert e[k] > 0 and e[k + 1] == -e[k], (words[k // 2], e[k], e[k + 1])
+
+
+def e_by_hand(j, shift, lap_f, lap_s, tf, narrow, sgn):
+    """e from the catch-up counts in integers, with 1/14 taken as 4681 / 2^16 as the decode does."""
+    n = 14 * (lap_f - 1) + j
+    m = 14 * (lap_s - 1) + (j + shift - 1) % 14 + 1
+    c = (m - n - shift) // 14
+    raw = (m - 11) * 256 + (tf * (14 * c + shift - 8) * 4681 >> 16) - (0 if narrow else 64)
+    mag = min(max(raw >> (8 if narrow else 7), 0), 1023)
+    return mag if sgn else -mag
+
+
+@pytest.mark.parametrize("tf", [0x0100, 0x1a2b, 0x4000, 0x7fff, 0xffff])
+def test_tdc_calc_follows_tf_over_r(tmp_path, tf):
+    """The sampled words of the known answers at other T_f / R values, against the counts by hand."""
+    lines, want = ["0 0 1 0 0 00000 01000 00000 00000 00000000000000 %04x" % tf], []
+    for ins, exp, ln in tdc_cases():
+        found = re.search(r"j (\d+), L \d+, shift (\d+), laps (\d+)/(\d+)", ln)
+        f = ins.split()
+        if exp[1] != "1" or f[3] != "0" or not found:
+            continue
+        j, shift, lap_f, lap_s = map(int, found.groups())
+        lines.append(" ".join(["1", str(len(lines) % 2)] + f[2:10] + ["%04x" % tf]))
+        want.append(e_by_hand(j, shift, lap_f, lap_s, tf, int(f[4]), int(f[2])))
+    assert len(want) >= 20
+    out = simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"], lines)
+    got = [int(x.split()[0]) for x in out[1:]]
+    assert got == want
 
 
 def test_tdc_calc_garbled_stimulus_fails(tmp_path):

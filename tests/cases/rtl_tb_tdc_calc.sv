@@ -9,7 +9,7 @@ module rtl_tb_tdc_calc;
     logic [15:0] tf;
     logic signed [10:0] e;
     logic e_sgn, e_new;
-    integer fd, n;
+    integer fd, n, lines;
     string path;
     logic r, v, s, m, w;
 
@@ -17,20 +17,33 @@ module rtl_tb_tdc_calc;
                   .e, .e_sgn, .e_new);
 
     // line: rst_n valid sgn maxf narrow nca ncb nfa nfb th (binary) tf (hex); prints "e e_new"
+    // The word and tf go in at the edge of their line, through tdc_calc's read register, and
+    // rst_n and narrow one edge later, with the word. Each line's result is printed after
+    // that later edge.
     initial begin
         if (!$value$plusargs("stim=%s", path)) $fatal(1, "no +stim");
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "cannot open %s", path);
+        lines = 0;
         while (!$feof(fd)) begin
             n = $fscanf(fd, "%b %b %b %b %b %b %b %b %b %b %h\n", r, v, s, m, w, nca, ncb, nfa, nfb, th, tf);
             if (n != 11) begin
                 if (n > 0) $fatal(1, "short stimulus line (%0d fields)", n);
                 break;
             end
-            rst_n = r; valid = v; sgn = s; maxf = m; narrow = w;
+            valid = v; sgn = s; maxf = m;
+            if (lines == 0) begin
+                rst_n = r; narrow = w;
+            end
+            #4 clk = 1'b1;
+            #1 if (lines > 0) $display("%0d %0d", e, e_new);
+            rst_n = r; narrow = w;
+            lines = lines + 1;
+            #5 clk = 1'b0;
+        end
+        if (lines > 0) begin
             #4 clk = 1'b1;
             #1 $display("%0d %0d", e, e_new);
-            #5 clk = 1'b0;
         end
         $display("END");
         $finish;

@@ -20,7 +20,7 @@ module rtl_tb_tdc_chain;
         .tdc_en, .ls, .lf, .ta_up
     );
 
-    // capture on tdc_en, read with one register at the next ref edge
+    // capture on tdc_en; tdc_calc reads the word at the next ref edge
     logic [4:0]  c_nca, c_ncb, c_nfa, c_nfb;
     logic [13:0] c_th;
     logic        c_sgn, c_maxf, c_valid = 1'b0;
@@ -28,19 +28,15 @@ module rtl_tb_tdc_chain;
         {c_nca, c_ncb, c_nfa, c_nfb, c_th, c_sgn, c_maxf} <= {nca, ncb, nfa, nfb, th, sgn, maxf};
         c_valid <= ~c_valid;
     end
-    logic [4:0]  r_nca, r_ncb, r_nfa, r_nfb;
-    logic [13:0] r_th;
-    logic        r_sgn, r_maxf, r_valid;
-    always @(posedge ref_i)
-        {r_nca, r_ncb, r_nfa, r_nfb, r_th, r_sgn, r_maxf, r_valid} <=
-            {c_nca, c_ncb, c_nfa, c_nfb, c_th, c_sgn, c_maxf, c_valid};
+    logic r_maxf;
+    always @(posedge ref_i) r_maxf <= c_maxf;
 
     logic signed [10:0] e;
     logic e_sgn, e_new;
     localparam int TFR = int'(14.0 * TF / (TS - TF) * 256.0);
     tdc_calc u_calc (
-        .clk(ref_i), .rst_n, .nca(r_nca), .ncb(r_ncb), .nfa(r_nfa), .nfb(r_nfb), .th(r_th), .sgn(r_sgn),
-        .maxf(r_maxf), .valid(r_valid), .tf_over_r(16'(TFR)), .narrow(NARROW[0]), .e, .e_sgn, .e_new
+        .clk(ref_i), .rst_n, .nca(c_nca), .ncb(c_ncb), .nfa(c_nfa), .nfb(c_nfb), .th(c_th), .sgn(c_sgn),
+        .maxf(c_maxf), .valid(c_valid), .tf_over_r(16'(TFR)), .narrow(NARROW[0]), .e, .e_sgn, .e_new
     );
 
     real dts[$];
