@@ -5,7 +5,7 @@ CONFIG  := signoff/mill-vernier.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: loop loop-full tdc-sweep test pytest signoff pending rtl clean
+.PHONY: loop loop-full tdc-sweep test pytest signoff pending rtl bringup logic clean
 
 # ---- main job: the loop at the typical corner --------------------------------
 loop:
@@ -40,6 +40,18 @@ test:
 
 rtl:
 	$(MAKE) -C rtl lint synth
+
+# ---- logic bench and bring-up code ---------------------------------------------
+BRINGUP_CFLAGS := -std=c99 -Wall -Wextra -Werror -O2 -fPIC
+
+bringup: build/c/libbringup.so
+
+build/c/libbringup.so: c/bringup.c c/bringup.h
+	mkdir -p build/c
+	gcc $(BRINGUP_CFLAGS) -shared -o $@ c/bringup.c
+
+logic: bringup
+	PYTHONPATH=. $(PYTHON) benches/logic.py
 
 clean:
 	rm -rf build

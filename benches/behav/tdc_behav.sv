@@ -10,9 +10,15 @@ module tdc_behav #(
     parameter real TEN     = 390.0,   // edgedet to tdc_en
     parameter real THOLD   = 900.0,   // tdc_en to the word's clear after the reset
     parameter int  RUN_ON  = 9,       // flagged stage-edges from the catch-up to the freeze
-    parameter int  VERBOSE = 0
+    parameter int  VERBOSE = 0,
+    parameter real TC_OPT  = 29.4,    // trim code of gain 2
+    parameter real TC_GAIN = 0.01,    // gain a trim code
+    parameter real TAU     = 75.0,    // replica's input, ps
+    parameter real REP_OFS = 3.0      // replica arbiter offset, ps
 ) (
     input  logic       ref_i, div_i, rst_n, cal, ta_en,
+    input  logic [5:0] tc,
+    input  logic       chop, rep_en,
     output logic [4:0] nca, ncb, nfa, nfb,
     output logic [13:0] th,
     output logic       sgn, maxf, tdc_en,
@@ -26,7 +32,11 @@ module tdc_behav #(
     localparam int CATCH_LAG   = 3;    // the level's first flag comes three edges after the catch-up
     localparam real R = TS - TF;
 
-    assign ta_up = 1'b0;
+    // Unconnected trim ports leave the gain at exactly 2 and the replica silent.
+    function automatic real ta_gain(input logic [5:0] code);
+        if (^code === 1'bx) return 2.0;
+        return 2.0 + (real'(code) - TC_OPT) * TC_GAIN;
+    endfunction
 
     function automatic logic [4:0] gray(input int n);
         logic [4:0] b;
@@ -84,7 +94,7 @@ module tdc_behav #(
     task automatic convert;
         word_sgn = have_r && (!have_d || td >= tr);
         t_in = (have_r && have_d) ? ((td >= tr) ? td - tr : tr - td) : 1.0e9;
-        if (ta_en) t_in = 2.0 * t_in;
+        if (ta_en) t_in = ta_gain(tc) * t_in;
 
         // window sampled at lag: the slow ring's position in stages
         pos = t_in / TS;
@@ -139,6 +149,20 @@ module tdc_behav #(
         tdc_en = 1'b0;
         {nca, ncb[1:0], nfa, nfb, th, maxf} = {5'd0, 2'd0, 5'd0, 5'd0, 14'd0, 1'b0};
         busy = 0;
+    end
+
+    // ---- replica race ------------------------------------------------------------
+    // chop swaps the race's inputs, so the arbiter's offset enters each chop state with
+    // the opposite sign. The answer is latched about 1 ns after ref.
+    logic race;
+    initial ta_up = 1'b0;
+    always @(posedge ref_i) begin
+        if (rep_en === 1'b1)
+            race = (chop === 1'b1) ? (ta_gain(tc) * TAU - 2.0 * TAU + REP_OFS > 0.0)
+                                   : (2.0 * TAU - ta_gain(tc) * TAU + REP_OFS > 0.0);
+        else
+            race = 1'b0;
+        ta_up <= #(1000.0) race;
     end
 
     // ---- lap counts: the Gray counts, free-running in cal -------------------------
