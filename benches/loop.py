@@ -140,7 +140,7 @@ def gain_words(kp, ki, r_s, k_dco, n=N_DIV, f_ref=F_REF):
     for name, g in (("ALPHA", kp * scale), ("BETA", ki * scale)):
         if g <= 0:
             raise ValueError(f"{name} = {g}")
-        s = max(0, min(int(np.floor(np.log2(255.0 / g))), 20))
+        s = max(0, min(int(np.floor(np.log2(255.0 / g))), 16))     # dlf reads a shift above 16 as 16
         m = int(round(g * 2 ** s))
         if not 1 <= m <= 255:
             raise ValueError(f"{name} = {g} does not fit an 8-bit mantissa and shift")
@@ -429,6 +429,11 @@ def main(argv=None):
             ok["settle"] = res["locked"]
             show({"settle_locked": (res["locked"], "{:d}")})
             show({f"pe_cycle_{k:02d}": (e * 1e12, "{:.3f}") for k, e in enumerate(res["pe"])})
+            from model import figures as model_figures
+            p, _ = presets(m["r_s"], m["tf_over_r"], m["band"], m["fine"], m["k_dco"])
+            show({"step_error_pct": (model_figures.step_error_pct(res["pe"], m["r_s"], m["k_dco"], p,
+                                                                  step_cycle=loop_settle.STEP_CYCLE),
+                                     "{:.3f}")})
             if "offsets" in jobs:
                 static = static_error(res["mean_static"], jobs["offsets"].result())
                 show({"static_phase_error_ps": (static * 1e12, "{:.3f}")})

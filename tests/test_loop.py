@@ -262,6 +262,13 @@ def test_gain_words():
     assert 128 <= g["ALPHA_M"] <= 255 and 128 <= g["BETA_M"] <= 255
 
 
+def test_gain_words_shift_stays_within_what_dlf_reads():
+    # fast corner: R = 6.55 ps, K = 1336.9 kHz/LSB gives beta = 0.00125, whose best shift (17) dlf reads as 16
+    g = loop.gain_words(0.118, 0.0016, 6.55e-12, 1336.9e3)
+    assert g["BETA_S"] <= 16 and g["ALPHA_S"] <= 16
+    assert g["BETA_M"] / 2 ** g["BETA_S"] == pytest.approx(g["beta"], rel=0.01)
+
+
 def test_reference_pwl_edges_and_step():
     shift = -1.234e-9
     edges = loop.ref_edges(shift, 40, 20)

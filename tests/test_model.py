@@ -1,0 +1,283 @@
+# ============================================================================
+# test_model.py  known answers of the phase-domain model
+# ============================================================================
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+
+import model_make  # noqa: E402
+from millv import wave  # noqa: E402
+from model import dco_noise, figures, isf, loop, noise, plant, steps  # noqa: E402
+
+FS = 100e6
+F0 = 3.2e9
+TYP = {"r_s": 9.301e-12, "tf_over_r": 68.61, "band": 26, "fine": 145.474, "k_dco": 652.6e3,
+       "band_step": 0.01331}
+
+
+def first_order(kp):
+    """G = b / (1 - a z^-1) of the loop Kp / (1 - z^-1) with no delay."""
+    return 1 / (1 + kp), kp / (1 + kp)
+
+
+# ---- loop --------------------------------------------------------------------
+def test_bandwidth_first_order_by_hand():
+    kp = 0.2
+    a, b = first_order(kp)
+    # |G|^2 = b^2 / (1 - 2 a cos w + a^2) = 1/2
+    w = np.arccos((1 + a * a - 2 * b * b) / (2 * a))
+    assert loop.bandwidth(kp, 0.0, d=0) == pytest.approx(w / (2 * np.pi) * FS, rel=1e-4)
+    assert loop.peaking_db(kp, 0.0, d=0) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_bandwidth_nominal_and_gain_spread():
+    assert loop.bandwidth() / 1e6 == pytest.approx(3.93, abs=0.02)
+    assert loop.peaking_db() == pytest.approx(0.88, abs=0.02)
+    for g in (0.875, 1.125):
+        assert 3e6 <= loop.bandwidth(loop.KP * g, loop.KI * g) <= 5e6
+    # one more cycle of delay raises it: the delay must not be dropped
+    assert loop.bandwidth(d=5) / 1e6 == pytest.approx(4.48, abs=0.03)
+
+
+def test_unstable_loop_raises():
+    assert not loop.is_stable(0.5, 0.01)
+    with pytest.raises(ValueError):
+        loop.bandwidth(0.5, 0.01)
+
+
+def test_step_response_first_order():
+    kp, step = 0.25, 100e-12
+    pe = loop.step_response(kp, 0.0, d=1, n_cycles=20, step_cycle=5, step_s=step)
+    assert np.all(pe[:5] == 0)
+    n = np.arange(15)
+    assert np.allclose(pe[5:], -step * (1 - kp) ** n, rtol=1e-12, atol=1e-18)
+
+
+def test_step_response_delay():
+    pe = loop.step_response(n_cycles=40, step_cycle=20)
+    assert np.all(pe[20:24] == pytest.approx(-100e-12))
+    assert pe[24] > pe[23]
+
+
+def test_preset_gains_match_words():
+    s = loop.scale(TYP["r_s"], TYP["k_dco"])
+    kp, ki = loop.preset_gains({"ALPHA_M": 137, "ALPHA_S": 9, "BETA_M": 238, "BETA_S": 16},
+                               TYP["r_s"], TYP["k_dco"])
+    assert kp == pytest.approx(137 / 512 / s)
+    assert ki == pytest.approx(238 / 65536 / s)
+    assert kp == pytest.approx(0.118, rel=0.01)
+
+
+def test_step_error_pct_known():
+    model = loop.step_response()
+    measured = model + 7e-12
+    measured[30] += 12e-12
+    assert loop.step_error_pct(measured, model) == pytest.approx(12.0)
+    measured[31] -= 15e-12
+    assert loop.step_error_pct(measured, model) == pytest.approx(15.0)
+    assert loop.step_error_pct(model, measured - 7e-12) == pytest.approx(15.0)
+
+
+def test_step_error_pct_short_or_bad_fails():
+    model = loop.step_response()
+    with pytest.raises(ValueError):
+        loop.step_error_pct(model[:30], model)
+    bad = model.copy()
+    bad[25] = np.nan
+    with pytest.raises(ValueError):
+        loop.step_error_pct(bad, model)
+
+
+# ---- noise ---------------------------------------------------------------------
+def test_tdc_noise_through_g_closed_form():
+    kp, step = 0.2, 10e-12
+    a, b = first_order(kp)
+    f = np.logspace(0, np.log10(FS / 2), 200000)
+    ssb = noise.tdc_free(f, step, F0) * np.abs(loop.closed_loop(f, kp, 0.0, d=0)) ** 2
+    # Parseval: the output's variance is the input's times sum(h^2) = b^2 / (1 - a^2)
+    expected = step / np.sqrt(12) * np.sqrt(b * b / (1 - a * a))
+    assert noise.jitter_s(f, ssb, F0, band=(1.0, FS / 2)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_dco_noise_through_one_minus_g():
+    kp, a_dco = 0.1, 100.0
+    low, high = 1e3, FS / 2
+    out = noise.dco_free([low, high], a_dco) * np.abs(loop.error_transfer([low, high], kp, 0.0, d=0)) ** 2
+    # below the band the first-order loop flattens 1/f^2; at f_ref/2, |1 - G|^2 = 4 / (2 + Kp)^2
+    assert out[0] == pytest.approx(a_dco * (2 * np.pi / FS) ** 2 / kp ** 2, rel=1e-3)
+    assert out[1] == pytest.approx(a_dco / high ** 2 * 4 / (2 + kp) ** 2, rel=1e-9)
+
+
+def test_flat_noise_jitter():
+    f = np.linspace(1e4, 5e7, 1001)
+    c = 1e-12
+    assert noise.jitter_s(f, np.full_like(f, c), F0) == pytest.approx(
+        np.sqrt(2 * c * (5e7 - 1e4)) / (2 * np.pi * F0), rel=1e-9)
+
+
+def test_jitter_band_not_covered_fails():
+    f = np.linspace(1e5, 5e7, 100)
+    with pytest.raises(ValueError):
+        noise.jitter_s(f, np.ones_like(f), F0)
+
+
+def test_dither_shape_second_order():
+    f = np.array([1e5, 1e6, 2.5e7])
+    ratio = noise.dither_free(f, 1e6) / noise.fm_quant_free(f, 1e6)
+    assert np.allclose(ratio, (2 * np.sin(np.pi * f / FS)) ** 4)
+    # 40 dB a decade at low offsets
+    assert 10 * np.log10(ratio[1] / ratio[0]) == pytest.approx(40.0, abs=0.01)
+
+
+def test_dsm2_error_is_second_order():
+    rng = np.random.default_rng(5)
+    dsm = steps.Dither()
+    n = 1 << 16
+    y = 100 + rng.uniform(0, 1, n)
+    fine = np.array([dsm.update(v) for v in y])
+    # the fraction enters one cycle late
+    err = fine[1:] - np.floor(y[:-1] * 256) / 256
+    assert abs(np.mean(err)) < 1e-3
+    spec = np.abs(np.fft.rfft(err * np.hanning(len(err)))) ** 2
+    fr = np.fft.rfftfreq(len(err))
+    low = np.mean(spec[(fr > 0.005) & (fr < 0.01)])
+    mid = np.mean(spec[(fr > 0.05) & (fr < 0.1)])
+    shape = lambda a, b: np.mean((2 * np.sin(np.pi * fr[(fr > a) & (fr < b)])) ** 4)
+    assert 10 * np.log10(mid / low) == pytest.approx(10 * np.log10(shape(0.05, 0.1) / shape(0.005, 0.01)),
+                                                      abs=3.0)
+
+
+# ---- ISF -----------------------------------------------------------------------
+def test_isf_known_waveform():
+    w = wave.read_wrdata(CASES / "model_isf_wave.txt")
+    _, _, kicks = model_make.waveform()
+    x, h, period = isf.isf(w["time"], w["v(p1,n1)"], kicks, model_make.CHARGE, gap_max=0.2)
+    assert period == pytest.approx(1 / model_make.F, rel=1e-6)
+    assert len(x) == model_make.KICKS
+    assert np.allclose(h, model_make.h_true(x), rtol=0.01, atol=0.01 * model_make.H_PEAK)
+    # the kick that advances the phase most sits at the crossing
+    assert h[np.argmin(np.minimum(x, 1 - x))] > 0.9 * model_make.H_PEAK
+
+
+def test_isf_sign_of_charge():
+    w = wave.read_wrdata(CASES / "model_isf_wave.txt")
+    _, _, kicks = model_make.waveform()
+    _, h, _ = isf.isf(w["time"], w["v(p1,n1)"], kicks, -model_make.CHARGE, gap_max=0.2)
+    _, h2, _ = isf.isf(w["time"], w["v(p1,n1)"], kicks, model_make.CHARGE, gap_max=0.2)
+    assert np.allclose(h, -h2)
+
+
+def test_isf_bunched_kicks_fail():
+    w = wave.read_wrdata(CASES / "model_isf_wave.txt")
+    _, _, kicks = model_make.waveform()
+    assert isf.largest_gap([0.9, 0.1, 0.5]) == pytest.approx(0.4)
+    with pytest.raises(wave.WaveformError):
+        isf.isf(w["time"], w["v(p1,n1)"], kicks[:3], model_make.CHARGE)
+
+
+def test_isf_garbled_waveform_fails():
+    with pytest.raises(wave.WaveformError):
+        wave.read_wrdata(CASES / "model_isf_garbled.txt")
+
+
+def test_isf_missing_waveform_fails():
+    with pytest.raises(wave.WaveformError):
+        wave.read_wrdata(CASES / "model_isf_none.txt")
+
+
+def test_isf_stopped_oscillator_fails():
+    w = wave.read_wrdata(CASES / "model_isf_stopped.txt")
+    _, _, kicks = model_make.waveform()
+    with pytest.raises(wave.WaveformError):
+        isf.isf(w["time"], w["v(p1,n1)"], kicks, model_make.CHARGE)
+
+
+def test_dco_coefficient_constant_case():
+    x = np.linspace(0, 1, 8, endpoint=False)
+    h, s_i = 3e13, 1e-22
+    a = isf.dco_coefficient(x, np.full(8, h), x[:4], np.full(4, s_i))
+    assert a == pytest.approx(3 * h * h * s_i / (8 * np.pi ** 2))
+
+
+def test_noise_print_parse():
+    text = "frequency = 2e8\nonoise_spectrum = 1.1e-08\nvm(a,b) = 9.9e+02\n"
+    assert dco_noise.value_of(text, "onoise_spectrum") == pytest.approx(1.1e-8)
+    with pytest.raises(wave.WaveformError):
+        dco_noise.value_of(text + "onoise_spectrum = 2e-8\n", "onoise_spectrum")
+    with pytest.raises(wave.WaveformError):
+        dco_noise.value_of("Error: no such plot named noise1\n", "onoise_spectrum")
+
+
+# ---- plant ---------------------------------------------------------------------
+def test_plant_dco():
+    dco = plant.Dco.parametric()
+    assert dco.frequency(26, 145.474) == pytest.approx(3.2e9)
+    assert dco.k_fine(26) == pytest.approx(652.6e3)
+    assert dco.frequency(27, 145.474) / dco.frequency(26, 145.474) == pytest.approx(1.01331)
+    drift = dco.frequency(32, 128, 125) / dco.frequency(32, 128, -40) - 1
+    assert drift == pytest.approx(-0.0461 / (1 + 0.0461 * 67 / 165), rel=1e-9)
+    assert dco.code_for(3.2e9)[0] == 26
+
+
+def test_plant_tdc_codes():
+    tdc = plant.Tdc(r_s=10e-12)
+    assert tdc.code(25e-12) == (5, 0)       # third step of R, its middle in R/2
+    assert tdc.code(-25e-12) == (-5, 0)     # swapped inputs flip the sign
+    assert tdc.code(25e-12, narrow=True) == (5, 0)
+    assert tdc.code(26e-12, narrow=True) == (6, 0)
+    assert tdc.code(2e-9) == (plant.EMAX, 1)
+    assert tdc.code(-2e-9) == (-plant.EMAX, 1)
+
+
+def test_plant_rings_and_divider():
+    tdc = plant.Tdc(r_s=10e-12, tf_over_r=70.0)
+    rings = plant.Rings(tdc)
+    assert rings.laps(10e-9) == (int(10e-9 // (14 * 60e-12)), int(10e-9 // (14 * 50e-12)))
+    assert [plant.gray5(k) for k in range(4)] == [0, 1, 3, 2]
+    assert plant.n_of(1) == 28
+    with pytest.raises(ValueError):
+        plant.n_of(3)
+
+
+# ---- step form -------------------------------------------------------------------
+def test_cold_start_typ():
+    seq, locked = steps.cold_start(TYP)
+    assert seq.r_meas == pytest.approx(TYP["r_s"], rel=0.01)
+    assert seq.gain * loop.scale(TYP["r_s"], TYP["k_dco"]) == pytest.approx(1.0, abs=0.05)
+    assert seq.band_step_lsb == pytest.approx(65.0, abs=1.0)
+    assert list(seq.entered) == ["BIAS", "RING_CAL", "BAND_SEARCH", "GAIN_NORM", "ACQUIRE", "NARROW",
+                                 "LOCKED"]
+    assert steps.lock_time_us(TYP) < 15
+
+
+def test_quantise_caps_shift():
+    # beta at the fast corner: 0.0016 x 0.784 needs shift 17 for a mantissa of 128-255, but dlf
+    # reads shifts above 16 as 16, so the word must be 82 / 2^16 and never 164 / 2^17
+    assert steps.quantise(0.0016 * 0.784) == pytest.approx(82 / 65536)
+    assert steps.quantise(0.118 * 0.784) == pytest.approx(189 / 2048)
+    assert steps.quantise(0.999) == pytest.approx(1.0)
+
+
+def test_model_figures_typ():
+    fig = figures.model_figures(TYP, 100.0)
+    assert 3 <= fig["bw_mhz"] <= 5 and fig["peaking_db"] < 2
+    assert fig["kp"] == pytest.approx(loop.KP, rel=0.05) and fig["ki"] == pytest.approx(loop.KI, rel=0.05)
+    assert fig["lock_us"] == pytest.approx(steps.lock_time_us(TYP), abs=1e-9)
+    parts = np.sqrt(sum(fig[f"jitter_{k}_ps"] ** 2 for k in noise.SOURCES))
+    assert fig["jitter_ps"] == pytest.approx(parts, rel=1e-3)
+    with pytest.raises(ValueError):
+        figures.model_figures({"r_s": 1e-11}, 100.0)
+
+
+def test_mode_change_relocks():
+    seq, _ = steps.cold_start(TYP)
+    cycles = steps.mode_change(seq, 0)
+    assert seq.plant.nsel == 0
+    assert seq.plant.dco.frequency(seq.band_found, seq.fine_found) == pytest.approx(2.4e9, rel=0.002)
+    assert cycles * steps.T_CYCLE < 15e-6
