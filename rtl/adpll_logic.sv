@@ -86,7 +86,8 @@ module adpll_logic (
     logic [5:0]  search_band, search_band_drive;
     logic [7:0]  search_fine;
     logic        search_done, search_error, search_restart, gain_restart;
-    logic [15:0] r_step, cal_tf_over_r, band_step;
+    logic [15:0] r_step, cal_tf_over_r, band_step, band_ratio;
+    logic [7:0]  step_code;
     logic [10:0] wrap_codes;
     logic        ring_done, ring_error;
     logic [5:0]  gain_band;
@@ -179,9 +180,9 @@ module adpll_logic (
     );
 
     band_search u_search (
-        .clk, .rst_n, .start(search_start), .wrap_codes, .e, .e_new, .band(search_band),
-        .band_drive(search_band_drive),
-        .fine(search_fine), .restart(search_restart), .done(search_done), .error(search_error)
+        .clk, .rst_n, .start(search_start), .nsel(reg_nsel), .wrap_codes, .e, .e_new,
+        .band(search_band), .band_drive(search_band_drive), .fine(search_fine),
+        .restart(search_restart), .done(search_done), .error(search_error)
     );
 
     gain_norm u_gain (
@@ -189,15 +190,15 @@ module adpll_logic (
         .tf_over_r(cal_tf_over_r), .wrap_codes, .ring_done, .ring_error, .start_loop(gain_start),
         .band_found(search_band), .fine_found(search_fine), .e, .e_new, .band(gain_band),
         .fine(gain_fine), .restart(gain_restart), .alpha_m(gain_alpha_m), .alpha_s(gain_alpha_s),
-        .beta_m(gain_beta_m), .beta_s(gain_beta_s), .band_step, .lock_win(lock_win_cal),
-        .loss_win(loss_win_cal), .done(gain_done), .error(gain_error)
+        .beta_m(gain_beta_m), .beta_s(gain_beta_s), .band_step, .step_code, .band_ratio,
+        .lock_win(lock_win_cal), .loss_win(loss_win_cal), .done(gain_done), .error(gain_error)
     );
 
     band_track u_track (
         .clk, .rst_n, .init(acquire_start), .band_init(search_band),
         .enable(seq_state == S_LOCKED && reg_track), .y, .e, .e_sgn, .alpha_m(loop_alpha_m),
-        .alpha_s(loop_alpha_s), .sign_step(loop_sign_step), .band_step, .band(track_band),
-        .load(track_load), .preset(track_preset)
+        .alpha_s(loop_alpha_s), .sign_step(loop_sign_step), .band_step, .step_code, .band_ratio,
+        .band(track_band), .load(track_load), .preset(track_preset)
     );
 
     lock_detect u_lock (
@@ -282,5 +283,6 @@ module adpll_logic (
     assign band    = band_now;
     assign nsel    = preset_mode ? nsel_in : reg_nsel;
     assign restart = !preset_mode && (seq_restart || search_restart || gain_restart);
-    assign locked  = preset_mode ? lock_locked : seq_state == S_LOCKED;
+    // lock_detect's loss clears locked at once, a cycle before the state leaves LOCKED
+    assign locked  = preset_mode ? lock_locked : seq_state == S_LOCKED && !lock_loss;
 endmodule

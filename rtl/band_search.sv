@@ -6,6 +6,7 @@ module band_search (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               start,
+    input  logic [1:0]         nsel,
     input  logic [10:0]        wrap_codes,
     input  logic signed [10:0] e,
     input  logic               e_new,
@@ -30,7 +31,8 @@ module band_search (
     logic [3:0]         seg_max, cycles;
     logic signed [12:0] sum;
     logic [2:0]         bit_index;
-    logic [5:0]         band_acc;
+    logic [5:0]         low_band, high_band, low_next, high_next, first_band;
+    logic [5:0]         middle;
     logic [7:0]         fine_acc;
     logic [1:0]         tries, moves;
     logic [11:0]        mag_low;
@@ -55,6 +57,14 @@ module band_search (
     );
 
     assign low        = sum > 0;
+    assign low_next   = low ? band : low_band;
+    assign high_next  = low ? high_band : band - 6'd1;
+    assign middle     = 6'((7'(low_next) + 7'(high_next) + 7'd1) >> 1);
+
+    // First trial by N. A drift is only read right while the divider runs between 2/3 and 3/2 of
+    // ref, and the TDC's narrow range cuts that further, so at N = 24 (band 4 at typ) the search
+    // opens at band 16 rather than 32, 17% instead of 37% away.
+    assign first_band = (nsel == 2'd0) ? 6'd16 : 6'd32;
     assign band_drive = steer_up   ? ((band > 6'd59) ? 6'd63 : band + 6'd4) :
                         steer_down ? ((band < 6'd4) ? 6'd0 : band - 6'd4) : band;
     assign measured   = cycles != 4'd0 && !partial;
@@ -75,7 +85,8 @@ module band_search (
             error       <= 1'b0;
             meter_start <= 1'b0;
             bit_index   <= '0;
-            band_acc    <= '0;
+            low_band    <= '0;
+            high_band   <= 6'd63;
             fine_acc    <= '0;
             tries       <= '0;
             moves       <= '0;
@@ -90,9 +101,9 @@ module band_search (
                 after       <= COARSE;
                 done        <= 1'b0;
                 error       <= 1'b0;
-                band_acc    <= '0;
-                bit_index   <= 3'd5;
-                band        <= 6'd32;
+                low_band    <= '0;
+                high_band   <= 6'd63;
+                band        <= first_band;
                 fine        <= 8'd128;
                 tries       <= '0;
                 moves       <= '0;
@@ -117,20 +128,18 @@ module band_search (
                             end
                         end
 
-                    // 6-bit search at fine 128
+                    // bisection at fine 128: the highest band that runs slow
                     COARSE: begin
-                        if (low) band_acc <= band;
-                        if (bit_index == 3'd0) begin
-                            band        <= low ? band : band_acc;
-                            after       <= NEAR_LOW;
-                            state       <= WAIT;
-                            meter_start <= 1'b1;
+                        low_band    <= low_next;
+                        high_band   <= high_next;
+                        state       <= WAIT;
+                        meter_start <= 1'b1;
+                        if (low_next == high_next) begin
+                            band  <= low_next;
+                            after <= NEAR_LOW;
                         end else begin
-                            band        <= (low ? band : band_acc) | (6'd1 << (bit_index - 3'd1));
-                            bit_index   <= bit_index - 3'd1;
-                            after       <= COARSE;
-                            state       <= WAIT;
-                            meter_start <= 1'b1;
+                            band  <= middle;
+                            after <= COARSE;
                         end
                     end
 

@@ -20,6 +20,8 @@ module band_track #(
     input  logic [4:0]         alpha_s,
     input  logic [7:0]         sign_step,
     input  logic [15:0]        band_step,    // fine LSB, Q8.8
+    input  logic [7:0]         step_code,    // fine code band_step was measured at
+    input  logic [15:0]        band_ratio,   // relative band step, Q0.16
     output logic [5:0]         band,
     output logic               load,
     output logic [15:0]        preset
@@ -41,6 +43,11 @@ module band_track #(
     logic [7:0]         alpha_m_q, sign_step_q;
     logic [4:0]         alpha_s_q;
     logic signed [23:0] prop_qq, sign_qq;
+    logic signed [12:0] from_code;          // 1/16 LSB
+    logic [11:0]        ratio;
+    logic signed [25:0] slope_product;
+    logic [11:0]        shrink;
+    logic signed [23:0] along_q8, shrink_q8, step_down_q8, step_up_q8;
 
     // y, e and the sign are taken as a set one edge late, off the filter's long path, and the
     // proportional term is formed a further edge late with y delayed to match
@@ -56,6 +63,24 @@ module band_track #(
         sign_qq     <= sign_q8;
     end
 
+    // ---- step at the code it is taken from ---------------------------------
+    // A band step in fine LSB scales with the frequency at the code, so it grows by the
+    // relative band step for every LSB away from the code it was measured at. Going up, the
+    // new band's LSB are larger by the same ratio. Both terms are formed from the last cycle's y
+    // at 1/16 LSB.
+    assign ratio          = (band_ratio > 16'd4095) ? 12'd4095 : band_ratio[11:0];
+    assign from_code      = $signed({1'b0, y_qq[15:4]}) - $signed({1'b0, step_code, 4'd0});
+    assign slope_product  = from_code * $signed({1'b0, ratio});
+    assign shrink         = 12'((24'(step[15:4]) * 24'(ratio)) >> 12);
+
+    always_ff @(posedge clk) begin
+        along_q8  <= 24'(slope_product >>> 12);
+        shrink_q8 <= $signed({12'd0, shrink});
+    end
+
+    assign step_down_q8 = $signed({8'd0, step}) + along_q8;
+    assign step_up_q8   = step_down_q8 - shrink_q8;
+
     always_comb begin
         shift    = (alpha_s_q > 5'd16) ? 5'd16 : alpha_s_q;
         prop_q8  = (24'(e_q) * $signed({16'd0, alpha_m_q})) <<< 8;
@@ -64,8 +89,7 @@ module band_track #(
         integ_q8 = $signed({8'd0, y_qq}) - prop_qq - sign_qq;
         up       = y_qq > Y_HIGH && band != 6'd63;
         down     = y_qq < Y_LOW && band != 6'd0;
-        moved    = up ? integ_q8 - $signed({8'd0, step})
-                    : integ_q8 + $signed({8'd0, step});
+        moved    = up ? integ_q8 - step_up_q8 : integ_q8 + step_down_q8;
 
         // integrator against the preset one settling time after the step, less the drift over
         // the next settling time: what the step missed by

@@ -6,7 +6,8 @@ module drift_meter #(
     parameter int HOLD   = 2,   // restart cycles
     parameter int SKIP   = 3,   // restart release to the first sample that can see it
     parameter int STEER  = 24,  // longest steering
-    parameter int SETTLE = 4    // steering off to the first sample without it
+    parameter int SETTLE = 4,   // steering off to the first sample without it
+    parameter bit HINT   = 1'b1 // steer at once where the last measurement needed it
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -109,7 +110,7 @@ module drift_meter #(
                 SKIPPING: begin
                     timer <= timer - 5'd1;
                     if (timer == 5'd1) begin
-                        if (steer && (hint_up || hint_down)) begin
+                        if (HINT && steer && (hint_up || hint_down)) begin
                             state      <= STEERING;
                             timer      <= 5'(STEER);
                             steer_up   <= hint_up;

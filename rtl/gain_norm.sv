@@ -31,6 +31,8 @@ module gain_norm (
     output logic [7:0]         beta_m,
     output logic [4:0]         beta_s,
     output logic [15:0]        band_step,    // fine LSB, Q8.8
+    output logic [7:0]         step_code,    // fine code the step was measured at
+    output logic [15:0]        band_ratio,   // f(b + 1) / f(b) - 1, Q0.16
     output logic [5:0]         lock_win,
     output logic [5:0]         loss_win,
     output logic               done,
@@ -58,18 +60,20 @@ module gain_norm (
     logic               meter_start, meter_done, meter_seen;
     logic signed [12:0] sum;
     logic [3:0]         cycles;
-    logic               late;             // divider released at the falling edge
-    logic signed [10:0] first_sample;
-    logic               steer_up, steer_down;
+    logic               steer_up, steer_down, steering;
     logic [5:0]         band_code;
     /* verilator lint_off UNUSEDSIGNAL */
     logic               meter_partial;    // segments under four cycles are refused anyway
+    logic signed [10:0] first_sample;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    drift_meter u_meter (
-        .clk, .rst_n, .start(meter_start), .late, .steer(1'b1), .seg_max(SEGMENT), .min_cycles(SHORT),
-        .wrap_codes, .e, .e_new, .restart, .steer_up, .steer_down, .done(meter_done), .sum, .cycles,
-        .partial(meter_partial), .first(first_sample), .seen(meter_seen)
+    // The /4 phase moves every release by up to four DCO periods, so a measurement does not
+    // steer at once because the last one did.
+    drift_meter #(.HINT(1'b0)) u_meter (
+        .clk, .rst_n, .start(meter_start), .late(1'b0), .steer(1'b1), .seg_max(SEGMENT),
+        .min_cycles(SHORT), .wrap_codes, .e, .e_new, .restart, .steer_up, .steer_down,
+        .done(meter_done), .sum, .cycles, .partial(meter_partial), .first(first_sample),
+        .seen(meter_seen)
     );
 
     // drift in R/2 codes a cycle, Q.8: sum 2^15 / cycles / 2^7
@@ -132,17 +136,16 @@ module gain_norm (
     // ---- sequence ----------------------------------------------------------
     typedef enum logic [4:0] {
         IDLE, RING_SLOW, RING_FAST, RING_RATIO, RING_STEP, RING_WRAP, RING_LOCK, RING_LOSS,
-        LOOP_PROBE, LOOP_POINT, LOOP_SET, LOOP_WAIT, LOOP_TAKE, LOOP_NEXT, LOOP_CHECK, LOOP_BAND,
+        LOOP_POINT, LOOP_SET, LOOP_WAIT, LOOP_TAKE, LOOP_NEXT, LOOP_CHECK, LOOP_BAND,
         LOOP_PERIOD_A, LOOP_PERIOD_B, LOOP_PERIOD_C, LOOP_SCALE, LOOP_CURVE, LOOP_SLOPE_A,
-        LOOP_SLOPE_MID, LOOP_SLOPE_B, LOOP_SLOPE, LOOP_ALPHA, LOOP_BETA, LOOP_WORDS, FAIL_RING,
-        FAIL_LOOP
+        LOOP_SLOPE_MID, LOOP_SLOPE_B, LOOP_SLOPE, LOOP_ALPHA, LOOP_BETA, LOOP_RATIO, LOOP_WORDS,
+        FAIL_RING, FAIL_LOOP
     } state_t;
     state_t state;
 
     logic [23:0]        t_slow, t_fast;
     logic [23:0]        r_calc;
-    logic               above, dir_above;
-    logic signed [11:0] half_period;
+    logic               dir_above;
     logic [5:0]         below_band, above_band, band_a;
     logic [7:0]         below_fine, above_fine, fine_a;
     logic [1:0]         point, slot, tries;
@@ -160,7 +163,7 @@ module gain_norm (
     logic [39:0]        mul_p;
     /* verilator lint_on UNUSEDSIGNAL */
     logic               negative;      // sign of the drift whose period is being formed
-    logic [23:0]        period;
+    logic [23:0]        period, period_gap;
 
     function automatic logic [23:0] sat24(input logic [31:0] q);
         return (q > 32'hFFFFFF) ? 24'hFFFFFF : q[23:0];
@@ -170,9 +173,11 @@ module gain_norm (
                       .product(mul_p));
 
     assign r_calc     = mul_p[39:16];                       // (T_s - T_f) / 14 as 4681 / 2^16
-    assign half_period = $signed({2'b00, wrap_codes[10:1]});
 
-    // point A, about 96 LSB below or above the lock point; B and C need it inside the table
+    // A rising-edge release leaves div at or ahead of ref at every N, so the points are put below
+    // the lock point, where the phase drifts up across the TDC's range. Steering speeds that
+    // drift instead of following a saturated sample, whose sign is only the order of the edges
+    // within one period. Only at the top band are they put above.
     assign below_band = (fine_found >= 8'd96 || band_found == 6'd0) ? band_found
                                                                      : band_found - 6'd1;
     assign below_fine = (fine_found >= 8'd96) ? fine_found - 8'd96 :
@@ -181,15 +186,18 @@ module gain_norm (
                                                                        : band_found + 6'd1;
     assign above_fine = (fine_found <= 8'd159) ? fine_found + 8'd96 :
                         (band_found == 6'd63 || fine_found > 8'd223) ? 8'd255 : fine_found + 8'd32;
-    assign dir_above  = above ? above_band != 6'd0 : below_band == 6'd63;
+    assign dir_above  = below_band == 6'd63;
     assign band_a     = dir_above ? above_band : below_band;
     assign fine_a     = dir_above ? above_fine : below_fine;
     assign gain_drift = dir_above ? drift_b - drift_a : drift_a - drift_b;
     assign step_drift = dir_above ? drift_c - drift_a : drift_a - drift_c;
     assign period     = negative ? 24'd20000 - 24'(mul_p >> 16) : 24'd20000 + 24'(mul_p >> 16);
+    assign period_gap = (period_a > period_c) ? period_a - period_c : period_c - period_a;
     assign word       = mantissa_shift(div_quot);
-    assign band       = steer_up   ? ((band_code > 6'd59) ? 6'd63 : band_code + 6'd4) :
-                        steer_down ? ((band_code < 6'd4) ? 6'd0 : band_code - 6'd4) : band_code;
+    assign steering   = steer_up || steer_down;
+    assign band       = !steering ? band_code :
+                        dir_above ? ((band_code > 6'd59) ? 6'd63 : band_code + 6'd4) :
+                                    ((band_code < 6'd4) ? 6'd0 : band_code - 6'd4);
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -206,6 +214,8 @@ module gain_norm (
             beta_m      <= '0;
             beta_s      <= '0;
             band_step   <= '0;
+            step_code   <= 8'd128;
+            band_ratio  <= '0;
             lock_win    <= 6'd4;
             loss_win    <= 6'd20;
             done        <= 1'b0;
@@ -234,8 +244,6 @@ module gain_norm (
             period_c <= '0;
             negative    <= 1'b0;
             step_raw    <= '0;
-            late        <= 1'b0;
-            above       <= 1'b0;
         end else begin
             div_start   <= 1'b0;
             mul_start   <= 1'b0;
@@ -257,11 +265,9 @@ module gain_norm (
                 point       <= '0;
                 slot        <= '0;
                 tries       <= '0;
-                late        <= 1'b0;
                 band_code   <= band_found;
                 fine        <= fine_found;
-                meter_start <= 1'b1;
-                state       <= LOOP_PROBE;
+                state       <= LOOP_POINT;
             end else begin
                 case (state)
                     // ---- T_s, T_f, T_f / R, R, half period, lock windows ---
@@ -325,33 +331,6 @@ module gain_norm (
                             loss_win  <= (div_quot > 32'd63) ? 6'd63 : div_quot[5:0];
                             ring_done <= 1'b1;
                             state     <= IDLE;
-                        end
-
-                    // ---- release phase -------------------------------------
-                    // At the lock point the phase stays where the restart leaves it. The release
-                    // edge is chosen to leave it within a quarter period of ref, and the points
-                    // are put on the side that makes it drift across the TDC's range.
-                    LOOP_PROBE:
-                        if (meter_done) begin
-                            if (cycles == 4'd0) begin
-                                if (late) begin
-                                    state <= FAIL_LOOP;
-                                end else begin
-                                    late        <= 1'b1;
-                                    meter_start <= 1'b1;
-                                end
-                            end else begin
-                                if (late) begin
-                                    above <= first_sample > 0;
-                                end else if (12'(first_sample) > half_period ||
-                                             12'(first_sample) < -half_period) begin
-                                    late  <= 1'b1;
-                                    above <= first_sample < 0;
-                                end else begin
-                                    above <= first_sample > 0;
-                                end
-                                state <= LOOP_POINT;
-                            end
                         end
 
                     // ---- drift at A, B and C -------------------------------
@@ -479,6 +458,7 @@ module gain_norm (
                     LOOP_CURVE:
                         if (div_done) begin
                             band_step <= (div_quot > 32'hFFFF) ? 16'hFFFF : div_quot[15:0];
+                            step_code <= fine_a;
                             mul_a     <= 24'(gain_drift);
                             mul_b     <= 16'd20000;
                             mul_start <= 1'b1;
@@ -529,7 +509,17 @@ module gain_norm (
                     LOOP_BETA:
                         if (div_done) begin
                             {beta_ok, beta_s, beta_m} <= word;
-                            state <= LOOP_WORDS;
+                            div_num   <= 32'(period_gap) << 16;
+                            div_den   <= period_c;
+                            div_start <= 1'b1;
+                            state     <= LOOP_RATIO;
+                        end
+
+                    // relative band step from the periods of A and C, for the tracking
+                    LOOP_RATIO:
+                        if (div_done) begin
+                            band_ratio <= (div_quot > 32'hFFFF) ? 16'hFFFF : div_quot[15:0];
+                            state      <= LOOP_WORDS;
                         end
 
                     LOOP_WORDS:

@@ -231,7 +231,9 @@ module sequencer (
                             end
                         end
 
-                    NARROW:
+                    // ta_en follows NARROW_EN from here on
+                    NARROW: begin
+                        narrow <= narrow_en;
                         if (lock_locked) begin
                             enter(LOCKED);
                             tries <= '0;
@@ -247,8 +249,10 @@ module sequencer (
                                 restart      <= 1'b1;
                             end
                         end
+                    end
 
-                    LOCKED:
+                    LOCKED: begin
+                        narrow <= narrow_en;
                         if (lock_loss) begin
                             loss_event <= 1'b1;
                             if (relock) begin
@@ -260,6 +264,9 @@ module sequencer (
                                 enter(LOST);
                             end
                         end
+                    end
+
+                    LOST: narrow <= narrow_en;
 
                     default: ;
                 endcase

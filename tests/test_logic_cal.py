@@ -428,6 +428,7 @@ def test_sequencer_stays_idle_in_manual(tmp_path):
 # ---------------------------------------------------------------- cold start
 
 LOCK_SOURCES = [ROOT / "benches" / "behav" / "tdc_behav.sv", *LOGIC]
+LOCK_K_REL   = 2.0e-4            # K_fine / f of model/plant.py's DCO at typ, per LSB
 
 
 def cold_start(tmp, n_div, band, extra=()):
@@ -465,10 +466,10 @@ def test_cold_start_locks(tmp_path, n_div, band):
 def test_stopped_divider_loses_lock_and_relock_fails_flagged(tmp_path):
     """The divider stops 50 cycles after lock: four cycles of max after the loop delay raise
     LOSS and send the sequencer back to the band search, which cannot succeed without div
-    edges and ends in ERROR 2."""
+    edges and ends in ERROR 2. LOCKED falls with LOSS, a cycle before the state leaves LOCKED."""
     status, final, _ = cold_start(tmp_path, 32, 40, ["+stop=50"])
     locked = [c for c, s in status if s == 7][0]
-    after = [(c, s) for c, s in status if c > locked]
+    after = [(c, s) for c, s in status if c > locked and s != 7]
     assert after[0][1] == 3 and locked + 50 < after[0][0] <= locked + 50 + 10
     assert final[0] & 15 == 9 and final[0] >> 8 & 7 == 2
     assert final[0] >> 5 & 1 == 1 and final[0] >> 4 & 1 == 0
@@ -500,9 +501,12 @@ def step_hits(phase_rows):
 
 
 def ramp_phase_rows(tmp, ramp):
-    f0 = (32e8 - 128 * 640e3) / 1.013 ** 40
+    """Phase rows of a ramp with a fine LSB in proportion to f, as in model/plant.py's DCO, on
+    which a band step in LSB depends on the code it is taken from."""
+    f0 = 32e8 / (1.013 ** 40 * (1 + LOCK_K_REL * 128))
     out = run(tmp, "rtl_tb_logic_lock", LOCK_SOURCES,
-              [f"+f0={f0!r}", "+ctrl=121", f"+ramp={ramp!r}", "+ramp_cycles=24000"])
+              [f"+f0={f0!r}", f"+k_rel={LOCK_K_REL!r}", "+ctrl=121", f"+ramp={ramp!r}",
+               "+ramp_cycles=24000"])
     return [(int(ln.split()[1]), float(ln.split()[2]), int(ln.split()[3]))
             for ln in out if ln.startswith("P ")]
 
@@ -512,10 +516,29 @@ def test_band_steps_on_cooling_stay_inside_the_lock_window(tmp_path):
     assert len(hits) == 3 and max(hits) <= 20.0, hits
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "the first band step on heating uses the step measured between bands 39 and 40; the step "
-    "from 40 to 41 of a DCO with 1.3% bands is 1.2 LSB larger and the phase moves 25 ps; later "
-    "steps are corrected from the settled integrator (19 and 14 ps)"))
 def test_band_steps_on_heating_stay_inside_the_lock_window(tmp_path):
     hits = step_hits(ramp_phase_rows(tmp_path, -0.0461))
+    assert len(hits) == 3 and max(hits) <= 20.0, hits
+
+
+# The same ramps on the bench's first DCO law, a fixed 640 kHz LSB in every band. The DCO's K_fine/f
+# spreads 1.07-4.92e-4 across bands, so neither law is the DCO's; both stay in.
+def fixed_lsb_phase_rows(tmp, ramp):
+    f0 = (32e8 - 128 * 640e3) / 1.013 ** 40
+    out = run(tmp, "rtl_tb_logic_lock", LOCK_SOURCES,
+              [f"+f0={f0!r}", "+ctrl=121", f"+ramp={ramp!r}", "+ramp_cycles=24000"])
+    return [(int(ln.split()[1]), float(ln.split()[2]), int(ln.split()[3]))
+            for ln in out if ln.startswith("P ")]
+
+
+def test_band_steps_on_cooling_fixed_lsb(tmp_path):
+    hits = step_hits(fixed_lsb_phase_rows(tmp_path, 0.0461))
+    assert len(hits) == 3 and max(hits) <= 20.0, hits
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "with a fixed LSB in Hz the band step's correction for the code it is taken from, made for an "
+    "LSB in proportion to f, moves the first heating step by 27.4 ps"))
+def test_band_steps_on_heating_fixed_lsb(tmp_path):
+    hits = step_hits(fixed_lsb_phase_rows(tmp_path, -0.0461))
     assert len(hits) == 3 and max(hits) <= 20.0, hits

@@ -22,8 +22,8 @@ module rtl_tb_band_search;
     logic held = 1'b0, late_release = 1'b0;
     logic signed [10:0] e_1, e_2;
 
-    band_search dut (.clk, .rst_n, .start, .wrap_codes(11'(wrap)), .e, .e_new, .band, .band_drive,
-                     .fine, .restart, .done, .error);
+    band_search dut (.clk, .rst_n, .start, .nsel(2'd2), .wrap_codes(11'(wrap)), .e, .e_new, .band,
+                     .band_drive, .fine, .restart, .done, .error);
 
     function automatic logic signed [10:0] tdc(input real t);
         real c;

@@ -25,7 +25,8 @@ module rtl_tb_band_track;
     dsm2 u_dsm (.clk, .rst_n, .y, .fine);
     band_track dut (
         .clk, .rst_n, .init, .band_init(6'd30), .enable, .y, .e, .e_sgn(e >= 0),
-        .alpha_m(8'd128), .alpha_s(5'd10), .sign_step(8'd0), .band_step(step_q8), .band,
+        .alpha_m(8'd128), .alpha_s(5'd10), .sign_step(8'd0), .band_step(step_q8),
+        .step_code(8'd128), .band_ratio(16'd0), .band,
         .load, .preset(track_preset)
     );
 

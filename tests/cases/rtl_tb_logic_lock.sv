@@ -2,7 +2,8 @@
 // rtl_tb_logic_lock.sv  adpll_logic cold start around tdc_behav and a DCO
 // ============================================================================
 `timescale 1ps / 1fs
-// DCO: f = (+f0 (1.013)^band + fine 640 kHz)(1 + drift), divided by N (nsel). The divider holds
+// DCO: f = (+f0 (1.013)^band + fine 640 kHz)(1 + drift), divided by N (nsel), or with +k_rel=k
+// f = +f0 (1.013)^band (1 + fine k)(1 + drift), a fine LSB in proportion to f. The divider holds
 // div low while restart is high and gives its first edge 20 DCO periods plus 300 ps after the
 // release. A code change rescales the rest of the current period. CTRL is written with +ctrl after
 // reset, and with +ctrl2 50 cycles after lock. +stop=k stops the divider k cycles after lock.
@@ -24,7 +25,7 @@ module rtl_tb_logic_lock;
     logic signed [10:0] e;
     logic [15:0] y, laps_s, laps_f;
     logic [9:0] lap_periods;
-    real f0, f_dco, t_next, t_ref, ramp = 0.0, drift = 0.0;
+    real f0, f_dco, t_next, t_ref, ramp = 0.0, drift = 0.0, k_rel = 0.0;
     integer ctrl, ctrl2 = -1, stop = 0, cycle = 0, limit = 4000, locked_at = -1, n_div;
     integer ramp_cycles = 0, last_lock = -1;
 
@@ -46,6 +47,8 @@ module rtl_tb_logic_lock;
 
     // ---- DCO and divider ------------------------------------------------------------
     function automatic real freq();
+        if (k_rel > 0.0)
+            return f0 * (1.013 ** real'(band)) * (1.0 + k_rel * real'(fine)) * (1.0 + drift);
         return (f0 * (1.013 ** real'(band)) + 640.0e3 * real'(fine)) * (1.0 + drift);
     endfunction
 
@@ -89,6 +92,7 @@ module rtl_tb_logic_lock;
         if (!$value$plusargs("stop=%d", stop)) stop = 0;
         if (!$value$plusargs("ctrl2=%d", ctrl2)) ctrl2 = -1;
         if (!$value$plusargs("ramp=%f", ramp)) ramp = 0.0;
+        if (!$value$plusargs("k_rel=%f", k_rel)) k_rel = 0.0;
         if (!$value$plusargs("ramp_cycles=%d", ramp_cycles)) ramp_cycles = 0;
         limit = 4000 + ramp_cycles;
         repeat (3) @(negedge ref_clk);
