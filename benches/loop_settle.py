@@ -56,8 +56,8 @@ def body(ctx, edges, tdc, vvp, t_stop, name, hold_reset=False):
     else:
         lines.append("XMl_tdc ib_tdc ib_tdc 0 0 sg13_lv_nmos w=10u l=1u")
     lines += ["* ---- divider output stage, as cmos_div678's ----",
-              "Xdiv_b1 div_b div_d vdd 0 sg13g2_buf_1",
-              "Xdiv_b4 div div_b vdd 0 sg13g2_buf_4",
+              "Xdiv_b2 div_b div_d vdd 0 sg13g2_buf_2",
+              "Xdiv_b8 div div_b vdd 0 sg13g2_buf_8",
               "Ccw_div div 0 15f"]
     din = loop.din_map(tdc=(tdc == "transistor"))
     din[DIN_DIV] = "div"

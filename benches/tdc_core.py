@@ -145,6 +145,10 @@ def nodesets(vdd, prefix=""):
     for k in range(1, 9):
         ns.append(f"v({p}xst.d{k})={vdd if k % 2 else 0}")
     ns += [f"v({p}xsgn.n1)={vdd}", f"v({p}xsgn.n2)={vdd}"]
+    # sampling latches cleared: the whole deck's operating point fails without these
+    for n, v in (("clr", vdd), ("clr_n", 0), ("rpw", 0), ("dpw", 0), ("rx", vdd), ("dx", vdd),
+                 ("rxp", vdd), ("dxp", vdd), ("qr", 0), ("qd", 0)):
+        ns.append(f"v({p}xpre.{n})={v}")
     return ".nodeset " + " ".join(ns)
 
 

@@ -66,7 +66,8 @@ Table 1 lists the cases in the order of the sources above.
        A lock timeout returns to band search.
      - cocotb bench with the model. Targets at 0, 0.5, 0.9 and 1.0 band steps above a band at each N
        must all lock.
-     - not built (band_search, cocotb)
+     - covered: logic bench cases band_search_0, _0p5, _0p9 and _1p0 lock at N = 24, 28 and 32 (benches/logic.py
+       standalone, 0 of 18 cases failing)
    * - DR-3
      - The loop gains ignored the loop delay. With it, Kp = 0.2 and Ki = 0.004 give 7.5 MHz instead of
        4.0, and a gain spread of +/-17.5% spans 5.6 to 9.3 MHz.
@@ -75,7 +76,9 @@ Table 1 lists the cases in the order of the sources above.
        The RTL has d = 4 with Kp = 0.118 and Ki = 0.0016 (3.9 MHz, 0.9 dB).
      - Model rows bandwidth and peaking at every corner. A model test at gain x0.875 and x1.125 stays in
        3 to 5 MHz. cocotb checks that the RTL's d equals the model's.
-     - not built (model)
+     - covered: model 3.95-3.97 MHz and 0.88 dB at every corner (bench model standalone); the logic bench's
+       gain_norm case gives 3.92-4.04 MHz over K_fine/f 1.07-4.96e-4 and its loop_delay case measures d = 4;
+       not yet inside a whole signoff run (bandwidth, peaking)
    * - DR-4
      - In ring calibration the prelogic keeps resetting lead and lag, so the rings run about half of each
        period and R reads about twice its value. The lap counts never reach the logic, so T_f/R is never
@@ -150,7 +153,8 @@ Table 1 lists the cases in the order of the sources above.
      - Band tracking in the logic. In lock, an integrator beyond 1/8 or 7/8 of its span steps the band and
        moves the integrator by the measured band step.
      - cocotb bench with a locked temperature ramp in both directions.
-     - not built (temp_tracking)
+     - covered: logic bench case temperature_ramp (phase within 10.1 ps both ways); tests/test_logic_cal.py
+       holds the ramps on two DCO laws, one of them a strict xfail
    * - C-2
      - Only the CMOS divider restarts, so its phase lands anywhere in four DCO periods. A fine step can
        drift the TDC into max within a segment, two readings of three come out short, and the median sets
@@ -160,14 +164,16 @@ Table 1 lists the cases in the order of the sources above.
        are repeated. The model and the cocotb bench restart the divider at a random phase over one
        divide-by-4 period.
      - cocotb bench with random restart phases. Model rows bandwidth and peaking.
-     - not built (gain_norm)
+     - covered: logic bench case gain_norm over five restart-phase seeds (Kp, Ki within 2%); bandwidth and
+       peaking from the model
    * - C-3
      - If div stops, the TDC's reset waits for a div edge that never comes and valid stops toggling. Lock
        detection that counts only max cycles never trips, so STATUS reports lock with no output clock.
      - major
      - A reference cycle without a valid toggle counts as a max cycle. Four in a row declare loss of lock.
      - cocotb bench case that stops div.
-     - not built (lock_detect)
+     - covered: logic bench case stopped_divider (loss within 4 cycles); the planted fault
+       loss_of_lock_late (tests/faults/) must fail row logic_failures
    * - C-4
      - Adding the loop's mean error to the single worst seed offset lets terms of opposite sign cancel.
        A mean of -8 ps with offsets from -8 to +9 ps gives +1 ps while one seed is at -16 ps.
@@ -184,7 +190,8 @@ Table 1 lists the cases in the order of the sources above.
      - Trim to convergence with chop fixed at 0, again with chop fixed at 1, and apply the mean of the two
        codes. benches/tdc_ta.py does so on transistors.
      - tdc bench row ta_gain. ta_trim in the cocotb bench.
-     - not built (ta_trim)
+     - open (ta_gain): ta_trim in the logic converges with chop 0, then chop 1 and applies the mean
+       (tests/test_logic_cal.py); the transistor trim misses under mismatch
    * - C-6
      - The loop run holds N = 32 and never restarts the divider, and the DCO bench measures tuning alone.
        Swapped nsel codes or a wrong divide-by-7 state would pass every row.
@@ -216,14 +223,16 @@ Table 1 lists the cases in the order of the sources above.
      - tdc_en is timed as a clock generated from ref with at most 6.5 ns of latency. One register reads the
        word and the toggle at the next ref edge, so d = 4.
      - cocotb and STA check that the RTL's d equals the model's. Rows bandwidth and peaking.
-     - not built (model, cocotb): d = 4 holds in tests/test_rtl.py and make -C rtl timing
+     - covered: the logic bench's loop_delay case measures d = 4 against model/loop.py's D_LOOP; make -C rtl
+       timing closes with the read register inside tdc_calc
    * - DR-14
      - After the 100 ps step the PI zero's slow tail leaves a correct loop 9 to 22 ps off zero at cycles
        35 to 39. A fixed 20 ps window there fails it.
      - major
      - Lock is judged before the step (cycles 10 to 19). The response after the step is held to the model.
      - Rows lock_typ, lock and step_agreement.
-     - not built (step_agreement): lock is judged over cycles 10 to 19
+     - open (step_agreement): the loop bench prints step_error_pct against model/figures.py; 11.13% at typ
+       on the settling run of commit 97ed080
    * - DR-15
      - The dither moves the fine code by up to +/-3 LSB every cycle against a 3.6 LSB kick from +50 ps. A
        sign-reversed loop passes a correction check about 97% of the time.
@@ -237,7 +246,8 @@ Table 1 lists the cases in the order of the sources above.
      - major
      - Up to four band steps in lock. gain_norm measures the band step within 1 LSB.
      - cocotb bench with a locked temperature ramp in both directions.
-     - not built (band_tracking)
+     - covered: logic bench case temperature_ramp (band step read 63.22 LSB against 65.03, corrected after
+       each step; phase within 10.1 ps)
    * - DR-17
      - A Gray lap sample can be one count off. At 31.25 laps a reference period one period in four reads
        0 laps, and the lap reads 34% long.
@@ -260,7 +270,7 @@ Table 1 lists the cases in the order of the sources above.
      - Capture moves into the logic on tdc_en. Calibration counts come from Gray lap counters sampled by
        the logic.
      - Device count of the TDC level under 2,500 (README). Timed runs.
-     - open (tdc_devices): 2,424 MOSFETs, figure withheld by the bench's exit
+     - open (tdc_devices): 2,386 MOSFETs, figure withheld by the bench's exit
    * - RV-3
      - The loop bench runs only its measuring stage, so lock, static error, power and agreement are never
        measured.

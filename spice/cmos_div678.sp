@@ -56,7 +56,8 @@ Xt2 t2 x2 rs vdd gnd sg13g2_nor2_1         ; t2 = ~(x2 | rs)
 
 * ---- retimed output --------------------------------------------------------
 Xfo dq dqb ck t2 vdd vdd gnd sg13g2_dfrbp_1   ; Q = ~c2, loaded only by the buffer
-Xob div dq vdd gnd sg13g2_buf_4               ; prelogic (~20 fF) and ~100 um of wire
+Xob1 dqs dq vdd gnd sg13g2_buf_2              ; light load on the flop's Q
+Xob div dqs vdd gnd sg13g2_buf_8              ; div's edge as fast as refbuf's: the sampler reads a slow edge late
 
 * ---- wire loads ------------------------------------------------------------
 Ccw_ia ia gnd 1f      ; estimated wire load: ~5 um
@@ -75,5 +76,6 @@ Ccw_t0 t0 gnd 1f      ; estimated wire load
 Ccw_t1 t1 gnd 1f      ; estimated wire load
 Ccw_t2 t2 gnd 2f      ; estimated wire load: two flops
 Ccw_dq dq gnd 1f      ; estimated wire load
+Ccw_dqs dqs gnd 1f    ; estimated wire load
 Ccw_div div gnd 15f   ; estimated wire load: ~100 um to the TDC
 .ends cmos_div678

@@ -3,26 +3,60 @@
 * ============================================================================
 .subckt prelogic ref div rst_n sign cal done s_ref s_div lead lag rst_tdc vdd gnd
 
-* ---- sampling flops --------------------------------------------------------
-Xtie  hi vdd gnd sg13g2_tiehi                       ; D of both sampling flops
-Xfr   qr nqr ref hi clr_n vdd gnd sg13g2_dfrbp_1 ; ref sampler; its Q drives one delay line and one buffer (~6 fF)
-Xfd   qd nqd div hi clr_n vdd gnd sg13g2_dfrbp_1 ; div sampler, twin of Xfr
-* Buffer the flops before the arbiter and the PFD gate: those inputs load the later edge
-* differently from the earlier one, which skewed lead and lag by 2 ps.
-XMb1n bqr qr gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; small first inverter: light load on the flop
-XMb1p bqr qr vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMb2n s_ref bqr gnd gnd sg13_lv_nmos w=1.0u l=0.13u ; drives the arbiter input (~6 fF) and wire
-XMb2p s_ref bqr vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMb3n bqd qd gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; twin of Mb1n
-XMb3p bqd qd vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMb4n s_div bqd gnd gnd sg13_lv_nmos w=1.0u l=0.13u ; twin of Mb2n
-XMb4p s_div bqd vdd vdd sg13_lv_pmos w=2.0u l=0.13u
+* ---- sampling flops: pulsed AOI latch ---------------------------------------
+* One wide stage from the input edge to the held node x, one inverter to the arbiter. The kit
+* flop's five minimum-size stages and two buffers held about 5 ps (1 sigma) of the sign's offset.
+XMcin clr clr_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u    ; clear, active high
+XMcip clr clr_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+
+* ref sampler: rx = AOI22(ref, rpw, qr, clr_n)
+XMrp1n rp1 ref gnd gnd sg13_lv_nmos w=0.3u l=0.13u     ; set window closes ~0.3 ns after ref, small load on ref
+XMrp1p rp1 ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMrp2n rp2 rp1 gnd gnd sg13_lv_nmos w=0.3u l=0.5u      ; long channel: the window outlasts the hold loop several times
+XMrp2p rp2 rp1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u
+XMrw1n rpw rp2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u     ; rpw = NOR(rp2, clr): no set when the clear ends with ref high
+XMrw2n rpw clr gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMrw1p rpw rp2 rpx vdd sg13_lv_pmos w=2.0u l=0.13u
+XMrw2p rpx clr vdd vdd sg13_lv_pmos w=2.0u l=0.13u
+XMrs1n rx  ref rsx gnd sg13_lv_nmos w=4.0u l=0.13u     ; ref at the top: rsx already sits at gnd
+XMrs2n rsx rpw gnd gnd sg13_lv_nmos w=4.0u l=0.13u     ; 4 um pair sets the offset: sigma(Vt) ~5.4 mV each
+XMrk1n rx  qr  rkx gnd sg13_lv_nmos w=0.5u l=0.13u     ; hold, off before the set
+XMrk2n rkx clr_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMrs1p rx  ref rxp vdd sg13_lv_pmos w=0.5u l=0.13u     ; weak pull-ups: light load on ref
+XMrs2p rx  rpw rxp vdd sg13_lv_pmos w=0.5u l=0.13u
+XMrk1p rxp qr  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMrk2p rxp clr_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMrqn  qr  rx  gnd gnd sg13_lv_nmos w=1.0u l=0.13u     ; qr: line input and hold, apart from s_ref so
+XMrqp  qr  rx  vdd vdd sg13_lv_pmos w=2.0u l=0.13u     ; the arbiter's load never reaches the line
+XMron  s_ref rx gnd gnd sg13_lv_nmos w=2.0u l=0.13u    ; arbiter input, two and2 pins, wire (~9 fF)
+XMrop  s_ref rx vdd vdd sg13_lv_pmos w=4.0u l=0.13u
+
+* div sampler, twin of the ref sampler
+XMdp1n dp1 div gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XMdp1p dp1 div vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMdp2n dp2 dp1 gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+XMdp2p dp2 dp1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u
+XMdw1n dpw dp2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMdw2n dpw clr gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMdw1p dpw dp2 dpx vdd sg13_lv_pmos w=2.0u l=0.13u
+XMdw2p dpx clr vdd vdd sg13_lv_pmos w=2.0u l=0.13u
+XMds1n dx  div dsx gnd sg13_lv_nmos w=4.0u l=0.13u
+XMds2n dsx dpw gnd gnd sg13_lv_nmos w=4.0u l=0.13u
+XMdk1n dx  qd  dkx gnd sg13_lv_nmos w=0.5u l=0.13u
+XMdk2n dkx clr_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMds1p dx  div dxp vdd sg13_lv_pmos w=0.5u l=0.13u
+XMds2p dx  dpw dxp vdd sg13_lv_pmos w=0.5u l=0.13u
+XMdk1p dxp qd  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMdk2p dxp clr_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMdqn  qd  dx  gnd gnd sg13_lv_nmos w=1.0u l=0.13u
+XMdqp  qd  dx  vdd vdd sg13_lv_pmos w=2.0u l=0.13u
+XMdon  s_div dx gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMdop  s_div dx vdd vdd sg13_lv_pmos w=4.0u l=0.13u
 
 * ---- reset: NOR x PFD x done, off in cal ---------------------------------------
 Xnr   nrd ref div vdd gnd sg13g2_nor2_1             ; both inputs low again: half a period after the edges
-Xa2a  pf2 s_ref s_div vdd gnd sg13g2_and2_1    ; PFD term (both sampled), taken after the buffers so
-Xa2b  pfx s_div s_ref vdd gnd sg13g2_and2_1    ; ... the delay lines never see it; its twin with the pins swapped
-*                                              ; gives s_ref and s_div equal loads (one A pin, one B pin each)
+Xa2a  pf2 s_ref s_div vdd gnd sg13g2_and2_1    ; PFD term (both sampled), on s_ref and s_div so the lines never see it
+Xa2b  pfx s_div s_ref vdd gnd sg13g2_and2_1    ; twin with the pins swapped: equal loads on s_ref and s_div
 Xa3   pfd pf2 nrd done vdd gnd sg13g2_and3_1    ; PFD x NOR x done
 Xrc   rgen cal pfd vdd gnd sg13g2_nor2b_1           ; rgen = pfd . !cal
 Xro   rst_tdc rgen rst_n vdd gnd sg13g2_nand2b_1    ; rst_tdc = rgen | !rst_n; drives the counters' clear (~20 fF)
@@ -30,15 +64,15 @@ Xdr   rdl rst_tdc vdd gnd sg13g2_dlygate4sd3_1      ; reset-path delay (kit-note
 Xcl   clr_n rdl cal vdd gnd sg13g2_nor2_1           ; flops cleared by the delayed reset or by cal
 
 * ---- lead/lag delay lines ---------------------------------------------------
-* ~0.8 ns at typ, so the sign settles before the edges reach the mux (0.5 ns let lag glitch).
-XMr1n r1 qr    gnd gnd sg13_lv_nmos w=1.0u l=0.5u ; stage 1 (ref path)
-XMr1p r1 qr    vdd vdd sg13_lv_pmos w=2.0u l=0.5u ; 2:1 P/N for equal edges
+* ~0.7 ns from s_ref to ra at typ, so the sign settles before the edges reach the mux (0.5 ns let lag glitch).
+XMr1n r1 qr    gnd gnd sg13_lv_nmos w=0.5u l=0.5u ; stage 1 (ref path), half width: less load on qr
+XMr1p r1 qr    vdd vdd sg13_lv_pmos w=1.0u l=0.5u ; 2:1 P/N for equal edges
 XMr2n r2 r1    gnd gnd sg13_lv_nmos w=1.0u l=0.5u ; stage 2
 XMr2p r2 r1    vdd vdd sg13_lv_pmos w=2.0u l=0.5u
 XMr3n r3 r2    gnd gnd sg13_lv_nmos w=1.0u l=0.5u ; stage 3
 XMr3p r3 r2    vdd vdd sg13_lv_pmos w=2.0u l=0.5u
-XMd1n d1 qd    gnd gnd sg13_lv_nmos w=1.0u l=0.5u ; stage 1 (div path), twin of Mr1n
-XMd1p d1 qd    vdd vdd sg13_lv_pmos w=2.0u l=0.5u
+XMd1n d1 qd    gnd gnd sg13_lv_nmos w=0.5u l=0.5u ; stage 1 (div path), twin of Mr1n
+XMd1p d1 qd    vdd vdd sg13_lv_pmos w=1.0u l=0.5u
 XMd2n d2 d1    gnd gnd sg13_lv_nmos w=1.0u l=0.5u ; stage 2
 XMd2p d2 d1    vdd vdd sg13_lv_pmos w=2.0u l=0.5u
 XMd3n d3 d2    gnd gnd sg13_lv_nmos w=1.0u l=0.5u ; stage 3
@@ -78,6 +112,10 @@ XMg2n lag lgn gnd gnd sg13_lv_nmos w=2.0u l=0.13u ; twin of Ml2n
 XMg2p lag lgn vdd vdd sg13_lv_pmos w=4.0u l=0.13u
 
 * ---- estimated wire loads ---------------------------------------------------
+Ccw_qr qr gnd 2f
+Ccw_qd qd gnd 2f
+Ccw_rx rx gnd 1f
+Ccw_dx dx gnd 1f
 Ccw_s_ref s_ref gnd 3f
 Ccw_s_div s_div gnd 3f
 Ccw_ra ra gnd 1.5f

@@ -7,21 +7,22 @@ supplies over -40 to 125 C. The phase detector is a Vernier-ring time-to-digital
 current DAC. The loop filter is SystemVerilog clocked at the reference. The analog blocks are hand-written ngspice
 subcircuits of the kit's devices and standard cells.
 
-This revision is not signed off. Section 5 and `signoff/pending` list what is open.
+This revision is not signed off. Section 6 and `signoff/pending` list what is open.
 
 ## 1. Block diagram
 
 ```
 ref_in -> refbuf -> ref ------------------------------------------------------------> logic clock
                      |
-div ----------> prelogic (sampling flops, sign arbiter, lead/lag mux, reset) -> time_amp (x2 narrow, x1 middle)
+div ----------> prelogic (pulsed sampling flops, sign arbiter, lead/lag mux, reset) -> time_amp (x2 narrow, x1 middle)
                      -> ring_start (fast ring starts eight slow stages after lag)
                      -> ring_slow / ring_fast (7 stages) -> 14 tap arbiters -> th
                      -> ring_counter (Gray lap counts, Johnson half-lap counts)
                      -> tdc_ctl (window choice, freeze, edgedet -> tdc_en -> done)
                      |   ta_replica + time_amp copy + arbiter -> ta_up
-logic (rtl/, clk = ref): tdc_capture (on tdc_en) -> read register -> tdc_calc -> dlf -> dsm2 -> fine[7:0]
-                     |   lap_count (Gray lap counts sampled at ref)                         band[5:0]
+logic (rtl/, clk = ref): tdc_capture (on tdc_en) -> tdc_calc (read register, decode) -> dlf -> dsm2 -> fine[7:0]
+                     |   lap_count, ta_trim, band_search, gain_norm, band_track, lock_detect,   band[5:0]
+                     |   sequencer, regs (register bus)
 bias -> band_dac, fine_dac -> dco_ring (3 CML stages, vcc) --+--> outbuf -> clk_out (CMOS)
                                                              +--> cml_div4 -> cmos_div678 -> div
 ```
@@ -31,7 +32,7 @@ and the filter gains are Kp = 0.118 and Ki = 0.0016 a cycle for that delay.
 
 ## 2. TDC word
 
-The TDC level (`spice/tdc.sp`, 2,424 MOSFETs with the kit cells expanded) hands the logic the word below. The
+The TDC level (`spice/tdc.sp`, 2,386 MOSFETs with the kit cells expanded) hands the logic the word below. The
 logic captures it on the rising edge of tdc_en and toggles its valid bit. The word must be settled before tdc_en
 rises and must hold 0.2 ns after it.
 
@@ -50,7 +51,55 @@ rises and must hold 0.2 ns after it.
 `rtl/tdc_calc.sv` decodes t_in = (14 N_F - TH) R + T_f (N_C - 1) with the fixed offset of the fast ring's
 eight-stage start and the window shift, in signed 11-bit units of R/2.
 
-## 3. Results
+## 3. Logic and registers
+
+The logic runs at the reference clock. After reset the sequencer stays in IDLE, where the loop runs on the preset
+ports (the loop benches use this). A write of START to CTRL runs the calibration and lock sequence below. Times are
+reference cycles of 10 ns, from the logic bench and the Icarus benches of `tests/test_logic_cal.py`.
+
+| code | state | what runs | ends | limit |
+|---|---|---|---|---|
+| 0 | IDLE | preset closed loop | START | none |
+| 1 | BIAS | loop open, band 32, fine 128 | 50 cycles | 50 |
+| 2 | RING_CAL | rings free-running (cal high), lap sums over 128 periods; time-amplifier trim with chop 0, then chop 1, mean applied | laps, trim and R done | 400, else ERROR 1 |
+| 3 | BAND_SEARCH | band bisection from band 16 (N = 24) or 32, band b against b+1, 8-bit fine search; a fine result within 10% of an end steps the band | done | 600, else ERROR 2 |
+| 4 | GAIN_NORM | drift at three points below the lock point, each the median of three segments that end before max, divided by the cycles counted; G, alpha, beta, band step | done | 800, else ERROR 3 |
+| 5 | ACQUIRE | closed loop with the measured gains, integrator preset to the fine result | 16 samples within the loss window | 1000-cycle lock timer |
+| 6 | NARROW | ta_en follows NARROW_EN, lock detector restarted | 64 samples within 20 ps | lock timer |
+| 7 | LOCKED | band tracking (TRACK) | loss of lock | none |
+| 8 | LOST | loss of lock with RELOCK low | START | none |
+| 9 | ERROR | loop open, integrator held | START or reset | none |
+
+A lock timer that expires returns to BAND_SEARCH and sets TIMEOUT, and the fourth expiry in a row ends in ERROR 4.
+Loss of lock is four cycles of a saturated sample or of no valid toggle, or 16 samples beyond 100 ps. A new N in
+any state from BAND_SEARCH on returns to BAND_SEARCH with the ring calibration kept.
+
+The register block sits on a synchronous bus at the reference clock (reg_addr[3:0], reg_wdata[15:0], reg_we,
+reg_rdata[15:0]). A write takes effect at the rising edge where reg_we is high, and read data follows reg_addr in
+the same cycle. The registers are listed below.
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x0 | ID | RO | 0x4D01 | identifier |
+| 0x1 | CTRL | RW | 0x0078 | [0] START (reads 0), [1] MANUAL, [3:2] NSEL (0: N = 24, 1: 28, 2: 32, 3 refused), [4] NARROW_EN, [5] RELOCK, [6] TRACK |
+| 0x2 | STATUS | RO, W1C | 0x0000 | [3:0] state, [4] LOCKED, [5] LOSS (W1C), [6] N_REFUSED (W1C), [7] ERROR, [10:8] ERR_CODE, [11] TA_CLAMP, [12] NARROW, [13] TIMEOUT (W1C) |
+| 0x3 | BAND | RO | 0x0000 | [5:0] band now, [13:8] band found |
+| 0x4 | FINE | RO | 0x0000 | [7:0] fine code now, [15:8] fine code found |
+| 0x5 | TDC_STEP | RO | 0x0A00 | R in ps, Q8.8 |
+| 0x6 | GAIN | RO | 0x0000 | [7:0] ALPHA_M, [12:8] ALPHA_S |
+| 0x7 | TA_CAL | RO | 0x0000 | [5:0] trim code applied, [13:8] code at the end of chop 0, [14] TA_CLAMP, [15] done |
+| 0x8 | LOCK_CFG | RW | 0x1404 | [5:0] lock window, [13:8] loss window, in R/2 codes, written by the calibration |
+| 0x9 | PHASE | RO | 0x0000 | last phase error e in R/2 codes, sign-extended |
+| 0xA | GAIN_BETA | RO | 0x0000 | [7:0] BETA_M, [12:8] BETA_S |
+| 0xB | TF_R | RO | 0x0000 | T_f/R, Q8.8 |
+| 0xC | BAND_STEP | RO | 0x0000 | band step in fine LSB, Q8.8 |
+
+An NSEL of 3 is refused: N keeps its value and N_REFUSED is set. ERR_CODE is 1 for the ring calibration, 2 for the
+band search, 3 for the gain normalisation and 4 for no lock after four lock timers. The bring-up code in `c/`
+(`make bringup`) checks ID, writes CTRL with START, NARROW_EN, RELOCK, TRACK and the N select, and polls STATUS
+through a read and a write callback.
+
+## 4. Results
 
 Every figure names the run that made it. All runs are of 2026-12-20 on this repository's schematics. "standalone"
 means `CORNER=c [TEMP=t] [SEED=k] PYTHONPATH=. python3 benches/X.py`, one ngspice thread, on a machine shared with
@@ -65,8 +114,8 @@ Table 1 gives the block figures.
 | DCO | power, mW | 6.06 | 3.53 (-40) to 6.27 (125) | 6.52 (-40) to 10.65 (125) | <= 6 (typ) | same |
 | DCO | drift at band 32, fine 128, -40 to 125 C | -4.61% of f against a 4.26% fine span | | | band tracking | dco standalone --drift |
 | cml_div4 + cmos_div678 | wrong periods and restarts over /6, /7, /8 at 1.85-4.1 GHz | 0 | 0 | 0 | 0 | div standalone (DCO-buffer source) |
-| cml_div4 / cmos_div678 | power, mW | 1.911 / 0.316 | 1.995 / 0.274 | 1.826 / 0.378 | <= 3 / <= 0.5 | same |
-| cml_div4 + cmos_div678 | delay, input to div, ps | 809.5 | 1073.9 | 621.3 | | same |
+| cml_div4 / cmos_div678 | power, mW | 1.911 / 0.316 | 1.995 / 0.274 | 1.826 / 0.378 | <= 3 / <= 0.5 | same, before cmos_div678's buf_2 and buf_8 output stage |
+| cml_div4 + cmos_div678 | delay, input to div, ps | 809.5 | 1073.9 | 621.3 | | same, before the new output stage |
 | refbuf | 10-90% edge, ps | 39.3 | 55.2 | 28.5 | < 60 | div standalone (typ); first session (slow, fast) |
 | outbuf | duty at 3.2 GHz into 100 fF, %; power, mW | 48.35; 1.872 | 52.4; 1.51 | 49.8; 2.25 | 50 +/- 5; <= 2.5 | div standalone (typ); first session (slow, fast) |
 | bias | output current, uA; power, mW | 47.6; 0.286 | 55.8; 0.320 | 44.3; 0.280 | 50 +/- 20%; <= 0.4 | div standalone |
@@ -74,40 +123,81 @@ Table 1 gives the block figures.
 | time_amp (attempt 3) | segment gains, seeds 1-10 at each corner | 31 of 210 outside, 1.809-2.186 | | | 1.85-2.15 | tdc_ta standalone, 30 runs |
 | time_amp (attempt 3) | offset, seeds 1-10 at each corner, ps | -12.72 to +7.76, 20 of 30 beyond 2 | | | +/-2 | same |
 | time_amp + replica | power, mW | 0.486 | 0.358 | 0.664 | <= 0.4 | tdc_ta standalone |
-| TDC | R, ps | 9.30 | 13.18 | 6.56 | 7-14 | tdc standalone |
-| TDC | R from lap counts against direct, % | 1.80 | 5.30 | 0.33 | <= 3 | same |
-| TDC | wrong conversions of six (5, -150, 420, -1280 ps, a pair across a lap) | 4 | 3 | 4 | 0 | same |
-| TDC | least hold of the word after tdc_en, ps | 1,830 | 180 | 1,996 | >= 200 | same |
-| TDC | front-end offset without mismatch, ps | -0.16 | -0.16 | -0.16 | | same |
-| TDC | front-end offset, seeds 1-10, ps | -10.47 to +8.28 | | | | tdc_core.zero_offset_ps from the loop bench's code |
-| logic | register-to-register slack at 100 MHz, ns | -3.33 | -10.74 | +1.20 | >= 0 | make -C rtl timing (OpenSTA, ideal clocks) |
+| TDC | R, ps | 9.30 | 13.18 | 6.56 | 7-14 | tdc standalone, pulsed-flop prelogic |
+| TDC | R from lap counts against direct, % | 1.80 | 5.30 | 0.33 | <= 3 | tdc standalone, kit-flop prelogic |
+| TDC | wrong conversions of six (5, -150, 420, -1280 ps, a pair across a lap) | 3 | 3 | 4 | 0 | tdc standalone, pulsed-flop prelogic |
+| TDC | least hold of the word after tdc_en, ps | 1,849 | 77-119 (inputs of 5 and -5 ps) | 1,996 (kit-flop prelogic) | >= 200 | tdc standalone; slow from single conversions of the level |
+| TDC | front-end offset without mismatch, ps | -0.16 | -0.16 | -0.16 | | tdc_core.zero_offset_ps, 7-step bisection |
+| TDC | front-end offset, seeds 1-10, ps | -2.34 to -0.16 | -2.97 to -0.16 | -1.72 to -0.16 | | same, pulsed-flop prelogic (kit flops: -10.47 to +8.28 at typ) |
+| logic | setup slack at 100 MHz, ns (slow with a 1.05 late derate) | +1.59 | +0.35 | +2.22 | >= 0 | make -C rtl synth timing (Yosys netlist, OpenSTA, ideal clocks), whole logic |
+| logic | hold slack, ns | +0.03 | +0.05 | +0.02 | >= 0 | same |
+| logic | area at the typical Liberty, um^2 | 293,643 | | | | same |
 | logic | power at activity 0.1, mW | 1.91 | | | | benches/logic_power.py, with the first landing's tdc_calc |
 
-Table 2 gives the loop bench's figures at typ from one run of `signoff sim signoff/mill-vernier.toml loop --corner
-typ` on commit 97ed080 (about 50 minutes, the settling run and the transistor run side by side).
+Table 2 gives the phase-domain model's figures (`model/`, bench `model`). R, T_f/R and K_DCO at the 3.2 GHz code were
+measured on each corner's transistors by whole standalone runs of the bench; the DCO noise (impulse sensitivity
+from 20 kicks of 1 fC in one transient, and .noise at the cycle's bias points) was rerun on those values with
+`benches/model.py --measured`. The DCO noise and so the jitter are estimates.
 
-| figure | value | run time |
-|---|---|---|
-| locked (settle_locked, trans_counts_ok, trans_sign_ok) | 1 (1, 1, 1) | settling run 2531 s, transistor run 2366 s |
-| static_phase_error_ps (settling-run mean plus seed 3's front-end offset) | -16.54 | offsets of seeds 1-10 side by side |
-| power_mw (analog over the transistor run, logic at activity 0.1) | 14.19 (12.16 + 2.02) | |
+| figure | typ | slow | fast | target |
+|---|---|---|---|---|
+| R, ps; T_f/R | 9.301; 68.61 | 13.183; 67.30 | 6.549; 71.21 | |
+| band, fine at 3.2 GHz; K_fine, kHz/LSB; band step, % | 26, 145.47; 652.6; 1.331 | 50, 92.43; 383.8; 0.827 | 10, 128.92; 1336.9; 2.577 | |
+| closed-loop bandwidth, MHz | 3.947 | 3.974 | 3.954 | 3-5 |
+| peaking, dB | 0.885 | 0.882 | 0.878 | <= 2 |
+| rms jitter at 3.2 GHz, 10 kHz-50 MHz, ps | 6.71 | 4.46 | 11.82 | <= 8 (stretch 6) |
+| of which TDC / DCO quantisation / dither / DCO noise, ps | 0.86 / 0.006 / 0.56 / 6.63 | 1.23 / 0.004 / 0.33 / 4.27 | 0.61 / 0.012 / 1.14 / 11.75 | |
+| DCO L(1 MHz) free-running, dBc/Hz | -81.7 | -85.5 | -76.8 | |
+| lock time from cold start, us (step form) | 8.13 | 7.99 | 8.05 | <= 15 |
 
-Table 3 gives the earlier figures at typ. The two runs were made apart, on the TDC level as it stood during its rework (an earlier state of
-the committed level), not inside one run of the loop bench.
+The step form follows the sequencer's first register description and not the release-phase and steering rules
+added to the logic later, so its lock time is the lower figure. The logic bench below measures 9.7-13.8 us.
+`doc/plots/phase_noise_typ.png` shows the phase noise by source at typ from the run above.
 
-| run | figure | value | run time |
+Table 3 gives the logic bench (`benches/logic.py`, cocotb 2.1 on Icarus). It closes the logic's loops around the
+behavioural TDC and a DCO and divider whose frequency comes from `model/plant.py` at typ, with the divider's restart
+as cmos_div678 makes it (first div edge 20 DCO periods, a random /4 phase and 810 ps after the release). The C
+bring-up code drives the cold starts, the error case, the reserved N and the N changes through register callbacks.
+
+| case | passes when |
+|---|---|
+| reset, register_reset | no x or z on any output after reset; every register reads its reset value |
+| cold_start_n24, _n28, _n32 | the bring-up code returns locked within 15 us, phase error within 20 ps over 64 cycles, DCO within 0.2% of N x 100 MHz |
+| band_search_0, _0p5, _0p9, _1p0 | targets 0, 0.5, 0.9 and 1.0 band steps above a band lock with a fine code inside 26-229 |
+| gain_norm | over five restart-phase seeds and K_fine/f from 1.07e-4 to 4.92e-4, Kp and Ki within 5% of 0.118 and 0.0016, bandwidth 3-5 MHz |
+| loop_delay | the first div edge moved by a reference step comes d = 4 cycles later |
+| stopped_divider | locked falls at most 4 cycles after the first saturated sample |
+| relock, n_change | lock again within 15 us after a stopped divider and after each new N |
+| temperature_ramp | lock held over -40 to 125 C and back with the -4.61% drift, phase within 20 ps |
+| narrow_mode | ta_en follows NARROW_EN in lock, lock held |
+| cal_error | rings that never stop or never run end in a flagged ERROR and no lock |
+| reserved_n | NSEL = 3 is refused and flagged, lock held |
+
+All 18 cases pass in a standalone run of the bench on commit 91802a4 (152 s). With the planted fault
+`tests/faults/loss_of_lock_late.patch` applied to a copy, stopped_divider and relock fail (failures = 2).
+
+Table 4 gives the loop bench's figures. The typ column is one run of `signoff sim signoff/mill-vernier.toml loop
+--corner typ` on commit 97ed080. The slow and fast columns are standalone runs of the loop bench on commit 6b32fc9,
+with the kit-flop prelogic and the old divider output stage; the fast run's settling run had Ki doubled by a shift
+that dlf reads as 16 (mended since).
+
+| figure | typ | slow | fast |
 |---|---|---|---|
-| settling run (transistor TDC, refbuf, bias; behavioural DCO and divider) | phase error over cycles 10-19 | -15.7 to +2.4 ps, mean -5.22 ps: locked | 108 s align, 3946 s run (`loop_settle.py`) |
-| settling run | after the 100 ps step at cycle 20 | back within 20 ps ten cycles later | same |
-| settling run (behavioural TDC) | static phase error with the worst seed | +9.42 ps (mean +1.14, seed 7 +8.28) | 235 s, offsets 10 x 48 s |
-| transistor run (every block) | divider periods counting 32 DCO periods | 9 of 9 | 381 s align, 2347 s run (`loop_trans.py`) |
-| transistor run | correction of the 100 ps step | y down 4.16 LSB at cycle 6; divider period 10007.1 ps against 9999.5 | same |
-| transistor run | power, vdd and vcc, cycles 0-9 | 12.28 mW, plus 1.91 mW of logic: 14.19 mW | same |
+| settling run locked over cycles 10-19 | 1 | 0 (cycle 14 at -20.82 ps) | 1 |
+| static_phase_error_ps (mean of cycles 10-19 plus the worst seed's front-end offset) | -16.54 | -29.48 | -12.05 |
+| front-end offsets of seeds 1-10, ps | -10.47 to +8.28 | -14.53 to +11.72 | -7.03 to +3.28 |
+| transistor run: divider periods of 32, sign of the correction | right, right | right, right | not finished |
+| power_mw (analog over the transistor run, logic at activity 0.1) | 14.19 (12.16 + 2.02) | 13.67 (11.65 + 2.02) | not finished |
+| step_error_pct against the model | 11.13 (from the run's per-cycle errors) | | |
+| settling run / transistor run, s | 2531 / 2366 | 2549 / 2577 | 2679 / not finished |
 
-`doc/plots/lock_typ.png` is the settling run above, titled so, and `doc/plots/dco_tuning_typ.png` the DCO's
-tuning curves at typ.
+The front-end and divider changes of this revision (pulsed sampling flops, buf_2 and buf_8 on div) have not been run
+in the loop bench outside CI.
 
-## 4. Use
+`doc/plots/lock_typ.png` is the settling run of an earlier standalone run on the transistor TDC, titled so, and `doc/plots/dco_tuning_typ.png` the
+DCO's tuning curves at typ.
+
+## 5. Use
 
 Two commands from a fresh machine with the tools of section 6 (`.ci/run` installs the Python packages, or
 `pip install -r requirements.txt`).
@@ -117,32 +207,36 @@ Two commands from a fresh machine with the tools of section 6 (`.ci/run` install
 
 `make test` is what CI runs. One bench at one corner runs as `signoff sim signoff/mill-vernier.toml BENCH --corner
 typ`, or standalone as above, with its run folder under `build/`. `make loop-full` runs the whole 40-cycle transistor
-deck at typ (hours), and `make tdc-sweep` the R/2-step sweep of +/-1.28 ns (about 10 hours a corner).
+deck at typ (hours), and `make tdc-sweep` the R/2-step sweep of +/-1.28 ns (about 10 hours a corner). `make logic`
+runs the logic bench (about 2.5 minutes), `make bringup` builds the C bring-up library, and `make -C rtl lint synth
+timing` checks the logic with OpenSTA at the kit's three Liberty corners.
 
-## 5. State
+## 6. State
 
-The loop is closed on transistors at typ in the specification's two-run form: in one run of the loop bench under
-signoff at typ the settling run locks, and the transistor run counts right and corrects with the right sign. What
-is open:
-- No whole `signoff run` has shown the loop rows yet. The loop bench took about 50 of its 60 minutes on a quiet
-  machine, with its runs side by side and the time-step control that d_cosim had tightened for the whole deck set
-  back to the default. The static phase error at typ is -16.54 ps against +/-15, and slow and fast are not run.
-- The TDC converts small inputs within one step at every corner, not the whole +/-1.28 ns range. Its tap arbiters
-  resolve near ties too slowly, and the decode takes out a fixed lag.
-- The time amplifier meets its gain window at every corner without mismatch, but not under kit mismatch, after
-  three recorded attempts.
-- The model, the rest of the logic, the cocotb bench, the C bring-up code, the layout and the flow are not built.
+The loop is closed on transistors in the specification's two-run form. At typ the settling run locks and the
+transistor run counts right and corrects with the right sign. The logic calibrates itself in the logic bench: every
+cold start, band search, gain normalisation, loss of lock, relock, temperature ramp and error case passes around the
+behavioural TDC and the model's DCO. The model meets bandwidth, peaking and lock time at every corner. What is open:
+- The static phase error. The kit sampling flops held most of the front end's offset. Their replacement by pulsed
+  latches and the faster div edge are in this revision but have not been run in the loop bench outside CI.
+- The loop at slow. The settling run locked about one step R off zero and one cycle left the 20 ps window.
+- Jitter at the fast corner (11.82 ps estimated against 8), from the DCO's noise in band 10.
+- The TDC converts small inputs within one step at every corner, not the whole +/-1.28 ns range.
+- The time amplifier misses its gain window under kit mismatch after three recorded attempts.
+- The transistor run takes about 38 minutes a corner against 30, and the loop bench about 50 of its 60.
+- The layout, the logic's flow, the datasheet and the planted faults in circuits are not built.
 
-## 6. Tools
+## 7. Tools
 
 - `signoff`, the project's sign-off command (on the machine; `signoff help`). `make test` ends with its verdict
   line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on
   `signoff/pending` with its reason.
 - ngspice 45 with the kit's OSDI models and d_cosim, Icarus Verilog 13, Verilator 5, Yosys with read_slang,
   OpenSTA (`sta`), and the IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`).
+- Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb 2.1 (`requirements.txt`), and gcc for the bring-up
+  code.
 
-## 7. Bench times
+## 8. Bench times
 
 Each time is of one run with one ngspice thread, on this 8-core machine shared with up to eight other runs.
 
@@ -158,14 +252,16 @@ Each time is of one run with one ngspice thread, on this 8-core machine shared w
 
 The loop bench's `minutes` is 60.
 
-## 8. Repository
+## 9. Repository
 
 | path | contents |
 |---|---|
 | `spice/` | one leaf a file; levels `tdc.sp`, `dco.sp`, `adpll.sp`, which hold leaf instances only |
-| `rtl/` | the loop logic, one module a file; `make -C rtl lint synth timing` |
-| `benches/` | the benches `dco`, `div`, `tdc`, `loop` and their parts, around plain ngspice decks |
+| `rtl/` | the logic, one module a file, listed in `rtl/sources.f`; `make -C rtl lint synth timing` |
+| `model/` | the phase-domain model: plant, open loop and G, noise terms, ISF and DCO noise, the sequencer's step form |
+| `c/` | the bring-up code |
+| `benches/` | the benches `dco`, `div`, `tdc`, `model`, `loop`, `logic` and their parts, around plain ngspice decks |
 | `millv/` | the ngspice runner and the waveform measures |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
-| `tests/` | pytest known answers; inputs in `tests/cases/` |
+| `tests/` | pytest known answers; inputs in `tests/cases/`, the logic bench in `tests/logic/`, planted faults in `tests/faults/` |
 | `doc/` | `design_review.rst` (review table), `failures.md` (design failures), `plots/` |

@@ -33,7 +33,7 @@ Each note records one design failure of mill-vernier, in the order found, with i
   PMOS made it worse (39.5%). The nodes up to the pre-driver were at 49-52%.
 - Fix: inverters 2u/4u, pre-driver NMOS 8u against a 10u PMOS, driver 14u/28u. 51.6% at typ.
 
-## adpll_logic: the loop logic misses 100 MHz at the slow Liberty (open)
+## adpll_logic: the loop logic misses 100 MHz at the slow Liberty (closed in the third loop)
 - Failed: synthesised at the typical Liberty (make -C rtl synth) and timed by OpenSTA with ideal clocks, the
   path from the e register through the filter and dither to the fine code and integrator registers took
   6.6 ns at typ_1p20V_25C and 10.2 ns at slow_1p08V_125C (10 ns clock, -0.4 ns slack). The path from the
@@ -319,7 +319,7 @@ Each note records one design failure of mill-vernier, in the order found, with i
 - Fix: not made. The timer's delay must follow the bias block's current (a current charging a cap_cmim to a
   threshold) or be counted in slow-ring laps. Until then the figure stands as missed.
 
-## prelogic: lead/lag mismatch far over budget (open)
+## prelogic: lead/lag mismatch far over budget (closed in the third loop)
 - Failed: over 10 fixed mismatch seeds at typ, the input-referred offset of the lead/lag paths (half the
   difference of the ref-first and div-first skew errors at 20 ps) has a sigma of 5.1 ps and a worst sample
   of 8.7 ps, against a front-end mismatch budget of 5 ps worst.
@@ -697,7 +697,7 @@ Each note records one design failure of mill-vernier, in the order found, with i
 - Cause: read_run wrote its cleaned copy beside the waveform it read.
 - Fix: the cleaned copy goes to a temporary folder, and the three generated files were removed.
 
-## adpll_logic: register-to-register path at the slow Liberty (open)
+## adpll_logic: register-to-register path at the slow Liberty (closed in the third loop)
 - Failed: make -C rtl timing at the slow Liberty (1.08 V, 125 C) gives -1.29 ns of setup slack with the
   capture in the logic, against -1.04 ns on the logic before it (same synthesis).
 - Cause: the path runs through tdc_calc and dlf, not through the capture.
@@ -732,3 +732,135 @@ Each note records one design failure of mill-vernier, in the order found, with i
   leaf used sg13g2_inv_2. Standalone runs include the whole kit library.
 - Fix: those devices moved unchanged into a new leaf, tdc_ctl, listed in the library and the benches; the level
   holds leaf instances only again (tests/test_tdc_core.py checks it).
+
+## Third loop
+
+## adpll_logic: register-to-register path at the slow Liberty (closed)
+- Failed: -3.33 ns at typ and -10.74 ns at slow (make -C rtl timing, ideal clocks) from the read register
+  through tdc_calc's decode to e; dlf and dsm2 also failed at slow (integrator -2.55 ns, fine -2.41 ns).
+- Cause: the whole decode of the TDC word (run search, flag count, shift, wrap, Gray decode, then the sum for
+  t_in/R) sat after the read register, and dlf summed 14 partial products in series with the clamp.
+- Fix: the read register moved into tdc_calc, with the run search, flag count, shift, wrap and Gray decode
+  between the tdc_en capture and it (3.5 ns at the slow corner's latest tdc_en); t_in/R as one carry-save sum
+  with the lap steps entering last; the tf_over_r products registered. dlf forms its product two bits of e a
+  row from registered c and 3c, with the clamp decided beside the final add. d stays 4; e, y and fine match
+  the old logic cycle for cycle (9 M random cycles in Verilator). The whole logic with the calibration
+  modules closes at +1.62 ns (typ), +0.36 ns (slow, 1.05 late derate) and +2.24 ns (fast); hold +0.02 ns
+  at worst (rtl/timing.tcl). A change of tf_over_r now reaches e one cycle later.
+
+## gain_norm: band step read 2.4 LSB low
+- Failed: rtl_tb_gain_norm with a linear tuning table read a band step of 62.6 LSB against 65.
+- Cause: the drift N/f - T_ref is not linear in f, so a ratio of drifts is not a ratio of frequencies.
+- Fix: the ratio is scaled by the two points' periods, (2 T_ref + D_B R) / (2 T_ref + D_C R): 64.91 LSB.
+
+## gain_norm: slope taken off the lock point
+- Failed: G read up to 6% high at K_fine/f = 4.92e-4, outside the +/-5% that alpha and beta allow.
+- Cause: the secant slope was taken 96 to 32 LSB below the lock point.
+- Fix: G is carried back to the lock point by T_ref^2 / ((T_ref + D_A)(T_ref + D_B)). Both ends of the
+  K_fine/f spread (1.07e-4, 4.92e-4) with R from 7 to 14 ps now land within +/-5%.
+
+## gain_norm: 150,000 um^2 of products
+- Failed: the first cut's combinational products (40 x 40, 32 x 32 and 31 x 31 bits) made gain_norm larger
+  than the whole loop logic.
+- Cause: every step had its own array multiplier or divider, used once a calibration.
+- Fix: one sequential multiplier and one sequential divider (two bits a cycle) shared by every step, and a
+  12 x 16 bit drift product: about 93,000 um^2, mostly flip-flops. The logic is 268,700 um^2 in all.
+
+## band_search: divider restart released outside the TDC's range
+- Failed: the band search saw no valid sample at the lock band and ended in ERROR 2.
+- Cause: with restart released at a rising ref edge the first div edge came 20 DCO periods later, 3.4 ns
+  ahead of ref at N = 32, which the TDC reads as max.
+- Fix: a late release at the falling edge, chosen by a probe in GAIN_NORM, and a measurement without a good
+  sample is repeated with the other edge (up to three tries); later measurements keep the edge that worked.
+
+## band_search: a first step into max read as a wrap
+- Failed: from band 32 with the target 26 bands higher (N = 28) the phase moved 4 ns a cycle, the step into
+  +max was taken as a wrap, the sign flipped and the search went down.
+- Cause: a saturated sample was always read as a wrap.
+- Fix: max on the side of the first sample means the phase ran out on that side, max on the other side
+  means it wrapped (valid while the drift is under half a period a cycle).
+
+## sequencer: stale done levels after a loss of lock
+- Failed: a stopped-divider run re-entered BAND_SEARCH after the loss and went straight on to GAIN_NORM,
+  reaching ACQUIRE with band 32 and fine 255.
+- Cause: band_search and gain_norm hold done and error as levels until their next start, and the sequencer
+  read them in the first cycle of the state.
+- Fix: done and error are read from the second cycle of a state on.
+
+## gain_norm: segments cut at the same gap
+- Failed: with every seventh sample missing, all three tries of each measurement were short and the
+  calibration failed.
+- Cause: each try met the gap at the same place.
+- Fix: a segment shorter than the minimum is dropped and the next one in the same window is taken.
+
+## band_track: band steps on a temperature ramp
+- Failed: with the step measured once at the lock band, a heating ramp (bands 40 to 43, true steps 63.3,
+  64.2, 65.0 LSB against 62.2 measured) moved the phase 25.5, 39.8 and 50.3 ps at the steps.
+- Cause: the band step grows with the band, and the error added up step by step.
+- Fix: 256 and 512 cycles after each step the settled integrator is read and the step in use corrected by
+  the miss, at most 1 LSB a step. Now 25.5, 19.1 and 14.2 ps heating and 4.4, 15.0 and 15.8 ps cooling. The
+  first heating step still misses the 20 ps window (listed, strict xfail in tests/test_logic_cal.py); the
+  next fix is a measurement of both neighbours of the lock band in GAIN_NORM.
+
+## band_search: first trial band too slow for a target at the top (open)
+- Failed: a cold start at band 62 with N = 28 ends in ERROR 2 (strict xfail in tests/test_logic_cal.py).
+- Cause: the first trial is band 32, whose DCO runs at 0.68 of the target, and a drift is read modulo one
+  reference period, so the search reads it wrapped.
+- Fix: not made. The first trial must run faster than 2/3 of the target, for example by starting at the
+  band the N select suggests.
+
+## prelogic: sign offset of 10 ps from the kit sampling flops
+- Failed: the front-end offset (tdc_core.zero_offset_ps) spanned -10.47 to +8.28 ps over seeds 1-10 at typ,
+  and static_phase_error_ps read -16.54 ps against +/-15 ps.
+- Cause: the sign path ran through seven stages before the arbiter, five of them inside the kit flop
+  (226 ps from ref to Q). Each group's mismatch run alone (the kit's mm_ok = 0 on the rest, seeds 1-6) gave
+  4.1 ps rms for the kit flops, 2.5 ps for the buffers and 1.1 ps for the sign arbiter. Wider devices stall
+  near 3 um, because the kit's 2 nm length mismatch is about 1.5% of the current at l = 0.13 um.
+- Fix: a custom pulsed sampling flop (AOI22 latch with a 4u/4u set stack, set window closing about 0.3 ns
+  after the edge) with the arbiter's input one inverter from the latch node: two stages, 53 ps. Seeds 1-10
+  now read -2.34 to -0.16 ps at typ, -2.97 to -0.16 ps at slow and -1.72 to -0.16 ps at fast (standalone,
+  7-step bisection); 2,386 MOSFETs in the level. The earlier notes on the buffers (lead/lag skew error from
+  input loading, lead/lag mismatch far over budget) describe parts that are gone.
+
+## loop: lock point follows the div edge rate
+- Failed: the settling runs locked 5-6 ps div-early (means -6.07 and -5.22 ps over cycles 10-19) while the
+  front end's offset without mismatch is zero (-0.156 ps, the bisection's last step).
+- Cause: ref comes from refbuf (21 ps 20-80 rise) and div from cmos_div678's buf_4 into 15 fF (35-42 ps). A
+  CMOS sampler answers to the upper part of a slow edge, so the div path read 8.3 ps long from the 50%
+  crossings.
+- Fix: cmos_div678 drives div through a buf_2 and a buf_8, and the settling run's stand-in for that stage
+  matches it: +0.9 ps with the new prelogic (bench drivers into the front end).
+
+## model: stability check one power of z off
+- Failed: model/loop.py accepted Kp = 0.45 at d = 4, where the closed loop peaks by 36 dB.
+- Cause: the gain terms of (z - 1)^2 z^d + (Kp + Ki) z^2 - Kp z were placed one power of z low, so the check
+  tested d + 1.
+- Fix: the coefficients at z^2 and z^1, and the pole at z = 1 divided out when Ki = 0; two known-answer tests.
+
+## model: .noise failed after an op in the same control block
+- Failed: the DCO's .noise at its held bias point stopped with "Too many iterations without convergence".
+- Cause: not found. The same deck converges through dynamic gmin stepping when noise runs first.
+- Fix: noise first, then ac, then op.
+
+## model: ISF kicks bunched at the fast corner
+- Failed: at fast the 20 kicks landed between 0.07 and 0.38 of the cycle, and 2 fC kicks read the ISF 20%
+  low against 1 fC kicks.
+- Cause: each kick's own phase shift and the period's offset from 3.2 GHz took back most of the step between
+  kicks, and 2 fC moved the phase by up to 0.2 rad.
+- Fix: a short run without kicks measures the period, the kicks of 1 fC are placed on it at cycle positions
+  stepped by the golden ratio, crossings just ahead of a kick are left out of the fit, and a run whose kicks
+  leave more than 0.15 cycle unsampled fails.
+
+## loop bench: Ki doubled at the fast corner
+- Failed: the model's quantiser and the loop bench's gain_words gave beta = 164 2^-17 at fast, which dlf reads
+  as 164 2^-16 (Ki 0.0032 against 0.0016, peaking 1.74 dB against 0.88).
+- Cause: shifts were allowed up to 20, and dlf reads every shift above 16 as 16.
+- Fix: the shift is capped at 16 with a smaller mantissa (82 2^-16), as gain_norm writes it; tests in
+  tests/test_loop.py and tests/test_model.py. The standalone loop run at fast of this session ran before it.
+
+## dco: jitter at the fast corner (open)
+- Failed: the model estimates 11.82 ps rms at fast (bench model, DCO share 11.75 ps) against 8 ps.
+- Cause: at fast and -40 C the 3.2 GHz code sits in band 10, whose ISF (0.066 rad/fC rms) is nearly three
+  times the slow corner's for the same noise current; L(1 MHz) free-running is -76.8 dBc/Hz. A wider loop
+  barely helps (9.20 ps at 4.75 MHz).
+- Fix: not made. The DCO's swing or its band plan at fast must change.
