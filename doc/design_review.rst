@@ -143,9 +143,10 @@ Table 1 lists the cases in the order of the sources above.
      - critical
      - The loop bench measures only R and K_DCO, and noise belongs to the model bench. 100 steps a DCO
        cycle. A timed short loop run, a bench-time table in the README and minutes set on each bench.
-     - README bench-time table from timed runs. CI under 75 minutes on 8 cores. CI took about 48 minutes
-       (commit 7d306c5), but the tdc bench's runs without a seed stopped at their 30-minute limit.
-     - open (tdc_r, lock_typ)
+     - README bench-time table from timed runs. CI under 75 minutes on 8 cores. The CI rehearsal of commit
+       b37a3ba took 96 minutes, and the loop bench ran past its 60 minutes at every corner beside the other
+       corners' runs.
+     - open (lock_typ, trans_run_time)
    * - C-1
      - The band is chosen once. At band 32 and fine code 128 the DCO moves -4.61% of f from -40 to 125 C
        (typ) against a fine span of 4.26%, so the fine code rails and lock is lost as the die warms.
@@ -207,7 +208,8 @@ Table 1 lists the cases in the order of the sources above.
      - critical
      - The behavioural DCO and divider emit only div edges. Both runs are timed before minutes is set.
      - Timed settling and transistor runs at typ (README).
-     - open (lock_typ): the loop bench took about 50 min at typ in signoff sim, not yet timed in a whole run
+     - open (lock_typ): about 50 min at typ in signoff sim; over 60 min at every corner in the CI rehearsal of
+       commit b37a3ba
    * - DR-12
      - The settling run and the model take K_fine from the same fit. A transistor DCO whose gain at the
        locked code is 20% off would still agree.

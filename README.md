@@ -186,10 +186,11 @@ that dlf reads as 16 (mended since).
 | settling run locked over cycles 10-19 | 1 | 0 (cycle 14 at -20.82 ps) | 1 |
 | static_phase_error_ps (mean of cycles 10-19 plus the worst seed's front-end offset) | -16.54 | -29.48 | -12.05 |
 | front-end offsets of seeds 1-10, ps | -10.47 to +8.28 | -14.53 to +11.72 | -7.03 to +3.28 |
-| transistor run: divider periods of 32, sign of the correction | right, right | right, right | not finished |
-| power_mw (analog over the transistor run, logic at activity 0.1) | 14.19 (12.16 + 2.02) | 13.67 (11.65 + 2.02) | not finished |
+| transistor run: divider periods of 32, sign of the correction | right, right | right, right | right, right |
+| power_mw (analog over the transistor run, logic at activity 0.1) | 14.19 (12.16 + 2.02) | 13.67 (11.65 + 2.02) | 15.34 (13.32 + 2.02) |
 | step_error_pct against the model | 11.13 (from the run's per-cycle errors) | | |
-| settling run / transistor run, s | 2531 / 2366 | 2549 / 2577 | 2679 / not finished |
+| locked | 1 | 0 | 1 |
+| settling run / transistor run, s | 2531 / 2366 | 2549 / 2577 | 2679 / 3226 |
 
 The front-end and divider changes of this revision (pulsed sampling flops, buf_2 and buf_8 on div) have not been run
 in the loop bench outside CI.
@@ -223,7 +224,8 @@ behavioural TDC and the model's DCO. The model meets bandwidth, peaking and lock
 - Jitter at the fast corner (11.82 ps estimated against 8), from the DCO's noise in band 10.
 - The TDC converts small inputs within one step at every corner, not the whole +/-1.28 ns range.
 - The time amplifier misses its gain window under kit mismatch after three recorded attempts.
-- The transistor run takes about 38 minutes a corner against 30, and the loop bench about 50 of its 60.
+- The transistor run takes about 38 minutes a corner against 30. In a whole signoff run the loop bench ran past its
+  60 minutes at every corner (section 8), so no loop row has a value there yet.
 - The layout, the logic's flow, the datasheet and the planted faults in circuits are not built.
 
 ## 7. Tools
@@ -238,19 +240,29 @@ behavioural TDC and the model's DCO. The model meets bandwidth, peaking and lock
 
 ## 8. Bench times
 
-Each time is of one run with one ngspice thread, on this 8-core machine shared with up to eight other runs.
+Each time is of one run with one ngspice thread, on this 8-core machine shared with other runs. The last column of
+the table below names the run.
 
-| bench | runs in `make test` | time of one run | measured by |
-|---|---|---|---|
-| dco | 3 corners x 2 temperatures | 424-688 s | dco standalone, first session |
-| div | 3 corners | 889-962 s | div standalone |
-| tdc, with a seed (time amplifier) | 3 corners x 10 seeds | 223-311 s | tdc_ta standalone |
-| tdc, without a seed | 3 corners | 529-572 s | tdc standalone |
-| loop | 3 corners | about 50 min at typ (settling run 2531 s and transistor run 2366 s side by side, after the measuring stage) | signoff sim loop --corner typ, commit 97ed080 |
-| pytest | once | about 1 minute | `make pytest` |
-| the whole of `make test` | once | 44 min, with the tdc bench's level decks and the loop bench stopped at once by a kit cell missing from signoff's netlist (mended since, in the leaf tdc_ctl); with both running, the loop bench alone may take its 60 minutes (not measured) | CI run of commit 6766599, clean clone, empty HOME |
+| bench | runs in `make test` | time of one run | minutes | measured by |
+|---|---|---|---|---|
+| dco | 3 corners x 2 temperatures | 424-688 s | 30 | dco standalone, first session |
+| div | 3 corners | 889-962 s standalone; 20 min at fast and over 25 min at typ and slow in the CI rehearsal | 45 | div standalone; CI rehearsal of commit b37a3ba |
+| tdc, with a seed (time amplifier) | 3 corners x 10 seeds | 223-311 s | 20 | tdc_ta standalone |
+| tdc, without a seed | 3 corners | 525-652 s | 20 | tdc standalone |
+| model | 3 corners | 9.7-15 min standalone; over 25 min at fast in the CI rehearsal | 40 | model standalone; CI rehearsal |
+| logic | once | 152 s standalone, 205 s in the CI rehearsal | 15 | logic standalone; CI rehearsal |
+| loop | 3 corners | about 50 min at typ in signoff sim (settling run 2531 s, transistor run 2366 s side by side); 57-63 min standalone at slow and fast; over 60 min at every corner in the CI rehearsal | 60 | signoff sim, commit 97ed080; standalone, commit 6b32fc9; CI rehearsal |
+| pytest | once | 187-194 s | | `make pytest`; CI rehearsal |
+| the whole of `.ci/run` | once | 96 min (signoff's spec check 5341 s) | | CI rehearsal of commit b37a3ba |
 
-The loop bench's `minutes` is 60.
+In the CI rehearsal (a clean clone of commit b37a3ba with a copy of the shared folder, an empty HOME and CI=true)
+pytest passed (278, 3 strict xfails) and `signoff run` ended SIGNOFF FAIL on one item: the div bench ran past its
+25 minutes at typ and slow while the three loop corners and the three model corners ran beside it. div's minutes is
+45 and the model's 40 since. Every other failing item stood on the pending list. The loop bench started 32 minutes
+into the run and ran past its 60 minutes at every corner under a load of 10 to 13 on 8 cores, so the loop rows got
+no value, and the whole run took 96 minutes against the 75 the plan allows. The model, the logic bench and the
+planted logic fault passed there (bandwidth 3.947 and 3.974 MHz, peaking 0.885 and 0.882 dB, jitter 6.71 and
+4.46 ps, lock 8.13 and 7.99 us at typ and slow; logic failures 0; the fault caught).
 
 ## 9. Repository
 

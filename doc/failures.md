@@ -864,3 +864,12 @@ Each note records one design failure of mill-vernier, in the order found, with i
   times the slow corner's for the same noise current; L(1 MHz) free-running is -76.8 dBc/Hz. A wider loop
   barely helps (9.20 ps at 4.75 MHz).
 - Fix: not made. The DCO's swing or its band plan at fast must change.
+
+## loop: settling run's operating point failed with the pulsed latches
+- Failed: the loop bench at typ on the new prelogic stopped in the settling run's align deck with "Transient op
+  failed, timestep too small" (gmin and source stepping both failed); the tdc bench's level decks and the
+  transistor run's align deck converged.
+- Cause: the cleared state of the two AOI latches (rx, dx high, qr, qd low) had no nodeset, and the whole deck's
+  operating point did not find it from the default guess.
+- Fix: tdc_core.nodesets sets the latches' cleared state (clr, clr_n, rpw, dpw, rx, dx, rxp, dxp, qr, qd). The
+  same align deck then converged and ran in 79 s.
