@@ -873,3 +873,11 @@ Each note records one design failure of mill-vernier, in the order found, with i
   operating point did not find it from the default guess.
 - Fix: tdc_core.nodesets sets the latches' cleared state (clr, clr_n, rpw, dpw, rx, dx, rxp, dxp, qr, qd). The
   same align deck then converged and ran in 79 s.
+
+## CI: div and model benches ran past their time-outs beside the loop corners
+- Failed: in the CI rehearsal of commit b37a3ba the div bench gave no value at typ and slow (25 minutes) and the
+  model bench none at fast (25 minutes), so signoff ended FAIL on div_ratio.
+- Cause: signoff starts the loop, model, div and tdc runs together once the dco and time-amplifier samples are done,
+  and the load reached 13 on 8 cores. div took 20 minutes at fast after the load eased (889-962 s standalone).
+- Fix: minutes 45 for div and 40 for model. The loop bench itself ran past its 60 minutes at every corner there,
+  which stays open until it gets leaner.
