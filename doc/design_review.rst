@@ -78,7 +78,8 @@ Table 1 lists the cases in the order of the sources above.
        3 to 5 MHz. cocotb checks that the RTL's d equals the model's.
      - covered: model 3.95-3.97 MHz and 0.88 dB at every corner (bench model standalone); the logic bench's
        gain_norm case gives 3.92-4.04 MHz over K_fine/f 1.07-4.96e-4 and its loop_delay case measures d = 4;
-       not yet inside a whole signoff run (bandwidth, peaking)
+       met at typ and slow in the CI rehearsal of commit b37a3ba, fast not finished there (bandwidth,
+       peaking)
    * - DR-4
      - In ring calibration the prelogic keeps resetting lead and lag, so the rings run about half of each
        period and R reads about twice its value. The lap counts never reach the logic, so T_f/R is never

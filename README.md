@@ -192,8 +192,8 @@ that dlf reads as 16 (mended since).
 | locked | 1 | 0 | 1 |
 | settling run / transistor run, s | 2531 / 2366 | 2549 / 2577 | 2679 / 3226 |
 
-The front-end and divider changes of this revision (pulsed sampling flops, buf_2 and buf_8 on div) have not been run
-in the loop bench outside CI.
+No run of the loop bench with the front-end and divider changes of this revision (pulsed sampling flops, buf_2 and
+buf_8 on div) has ended yet.
 
 `doc/plots/lock_typ.png` is the settling run of an earlier standalone run on the transistor TDC, titled so, and `doc/plots/dco_tuning_typ.png` the
 DCO's tuning curves at typ.
@@ -219,7 +219,8 @@ transistor run counts right and corrects with the right sign. The logic calibrat
 cold start, band search, gain normalisation, loss of lock, relock, temperature ramp and error case passes around the
 behavioural TDC and the model's DCO. The model meets bandwidth, peaking and lock time at every corner. What is open:
 - The static phase error. The kit sampling flops held most of the front end's offset. Their replacement by pulsed
-  latches and the faster div edge are in this revision but have not been run in the loop bench outside CI.
+  latches and the faster div edge are in this revision, and no run of the loop bench with them has ended yet
+  (the CI rehearsal's ran past its time-out).
 - The loop at slow. The settling run locked about one step R off zero and one cycle left the 20 ps window.
 - Jitter at the fast corner (11.82 ps estimated against 8), from the DCO's noise in band 10.
 - The TDC converts small inputs within one step at every corner, not the whole +/-1.28 ns range.
