@@ -1,6 +1,7 @@
 # ============================================================================
 # dco.py  DCO tuning curves on transistors
 # ============================================================================
+from concurrent.futures import ThreadPoolExecutor
 import json
 import sys
 import time
@@ -205,31 +206,51 @@ def pick_band(lo, hi, f_target):
     return best
 
 
-def tune(ctx, f_target):
-    """(band, fine_real, k_dco_hz_per_lsb, power_mw) for f_target at ctx's corner."""
-    lo_b, hi_b = 0, 63
-    mids = {}
+def tune_band(ctx, f_target, workers=1):
+    """(band, f0): the band with f_target nearest mid-range and its nearest fine code in 16..239.
 
-    # band bisection on fine 128
-    while hi_b - lo_b > 1:                       # at most 6 runs
-        m = (lo_b + hi_b) // 2
-        mids[m] = sweep(ctx, [(m, 128)], tag=f"tune_mid{m}")[0]["f_hz"]
-        if mids[m] < f_target:
-            lo_b = m
-        else:
-            hi_b = m
+    With workers > 1 each search round probes that many bands side by side (one ngspice thread
+    each), and the neighbours' ends run as two decks."""
+    lo_b, hi_b = 0, 63
+
+    def mid(band):
+        return sweep(ctx, [(band, 128)], tag=f"tune_mid{band}")[0]["f_hz"]
+
+    # band search on fine 128
+    while hi_b - lo_b > 1:
+        probes = sorted({lo_b + (hi_b - lo_b) * (k + 1) // (workers + 1) for k in range(workers)}
+                        - {lo_b, hi_b})
+        with ThreadPoolExecutor(max_workers=len(probes)) as pool:
+            f = dict(zip(probes, pool.map(mid, probes)))
+        for m in probes:
+            if f[m] < f_target:
+                lo_b = m
+            else:
+                hi_b = m
+                break
 
     # neighbours' fine ranges
     cand = sorted({max(0, lo_b - 1), lo_b, hi_b, min(63, hi_b + 1)})
-    rows = sweep(ctx, [(b, f) for b in cand for f in (0, 255)], tag="tune_ends")
+    codes = [(b, f) for b in cand for f in (0, 255)]
+    if workers > 1:
+        half = 2 * (len(cand) // 2)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            parts = pool.map(lambda c: sweep(ctx, c[0], tag=c[1]),
+                             [(codes[:half], "tune_ends_a"), (codes[half:], "tune_ends_b")])
+            rows = [r for part in parts for r in part]
+    else:
+        rows = sweep(ctx, codes, tag="tune_ends")
     lo = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 0}
     hi = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 255}
     pick = pick_band(lo, hi, f_target)
     if pick is None:
         raise ValueError(f"{f_target:g} Hz is outside every band near band {lo_b} at {ctx.corner}")
     b, x = pick
-    f0 = int(round(min(max(x * 255, 16), 239)))
+    return b, int(round(min(max(x * 255, 16), 239)))
 
+
+def tune_gain(ctx, b, f0, f_target):
+    """(fine_real, k_dco_hz_per_lsb, power_mw) in band b around fine code f0."""
     # K_DCO from +/-16 LSB. A lead code goes first, because the first code of a deck follows the
     # start-up, whose slow thermal tail would bias K_DCO.
     rows = sweep(ctx, [(b, f0), (b, f0 - 16), (b, f0), (b, f0 + 16)], tag="tune_k")[1:]
@@ -237,7 +258,13 @@ def tune(ctx, f_target):
     if k <= 0:
         raise ValueError(f"band {b}: fine gain {k:g} Hz/LSB is not positive")
     fine = f0 + (f_target - rows[1]["f_hz"]) / k
-    return b, float(min(max(fine, 0.0), 255.0)), float(k), rows[1]["power_mw"]
+    return float(min(max(fine, 0.0), 255.0)), float(k), rows[1]["power_mw"]
+
+
+def tune(ctx, f_target):
+    """(band, fine_real, k_dco_hz_per_lsb, power_mw) for f_target at ctx's corner."""
+    b, f0 = tune_band(ctx, f_target)
+    return (b, *tune_gain(ctx, b, f0, f_target))
 
 
 def drift(ctx, band=32, fine=128):

@@ -24,6 +24,10 @@ F_REF   = 100e6
 N_DIV   = 32
 D_LOOP  = 4                  # ref edges from a sample to the first div edge it moves
 KP, KI  = 0.118, 0.0016      # per cycle, for d = 4
+# typical figures for a deck whose logic is held in reset, where the gains play no part
+R_NOM, TF_OVER_R_NOM, K_DCO_NOM = 9.3e-12, 68.6, 6.5e5
+NOMINAL = {"r_s": R_NOM, "tf_over_r": TF_OVER_R_NOM, "band": 32, "fine": 128.0, "k_dco": K_DCO_NOM,
+           "band_step": 0.013}
 STEP_S  = 100e-12
 LOCK_S  = 20e-12
 N_SEEDS = 10
@@ -309,14 +313,23 @@ CELLS = (["refbuf", "bias"] + TDC_CELLS
          + ["dco_ring", "band_dac", "fine_dac", "cml_div4", "cmos_div678", "outbuf"])
 
 
-def measure(ctx):
-    """R, T_f/R, and the DCO at 3.2 GHz: band, fine code, K_fine and band step."""
+def measure(ctx, on_band=None):
+    """R, T_f/R, and the DCO at 3.2 GHz: band, fine code, K_fine and band step.
+
+    on_band(band, f0) is called as soon as the band and its nearest fine code are known, so that a
+    run needing only those starts while K_fine, the band step and R are still being measured."""
     import dco
     import tdc_core
+    f_target = N_DIV * F_REF
+
     def dco_side():
-        band, fine_real, k_dco, _ = dco.tune(ctx, N_DIV * F_REF)
-        f0 = int(round(fine_real))
-        return band, fine_real, k_dco, dco.sweep(ctx, [(band, f0), (band + 1, f0)], tag="band_step")
+        band, f0 = dco.tune_band(ctx, f_target, workers=3)
+        if on_band:
+            on_band(band, f0)
+        with ThreadPoolExecutor(max_workers=1) as side:
+            step = side.submit(dco.sweep, ctx, [(band, f0), (band + 1, f0)], tag="band_step")
+            fine_real, k_dco, _ = dco.tune_gain(ctx, band, f0, f_target)
+            return band, fine_real, k_dco, step.result()
 
     # one ngspice thread each, side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -332,15 +345,17 @@ def measure(ctx):
 MEASURED = ("r_s", "tf_over_r", "band", "fine", "k_dco", "band_step")
 
 
-def measured(text, ctx):
+def measured(text, ctx, on_band=None):
     """The measuring stage's figures from 'r_s,tf_over_r,band,fine,k_dco,band_step', or measured."""
     if not text:
-        return measure(ctx)
+        return measure(ctx, on_band)
     values = [float(x) for x in text.split(",")]
     if len(values) != len(MEASURED):
         raise ValueError(f"--measured needs {len(MEASURED)} values: {','.join(MEASURED)}")
     m = dict(zip(MEASURED, values))
     m["band"] = int(m["band"])
+    if on_band:
+        on_band(m["band"], int(m["fine"]))
     return m
 
 
@@ -379,48 +394,65 @@ def main(argv=None):
     import loop_trans
 
     ctx = ngspice.Context("loop", CELLS)
+    ctx.nice = 0                    # the long path of sign-off; the offsets have slack and yield
     log(f"loop: corner {ctx.corner}, folder {ctx.folder}")
-
-    # ---- measuring stage ----------------------------------------------------
-    t = time.time()
-    m = measured(a.measured, ctx)
-    t_meas = time.time() - t
-    log(f"loop: measured R = {m['r_s'] * 1e12:.3f} ps, T_f/R = {m['tf_over_r']:.3f}, band {m['band']}, "
-        f"fine {m['fine']:.3f}, K_fine = {m['k_dco'] / 1e3:.1f} kHz/LSB, band step "
-        f"{m['band_step'] * 100:.3f} % ({t_meas:.0f} s)")
-    log("measured: " + ",".join(f"{m[k]:.6e}" for k in MEASURED))
 
     figures = {}
     ok = {}
-
-    # ---- settling run, offsets and transistor run, side by side ---------------
-    # Each job runs one ngspice thread; a figure is printed as soon as its run ends.
-    def settle_job():
-        t = time.time()
-        res = loop_settle.run(ctx, m, tdc=a.tdc, model=a.model)
-        log(f"loop: settling run {time.time() - t:.0f} s")
-        return res
-
-    def trans_job():
-        import logic_power
-        t = time.time()
-        res = loop_trans.run(ctx, m)
-        log(f"loop: transistor run {time.time() - t:.0f} s")
-        p_logic = logic_power.logic_power_mw(ctx.folder / "logic_power")
-        log(f"loop: logic power at activity {logic_power.ACTIVITY} (transitions a net a clock period)")
-        return res, p_logic
 
     def show(items):
         for name, (value, fmt) in items.items():
             figures[name] = (value, fmt)
             wave.figure(name, value, fmt)
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {}
+    # Each job runs one ngspice thread. The settling run's align, the offsets and the logic's power
+    # start at once, the transistor run's align as soon as the band is known.
+    pool = ThreadPoolExecutor(max_workers=6)
+    jobs = {}
+    m = {}
+
+    def on_band(band, f0):
+        if "trans" in runs:
+            jobs["align"] = pool.submit(loop_trans.align, ctx, band, f0)
+
+    def settle_job():
+        t = time.time()
+        res = loop_settle.run(ctx, m, tdc=a.tdc, model=a.model, al=jobs["settle_align"].result())
+        log(f"loop: settling run {time.time() - t:.0f} s")
+        return res
+
+    def trans_job():
+        t = time.time()
+        res = loop_trans.run(ctx, m, jobs["align"].result())
+        log(f"loop: transistor run {time.time() - t:.0f} s after its align run")
+        return res, jobs["logic_power"].result()
+
+    def logic_power_job():
+        import logic_power
+        p = logic_power.logic_power_mw(ctx.folder / "logic_power")
+        log(f"loop: logic power at activity {logic_power.ACTIVITY} (transitions a net a clock period)")
+        return p
+
+    with pool:
+        if "settle" in runs and not a.no_offsets:
+            jobs["offsets"] = pool.submit(offsets, ctx)
+        if "trans" in runs:
+            jobs["logic_power"] = pool.submit(logic_power_job)
+        if "settle" in runs:
+            jobs["settle_align"] = pool.submit(loop_settle.align, ctx, NOMINAL, a.tdc, a.model)
+
+        # ---- measuring stage ------------------------------------------------
+        t = time.time()
+        m.update(measured(a.measured, ctx, on_band))
+        t_meas = time.time() - t
+        log(f"loop: measured R = {m['r_s'] * 1e12:.3f} ps, T_f/R = {m['tf_over_r']:.3f}, band "
+            f"{m['band']}, fine {m['fine']:.3f}, K_fine = {m['k_dco'] / 1e3:.1f} kHz/LSB, band step "
+            f"{m['band_step'] * 100:.3f} % ({t_meas:.0f} s)")
+        log("measured: " + ",".join(f"{m[k]:.6e}" for k in MEASURED))
+
+        # ---- settling run and transistor run, side by side --------------------
         if "settle" in runs:
             jobs["settle"] = pool.submit(settle_job)
-            if not a.no_offsets:
-                jobs["offsets"] = pool.submit(offsets, ctx)
         if "trans" in runs:
             jobs["trans"] = pool.submit(trans_job)
 

@@ -96,14 +96,19 @@ def simulate(ctx, name, edges, p, tdc, t_stop, hold_reset=False, model=None):
     vvp = loop.compile_logic(folder, p, top="loop_behav_top", extra=sources(tdc, model))
     text, vecs = body(ctx, edges, tdc, vvp, t_stop, name, hold_reset)
     t = time.time()
-    ngspice.run(ctx.deck(f"* settling run: {name}, {tdc} TDC", text, includes(tdc)), folder, name)
+    ngspice.run(ctx.deck(f"* settling run: {name}, {tdc} TDC", text, includes(tdc)), folder, name,
+                nice=ctx.nice)
     dt = time.time() - t
     loop.log(f"loop_settle: {name} {dt:.0f} s")
     return loop.read_run(folder / f"{name}.txt", need=vecs), dt
 
 
 def align(ctx, m, tdc, model=None):
-    """Time (s) to add to T_FIRST so that div meets ref at the TDC at cycle 0."""
+    """(first div edge, run time): T_FIRST at which div meets ref at the TDC at cycle 0.
+
+    With the logic in reset the behavioural DCO runs at F_LOCK whatever m holds, up to the preset's
+    fraction of an LSB (about 1 ps over the first period), so nominal figures serve before the
+    measuring stage ends."""
     t_first = loop.T0 - loop.T_REF
     p, _ = params(m, tdc, t_first * 1e12)
     edges = loop.ref_edges(0.0, 2, 99)
@@ -130,8 +135,8 @@ def analyse(w, vdd):
             "y": loop.bus_at(w, "y", ts, vdd) / 256.0}
 
 
-def run(ctx, m, tdc="transistor", model=None):
-    t_first, t_al = align(ctx, m, tdc, model)
+def run(ctx, m, tdc="transistor", model=None, al=None):
+    t_first, t_al = al or align(ctx, m, tdc, model)
     p, g = params(m, tdc, t_first * 1e12)
     loop.log(f"loop_settle: alpha {g['alpha']:.4f}, beta {g['beta']:.6f}, preset "
              f"{p['INTEG_PRESET'] / 256:.4f}, first div edge {t_first * 1e9:.4f} ns")

@@ -20,6 +20,7 @@ DCO_STEPS  = 50              # time steps a DCO cycle
 N_IN, N_OUT = 50, 55
 LEVELS = ["spice/tdc.sp", "spice/dco.sp", "spice/adpll.sp"]
 DCO = ("v(xadpll.bufp)", "v(xadpll.bufn)")
+DCO_FRONT_END = ("v(bufp)", "v(bufn)")
 
 # The ring starts from a 100 ps, 300 uA kick into one stage at T_KICK: in the whole deck an
 # .ic on the ring's nodes ended in "timestep too small" at its first transistor.
@@ -35,30 +36,61 @@ def adpll_instance():
             f"Ikick 0 xadpll.xdco.xring.p1 PULSE(0 300u {T_KICK:g} 20p 20p 100p)\n")
 
 
-def probes():
-    return (["v(ref)", "v(div)", "v(tdc_en)", *DCO] + [f"v({n})" for n in loop.BUS["fine"] + loop.BUS["e"]
-                                                       + loop.BUS["y"]] + ["i(vvdd)", "i(vvcc)"])
+def front_end_instance():
+    """The loop with the TDC cut behind the blocks on ref and div, for the align run. The align
+    needs only the edges at the TDC's inputs and the DCO's frequency, with the logic and the TDC
+    held in reset; the whole level costs about six times as much a time point."""
+    band, fine, tc = (" ".join(loop.BUS[k]) for k in ("band", "fine", "tc"))
+    return f"""Xbias en ib_dco ib_div ib_ob ib_tdc vdd vcc 0 bias
+XMl_tdc ib_tdc ib_tdc 0 0 sg13_lv_nmos w=10u l=1u
+Xrefbuf ref_in ref vdd 0 refbuf
+Xdco {band} {fine} ib_dco outp outn bufp bufn vcc vdd 0 dco
+Xdiv4 bufp bufn ib_div d4p d4n d4qp d4qn vdd 0 cml_div4
+Xdiv678 d4p d4n nsel1 nsel0 restart div vdd 0 cmos_div678
+Xoutbuf outp outn ib_ob clk_out vdd 0 outbuf
+Cclk_out clk_out 0 100f
+* ---- TDC front end ----
+Xpre ref div rst_n sgn cal done s_ref s_div lead lag rst_tdc vdd 0 prelogic
+Xsgn s_ref s_div sgn sgn_b vdd 0 arbiter_a
+Xtarep ref rep_en chop rep_ya rep_yb rep_q rep_xa rep_xb rep_ra rep_rb ta_up vdd 0 ta_replica
+Xtacpy rep_xa rep_xb vdd {tc} rep_ya rep_yb vdd 0 time_amp
+Xtaarb rep_ra rep_rb rep_q rep_qb vdd 0 arbiter_a
+Vdone done 0 0
+Ccw_lead lead 0 12f
+Ccw_lag lag 0 12f
+Ccw_rst rst_tdc 0 10f
+Ikick 0 xdco.xring.p1 PULSE(0 300u {T_KICK:g} 20p 20p 100p)
+"""
 
 
-def simulate(ctx, name, edges, p, t_stop, hold_reset=False):
+def probes(dco=DCO, tdc=True):
+    return (["v(ref)", "v(div)", *dco] + (["v(tdc_en)"] if tdc else [])
+            + [f"v({n})" for n in loop.BUS["fine"] + loop.BUS["e"] + loop.BUS["y"]] + ["i(vvdd)", "i(vvcc)"])
+
+
+def simulate(ctx, name, edges, p, t_stop, hold_reset=False, front_end=False):
     folder = ctx.folder / "trans"
     folder.mkdir(parents=True, exist_ok=True)
     vvp = loop.compile_logic(folder, p)
     import tdc_core
-    vecs = probes()
-    body = (loop.stimulus(ctx.vdd, edges, hold_reset=hold_reset) + adpll_instance()
-            + tdc_core.nodesets(ctx.vdd, "xadpll.xtdc.") + "\n"
-            + loop.cosim_lines(loop.din_map(), loop.dout_map(), N_IN, N_OUT, vvp, ctx.vdd)
+    if front_end:
+        vecs, levels = probes(DCO_FRONT_END, tdc=False), ["spice/dco.sp"]
+        deck = front_end_instance() + tdc_core.nodesets(ctx.vdd, "") + "\n"
+    else:
+        vecs, levels = probes(), LEVELS
+        deck = adpll_instance() + tdc_core.nodesets(ctx.vdd, "xadpll.xtdc.") + "\n"
+    body = (loop.stimulus(ctx.vdd, edges, hold_reset=hold_reset) + deck
+            + loop.cosim_lines(loop.din_map(tdc=not front_end), loop.dout_map(), N_IN, N_OUT, vvp, ctx.vdd)
             + loop.tran_lines(t_stop, f"{name}.txt", vecs, 1.0 / (DCO_STEPS * loop.N_DIV * loop.F_REF),
                               klu=True))
     t = time.time()
-    ngspice.run(ctx.deck(f"* transistor run: {name}", body, LEVELS), folder, name)
+    ngspice.run(ctx.deck(f"* transistor run: {name}", body, levels), folder, name, nice=ctx.nice)
     dt = time.time() - t
     loop.log(f"loop_trans: {name} {dt:.0f} s")
     return loop.read_run(folder / f"{name}.txt", need=vecs), dt
 
 
-def align_from(w, vdd):
+def align_from(w, vdd, dco=DCO):
     """(div edge - ref edge at cycle 0, DCO frequency) with the logic held in reset."""
     t = w["time"]
     r = wave.crossings(t, w["v(ref)"], vdd / 2, "rise")
@@ -67,7 +99,7 @@ def align_from(w, vdd):
     d0 = d[np.abs(d - loop.T0) < loop.T_REF / 2]
     if len(r0) != 1 or len(d0) != 1:
         raise wave.WaveformError(f"align: {len(r0)} ref and {len(d0)} div edges at cycle 0")
-    f = wave.frequency(t, w[DCO[0]] - w[DCO[1]], 0.0, t_from=loop.T0 - 6e-9)
+    f = wave.frequency(t, w[dco[0]] - w[dco[1]], 0.0, t_from=loop.T0 - 6e-9)
     return d0[0] - r0[0], f
 
 
@@ -91,14 +123,25 @@ def analyse(w, vdd, vcc, n_cycles, step_cycle, shift):
             "power_analog_mw": (p_vdd + p_vcc) * 1e3}
 
 
-def run(ctx, m, n_cycles=N_CYCLES, step_cycle=STEP_CYCLE):
+def align(ctx, band, code):
+    """Div edge against the ref edge of cycle 0 and the DCO's frequency, logic held in reset at
+    band and fine code. It needs only the band and a code, so it starts before K_DCO and R are in."""
+    p, _ = loop.presets(loop.R_NOM, loop.TF_OVER_R_NOM, band, code, loop.K_DCO_NOM)
+    edges = loop.ref_edges(0.0, 1, 99)
+    w, t_al = simulate(ctx, "align", edges, p, loop.T0 + 1.5e-9, hold_reset=True, front_end=True)
+    shift, f = align_from(w, ctx.vdd, DCO_FRONT_END)
+    return {"band": int(band), "code": int(code), "shift": shift, "f": f, "t_align_s": t_al}
+
+
+def run(ctx, m, al=None, n_cycles=N_CYCLES, step_cycle=STEP_CYCLE):
+    if al is None:
+        al = align(ctx, m["band"], int(m["fine"]))
+    if al["band"] != m["band"]:
+        raise ValueError(f"align run in band {al['band']}, measuring stage in band {m['band']}")
     p, g = loop.presets(m["r_s"], m["tf_over_r"], m["band"], m["fine"], m["k_dco"])
 
-    # ---- align: logic in reset, DCO at the preset's integer code ----
-    edges = loop.ref_edges(0.0, 1, 99)
-    w, t_al = simulate(ctx, "align", edges, p, loop.T0 + 1.5e-9, hold_reset=True)
-    shift, f = align_from(w, ctx.vdd)
-    code = p["INTEG_PRESET"] // 256
+    # ---- fine preset from the deck's own frequency at the align code ----
+    shift, f, code = al["shift"], al["f"], al["code"]
     fine = code + (loop.N_DIV * loop.F_REF - f) / m["k_dco"]
     p["INTEG_PRESET"] = int(round(min(max(fine, 1.0), 253.0) * 256))
     loop.log(f"loop_trans: align: div - ref {shift * 1e12:.1f} ps, f = {f / 1e9:.6f} GHz at fine {code}, "
@@ -109,7 +152,7 @@ def run(ctx, m, n_cycles=N_CYCLES, step_cycle=STEP_CYCLE):
     t_stop = loop.T0 + shift + (n_cycles - 1) * loop.T_REF + loop.STEP_S + 1.5e-9
     w, t_run = simulate(ctx, f"run{n_cycles}", edges, p, t_stop)
     res = analyse(w, ctx.vdd, ctx.vcc, n_cycles, step_cycle, shift)
-    res.update({"t_align_s": t_al, "t_run_s": t_run})
+    res.update({"t_align_s": al["t_align_s"], "t_run_s": t_run})
     np.savez(ctx.folder / "trans" / f"run{n_cycles}_summary.npz", pe=res["pe"], fine=res["fine"],
              e=res["e"], y=res["y"], counts=res["counts"], ref_edges=res["ref_edges"])
     loop.log_cycles(res)
@@ -128,7 +171,7 @@ def main():
     ctx = ngspice.Context("loop", loop.CELLS)
     m = loop.measured(a.measured, ctx)
     if a.full:
-        res = run(ctx, m, 40, 20)
+        res = run(ctx, m, n_cycles=40, step_cycle=20)
         wave.figure("full_locked", loop.is_locked(res["pe"], (10, 20)), "{:d}")
         wave.figure("full_mean_ps", float(np.mean(res["pe"][10:20])) * 1e12, "{:.3f}")
         for k, e in enumerate(res["pe"]):

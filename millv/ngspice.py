@@ -4,6 +4,7 @@
 import os
 import pathlib
 import subprocess
+import threading
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -41,14 +42,40 @@ def corners():
         return {c["name"]: c for c in tomllib.load(f)["corner"]}
 
 
-def corner_header(name, mismatch=False, seed=1):
-    """Header of a locked corner, as signoff writes it."""
+def lib_sections(path):
+    """Section names of a kit .lib file, in lower case."""
+    return {ln.split()[1].lower() for ln in pathlib.Path(path).read_text(errors="replace").splitlines()
+            if ln.lower().startswith(".lib ") and len(ln.split()) > 1}
+
+
+def check_sections(models, wanted):
+    for lib, section in wanted:
+        if section.lower() not in lib_sections(f"{models}/{lib}"):
+            raise SimError(f"{lib} has no section {section}")
+
+
+def corner_header(name, mismatch=False, seed=1, mos=None, passives=None, vdd=None, vcc=None):
+    """Header of a locked corner, as signoff writes it, or of a crossing when an override is given."""
     c = corners()[name]
     models = MODELS.format(pdk=pdk_root())
     mm = "_mismatch" if mismatch else ""
-    proc = c["process"]
-    rch = {k: c.get(k, "typ") for k in ("res", "cap", "hbt")}
-    out = [f"* corner {name}",
+    proc = mos or c["process"]
+    rch = {k: passives or c.get(k, "typ") for k in ("res", "cap", "hbt")}
+    params = dict(c.get("params", {}))
+    if vcc is not None:
+        params["vcc"] = float(vcc)
+    supply = c["vdd"] if vdd is None else float(vdd)
+
+    # crossing: every overridden name must be a section of the kit
+    if mos:
+        check_sections(models, [("cornerMOSlv.lib", f"mos_{mos}{mm}"), ("cornerMOShv.lib", f"mos_{mos}"),
+                                ("cornerDIO.lib", f"dio_{mos}")])
+    if passives:
+        check_sections(models, [(f"corner{k.upper()}.lib", f"{k}_{passives}{mm}") for k in ("res", "cap", "hbt")])
+    moved = [f"{k} {v}" for k, v in (("mos", mos), ("passives", passives), ("vdd", vdd), ("vcc", vcc))
+             if v is not None]
+
+    out = [f"* corner {name}" + (f", crossing {', '.join(moved)}" if moved else ""),
            f".lib {models}/cornerMOSlv.lib mos_{proc}{mm}",
            f".lib {models}/cornerMOShv.lib mos_{proc}",
            f".lib {models}/cornerRES.lib res_{rch['res']}{mm}",
@@ -57,8 +84,8 @@ def corner_header(name, mismatch=False, seed=1):
            f".lib {models}/cornerDIO.lib dio_{'tt' if proc == 'tt' else proc}",
            f".option seed={seed}",
            f".temp {c['temp']}",
-           f".param vdd={c['vdd']}"]
-    out += [f".param {k}={v}" for k, v in c.get("params", {}).items()]
+           f".param vdd={supply}"]
+    out += [f".param {k}={v}" for k, v in params.items()]
     return "\n".join(out) + "\n"
 
 
@@ -72,16 +99,34 @@ def stdcell_include():
     return f".include {STDCELL.format(pdk=pdk_root())}\n"
 
 
-def run(deck, folder, name="run", timeout_s=None):
+def write_init(folder):
+    """.spiceinit, replaced whole: runs side by side in one folder read it as they start."""
+    init, text = folder / ".spiceinit", spiceinit()
+    if init.is_file() and init.read_text() == text:
+        return
+    tmp = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(text)
+    os.replace(tmp, init)
+
+
+# Runs yield to the loop's transistor runs, the longest under sign-off, which share the cores with
+# every other bench; nice changes no result.
+NICE_BACKGROUND = 10
+
+
+def run(deck, folder, name="run", timeout_s=None, nice=NICE_BACKGROUND):
     """Run deck in batch as folder/name.sp and return the log text."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    write_init(folder)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder, env=env,
+        cmd = ["ngspice", "-b", f"{name}.sp", "-o", log.name]
+        if nice:
+            cmd = ["nice", "-n", str(nice)] + cmd
+        p = subprocess.run(cmd, cwd=folder, env=env,
                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                            timeout=timeout_s)
     except subprocess.TimeoutExpired as e:
@@ -107,8 +152,17 @@ def tail(text, n=20):
     return "\n".join(text.splitlines()[-n:])
 
 
+def crossing_from_env():
+    """Overrides of a standalone run from $MOS, $PASSIVES, $VDD and $VCC (a corner crossing)."""
+    out = {k.lower(): os.environ[k] for k in ("MOS", "PASSIVES", "VDD", "VCC") if os.environ.get(k)}
+    for k in ("vdd", "vcc"):
+        if k in out:
+            out[k] = float(out[k])
+    return out
+
+
 class Context:
-    """Corner, netlist and run folder, from signoff or from $CORNER, $SEED and $TEMP."""
+    """Corner, netlist and run folder, from signoff or from $CORNER, $SEED, $TEMP and a crossing's overrides."""
 
     def __init__(self, bench, cells, corner=None):
         self.under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
@@ -122,7 +176,9 @@ class Context:
         else:
             self.corner = corner or os.environ.get("CORNER", "typ")
             self.seed = os.environ.get("SEED") or None
-            self.header = corner_header(self.corner, mismatch=bool(self.seed), seed=int(self.seed or 1))
+            crossing = crossing_from_env()
+            self.header = corner_header(self.corner, mismatch=bool(self.seed), seed=int(self.seed or 1),
+                                        **crossing)
             temp = os.environ.get("TEMP")
             if temp:
                 self.header = self.header.replace(f".temp {corners()[self.corner]['temp']}", f".temp {temp}")
@@ -130,11 +186,16 @@ class Context:
             self.netlist = stdcell_include() + "".join(
                 (ROOT / "spice" / f"{c}.sp").read_text() for c in cells)
             self.folder = ROOT / "build" / bench / (self.corner + (f"_s{self.seed}" if self.seed else "")
-                                                    + (f"_t{temp}" if temp else ""))
+                                                    + (f"_t{temp}" if temp else "")
+                                                    + "".join(f"_{k}-{v}" for k, v in crossing.items()))
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.nice = NICE_BACKGROUND
         c = corners()[self.corner]
         self.vdd = float(os.environ.get("SIGNOFF_VDD", c["vdd"]))
         self.vcc = float(os.environ.get("SIGNOFF_VCC", c.get("params", {}).get("vcc", 1.5)))
+        if not self.under_signoff:
+            self.vdd = float(crossing.get("vdd", self.vdd))
+            self.vcc = float(crossing.get("vcc", self.vcc))
 
     def deck(self, title, body, includes=()):
         """Title, header, netlist, level includes and body as one deck."""
@@ -142,4 +203,5 @@ class Context:
         return f"{title}\n{self.header}\n{self.netlist}\n{inc}\n{body}\n.end\n"
 
     def run(self, name, title, body, includes=(), timeout_s=None):
-        return run(self.deck(title, body, includes), self.folder, name=name, timeout_s=timeout_s)
+        return run(self.deck(title, body, includes), self.folder, name=name, timeout_s=timeout_s,
+                   nice=self.nice)

@@ -4,6 +4,7 @@
 import json
 import pathlib
 import sys
+import types
 
 import pytest
 
@@ -131,3 +132,44 @@ def test_decks_whole_bands_within_spread():
     assert all(a % 2 == 0 and z % 2 == 0 for a, z in ranges)
     assert all(ranges[k][1] == ranges[k + 1][0] for k in range(len(ranges) - 1))
     assert all(max(est[a:z]) <= dco.SPREAD * min(est[a:z]) for a, z in ranges)
+
+
+# ---- band search --------------------------------------------------------------
+CTX = types.SimpleNamespace(corner="typ")
+
+
+def fake_dco(monkeypatch, calls):
+    """A made-up DCO: 2.0 GHz at band 0, 2.2% a band, fine span 3% of f."""
+    def f_of(band, fine):
+        return 2.0e9 * 1.022 ** band * (1 + 0.03 * (fine / 255 - 0.5))
+
+    def sweep(ctx, codes, tag="sweep", f_est=None):
+        calls.append(tag)
+        return [{"band": b, "fine": f, "f_hz": f_of(b, f), "power_mw": 1.0} for b, f in codes]
+
+    monkeypatch.setattr(dco, "sweep", sweep)
+    return f_of
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_tune_band_finds_band_and_code(monkeypatch, workers):
+    calls = []
+    f_of = fake_dco(monkeypatch, calls)
+    band, f0 = dco.tune_band(CTX, 3.2e9, workers=workers)
+    # 3.2 GHz sits 0.4 band below band 22's mid-range and 0.6 above band 21's
+    assert band == 22
+    assert abs(f_of(band, f0) - 3.2e9) < 0.5 * (f_of(band, 1) - f_of(band, 0))
+    mids = [c for c in calls if c.startswith("tune_mid")]
+    assert len(mids) == (6 if workers == 1 else 9)
+
+
+def test_tune_band_same_answer_either_way(monkeypatch):
+    fake_dco(monkeypatch, [])
+    for f in (2.45e9, 2.8e9, 3.2e9, 3.9e9):
+        assert dco.tune_band(CTX, f, workers=1) == dco.tune_band(CTX, f, workers=3)
+
+
+def test_tune_band_outside_every_band_fails(monkeypatch):
+    fake_dco(monkeypatch, [])
+    with pytest.raises(ValueError):
+        dco.tune_band(CTX, 9e9, workers=3)

@@ -881,3 +881,19 @@ Each note records one design failure of mill-vernier, in the order found, with i
   and the load reached 13 on 8 cores. div took 20 minutes at fast after the load eased (889-962 s standalone).
 - Fix: minutes 45 for div and 40 for model. The loop bench itself ran past its 60 minutes at every corner there,
   which stays open until it gets leaner.
+
+## loop bench: measuring stage failed on a model it had loaded
+- Failed: with the band search's three decks, the ends and the TDC's R run side by side in one folder,
+  measure_r stopped with "Unable to find definition of model ...sg13g2_lv_nmos_psp" (typ, standalone).
+- Cause: every run rewrote the folder's .spiceinit as it started, and one ngspice read it half written, so the
+  PSP models' OSDI files were never loaded.
+- Fix: millv/ngspice.write_init replaces .spiceinit with a rename, and only when its text differs.
+
+## loop: settling run with a longer maximum step
+- Failed: at typ a maximum step of 80 ps in place of 20 ps gave 9,641 time points against 21,315 but 62,188
+  Newton iterations against 88,747 (1,822 s of analysis against 2,420 s), and the co-simulation reported four
+  time reversals ("time reversal ... in Icarus Shim VPI"), which void the run. 250 ps failed in the align deck.
+- Cause: the TDC's conversions, not the quiet part of each period, set the cost. A step that ngspice rejects
+  after Icarus has moved on sends the analog time back behind the logic's, and events the logic has already
+  given out can be lost.
+- Fix: the maximum step stays 20 ps, and the bench got shorter elsewhere (next entry).
