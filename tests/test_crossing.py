@@ -54,7 +54,8 @@ def test_passives_against_transistors(standalone):
     standalone.setenv("PASSIVES", "bcs")
     ctx = ngspice.Context("crossing", [])
     models = ngspice.MODELS.format(pdk=ngspice.pdk_root())
-    assert ctx.header == expected(models, "* corner slow, crossing passives bcs", "ss", "bcs", "ss", 125, 1.14, 1.425)
+    assert ctx.header == expected(models, "* corner slow, crossing passives bcs",
+                                  "ss", "bcs", "ss", 125, 1.14, 1.425)
     assert (ctx.vdd, ctx.vcc) == (1.14, 1.425)
 
 

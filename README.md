@@ -132,7 +132,7 @@ Table 1 gives the block figures.
 | logic | setup slack at 100 MHz, ns (slow with a 1.05 late derate) | +1.59 | +0.35 | +2.22 | >= 0 | make -C rtl synth timing (Yosys netlist, OpenSTA, ideal clocks), whole logic |
 | logic | hold slack, ns | +0.03 | +0.05 | +0.02 | >= 0 | same |
 | logic | area at the typical Liberty, um^2 | 293,643 | | | | same |
-| logic | power at activity 0.1, mW | 1.91 | | | | benches/logic_power.py, with the first landing's tdc_calc |
+| logic | power at activity 0.1, mW | 11.93 | | | | benches/logic_power.py on the whole logic (loop bench at typ, 2026-12-21) |
 
 Table 2 gives the phase-domain model's figures (`model/`, bench `model`). R, T_f/R and K_DCO at the 3.2 GHz code were
 measured on each corner's transistors by whole standalone runs of the bench; the DCO noise (impulse sensitivity
@@ -176,26 +176,48 @@ bring-up code drives the cold starts, the error case, the reserved N and the N c
 All 18 cases pass in a standalone run of the bench on commit 91802a4 (152 s). With the planted fault
 `tests/faults/loss_of_lock_late.patch` applied to a copy, stopped_divider and relock fail (failures = 2).
 
-Table 4 gives the loop bench's figures. The typ column is one run of `signoff sim signoff/mill-vernier.toml loop
---corner typ` on commit 97ed080. The slow and fast columns are standalone runs of the loop bench on commit 6b32fc9,
-with the kit-flop prelogic and the old divider output stage; the fast run's settling run had Ki doubled by a shift
+Table 4 gives the loop bench's figures. The typ and slow columns are standalone runs of the loop bench of
+2026-12-21 with the decks of commit e0c30e2 (pulsed-latch prelogic, buf_2 and buf_8 on div). The fast column is a
+standalone run on commit 6b32fc9, with the kit-flop prelogic, the old divider output stage and Ki doubled by a shift
 that dlf reads as 16 (mended since).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| settling run locked over cycles 10-19 | 1 | 0 (cycle 14 at -20.82 ps) | 1 |
-| static_phase_error_ps (mean of cycles 10-19 plus the worst seed's front-end offset) | -16.54 | -29.48 | -12.05 |
-| front-end offsets of seeds 1-10, ps | -10.47 to +8.28 | -14.53 to +11.72 | -7.03 to +3.28 |
+| settling run locked over cycles 10-19 | 1 (within 1.9 ps) | 1 (within 7.5 ps) | 1 |
+| static_phase_error_ps (mean of cycles 10-19 plus the worst seed's front-end offset) | -3.40 (-1.06 - 2.34) | -5.28 (-2.31 - 2.97) | -12.05 |
+| front-end offsets of seeds 1-10, ps | -2.34 to -0.16 | -2.97 to -0.16 | -7.03 to +3.28 |
 | transistor run: divider periods of 32, sign of the correction | right, right | right, right | right, right |
-| power_mw (analog over the transistor run, logic at activity 0.1) | 14.19 (12.16 + 2.02) | 13.67 (11.65 + 2.02) | 15.34 (13.32 + 2.02) |
-| step_error_pct against the model | 11.13 (from the run's per-cycle errors) | | |
-| locked | 1 | 0 | 1 |
-| settling run / transistor run, s | 2531 / 2366 | 2549 / 2577 | 2679 / 3226 |
+| transistor run: phase error at cycles 0 and 1, ps | +17.7, +18.2 | -2.4, -1.2 | |
+| power_mw (analog over the transistor run, logic at activity 0.1) | 24.11 (12.18 + 11.93) | | 15.34 (13.32 + 2.02) |
+| step_error_pct against the model | 17.86 | 240.8 | |
+| locked | 1 | 1 | 1 |
+| measuring stage / settling run / transistor run, s | 326 / 2710 / 2423 | 263 / 2531 / 2276 | not timed / 2679 / 3226 |
 
-No run of the loop bench with the front-end and divider changes of this revision (pulsed sampling flops, buf_2 and
-buf_8 on div) has ended yet.
+The logic's power is now that of the whole logic (calibration blocks included) from OpenSTA at the kit's typical
+Liberty with every net toggling 0.1 times a clock, against 2.02 mW for the loop's blocks alone before. At slow the
+settling run held lock before the step, but after it the transistor TDC read -68 and -53 ps as about -990 and
+-1,120 ps two cycles running, so the loop was thrown 224 ps off. The same misreading shows in the slow transistor
+run at cycle 7, and at typ a -99 ps step read -135 ps. These are the TDC's open wrong conversions (RV-1). The
+transistor run at typ starts 18 ps off because its align runs at the fine code of the DCO bench's end fit (148)
+while the run itself presets 134.07.
 
-`doc/plots/lock_typ.png` is the settling run of an earlier standalone run on the transistor TDC, titled so, and `doc/plots/dco_tuning_typ.png` the
+Table 5 gives the shortest benches at the specification's crossings, each run once standalone on 2026-12-21 with
+the overrides of `millv/ngspice.py` (MOS, PASSIVES, VDD, VCC with CORNER and TEMP). The passives crossings keep the
+named corner's transistors, supplies and temperature and move res, cap and hbt to the other extreme. The div
+figures at the first two crossings are from the third session's runs.
+
+| bench | ss, -40 C | ff, 125 C, 1.14 / 1.425 V | ss, bcs passives, 125 C | ff, wcs passives, -40 C |
+|---|---|---|---|---|
+| dco: lowest / highest GHz, least overlap | 1.350 / 3.744, 72.0% | 2.102 / 5.128, 70.6% | 2.163 / 5.071, 69.6% | 1.295 / 3.943, 74.6% |
+| tdc_ta without mismatch: segment gains, offset | exit 1 (a race deck's operating point) | exit 1 (race window too short) | 1.931-1.978, -0.155 ps, trim at code 63 | 1.913-2.034, -0.104 ps |
+| tdc: R, lap error, wrong conversions of six | 13.01 ps, 4.40%, 2 then no tdc_en | 8.23 ps, 0.76%, 4 | 13.18 ps, 5.30%, 4 then no tdc_en | 6.56 ps, 0.32%, 4 |
+| div: wrong periods and restarts; bias current | stops above 3.2 GHz, 1 at 3.2 GHz; 30.6 uA | 0; 76.2 uA | 0; 71.1 uA | 0; 33.9 uA |
+
+Every DCO row holds at every crossing. The time amplifier meets its rows on copies of its bench with a longer race
+window (ff, 125 C, low supply) and with rshunt (ss, -40 C). The TDC bench exits 1 as at the corners, and the bias
+misses 50 uA +/- 20% at every crossing. `doc/failures.md` holds each failure.
+
+`doc/plots/lock_typ.png` is the settling run of the typ column, titled so, and `doc/plots/dco_tuning_typ.png` the
 DCO's tuning curves at typ.
 
 ## 5. Use
@@ -214,19 +236,19 @@ timing` checks the logic with OpenSTA at the kit's three Liberty corners.
 
 ## 6. State
 
-The loop is closed on transistors in the specification's two-run form. At typ the settling run locks and the
-transistor run counts right and corrects with the right sign. The logic calibrates itself in the logic bench: every
-cold start, band search, gain normalisation, loss of lock, relock, temperature ramp and error case passes around the
-behavioural TDC and the model's DCO. The model meets bandwidth, peaking and lock time at every corner. What is open:
-- The static phase error. The kit sampling flops held most of the front end's offset. Their replacement by pulsed
-  latches and the faster div edge are in this revision, and no run of the loop bench with them has ended yet
-  (the CI rehearsal's ran past its time-out).
-- The loop at slow. The settling run locked about one step R off zero and one cycle left the 20 ps window.
+The loop is closed on transistors in the specification's two-run form. At typ and slow the settling run locks
+within 1.9 and 7.5 ps before the step, the static phase error is -3.40 and -5.28 ps, and the transistor run counts
+right and corrects with the right sign (standalone runs, Table 4). The logic calibrates itself in the logic bench:
+every cold start, band search, gain normalisation, loss of lock, relock, temperature ramp and error case passes
+around the behavioural TDC and the model's DCO. The model meets bandwidth, peaking and lock time at every corner.
+What is open:
+- The TDC converts small inputs within one step at every corner, not the whole +/-1.28 ns range. In the loop this
+  shows after the 100 ps step (step_error_pct 240.8% at slow).
+- The loop at fast has not been run with the pulsed-latch prelogic.
 - Jitter at the fast corner (11.82 ps estimated against 8), from the DCO's noise in band 10.
-- The TDC converts small inputs within one step at every corner, not the whole +/-1.28 ns range.
 - The time amplifier misses its gain window under kit mismatch after three recorded attempts.
-- The transistor run takes about 38 minutes a corner against 30. In a whole signoff run the loop bench ran past its
-  60 minutes at every corner (section 8), so no loop row has a value there yet.
+- The transistor run takes 38 to 40 minutes a corner against 30, and the settling run 42 to 45. The loop bench
+  fits its hour with about 10 minutes to spare (section 8).
 - The layout, the logic's flow, the datasheet and the planted faults in circuits are not built.
 
 ## 7. Tools
@@ -242,17 +264,18 @@ behavioural TDC and the model's DCO. The model meets bandwidth, peaking and lock
 ## 8. Bench times
 
 Each time is of one run with one ngspice thread, on this 8-core machine shared with other runs. The last column of
-the table below names the run.
+the table below names the run. Under `signoff run` every ngspice run but the loop's measuring stage, settling and
+transistor runs goes at nice 10, so the loop keeps its cores, and the other benches' minutes allow for the wait.
 
 | bench | runs in `make test` | time of one run | minutes | measured by |
 |---|---|---|---|---|
 | dco | 3 corners x 2 temperatures | 424-688 s | 30 | dco standalone, first session |
-| div | 3 corners | 889-962 s standalone; 20 min at fast and over 25 min at typ and slow in the CI rehearsal | 45 | div standalone; CI rehearsal of commit b37a3ba |
-| tdc, with a seed (time amplifier) | 3 corners x 10 seeds | 223-311 s | 20 | tdc_ta standalone |
-| tdc, without a seed | 3 corners | 525-652 s | 20 | tdc standalone |
-| model | 3 corners | 9.7-15 min standalone; over 25 min at fast in the CI rehearsal | 40 | model standalone; CI rehearsal |
+| div | 3 corners | 889-962 s standalone; 20 min at fast and over 25 min at typ and slow in the CI rehearsal of commit b37a3ba | 60 | div standalone; CI rehearsal of commit b37a3ba |
+| tdc, with a seed (time amplifier) | 3 corners x 10 seeds | 223-311 s | 45 | tdc_ta standalone |
+| tdc, without a seed | 3 corners | 525-652 s | 45 | tdc standalone |
+| model | 3 corners | 9.7-15 min standalone; over 25 min at fast in the CI rehearsal of commit b37a3ba | 60 | model standalone; CI rehearsal |
 | logic | once | 152 s standalone, 205 s in the CI rehearsal | 15 | logic standalone; CI rehearsal |
-| loop | 3 corners | about 50 min at typ in signoff sim (settling run 2531 s, transistor run 2366 s side by side); 57-63 min standalone at slow and fast; over 60 min at every corner in the CI rehearsal | 60 | signoff sim, commit 97ed080; standalone, commit 6b32fc9; CI rehearsal |
+| loop | 3 corners | typ: measuring stage 326 s, settling run 2710 s after it, transistor run 2423 s after its align run (121 s); slow: 263 s, 2531 s and 2276 s after 120 s; about 50 and 47 min in all | 60 | standalone, 2026-12-21, decks of commit e0c30e2, at a load of 6 to 8 |
 | pytest | once | 187-194 s | | `make pytest`; CI rehearsal |
 | the whole of `.ci/run` | once | 96 min (signoff's spec check 5341 s) | | CI rehearsal of commit b37a3ba |
 

@@ -897,3 +897,56 @@ Each note records one design failure of mill-vernier, in the order found, with i
   after Icarus has moved on sends the analog time back behind the logic's, and events the logic has already
   given out can be lost.
 - Fix: the maximum step stays 20 ps, and the bench got shorter elsewhere (next entry).
+
+## loop bench: over its hour (fixed in part)
+- Failed: in the CI rehearsal of commit b37a3ba the loop bench ran past its 60 minutes at every corner.
+  Standalone it took about 50 minutes at typ: the measuring stage (8 minutes, the band bisection six runs in
+  a row), then the settling run's align (2 minutes) and 40 minutes of settling run, and beside them the
+  transistor run's align on the whole deck (5 to 8 minutes) and 34 to 40 minutes of transistor run.
+- Cause: each stage waited for the one before it, and under sign-off the loop's runs shared the cores
+  equally with ten or more runs of the other benches.
+- Fix: the transistor run's align runs on the loop cut behind the TDC's front end (prelogic, sign arbiter,
+  replica), which gives the same div offset and DCO frequency as the whole deck (-1546.99 ps against
+  -1547.0 ps, 3.207139 GHz both, typ) in 114 s against 501 s. It starts as soon as the band is known. The
+  band search probes three bands a round (three rounds), the neighbours' ends run as two decks, and the
+  band step runs beside K_fine. The settling run's align, the offsets and the logic's power start at once.
+  Every ngspice run outside the loop's measuring stage, settling and transistor runs goes at nice 10. In
+  standalone runs the settling run now starts 4.4 minutes (slow) and the transistor run 6.4 minutes after
+  the bench; the settling run itself still takes 42 to 45 minutes and the transistor run 38 to 40 minutes at a
+  load of 6 to 8 on 8 cores, so the bench's margin to its hour is about 10 minutes.
+
+## tdc_ta: race run ends before the verdict latch clocks at fast, 125 C, low supply (open)
+- Failed: at the crossing ff, 125 C, vdd 1.14 V, vcc 1.425 V the first replica race stopped with "the verdict
+  latch did not clock within the run", so the bench exited 1 with no figure.
+- Cause: the race run's length is chosen by corner name (2.9 ns for fast), and there the latch clocks 3.04 ns
+  after ref. On a copy of the bench with every race 4.6 ns long the bench passed (trim code 53, segment gains
+  2.010-2.064, offset -0.123 ps).
+- Fix: not made. The race should end by the slowest corner's window or by the latch clock itself.
+
+## tdc_ta: a race deck's operating point at slow, -40 C (open)
+- Failed: at ss, -40 C the race of code 18 stopped with "Transient op failed, timestep too small" after gmin and
+  source stepping, with the replica's nodes at NaN.
+- Cause: the race decks carry neither rshunt nor nodesets for the replica's latches. On a copy with
+  `.option rshunt=1e8` the bench passed (code 15, gains 1.960-2.052), but the shunts moved the race by 2 to 4 ps.
+- Fix: not made. Nodesets for the replica at rest, which leave the race unmoved.
+
+## tdc_ta: trim at its end with bcs passives (open)
+- Failed: with ss MOS and bcs passives at 125 C both chop states trimmed to code 63 and the race still read
+  +6.72 ps. The gains without mismatch stay in 1.931-1.978, but no trim span is left for mismatch.
+- Cause: the trim voltage is vdd - R1 I_dac with R1 of rhigh, so a low rhigh gives less trim a code (from the
+  circuit's form, not checked by a run).
+- Fix: not made. The trim span sized at this crossing.
+
+## tdc: lap errors at the crossings (open)
+- Failed: at ff, 125 C, low supply -150 ps decoded as -844.76 ps (one slow lap off). With ss MOS and bcs
+  passives 1075.03 ps decoded as 2144.03 ps (one lap too many), tdc_en came 8.9 ns after ref and the 5 ps input
+  held its word 95 ps. At ss, -40 C tdc_en came 6.93 and 9.48 ns after ref and 1037.64 ps gave no tdc_en.
+- Cause: the long conversions are the slow corner's max-timer fault; the two lap errors were not traced.
+- Fix: not made. They belong with the TDC's range (RV-1).
+
+## bias: output current at the passives crossings (open)
+- Failed: 71.07 uA and 0.410 mW with ss MOS and bcs passives at 125 C, 33.85 uA with ff MOS and wcs passives at
+  -40 C, against 50 uA +/- 20% and 0.4 mW. With the two earlier crossings the current spans 30.6 to 76.2 uA.
+- Cause: the beta multiplier's current goes as 1/R^2 of its rppd resistor, on top of its temperature slope
+  (from the circuit's form).
+- Fix: not made. A bias that does not follow the resistor corner, or loads that track it.
