@@ -2,7 +2,8 @@
 # Makefile  mill-vernier top-level targets
 # ============================================================================
 CONFIG  := signoff/mill-vernier.toml
-PYTHON  ?= python3
+# the environment .ci/run builds, where there is one
+PYTHON  ?= $(if $(wildcard build/venv/bin/python3),build/venv/bin/python3,python3)
 SIGNOFF ?= signoff
 
 .PHONY: loop loop-full tdc-sweep test pytest signoff pending rtl bringup logic clean

@@ -17,6 +17,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
 from millv import ngspice, wave  # noqa: E402
+from model import figures as model_figures  # noqa: E402
 
 # ---- loop -------------------------------------------------------------------
 T_REF   = 10e-9
@@ -461,7 +462,6 @@ def main(argv=None):
             ok["settle"] = res["locked"]
             show({"settle_locked": (res["locked"], "{:d}")})
             show({f"pe_cycle_{k:02d}": (e * 1e12, "{:.3f}") for k, e in enumerate(res["pe"])})
-            from model import figures as model_figures
             p, _ = presets(m["r_s"], m["tf_over_r"], m["band"], m["fine"], m["k_dco"])
             show({"step_error_pct": (model_figures.step_error_pct(res["pe"], m["r_s"], m["k_dco"], p,
                                                                   step_cycle=loop_settle.STEP_CYCLE),
