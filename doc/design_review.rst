@@ -145,9 +145,9 @@ Table 1 lists the cases in the order of the sources above.
      - The loop bench measures only R and K_DCO, and noise belongs to the model bench. 100 steps a DCO
        cycle. A timed short loop run, a bench-time table in the README and minutes set on each bench.
      - README bench-time table from timed runs. CI under 75 minutes on 8 cores. The CI rehearsal of commit
-       b37a3ba took 96 minutes, and the loop bench ran past its 60 minutes at every corner beside the other
-       corners' runs.
-     - open (lock_typ, trans_run_time)
+       b5d89bb took 103 minutes (651 minutes of CPU); the loop bench ended within its hour at typ (56.6
+       minutes) and slow, not at fast.
+     - open (ci_time, trans_run_time, lock)
    * - C-1
      - The band is chosen once. At band 32 and fine code 128 the DCO moves -4.61% of f from -40 to 125 C
        (typ) against a fine span of 4.26%, so the fine code rails and lock is lost as the die warms.
@@ -209,8 +209,8 @@ Table 1 lists the cases in the order of the sources above.
      - critical
      - The behavioural DCO and divider emit only div edges. Both runs are timed before minutes is set.
      - Timed settling and transistor runs at typ (README).
-     - open (lock_typ): about 50 min at typ in signoff sim; over 60 min at every corner in the CI rehearsal of
-       commit b37a3ba
+     - covered at typ and slow: settling run 2,995 and 2,888 s in the CI rehearsal of commit b5d89bb; open at
+       fast (lock), where the transistor run does not end within the bench's hour
    * - DR-12
      - The settling run and the model take K_fine from the same fit. A transistor DCO whose gain at the
        locked code is 20% off would still agree.
@@ -234,15 +234,15 @@ Table 1 lists the cases in the order of the sources above.
      - major
      - Lock is judged before the step (cycles 10 to 19). The response after the step is held to the model.
      - Rows lock_typ, lock and step_agreement.
-     - open (step_agreement): the loop bench prints step_error_pct against model/figures.py; 11.13% at typ
-       on the settling run of commit 97ed080
+     - open (step_agreement): 14.975% at typ in the CI rehearsal of commit b5d89bb, 240.795% at slow
+       (the TDC's wrong conversions after the step), 7.183% printed at fast without a judged value
    * - DR-15
      - The dither moves the fine code by up to +/-3 LSB every cycle against a 3.6 LSB kick from +50 ps. A
        sign-reversed loop passes a correction check about 97% of the time.
      - critical
      - The sign is read on the filter's undithered output and on the divider period.
      - Sign figure of the transistor run.
-     - open (lock_typ): trans_sign_ok = 1 at typ in a run apart
+     - covered at typ and slow: trans_sign_ok = 1 in the CI rehearsal of commit b5d89bb; open at fast (lock)
    * - DR-16
      - Band tracking over -40 to 125 C needs 3 to 4 band steps (277 LSB of drift against steps of 59 to 74
        LSB), not 2. Each LSB of error in the step costs about 14.5 ps of peak phase error.
@@ -280,7 +280,7 @@ Table 1 lists the cases in the order of the sources above.
      - critical
      - The specification's two-run form, a settling run and a transistor run.
      - Rows lock_typ and lock.
-     - open (lock_typ, lock): locked = 1 at typ in signoff sim; no whole signoff run shows it yet
+     - covered at typ and slow (locked = 1 in the CI rehearsal of commit b5d89bb); open at fast (lock)
    * - RV-4
      - In CI the tdc bench's runs without a seed stopped at the 30-minute limit at every corner, and no
        TDC row got a figure.
@@ -333,4 +333,6 @@ Table 1 lists the cases in the order of the sources above.
      - The main job runs the settling run at typ and prints its figures. It exits with 0 when the run
        completes.
      - make loop on a fresh clone.
-     - open: make loop now runs both runs; not run on a fresh clone
+     - open: make loop runs the whole loop bench at typ with the CI environment's Python and imports the
+       model before its runs; the same bench ran to the end at typ under signoff in the CI rehearsal of
+       commit b5d89bb, but make loop itself was not run on a fresh clone

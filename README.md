@@ -7,7 +7,7 @@ supplies over -40 to 125 C. The phase detector is a Vernier-ring time-to-digital
 current DAC. The loop filter is SystemVerilog clocked at the reference. The analog blocks are hand-written ngspice
 subcircuits of the kit's devices and standard cells.
 
-This revision is not signed off. Section 6 and `signoff/pending` list what is open.
+This revision is not signed off: `signoff run` ends SIGNOFF OPEN. Section 6 and `signoff/pending` list what is open.
 
 ## 1. Block diagram
 
@@ -137,7 +137,8 @@ Table 1 gives the block figures.
 Table 2 gives the phase-domain model's figures (`model/`, bench `model`). R, T_f/R and K_DCO at the 3.2 GHz code were
 measured on each corner's transistors by whole standalone runs of the bench; the DCO noise (impulse sensitivity
 from 20 kicks of 1 fC in one transient, and .noise at the cycle's bias points) was rerun on those values with
-`benches/model.py --measured`. The DCO noise and so the jitter are estimates.
+`benches/model.py --measured`. The DCO noise and so the jitter are estimates. The CI rehearsal of commit b5d89bb
+gave the same figures at every corner under `signoff run`.
 
 | figure | typ | slow | fast | target |
 |---|---|---|---|---|
@@ -176,30 +177,32 @@ bring-up code drives the cold starts, the error case, the reserved N and the N c
 All 18 cases pass in a standalone run of the bench on commit 91802a4 (152 s). With the planted fault
 `tests/faults/loss_of_lock_late.patch` applied to a copy, stopped_divider and relock fail (failures = 2).
 
-Table 4 gives the loop bench's figures. The typ and slow columns are standalone runs of the loop bench of
-2026-12-21 with the decks of commit e0c30e2 (pulsed-latch prelogic, buf_2 and buf_8 on div). The fast column is a
-standalone run on commit 6b32fc9, with the kit-flop prelogic, the old divider output stage and Ki doubled by a shift
-that dlf reads as 16 (mended since).
+Table 4 gives the loop bench's figures from the CI rehearsal of commit b5d89bb (a clean clone with a copy of the
+shared folder, `.ci/run` with an empty HOME and CI=true, 2026-12-21), where `signoff run` judged them. At fast the
+bench printed the settling run's figures but reached its 60 minutes in the transistor run, so signoff took no loop
+value there; the fast column's transistor-run entries are a standalone run on commit 6b32fc9 (kit-flop prelogic,
+old divider stage).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| settling run locked over cycles 10-19 | 1 (within 1.9 ps) | 1 (within 7.5 ps) | 1 |
-| static_phase_error_ps (mean of cycles 10-19 plus the worst seed's front-end offset) | -3.40 (-1.06 - 2.34) | -5.28 (-2.31 - 2.97) | -12.05 |
-| front-end offsets of seeds 1-10, ps | -2.34 to -0.16 | -2.97 to -0.16 | -7.03 to +3.28 |
-| transistor run: divider periods of 32, sign of the correction | right, right | right, right | right, right |
-| transistor run: phase error at cycles 0 and 1, ps | +17.7, +18.2 | -2.4, -1.2 | |
-| power_mw (analog over the transistor run, logic at activity 0.1) | 24.11 (12.18 + 11.93) | | 15.34 (13.32 + 2.02) |
-| step_error_pct against the model | 17.86 | 240.8 | |
-| locked | 1 | 1 | 1 |
-| measuring stage / settling run / transistor run, s | 326 / 2710 / 2423 | 263 / 2531 / 2276 | not timed / 2679 / 3226 |
+| settling run locked over cycles 10-19 | 1 (within 3.4 ps) | 1 (within 7.5 ps) | 1 (within 2.8 ps) |
+| static_phase_error_ps (mean of cycles 10-19 plus the worst seed's front-end offset) | -4.111 | -5.274 | -1.669 (printed, not judged) |
+| front-end offsets of seeds 1-10, ps | -2.34 to -0.16 | -2.97 to -0.16 | -1.72 to -0.16 |
+| transistor run: divider periods of 32, sign of the correction | right, right | right, right | not ended in the hour; right, right on commit 6b32fc9 |
+| power_mw (analog over the transistor run, logic at activity 0.1) | 24.11 (12.18 + 11.93) | 23.59 (11.66 + 11.93) | |
+| step_error_pct against the model | 14.975 | 240.795 | 7.183 (printed, not judged) |
+| locked | 1 | 1 | no value |
+| measuring stage / settling run / transistor run, s | 383 / 2995 / 2743 | 327 / 2888 / 2619 | 411 / 2808 / over 3,000 |
 
-The logic's power is now that of the whole logic (calibration blocks included) from OpenSTA at the kit's typical
-Liberty with every net toggling 0.1 times a clock, against 2.02 mW for the loop's blocks alone before. At slow the
-settling run held lock before the step, but after it the transistor TDC read -68 and -53 ps as about -990 and
--1,120 ps two cycles running, so the loop was thrown 224 ps off. The same misreading shows in the slow transistor
-run at cycle 7, and at typ a -99 ps step read -135 ps. These are the TDC's open wrong conversions (RV-1). The
-transistor run at typ starts 18 ps off because its align runs at the fine code of the DCO bench's end fit (148)
-while the run itself presets 134.07.
+Standalone runs of 2026-12-21 on the same decks gave -3.40 and -5.28 ps of static error and 17.86% and 240.8% of
+step error at typ and slow. The settling run's first div edge comes from an align run with nominal figures, so the
+two typ runs started 0.7 ps apart. The logic's power is that of the whole logic (calibration blocks included) from
+OpenSTA at the kit's typical Liberty with every net toggling 0.1 times a clock, against 2.02 mW for the loop's
+blocks alone before. At slow the settling run held lock before the step, but after it the transistor TDC read -68
+and -53 ps as about -990 and -1,120 ps two cycles running, so the loop was thrown 224 ps off. The same misreading
+shows in the slow transistor run at cycle 7, and at typ a -99 ps step read -135 ps. These are the TDC's open wrong
+conversions (RV-1). The transistor run at typ starts 18 ps off, because its align runs at the fine code of the DCO
+bench's end fit (148) while the run presets 134.07; at fast the two differ by 24 codes.
 
 Table 5 gives the shortest benches at the specification's crossings, each run once standalone on 2026-12-21 with
 the overrides of `millv/ngspice.py` (MOS, PASSIVES, VDD, VCC with CORNER and TEMP). The passives crossings keep the
@@ -236,19 +239,20 @@ timing` checks the logic with OpenSTA at the kit's three Liberty corners.
 
 ## 6. State
 
-The loop is closed on transistors in the specification's two-run form. At typ and slow the settling run locks
-within 1.9 and 7.5 ps before the step, the static phase error is -3.40 and -5.28 ps, and the transistor run counts
-right and corrects with the right sign (standalone runs, Table 4). The logic calibrates itself in the logic bench:
-every cold start, band search, gain normalisation, loss of lock, relock, temperature ramp and error case passes
-around the behavioural TDC and the model's DCO. The model meets bandwidth, peaking and lock time at every corner.
-What is open:
+The loop is closed on transistors in the specification's two-run form, and `signoff run` judges it. In the CI
+rehearsal of commit b5d89bb lock_typ, lock at typ and slow, power (24.11 mW) and the static phase error at typ and
+slow (-4.111 and -5.274 ps) are met, with the model's bandwidth, peaking and lock time at every corner, the
+dividers and the logic bench. The logic calibrates itself in the logic bench: every cold start, band search, gain
+normalisation, loss of lock, relock, temperature ramp and error case passes around the behavioural TDC and the
+model's DCO. What is open:
 - The TDC converts small inputs within one step at every corner, not the whole +/-1.28 ns range. In the loop this
   shows after the 100 ps step (step_error_pct 240.8% at slow).
-- The loop at fast has not been run with the pulsed-latch prelogic.
+- The loop at fast: its settling run locks (static error -1.669 ps, step error 7.183%), but the transistor run does
+  not end within the bench's hour.
 - Jitter at the fast corner (11.82 ps estimated against 8), from the DCO's noise in band 10.
 - The time amplifier misses its gain window under kit mismatch after three recorded attempts.
-- The transistor run takes 38 to 40 minutes a corner against 30, and the settling run 42 to 45. The loop bench
-  fits its hour with about 10 minutes to spare (section 8).
+- Run time. The transistor run takes 44-46 minutes a corner under sign-off against 30, the settling run 47-50, and
+  the typ loop bench ended 56.6 minutes into its 60. The whole of `.ci/run` took 103 minutes against 75.
 - The layout, the logic's flow, the datasheet and the planted faults in circuits are not built.
 
 ## 7. Tools
@@ -269,24 +273,24 @@ transistor runs goes at nice 10, so the loop keeps its cores, and the other benc
 
 | bench | runs in `make test` | time of one run | minutes | measured by |
 |---|---|---|---|---|
-| dco | 3 corners x 2 temperatures | 424-688 s | 30 | dco standalone, first session |
-| div | 3 corners | 889-962 s standalone; 20 min at fast and over 25 min at typ and slow in the CI rehearsal of commit b37a3ba | 60 | div standalone; CI rehearsal of commit b37a3ba |
-| tdc, with a seed (time amplifier) | 3 corners x 10 seeds | 223-311 s | 45 | tdc_ta standalone |
-| tdc, without a seed | 3 corners | 525-652 s | 45 | tdc standalone |
-| model | 3 corners | 9.7-15 min standalone; over 25 min at fast in the CI rehearsal of commit b37a3ba | 60 | model standalone; CI rehearsal |
-| logic | once | 152 s standalone, 205 s in the CI rehearsal | 15 | logic standalone; CI rehearsal |
-| loop | 3 corners | typ: measuring stage 326 s, settling run 2710 s after it, transistor run 2423 s after its align run (121 s); slow: 263 s, 2531 s and 2276 s after 120 s; about 50 and 47 min in all | 60 | standalone, 2026-12-21, decks of commit e0c30e2, at a load of 6 to 8 |
-| pytest | once | 187-194 s | | `make pytest`; CI rehearsal |
-| the whole of `.ci/run` | once | 96 min (signoff's spec check 5341 s) | | CI rehearsal of commit b37a3ba |
+| dco | 3 corners x 2 temperatures | 424-688 s standalone; 872-946 s | 30 | dco standalone, first session; CI rehearsal of commit b5d89bb |
+| div | 3 corners | 889-962 s standalone; 1,061-2,609 s at nice 10 beside the loop corners | 60 | div standalone; CI rehearsal of commit b5d89bb |
+| tdc, with a seed (time amplifier) | 3 corners x 10 seeds | 223-311 s standalone; 280-1,200 s | 45 | tdc_ta standalone; CI rehearsal of commit b5d89bb |
+| tdc, without a seed | 3 corners | 525-652 s standalone; 622-692 s | 45 | tdc standalone; CI rehearsal of commit b5d89bb |
+| model | 3 corners | 9.7-15 min standalone; 2,425-3,015 s at nice 10 beside the loop corners | 60 | model standalone; CI rehearsal of commit b5d89bb |
+| logic | once | 152 s standalone, 155-205 s | 15 | logic standalone; CI rehearsals |
+| loop | 3 corners | typ: measuring stage 383 s, then the settling run 2995 s and beside it the transistor run 2743 s (2833 s with the wait for its align run); 56.6 min in all. slow: 327, 2888 and 2619 s (2731 s). fast: 411 and 2808 s, transistor run past the hour | 60 | CI rehearsal of commit b5d89bb |
+| pytest | once | 184-194 s | | `make pytest`; CI rehearsals |
+| the whole of `.ci/run` | once | 103 min (signoff's spec check 5838 s; 651 min of CPU) | | CI rehearsal of commit b5d89bb |
 
-In the CI rehearsal (a clean clone of commit b37a3ba with a copy of the shared folder, an empty HOME and CI=true)
-pytest passed (278, 3 strict xfails) and `signoff run` ended SIGNOFF FAIL on one item: the div bench ran past its
-25 minutes at typ and slow while the three loop corners and the three model corners ran beside it. div's minutes is
-45 and the model's 40 since. Every other failing item stood on the pending list. The loop bench started 32 minutes
-into the run and ran past its 60 minutes at every corner under a load of 10 to 13 on 8 cores, so the loop rows got
-no value, and the whole run took 96 minutes against the 75 the plan allows. The model, the logic bench and the
-planted logic fault passed there (bandwidth 3.947 and 3.974 MHz, peaking 0.885 and 0.882 dB, jitter 6.71 and
-4.46 ps, lock 8.13 and 7.99 us at typ and slow; logic failures 0; the fault caught).
+In the CI rehearsal of commit b5d89bb (a clean clone with a copy of the shared folder, an empty HOME and CI=true)
+pytest passed (290, 3 strict xfails) and `signoff run` ended SIGNOFF OPEN: every failing item stood on the pending
+list, and lock_typ, power, bandwidth, peaking, lock_time, div_ratio, logic_failures, the DCO's rows and the lock
+check passed; the planted logic fault was caught. Signoff started the loop corners 25 minutes in, after the dco runs
+and most time-amplifier samples. The loop's runs kept 88-99% of a core each at nice 0 while the other benches' runs
+got about 20% at nice 10, under a load of 15 to 16 at the loop's start and 8 later. The typ corner ended 56.6
+minutes into its hour and slow 53.6; fast ran out of it in the transistor run. The whole run took 103 minutes
+against the 75 the plan allows, with 651 minutes of CPU, so no packing on 8 cores brings it under 81 minutes.
 
 ## 9. Repository
 

@@ -913,7 +913,8 @@ Each note records one design failure of mill-vernier, in the order found, with i
   Every ngspice run outside the loop's measuring stage, settling and transistor runs goes at nice 10. In
   standalone runs the settling run now starts 4.4 minutes (slow) and the transistor run 6.4 minutes after
   the bench; the settling run itself still takes 42 to 45 minutes and the transistor run 38 to 40 minutes at a
-  load of 6 to 8 on 8 cores, so the bench's margin to its hour is about 10 minutes.
+  load of 6 to 8 on 8 cores. In the CI rehearsal of commit b5d89bb the bench ended in 56.6 minutes at typ and
+  53.6 at slow; at fast the transistor run did not end within the hour.
 
 ## tdc_ta: race run ends before the verdict latch clocks at fast, 125 C, low supply (open)
 - Failed: at the crossing ff, 125 C, vdd 1.14 V, vcc 1.425 V the first replica race stopped with "the verdict
