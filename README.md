@@ -180,15 +180,16 @@ All 18 cases pass in a standalone run of the bench on commit 91802a4 (152 s). Wi
 Table 4 gives the loop bench's figures from the CI rehearsal of commit b5d89bb (a clean clone with a copy of the
 shared folder, `.ci/run` with an empty HOME and CI=true, 2026-12-21), where `signoff run` judged them. At fast the
 bench printed the settling run's figures but reached its 60 minutes in the transistor run, so signoff took no loop
-value there; the fast column's transistor-run entries are a standalone run on commit 6b32fc9 (kit-flop prelogic,
-old divider stage).
+value there. A standalone transistor run at fast on the same decks (`benches/loop.py --runs trans` with the
+rehearsal's measured figures, commit 84e8241) counted 32 in every divider period and corrected with the right sign
+in 2,841 s, starting 47.5 ps off because its align ran at the DCO bench's code (128) while the run presets 110.02.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | settling run locked over cycles 10-19 | 1 (within 3.4 ps) | 1 (within 7.5 ps) | 1 (within 2.8 ps) |
 | static_phase_error_ps (mean of cycles 10-19 plus the worst seed's front-end offset) | -4.111 | -5.274 | -1.669 (printed, not judged) |
 | front-end offsets of seeds 1-10, ps | -2.34 to -0.16 | -2.97 to -0.16 | -1.72 to -0.16 |
-| transistor run: divider periods of 32, sign of the correction | right, right | right, right | not ended in the hour; right, right on commit 6b32fc9 |
+| transistor run: divider periods of 32, sign of the correction | right, right | right, right | not ended in the hour; right, right standalone (2,841 s) |
 | power_mw (analog over the transistor run, logic at activity 0.1) | 24.11 (12.18 + 11.93) | 23.59 (11.66 + 11.93) | |
 | step_error_pct against the model | 14.975 | 240.795 | 7.183 (printed, not judged) |
 | locked | 1 | 1 | no value |
