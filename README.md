@@ -248,8 +248,9 @@ normalisation, loss of lock, relock, temperature ramp and error case passes arou
 model's DCO. What is open:
 - The TDC converts small inputs within one step at every corner, not the whole +/-1.28 ns range. In the loop this
   shows after the 100 ps step (step_error_pct 240.8% at slow).
-- The loop at fast: its settling run locks (static error -1.669 ps, step error 7.183%), but the transistor run does
-  not end within the bench's hour.
+- The loop at fast: its settling run locks (static error -1.669 ps, step error 7.183%), and a standalone transistor
+  run counts right and corrects with the right sign, but under sign-off the transistor run does not end within the
+  bench's hour.
 - Jitter at the fast corner (11.82 ps estimated against 8), from the DCO's noise in band 10.
 - The time amplifier misses its gain window under kit mismatch after three recorded attempts.
 - Run time. The transistor run takes 44-46 minutes a corner under sign-off against 30, the settling run 47-50, and
