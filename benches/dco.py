@@ -232,14 +232,10 @@ def tune_band(ctx, f_target, workers=1):
     # neighbours' fine ranges
     cand = sorted({max(0, lo_b - 1), lo_b, hi_b, min(63, hi_b + 1)})
     codes = [(b, f) for b in cand for f in (0, 255)]
-    if workers > 1:
-        half = 2 * (len(cand) // 2)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            parts = pool.map(lambda c: sweep(ctx, c[0], tag=c[1]),
-                             [(codes[:half], "tune_ends_a"), (codes[half:], "tune_ends_b")])
-            rows = [r for part in parts for r in part]
-    else:
-        rows = sweep(ctx, codes, tag="tune_ends")
+    half = 2 * (len(cand) // 2)
+    decks = {"tune_ends": codes} if workers == 1 else {"tune_ends_a": codes[:half], "tune_ends_b": codes[half:]}
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        rows = [r for part in pool.map(lambda tag: sweep(ctx, decks[tag], tag=tag), decks) for r in part]
     lo = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 0}
     hi = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 255}
     pick = pick_band(lo, hi, f_target)

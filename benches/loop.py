@@ -26,9 +26,7 @@ N_DIV   = 32
 D_LOOP  = 4                  # ref edges from a sample to the first div edge it moves
 KP, KI  = 0.118, 0.0016      # per cycle, for d = 4
 # typical figures for a deck whose logic is held in reset, where the gains play no part
-R_NOM, TF_OVER_R_NOM, K_DCO_NOM = 9.3e-12, 68.6, 6.5e5
-NOMINAL = {"r_s": R_NOM, "tf_over_r": TF_OVER_R_NOM, "band": 32, "fine": 128.0, "k_dco": K_DCO_NOM,
-           "band_step": 0.013}
+NOMINAL = {"r_s": 9.3e-12, "tf_over_r": 68.6, "band": 32, "fine": 128.0, "k_dco": 6.5e5, "band_step": 0.013}
 STEP_S  = 100e-12
 LOCK_S  = 20e-12
 N_SEEDS = 10

@@ -36,31 +36,31 @@ def adpll_instance():
             f"Ikick 0 xadpll.xdco.xring.p1 PULSE(0 300u {T_KICK:g} 20p 20p 100p)\n")
 
 
+def level_instances(path):
+    """Instance lines of a level file by name, continuations joined, gnd as the deck's 0."""
+    lines = []
+    for ln in (HERE.parent / path).read_text().splitlines():
+        ln = ln.split(";")[0].rstrip()
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        elif ln:
+            lines.append(ln)
+    return {ln.split()[0]: " ".join("0" if t == "gnd" else t for t in ln.split())
+            for ln in lines if ln[0] in "Xx"}
+
+
 def front_end_instance():
     """The loop with the TDC cut behind the blocks on ref and div, for the align run. The align
     needs only the edges at the TDC's inputs and the DCO's frequency, with the logic and the TDC
     held in reset; the whole level costs about six times as much a time point."""
-    band, fine, tc = (" ".join(loop.BUS[k]) for k in ("band", "fine", "tc"))
-    return f"""Xbias en ib_dco ib_div ib_ob ib_tdc vdd vcc 0 bias
-XMl_tdc ib_tdc ib_tdc 0 0 sg13_lv_nmos w=10u l=1u
-Xrefbuf ref_in ref vdd 0 refbuf
-Xdco {band} {fine} ib_dco outp outn bufp bufn vcc vdd 0 dco
-Xdiv4 bufp bufn ib_div d4p d4n d4qp d4qn vdd 0 cml_div4
-Xdiv678 d4p d4n nsel1 nsel0 restart div vdd 0 cmos_div678
-Xoutbuf outp outn ib_ob clk_out vdd 0 outbuf
-Cclk_out clk_out 0 100f
-* ---- TDC front end ----
-Xpre ref div rst_n sgn cal done s_ref s_div lead lag rst_tdc vdd 0 prelogic
-Xsgn s_ref s_div sgn sgn_b vdd 0 arbiter_a
-Xtarep ref rep_en chop rep_ya rep_yb rep_q rep_xa rep_xb rep_ra rep_rb ta_up vdd 0 ta_replica
-Xtacpy rep_xa rep_xb vdd {tc} rep_ya rep_yb vdd 0 time_amp
-Xtaarb rep_ra rep_rb rep_q rep_qb vdd 0 arbiter_a
-Vdone done 0 0
-Ccw_lead lead 0 12f
-Ccw_lag lag 0 12f
-Ccw_rst rst_tdc 0 10f
-Ikick 0 xdco.xring.p1 PULSE(0 300u {T_KICK:g} 20p 20p 100p)
-"""
+    adpll, tdc = level_instances("spice/adpll.sp"), level_instances("spice/tdc.sp")
+    lines = [adpll["Xbias"], "XMl_tdc ib_tdc ib_tdc 0 0 sg13_lv_nmos w=10u l=1u"]
+    lines += [adpll[name] for name in ("Xrefbuf", "Xdco", "Xdiv4", "Xdiv678", "Xoutbuf")]
+    lines += ["Cclk_out clk_out 0 100f", "* ---- TDC front end ----"]
+    lines += [tdc[name] for name in ("Xpre", "Xsgn", "Xtarep", "Xtacpy", "Xtaarb")]
+    lines += ["Vdone done 0 0", "Ccw_lead lead 0 12f", "Ccw_lag lag 0 12f", "Ccw_rst rst_tdc 0 10f",
+              f"Ikick 0 xdco.xring.p1 PULSE(0 300u {T_KICK:g} 20p 20p 100p)"]
+    return "\n".join(lines) + "\n"
 
 
 def probes(dco=DCO, tdc=True):
@@ -126,7 +126,8 @@ def analyse(w, vdd, vcc, n_cycles, step_cycle, shift):
 def align(ctx, band, code):
     """Div edge against the ref edge of cycle 0 and the DCO's frequency, logic held in reset at
     band and fine code. It needs only the band and a code, so it starts before K_DCO and R are in."""
-    p, _ = loop.presets(loop.R_NOM, loop.TF_OVER_R_NOM, band, code, loop.K_DCO_NOM)
+    nom = loop.NOMINAL
+    p, _ = loop.presets(nom["r_s"], nom["tf_over_r"], band, code, nom["k_dco"])
     edges = loop.ref_edges(0.0, 1, 99)
     w, t_al = simulate(ctx, "align", edges, p, loop.T0 + 1.5e-9, hold_reset=True, front_end=True)
     shift, f = align_from(w, ctx.vdd, DCO_FRONT_END)

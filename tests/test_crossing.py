@@ -36,35 +36,23 @@ def test_locked_corner_unchanged():
     assert ngspice.corner_header("slow") == expected(models, "* corner slow", "ss", "wcs", "ss", 125, 1.14, 1.425)
 
 
-def test_fast_hot_low_supply(standalone):
-    standalone.setenv("CORNER", "fast")
-    standalone.setenv("TEMP", "125")
-    standalone.setenv("VDD", "1.14")
-    standalone.setenv("VCC", "1.425")
+@pytest.mark.parametrize("env, header, folder", [
+    ({"CORNER": "fast", "TEMP": "125", "VDD": "1.14", "VCC": "1.425"},
+     ("* corner fast, crossing vdd 1.14, vcc 1.425", "ff", "bcs", "ff", 125, 1.14, 1.425),
+     "fast_t125_vdd-1.14_vcc-1.425"),
+    ({"CORNER": "slow", "PASSIVES": "bcs"},
+     ("* corner slow, crossing passives bcs", "ss", "bcs", "ss", 125, 1.14, 1.425), "slow_passives-bcs"),
+    ({"CORNER": "typ", "MOS": "ff"},
+     ("* corner typ, crossing mos ff", "ff", "typ", "ff", 27, 1.2, 1.5), "typ_mos-ff"),
+])
+def test_crossing_header(standalone, env, header, folder):
+    for k, v in env.items():
+        standalone.setenv(k, v)
     ctx = ngspice.Context("crossing", [])
     models = ngspice.MODELS.format(pdk=ngspice.pdk_root())
-    assert ctx.header == expected(models, "* corner fast, crossing vdd 1.14, vcc 1.425",
-                                  "ff", "bcs", "ff", 125, 1.14, 1.425)
-    assert (ctx.vdd, ctx.vcc, ctx.temp) == (1.14, 1.425, 125.0)
-    assert ctx.folder.name == "fast_t125_vdd-1.14_vcc-1.425"
-
-
-def test_passives_against_transistors(standalone):
-    standalone.setenv("CORNER", "slow")
-    standalone.setenv("PASSIVES", "bcs")
-    ctx = ngspice.Context("crossing", [])
-    models = ngspice.MODELS.format(pdk=ngspice.pdk_root())
-    assert ctx.header == expected(models, "* corner slow, crossing passives bcs",
-                                  "ss", "bcs", "ss", 125, 1.14, 1.425)
-    assert (ctx.vdd, ctx.vcc) == (1.14, 1.425)
-
-
-def test_mos_against_corner(standalone):
-    standalone.setenv("CORNER", "typ")
-    standalone.setenv("MOS", "ff")
-    ctx = ngspice.Context("crossing", [])
-    models = ngspice.MODELS.format(pdk=ngspice.pdk_root())
-    assert ctx.header == expected(models, "* corner typ, crossing mos ff", "ff", "typ", "ff", 27, 1.2, 1.5)
+    assert ctx.header == expected(models, *header)
+    assert (ctx.vdd, ctx.vcc, ctx.temp) == (header[5], header[6], float(header[4]))
+    assert ctx.folder.name == folder
 
 
 @pytest.mark.parametrize("name", ["MOS", "PASSIVES"])

@@ -328,3 +328,20 @@ def test_dco_div_behav_phase_carries_over_a_code_change(tmp_path):
     edges = [float(x.split()[1]) for x in out.splitlines() if x.startswith("D ")]
     # half a period at 100 MHz, then half a cycle at 3.232 GHz / 32 = 101 MHz
     assert edges == pytest.approx([1000.0, 11000.0, 20950.495, 30851.485, 40752.475], abs=1e-3)
+
+
+# ---- align deck from the levels ------------------------------------------------
+def test_level_instances_join_and_ground(tmp_path):
+    level = tmp_path / "level.sp"
+    level.write_text("* title\n.subckt lv a b gnd\nXone a b\n+ c gnd leaf ; comment\nR1 a gnd 1k\n"
+                     "Xtwo b gnd leaf\n.ends lv\n")
+    assert loop_trans.level_instances(level) == {"Xone": "Xone a b c 0 leaf", "Xtwo": "Xtwo b 0 leaf"}
+
+
+def test_front_end_deck_takes_the_levels_instances():
+    deck = loop_trans.front_end_instance().splitlines()
+    assert deck[0] == "Xbias en ib_dco ib_div ib_ob ib_tdc vdd vcc 0 bias"
+    names = [ln.split()[0] for ln in deck if ln[0] in "XCVI"]
+    assert names == ["Xbias", "XMl_tdc", "Xrefbuf", "Xdco", "Xdiv4", "Xdiv678", "Xoutbuf", "Cclk_out", "Xpre",
+                     "Xsgn", "Xtarep", "Xtacpy", "Xtaarb", "Vdone", "Ccw_lead", "Ccw_lag", "Ccw_rst", "Ikick"]
+    assert not any(" gnd" in ln for ln in deck)
