@@ -269,6 +269,22 @@ model's DCO. What is open:
 
 ## 8. Bench times
 
+CI must end within 65 minutes and 460 CPU-minutes on 8 cores. Each bench has the CPU budget below, set before the
+work on its run time began. A bench whose timed run passes its budget gets leaner before a budget moves.
+
+| bench | runs in `make test` | CPU budget, minutes | of which |
+|---|---|---|---|
+| loop | 3 corners | 210 | a corner: measuring stage 5, settling run 33, transistor run 30, align runs and offsets 2 |
+| tdc, with a seed | 3 corners x 10 seeds | 75 | 2.5 a sample, trim search and gain sweep in one ngspice process |
+| tdc, without a seed | 3 corners | 36 | 12 a corner |
+| dco | 3 corners x 2 temperatures | 42 | 7 a run |
+| div | 3 corners | 30 | 10 a corner |
+| model | 3 corners | 36 | 12 a corner |
+| logic | once | 8 | cold starts and acquisition on the typ, slow and fast plants |
+| pytest and set-up | once | 8 | |
+| margin | | 15 | |
+| total | | 460 | |
+
 Each time is of one run with one ngspice thread, on this 8-core machine shared with other runs. The last column of
 the table below names the run. Under `signoff run` every ngspice run but the loop's measuring stage, settling and
 transistor runs goes at nice 10, so the loop keeps its cores, and the other benches' minutes allow for the wait.
