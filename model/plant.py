@@ -25,8 +25,36 @@ TYP = {
     "tf_over_r": 68.61,
     "drift":     -0.0461,          # (f(125 C) - f(-40 C)) / f(27 C) at band 32, fine 128
 }
+
+# ---- measured at slow and fast ----------------------------------------------
+# model bench at the corner, CI rehearsal of commit b5d89bb; drift measured at typ only
+SLOW = {
+    "band":      50,
+    "fine":      92.43,
+    "k_fine":    383.8e3,
+    "band_step": 0.00827,
+    "r_s":       13.183e-12,
+    "tf_over_r": 67.30,
+}
+FAST = {
+    "band":      10,
+    "fine":      128.92,
+    "k_fine":    1336.9e3,
+    "band_step": 0.02577,
+    "r_s":       6.549e-12,
+    "tf_over_r": 71.21,
+}
+CORNERS = {"typ": TYP, "slow": SLOW, "fast": FAST}
+
 T_NOM  = 27.0
 T_SPAN = (-40.0, 125.0)
+
+
+def figures(corner):
+    """Measured figures of a corner by name."""
+    if corner not in CORNERS:
+        raise ValueError(f"no measured figures for corner {corner!r}")
+    return CORNERS[corner]
 
 
 # ============================================================================

@@ -59,7 +59,8 @@ module adpll_logic (
     input  logic               reg_we,
     output logic [15:0]        reg_rdata
 );
-    logic        e_sgn, e_new;
+    logic        e_sgn, e_sat, e_new;
+    logic signed [10:0] e_meter;
     logic        ta_en_k, ta_en_conv;
 
     // ---- loop sources chosen by the sequencer -------------------------------
@@ -89,6 +90,7 @@ module adpll_logic (
     logic [15:0] r_step, cal_tf_over_r, band_step, band_ratio;
     logic [7:0]  step_code;
     logic [10:0] wrap_codes;
+    logic [9:0]  edge_code;
     logic        ring_done, ring_error;
     logic [5:0]  gain_band;
     logic [7:0]  gain_fine;
@@ -136,8 +138,12 @@ module adpll_logic (
     // ---- phase error, filter, dither ----------------------------------------
     tdc_calc u_calc (
         .clk, .rst_n, .nca(c_nca), .ncb(c_ncb), .nfa(c_nfa), .nfb(c_nfb), .th(c_th), .sgn(c_sgn),
-        .maxf(c_maxf), .valid(c_valid), .tf_over_r(loop_tf_over_r), .narrow(ta_en_conv), .e, .e_sgn, .e_new
+        .maxf(c_maxf), .valid(c_valid), .tf_over_r(loop_tf_over_r), .narrow(ta_en_conv), .edge_code, .e,
+        .e_sgn, .e_sat, .e_new
     );
+
+    // The drift meters tell a saturated sample by full scale.
+    assign e_meter = e_sat ? (e_sgn ? 11'sd1023 : -11'sd1023) : e;
 
     dlf u_dlf (
         .clk, .rst_n, .e, .e_sgn, .e_new, .alpha_m(loop_alpha_m), .alpha_s(loop_alpha_s),
@@ -168,7 +174,8 @@ module adpll_logic (
         .clk, .rst_n, .start(reg_start), .manual(reg_manual), .nsel_changed(reg_nsel_changed),
         .relock(reg_relock), .narrow_en(reg_narrow_en), .lap_periods, .trim_done, .ring_done,
         .ring_error, .search_done, .search_error, .gain_done, .gain_error, .lock_locked, .lock_loss,
-        .e, .e_new, .loss_win, .state(seq_state), .cal(seq_cal), .restart(seq_restart), .trim_start,
+        .e, .e_sat, .e_new, .loss_win, .state(seq_state), .cal(seq_cal), .restart(seq_restart),
+        .trim_start,
         .ring_start, .search_start, .gain_start, .acquire_start, .lock_clear, .narrow(seq_narrow),
         .error(seq_error), .error_code(seq_error_code), .loss_event, .timeout_event
     );
@@ -180,17 +187,18 @@ module adpll_logic (
     );
 
     band_search u_search (
-        .clk, .rst_n, .start(search_start), .nsel(reg_nsel), .wrap_codes, .e, .e_new,
+        .clk, .rst_n, .start(search_start), .nsel(reg_nsel), .wrap_codes, .e(e_meter), .e_new,
         .band(search_band), .band_drive(search_band_drive), .fine(search_fine),
         .restart(search_restart), .done(search_done), .error(search_error)
     );
 
     gain_norm u_gain (
         .clk, .rst_n, .start_ring(ring_start), .laps_s, .laps_f, .periods(lap_periods), .r_step,
-        .tf_over_r(cal_tf_over_r), .wrap_codes, .ring_done, .ring_error, .start_loop(gain_start),
-        .band_found(search_band), .fine_found(search_fine), .e, .e_new, .band(gain_band),
-        .fine(gain_fine), .restart(gain_restart), .alpha_m(gain_alpha_m), .alpha_s(gain_alpha_s),
-        .beta_m(gain_beta_m), .beta_s(gain_beta_s), .band_step, .step_code, .band_ratio,
+        .tf_over_r(cal_tf_over_r), .wrap_codes, .edge_code, .ring_done, .ring_error,
+        .start_loop(gain_start), .band_found(search_band), .fine_found(search_fine), .e(e_meter), .e_new,
+        .band(gain_band), .fine(gain_fine), .restart(gain_restart), .alpha_m(gain_alpha_m),
+        .alpha_s(gain_alpha_s), .beta_m(gain_beta_m), .beta_s(gain_beta_s), .band_step, .step_code,
+        .band_ratio,
         .lock_win(lock_win_cal), .loss_win(loss_win_cal), .done(gain_done), .error(gain_error)
     );
 
@@ -202,7 +210,7 @@ module adpll_logic (
     );
 
     lock_detect u_lock (
-        .clk, .rst_n, .clear(lock_clear), .e, .e_new, .lock_win, .loss_win, .locked(lock_locked),
+        .clk, .rst_n, .clear(lock_clear), .e, .e_sat, .e_new, .lock_win, .loss_win, .locked(lock_locked),
         .loss(lock_loss)
     );
 

@@ -14,6 +14,7 @@ module gain_norm (
     output logic [15:0]        r_step,       // R, ps, Q8.8
     output logic [15:0]        tf_over_r,    // Q8.8
     output logic [10:0]        wrap_codes,   // half a reference period, R/2 codes
+    output logic [9:0]         edge_code,    // 1.28 ns, R/2 codes
     output logic               ring_done,
     output logic               ring_error,
 
@@ -44,9 +45,11 @@ module gain_norm (
     localparam logic [31:0] KI_Q30    = 32'd1717987;     // 0.0016 2^30
     localparam logic [31:0] LOCK_Q8   = 32'd10240;       // 40 ps: 20 ps in R/2 codes
     localparam logic [31:0] LOSS_Q8   = 32'd51200;       // 200 ps: 100 ps in R/2 codes
-    localparam logic [3:0]  SEGMENT   = 4'd10;
+    localparam logic [26:0] EDGE_HALF = 27'd16777;       // 1.28 ns / 5 ns, 2^-16
+    localparam logic [3:0]  SEGMENT   = 4'd15;
     localparam logic [3:0]  SHORT     = 4'd4;
-    localparam logic [1:0]  TRIES     = 2'd3;
+    localparam logic [3:0]  SHORT_A   = 4'd3;
+    localparam logic [2:0]  TRIES     = 3'd6;
 
     // ---- shared divider ----------------------------------------------------
     logic        div_start, div_done;
@@ -60,18 +63,20 @@ module gain_norm (
     logic               meter_start, meter_done, meter_seen;
     logic signed [12:0] sum;
     logic [3:0]         cycles;
-    logic               steer_up, steer_down, steering;
+    logic               steer_up, steer_down, steer_point;
+    logic [3:0]         short_now;
+    logic               late;           // release at the falling edge
     logic [5:0]         band_code;
     /* verilator lint_off UNUSEDSIGNAL */
-    logic               meter_partial;    // segments under four cycles are refused anyway
+    logic               meter_partial;    // segments under SHORT_A or SHORT cycles are refused anyway
     logic signed [10:0] first_sample;
     /* verilator lint_on UNUSEDSIGNAL */
 
     // The /4 phase moves every release by up to four DCO periods, so a measurement does not
     // steer at once because the last one did.
     drift_meter #(.HINT(1'b0)) u_meter (
-        .clk, .rst_n, .start(meter_start), .late(1'b0), .steer(1'b1), .seg_max(SEGMENT),
-        .min_cycles(SHORT), .wrap_codes, .e, .e_new, .restart, .steer_up, .steer_down,
+        .clk, .rst_n, .start(meter_start), .late, .steer(steer_point), .seg_max(SEGMENT),
+        .min_cycles(short_now), .wrap_codes, .e, .e_new, .restart, .steer_up, .steer_down,
         .done(meter_done), .sum, .cycles, .partial(meter_partial), .first(first_sample),
         .seen(meter_seen)
     );
@@ -98,12 +103,30 @@ module gain_norm (
         endcase
     endfunction
 
+    // ---- segments read in place -------------------------------------------
+    // A segment that ended at full length left the phase in range with the codes unchanged,
+    // so the next segment of the same point is read from the samples that follow, without a
+    // restart, which at N = 32 would leave the phase outside a range of +/-1.28 ns.
+    logic               reading, read_done, read_have, phase_in, in_range, read_wrapped;
+    logic signed [10:0] read_first, read_last;
+    logic signed [11:0] read_diff;
+    logic signed [12:0] read_sum, seg_sum;
+    logic [3:0]         read_n, seg_cycles;
+    logic [4:0]         read_timer;
+
+    assign in_range     = e_new && e != 11'sd1023 && e != -11'sd1023;
+    assign read_diff    = 12'(e) - 12'(read_last);
+    assign read_wrapped = (read_diff > $signed({1'b0, wrap_codes})) ||
+                          (read_diff < -$signed({1'b0, wrap_codes}));
+    assign seg_sum      = reading ? read_sum : sum;
+    assign seg_cycles   = reading ? read_n : cycles;
+
     logic [11:0]        sum_mag;
     logic [27:0]        product;
     logic signed [21:0] drift, drift_q;
-    assign sum_mag = sum[12] ? 12'(-sum) : sum[11:0];
-    assign product = 28'(sum_mag) * 28'(recip(cycles));
-    assign drift   = sum[12] ? -22'(product >> 7) : 22'(product >> 7);
+    assign sum_mag = seg_sum[12] ? 12'(-seg_sum) : seg_sum[11:0];
+    assign product = 28'(sum_mag) * 28'(recip(seg_cycles));
+    assign drift   = seg_sum[12] ? -22'(product >> 7) : 22'(product >> 7);
 
     always_ff @(posedge clk) drift_q <= drift;
 
@@ -136,7 +159,7 @@ module gain_norm (
     // ---- sequence ----------------------------------------------------------
     typedef enum logic [4:0] {
         IDLE, RING_SLOW, RING_FAST, RING_RATIO, RING_STEP, RING_WRAP, RING_LOCK, RING_LOSS,
-        LOOP_POINT, LOOP_SET, LOOP_WAIT, LOOP_TAKE, LOOP_NEXT, LOOP_CHECK, LOOP_BAND,
+        LOOP_POINT, LOOP_SET, LOOP_WAIT, LOOP_READ, LOOP_TAKE, LOOP_NEXT, LOOP_CHECK, LOOP_BAND,
         LOOP_PERIOD_A, LOOP_PERIOD_B, LOOP_PERIOD_C, LOOP_SCALE, LOOP_CURVE, LOOP_SLOPE_A,
         LOOP_SLOPE_MID, LOOP_SLOPE_B, LOOP_SLOPE, LOOP_ALPHA, LOOP_BETA, LOOP_RATIO, LOOP_WORDS,
         FAIL_RING, FAIL_LOOP
@@ -148,7 +171,8 @@ module gain_norm (
     logic               dir_above;
     logic [5:0]         below_band, above_band, band_a;
     logic [7:0]         below_fine, above_fine, fine_a;
-    logic [1:0]         point, slot, tries;
+    logic [1:0]         point, slot;
+    logic [2:0]         tries;
     logic signed [21:0] seg0, seg1;
     logic signed [21:0] drift_a, drift_b, drift_c;
     logic signed [21:0] gain_drift, step_drift;
@@ -174,18 +198,30 @@ module gain_norm (
 
     assign r_calc     = mul_p[39:16];                       // (T_s - T_f) / 14 as 4681 / 2^16
 
+    // the range's edge from the half period, rounded
+    logic [10:0] wrap_next;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [26:0] edge_product;
+    /* verilator lint_on UNUSEDSIGNAL */
+    assign wrap_next    = (div_quot > 32'd2047) ? 11'd2047 : div_quot[10:0];
+    assign edge_product = 27'(wrap_next) * EDGE_HALF + 27'd32768;
+
     // A rising-edge release leaves div at or ahead of ref at every N, so the points are put below
-    // the lock point, where the phase drifts up across the TDC's range. Steering speeds that
-    // drift instead of following a saturated sample, whose sign is only the order of the edges
-    // within one period. Only at the top band are they put above.
-    assign below_band = (fine_found >= 8'd96 || band_found == 6'd0) ? band_found
+    // the lock point, where the phase drifts up across the TDC's range. Only at the top band are
+    // they put above. At N = 24 the release lands inside a range of +/-1.28 ns, so A drifts no
+    // faster than 64 LSB allow and counts from SHORT_A samples: the segment then fits above most
+    // release phases. A failed segment is measured again with the release half a period later,
+    // which suits A at the fast corner. C lies on either side of the lock point, as the band step
+    // is more or less than 64 LSB, so steering follows the side of the saturated samples. A is
+    // steered only from a rising-edge release, whose phase lies well inside one side.
+    assign below_band = (fine_found >= 8'd64 || band_found == 6'd0) ? band_found
                                                                      : band_found - 6'd1;
-    assign below_fine = (fine_found >= 8'd96) ? fine_found - 8'd96 :
-                        (band_found == 6'd0 || fine_found < 8'd32) ? 8'd0 : fine_found - 8'd32;
-    assign above_band = (fine_found <= 8'd159 || band_found == 6'd63) ? band_found
+    assign below_fine = (fine_found >= 8'd64) ? fine_found - 8'd64 :
+                        (band_found == 6'd0) ? 8'd0 : fine_found;
+    assign above_band = (fine_found <= 8'd191 || band_found == 6'd63) ? band_found
                                                                        : band_found + 6'd1;
-    assign above_fine = (fine_found <= 8'd159) ? fine_found + 8'd96 :
-                        (band_found == 6'd63 || fine_found > 8'd223) ? 8'd255 : fine_found + 8'd32;
+    assign above_fine = (fine_found <= 8'd191) ? fine_found + 8'd64 :
+                        (band_found == 6'd63) ? 8'd255 : fine_found;
     assign dir_above  = below_band == 6'd63;
     assign band_a     = dir_above ? above_band : below_band;
     assign fine_a     = dir_above ? above_fine : below_fine;
@@ -194,10 +230,10 @@ module gain_norm (
     assign period     = negative ? 24'd20000 - 24'(mul_p >> 16) : 24'd20000 + 24'(mul_p >> 16);
     assign period_gap = (period_a > period_c) ? period_a - period_c : period_c - period_a;
     assign word       = mantissa_shift(div_quot);
-    assign steering   = steer_up || steer_down;
-    assign band       = !steering ? band_code :
-                        dir_above ? ((band_code > 6'd59) ? 6'd63 : band_code + 6'd4) :
-                                    ((band_code < 6'd4) ? 6'd0 : band_code - 6'd4);
+    assign steer_point = point != 2'd0 || (tries != 3'd0 && !late);
+    assign short_now   = (point == 2'd0) ? SHORT_A : SHORT;
+    assign band       = steer_up   ? ((band_code == 6'd63) ? 6'd63 : band_code + 6'd1) :
+                        steer_down ? ((band_code == 6'd0) ? 6'd0 : band_code - 6'd1) : band_code;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -205,6 +241,7 @@ module gain_norm (
             r_step      <= 16'h0A00;
             tf_over_r   <= '0;
             wrap_codes  <= 11'd1000;
+            edge_code   <= 10'd256;
             ring_done   <= 1'b0;
             ring_error  <= 1'b0;
             band_code   <= '0;
@@ -229,6 +266,16 @@ module gain_norm (
             point       <= '0;
             slot        <= '0;
             tries       <= '0;
+            late        <= 1'b0;
+            reading     <= 1'b0;
+            read_done   <= 1'b0;
+            read_have   <= 1'b0;
+            phase_in    <= 1'b0;
+            read_first  <= '0;
+            read_last   <= '0;
+            read_sum    <= '0;
+            read_n      <= '0;
+            read_timer  <= '0;
             seg0        <= '0;
             seg1        <= '0;
             drift_a   <= '0;
@@ -248,6 +295,8 @@ module gain_norm (
             div_start   <= 1'b0;
             mul_start   <= 1'b0;
             meter_start <= 1'b0;
+            read_done   <= 1'b0;
+            if (e_new) phase_in <= in_range;
             if (start_ring) begin
                 ring_done  <= 1'b0;
                 ring_error <= 1'b0;
@@ -265,12 +314,13 @@ module gain_norm (
                 point       <= '0;
                 slot        <= '0;
                 tries       <= '0;
+                late        <= 1'b0;
                 band_code   <= band_found;
                 fine        <= fine_found;
                 state       <= LOOP_POINT;
             end else begin
                 case (state)
-                    // ---- T_s, T_f, T_f / R, R, half period, lock windows ---
+                    // ---- T_s, T_f, T_f / R, R, half period, lock windows, edge ---
                     RING_SLOW:
                         if (div_done) begin
                             t_slow    <= sat24(div_quot);
@@ -311,7 +361,8 @@ module gain_norm (
 
                     RING_WRAP:
                         if (div_done) begin
-                            wrap_codes <= (div_quot > 32'd2047) ? 11'd2047 : div_quot[10:0];
+                            wrap_codes <= wrap_next;
+                            edge_code  <= edge_product[25:16];
                             div_num    <= LOCK_Q8;
                             div_den    <= 24'(r_step);
                             div_start  <= 1'b1;
@@ -334,29 +385,60 @@ module gain_norm (
                         end
 
                     // ---- drift at A, B and C -------------------------------
-                    // A, then B 64 LSB nearer the lock point in the same band, then C, the
-                    // neighbour band at A's fine code, about 31 LSB from the lock point.
+                    // A, then B 64 LSB nearer, at the lock point, in the same band, then C, the
+                    // neighbour band at A's fine code, the band step less 64 LSB from the lock point.
                     LOOP_POINT: begin
                         band_code   <= band_a;
                         fine        <= fine_a;
+                        reading     <= 1'b0;
                         meter_start <= 1'b1;
                         state       <= LOOP_WAIT;
                     end
 
                     LOOP_SET: begin
+                        reading     <= 1'b0;
                         meter_start <= 1'b1;
                         state       <= LOOP_WAIT;
                     end
 
                     LOOP_WAIT:
-                        if (meter_done) state <= LOOP_TAKE;
+                        if (meter_done || read_done) state <= LOOP_TAKE;
+
+                    // A sample out of range, a wrap or the time limit ends the segment; a short
+                    // one is measured again through the meter.
+                    LOOP_READ: begin
+                        read_timer <= read_timer + 5'd1;
+                        if (e_new && in_range && (!read_have || !read_wrapped)) begin
+                            read_have <= 1'b1;
+                            read_last <= e;
+                            if (!read_have) begin
+                                read_first <= e;
+                            end else begin
+                                read_n   <= read_n + 4'd1;
+                                read_sum <= 13'(e) - 13'(read_first);
+                                if (read_n + 4'd1 == SEGMENT) begin
+                                    read_done <= 1'b1;
+                                    state     <= LOOP_WAIT;
+                                end
+                            end
+                        end else if ((e_new && read_have) || read_timer == 5'(SEGMENT) + 5'd4) begin
+                            if (read_n >= short_now) begin
+                                read_done <= 1'b1;
+                                state     <= LOOP_WAIT;
+                            end else begin
+                                reading <= 1'b0;
+                                state   <= LOOP_SET;
+                            end
+                        end
+                    end
 
                     // drift_q holds the segment's drift one edge after the meter is done
                     LOOP_TAKE: begin
-                        if (cycles < SHORT) begin
-                            if (!meter_seen || tries == TRIES - 2'd1) state <= FAIL_LOOP;
+                        if (seg_cycles < short_now) begin
+                            if (!meter_seen || tries == TRIES - 3'd1) state <= FAIL_LOOP;
                             else begin
-                                tries <= tries + 2'd1;
+                                tries <= tries + 3'd1;
+                                late  <= !late;
                                 state <= LOOP_SET;
                             end
                         end else begin
@@ -364,8 +446,18 @@ module gain_norm (
                             slot  <= slot + 2'd1;
                             if (slot == 2'd0) seg0 <= drift_q;
                             if (slot == 2'd1) seg1 <= drift_q;
-                            if (slot == 2'd2) state <= LOOP_NEXT;
-                            else              state <= LOOP_SET;
+                            if (slot == 2'd2) begin
+                                state <= LOOP_NEXT;
+                            end else if (seg_cycles == SEGMENT && phase_in) begin
+                                reading    <= 1'b1;
+                                read_have  <= 1'b0;
+                                read_n     <= '0;
+                                read_sum   <= '0;
+                                read_timer <= '0;
+                                state      <= LOOP_READ;
+                            end else begin
+                                state <= LOOP_SET;
+                            end
                         end
                     end
 

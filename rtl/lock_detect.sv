@@ -11,14 +11,13 @@ module lock_detect #(
     input  logic               rst_n,
     input  logic               clear,       // restart detection
     input  logic signed [10:0] e,
+    input  logic               e_sat,       // saturated sample, e at the range's edge
     input  logic               e_new,
     input  logic [5:0]         lock_win,    // R/2 codes
     input  logic [5:0]         loss_win,    // R/2 codes
     output logic               locked,
     output logic               loss         // sticky until clear
 );
-    localparam logic [9:0] EMAX = 10'd1023;
-
     logic [9:0] mag;
     logic       near, beyond, lost_sample;
     logic [6:0] in_count;
@@ -26,9 +25,9 @@ module lock_detect #(
     logic [4:0] wide_count;
 
     assign mag         = e[10] ? 10'(-e) : e[9:0];
-    assign near      = e_new && mag <= 10'(lock_win);
-    assign beyond      = e_new && mag > 10'(loss_win);
-    assign lost_sample = !e_new || mag >= EMAX;
+    assign near        = e_new && !e_sat && mag <= 10'(lock_win);
+    assign beyond      = e_new && (e_sat || mag > 10'(loss_win));
+    assign lost_sample = !e_new || e_sat;
 
     always_ff @(posedge clk) begin
         if (!rst_n || clear) begin

@@ -25,6 +25,7 @@ module sequencer (
     input  logic               lock_locked,
     input  logic               lock_loss,
     input  logic signed [10:0] e,
+    input  logic               e_sat,
     input  logic               e_new,
     input  logic [5:0]         loss_win,
 
@@ -79,7 +80,7 @@ module sequencer (
     logic        near;
 
     assign mag   = e[10] ? 10'(-e) : e[9:0];
-    assign near  = e_new && mag <= 10'(loss_win);
+    assign near  = e_new && !e_sat && mag <= 10'(loss_win);
     assign error = state == ERROR;
 
     task automatic enter(input logic [3:0] next);

@@ -15,11 +15,12 @@ module tdc_calc (
     input  logic               valid,
     input  logic [15:0]        tf_over_r,  // 8.8
     input  logic               narrow,
+    input  logic [9:0]         edge_code,  // 1.28 ns in R/2 units
     output logic signed [10:0] e,          // R/2 units
     output logic               e_sgn,
+    output logic               e_sat,
     output logic               e_new
 );
-    localparam int EMAX        = 1023;
     localparam int LINE_STAGES = 8;   // fast ring starts eight slow stages after lag
     // A tap arbiter resolves a near tie too late to keep it, so the run starts three edges late.
     localparam int CATCH_LAG   = 3;
@@ -213,7 +214,7 @@ module tdc_calc (
     /* verilator lint_off UNUSEDSIGNAL */
     logic [W-1:0] sum, nsum;            // only the sign and the bits of the magnitude are used
     /* verilator lint_on UNUSEDSIGNAL */
-    logic [9:0]   mag;
+    logic [9:0]   mag, edge_mag;
     logic [10:0]  neg;
     logic         over;
     logic signed [10:0] e_next;
@@ -234,7 +235,10 @@ module tdc_calc (
     assign over     = !sum[W-1] && (narrow ? sum[W-2:34] != '0 : sum[W-2:33] != '0);
     assign mag      = narrow ? sum[33:24] : sum[32:23];
     assign neg      = narrow ? nsum[34:24] : nsum[33:23];
-    assign e_next   = (r_maxf || over) ? (r_sgn ? 11'(EMAX) : -11'(EMAX)) :
+    // A saturated sample reads as the linear range's edge with its sign. Narrow mode counts steps
+    // R of the doubled input, so the converter's edge is half as many codes there.
+    assign edge_mag = narrow ? {1'b0, edge_code[9:1]} : edge_code;
+    assign e_next   = (r_maxf || over) ? (r_sgn ? {1'b0, edge_mag} : -{1'b0, edge_mag}) :
                       sum[W-1]         ? 11'sd0 :
                       r_sgn            ? {1'b0, mag} : neg;
 
@@ -247,6 +251,7 @@ module tdc_calc (
             valid_q <= r_valid;
             e       <= 11'sd0;
             e_sgn   <= 1'b0;
+            e_sat   <= 1'b0;
             e_new   <= 1'b0;
         end else begin
             valid_q <= r_valid;
@@ -254,6 +259,7 @@ module tdc_calc (
             if (take) begin
                 e     <= e_next;
                 e_sgn <= r_sgn;
+                e_sat <= r_maxf || over;
             end
         end
     end

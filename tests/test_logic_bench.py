@@ -7,6 +7,7 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -96,9 +97,28 @@ def test_reserved_nsel_is_reported(lib):
 
 def test_missing_case_counts_as_failure():
     got = {"reset": {"ok": True, "detail": "d"}, "cal_error": {"ok": False, "detail": "d"}}
-    lines, failures = logic.tally(["reset", "cal_error", "reserved_n"], got, "log")
+    lines, failures = logic.tally(["reset", "cal_error", "reserved_n"], got, "log", "slow")
     assert failures == 2
-    assert lines[2].startswith("case reserved_n: fail (no result")
+    assert lines[0] == "case reset at slow: pass (d)"
+    assert lines[2].startswith("case reserved_n at slow: fail (no result")
+
+
+def test_cases_run_by_plant_in_the_bench_order():
+    assert list(logic.CASES) == ["typ", "slow", "fast"]
+    for corner in ("slow", "fast"):
+        assert logic.CASES[corner] == ["cold_start_n24", "cold_start_n28", "cold_start_n32", "acquire_phases"]
+    assert logic.CASES["typ"][-1] == "acquire_phases" and len(logic.CASES["typ"]) == 19
+    plan = logic.select(["acquire_phases", "reset", "cold_start_n28"], ["fast", "typ"])
+    assert plan == {"typ": ["reset", "cold_start_n28", "acquire_phases"],
+                    "fast": ["cold_start_n28", "acquire_phases"]}
+
+
+@pytest.mark.parametrize("cases, corners", [(["reset"], ["nocorner"]), (["no_such_case"], ["typ"]),
+                                            (["reset"], ["slow"]), ([], ["typ"])],
+                         ids=["unknown_plant", "unknown_case", "case_not_at_plant", "nothing"])
+def test_bench_plan_refuses_what_cannot_run(cases, corners):
+    with pytest.raises(ValueError):
+        logic.select(cases, corners)
 
 
 def test_reset_case_in_icarus(tmp_path):
@@ -106,7 +126,7 @@ def test_reset_case_in_icarus(tmp_path):
     out = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--cases", "reset"],
                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
     assert out.returncode == 0, out.stdout + out.stderr
-    assert "case reset: pass" in out.stdout
+    assert "case reset at typ: pass" in out.stdout
     assert "failures = 0" in out.stdout
 
 
@@ -130,11 +150,85 @@ def test_loop_delay_counts_from_the_step():
 def test_loss_latency_from_first_saturated_sample():
     sys.path.insert(0, str(ROOT / "tests" / "logic"))
     import measure
-    e = [3, -2, 1023, 1023, 1023, 1023, 1023, 1023]
-    assert measure.loss_latency(e, [1, 1, 1, 1, 1, 1, 0, 0]) == 4
-    assert measure.loss_latency([-v for v in e], [1, 1, 1, 1, 1, 1, 1, 0]) == 5
-    assert measure.loss_latency([3, -2, 5], [1, 1, 0]) is None
-    assert measure.loss_latency(e, [1] * 8) is None
+    sat = [0, 0, 1, 1, 1, 1, 1, 1]
+    assert measure.loss_latency(sat, [1, 1, 1, 1, 1, 1, 0, 0]) == 4
+    assert measure.loss_latency([False, True, True], [1, 1, 0]) == 1
+    assert measure.loss_latency([0, 0, 0], [1, 1, 0]) is None
+    assert measure.loss_latency(sat, [1] * 8) is None
+
+
+def test_start_phases_span_the_period_and_both_sides_of_the_range():
+    sys.path.insert(0, str(ROOT / "tests" / "logic"))
+    import measure
+    phases = measure.start_phases(20)
+    assert phases[0] == -4750.0 and phases[-1] == 4750.0 and len(phases) == 20
+    assert np.allclose(np.diff(phases), 500.0)
+    assert sum(p > 1280.0 for p in phases) == 7 and sum(p < -1280.0 for p in phases) == 7
+    assert measure.start_phases(16)[:2] == [-4687.5, -4062.5]
+    with pytest.raises(ValueError):
+        measure.start_phases(1)
+
+
+def test_phase_step_moves_the_error_to_the_target():
+    sys.path.insert(0, str(ROOT / "tests" / "logic"))
+    import measure
+    # delaying ref by the step lowers the error by it, modulo one period
+    assert measure.phase_step(-2300.0, 4750.0) == pytest.approx(2950.0)
+    assert measure.phase_step(250.0, -250.0) == pytest.approx(500.0)
+    assert measure.phase_step(-250.0, 250.0) == pytest.approx(9500.0)
+    for now, target in ((-2300.0, 4750.0), (1200.0, -4750.0), (0.0, 0.0)):
+        moved = (now - measure.phase_step(now, target) + 5000.0) % 10000.0 - 5000.0
+        assert moved == pytest.approx(target)
+
+
+# ---- plants ------------------------------------------------------------------------
+
+def plant_modules():
+    """plant_hook and model.plant, with the model package ahead of benches/model.py."""
+    sys.path[:0] = [str(ROOT / "tests" / "logic"), str(ROOT)]
+    import plant_hook
+    from model import plant
+    return plant_hook, plant
+
+
+def test_corner_figures_as_measured():
+    _, plant = plant_modules()
+    assert plant.figures("typ") is plant.TYP
+    assert (plant.SLOW["r_s"], plant.SLOW["tf_over_r"], plant.SLOW["band"], plant.SLOW["fine"]) == \
+        (13.183e-12, 67.30, 50, 92.43)
+    assert (plant.SLOW["k_fine"], plant.SLOW["band_step"]) == (383.8e3, 0.00827)
+    assert (plant.FAST["r_s"], plant.FAST["tf_over_r"], plant.FAST["band"], plant.FAST["fine"]) == \
+        (6.549e-12, 71.21, 10, 128.92)
+    assert (plant.FAST["k_fine"], plant.FAST["band_step"]) == (1336.9e3, 0.02577)
+    with pytest.raises(ValueError):
+        plant.figures("nocorner")
+
+
+@pytest.mark.parametrize("corner, t_s, t_f", [("typ", 54.882, 45.581), ("slow", 76.555, 63.372),
+                                              ("fast", 39.860, 33.311)])
+def test_stage_delays_by_corner(corner, t_s, t_f):
+    plant_hook, _ = plant_modules()
+    ts, tf = plant_hook.stage_delays(corner)
+    assert (ts * 1e12, tf * 1e12) == (pytest.approx(t_s, abs=1e-3), pytest.approx(t_f, abs=1e-3))
+    assert plant_hook.r_s(corner) == pytest.approx(ts - tf)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_dco_table_by_corner(corner, tmp_path):
+    plant_hook, plant = plant_modules()
+    fig = plant.figures(corner)
+    dco = plant_hook.dco(corner)
+    band, fine = fig["band"], fig["fine"]
+    assert dco.frequency(band, fine) == pytest.approx(3.2e9, rel=1e-12)
+    assert dco.k_fine(band) == pytest.approx(fig["k_fine"], rel=1e-9)
+    assert dco.frequency(band + 1, fine) / dco.frequency(band, fine) == pytest.approx(1 + fig["band_step"])
+    table = tmp_path / "table.hex"
+    plant_hook.write_table(table, dco)
+    rows = table.read_text().split()
+    assert len(rows) == 64 * 256
+    assert int(rows[band * 256 + 128], 16) == round(dco.frequency(band, 128))
+    shifted = plant_hook.dco(corner, 0.5, 2.4e9)
+    assert shifted.frequency(band, 128) * (1 + fig["band_step"]) ** 0.5 == pytest.approx(2.4e9, rel=1e-12)
 
 
 def test_register_map_from_the_header(tmp_path):

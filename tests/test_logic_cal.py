@@ -1,6 +1,7 @@
 # ============================================================================
 # test_logic_cal.py  calibration, lock and register logic, known answers
 # ============================================================================
+import importlib.util
 import math
 import pathlib
 import subprocess
@@ -12,6 +13,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases"
 LOGIC = [RTL / f for f in (RTL / "sources.f").read_text().split()]
+
+# model/plant.py by its path: benches/model.py may stand first on sys.path
+_spec = importlib.util.spec_from_file_location("plant_figures", ROOT / "model" / "plant.py")
+model_plant = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_plant)
 
 KP, KI = 0.118, 0.0016
 F_TARGET = 3.2e9
@@ -100,8 +106,17 @@ def test_gain_norm_ring_by_hand(tmp_path):
     # T_s = 1280 ns / 1536 = 833.33 ps, T_f = 1280 ns / 1920 = 666.67 ps, R = 11.905 ps
     # (Q8.8: floor((213333 - 170666) 4681 / 2^16) = 3047), T_f / R = 14 1536 / 384 = 56,
     # half a period in R/2 codes = 2560000 / 3047 = 840
+    # 1.28 ns in R/2 codes from the half period: round(840 x 16777 / 2^16) = 215
     ring, _ = gain_run(tmp_path, 1536, 1920, 128, ["+stuck=1"])
-    assert ring == [3047, 56 * 256, 840, 0]
+    assert ring == [3047, 56 * 256, 840, 0, 215]
+
+
+def test_gain_norm_edge_code_at_fast_rings(tmp_path):
+    # T_s = 1280 ns / 2296 = 557.49 ps, T_f = 1280 ns / 2730 = 468.86 ps: R 6.330 ps (Q8.8 1620,
+    # floor((142717 - 120029) 4681 / 2^16)), T_f / R = 14 2296 / 434 = 74.06 (18960), half period
+    # 2560000 / 1620 = 1580 codes, edge round(1580 x 16777 / 2^16) = 404 codes
+    ring, _ = gain_run(tmp_path, 2296, 2730, 128, ["+stuck=1"])
+    assert ring == [1620, 18960, 1580, 0, 404]
 
 
 @pytest.mark.parametrize("ls,lf", [(0, 1920), (1536, 1536), (1920, 1536)])
@@ -141,6 +156,35 @@ def test_gain_norm_gains_and_band_step(tmp_path, k_rel, r_ps, step_lsb, fine, re
     assert abs(step_q8 / 256 - step_lsb) <= 1.0, step_q8 / 256
     assert lock_win == math.floor(40 * 256 / ring[0])
     assert loss_win == min(63, math.floor(200 * 256 / ring[0]))
+
+
+# A TDC that saturates beyond +/-1.28 ns, on each corner's measured figures; the release phases
+# span the divider's /4 phase at N = 32 (2.94 to 1.69 ns ahead of ref).
+NARROW = "+tmax=1.28e-9"
+
+
+def corner_figures(corner):
+    """K_fine / f, band step in LSB and R (ps) of a corner."""
+    fig = model_plant.figures(corner)
+    k_rel = fig["k_fine"] / F_TARGET
+    return k_rel, fig["band_step"] / k_rel, fig["r_s"] * 1e12
+
+
+@pytest.mark.parametrize("corner", ["slow", "typ", "fast"])
+@pytest.mark.parametrize("fine,release", [(40, -2.94e-9), (220, -1.69e-9), (128, -2.3e-9)])
+def test_gain_norm_with_a_narrow_range(tmp_path, corner, fine, release):
+    k_rel, step_lsb, r_ps = corner_figures(corner)
+    f0, bstep, kf = plant(k_rel, step_lsb, fine=fine)
+    ls, lf = laps_for(r_ps, 60.0)
+    ring, loop = gain_run(tmp_path, ls, lf, 128,
+                          ["+band=28", f"+fine={fine}", f"+release={release!r}", NARROW,
+                           *plant_args(f0, bstep, kf, r_ps)])
+    assert loop is not None and loop[7] == 0
+    am, as_, bm, bs, step_q8 = loop[:5]
+    a_exp, b_exp = expected_gains(k_rel, r_ps)
+    assert abs(am / 2 ** as_ / a_exp - 1) <= 0.05
+    assert abs(bm / 2 ** bs / b_exp - 1) <= 0.05
+    assert abs(step_q8 / 256 - step_lsb) <= 1.0
 
 
 def test_gain_norm_near_the_top_band(tmp_path):
@@ -222,6 +266,39 @@ def test_band_search_across_the_table(tmp_path, band, r_ps, release):
     assert abs(off) <= 2.0, (fine, off)
 
 
+def corner_search_run(tmp, corner, above, release):
+    """A table of the corner's band step and K_fine with the 3.2 GHz target `above` band steps over
+    (band, 128), read by a TDC that saturates beyond +/-1.28 ns; returns (band, fine, error,
+    cycles, LSB off the target)."""
+    k_rel, _, r_ps = corner_figures(corner)
+    band = model_plant.figures(corner)["band"]
+    step = model_plant.figures(corner)["band_step"]
+    kf = k_rel * F_TARGET
+    f0 = (F_TARGET / (1 + step) ** above - 128 * kf) / (1 + step) ** band
+    out = run(tmp, "rtl_tb_band_search", SEARCH_SOURCES,
+              plant_args(f0, step, kf, r_ps) + [f"+release={release!r}", NARROW])
+    got, fine, err, cycles = rows(out, "S")[0]
+    return got, fine, err, cycles, (f0 * (1 + step) ** got + fine * kf - F_TARGET) / kf
+
+
+@pytest.mark.parametrize("corner,above,release", [
+    ("typ", 0.0, -2.3e-9), ("typ", 0.5, -2.94e-9), ("typ", 1.0, -1.69e-9),
+    ("fast", 0.0, -2.3e-9), ("fast", 0.5, -2.94e-9), ("fast", 1.0, -1.69e-9),
+    ("slow", 0.0, -2.3e-9), ("slow", 0.5, -1.69e-9), ("slow", 0.75, -2.94e-9),
+    pytest.param("slow", 0.25, -2.3e-9, marks=pytest.mark.xfail(strict=True, reason=(
+        "miss: at slow a fine LSB drifts 1.2 ps a cycle, a fifth of an R/2 code, so the last bits "
+        "of a three-cycle segment read zero and the search ends 2.1 LSB low"))),
+])
+def test_band_search_with_a_narrow_range(tmp_path, corner, above, release):
+    """The search on each corner's figures with a TDC that saturates beyond +/-1.28 ns: the fine
+    code inside 10-90% of its span, within 2 LSB of the target, in the 600 cycles the sequencer
+    allows."""
+    band, fine, err, cycles, off = corner_search_run(tmp_path, corner, above, release)
+    assert err == 0 and cycles < 600
+    assert 26 <= fine <= 229
+    assert abs(off) <= 2.0, (band, fine, off)
+
+
 def test_band_search_without_samples_fails(tmp_path):
     assert search_run(tmp_path, 28, extra=["+silent=1"])[2] == 1
 
@@ -229,11 +306,12 @@ def test_band_search_without_samples_fails(tmp_path):
 # ---------------------------------------------------------------- lock_detect
 
 def lock_run(tmp, seq, lock_win=4, loss_win=20):
-    """seq: (e, e_new) a cycle after two reset cycles; returns (locked, loss) a cycle."""
-    lines = [f"0 0 0 0 {lock_win} {loss_win}"] * 2
+    """seq: (e, e_new[, clear[, e_sat]]) a cycle after two reset cycles; returns (locked, loss) a
+    cycle."""
+    lines = [f"0 0 0 0 0 {lock_win} {loss_win}"] * 2
     for item in seq:
-        clear = item[2] if len(item) > 2 else 0
-        lines.append(f"1 {clear} {item[0]} {item[1]} {lock_win} {loss_win}")
+        e, new, clear, sat = (tuple(item) + (0, 0))[:4]
+        lines.append(f"1 {clear} {e} {sat} {new} {lock_win} {loss_win}")
     out = rows(run(tmp, "rtl_tb_lock_detect", [RTL / "lock_detect.sv"], stim_lines=lines), "K")
     return [tuple(r) for r in out[2:]]
 
@@ -255,13 +333,26 @@ def test_lock_ignores_cycles_without_a_sample_before_lock(tmp_path):
     assert k[30 + 63] == (0, 0) and k[30 + 64] == (1, 0)
 
 
-@pytest.mark.parametrize("bad", [(0, 0), (1023, 1), (-1023, 1)])
+# saturated samples at the range's edge of R = 9.301 ps and 6.551 ps, and at full scale
+@pytest.mark.parametrize("bad", [(0, 0), (275, 1, 0, 1), (-275, 1, 0, 1), (-391, 1, 0, 1), (1023, 1, 0, 1)])
 def test_loss_after_four_cycles_of_max_or_no_sample(tmp_path, bad):
     locked = [(0, 1)] * 64
     k = lock_run(tmp_path, locked + [bad] * 3 + [(0, 1)] + [bad] * 4 + [(0, 1)] * 70)
     assert k[63:68] == [(1, 0)] * 5                  # three bad cycles are tolerated
     assert k[67 + 3] == (1, 0) and k[67 + 4] == (0, 1)
     assert k[-1] == (0, 1)                           # sticky through good samples
+
+
+def test_large_samples_without_the_flag_are_not_saturated(tmp_path):
+    # the edge's value without e_sat is a sample beyond the loss window, not a lost one
+    k = lock_run(tmp_path, [(0, 1)] * 64 + [(275, 1)] * 8 + [(0, 1)] * 4)
+    assert k[63:] == [(1, 0)] * 13
+
+
+def test_saturated_sample_inside_the_window_breaks_the_lock_count(tmp_path):
+    # a flagged sample whose value lies inside the lock window still restarts the count
+    k = lock_run(tmp_path, [(1, 1)] * 40 + [(3, 1, 0, 1)] + [(1, 1)] * 64)
+    assert k[40 + 63] == (0, 0) and k[40 + 64] == (1, 0)
 
 
 def test_loss_after_sixteen_samples_beyond_the_window(tmp_path):
@@ -440,12 +531,9 @@ def cold_start(tmp, n_div, band, extra=()):
     return status, rows(out, "F")[0], phase
 
 
-@pytest.mark.parametrize("n_div,band", [
-    (24, 3), (28, 40), (32, 62),
-    pytest.param(28, 62, marks=pytest.mark.xfail(strict=True, reason=(
-        "band 32 runs at 0.68 of the target, a drift of 4.7 ns a cycle, which the search reads "
-        "modulo the reference period: ERROR 2"))),
-])
+# N = 28 at band 62 failed with ERROR 2 while the search opened at band 32 (0.68 of the target, a
+# drift of 4.7 ns a cycle); it opens at band 20 for N = 28 since the fourth loop.
+@pytest.mark.parametrize("n_div,band", [(24, 3), (28, 40), (32, 62), (28, 62)])
 def test_cold_start_locks(tmp_path, n_div, band):
     """Register start, ring calibration with the trim, band search, gain normalisation and
     acquisition around the behavioural TDC and a DCO of 1.3% bands: locked within 15 us, then
@@ -536,9 +624,8 @@ def test_band_steps_on_cooling_fixed_lsb(tmp_path):
     assert len(hits) == 3 and max(hits) <= 20.0, hits
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "with a fixed LSB in Hz the band step's correction for the code it is taken from, made for an "
-    "LSB in proportion to f, moves the first heating step by 27.4 ps"))
+# The first heating step moved 27.4 ps while the band step was measured with A 96 LSB below the
+# lock point; with A 64 LSB below and C about one LSB from it (fourth loop) it stays inside.
 def test_band_steps_on_heating_fixed_lsb(tmp_path):
     hits = step_hits(fixed_lsb_phase_rows(tmp_path, -0.0461))
     assert len(hits) == 3 and max(hits) <= 20.0, hits

@@ -155,15 +155,15 @@ WORD_NARROW = "00010 01010 00010 00010 00000111100000"
 IDLE = "00000 00000 00000 00000 00000000000000"
 
 LATENCY_LINES = [
-    f"0 0 1 0 {IDLE}", f"0 0 1 0 {IDLE}",
-    f"1 0 1 0 {IDLE}",             # 2: no conversion
-    f"1 1 1 0 {WORD_MID}",         # 3: conversion 2
-    f"1 0 1 0 {IDLE}",             # 4
-    f"1 0 1 0 {IDLE}",             # 5
-    f"1 0 1 1 {IDLE}",             # 6: narrow requested: ta_en rises at this falling edge
-    f"1 1 1 1 {WORD_MID}",         # 7: conversion 6, ta_en was low
-    f"1 1 1 1 {WORD_NARROW}",      # 8: conversion 7, ta_en high
-    f"1 0 1 1 {IDLE}"]             # 9
+    f"0 0 1 0 0 {IDLE}", f"0 0 1 0 0 {IDLE}",
+    f"1 0 1 0 0 {IDLE}",           # 2: no conversion
+    f"1 1 1 0 0 {WORD_MID}",       # 3: conversion 2
+    f"1 0 1 0 0 {IDLE}",           # 4
+    f"1 0 1 0 0 {IDLE}",           # 5
+    f"1 0 1 1 0 {IDLE}",           # 6: narrow requested: ta_en rises at this falling edge
+    f"1 1 1 1 0 {WORD_MID}",       # 7: conversion 6, ta_en was low
+    f"1 1 1 1 0 {WORD_NARROW}",    # 8: conversion 7, ta_en high
+    f"1 0 1 1 0 {IDLE}"]           # 9
 
 
 def latency_run(tmp, lines=LATENCY_LINES):
@@ -190,9 +190,30 @@ def test_adpll_logic_loop_delay(tmp_path):
 def test_adpll_logic_no_tdc_en_no_sample(tmp_path):
     """Without a tdc_en pulse the word is never read, whatever sits on the TDC's outputs."""
     lines = [ln[:2] + "0" + ln[3:] for ln in LATENCY_LINES]
-    lines = [ln[:8] + (WORD_MID if k > 2 else IDLE) for k, ln in enumerate(lines)]
+    lines = [ln[:10] + (WORD_MID if k > 2 else IDLE) for k, ln in enumerate(lines)]
     fine, e, _, _, _ = latency_run(tmp_path, lines)
     assert fine[1:] == [100] * 9 and e[2:] == [0] * 8
+
+
+def test_adpll_logic_saturated_sample_reads_the_edge(tmp_path):
+    """In the preset loop before any calibration the edge follows TDC_STEP's reset of 10 ps: a
+    saturated sample reads 256 codes with its sign, 128 in narrow mode, and is flagged."""
+    lines = [
+        f"0 0 1 0 0 {IDLE}", f"0 0 1 0 0 {IDLE}",
+        f"1 0 1 0 0 {IDLE}",
+        f"1 1 1 0 1 {IDLE}",           # 3: saturated, ref first
+        f"1 1 0 0 1 {IDLE}",           # 4: saturated, div first
+        f"1 0 1 1 0 {IDLE}",           # 5: narrow requested
+        f"1 1 1 1 0 {WORD_MID}",       # 6: ta_en was low
+        f"1 1 1 1 1 {IDLE}",           # 7: saturated in narrow mode
+        f"1 1 0 1 1 {IDLE}",           # 8
+        f"1 0 1 1 0 {IDLE}"]           # 9
+    out = simulate(tmp_path, "rtl_tb_adpll_logic", LOGIC, lines)
+    p = [x.split()[1:] for x in out if x.startswith("P ")][2:]
+    e = [int(r[1]) for r in p]
+    sat = [int(r[4]) for r in p]
+    assert e[2:] == [256, -256, -256, e[5], 128, -128] and e[5] > 0
+    assert sat[2:] == [1, 1, 1, 0, 1, 1]
 
 
 def test_adpll_logic_sign_swapped(tmp_path):

@@ -13,14 +13,20 @@ CASES = ROOT / "tests" / "cases"
 BEHAV = ROOT / "benches" / "behav" / "tdc_behav.sv"
 
 
-def simulate(tmp, bench, sources, stim_lines, params=()):
+# The known answers were written with a saturated sample at full scale, so they run with the
+# range's edge at 1023 codes.
+FULL_SCALE = ("+edge=1023",)
+
+
+def simulate(tmp, bench, sources, stim_lines, params=(), plusargs=FULL_SCALE):
     """Compile bench with sources, feed stim_lines, return the printed lines (END checked)."""
     stim = tmp / f"{bench}.stim"
     stim.write_text("".join(ln + "\n" for ln in stim_lines))
     vvp = tmp / f"{bench}.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", bench, *params, "-o", str(vvp),
                     str(CASES / f"{bench}.sv"), *map(str, sources)], check=True)
-    p = subprocess.run(["vvp", "-n", str(vvp), f"+stim={stim}"], capture_output=True, text=True, timeout=300)
+    p = subprocess.run(["vvp", "-n", str(vvp), f"+stim={stim}", *plusargs], capture_output=True, text=True,
+                       timeout=300)
     assert p.returncode == 0, p.stdout + p.stderr
     out = p.stdout.splitlines()
     assert "END" in out, f"{bench}: no END\n{p.stdout}{p.stderr}"
@@ -101,6 +107,54 @@ def test_tdc_calc_garbled_stimulus_fails(tmp_path):
     with pytest.raises(AssertionError):
         simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"],
                  ["0 0 1 0 0 00000 01000 00000 00000 00000000000000 4000", "1 1 1 0 0 00011 01001"])
+
+
+# ---- saturated samples ---------------------------------------------------------------
+RESET    = "0 0 1 0 0 00000 01000 00000 00000 00000000000000 4000"
+NO_RUN   = "00000 01000 00000 00000 00000000000000"
+SMALL    = "00011 01001 00011 00011 00000000011110"       # t 1.30 R: e = 3 at any T_f / R
+TWO_LAPS = "00011 01011 00110 00000 00000001111000"       # j 4, shift 6, laps 2/4
+
+
+def sat_lines():
+    """A small input, then saturated samples of both signs: maxf in middle mode, two laps at
+    T_f / R = 256 (a decode past 10 bits), maxf in narrow mode. Every line toggles valid."""
+    rows = [("1", "0", "0", SMALL, "4000"),
+            ("1", "1", "0", NO_RUN, "4000"), ("0", "1", "0", NO_RUN, "4000"),
+            ("1", "0", "0", TWO_LAPS, "ffff"), ("0", "0", "0", TWO_LAPS, "ffff"),
+            ("1", "0", "0", SMALL, "4000"),
+            ("1", "1", "1", NO_RUN, "4000"), ("0", "1", "1", NO_RUN, "4000")]
+    return [RESET] + [f"1 {(k + 1) % 2} {sgn} {maxf} {narrow} {word} {tf}"
+                      for k, (sgn, maxf, narrow, word, tf) in enumerate(rows)]
+
+
+def test_two_laps_decode_past_ten_bits_at_the_largest_ratio():
+    j, shift, lap_f, lap_s = 4, 6, 2, 4
+    n = 14 * (lap_f - 1) + j
+    m = 14 * (lap_s - 1) + (j + shift - 1) % 14 + 1
+    raw = (m - 11) * 256 + (0xffff * (14 * ((m - n - shift) // 14) + shift - 8) * 4681 >> 16) - 64
+    assert raw >> 7 > 1023
+    assert e_by_hand(j, shift, lap_f, lap_s, 0x4000, 0, 1) == 319
+
+
+# 1.28 ns in R/2 codes as gain_norm forms it from the half period 2560000 / R (R in ps, Q8.8),
+# times 16777 / 2^16 and rounded: 9.301 ps (2381) and 6.551 ps (1677)
+@pytest.mark.parametrize("r_q8, edge", [(2381, 275), (1677, 391)])
+def test_saturated_sample_reads_the_edge(tmp_path, r_q8, edge):
+    assert edge == (2560000 // r_q8 * 16777 + 32768) >> 16 == round(2560 / (r_q8 / 256))
+    out = simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"], sat_lines(),
+                   plusargs=(f"+edge={edge}", "+sat"))
+    got = [tuple(int(v) for v in ln.split()) for ln in out[1:]]
+    half = edge // 2
+    assert got == [(3, 1, 0), (edge, 1, 1), (-edge, 1, 1), (edge, 1, 1), (-edge, 1, 1), (3, 1, 0),
+                   (half, 1, 1), (-half, 1, 1)]
+
+
+@pytest.mark.parametrize("plusargs", [(), ("+edge=0",), ("+edge=1024",), ("+edge=abc",)],
+                         ids=["missing", "zero", "past_ten_bits", "garbled"])
+def test_edge_code_missing_or_garbled_fails(tmp_path, plusargs):
+    with pytest.raises(AssertionError):
+        simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"], sat_lines(), plusargs=plusargs)
 
 
 # ---- tdc_behav into tdc_calc ----------------------------------------------------------

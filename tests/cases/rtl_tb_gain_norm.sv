@@ -8,7 +8,7 @@
 // restart is high the TDC reads max, and its release puts the phase at +release (s), 5 ns
 // later for a release at the falling edge. The TDC reads max beyond +tmax (s).
 // +drop=k leaves out every k-th sample; +stuck makes every sample saturate.
-// Prints "R r_step tf_over_r wrap_codes ring_error" and
+// Prints "R r_step tf_over_r wrap_codes ring_error edge_code" and
 // "G alpha_m alpha_s beta_m beta_s band_step lock_win loss_win error cycles".
 module rtl_tb_gain_norm;
     logic clk = 1'b0, rst_n = 1'b0, start_ring = 1'b0, start_loop = 1'b0;
@@ -17,6 +17,7 @@ module rtl_tb_gain_norm;
     logic [15:0] laps_s, laps_f, r_step, tf_over_r, band_step;
     logic [9:0] periods;
     logic [10:0] wrap_codes;
+    logic [9:0] edge_code;
     logic ring_done, ring_error, done, error, restart;
     logic [5:0] band_found, band, lock_win, loss_win;
     logic [7:0] fine_found, fine, alpha_m, beta_m;
@@ -31,8 +32,8 @@ module rtl_tb_gain_norm;
 
     gain_norm dut (
         .clk, .rst_n, .start_ring, .laps_s, .laps_f, .periods, .r_step, .tf_over_r, .wrap_codes,
-        .ring_done, .ring_error, .start_loop, .band_found, .fine_found, .e, .e_new, .band, .fine,
-        .restart, .alpha_m, .alpha_s, .beta_m, .beta_s, .band_step, .lock_win, .loss_win, .done,
+        .edge_code, .ring_done, .ring_error, .start_loop, .band_found, .fine_found, .e, .e_new, .band,
+        .fine, .restart, .alpha_m, .alpha_s, .beta_m, .beta_s, .band_step, .lock_win, .loss_win, .done,
         .error
     );
 
@@ -99,7 +100,7 @@ module rtl_tb_gain_norm;
             @(negedge clk);
             cycles = cycles + 1;
         end
-        $display("R %0d %0d %0d %0d", r_step, tf_over_r, wrap_codes, ring_error);
+        $display("R %0d %0d %0d %0d %0d", r_step, tf_over_r, wrap_codes, ring_error, edge_code);
 
         // loop step
         if (!ring_error) begin

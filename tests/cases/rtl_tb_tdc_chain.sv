@@ -34,9 +34,11 @@ module rtl_tb_tdc_chain;
     logic signed [10:0] e;
     logic e_sgn, e_new;
     localparam int TFR = int'(14.0 * TF / (TS - TF) * 256.0);
+    localparam int EDGE = int'(2560.0 / (TS - TF));
     tdc_calc u_calc (
         .clk(ref_i), .rst_n, .nca(c_nca), .ncb(c_ncb), .nfa(c_nfa), .nfb(c_nfb), .th(c_th), .sgn(c_sgn),
-        .maxf(c_maxf), .valid(c_valid), .tf_over_r(16'(TFR)), .narrow(NARROW[0]), .e, .e_sgn, .e_new
+        .maxf(c_maxf), .valid(c_valid), .tf_over_r(16'(TFR)), .narrow(NARROW[0]), .edge_code(10'(EDGE)), .e,
+        .e_sgn, .e_sat(), .e_new
     );
 
     real dts[$];

@@ -22,6 +22,8 @@ WORK    = pathlib.Path(os.environ.get("LOGIC_WORK", "."))
 RESULTS = pathlib.Path(os.environ.get("LOGIC_RESULTS", WORK / "results.jsonl"))
 LIBC    = pathlib.Path(os.environ.get("LOGIC_LIBC", ROOT / "build" / "c" / "libbringup.so"))
 TABLE   = WORK / "dco_table.hex"
+PLANT   = os.environ["LOGIC_PLANT"]          # corner whose measured figures make the plant
+FIGURES = plant.figures(PLANT)
 
 LOCK_PS      = 20.0         # phase error held in lock
 LOCK_US      = 15.0         # cold start to lock
@@ -67,7 +69,7 @@ class Bench:
     def __init__(self, dut, seed=1):
         self.dut = dut
         self.rng = np.random.default_rng(seed)
-        self.dco = plant_hook.dco()
+        self.dco = plant_hook.dco(PLANT)
         self.temp_c = plant_hook.T_NOMINAL
         self.phases = []
         self.watcher = None
@@ -84,14 +86,14 @@ class Bench:
         d.restart_phase.value = 0
         d.ref_delay_fs.value = 0
         # preset loop of IDLE, at adpll_cosim's default gains
-        d.band_in.value = plant.TYP["band"]
-        d.integ_preset.value = int(round(plant.TYP["fine"] * 256))
+        d.band_in.value = FIGURES["band"]
+        d.integ_preset.value = int(round(FIGURES["fine"] * 256))
         d.alpha_m.value = 115
         d.alpha_s.value = 8
         d.beta_m.value = 219
         d.beta_s.value = 15
         d.sign_step.value = 0
-        d.tf_over_r.value = int(round(plant_hook.TDC.tf_over_r * 256))
+        d.tf_over_r.value = int(round(FIGURES["tf_over_r"] * 256))
         d.narrow.value = 0
         d.nsel_in.value = 2
         d.tc_in.value = 32
@@ -103,7 +105,7 @@ class Bench:
     async def reset(self, dco=None, temp_c=None, stuck=False, endless=False, cycles=4, seed=None):
         if seed is not None:
             self.rng = np.random.default_rng(seed)
-        self.dco = dco if dco is not None else plant_hook.dco()
+        self.dco = dco if dco is not None else plant_hook.dco(PLANT)
         self.idle_inputs()
         self.set_temperature(plant_hook.T_NOMINAL if temp_c is None else temp_c)
         self.dut.rings_stuck.value = int(stuck)
@@ -298,7 +300,7 @@ async def band_search(dut, offset):
     rows, ok = [], True
     bench = Bench(dut)
     for n in (24, 28, 32):
-        await bench.reset(dco=plant_hook.dco(offset, n * plant.F_REF), seed=n)
+        await bench.reset(dco=plant_hook.dco(PLANT, offset, n * plant.F_REF), seed=n)
         t0 = bench.cycle()
         await bench.start(n)
         cycles, status = await bench.wait_lock(6000)
@@ -348,7 +350,7 @@ async def gain_norm(dut):
     bench = Bench(dut)
     for seed, k_rel in GAIN_RUNS:
         bench.phases = []
-        dco = plant_hook.dco() if k_rel is None else plant_hook.dco(k_fine=k_rel * 3.2e9)
+        dco = plant_hook.dco(PLANT) if k_rel is None else plant_hook.dco(PLANT, k_fine=k_rel * 3.2e9)
         await bench.reset(dco=dco, seed=seed)
         label = f"seed {seed}, K_fine/f {dco.k_fine(26) / dco.frequency(26, 128):.2e}"
         try:
@@ -364,8 +366,8 @@ async def gain_norm(dut):
         alpha = model_loop.word(gain & 0xFF, (gain >> 8) & 0x1F)
         beta = model_loop.word(gain_beta & 0xFF, (gain_beta >> 8) & 0x1F)
         k_dco = bench.dco.k_fine(band, bench.temp_c)
-        kp, ki = model_loop.loop_gains(alpha, beta, plant_hook.r_s(), k_dco, n=32)
-        r_err = step_q / 256 / (plant_hook.r_s() * 1e12) - 1
+        kp, ki = model_loop.loop_gains(alpha, beta, plant_hook.r_s(PLANT), k_dco, n=32)
+        r_err = step_q / 256 / (plant_hook.r_s(PLANT) * 1e12) - 1
         try:
             bw = model_loop.bandwidth(kp, ki) / 1e6
             peak = model_loop.peaking_db(kp, ki)
@@ -404,20 +406,23 @@ async def stopped_divider(dut):
     await locked_start(bench, 32, narrow=True)
     await FallingEdge(dut.ref_clk)
     dut.div_stop.value = 1
-    e, locked = [], []
+    e, sat, locked = [], [], []
     for _ in range(20):
         await RisingEdge(dut.ref_clk)
         await ReadOnly()
         e.append(dut.e.value.to_signed())
+        sat.append(int(dut.u_logic.e_sat.value))
         locked.append(int(dut.locked.value))
     await FallingEdge(dut.ref_clk)
     dut.div_stop.value = 0
-    latency = measure.loss_latency(e, locked)
+    latency = measure.loss_latency(sat, locked)
     if latency is None:
-        return False, f"no loss of lock after a saturated sample in 20 cycles (e {e[:8]}, locked {locked[:8]})"
+        return False, (f"no loss of lock after a saturated sample in 20 cycles (e {e[:8]}, saturated {sat[:8]}, "
+                       f"locked {locked[:8]})")
     stopped = locked.index(0) + 1
-    return latency <= 4, (f"lock lost {latency} cycles after the first saturated sample reached e, "
-                          f"{stopped} cycles after the divider stopped")
+    first = sat.index(1)
+    return latency <= 4, (f"lock lost {latency} cycles after the first saturated sample reached e "
+                          f"(e {e[first]}), {stopped} cycles after the divider stopped")
 
 
 @case("relock")
@@ -573,3 +578,73 @@ async def reserved_n(dut):
           and bool(status & MV["STATUS_N_REFUSED"]) and held and cleared)
     return ok, (f"bring-up returned {rc}: {message}; nsel {nsel}; STATUS 0x{status:04x}; lock held {held} "
                 f"(|pe| max {float(np.max(np.abs(pe))):.1f} ps); flag cleared by W1C {cleared}")
+
+
+# ============================================================================
+# acquisition from swept start phases
+# ============================================================================
+
+START_PHASES = measure.start_phases(20)
+CAL_CYCLES   = 3000             # START to ACQUIRE; the sequencer's limits add up to 1,850
+PHASE_SEED   = 100
+
+
+async def acquire_from(bench, target, seed, trace):
+    """A cold start at N = 32 whose phase error is moved to target (ps) as ACQUIRE begins: lock
+    within 15 us of the first moved edge without a lock timeout, then within 20 ps over 64 cycles.
+    Returns (ok, row, lock time in us or None)."""
+    dut = bench.dut
+    await bench.reset(seed=seed)
+    await bench.start(32, narrow=True)
+    state = None
+    for _ in range(CAL_CYCLES):
+        pe, _, status = await bench.sample()
+        state = status & MV["STATUS_STATE_MASK"]
+        if state == MV["ACQUIRE"] or status & MV["STATUS_ERROR"]:
+            break
+    label = f"{target:+.0f} ps"
+    if state != MV["ACQUIRE"]:
+        return False, f"{label}: calibration ended in state {state} (STATUS 0x{status:04x})", None
+
+    # The delay takes effect at the next falling edge, so the second edge from here is moved.
+    delay_fs = int(round(measure.phase_step(pe, target) * 1000))
+    dut.ref_delay_fs.value = int(dut.delay_applied.value) + delay_fs
+    await bench.sample()
+    start, _, _ = await bench.sample()
+    trace.append(start)
+    t0 = bench.cycle()
+    limit = int(LOCK_US * 1e-6 / plant.T_REF)
+    status = bench.status()
+    for _ in range(limit):
+        p, _, status = await bench.sample()
+        trace.append(p)
+        if status & (MV["STATUS_LOCKED"] | MV["STATUS_ERROR"] | MV["STATUS_TIMEOUT"]):
+            break
+    lock_us = (bench.cycle() - t0) * plant.T_REF * 1e6
+    label = f"{label} (from {start:+.0f})"
+    if not status & MV["STATUS_LOCKED"] or status & (MV["STATUS_ERROR"] | MV["STATUS_TIMEOUT"]):
+        return False, f"{label}: no lock in {lock_us:.2f} us (STATUS 0x{status:04x})", None
+    pe, held = await bench.hold(HOLD_CYCLES)
+    f_dco = int(dut.f_hz.value)
+    worst = float(np.max(np.abs(pe)))
+    ok = held and worst <= LOCK_PS and lock_us <= LOCK_US and abs(f_dco / (32 * plant.F_REF) - 1) < 2e-3
+    return ok, f"{label}: {lock_us:.2f} us, |pe| {worst:.1f} ps" + ("" if held else ", lock not held"), lock_us
+
+
+@case("acquire_phases")
+async def acquire_phases(dut):
+    bench = Bench(dut)
+    rows, misses, traces, times = [], [], [], []
+    for k, target in enumerate(START_PHASES):
+        trace = []
+        ok, row, lock_us = await acquire_from(bench, target, PHASE_SEED + k, trace)
+        traces.append(np.pad(np.array(trace, float), (0, 1600 - len(trace)), constant_values=np.nan)[:1600])
+        rows.append(row)
+        if ok:
+            times.append(lock_us)
+        else:
+            misses.append(row)
+    np.save(WORK / "acquire_phases.npy", np.array(traces))
+    span = f"lock {min(times):.2f}-{max(times):.2f} us; " if times else ""
+    return not misses, (f"{PLANT} plant, N 32: {len(rows) - len(misses)} of {len(rows)} start phases locked, "
+                        f"{len(misses)} missed; {span}" + "; ".join(rows))

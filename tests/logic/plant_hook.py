@@ -6,24 +6,35 @@ import numpy as np
 from model import plant
 
 T_NOMINAL = plant.T_NOM
-TDC       = plant.Tdc()
 
 
-def dco(offset_steps=None, f_target=3.2e9, k_fine=plant.TYP["k_fine"]):
-    """Parametric DCO at typ; offset_steps puts f_target that many band steps above band 26 at fine 128."""
+def tdc(corner):
+    """The corner's TDC: R and T_f / R as measured."""
+    fig = plant.figures(corner)
+    return plant.Tdc(r_s=fig["r_s"], tf_over_r=fig["tf_over_r"])
+
+
+def dco(corner, offset_steps=None, f_target=3.2e9, k_fine=None):
+    """Parametric DCO of the corner's figures at 3.2 GHz; offset_steps puts f_target that many band
+    steps above the corner's band at fine 128."""
+    fig = plant.figures(corner)
+    k_fine = fig["k_fine"] if k_fine is None else k_fine
     if offset_steps is None:
-        return plant.Dco.parametric(k_fine=k_fine)
-    step = plant.TYP["band_step"]
-    return plant.Dco.parametric(f_lock=f_target / (1 + step) ** offset_steps, fine=128, k_fine=k_fine)
+        return plant.Dco.parametric(band=fig["band"], fine=fig["fine"], k_fine=k_fine,
+                                    band_step=fig["band_step"])
+    step = fig["band_step"]
+    return plant.Dco.parametric(f_lock=f_target / (1 + step) ** offset_steps, band=fig["band"], fine=128,
+                                k_fine=k_fine, band_step=step)
 
 
-def stage_delays():
+def stage_delays(corner):
     """Slow and fast ring stage delays (s)."""
-    return TDC.t_s, TDC.t_f
+    t = tdc(corner)
+    return t.t_s, t.t_f
 
 
-def r_s():
-    return TDC.r_s
+def r_s(corner):
+    return tdc(corner).r_s
 
 
 def table(model_dco):

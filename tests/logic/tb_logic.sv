@@ -60,15 +60,16 @@ module tb_logic #(
 
     // Stuck rings neither count laps nor end a conversion. Endless rings count laps, but the
     // max timer ends every conversion.
-    logic        maxf_seen;
+    logic        maxf_seen, sgn_seen, beyond;
     logic [4:0]  ls_seen, lf_seen;
-    assign maxf_seen = maxf | rings_stuck | rings_endless;
+    assign maxf_seen = maxf | beyond | rings_stuck | rings_endless;
     assign ls_seen   = rings_stuck ? 5'd0 : ls;
     assign lf_seen   = rings_stuck ? 5'd0 : lf;
 
     adpll_logic u_logic (
         .clk(ref_clk), .rst_n,
-        .tdc_en, .nca, .ncb, .nfa, .nfb, .th, .sgn, .maxf(maxf_seen), .ls(ls_seen), .lf(lf_seen), .ta_up,
+        .tdc_en, .nca, .ncb, .nfa, .nfb, .th, .sgn(sgn_seen), .maxf(maxf_seen), .ls(ls_seen), .lf(lf_seen),
+        .ta_up,
         .band_in, .integ_preset, .alpha_m, .alpha_s, .beta_m, .beta_s, .sign_step, .tf_over_r,
         .narrow, .nsel_in, .tc_in,
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
@@ -104,4 +105,16 @@ module tb_logic #(
         t_div = $realtime;
         if (t_div - t_ref < 5000.0) pe_fs <= 32'($rtoi((t_div - t_ref) * 1000.0));
     end
+
+    // ---- linear range ---------------------------------------------------------------
+    // The level reads saturated beyond its linear range (after the amplifier in narrow mode) with
+    // the sign of the phase error. tdc_behav's max timer alone saturates later at typ and slow,
+    // so the conversion's input at the rings decides it here. Its own conversions outlast the
+    // 6.5 ns bound at slow, so a div edge that follows ref by more than that can be taken into
+    // the next conversion and read with the wrong sign: the sign of a saturated sample is taken
+    // from the phase error instead. Both are settled before the word goes out.
+    real range_ps = 1280.0;
+    initial if (!$value$plusargs("range_ps=%f", range_ps)) range_ps = 1280.0;
+    assign beyond   = u_tdc.t_in > range_ps;
+    assign sgn_seen = maxf_seen ? !pe_fs[31] : sgn;
 endmodule
