@@ -185,9 +185,8 @@ def ref_pwl(edges, vdd, t_edge=T_EDGE):
     return "PWL(" + " ".join(f"{a:.6e} {b:.4g}" for a, b in pts) + ")"
 
 
-def stimulus(vdd, edges, hold_reset=False):
-    rst = ("Vrstn rst_n 0 0\n" if hold_reset else
-           f"Vrstn rst_n 0 PWL(0 0 {T_RSTN:g} 0 {T_RSTN + 50e-12:g} {vdd:.4g})\n")
+def stimulus(vdd, edges):
+    rst = f"Vrstn rst_n 0 PWL(0 0 {T_RSTN:g} 0 {T_RSTN + 50e-12:g} {vdd:.4g})\n"
     return (f"Vvdd vdd 0 {vdd:.4g}\nVvcc vcc 0 {{vcc}}\nVen en 0 {vdd:.4g}\n"
             f"Vrefin ref_in 0 {ref_pwl(edges, vdd)}\n" + rst +
             f"Vrestart restart 0 PWL(0 {vdd:.4g} {T_RESTART:g} {vdd:.4g} {T_RESTART + 50e-12:g} 0)\n")
@@ -250,14 +249,17 @@ def compile_logic(folder, params, top="adpll_cosim", extra=()):
     return "logic.vvp"
 
 
-def tran_lines(t_stop, wrfile, vecs, max_step, klu=False):
-    """KLU goes with the TDC level, as does rshunt, which its latches need for the operating point."""
-    return ((".options klu\n.option rshunt=1e8\n" if klu else "") + ".options method=trap\n"
+def tran_lines(t_stop, wrfile, vecs, max_step, klu=False, stop_when=None):
+    """KLU goes with the TDC level, as does rshunt, which its latches need for the operating point.
+    stop_when ends the run at the first time point that meets it, for example
+    'v(div) > 0.6 when time > 7e-9'."""
+    return ((".options klu\n.option rshunt=1e8\n" if klu else "") + ".options method=trap noinit\n"
             "* d_cosim and the bridges would force trtol to 1 for the whole deck; they hold no analog state\n"
             ".control\nset xtrtol=7\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
             f"save {' '.join(vecs)}\n"
-            f"tran {max_step:.4g} {t_stop:.6g} 0 {max_step:.4g}\n"
-            "rusage trantime tranpoints traniter trantries\n"
+            + (f"stop when {stop_when}\n" if stop_when else "")
+            + f"tran {max_step:.4g} {t_stop:.6g} 0 {max_step:.4g}\n"
+            "rusage all\n"
             f"wrdata {wrfile} " + " ".join(vecs) + "\n.endc\n")
 
 
@@ -358,20 +360,99 @@ def measured(text, ctx, on_band=None):
     return m
 
 
+# ---- front-end offsets ------------------------------------------------------
+# The deck of tdc_core.sign_of (prelogic and the sign arbiter, ref and div through 200 ohm with
+# 30 ps edges, the verdict read 2.15 ns after ref) and the bisection of tdc_core.zero_offset_ps,
+# run as one ngspice process a seed: alter moves the div edge between runs, so nothing is parsed
+# again and the seed's mismatch draws stay. A seed cannot change inside one process. The runs at
+# both ends of the span are left out: a flip outside it drives the bisection to an end, which fails.
+SIGN_T_REF   = 1500e-12
+SIGN_EDGE    = 30e-12
+SIGN_READ    = 2150e-12
+SIGN_SOURCE  = 200
+OFFSET_SPAN  = 20e-12
+OFFSET_STEPS = 7
+
+
+def offset_deck(vdd):
+    """A bisection of OFFSET_STEPS sign runs over +/-OFFSET_SPAN, one 'sign k dt_ps q qb' line each."""
+    t_ref, edge, read = SIGN_T_REF * 1e12, SIGN_EDGE * 1e12, (SIGN_T_REF + SIGN_READ)
+    span = OFFSET_SPAN * 1e12
+    v = "{vdd}"
+    return f"""Vref refs 0 PWL(0 0 {t_ref}p 0 {t_ref + edge}p {v})
+Rref refs ref {SIGN_SOURCE}
+Vdiv divs 0 PWL(0 0 {t_ref}p 0 {t_ref + edge}p {v})
+Rdiv divs div {SIGN_SOURCE}
+Vdd vdd 0 {v}
+Vrstn rst_n 0 PWL(0 0 200p 0 230p {v})
+Xpre ref div rst_n sgn 0 0 s_ref s_div lead lag rst_tdc vdd 0 prelogic
+Xsgn s_ref s_div sgn sgn_b vdd 0 arbiter_a
+Clead lead 0 15f
+Clag lag 0 15f
+.control
+let lo = {-span:g}
+let hi = {span:g}
+let k = 0
+repeat {OFFSET_STEPS}
+  let dt = 0.5 * (lo + hi)
+  let ta = {SIGN_T_REF:g} + dt * 1e-12
+  let tb = ta + {SIGN_EDGE:g}
+  alter @vdiv[pwl] = [ 0 0 $&ta 0 $&tb {vdd:.4g} ]
+  tran 2p {t_ref + 2200:.0f}p 0 10p
+  meas tran vq find v(sgn) at={read:.4e}
+  meas tran vqb find v(sgn_b) at={read:.4e}
+  echo sign $&k $&dt $&vq $&vqb
+  if vq > vqb
+    let hi = dt
+  else
+    let lo = dt
+  end
+  let k = k + 1
+end
+.endc
+"""
+
+
+def offset_of(log_text, vdd, name="offset"):
+    """Offset (s) from an offset deck's log: the bisection redone from its verdicts and checked
+    against the inputs the deck ran; an undecided, missing or unparsed verdict fails, and so does a
+    bisection that ends at either end of the span."""
+    rows = {}
+    for ln in log_text.splitlines():
+        p = ln.split()
+        if p[:1] == ["sign"]:
+            try:
+                rows[int(p[1])] = (float(p[2]), float(p[3]), float(p[4]))
+            except (IndexError, ValueError) as e:
+                raise wave.WaveformError(f"{name}: unparsed line '{ln.strip()}'") from e
+    if sorted(rows) != list(range(OFFSET_STEPS)):
+        raise wave.WaveformError(f"{name}: {len(rows)} sign runs, {OFFSET_STEPS} needed")
+    span = OFFSET_SPAN * 1e12
+    lo, hi = -span, span
+    for k in range(OFFSET_STEPS):
+        dt, q, qb = rows[k]
+        if abs(dt - 0.5 * (lo + hi)) > 1e-3:
+            raise wave.WaveformError(f"{name}: run {k} at {dt:g} ps, the bisection needs {0.5 * (lo + hi):g} ps")
+        if (q > vdd / 2) == (qb > vdd / 2):
+            raise wave.WaveformError(f"{name}: sign arbiter undecided at {dt:g} ps (q {q:.2f} V, qb {qb:.2f} V)")
+        hi, lo = (dt, lo) if q > vdd / 2 else (hi, dt)
+    if lo == -span or hi == span:
+        raise wave.WaveformError(f"{name}: no sign flip within +/-{span:g} ps")
+    return 0.5 * (lo + hi) * 1e-12
+
+
 def offsets(ctx):
-    """Front-end offset (s) of mismatch seeds 1..N_SEEDS."""
-    import tdc_core
+    """Front-end offset (s) of mismatch seeds 1..N_SEEDS, one ngspice process a seed."""
     out = []
+    temp = ngspice.corners()[ctx.corner]["temp"]
     for k in range(1, N_SEEDS + 1):
-        mctx = ngspice.Context("loop", CELLS)
-        mctx.header = ngspice.corner_header(ctx.corner, mismatch=True, seed=k)
-        temp = ngspice.corners()[ctx.corner]["temp"]
-        mctx.header = mctx.header.replace(f".temp {temp}", f".temp {ctx.temp:g}")
-        mctx.netlist = ctx.netlist
-        mctx.folder = ctx.folder / f"offset_s{k}"
-        mctx.folder.mkdir(parents=True, exist_ok=True)
-        out.append(tdc_core.zero_offset_ps(mctx) * 1e-12)
-        log(f"loop: front-end offset, seed {k}: {out[-1] * 1e12:.2f} ps")
+        header = ngspice.corner_header(ctx.corner, mismatch=True, seed=k)
+        header = header.replace(f".temp {temp}", f".temp {ctx.temp:g}")
+        deck = f"* front-end offset, seed {k}\n{header}\n{ctx.netlist}\n{offset_deck(ctx.vdd)}\n.end\n"
+        t = time.time()
+        text = ngspice.run(deck, ctx.folder / "offsets", f"seed{k}", nice=ngspice.NICE_BACKGROUND)
+        out.append(offset_of(text, ctx.vdd, f"seed {k}"))
+        log(f"loop: front-end offset, seed {k}: {out[-1] * 1e12:.2f} ps ({time.time() - t:.1f} s)")
     return out
 
 
@@ -405,14 +486,14 @@ def main(argv=None):
             wave.figure(name, value, fmt)
 
     # Each job runs one ngspice thread. The settling run's align, the offsets and the logic's power
-    # start at once, the transistor run's align as soon as the band is known.
+    # start at once, the DCO's frequency for the transistor run's preset as soon as the band is known.
     pool = ThreadPoolExecutor(max_workers=6)
     jobs = {}
     m = {}
 
-    def on_band(band, f0):
+    def on_band(band, code):
         if "trans" in runs:
-            jobs["align"] = pool.submit(loop_trans.align, ctx, band, f0)
+            jobs["frequency"] = pool.submit(loop_trans.frequency, ctx, band, code)
 
     def settle_job():
         t = time.time()
@@ -422,8 +503,8 @@ def main(argv=None):
 
     def trans_job():
         t = time.time()
-        res = loop_trans.run(ctx, m, jobs["align"].result())
-        log(f"loop: transistor run {time.time() - t:.0f} s after its align run")
+        res = loop_trans.run(ctx, m, jobs["frequency"].result(), jobs["ref_align"].result()["ref_delay"])
+        log(f"loop: transistor run {time.time() - t:.0f} s with its align run")
         return res, jobs["logic_power"].result()
 
     def logic_power_job():
@@ -433,12 +514,14 @@ def main(argv=None):
         return p
 
     with pool:
-        if "settle" in runs and not a.no_offsets:
-            jobs["offsets"] = pool.submit(offsets, ctx)
+        if "settle" in runs:
+            jobs["settle_align"] = pool.submit(loop_settle.align, ctx, a.tdc, a.model)
         if "trans" in runs:
             jobs["logic_power"] = pool.submit(logic_power_job)
-        if "settle" in runs:
-            jobs["settle_align"] = pool.submit(loop_settle.align, ctx, NOMINAL, a.tdc, a.model)
+            jobs["ref_align"] = (jobs["settle_align"] if "settle" in runs and a.tdc == "transistor"
+                                 else pool.submit(loop_settle.align, ctx, "transistor"))
+        if "settle" in runs and not a.no_offsets:
+            jobs["offsets"] = pool.submit(offsets, ctx)
 
         # ---- measuring stage ------------------------------------------------
         t = time.time()
@@ -457,20 +540,21 @@ def main(argv=None):
 
         if "settle" in jobs:
             res = jobs["settle"].result()
-            ok["settle"] = res["locked"]
-            show({"settle_locked": (res["locked"], "{:d}")})
+            ok["settle"] = res["locked"] and res["start_ok"]
+            show({"settle_start_ps": (res["pe"][0] * 1e12, "{:.3f}"),
+                  "settle_locked": (res["locked"], "{:d}")})
             show({f"pe_cycle_{k:02d}": (e * 1e12, "{:.3f}") for k, e in enumerate(res["pe"])})
-            p, _ = presets(m["r_s"], m["tf_over_r"], m["band"], m["fine"], m["k_dco"])
-            show({"step_error_pct": (model_figures.step_error_pct(res["pe"], m["r_s"], m["k_dco"], p,
-                                                                  step_cycle=loop_settle.STEP_CYCLE),
-                                     "{:.3f}")})
+            show({"step_error_pct": (model_figures.step_error_pct(
+                res["pe"], m["r_s"], m["k_dco"], res["presets"], step_cycle=loop_settle.STEP_CYCLE,
+                start_s=res["pe"][0]), "{:.3f}")})
             if "offsets" in jobs:
                 static = static_error(res["mean_static"], jobs["offsets"].result())
                 show({"static_phase_error_ps": (static * 1e12, "{:.3f}")})
         if "trans" in jobs:
             res, p_logic = jobs["trans"].result()
             ok["counts"], ok["sign"] = res["counts_ok"], res["sign_ok"]
-            show({"trans_counts_ok": (res["counts_ok"], "{:d}"), "trans_sign_ok": (res["sign_ok"], "{:d}"),
+            show({"trans_start_ps": (res["pe"][0] * 1e12, "{:.3f}"),
+                  "trans_counts_ok": (res["counts_ok"], "{:d}"), "trans_sign_ok": (res["sign_ok"], "{:d}"),
                   "power_mw": (res["power_analog_mw"] + p_logic, "{:.4f}"),
                   "power_analog_mw": (res["power_analog_mw"], "{:.4f}"),
                   "power_logic_mw": (p_logic, "{:.4f}")})

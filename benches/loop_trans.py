@@ -12,6 +12,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
 import loop  # noqa: E402
+import tdc_core  # noqa: E402
 from millv import ngspice, wave  # noqa: E402
 
 N_CYCLES   = 10
@@ -24,7 +25,15 @@ DCO_FRONT_END = ("v(bufp)", "v(bufn)")
 
 # The ring starts from a 100 ps, 300 uA kick into one stage at T_KICK: in the whole deck an
 # .ic on the ring's nodes ended in "timestep too small" at its first transistor.
-T_KICK = 0.2e-9
+T_KICK  = 0.2e-9
+
+# ---- align decks --------------------------------------------------------------
+# Both decks take the DCO's frequency over the same window, past the start-up. The align deck
+# ends at cycle 0's div edge or at the window's end, whichever comes later.
+T_FREQ      = (loop.T0 - 6e-9, loop.T0 - 1.5e-9)
+T_ALIGN     = loop.T0 + loop.T_REF / 2
+ALIGN_SLACK = 0.25           # fine LSB; a lock code further outside the align code takes it again
+ALIGN_TRIES = 2
 
 
 def adpll_instance():
@@ -49,18 +58,42 @@ def level_instances(path):
             for ln in lines if ln[0] in "Xx"}
 
 
+# ============================================================================
+# align decks
+# ============================================================================
+# The decks are the loop cut behind the blocks that set the DCO's frequency and the edges at the
+# TDC's inputs, with the logic as in the run up to cycle 0. Nothing clocks the logic between the
+# release of reset and the first reference edge, so the DCO runs at the preset's integer code
+# until then, in the run as in its align deck.
+
+def front_end_lines(replica=True):
+    """The TDC's front end, which loads ref and div. The replica race loads ref only, at its own
+    leaf's input, so its time-amplifier copy and arbiter stay out."""
+    tdc = level_instances("spice/tdc.sp")
+    names = ["Xpre", "Xsgn"] + (["Xtarep"] if replica else [])
+    return [tdc[n] for n in names] + ["Vdone done 0 0", "Ccw_lead lead 0 12f", "Ccw_lag lag 0 12f",
+                                      "Ccw_rst rst_tdc 0 10f"]
+
+
+def front_end_nodesets(vdd):
+    """The level's operating-point guesses that fall on the front end."""
+    keep = [x for x in tdc_core.nodesets(vdd, "").split()[1:] if x.startswith(("v(xpre.", "v(xsgn."))]
+    return ".nodeset " + " ".join(keep)
+
+
+def oscillator_lines(divider=True):
+    """Bias, reference buffer, DCO and the blocks on its outputs, from spice/adpll.sp."""
+    adpll = level_instances("spice/adpll.sp")
+    names = ["Xbias", "Xrefbuf", "Xdco", "Xdiv4"] + (["Xdiv678"] if divider else []) + ["Xoutbuf"]
+    return ([adpll[n] for n in names]
+            + ["XMl_tdc ib_tdc ib_tdc 0 0 sg13_lv_nmos w=10u l=1u", "Cclk_out clk_out 0 100f",
+               f"Ikick 0 xdco.xring.p1 PULSE(0 300u {T_KICK:g} 20p 20p 100p)"])
+
+
 def front_end_instance():
-    """The loop with the TDC cut behind the blocks on ref and div, for the align run. The align
-    needs only the edges at the TDC's inputs and the DCO's frequency, with the logic and the TDC
-    held in reset; the whole level costs about six times as much a time point."""
-    adpll, tdc = level_instances("spice/adpll.sp"), level_instances("spice/tdc.sp")
-    lines = [adpll["Xbias"], "XMl_tdc ib_tdc ib_tdc 0 0 sg13_lv_nmos w=10u l=1u"]
-    lines += [adpll[name] for name in ("Xrefbuf", "Xdco", "Xdiv4", "Xdiv678", "Xoutbuf")]
-    lines += ["Cclk_out clk_out 0 100f", "* ---- TDC front end ----"]
-    lines += [tdc[name] for name in ("Xpre", "Xsgn", "Xtarep", "Xtacpy", "Xtaarb")]
-    lines += ["Vdone done 0 0", "Ccw_lead lead 0 12f", "Ccw_lag lag 0 12f", "Ccw_rst rst_tdc 0 10f",
-              f"Ikick 0 xdco.xring.p1 PULSE(0 300u {T_KICK:g} 20p 20p 100p)"]
-    return "\n".join(lines) + "\n"
+    """The align deck: oscillator, divider and the TDC's front end without the replica race, whose
+    load on ref leaves div and the DCO alone (ref's delay comes from loop_settle.align)."""
+    return "\n".join(oscillator_lines() + ["* ---- TDC front end ----"] + front_end_lines(replica=False)) + "\n"
 
 
 def probes(dco=DCO, tdc=True):
@@ -68,21 +101,27 @@ def probes(dco=DCO, tdc=True):
             + [f"v({n})" for n in loop.BUS["fine"] + loop.BUS["e"] + loop.BUS["y"]] + ["i(vvdd)", "i(vvcc)"])
 
 
-def simulate(ctx, name, edges, p, t_stop, hold_reset=False, front_end=False):
+def tran_step():
+    return 1.0 / (DCO_STEPS * loop.N_DIV * loop.F_REF)
+
+
+def simulate(ctx, name, edges, p, t_stop, cut=None, stop_when=None):
+    """The whole deck, or with cut "align" or "dco" one of the align decks."""
     folder = ctx.folder / "trans"
     folder.mkdir(parents=True, exist_ok=True)
     vvp = loop.compile_logic(folder, p)
-    import tdc_core
-    if front_end:
-        vecs, levels = probes(DCO_FRONT_END, tdc=False), ["spice/dco.sp"]
-        deck = front_end_instance() + tdc_core.nodesets(ctx.vdd, "") + "\n"
+    if cut == "align":
+        vecs, levels = ["v(div)", *DCO_FRONT_END], ["spice/dco.sp"]
+        deck = front_end_instance() + front_end_nodesets(ctx.vdd) + "\n"
+    elif cut == "dco":
+        vecs, levels = list(DCO_FRONT_END), ["spice/dco.sp"]
+        deck = "\n".join(oscillator_lines(divider=False)) + "\n"
     else:
         vecs, levels = probes(), LEVELS
         deck = adpll_instance() + tdc_core.nodesets(ctx.vdd, "xadpll.xtdc.") + "\n"
-    body = (loop.stimulus(ctx.vdd, edges, hold_reset=hold_reset) + deck
-            + loop.cosim_lines(loop.din_map(tdc=not front_end), loop.dout_map(), N_IN, N_OUT, vvp, ctx.vdd)
-            + loop.tran_lines(t_stop, f"{name}.txt", vecs, 1.0 / (DCO_STEPS * loop.N_DIV * loop.F_REF),
-                              klu=True))
+    body = (loop.stimulus(ctx.vdd, edges) + deck
+            + loop.cosim_lines(loop.din_map(tdc=cut is None), loop.dout_map(), N_IN, N_OUT, vvp, ctx.vdd)
+            + loop.tran_lines(t_stop, f"{name}.txt", vecs, tran_step(), klu=True, stop_when=stop_when))
     t = time.time()
     ngspice.run(ctx.deck(f"* transistor run: {name}", body, levels), folder, name, nice=ctx.nice)
     dt = time.time() - t
@@ -90,17 +129,71 @@ def simulate(ctx, name, edges, p, t_stop, hold_reset=False, front_end=False):
     return loop.read_run(folder / f"{name}.txt", need=vecs), dt
 
 
-def align_from(w, vdd, dco=DCO):
-    """(div edge - ref edge at cycle 0, DCO frequency) with the logic held in reset."""
+def frequency(ctx, band, code):
+    """The DCO's frequency at band and fine code in the loop's deck, the logic presetting the code
+    as in the run, without the divider's CMOS part or the TDC. It needs only the band and a code,
+    so it starts before K_DCO and R are in."""
+    p, _ = loop.presets(loop.NOMINAL["r_s"], loop.NOMINAL["tf_over_r"], band, code, loop.NOMINAL["k_dco"])
+    w, dt = simulate(ctx, "frequency", loop.ref_edges(0.0, 1, 99), p, T_FREQ[1] + 0.1e-9, cut="dco")
+    f = dco_frequency(w)
+    loop.log(f"loop_trans: DCO at band {band}, fine {code}: {f / 1e9:.6f} GHz ({dt:.0f} s)")
+    return {"band": int(band), "code": int(code), "f": f, "t_s": dt}
+
+
+def lock_code(code, f, k_dco, f_lock=loop.N_DIV * loop.F_REF):
+    """Fine code (real) at f_lock from the frequency f at code and the fine gain."""
+    return code + (f_lock - f) / k_dco
+
+
+def preset_word(fine):
+    """INTEG_PRESET of a fine code, inside the integrator's clamp."""
+    return int(round(min(max(fine, 1.0), 253.0) * 256))
+
+
+def dco_frequency(w, dco=DCO_FRONT_END):
+    """The DCO's frequency over the window T_FREQ."""
     t = w["time"]
-    r = wave.crossings(t, w["v(ref)"], vdd / 2, "rise")
-    d = wave.crossings(t, w["v(div)"], vdd / 2, "rise")
-    r0 = r[np.abs(r - loop.T0) < 1e-9]
+    if t[-1] < T_FREQ[1]:
+        raise wave.WaveformError(f"the DCO waveform ends at {t[-1]:g} s, before {T_FREQ[1]:g} s")
+    keep = t <= T_FREQ[1]
+    return wave.frequency(t[keep], (w[dco[0]] - w[dco[1]])[keep], 0.0, t_from=T_FREQ[0])
+
+
+def align_from(w, vdd, dco=DCO_FRONT_END):
+    """(div edge at the TDC at cycle 0, DCO frequency)."""
+    d = wave.crossings(w["time"], w["v(div)"], vdd / 2, "rise")
     d0 = d[np.abs(d - loop.T0) < loop.T_REF / 2]
-    if len(r0) != 1 or len(d0) != 1:
-        raise wave.WaveformError(f"align: {len(r0)} ref and {len(d0)} div edges at cycle 0")
-    f = wave.frequency(t, w[dco[0]] - w[dco[1]], 0.0, t_from=loop.T0 - 6e-9)
-    return d0[0] - r0[0], f
+    if len(d0) != 1:
+        raise wave.WaveformError(f"align: {len(d0)} div edges at cycle 0")
+    return d0[0], dco_frequency(w, dco)
+
+
+def align(ctx, m, freq, ref_delay):
+    """The run's preset and reference shift: the align deck runs at the run's own preset code.
+
+    freq is the DCO's frequency at another code (frequency()). The preset from it sets the code of
+    the align deck, whose own frequency then places the preset within that code's LSB; a lock code
+    more than ALIGN_SLACK outside that LSB takes the align deck once more at the code it points to."""
+    fine, t_total = lock_code(freq["code"], freq["f"], m["k_dco"]), freq.get("t_s", 0.0)
+    first = fine
+    for _ in range(ALIGN_TRIES):
+        word = preset_word(fine)
+        code = word >> 8
+        p, _ = loop.presets(m["r_s"], m["tf_over_r"], m["band"], word / 256, m["k_dco"])
+        p["INTEG_PRESET"] = word
+        w, t_al = simulate(ctx, f"align{code}", loop.ref_edges(0.0, 1, 99), p, T_ALIGN, cut="align",
+                           stop_when=f"v(div) > {ctx.vdd / 2:.4g} when time > {T_FREQ[1]:.4g}")
+        t_total += t_al
+        d0, f = align_from(w, ctx.vdd, DCO_FRONT_END)
+
+        # the code in reset is the preset's integer part; the fraction comes from this deck's own f
+        fine = lock_code(code, f, m["k_dco"])
+        if code - ALIGN_SLACK <= fine < code + 1 + ALIGN_SLACK:
+            break
+    fraction = min(max(fine - code, 0.0), 255 / 256)
+    return {"band": int(m["band"]), "code": code, "preset": code + fraction, "first": first,
+            "refined": fine, "f": f, "div_edge": d0, "shift": d0 - (loop.T0 + ref_delay),
+            "t_align_s": t_total}
 
 
 def analyse(w, vdd, vcc, n_cycles, step_cycle, shift):
@@ -123,37 +216,32 @@ def analyse(w, vdd, vcc, n_cycles, step_cycle, shift):
             "power_analog_mw": (p_vdd + p_vcc) * 1e3}
 
 
-def align(ctx, band, code):
-    """Div edge against the ref edge of cycle 0 and the DCO's frequency, logic held in reset at
-    band and fine code. It needs only the band and a code, so it starts before K_DCO and R are in."""
-    nom = loop.NOMINAL
-    p, _ = loop.presets(nom["r_s"], nom["tf_over_r"], band, code, nom["k_dco"])
-    edges = loop.ref_edges(0.0, 1, 99)
-    w, t_al = simulate(ctx, "align", edges, p, loop.T0 + 1.5e-9, hold_reset=True, front_end=True)
-    shift, f = align_from(w, ctx.vdd, DCO_FRONT_END)
-    return {"band": int(band), "code": int(code), "shift": shift, "f": f, "t_align_s": t_al}
-
-
-def run(ctx, m, al=None, n_cycles=N_CYCLES, step_cycle=STEP_CYCLE):
-    if al is None:
-        al = align(ctx, m["band"], int(m["fine"]))
-    if al["band"] != m["band"]:
-        raise ValueError(f"align run in band {al['band']}, measuring stage in band {m['band']}")
-    p, g = loop.presets(m["r_s"], m["tf_over_r"], m["band"], m["fine"], m["k_dco"])
-
-    # ---- fine preset from the deck's own frequency at the align code ----
-    shift, f, code = al["shift"], al["f"], al["code"]
-    fine = code + (loop.N_DIV * loop.F_REF - f) / m["k_dco"]
-    p["INTEG_PRESET"] = int(round(min(max(fine, 1.0), 253.0) * 256))
-    loop.log(f"loop_trans: align: div - ref {shift * 1e12:.1f} ps, f = {f / 1e9:.6f} GHz at fine {code}, "
-             f"preset {fine:.3f} (dco bench {m['fine']:.3f}), alpha {g['alpha']:.4f}, beta {g['beta']:.6f}")
+def run(ctx, m, freq=None, ref_delay=None, n_cycles=N_CYCLES, step_cycle=STEP_CYCLE, start_s=0.0):
+    """The run from the preset and the reference shift of its own align deck; start_s moves the
+    reference so that cycle 0 starts that far off (t_div - t_ref)."""
+    if freq is None:
+        freq = frequency(ctx, m["band"], int(m["fine"]))
+    if freq["band"] != m["band"]:
+        raise ValueError(f"DCO run in band {freq['band']}, measuring stage in band {m['band']}")
+    if ref_delay is None:
+        import loop_settle
+        ref_delay = loop_settle.align(ctx, "transistor")["ref_delay"]
+    al = align(ctx, m, freq, ref_delay)
+    p, g = loop.presets(m["r_s"], m["tf_over_r"], m["band"], al["preset"], m["k_dco"])
+    p["INTEG_PRESET"] = preset_word(al["preset"])
+    loop.log(f"loop_trans: DCO {freq['f'] / 1e9:.6f} GHz at fine {freq['code']}, so {al['first']:.3f}; "
+             f"align at fine {al['code']}: {al['f'] / 1e9:.6f} GHz, lock code {al['refined']:.3f}, "
+             f"preset {p['INTEG_PRESET'] / 256:.4f} (dco bench {m['fine']:.3f}); div at the TDC "
+             f"{al['div_edge'] * 1e9:.4f} ns, ref {ref_delay * 1e12:.2f} ps after ref_in, shift "
+             f"{al['shift'] * 1e12:.2f} ps; alpha {g['alpha']:.4f}, beta {g['beta']:.6f}")
 
     # ---- run ----
+    shift = al["shift"] - start_s
     edges = loop.ref_edges(shift, n_cycles, step_cycle)
     t_stop = loop.T0 + shift + (n_cycles - 1) * loop.T_REF + loop.STEP_S + 1.5e-9
     w, t_run = simulate(ctx, f"run{n_cycles}", edges, p, t_stop)
     res = analyse(w, ctx.vdd, ctx.vcc, n_cycles, step_cycle, shift)
-    res.update({"t_align_s": al["t_align_s"], "t_run_s": t_run})
+    res.update({"t_align_s": al["t_align_s"], "t_run_s": t_run, "presets": p, "preset": al["preset"]})
     np.savez(ctx.folder / "trans" / f"run{n_cycles}_summary.npz", pe=res["pe"], fine=res["fine"],
              e=res["e"], y=res["y"], counts=res["counts"], ref_edges=res["ref_edges"])
     loop.log_cycles(res)
@@ -164,21 +252,30 @@ def run(ctx, m, al=None, n_cycles=N_CYCLES, step_cycle=STEP_CYCLE):
 
 def main():
     import argparse
+    import loop_settle
+    from model import figures as model_figures
     ap = argparse.ArgumentParser(description="the transistor run alone, or the whole 40-cycle run")
     ap.add_argument("--measured", default=None,
                     help="'r_s,tf_over_r,band,fine,k_dco,band_step' from loop.py's measuring stage")
-    ap.add_argument("--full", action="store_true", help="40 cycles, step at cycle 20")
+    ap.add_argument("--full", action="store_true",
+                    help="40 cycles from the settling run's start phase, step at cycle 20")
     a = ap.parse_args()
     ctx = ngspice.Context("loop", loop.CELLS)
     m = loop.measured(a.measured, ctx)
     if a.full:
-        res = run(ctx, m, n_cycles=40, step_cycle=20)
-        wave.figure("full_locked", loop.is_locked(res["pe"], (10, 20)), "{:d}")
-        wave.figure("full_mean_ps", float(np.mean(res["pe"][10:20])) * 1e12, "{:.3f}")
-        for k, e in enumerate(res["pe"]):
-            wave.figure(f"full_pe_cycle_{k:02d}", e * 1e12, "{:.3f}")
+        n, k, start = loop_settle.N_CYCLES, loop_settle.STEP_CYCLE, loop_settle.START_S
+        res = run(ctx, m, n_cycles=n, step_cycle=k, start_s=start)
+        wave.figure("full_start_ps", res["pe"][0] * 1e12, "{:.3f}")
+        wave.figure("full_locked", loop.is_locked(res["pe"], loop_settle.WIN_LOCK), "{:d}")
+        wave.figure("full_mean_ps", float(np.mean(loop.window(res["pe"], loop_settle.WIN_LOCK))) * 1e12,
+                    "{:.3f}")
+        wave.figure("full_step_error_pct", model_figures.step_error_pct(
+            res["pe"], m["r_s"], m["k_dco"], res["presets"], step_cycle=k, start_s=res["pe"][0]), "{:.3f}")
+        for c, e in enumerate(res["pe"]):
+            wave.figure(f"full_pe_cycle_{c:02d}", e * 1e12, "{:.3f}")
     else:
         res = run(ctx, m)
+    wave.figure("trans_start_ps", res["pe"][0] * 1e12, "{:.3f}")
     wave.figure("trans_counts_ok", res["counts_ok"], "{:d}")
     wave.figure("trans_sign_ok", res["sign_ok"], "{:d}")
     wave.figure("power_analog_mw", res["power_analog_mw"], "{:.4f}")

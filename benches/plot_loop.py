@@ -25,20 +25,28 @@ def main():
     s = np.load(a.summary)
     pe, fine, y = s["pe"] * 1e12, s["fine"], s["y"]
     k = np.arange(len(pe))
+    step_cycle = int(s["step_cycle"]) if "step_cycle" in s else a.step_cycle
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=80)
-    top.plot(k, pe, "o-", ms=3)
+    top.plot(k, pe, "o-", ms=3, label="run")
+    if "pe_model" in s:
+        top.plot(k, s["pe_model"] * 1e12, "--", color="tab:orange", lw=1.2, label="model, same start")
+    top.annotate(f"start {pe[0]:.1f} ps", (0, pe[0]), xytext=(6, -4), textcoords="offset points",
+                 fontsize=8, va="top")
     top.axhspan(-20, 20, color="0.9", zorder=0, label="+/-20 ps")
-    top.axvline(a.step_cycle, color="0.5", ls="--", lw=0.8, label="100 ps reference step")
+    top.axvspan(10, 19, color="tab:green", alpha=0.08, zorder=0, label="lock judged")
+    top.axvline(step_cycle, color="0.5", ls="--", lw=0.8, label="100 ps reference step")
     top.set_ylabel("t_div - t_ref (ps)")
-    top.legend(loc="lower left", fontsize=8)
+    lo, hi = top.get_ylim()
+    top.set_ylim(lo, hi + 0.3 * (hi - lo))         # room for the legend above the traces
+    top.legend(loc="upper left", fontsize=7, ncol=3)
     top.grid(alpha=0.3)
 
     bottom.step(k, fine, where="mid", label="fine code (dithered)")
     bottom.plot(k, y, "-", lw=1.2, label="filter output y")
     bottom.set_ylabel("fine code (LSB)")
     bottom.set_xlabel("reference cycle")
-    bottom.legend(loc="lower left", fontsize=8)
+    bottom.legend(loc="best", fontsize=8)
     bottom.grid(alpha=0.3)
 
     fig.suptitle(textwrap.fill(a.title, 90), fontsize=9)

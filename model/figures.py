@@ -37,10 +37,16 @@ def model_figures(m, a_dco, f0=3.2e9, seed=1):
     return out
 
 
-def step_error_pct(pe_measured, r_s, k_dco, presets, step_cycle=20, step_s=loop.STEP_S):
-    """The settling run's phase errors (s, one a cycle from cycle 0) against the model's
-    response to the same step with the same gain words (ALPHA_M, ALPHA_S, BETA_M, BETA_S)."""
+def settle_response(r_s, k_dco, presets, n_cycles=40, step_cycle=20, step_s=loop.STEP_S, start_s=0.0):
+    """The model's phase errors (s) of a settling run with these gain words (ALPHA_M, ALPHA_S,
+    BETA_M, BETA_S) on a plant of R and K_DCO, from the start phase start_s."""
     kp, ki = loop.preset_gains(presets, r_s, k_dco)
-    pe_model = loop.step_response(kp, ki, n_cycles=len(pe_measured), step_cycle=step_cycle,
-                                  step_s=step_s)
+    return loop.step_response(kp, ki, n_cycles=n_cycles, step_cycle=step_cycle, step_s=step_s,
+                              start_s=start_s)
+
+
+def step_error_pct(pe_measured, r_s, k_dco, presets, step_cycle=20, step_s=loop.STEP_S, start_s=0.0):
+    """The settling run's phase errors (s, one a cycle from cycle 0) against the model's
+    response to the same start and step with the same gain words."""
+    pe_model = settle_response(r_s, k_dco, presets, len(pe_measured), step_cycle, step_s, start_s)
     return loop.step_error_pct(pe_measured, pe_model, step_s=step_s)

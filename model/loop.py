@@ -103,20 +103,22 @@ def peaking_db(kp=KP, ki=KI, d=D_LOOP, f_ref=F_REF):
 # ============================================================================
 # step response, cycle by cycle
 # ============================================================================
-#   pe[k] = pe[k-1] - v[k-d] - step (k = step_cycle),  v[j] = Kp pe[j] + Ki sum(pe[..j])
+#   pe[k] = pe[k-1] - v[k-d] - step (k = step_cycle),  pe[-1] = start,  v[j] = Kp pe[j] + Ki sum(pe[..j])
 
 def step_response(kp=KP, ki=KI, d=D_LOOP, n_cycles=40, step_cycle=20, step_s=STEP_S, code=None,
-                  sign_gain=0.0):
+                  sign_gain=0.0, start_s=0.0):
     """t_div - t_ref (s) of cycles 0..n_cycles-1 after the reference moves later by step_s.
 
-    code, when given, maps a phase error to the time the filter sees (the TDC's quantiser
-    times its step), and sign_gain adds a correction of that size from the sign alone.
+    The loop starts at the right frequency with the phase error start_s and no correction under
+    way, so cycles 0..d-1 keep it. code, when given, maps a phase error to the time the filter
+    sees (the TDC's quantiser times its step), and sign_gain adds a correction of that size from
+    the sign alone.
     """
     pe = np.zeros(n_cycles)
     v = np.zeros(n_cycles)
     integ = 0.0
     for k in range(n_cycles):
-        prev = pe[k - 1] if k else 0.0
+        prev = pe[k - 1] if k else start_s
         pe[k] = prev - (v[k - d] if k >= d else 0.0) - (step_s if k == step_cycle else 0.0)
         seen = code(pe[k]) if code else pe[k]
         integ += ki * seen
@@ -125,8 +127,8 @@ def step_response(kp=KP, ki=KI, d=D_LOOP, n_cycles=40, step_cycle=20, step_s=STE
 
 
 def step_error_pct(pe_measured, pe_model, window=(20, 40), base=(10, 20), step_s=STEP_S):
-    """Largest difference over window as a share of the step, the measured run taken from its
-    own mean over base so that the static error before the step is not counted."""
+    """Largest difference over window as a share of the step, each response taken from its own
+    mean over base, so that the static error before the step is not counted."""
     pm = np.asarray(pe_measured, float)
     po = np.asarray(pe_model, float)
     a, b = window
@@ -134,5 +136,5 @@ def step_error_pct(pe_measured, pe_model, window=(20, 40), base=(10, 20), step_s
         raise ValueError(f"step comparison needs {b} cycles: {len(pm)} measured, {len(po)} model")
     if not (np.all(np.isfinite(pm[:b])) and np.all(np.isfinite(po[:b]))):
         raise ValueError("step comparison: a phase error is not finite")
-    offset = np.mean(pm[base[0]:base[1]])
+    offset = np.mean(pm[base[0]:base[1]]) - np.mean(po[base[0]:base[1]])
     return float(100 * np.max(np.abs(pm[a:b] - offset - po[a:b])) / abs(step_s))

@@ -16,7 +16,9 @@ sys.path.insert(0, str(ROOT))
 import loop  # noqa: E402
 import loop_settle  # noqa: E402
 import loop_trans  # noqa: E402
+import tdc_core  # noqa: E402
 from millv import wave  # noqa: E402
+from model import figures as model_figures  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
@@ -342,6 +344,187 @@ def test_front_end_deck_takes_the_levels_instances():
     deck = loop_trans.front_end_instance().splitlines()
     assert deck[0] == "Xbias en ib_dco ib_div ib_ob ib_tdc vdd vcc 0 bias"
     names = [ln.split()[0] for ln in deck if ln[0] in "XCVI"]
-    assert names == ["Xbias", "XMl_tdc", "Xrefbuf", "Xdco", "Xdiv4", "Xdiv678", "Xoutbuf", "Cclk_out", "Xpre",
-                     "Xsgn", "Xtarep", "Xtacpy", "Xtaarb", "Vdone", "Ccw_lead", "Ccw_lag", "Ccw_rst", "Ikick"]
+    assert names == ["Xbias", "Xrefbuf", "Xdco", "Xdiv4", "Xdiv678", "Xoutbuf", "XMl_tdc", "Cclk_out", "Ikick",
+                     "Xpre", "Xsgn", "Vdone", "Ccw_lead", "Ccw_lag", "Ccw_rst"]
     assert not any(" gnd" in ln for ln in deck)
+    # the DCO deck drops the divider's CMOS part, the settling run's cut keeps the replica race on ref
+    names = [ln.split()[0] for ln in loop_trans.oscillator_lines(divider=False)]
+    assert "Xdiv678" not in names and "Xdiv4" in names and "Xoutbuf" in names
+    names = [ln.split()[0] for ln in loop_trans.front_end_lines()]
+    assert names[:3] == ["Xpre", "Xsgn", "Xtarep"] and "Xtacpy" not in names
+
+
+def test_front_end_nodesets_only_on_the_front_end():
+    ns = loop_trans.front_end_nodesets(VDD).split()
+    assert ns[0] == ".nodeset" and len(ns) > 5
+    assert all(x.startswith(("v(xpre.", "v(xsgn.")) for x in ns[1:])
+    assert "v(xpre.clr)=1.2" in ns and "v(xsgn.n1)=1.2" in ns
+
+
+# ---- settling run's start ---------------------------------------------------------
+
+# the corners' figures from the last CI's measuring stage (README Table 2)
+CORNERS = {"typ": (9.301e-12, 68.61, 26, 145.474, 6.526e5, 0.01331),
+           "slow": (13.183e-12, 67.30, 50, 92.43, 3.838e5, 0.00827),
+           "fast": (6.549e-12, 71.21, 10, 128.92, 1.3369e6, 0.02577)}
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_start_locks_by_cycle_10_in_the_model(corner):
+    m = dict(zip(loop.MEASURED, CORNERS[corner]))
+    p, _ = loop_settle.params(m, "transistor", 2000.0)
+    pe, worst = loop_settle.expected(m, p)
+    assert pe[0] == pytest.approx(loop_settle.START_S)
+    assert abs(loop_settle.START_S) >= loop_settle.START_MIN
+    assert worst < 12e-12                      # within 20 ps with 8 ps for offsets and dither
+    assert worst == pytest.approx(abs(pe[10]))  # the largest error of the window is its first cycle
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_start_and_step_tails_add(corner):
+    # after the step the start's slow tail has the sign of the step's own, so neither hides the other
+    m = dict(zip(loop.MEASURED, CORNERS[corner]))
+    p, _ = loop_settle.params(m, "transistor", 2000.0)
+    both = model_figures.settle_response(m["r_s"], m["k_dco"], p, start_s=loop_settle.START_S)
+    step = model_figures.settle_response(m["r_s"], m["k_dco"], p, start_s=0.0)
+    start = model_figures.settle_response(m["r_s"], m["k_dco"], p, step_s=0.0, start_s=loop_settle.START_S)
+    assert np.all(np.sign(start[35:40]) == np.sign(step[35:40]))
+    assert np.all(np.abs(both[35:40]) > np.abs(step[35:40]))
+    assert both == pytest.approx(start + step, abs=1e-18)
+
+
+def test_settle_start_of_either_sign():
+    for start, ok in ((-52e-12, 1), (55e-12, 1), (-49e-12, 0), (45e-12, 0)):
+        pe = np.full(40, 3e-12)
+        pe[0] = start
+        pe[20:] = -97e-12
+        assert loop_settle.analyse(made_up_run(pe), VDD)["start_ok"] == ok
+
+
+def test_behav_period_at_the_presets_integer_code():
+    p = {"INTEG_PRESET": int(145.7 * 256), "F_LOCK": "3.200000e+09", "FINE_LOCK": "145.474000",
+         "K_FINE": "6.526000e+05"}
+    # fine 145 in reset: f = 3.2 GHz - 0.474 x 652.6 kHz
+    assert loop_settle.behav_period(p) == pytest.approx(32 / (3.2e9 - 0.474 * 6.526e5), rel=1e-12)
+
+
+def test_first_div_edge_known_answers():
+    al = {"ref_delay": 150e-12, "div_delay": 190e-12, "t_code": 3.151e-9}
+    nominal = {"INTEG_PRESET": 128 * 256, "F_LOCK": "3.200000e+09", "FINE_LOCK": "128.000000",
+               "K_FINE": "6.500000e+05"}
+    # no rate change: the logic's edge of cycle 0 is one period after T_FIRST
+    t = loop_settle.first_div_edge(nominal, al, -52e-12)
+    assert t == pytest.approx(loop.T0 + 150e-12 - 52e-12 - 190e-12 - 10e-9, abs=1e-18)
+    # the code 1 LSB above the lock code from t_code on: the time left to the first edge and the
+    # second period both run at f_c; T_FIRST + P_nom = t_code + (t_logic - t_code) f_c / F_LOCK
+    fast = dict(nominal, INTEG_PRESET=129 * 256)
+    f_c = 3.2e9 + 6.5e5
+    t_logic = loop.T0 + 150e-12 + 40e-12 - 190e-12
+    t = loop_settle.first_div_edge(fast, al, 40e-12)
+    assert t == pytest.approx(3.151e-9 + (t_logic - 3.151e-9) * f_c / 3.2e9 - 10e-9, abs=1e-18)
+
+
+def fine_bits_run(t_known, t_end=12.6e-9, code=128):
+    """Fine bits at 0 V at t = 0, unknown (vdd/2) from 56 ps, the code from t_known."""
+    t = np.linspace(0, t_end, 20001)
+    w = {"time": t}
+    for i, n in enumerate(loop.BUS["fine"]):
+        bit = VDD * ((code >> i) & 1)
+        w[f"v({n})"] = np.where(t < 56e-12, 0.0, np.where(t < t_known, VDD / 2, bit))
+    return w
+
+
+def test_code_edge_picks_the_reset_edge_that_defines_the_code():
+    w = fine_bits_run(3.2e-9)
+    assert loop_settle.code_edge(w, VDD, 150e-12) == pytest.approx(3.0e-9 + 150e-12 + loop.BRIDGE_ADC_DELAY)
+    w = fine_bits_run(0.72e-9)
+    assert loop_settle.code_edge(w, VDD, 150e-12) == pytest.approx(0.5e-9 + 150e-12 + loop.BRIDGE_ADC_DELAY)
+
+
+def test_code_edge_fails_when_the_code_stays_unknown_or_comes_first():
+    with pytest.raises(wave.WaveformError):
+        loop_settle.code_edge(fine_bits_run(20e-9), VDD, 150e-12)
+    with pytest.raises(wave.WaveformError):
+        loop_settle.code_edge(fine_bits_run(0.3e-9), VDD, 150e-12)
+
+
+# ---- transistor run's align -----------------------------------------------------------
+
+def test_lock_code_and_preset_word():
+    assert loop_trans.lock_code(145, 3.207144e9, 652.6e3) == pytest.approx(145 - 7.144e6 / 652.6e3)
+    assert loop_trans.lock_code(100, 3.19e9, 1e6) == pytest.approx(110.0)
+    assert loop_trans.preset_word(133.893) == round(133.893 * 256)
+    assert loop_trans.preset_word(0.2) == 256 and loop_trans.preset_word(255.0) == 253 * 256
+
+
+def align_wave(code, c_true=133.9, k=6.5e5, d0=10.6e-9, t_end=10.7e-9):
+    """An align deck's waveform: the DCO at f(code) = 3.2 GHz + K (code - c_true), div at d0."""
+    t = np.arange(0, t_end, 1 / (50 * 3.2e9))
+    f = 3.2e9 + k * (code - c_true)
+    w = {"time": t, "v(bufp)": 0.2 * np.sin(2 * np.pi * f * t), "v(div)": square(t, [d0], high=3e-9)}
+    w["v(bufn)"] = -w["v(bufp)"]
+    return w
+
+
+@pytest.mark.parametrize("c_true, first, codes", [(133.9, 133.95, [133]), (133.9, 134.1, [134]),
+                                                  (133.6, 134.3, [134, 133])])
+def test_align_runs_at_the_runs_own_code(monkeypatch, c_true, first, codes):
+    # the deck's lock code is c_true, the DCO run's estimate first: the align deck runs at the
+    # estimate's code, and again at the lock code's own when that lies over 0.25 LSB outside
+    runs = []
+
+    def fake(ctx, name, edges, p, t_stop, cut=None, stop_when=None):
+        runs.append(p["INTEG_PRESET"] >> 8)
+        return align_wave(p["INTEG_PRESET"] >> 8, c_true), 1.0
+
+    monkeypatch.setattr(loop_trans, "simulate", fake)
+    ctx = type("ctx", (), {"vdd": VDD})()
+    m = {"r_s": 9.3e-12, "tf_over_r": 68.6, "band": 26, "k_dco": 6.5e5}
+    al = loop_trans.align(ctx, m, {"band": 26, "code": 145, "f": 3.2e9 + 6.5e5 * (145 - first)}, 150e-12)
+    assert runs == codes and al["code"] == codes[-1]
+    assert al["first"] == pytest.approx(first)
+    assert al["preset"] == pytest.approx(min(max(c_true, codes[-1]), codes[-1] + 255 / 256), abs=0.002)
+    assert loop_trans.preset_word(al["preset"]) >> 8 == al["code"]
+    assert al["shift"] == pytest.approx(10.6e-9 - loop.T0 - 150e-12, abs=0.05e-12)
+
+
+def test_align_fails_without_div_edge_or_a_short_waveform():
+    with pytest.raises(wave.WaveformError):
+        loop_trans.align_from(align_wave(134, d0=20e-9, t_end=12e-9), VDD)
+    with pytest.raises(wave.WaveformError):
+        loop_trans.dco_frequency(align_wave(134, t_end=9e-9))
+    f = loop_trans.dco_frequency(align_wave(134))
+    assert f == pytest.approx(3.2e9 + 6.5e5 * 0.1, abs=2e3)
+
+
+# ---- front-end offsets ------------------------------------------------------------------
+
+def test_offset_from_a_bisection_log():
+    text = (CASES / "loop_offset_good.log").read_text()
+    assert loop.offset_of(text, VDD) == pytest.approx(-1.71875e-12)
+
+
+@pytest.mark.parametrize("name", ["loop_offset_undecided.log", "loop_offset_short.log", "loop_offset_garbled.log",
+                                  "loop_offset_no_flip.log", "loop_offset_wrong_input.log"])
+def test_offset_log_faults_fail(name):
+    with pytest.raises(wave.WaveformError):
+        loop.offset_of((CASES / name).read_text(), VDD, name)
+
+
+def test_offset_deck_is_the_sign_deck_of_tdc_core():
+    class Recorder:
+        vdd = VDD
+        deck = None
+
+        def run(self, name, title, body, includes=(), timeout_s=None):
+            Recorder.deck = body
+            return "vq = 1.2\nvqb = 0.0\n"
+
+    assert tdc_core.sign_of(Recorder(), -20.0, "zero_lo") == 1
+    def circuit(text):
+        return [ln for ln in text.splitlines() if ln and not ln.startswith((".", "V", "meas", "+"))]
+    ours = loop.offset_deck(VDD).split(".control")[0]
+    assert circuit(ours) == circuit(Recorder.deck.split(".control")[0])
+    sources = {ln.split()[0]: ln for ln in Recorder.deck.splitlines() if ln.startswith("V")}
+    assert sources["Vref"] in ours and sources["Vrstn"] in ours and sources["Vdd"] in ours
+    assert "tran 2p 3700p 0 10p" in ours + loop.offset_deck(VDD) and "at=3.6500e-09" in loop.offset_deck(VDD)
