@@ -12,15 +12,17 @@ SIGNOFF ?= signoff
 loop:
 	CORNER=typ PYTHONPATH=. $(PYTHON) benches/loop.py
 	PYTHONPATH=. $(PYTHON) benches/plot_loop.py build/loop/typ/settle/lock_summary.npz doc/plots/lock_typ.png \
-	  --title "settling run at typ: transistor TDC, refbuf and bias, behavioural DCO and divider (benches/loop.py)"
+	  --title "settling run at typ from a 52 ps phase error: transistor TDC, refbuf and bias, behavioural DCO and divider (benches/loop.py)"
 
-# The whole 40-cycle transistor deck takes hours: never part of CI.
+# The whole 40-cycle transistor deck from the settling run's start takes hours: never part of CI.
 loop-full:
 	CORNER=typ PYTHONPATH=. $(PYTHON) benches/loop_trans.py --full
 
-# The R/2-step sweep of +/-1.28 ns takes about 10 h a corner: never part of CI.
+# The R/2-step sweep of +/-1.28 ns takes hours a corner: never part of CI. Its decks of twelve
+# conversions run JOBS at a time; FIRST and LAST narrow it.
 tdc-sweep:
-	CORNER=$(or $(CORNER),typ) PYTHONPATH=. $(PYTHON) benches/tdc.py --sweep -1280 1280
+	CORNER=$(or $(CORNER),typ) JOBS=$(or $(JOBS),1) PYTHONPATH=. $(PYTHON) benches/tdc.py --sweep \
+	  $(or $(FIRST),-1280) $(or $(LAST),1280)
 
 # ---- tests -------------------------------------------------------------------
 pytest:
