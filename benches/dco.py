@@ -3,50 +3,78 @@
 # ============================================================================
 from concurrent.futures import ThreadPoolExecutor
 import json
+import pathlib
 import sys
 import time
+from typing import NamedTuple
 
 import numpy as np
 
 from millv import ngspice, wave
+from millv.ngspice import deck_sections as sections
 from millv.wave import figure
 
 CELLS = ["dco_ring", "band_dac", "fine_dac", "bias"]
 LEVEL = ["spice/dco.sp"]
+DECK = pathlib.Path(__file__).resolve().with_name("dco_sweep.sp")
+NEED = ("v(outp)", "v(outn)", "v(bufp)", "i(vccd)", "i(vddd)")
+SAVED = "v(outp) v(outn) v(bufp) v(bufn) i(vccd) i(vddd)"
+
+
+class Timing(NamedTuple):
+    start: float        # s, ring start-up ahead of the first code
+    settle: float       # s, after a code step
+    window: float       # periods at the estimate in a code's window after its settle
+    cycles: int         # whole periods measured a code, the last ones of its window
+    steps: int          # time steps a cycle of the deck's fastest code, trap
+
 
 # ---- sweep timing ----------------------------------------------------------
-# T_START leaves ~200 ppm of f at typ, band 0, where the HBTs' self-heating (tau ~5 ns) still lags.
-T_START = 5.0e-9         # s, ring start-up
-T_SETTLE = 1.5e-9        # s, after a code step (band 62 step settles with tau ~0.8 ns)
-CYCLES = 5               # cycles counted a code
-MIN_CYCLES = 4           # fewer whole cycles in a window is a stopped ring
-F_PRE = 6.5e9            # Hz, sets the pre-pass step (fastest ring, fast/-40 C)
+# The start leaves ~200 ppm of f at typ, band 0, where the HBTs' self-heating (tau ~5 ns) still lags.
+# A band step settles with tau ~0.8 ns and a fine step with ~0.5 ns. The last whole period of a
+# 3.3-period window reads within 400 ppm of five periods' mean after the same settle, and cubic
+# crossings hold one period to ~50 ppm.
+SWEEP = Timing(start=5.0e-9, settle=1.5e-9, window=3.3, cycles=1, steps=50)
+
+# The plan pass sets only the sweep's windows and steps, so a few % will do.
+PLAN = Timing(start=2.5e-9, settle=1.0e-9, window=2.2, cycles=1, steps=25)
+PLAN_BANDS = (0, 8, 20, 36, 63)         # at fine 255; linear in band to within 1% between them
+
+MARGIN = 1.03            # x the fastest estimate of a deck, for its step
+F_PRE = 6.5e9            # Hz, step of a deck with no estimate (fastest ring, fast/-40 C)
 F_SLOW = 1.0e9           # Hz, window of a code with no estimate
-STEPS = 40               # time steps a cycle, trap
-MARGIN = 1.1             # x the fastest code of a deck, for its step
 T_EDGE = 20e-12          # s, code bit edges
-PRE = (0, 6, 20, 63)     # pre-pass bands, fine 255
 FINE0 = 0.85             # f(b, 0) / f(b, 255) estimate, least seen 0.86
-SPREAD = 1.3             # largest f ratio within one deck
+MID = 0.92               # f(b, 128) / f(b, 255) estimate
+OP_POINTS = 200          # cost of a deck's operating point, in time points
 
 
 def bits(value, n):
     return [(value >> k) & 1 for k in range(n)]
 
 
-def segments(codes, f_est=None):
+# ============================================================================
+# deck
+# ============================================================================
+
+def segments(codes, f_est=None, timing=SWEEP):
     """(start, end) of each code's window in s."""
-    out, t = [], T_START
+    out, t = [], timing.start
     for i in range(len(codes)):
-        n = 1.1 * CYCLES / f_est[i] if f_est else (MIN_CYCLES + 1) / F_SLOW
-        t1 = t + T_SETTLE + n
+        n = timing.window / (f_est[i] if f_est else F_SLOW)
+        t1 = t + timing.settle + n
         out.append((t, t1))
         t = t1
     return out
 
 
-def pwl(level_of, segs, vdd):
-    """PWL text of one code bit, level_of[i] in segment i."""
+def step_of(f_est, timing=SWEEP):
+    """Largest time step of a deck."""
+    return 1 / (timing.steps * (MARGIN * max(f_est) if f_est else F_PRE))
+
+
+def pwl_points(level_of, segs, vdd):
+    """PWL pairs of one code bit, level_of[i] in segment i."""
     pts = [(0.0, vdd * level_of[0])]
     for i in range(1, len(segs)):
         if level_of[i] != level_of[i - 1]:
@@ -55,86 +83,121 @@ def pwl(level_of, segs, vdd):
     return " ".join(f"{t:.6g} {v:.4g}" for t, v in pts)
 
 
-def body(ctx, codes, tag, f_est=None):
-    """One transient stepping through the (band, fine) codes."""
-    vdd, vcc = ctx.vdd, ctx.vcc
-    segs = segments(codes, f_est)
-    src = [f"Vb{k} b{k} 0 pwl({pwl([bits(b, 6)[k] for b, _ in codes], segs, vdd)})" for k in range(6)]
-    src += [f"Vf{k} f{k} 0 pwl({pwl([bits(f, 8)[k] for _, f in codes], segs, vdd)})" for k in range(8)]
-    dt = 1 / (STEPS * (MARGIN * max(f_est) if f_est else F_PRE))
-    stop = segs[-1][1]
-    nl = "\n".join(src)
-    return f"""
-* supplies: the DCO's own sources, so that its power is measured apart from the bias block
-Vccd vcc 0 dc {vcc}
-Vddd vdd 0 dc {vdd}
-Vddb vddb 0 dc {vdd}
-Ven en 0 dc {vdd}
-Xbias en ibd ib_div ib_ob ib_tdc vddb vcc 0 bias
-* the other bias outputs go into 0.6 V sinks, as into their consumers' diodes
-Vsdiv ib_div 0 dc 0.6
-Vsob ib_ob 0 dc 0.6
-Vstdc ib_tdc 0 dc 0.6
-* code bits: {len(codes)} codes, one segment each
-{nl}
-Xdco b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 f7 ibd outp outn bufp bufn vcc vdd 0 dco
-* loads: 20 fF an output for the divider's and the output buffer's coupling capacitors and inputs (estimate)
-Cbp bufp 0 20f
-Cbn bufn 0 20f
-Cop outp 0 20f
-Con outn 0 20f
-* start the ring off its metastable point (p1 at vcc failed the transient's operating point at
-* fast/125 C, band 63, fine 255; 50 mV below vcc converges)
-.ic v(xdco.xring.p1)={vcc - 0.05:.4g} v(xdco.xring.n1)={vcc - 0.3:.4g}
-.option method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-tran {dt:.4g} {stop:.9g} 0 {dt:.4g}
-wrdata {tag}.txt v(outp) v(outn) v(bufp) v(bufn) i(vccd) i(vddd)
-.endc
-"""
+def code_bits(codes, segs, vdd):
+    """{source name: PWL pairs} of the six band and eight fine bits."""
+    out = {f"vb{k}": pwl_points([bits(b, 6)[k] for b, _ in codes], segs, vdd) for k in range(6)}
+    out.update({f"vf{k}": pwl_points([bits(f, 8)[k] for _, f in codes], segs, vdd) for k in range(8)})
+    return out
 
 
-def measure_window(w, band, fine, t0, t1, vcc, vdd):
-    """Frequency, DCO power and least buffer swing over [t0 + T_SETTLE, t1]."""
+def deck_text(ctx, plans, tag):
+    """dco_sweep.sp with the corner's header and netlist, one transient a deck in plans."""
+    part = sections(DECK.read_text())
+    for need in ("corner", "leaves", "codes", "sweep"):
+        if need not in part:
+            raise ngspice.SimError(f"{DECK.name}: no section '{need}'")
+    vdd = ctx.vdd
+    first = code_bits(plans[0][0], plans[0][1], vdd)
+    part["corner"] = part["corner"][:1] + [ctx.header]
+    part["leaves"] = part["leaves"][:1] + [ctx.netlist] + [f".include {ngspice.ROOT / p}" for p in LEVEL]
+    part["codes"] = part["codes"][:1] + [f"{n.capitalize()} {n[1:]} 0 pwl({p})" for n, p in first.items()]
+    ctl = part["sweep"][:1] + [".control", "set wr_singlescale", "set wr_vecnames", f"save {SAVED}"]
+    for k, (codes, segs, dt) in enumerate(plans):
+        if k:
+            ctl += ["destroy all"] + [f"alter @{n}[pwl] = [ {p} ]" for n, p in code_bits(codes, segs, vdd).items()]
+        ctl += [f"tran {dt:.4g} {segs[-1][1]:.9g} 0 {dt:.4g}", f"wrdata {tag}_{k}.txt {SAVED}"]
+    part["sweep"] = ctl + [".endc", ".end"]
+    return "\n".join("\n".join(lines) for lines in part.values()) + "\n"
+
+
+# ============================================================================
+# measures
+# ============================================================================
+
+def crossings(t, y):
+    """Rising zero crossings of y, each from a cubic through the two samples either side."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    s = np.signbit(y)
+    i = np.nonzero(s[:-1] & ~s[1:])[0]
+    i = i[(i >= 1) & (i + 2 < len(t))]
+    if len(i) == 0:
+        return np.array([])
+    tt = np.stack([t[i - 1], t[i], t[i + 1], t[i + 2]], axis=1)
+    yy = np.stack([y[i - 1], y[i], y[i + 1], y[i + 2]], axis=1)
+
+    def cubic(x):
+        # Lagrange form through the four samples
+        total = np.zeros_like(x)
+        for j in range(4):
+            term = yy[:, j].copy()
+            for m in range(4):
+                if m != j:
+                    term *= (x - tt[:, m]) / (tt[:, j] - tt[:, m])
+            total += term
+        return total
+
+    # bisection inside the bracketing step, where the cubic changes sign as the samples do
+    lo, hi = tt[:, 1].copy(), tt[:, 2].copy()
+    for _ in range(40):
+        mid = 0.5 * (lo + hi)
+        below = cubic(mid) < 0
+        lo = np.where(below, mid, lo)
+        hi = np.where(below, hi, mid)
+    return 0.5 * (lo + hi)
+
+
+def measure_window(w, band, fine, t0, t1, vcc, vdd, timing=SWEEP):
+    """Frequency and DCO power over the last whole periods of [t0 + settle, t1], least buffer swing."""
     t = w["time"]
-    ta = t0 + T_SETTLE
+    ta = t0 + timing.settle
     m = (t >= ta) & (t <= t1)
     y = w["v(outp)"] - w["v(outn)"]
-    try:
-        c = wave.crossings(t[m], y[m], 0.0, "rise")
-        if len(c) < MIN_CYCLES + 1:
-            raise wave.WaveformError(f"{len(c)} rising edges in {ta:g}..{t1:g} s; {MIN_CYCLES + 1} needed")
-    except wave.WaveformError as e:
-        raise wave.WaveformError(f"band {band} fine {fine}: the ring does not oscillate ({e})") from e
-    fr = (len(c) - 1) / (c[-1] - c[0])
+    c = crossings(t[m], y[m])
+    if len(c) < timing.cycles + 1:
+        raise wave.WaveformError(f"band {band} fine {fine}: the ring does not oscillate ({len(c)} rising "
+                                 f"edges in {ta:g}..{t1:g} s; {timing.cycles + 1} needed)")
+    c = c[-timing.cycles - 1:]
+    fr = timing.cycles / (c[-1] - c[0])
     p = (wave.mean_power(t, np.full_like(t, vcc), w["i(vccd)"], c[0], c[-1])
          + wave.mean_power(t, np.full_like(t, vdd), w["i(vddd)"], c[0], c[-1]))
     sw = min(np.ptp(w["v(bufp)"][m]), np.ptp(w["v(outp)"][m]))
     return {"band": band, "fine": fine, "f_hz": float(fr), "power_mw": p * 1e3, "swing_mv": float(sw * 1e3)}
 
 
-NEED = ("v(outp)", "v(outn)", "v(bufp)", "i(vccd)", "i(vddd)")
-
-
 def measure(path, band, fine, vcc, vdd):
     """One code held over a whole waveform file."""
     w = wave.read_wrdata(path, need=NEED)
-    return measure_window(w, band, fine, T_START - T_SETTLE, w["time"][-1], vcc, vdd)
+    return measure_window(w, band, fine, SWEEP.start - SWEEP.settle, w["time"][-1], vcc, vdd)
+
+
+# ============================================================================
+# runs
+# ============================================================================
+
+def run_decks(ctx, decks, tag="sweep", timing=SWEEP):
+    """Rows of f_hz, power_mw and swing_mv for each (codes, f_est) or (codes, f_est, step) deck,
+    every deck a transient of one ngspice run."""
+    t0 = time.time()
+    plans = []
+    for codes, f_est, *step in decks:
+        plans.append((codes, segments(codes, f_est, timing), step[0] if step else step_of(f_est, timing)))
+    ngspice.run(deck_text(ctx, plans, tag), ctx.folder, name=tag, nice=ctx.nice)
+    out = []
+    for k, (codes, segs, _) in enumerate(plans):
+        w = wave.read_wrdata(ctx.folder / f"{tag}_{k}.txt", need=NEED)
+        if w["time"][-1] < segs[-1][1] * (1 - 1e-6):
+            raise wave.WaveformError(f"{tag}_{k}: the waveform ends at {w['time'][-1]:g} s, before the last code")
+        out.append([measure_window(w, b, f, s0, s1, ctx.vcc, ctx.vdd, timing)
+                    for (b, f), (s0, s1) in zip(codes, segs)])
+    n = sum(len(d[0]) for d in decks)
+    print(f"dco: {tag}: {n} codes in {len(decks)} decks, {time.time() - t0:.0f} s", file=sys.stderr)
+    return out
 
 
 def sweep(ctx, codes, tag="sweep", f_est=None):
     """Rows of f_hz, power_mw and swing_mv for the codes, from one transient."""
-    t0 = time.time()
-    ctx.run(tag, f"dco {tag} {ctx.corner} {ctx.temp:g} C", body(ctx, codes, tag, f_est), includes=LEVEL)
-    w = wave.read_wrdata(ctx.folder / f"{tag}.txt", need=NEED)
-    if w["time"][-1] < segments(codes, f_est)[-1][1] * (1 - 1e-6):
-        raise wave.WaveformError(f"{tag}: the waveform ends at {w['time'][-1]:g} s, before the last code")
-    out = [measure_window(w, b, f, s0, s1, ctx.vcc, ctx.vdd)
-           for (b, f), (s0, s1) in zip(codes, segments(codes, f_est))]
-    print(f"dco: {tag}: {len(codes)} codes in {time.time() - t0:.0f} s", file=sys.stderr)
-    return out
+    return run_decks(ctx, [(codes, f_est)], tag=tag)[0]
 
 
 def freq(ctx, band, fine):
@@ -142,33 +205,53 @@ def freq(ctx, band, fine):
     return sweep(ctx, [(band, fine)], tag=f"freq_b{band}_f{fine}")[0]["f_hz"]
 
 
+def plan_pass(ctx, bands=PLAN_BANDS, fine=255, tag="plan"):
+    """{band: f_hz} at one fine code, on the plan pass's short timing."""
+    rows = run_decks(ctx, [([(b, fine) for b in bands], None)], tag=tag, timing=PLAN)[0]
+    return {r["band"]: r["f_hz"] for r in rows}
+
+
 def full_codes():
     """Every band at fine 0 and 255, snaking so every other step moves only the band."""
     return [(b, f) for b in range(64) for f in ((0, 255) if b % 2 == 0 else (255, 0))]
 
 
+def estimates(plan, codes):
+    """f estimate of each code from the plan pass at fine 255, linear in band."""
+    bands = sorted(plan)
+    at = np.interp([b for b, _ in codes], bands, [plan[b] for b in bands])
+    return [float(e * (FINE0 if f == 0 else 1.0)) for e, (_, f) in zip(at, codes)]
+
+
+def decks(est, timing=SWEEP):
+    """(start, stop) code ranges of whole bands that take the fewest time points in all: every deck
+    pays its start and operating point, and steps at its fastest code."""
+    n = len(est) // 2
+    span = np.concatenate([[0.0], np.cumsum([timing.settle + timing.window / f for f in est])])
+    best = [0.0] + [np.inf] * n
+    cut = [0] * (n + 1)
+    for z in range(1, n + 1):
+        fastest = 0.0
+        for a in range(z - 1, -1, -1):
+            fastest = max(fastest, est[2 * a], est[2 * a + 1])
+            points = (timing.start + span[2 * z] - span[2 * a]) * timing.steps * MARGIN * fastest + OP_POINTS
+            if best[a] + points < best[z]:
+                best[z], cut[z] = best[a] + points, a
+    out, z = [], n
+    while z:
+        out.append((2 * cut[z], 2 * z))
+        z = cut[z]
+    return out[::-1]
+
+
 def full_sweep(ctx):
-    """Pre-pass, then every band at fine 0 and 255 in decks within SPREAD."""
-    pre = sweep(ctx, [(b, 255) for b in PRE], tag="pre")
+    """Plan pass, then every band at fine 0 and 255 in decks of one ngspice run."""
+    plan = plan_pass(ctx)
     codes = full_codes()
-    est = list(np.interp([b for b, _ in codes], PRE, [r["f_hz"] for r in pre]))
-    ranges = decks(est)     # on the fine-255 estimate, so a band's two codes share a deck
-    est = [e * (FINE0 if f == 0 else 1.0) for e, (_, f) in zip(est, codes)]
-    rows = []
-    for k, (a, z) in enumerate(ranges):
-        rows += sweep(ctx, codes[a:z], tag=f"sweep{k}", f_est=est[a:z])
-    return rows
-
-
-def decks(est):
-    """(start, stop) code ranges of whole bands within SPREAD."""
-    out, a = [], 0
-    for i in range(2, len(est), 2):
-        if max(est[i], est[i + 1]) > SPREAD * min(est[a:i]):
-            out.append((a, i))
-            a = i
-    out.append((a, len(est)))
-    return out
+    est = estimates(plan, codes)
+    ranges = decks(est)
+    parts = run_decks(ctx, [(codes[a:z], est[a:z]) for a, z in ranges], tag="sweep")
+    return [r for part in parts for r in part]
 
 
 def figures(rows):
@@ -195,6 +278,14 @@ def figures(rows):
             "buf_swing_mv_min": min(r["swing_mv"] for r in rows)}
 
 
+# ============================================================================
+# tuning at one frequency
+# ============================================================================
+COARSE = (0, 6, 14, 24, 36, 50, 63)     # bands of the coarse pass, at fine 128
+WIDTH = 6                              # bands a window of ends
+ROUNDS = 6                             # windows tried before the search gives up
+
+
 def pick_band(lo, hi, f_target):
     """(band, position) with f_target nearest mid-range, or None."""
     best = None
@@ -206,50 +297,59 @@ def pick_band(lo, hi, f_target):
     return best
 
 
+def end_codes(bands):
+    """Fine 0 and 255 of the bands, snaking."""
+    return [(b, f) for k, b in enumerate(bands) for f in ((0, 255) if k % 2 == 0 else (255, 0))]
+
+
 def tune_band(ctx, f_target, workers=1):
     """(band, f0): the band with f_target nearest mid-range and its nearest fine code in 16..239.
 
-    With workers > 1 each search round probes that many bands side by side (one ngspice thread
-    each), and the neighbours' ends run as two decks."""
-    lo_b, hi_b = 0, 63
-
-    def mid(band):
-        return sweep(ctx, [(band, 128)], tag=f"tune_mid{band}")[0]["f_hz"]
-
-    # band search on fine 128
-    while hi_b - lo_b > 1:
-        probes = sorted({lo_b + (hi_b - lo_b) * (k + 1) // (workers + 1) for k in range(workers)}
-                        - {lo_b, hi_b})
-        with ThreadPoolExecutor(max_workers=len(probes)) as pool:
-            f = dict(zip(probes, pool.map(mid, probes)))
-        for m in probes:
-            if f[m] < f_target:
-                lo_b = m
-            else:
-                hi_b = m
-                break
-
-    # neighbours' fine ranges
-    cand = sorted({max(0, lo_b - 1), lo_b, hi_b, min(63, hi_b + 1)})
-    codes = [(b, f) for b in cand for f in (0, 255)]
-    half = 2 * (len(cand) // 2)
-    decks = {"tune_ends": codes} if workers == 1 else {"tune_ends_a": codes[:half], "tune_ends_b": codes[half:]}
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        rows = [r for part in pool.map(lambda tag: sweep(ctx, decks[tag], tag=tag), decks) for r in part]
-    lo = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 0}
-    hi = {r["band"]: r["f_hz"] for r in rows if r["fine"] == 255}
-    pick = pick_band(lo, hi, f_target)
-    if pick is None:
-        raise ValueError(f"{f_target:g} Hz is outside every band near band {lo_b} at {ctx.corner}")
-    b, x = pick
-    return b, int(round(min(max(x * 255, 16), 239)))
+    A coarse pass at fine 128 places a window of WIDTH bands around f_target, whose fine ends run
+    in one deck (two side by side with workers > 1). The band picked must lie inside the window,
+    away from its edges, or the window moves onto it."""
+    coarse = plan_pass(ctx, COARSE, fine=128, tag="tune_coarse")
+    pred = np.interp(np.arange(64), COARSE, [coarse[b] for b in COARSE])
+    first = int(np.sum(pred < f_target)) - WIDTH // 2
+    lo, hi = {}, {}
+    for k in range(ROUNDS):
+        first = min(max(first, 0), 64 - WIDTH)
+        bands = [b for b in range(first, first + WIDTH) if b not in lo]
+        codes = end_codes(bands)
+        est = [float(pred[b] * (FINE0 / MID if f == 0 else 1 / MID)) for b, f in codes]
+        split = [(codes, est)] if workers == 1 or len(bands) < 2 else \
+            [(codes[:2 * (len(bands) // 2)], est[:2 * (len(bands) // 2)]),
+             (codes[2 * (len(bands) // 2):], est[2 * (len(bands) // 2):])]
+        tags = [f"tune_ends{k}"] if len(split) == 1 else [f"tune_ends{k}a", f"tune_ends{k}b"]
+        with ThreadPoolExecutor(max_workers=len(split)) as pool:
+            parts = list(pool.map(lambda job: run_decks(ctx, [job[0]], tag=job[1])[0], zip(split, tags)))
+        for r in (r for part in parts for r in part):
+            (lo if r["fine"] == 0 else hi)[r["band"]] = r["f_hz"]
+        window = range(first, first + WIDTH)
+        inside = {b: lo[b] for b in window}
+        pick = pick_band(inside, {b: hi[b] for b in window}, f_target)
+        if pick is not None:
+            b, x = pick
+            if (b > first or b == 0) and (b < first + WIDTH - 1 or b == 63):
+                return b, int(round(min(max(x * 255, 16), 239)))
+            first = b - WIDTH // 2 + 1
+        elif f_target < lo[first] and first > 0:
+            first -= WIDTH - 2
+        elif f_target > hi[first + WIDTH - 1] and first + WIDTH < 64:
+            first += WIDTH - 2
+        else:
+            break
+    raise ValueError(f"{f_target:g} Hz is outside every band near band {first} at {ctx.corner}")
 
 
 def tune_gain(ctx, b, f0, f_target):
     """(fine_real, k_dco_hz_per_lsb, power_mw) in band b around fine code f0."""
     # K_DCO from +/-16 LSB. A lead code goes first, because the first code of a deck follows the
-    # start-up, whose slow thermal tail would bias K_DCO.
-    rows = sweep(ctx, [(b, f0), (b, f0 - 16), (b, f0), (b, f0 + 16)], tag="tune_k")[1:]
+    # start-up, whose slow thermal tail would bias K_DCO. The deck takes the step of a deck with no
+    # estimate, about 100 a period at 3.2 GHz, because the trap's own error grows as 1/steps^2: at 50
+    # a period the fast corner's code for f_target came out 8 LSB (0.33% of f) lower.
+    codes = [(b, f0), (b, f0 - 16), (b, f0), (b, f0 + 16)]
+    rows = run_decks(ctx, [(codes, [1.01 * f_target] * 4, step_of(None))], tag="tune_k")[0][1:]
     k = (rows[2]["f_hz"] - rows[0]["f_hz"]) / 32
     if k <= 0:
         raise ValueError(f"band {b}: fine gain {k:g} Hz/LSB is not positive")
@@ -281,26 +381,25 @@ def drift(ctx, band=32, fine=128):
 
 
 def settle_check(ctx, long_cycles=25):
-    """Worst period error in ppm left T_SETTLE after a sweep step, against the last 8 periods."""
-    global CYCLES
+    """Worst period error in ppm left after a sweep step (the period the sweep measures last),
+    against the last 8 periods of a long window."""
+    long = SWEEP._replace(window=1.1 * (long_cycles + 1), cycles=long_cycles)
     worst = 0.0
     for a, f_guess in ((0, 1.5e9), (62, 4.4e9)):
         codes = [(a, 0), (a, 255), (a + 1, 255), (a + 1, 0)]
-        keep, CYCLES = CYCLES, long_cycles
-        try:
-            segs = segments(codes, [f_guess] * 4)
-            tag = f"settle{a}"
-            ctx.run(tag, f"dco {tag}", body(ctx, codes, tag, [f_guess] * 4), includes=LEVEL)
-        finally:
-            CYCLES = keep
-        w = wave.read_wrdata(ctx.folder / f"{tag}.txt", need=NEED)
-        c = wave.crossings(w["time"], w["v(outp)"] - w["v(outn)"], 0.0, "rise")
+        est = [f_guess] * 4
+        segs = segments(codes, est, long)
+        tag = f"settle{a}"
+        run_decks(ctx, [(codes, est)], tag=tag, timing=long)
+        w = wave.read_wrdata(ctx.folder / f"{tag}_0.txt", need=NEED)
+        c = crossings(w["time"], w["v(outp)"] - w["v(outn)"])
         for (b, f), (s0, s1) in list(zip(codes, segs))[1:]:
             cc = c[(c >= s0) & (c <= s1)]
             if len(cc) < 20:
                 raise wave.WaveformError(f"{tag}: band {b} fine {f}: {len(cc)} edges")
             settled = np.mean(np.diff(cc[-9:]))
-            win = cc[cc >= s0 + T_SETTLE][:CYCLES + 1]
+            short = s0 + SWEEP.settle + SWEEP.window / f_guess
+            win = cc[(cc >= s0 + SWEEP.settle) & (cc <= short)][-SWEEP.cycles - 1:]
             dev = 1e6 * (np.mean(np.diff(win)) / settled - 1)
             print(f"dco: settle: band {b} fine {f}: {dev:+.0f} ppm of the period", file=sys.stderr)
             worst = max(worst, abs(dev))
@@ -311,10 +410,9 @@ def main():
     ctx = ngspice.Context("dco", CELLS)
     if "--ends" in sys.argv:
         # bands 0, 1, 62 and 63 only, a quick range check
-        r = {}
-        for a in (0, 62):   # one deck each end: a jump across the bands would need a longer settle
-            codes = [(a, 0), (a, 255), (a + 1, 255), (a + 1, 0)]
-            r.update({(x["band"], x["fine"]): x["f_hz"] for x in sweep(ctx, codes, tag=f"ends{a}")})
+        parts = run_decks(ctx, [([(a, 0), (a, 255), (a + 1, 255), (a + 1, 0)], None) for a in (0, 62)],
+                          tag="ends")
+        r = {(x["band"], x["fine"]): x["f_hz"] for part in parts for x in part}
         figure("f_low_ghz", r[(0, 0)] / 1e9)
         figure("f_high_ghz", r[(63, 255)] / 1e9)
         for a in (0, 62):

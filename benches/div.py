@@ -1,13 +1,17 @@
 # ============================================================================
 # div.py  dividers, bias and buffers on transistors
 # ============================================================================
+import pathlib
 import sys
 
 import numpy as np
 
 from millv import ngspice, wave
+from millv.ngspice import deck_sections as sections
 
 CELLS = ["cml_div4", "cmos_div678", "bias"]
+DECK = pathlib.Path(__file__).resolve().with_name("div_count.sp")
+SAVED = "v(o0p) v(o0n) v(xdv.ck) v(div) v(restart) v(vdd4) i(vdd4) v(vdd6) i(vdd6) v(inp) v(inn)"
 DCO_CELLS = ["dco_ring", "band_dac", "fine_dac"]
 DCO_LEVEL = ["spice/dco.sp"]
 
@@ -181,6 +185,7 @@ Ccw_{minus} {minus} 0 {ROUTE_F:.3g}"""
 
 # ---- dividers --------------------------------------------------------------
 NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}   # {nsel1, nsel0}
+STEPS = 25              # time steps an input period
 FIRST_EDGE = 5          # ck edges from restart sampled low to the first div rise
 AMBIGUOUS_PS = 100      # restart this close to a ck edge may be taken one edge later
 
@@ -200,8 +205,8 @@ def schedule(f_in, ratios=(6, 7, 8), phases=3, periods=1):
     return out, t
 
 
-def div_deck(vdd, f_in, sched, t_stop, source, steps=25):
-    """cml_div4 and cmos_div678 from the DCO buffer's equivalent, bias block included."""
+def controls(vdd, sched):
+    """PWL pairs of restart, nsel1 and nsel0 for a schedule."""
     edge = 50e-12
     rs = [(0, vdd)]
     n1 = [(0, NSEL[sched[0][2]][0] * vdd)]
@@ -214,32 +219,38 @@ def div_deck(vdd, f_in, sched, t_stop, source, steps=25):
         b1, b0 = NSEL[m]
         n1 += [(ts, n1[-1][1]), (ts + edge, b1 * vdd)]
         n0 += [(ts, n0[-1][1]), (ts + edge, b0 * vdd)]
-    t_in = 1 / f_in
-    return f"""
-Vddb vddb 0 {vdd}
-Vdd4 vdd4 0 {vdd}
-Vdd6 vdd6 0 {vdd}
-{thevenin(*source, f_in)}
-Vrs restart 0 {pwl(rs)}
-Vn1 nsel1 0 {pwl(n1)}
-Vn0 nsel0 0 {pwl(n0)}
-Xb vddb ib_dco ib_div ib_ob ib_tdc vddb vddb 0 bias
-XMl1 ib_dco ib_dco 0 0 sg13_lv_nmos w=2u l=1u
-XMl2 ib_ob ib_ob 0 0 sg13_lv_nmos w=2u l=1u
-XMl3 ib_tdc ib_tdc 0 0 sg13_lv_nmos w=2u l=1u
-Xd4 inp inn ib_div o0p o0n o90p o90n vdd4 0 cml_div4
-Xdv o0p o0n nsel1 nsel0 restart div vdd6 0 cmos_div678
-Cl div 0 20f
-* a divider settles into one of its two phases from noise; a symmetric simulation needs a kick
-.ic v(xd4.m1p)=1.1 v(xd4.m1n)=0.9 v(o0p)=1.1 v(o0n)=0.9
-.tran {t_in / steps:.4g} {t_stop:.6g} 0 {t_in / steps:.4g}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata div.txt v(o0p) v(o0n) v(xdv.ck) v(div) v(restart) v(vdd4) i(vdd4) v(vdd6) i(vdd6) v(inp) v(inn)
-.endc
-"""
+    return {n: " ".join(f"{a:.6g} {b:.6g}" for a, b in pts) for n, pts in (("vrs", rs), ("vn1", n1), ("vn0", n0))}
+
+
+def sine(cm, swing, f, phase):
+    return f"{cm:.4f} {swing / 2:.4f} {f:.6g} 0 0 {phase}"
+
+
+def count_deck(ctx, runs, source, tag="div_count"):
+    """div_count.sp with the corner's header and netlist, one transient an input frequency in runs
+    (f_in, schedule, stop time); the source behind the DCO buffer's common mode and least swing."""
+    part = sections(DECK.read_text())
+    for need in ("corner", "leaves", "source", "controls", "run"):
+        if need not in part:
+            raise ngspice.SimError(f"{DECK.name}: no section '{need}'")
+    cm, swing = source
+    f0, sched0, _ = runs[0]
+    first = controls(ctx.vdd, sched0)
+    part["corner"] = part["corner"][:1] + [ctx.header]
+    part["leaves"] = part["leaves"][:1] + [ctx.netlist]
+    part["source"] = part["source"][:1] + [thevenin(cm, swing, f0)]
+    part["controls"] = part["controls"][:1] + [f"V{n[1:]} {node} 0 pwl({first[n]})" for n, node in
+                                               (("vrs", "restart"), ("vn1", "nsel1"), ("vn0", "nsel0"))]
+    ctl = part["run"][:1] + [".control", "set wr_singlescale", "set wr_vecnames", f"save {SAVED}"]
+    for k, (f_in, sched, t_stop) in enumerate(runs):
+        if k:
+            ctl += ["destroy all", f"alter @vsp[sin] = [ {sine(cm, swing, f_in, 0)} ]",
+                    f"alter @vsn[sin] = [ {sine(cm, swing, f_in, 180)} ]"]
+            ctl += [f"alter @{n}[pwl] = [ {pts} ]" for n, pts in controls(ctx.vdd, sched).items()]
+        dt = 1 / f_in / STEPS
+        ctl += [f"tran {dt:.4g} {t_stop:.9g} 0 {dt:.4g}", f"wrdata {tag}_{k}.txt {SAVED}"]
+    part["run"] = ctl + [".endc", ".end"]
+    return "\n".join("\n".join(lines) for lines in part.values()) + "\n"
 
 
 def check_div(w, f_in, sched, vdd):
@@ -304,14 +315,22 @@ def check_div(w, f_in, sched, vdd):
     return errors, delays, windows, notes
 
 
-def run_div(ctx, f_in, source, phases=3, name=None):
-    sched, t_stop = schedule(f_in, phases=phases)
-    name = name or f"div_{f_in / 1e9:.2f}"
-    ctx.run(name, f"dividers at {f_in / 1e9:.3g} GHz", div_deck(ctx.vdd, f_in, sched, t_stop, source))
-    w = wave.read_wrdata(ctx.folder / "div.txt", need=("v(o0p)", "v(o0n)", "v(xdv.ck)", "v(div)", "i(vdd4)",
-                                                       "i(vdd6)", "v(inp)", "v(inn)"))
-    errors, delays, windows, notes = check_div(w, f_in, sched, ctx.vdd)
-    return w, sched, errors, delays, windows, notes
+def run_counts(ctx, plan, source, tag="div_count"):
+    """Every input frequency of plan {f_in: phases} in one ngspice run; for each, in plan's order,
+    (waveform, schedule, errors, delays, windows, notes)."""
+    runs = []
+    for f_in, phases in plan.items():
+        sched, t_stop = schedule(f_in, phases=phases)
+        runs.append((f_in, sched, t_stop))
+    ngspice.run(count_deck(ctx, runs, source, tag=tag), ctx.folder, name=tag, nice=ctx.nice)
+    out = []
+    for k, (f_in, sched, t_stop) in enumerate(runs):
+        w = wave.read_wrdata(ctx.folder / f"{tag}_{k}.txt", need=("v(o0p)", "v(o0n)", "v(xdv.ck)", "v(div)",
+                                                                   "i(vdd4)", "i(vdd6)", "v(inp)", "v(inn)"))
+        if w["time"][-1] < t_stop - 0.5 / f_in / STEPS:
+            raise wave.WaveformError(f"{tag}_{k}: the waveform ends at {w['time'][-1]:g} s, before {t_stop:g} s")
+        out.append((w, sched, *check_div(w, f_in, sched, ctx.vdd)))
+    return out
 
 
 # ---- outbuf and refbuf, typ only -------------------------------------------
@@ -419,8 +438,7 @@ def main():
     for pair, (cm, swing) in source.items():
         log(f"{pair}p, {pair}n unloaded: common mode {cm:.4f} V, least swing {swing * 1e3:.0f} mV peak to peak")
     errors, p4, p678, delay = 0, None, None, None
-    for f_in, phases in PLAN.items():
-        w, sched, e, delays, windows, notes = run_div(ctx, f_in, source["buf"], phases)
+    for f_in, (w, sched, e, delays, windows, notes) in zip(PLAN, run_counts(ctx, PLAN, source["buf"])):
         t = w["time"]
         at_input = min(np.ptp(w["v(inp)"][t > t[-1] / 2]), np.ptp(w["v(inn)"][t > t[-1] / 2]))
         log(f"{f_in / 1e9:.2f} GHz: {at_input * 1e3:.0f} mV peak to peak at inp, inn; "

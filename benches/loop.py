@@ -28,6 +28,7 @@ KP, KI  = 0.118, 0.0016      # per cycle, for d = 4
 # typical figures for a deck whose logic is held in reset, where the gains play no part
 NOMINAL = {"r_s": 9.3e-12, "tf_over_r": 68.6, "band": 32, "fine": 128.0, "k_dco": 6.5e5, "band_step": 0.013}
 STEP_S  = 100e-12
+BAND_STEP_MAX = 0.07         # largest band step seen (band 0 to 1, typ), sets the band-step deck's time step
 LOCK_S  = 20e-12
 N_SEEDS = 10
 
@@ -328,7 +329,8 @@ def measure(ctx, on_band=None):
         if on_band:
             on_band(band, f0)
         with ThreadPoolExecutor(max_workers=1) as side:
-            step = side.submit(dco.sweep, ctx, [(band, f0), (band + 1, f0)], tag="band_step")
+            step = side.submit(dco.sweep, ctx, [(band, f0), (band + 1, f0)], tag="band_step",
+                               f_est=[f_target, f_target * (1 + BAND_STEP_MAX)])
             fine_real, k_dco, _ = dco.tune_gain(ctx, band, f0, f_target)
             return band, fine_real, k_dco, step.result()
 

@@ -19,6 +19,7 @@ from model import dco_noise, figures, noise  # noqa: E402
 CELLS = ["refbuf", "prelogic", "arbiter_a", "arbiter_b", "arbiter_c", "ring_start", "ring_slow",
          "ring_fast", "ring_counter", "tdc_ctl", "time_amp", "ta_replica", "dco_ring", "band_dac",
          "fine_dac", "cml_div4", "cmos_div678", "bias", "outbuf"]
+BAND_STEP_MAX = 0.07     # largest band step seen (band 0 to 1, typ), sets the band-step deck's time step
 
 
 def log(*a):
@@ -37,7 +38,8 @@ def measure_and_noise(ctx, f0=3.2e9):
         band, fine_real, k_dco, _ = pool.submit(dco.tune, ctx, f0).result()
         f_code = int(round(fine_real))
         isf_job = pool.submit(dco_noise.isf_stage, ctx, band, f_code, f0)
-        step_job = pool.submit(dco.sweep, ctx, [(band, f_code), (band + 1, f_code)], "band_step")
+        step_job = pool.submit(dco.sweep, ctx, [(band, f_code), (band + 1, f_code)], "band_step",
+                               [f0, f0 * (1 + BAND_STEP_MAX)])
         isf_run = isf_job.result()
         r_s, tf_over_r = tdc_job.result()
         rows = step_job.result()

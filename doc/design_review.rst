@@ -16,6 +16,11 @@ The prefix of an id names the reading that found the case.
 - DR-11 to DR-17 come from the review of the amended plan.
 - RV-1 to RV-10 come from the review of the first loop, which read its netlists, plots and pending list
   and reran some of its benches.
+- RV-11 to RV-16 come from the review of the second landing, which read the TDC, ring, DCO and bias
+  netlists, the lock transient, the phase noise by source, the pending list, the CI script and the README's
+  tables, and reran pytest, the logic bench and make loop on a clean clone.
+- DR-18 to DR-22 come from the review of the plan amended after the second landing, which recomputed the
+  loop's transients and the CPU budget.
 
 2. Severity and state
 ---------------------
@@ -336,3 +341,98 @@ Table 1 lists the cases in the order of the sources above.
      - open: make loop runs the whole loop bench at typ with the CI environment's Python and imports the
        model before its runs; the same bench ran to the end at typ under signoff in the CI rehearsal of
        commit b5d89bb, but make loop itself was not run on a fresh clone
+
+   * - RV-11
+     - CI took 103 of its 120 minutes (651 CPU-minutes on 8 cores), half of it the loop's runs, 91% of
+       whose time is the PSP evaluation of the TDC level's 2,386 MOSFETs. At fast the transistor run did not
+       end within the bench's hour, so lock, static_phase_error and step_agreement had no value there.
+     - critical
+     - CI within 65 minutes and 460 CPU-minutes on 8 cores, with a CPU budget a bench (README section 8).
+       A TDC level of at most 1,500 MOSFETs, trim searches and sweeps inside few ngspice processes, the
+       loop bench within 45 minutes a corner under sign-off.
+     - A timed .ci/run on a clean clone, its wall and CPU minutes in the README; row tdc_devices.
+     - open (ci_time, trans_run_time, tdc_devices)
+   * - RV-12
+     - The TDC misreads inside its range and its conversions are not bounded. In the slow loop -68 and
+       -53 ps read as about -990 and -1,120 ps two cycles running. Standalone, 3 to 4 of 6 test inputs
+       convert wrong at every corner, and at the crossings tdc_en came 8.9 and 9.48 ns after ref or not
+       at all.
+     - critical
+     - Every conversion ends within 6.5 ns of ref at every corner and crossing. Inputs inside the linear
+       range convert within one step, inputs beyond it read saturated with the right sign, and inputs
+       under about 150 ps never depend on a lap decision.
+     - tdc bench at every corner: wrong_conversions over a fixed set that spans the range, its lap
+       boundaries and the saturation edge, both signs and in sequences; the latest tdc_en as a figure;
+       the R/2 sweep as make tdc-sweep, recorded.
+     - open (tdc_wrong_conversions, tdc_lap_jump, tdc_capture_hold, tdc_sweep)
+   * - RV-13
+     - The settling run starts aligned, so it never shows the loop reaching lock from a phase error. The
+       transistor run starts 18 ps (typ) to 47.5 ps (fast) off, because its align runs at another fine
+       code than its preset.
+     - major
+     - The settling run starts from its preset codes with a phase error of at least 50 ps, in phase
+       only, and lock is judged over cycles 10 to 19. The transistor run's align runs at its own preset.
+     - Rows lock_typ and lock; the lock plot shows the start.
+     - open (lock, static_phase_error, step_agreement)
+   * - RV-14
+     - The DCO sets the jitter. Free-running L(1 MHz) is -81.7 dBc/Hz at typ and -76.8 dBc/Hz at fast,
+       where 3.2 GHz needs band 10's high latch share, and the model gives 11.82 ps at fast against 8.
+     - major
+     - The 3.2 GHz code sits at a low latch share at every corner, with more swing and quieter tails,
+       and L(1 MHz) at 3.2 GHz is at most -83 dBc/Hz at every corner.
+     - Model rows jitter and jitter_stretch at every corner; the DCO's L(1 MHz) per corner in the README.
+     - open (jitter)
+   * - RV-15
+     - The logic's 11.93 mW, half of the power figure, is OpenSTA with every net toggling 0.1 a clock,
+       while in lock the calibration blocks do nothing yet are clocked.
+     - major
+     - Power from the activity of a simulated lock, with the calibration blocks clock-gated by the kit's
+       gate cell while locked.
+     - Row power at typ with the logic's share from the lock activity; power_stretch printed.
+     - not built
+   * - RV-16
+     - The model's step form gives 8.13 us from cold start while the RTL in the logic bench takes 9.7 to
+       13.8 us, so lock_time is judged on a figure 40% short.
+     - major
+     - The step form runs the RTL's states and release rules.
+     - Model lock_us within 10% of the logic bench's cold starts at N = 24, 28 and 32.
+     - not built
+   * - DR-18
+     - A settling run started 50 ps and one fine LSB off reads 27 to 43 ps over cycles 10 to 19 at fast in
+       a correct loop, because the integrator needs about 2,600 ps-cycles to absorb the LSB.
+     - major
+     - The run starts off in phase only, the integrator within 0.1 LSB of the fitted lock code, and the
+       model's response is computed from the same start.
+     - Rows lock_typ, lock, static_phase_error and step_agreement.
+     - open (lock, static_phase_error, step_agreement)
+   * - DR-19
+     - With the range cut to +/-640 ps at fast, a saturated sample enters as 1023 R/2 codes, and
+       acquisition from +800 ps rings at +/-0.7 to 1.0 ns; 32 of 199 start phases never lock in 1,000
+       cycles.
+     - major
+     - A saturated sample counts as the range's edge with its sign. Acquisition from swept start phases on
+       the slow and fast plants joins the condition for a shorter range.
+     - Logic bench: acquisition from swept start phases on the typ, slow and fast plants.
+     - not built
+   * - DR-20
+     - Shrinking the range does not shorten the longest conversion, because the catch-up is a sawtooth in
+       the input with period T_s. At slow an input of 455 ps needs 81 slow stage-edges.
+     - critical
+     - The worst catch-up is bounded, not the range. The delay line and the range are chosen together,
+       and the max timer is set from the same figure at each corner.
+     - tdc bench: latest tdc_en at every corner and crossing, at most 6.5 ns.
+     - not built
+   * - DR-21
+     - A TDC level of 1,600 MOSFETs scales a transistor-run time point to 0.70 to 0.76 of its time, 32 to 37
+       minutes a corner against 30.
+     - major
+     - A TDC budget of 1,500 MOSFETs and a 35-minute run budget, with 50 steps a DCO cycle.
+     - Timed loop runs at every corner (README section 8).
+     - open (trans_run_time)
+   * - DR-22
+     - 400 CPU-minutes are out of reach with the listed measures: at best 453, because a seed run's 13,700
+       time points are transients, not start-ups.
+     - minor
+     - 460 CPU-minutes and 65 minutes, with a CPU budget a bench written before the work starts.
+     - A timed .ci/run with its CPU-minutes (README section 8).
+     - open (ci_time): budgets written in README section 8

@@ -3,6 +3,7 @@
 # ============================================================================
 import os
 import pathlib
+import re
 import subprocess
 import threading
 import tomllib
@@ -87,6 +88,18 @@ def corner_header(name, mismatch=False, seed=1, mos=None, passives=None, vdd=Non
            f".param vdd={supply}"]
     out += [f".param {k}={v}" for k, v in params.items()]
     return "\n".join(out) + "\n"
+
+
+def deck_sections(text):
+    """{title: lines} of a deck cut at its '* ---- title ----' rules, in order; the head under ''."""
+    out, name = {"": []}, ""
+    for ln in text.splitlines():
+        m = re.match(r"^\* ---- (.+?) -+\s*$", ln)
+        if m:
+            name = m.group(1)
+            out[name] = []
+        out[name].append(ln)
+    return out
 
 
 def header_from_env():

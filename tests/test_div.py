@@ -3,6 +3,7 @@
 # ============================================================================
 import pathlib
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -11,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import div  # noqa: E402
-from millv import wave  # noqa: E402
+from millv import ngspice, wave  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"      # div_*.txt written by div_make.py
 F = 3.2e9
@@ -193,3 +194,81 @@ def test_code_sources_hold_each_code_in_its_window():
         level = {n: np.interp(mid, *pts) for n, pts in sources.items()}
         assert sum(round(level[f"b{k}"] / 1.2) << k for k in range(6)) == band
         assert sum(round(level[f"f{k}"] / 1.2) << k for k in range(8)) == fine
+
+
+# ---- count deck ------------------------------------------------------------
+CTX = types.SimpleNamespace(vdd=1.2, vcc=1.5, corner="typ", header="* corner under test\n.temp 27\n",
+                            netlist="* leaves under test\n", nice=0)
+
+
+def pwl_of(text):
+    nums = [float(x) for x in text.split()]
+    return np.array(nums[0::2]), np.array(nums[1::2])
+
+
+def test_controls_hold_restart_and_ratio():
+    sched, _ = div.schedule(F, phases=2)
+    src = {n: pwl_of(p) for n, p in div.controls(1.2, sched).items()}
+    for t_rise, t_fall, m in sched:
+        held, counting = (t_rise + t_fall) / 2, t_fall + 1e-9
+        assert np.interp(held, *src["vrs"]) == pytest.approx(1.2)
+        assert np.interp(counting, *src["vrs"]) == pytest.approx(0.0)
+        n1, n0 = (round(np.interp(counting, *src[n]) / 1.2) for n in ("vn1", "vn0"))
+        assert (n1, n0) == div.NSEL[m]
+    # nsel moves only while restart is high
+    for name in ("vn1", "vn0"):
+        t, v = src[name]
+        moves = t[1:][np.diff(v) != 0]
+        assert all(np.interp(x, *src["vrs"]) == pytest.approx(1.2) for x in moves)
+
+
+def test_count_deck_one_transient_a_frequency():
+    runs = [(f, *div.schedule(f, phases=1)) for f in (3.2e9, 1.85e9)]
+    text = div.count_deck(CTX, runs, (1.36, 0.34), tag="t")
+    part = div.sections(text)
+    assert "* corner under test" in part["corner"][1] and "* leaves under test" in part["leaves"][1]
+    assert "Vsp vsp 0 SIN(1.3600 0.1700 3.2e+09 0 0 0)" in text
+    assert "alter @vsp[sin] = [ 1.3600 0.1700 1.85e+09 0 0 0 ]" in text
+    assert "alter @vsn[sin] = [ 1.3600 0.1700 1.85e+09 0 0 180 ]" in text
+    for k, (f, _, t_stop) in enumerate(runs):
+        dt = 1 / f / div.STEPS
+        assert f"tran {dt:.4g} {t_stop:.9g} 0 {dt:.4g}" in text
+        assert text.count(f"wrdata t_{k}.txt") == 1
+    assert text.count("tran ") == 2
+    # the second frequency's controls come by alter, after the first transient
+    lines = text.splitlines()
+    first_tran = next(i for i, ln in enumerate(lines) if ln.startswith("tran "))
+    alters = [i for i, ln in enumerate(lines) if ln.startswith("alter @vrs[pwl]")]
+    assert len(alters) == 1 and alters[0] > first_tran
+    restart = lines[alters[0]]
+    t, v = pwl_of(restart[restart.index("= [") + 3:restart.rindex("]")])
+    assert np.interp(runs[1][1][0][1] + 1e-9, t, v) == pytest.approx(0.0)
+
+
+def test_count_deck_without_its_sections_fails(tmp_path, monkeypatch):
+    bad = tmp_path / "div_count.sp"
+    bad.write_text(div.DECK.read_text().replace("* ---- controls", "* controls"))
+    monkeypatch.setattr(div, "DECK", bad)
+    with pytest.raises(ngspice.SimError):
+        div.count_deck(CTX, [(F, *div.schedule(F, phases=1))], (1.36, 0.34))
+
+
+def test_run_counts_short_waveform_fails(tmp_path, monkeypatch):
+    # a run that stopped early leaves a waveform short of its last restart
+    ctx = types.SimpleNamespace(**vars(CTX), folder=tmp_path)
+    w = wave.read_wrdata(CASES / "div_ok.txt")
+    names = ["v(o0p)", "v(o0n)", "v(xdv.ck)", "v(div)", "v(restart)", "v(vdd4)", "i(vdd4)", "v(vdd6)", "i(vdd6)",
+             "v(inp)", "v(inn)"]
+    half = len(w["time"]) // 2
+    cols = [w["time"][:half]] + [w[n][:half] if n in w else np.zeros(half) for n in names]
+    text = "time " + " ".join(names) + "\n" + "".join(" ".join(f"{x:.9e}" for x in row) + "\n"
+                                                      for row in zip(*cols))
+
+    def fake_run(deck, folder, name="run", timeout_s=None, nice=0):
+        for k in range(deck.count("tran ")):
+            (folder / f"{name}_{k}.txt").write_text(text)
+        return ""
+
+    monkeypatch.setattr(div.ngspice, "run", fake_run)
+    with pytest.raises(wave.WaveformError, match="ends"):
+        div.run_counts(ctx, {F: 1}, (1.36, 0.34))

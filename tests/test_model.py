@@ -3,6 +3,7 @@
 # ============================================================================
 import pathlib
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -12,7 +13,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(CASES))
 
 import model_make  # noqa: E402
-from millv import wave  # noqa: E402
+from millv import ngspice, wave  # noqa: E402
 from model import dco_noise, figures, isf, loop, noise, plant, steps  # noqa: E402
 
 FS = 100e6
@@ -63,6 +64,50 @@ def test_step_response_delay():
     pe = loop.step_response(n_cycles=40, step_cycle=20)
     assert np.all(pe[20:24] == pytest.approx(-100e-12))
     assert pe[24] > pe[23]
+
+
+def test_step_response_from_a_start_phase_by_hand():
+    # Kp 0.5, Ki 0.25, d 2, start 8 ps, step 4 ps at cycle 3, in ps:
+    #   k 0: pe 8 (the start),        integ 2,      v 6
+    #   k 1: pe 8 (no correction yet), integ 4,      v 8
+    #   k 2: pe 8 - v0 = 2,            integ 4.5,    v 5.5
+    #   k 3: pe 2 - v1 - 4 = -10,      integ 2,      v -3
+    #   k 4: pe -10 - v2 = -15.5,      integ -1.875, v -9.625
+    #   k 5: pe -15.5 - v3 = -12.5
+    want = np.array([8.0, 8.0, 2.0, -10.0, -15.5, -12.5]) * 1e-12
+    pe = loop.step_response(0.5, 0.25, d=2, n_cycles=6, step_cycle=3, step_s=4e-12, start_s=8e-12)
+    assert pe == pytest.approx(want, abs=1e-24)
+    # both signs of the start: the loop is linear
+    pe = loop.step_response(0.5, 0.25, d=2, n_cycles=6, step_cycle=3, step_s=-4e-12, start_s=-8e-12)
+    assert pe == pytest.approx(-want, abs=1e-24)
+
+
+def test_start_phase_first_order_decay():
+    # Kp 0.25, no Ki, d 1: pe[k] = start 0.75^k, for either sign of the start
+    for start in (40e-12, -40e-12):
+        pe = loop.step_response(0.25, 0.0, d=1, n_cycles=12, step_cycle=99, start_s=start)
+        assert np.allclose(pe, start * 0.75 ** np.arange(12), rtol=1e-12, atol=1e-20)
+
+
+def test_step_error_pct_takes_each_response_from_its_own_base():
+    # a model started off lock has its own mean over cycles 10-19; the measured run is that
+    # response plus a static offset, so only the injected deviation counts
+    model = loop.step_response(start_s=-52e-12)
+    assert abs(np.mean(model[10:20])) > 0.5e-12
+    measured = model - 4e-12
+    assert loop.step_error_pct(measured, model) == pytest.approx(0.0, abs=1e-9)
+    measured[33] += 9e-12
+    assert loop.step_error_pct(measured, model) == pytest.approx(9.0)
+
+
+def test_settle_response_uses_the_gain_words_and_start():
+    words = {"ALPHA_M": 137, "ALPHA_S": 9, "BETA_M": 238, "BETA_S": 16}
+    kp, ki = loop.preset_gains(words, TYP["r_s"], TYP["k_dco"])
+    pe = figures.settle_response(TYP["r_s"], TYP["k_dco"], words, start_s=-52e-12)
+    assert pe == pytest.approx(loop.step_response(kp, ki, start_s=-52e-12), abs=1e-24)
+    assert pe[0] == pytest.approx(-52e-12)
+    assert figures.step_error_pct(pe - 3e-12, TYP["r_s"], TYP["k_dco"], words, start_s=-52e-12) == \
+        pytest.approx(0.0, abs=1e-9)
 
 
 def test_preset_gains_match_words():
@@ -281,3 +326,107 @@ def test_mode_change_relocks():
     assert seq.plant.nsel == 0
     assert seq.plant.dco.frequency(seq.band_found, seq.fine_found) == pytest.approx(2.4e9, rel=0.002)
     assert cycles * steps.T_CYCLE < 15e-6
+
+
+# ---- DCO noise decks -------------------------------------------------------------
+NOISE_CTX = types.SimpleNamespace(vdd=1.2, vcc=1.5, corner="typ", header="* corner under test\n.temp 27\n",
+                                  netlist="* leaves under test\n", nice=0)
+POINT = {"x": 0.25, "p1": 1.49, "n1": 1.23, "p2": 1.33, "n2": 1.19, "p3": 1.248705, "n3": 1.380933,
+         "e1": 0.51, "x1": 0.42, "e2": 0.52, "x2": 0.43, "e3": 0.53, "x3": 0.44, "eb": 0.45, "eo": 0.46}
+
+
+def test_noise_text_holds_the_point_and_refers_noise_to_a_current():
+    text = dco_noise.noise_text(NOISE_CTX, 26, 145, POINT)
+    part = dco_noise.sections(text)
+    assert "* corner under test" in part["corner"][1] and "* leaves under test" in part["leaves"][1]
+    # band 26 = 011010, fine 145 = 10010001
+    code = {ln.split()[0]: float(ln.split()[-1]) for ln in part["code"] if ln.startswith("V")}
+    assert [round(code[f"Vb{k}"] / 1.2) for k in range(6)] == [0, 1, 0, 1, 1, 0]
+    assert [round(code[f"Vf{k}"] / 1.2) for k in range(8)] == [1, 0, 0, 0, 1, 0, 0, 1]
+    assert "Vh3p xdco.xring.p3 0 dc 1.248705" in text
+    assert "Vh3n xdco.xring.n3 0 dc 1.380933" in text
+    assert ".nodeset v(xdco.xring.p1)=1.490000 v(xdco.xring.n1)=1.230000 v(xdco.xring.p2)=1.330000 " \
+           "v(xdco.xring.n2)=1.190000\n" in text
+    every = dco_noise.noise_text(NOISE_CTX, 26, 145, POINT, dco_noise.SEEDS)
+    assert "v(xdco.xring.x3)=0.440000 v(xdco.xring.eb)=0.450000 v(xdco.xring.eo)=0.460000" in every
+    assert "v(xdco.xring.p3)=" not in every                # held, not seeded
+    # one unit current across stage 1's output, from n1 into p1, and the noise referred to it
+    assert "Iz xdco.xring.n1 xdco.xring.p1 dc 0 ac 1" in text
+    lines = text.splitlines()
+    order = [ln.split()[0] for ln in lines if ln.split()[:1] in (["noise"], ["ac"], ["op"])]
+    assert order == ["noise"]
+    assert "noise v(xdco.xring.p1,xdco.xring.n1) iz " in text
+
+
+def test_isf_text_kicks_on_the_period():
+    period = 312.5e-12
+    text, times = dco_noise.isf_text(NOISE_CTX, 26, 145, period)
+    assert len(times) == dco_noise.KICKS
+    assert np.all(np.diff(times) > 7 * period)
+    kick = next(ln for ln in text.splitlines() if ln.startswith("Ikp"))
+    nums = [float(x) for x in kick[kick.index("pwl(") + 4:-1].split()]
+    t, i = np.array(nums[0::2]), np.array(nums[1::2])
+    assert np.trapezoid(i, t) == pytest.approx(dco_noise.KICKS * dco_noise.KICK_Q, rel=1e-6)
+    assert t[np.argmax(i)] == pytest.approx(times[0])
+    dt = period / dco_noise.STEPS
+    assert f"tran {dt:.4g} " in text and text.count("tran ") == 1
+    # the period run has no kick and stops at the first kick's place
+    quiet, _ = dco_noise.isf_text(NOISE_CTX, 26, 145, period, kicks=False)
+    assert "Ikp" not in quiet and f" {times[0]:.6g} 0 " in quiet
+
+
+def test_model_deck_without_its_sections_fails(tmp_path, monkeypatch):
+    bad = tmp_path / "model_noise.sp"
+    bad.write_text(dco_noise.NOISE_DECK.read_text().replace("* ---- held stage", "* held stage"))
+    monkeypatch.setattr(dco_noise, "NOISE_DECK", bad)
+    with pytest.raises(ngspice.SimError):
+        dco_noise.noise_text(NOISE_CTX, 26, 145, POINT)
+
+
+def test_noise_value_unreadable_fails():
+    with pytest.raises(wave.WaveformError):
+        dco_noise.value_of("onoise_spectrum = nan-ish\n", "onoise_spectrum")
+
+
+@pytest.mark.parametrize("log_text, expected", [
+    ("onoise_spectrum = 1.10e-08\ninoise_spectrum = 1.00e-11\n", 1.0e-22),
+    ("inoise_spectrum = 2.00e-11\nonoise_spectrum = 1.10e-08\n", 4.0e-22),
+])
+def test_noise_point_is_the_referred_current_squared(tmp_path, monkeypatch, log_text, expected):
+    ctx = types.SimpleNamespace(**vars(NOISE_CTX), folder=tmp_path)
+    monkeypatch.setattr(dco_noise.ngspice, "run", lambda deck, folder, name, nice=0: log_text)
+    assert dco_noise.noise_point(ctx, 26, 145, 0, POINT) == pytest.approx(expected)
+
+
+def test_noise_point_tries_every_seed_then_fails(tmp_path, monkeypatch):
+    ctx = types.SimpleNamespace(**vars(NOISE_CTX), folder=tmp_path)
+    decks = []
+
+    def no_op_at_first(deck, folder, name, nice=0):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise ngspice.SimError("noise simulation(s) aborted")
+        return "onoise_spectrum = 1.1e-08\ninoise_spectrum = 1.0e-11\n"
+
+    monkeypatch.setattr(dco_noise.ngspice, "run", no_op_at_first)
+    assert dco_noise.noise_point(ctx, 26, 145, 4, POINT) == pytest.approx(1.0e-22)
+    assert "v(xdco.xring.e1)" not in decks[0] and "v(xdco.xring.e1)=0.510000" in decks[1]
+
+    def never(deck, folder, name, nice=0):
+        raise ngspice.SimError("noise simulation(s) aborted")
+
+    monkeypatch.setattr(dco_noise.ngspice, "run", never)
+    with pytest.raises(ngspice.SimError):
+        dco_noise.noise_point(ctx, 26, 145, 4, POINT)
+
+
+@pytest.mark.parametrize("log_text", [
+    "onoise_spectrum = 1.10e-08\n",                                          # no referred noise
+    "onoise_spectrum = 1.10e-08\ninoise_spectrum = 0\n",                     # a zero is no noise figure
+    "onoise_spectrum = 1.10e-08\ninoise_spectrum = 1e-11\ninoise_spectrum = 2e-11\n",   # two points
+])
+def test_noise_point_bad_log_fails(tmp_path, monkeypatch, log_text):
+    ctx = types.SimpleNamespace(**vars(NOISE_CTX), folder=tmp_path)
+    monkeypatch.setattr(dco_noise.ngspice, "run", lambda deck, folder, name, nice=0: log_text)
+    with pytest.raises(wave.WaveformError):
+        dco_noise.noise_point(ctx, 26, 145, 0, POINT)

@@ -951,3 +951,217 @@ Each note records one design failure of mill-vernier, in the order found, with i
 - Cause: the beta multiplier's current goes as 1/R^2 of its rppd resistor, on top of its temperature slope
   (from the circuit's form).
 - Fix: not made. A bias that does not follow the resistor corner, or loads that track it.
+
+## Fourth loop
+
+## tdc: one slow lap too many after a broken flag run (open)
+- Failed: the level at slow (tdc_core.level_deck, ta_en low, one conversion a 10 ns period) converted -5, -5,
+  -5, -99, -68, -53, -40 and -30 ps. Decoded with R = 13.18 ps and T_f = 887 ps, -68 ps read -1,122.7 ps, one
+  slow lap off as in the slow settling run. The first -5 ps left th8 undecided at tdc_en, -30 ps read -11.7 ps,
+  and three words held 72-77 ps after tdc_en. A rerun of the first five conversions with the taps probed gave the
+  same words. Both runs are standalone (build/tdc_trace). The tdc bench opens its fixed set with this sequence:
+  standalone at slow it gave the same words, and at typ it read -40 ps as -802.7 ps, one slow lap (768 ps) off.
+- Cause: the catch-up flags did not form one run, and the decode reads the freeze from the run's length. Fast
+  stage-edges 5, 6, 7 and 9 saw the fast tap first by 29-118 ps, but stage-edge 8 (arbiter B1) saw the slow tap
+  first by 6.9 ps, so the run was e5-e7 (L = 3). From lap to lap the fast-minus-slow difference at one tap falls
+  186-192 ps (14 R), but from tap to tap within a lap it moves up and down by up to 120 ps instead of falling R
+  an edge: each tap's own skew, up to about 4 R at slow, sets the order near the catch-up. With L = 3 the
+  decode put the slow count's freeze at position 11 of the catch-up's lap and took the Gray count without the
+  half-lap check. The freeze really came about seven slow stage-edges later: cas rose 0.23 ns before edgedet,
+  and the count stepped 0.35 ns after its clock, before tdc_en. nfa read 3 for a catch-up in lap 2.
+- Also seen in these runs: the run was started by B2's flag at stage-edge 2, a 35 ps fast lead three edges
+  before the catch-up, which the arbiter took 0.38 ns to resolve. The flags of stage-edges 10 and 13 rose 71 and
+  147 ps after tdc_en, because their slow taps froze before their edge came. The Johnson half-lap counts took a
+  count at the start of the -99 and -68 ps conversions. The previous conversion's edgedet fell 1.31 and 1.66 ns
+  after ref, after lead had released the counters' reset (1.30 and 1.33 ns), and cbs rose with the ring at rest.
+  Any lap pick that uses the Johnson count is then one lap off.
+- Fix: redesign of the level (architecture section 10). The lap decision must not depend on the length of the
+  flag run, the taps must match within R/2, or inputs under 150 ps must bypass the lap counts. The counters'
+  clocks must stay low until the previous conversion's edgedet has fallen. The tdc bench keeps the sequence.
+
+## loop: settling run started in lock, transistor run's align at another code
+- Failed: the settling run's align put div on ref at cycle 0 (the committed lock plot starts at -1 ps), so the
+  run never showed the loop reaching lock. The transistor run started 18 ps (typ) and 47.5 ps (fast) off.
+- Cause: the transistor run's align ran at the DCO bench's code (148 at typ) while the run preset the deck's own
+  lock code (134.07). The logic holds the preset's integer code from its second reset edge to cycle 0, so the
+  DCO ran 9 MHz apart from the align deck for about 8 ns before the first div edge.
+- Fix: the settling run starts 52 ps off in phase alone (div early, the step's sign, so that the start's slow
+  tail adds to the step's), with the integrator at the fitted lock code, and the model's response starts from
+  the run's own first phase error. Its align deck is the run's own up to cycle 0 with the TDC cut behind its
+  front end, and T_FIRST follows from the delays it measures and the behavioural divider's rate at the preset.
+  The transistor run's align deck runs at the run's own preset code, chosen from a short DCO deck at the bench's
+  code, and places the preset's fraction from its own frequency.
+
+## loop: DCO deck without the logic read its frequency 1.2 LSB high
+- Failed: a DCO deck for the transistor run's preset (bias, DCO, cml_div4 and outbuf, code bits from DC sources)
+  gave 3.206351 GHz at band 26, fine 145 (typ), against 3.207139 GHz from the loop cut with the logic. The
+  preset from it landed one code off, 0.97 LSB outside the align deck's own.
+- Cause: in the loop decks the logic's outputs stay unknown, and the bridges hold the code bits at vdd/2, until
+  the second reset edge at 3.2 ns. The DCO's frequency over 6-13.5 ns still depends on that start. How much of
+  the difference is thermal was not traced.
+- Fix: the DCO deck takes the logic through d_cosim as the run does (3.207144 GHz at the same code).
+
+## loop bench: mismatch seeds do not change inside one ngspice process
+- Failed: the ten front-end offsets run in one process with setseed and reset, or with mc_source, all took the
+  first seed's draws (v(xpre.rpx) 0.183145 V for seed 3 in the shared process, 0.187672 V in a process of its
+  own).
+- Cause: ngspice 45 draws the kit's agauss mismatch once, when the netlist is expanded. reset and mc_source keep
+  the draws.
+- Fix: one process a seed, with the bisection inside it: alter moves the div source between runs, so nothing
+  is parsed again. Seeds 1-3 at typ gave -1.72, -1.41 and -0.47 ps, as tdc_core.zero_offset_ps does.
+
+## logic: a saturated sample entered the filter at full scale
+- Failed: tdc_calc gave a saturated sample (maxf, or a decode past ten bits) e = +/-1023 R/2 codes, about 5 ns
+  at typ and 3.35 ns at fast, although the TDC reads linearly only to +/-1.28 ns (DR-19).
+- Cause: the saturated value was a fixed full scale, and lock_detect told a saturated sample by that value.
+- Fix: a saturated sample reads as the range's edge with its sign, 1.28 ns in R/2 codes (half as many codes in
+  narrow mode). gain_norm forms the edge once per calibration from the half period it already divides out,
+  0.256 of it, rounded (10 ps, 256 codes, until the first calibration). tdc_calc keeps a saturation flag beside
+  e, which lock_detect and the sequencer use. The drift meters still tell a saturated sample by full scale, so
+  adpll_logic hands them e with a saturated sample at +/-1023. With the TDC saturating at +/-1.28 ns the logic
+  bench's acquisition from 20 start phases at N = 32 locked on every plant with either mapping: in 0.92-3.30 us
+  with the edge, and in 0.92-3.14 us with full scale (a copy with the edge tied to 1023).
+
+## logic bench: the behavioural TDC saturated late and with the wrong sign
+- Failed: on the slow plant tdc_behav read a phase error of -1.7 ns as saturated and positive for 14
+  conversions running (cold start at N = 32, logic bench). It saturates only when the catch-up passes 71 slow
+  stage delays (3.9 ns at typ, 5.4 ns at slow, 2.8 ns at fast), so at typ and slow it read inputs far past
+  1.28 ns linearly, and at fast it saturated some inputs from about 0.95 ns.
+- Cause: at slow its conversions end 7.2 ns after ref, beyond the 6.5 ns bound, and a div edge up to 9.2 ns
+  after ref falls into the busy conversion and its hold. The next conversion then pairs ref with the div edge
+  of the next period and times out with ref first, so every phase error below about -0.84 ns reads positive.
+- Fix in the bench, until tdc_behav follows the level: tb_logic saturates every conversion whose input at the
+  rings passes 1.28 ns (after the amplifier in narrow mode; +range_ps sets it) and gives a saturated sample the
+  sign of the phase error. The behavioural TDC itself is unchanged.
+
+## logic: band search and gain normalisation with a +/-1.28 ns TDC
+- Failed: with the bench's TDC saturating at +/-1.28 ns the cold start at N = 32 on the typ plant ended in
+  ERROR 2 (band search). Scratch sweeps of the unit benches with +tmax=1.28e-9 on the three corners' figures
+  (release 2.94, 2.3 and 1.69 ns ahead of ref) failed all 45 band searches and 24 of 27 gain normalisations,
+  which all pass with the range of 4 ns the benches were written for.
+- Cause: the divider's release (20 DCO periods, 810 ps and the /4 phase) leaves the phase 1.7-2.9 ns ahead of
+  ref at N = 32, outside the range, and the drift meter looks for a good sample for only seg_max + 4 cycles.
+  Steering by four bands crossed the whole range before the sample that stops it came back, and a first step
+  out of the range on the far side was taken as a wrap, which needs a drift of 3.7 ns a cycle once the range is
+  this narrow. At N = 24 the release lands inside the range, so point A, 96 LSB below the lock point, left it
+  after two or three samples. C lies above the lock point when the band step exceeds the offset of A.
+- Fix (band_search): steps near the lock point read the drift in place while the last sample was in range,
+  without a restart; steering moves one band; a partial segment takes the side it left the range on and is
+  measured again when it crossed from more than 0.94 ns; the coarse step waits 19 cycles before it steers; the
+  search opens at band 10, 20 or 29 for N = 24, 28 or 32. (gain_norm): A 64 LSB below the lock point, B at it,
+  C the neighbour band at A's fine code; the second and third segments of a point are read in place; steering
+  moves one band toward the range; a failed segment is measured again with the other release edge, up to six
+  times; A counts from three samples. The same sweeps then passed 42 of 45 and 27 of 27, the logic bench's
+  nine cold starts on the three plants locked in 10.1-13.5 us, and two strict misses of
+  tests/test_logic_cal.py pass (N = 28 at band 62, which opened at band 32 before, and the first heating band
+  step with a fixed LSB, 19.1 ps against 20). tests/test_logic_cal.py holds the narrow-range cases.
+- Open: the three unit misses are slow's last fine bits (2.1-2.3 LSB low), and drift_meter.sv, which holds the
+  release, window and partial rules, is unchanged. The logic does not calibrate with a +/-640 ps range: with
+  +range_ps=640 18 of 20 cold starts on the fast plant ended in ERROR 2.
+
+## dco bench: frequencies read 0.2-0.5% high from the time step
+- Failed: the dco bench stepped 40 x 1.1 times a period of each deck's fastest estimate, which gave its codes 43
+  to 62 steps a period. Band 1, fine 255 at slow, 125 C, held alone and read over 8 settled periods, ran at
+  1.51420 GHz with 44 steps a period, 1.51255 GHz with 50, 1.50837 GHz with 100 and 1.50735 GHz with 200
+  (one code held in the sweep deck, standalone). The error goes about as 9 / N^2, so a code read 0.2-0.5% high
+  by where it sat in its deck. The rewritten sweep, with other decks, read single codes at slow, 125 C up to
+  0.19% away from the old bench.
+- Cause: trap's own phase error on the ring's waveform, well above the 0.1% the bench's figures are compared to.
+- Fix: every deck steps 50 times a period of its fastest code (the kit notes' rule) and the decks are split
+  for the fewest time points. The error of 0.3-0.35% at 50 steps stays in every frequency; figures compared
+  across runs with other decks carry up to 0.13% of it.
+
+## dco, div and model decks: KLU gave no time back
+- Failed: with .options klu the DCO deck's operating point reported a singular matrix at an HBT base, dynamic
+  and true gmin stepping and source stepping failed, and ngspice's transient op started the ring from another
+  state (first crossing 0.09 ns against 0.35 ns, and the last period of a two-code run 410 ppm apart). The
+  transient ran 17% faster but the op took 3.5 s longer. On a 40 ns cut of the divider deck KLU took 15.3 s
+  against 14.6 s; there the devices' evaluation takes 90% of the time and the matrix 4%.
+- Cause: the DCO level's matrix at the op is near singular for KLU's pivoting; on every one of these decks
+  the PSP and VBIC evaluation, not the solver, sets the time.
+- Fix: the dco, div and model decks keep ngspice's default solver.
+
+## loop: settling run from -52 ps missed lock at typ (open)
+- Failed: two standalone runs of the loop bench at typ (transistor TDC) started the settling run at -52.5 and
+  -52.7 ps and were still -20.11 and -20.24 ps off at cycle 10, so settle_locked and locked read 0. The model
+  from the same start is at -11.14 ps there. The static error read -10.86 and -10.02 ps with the worst seed.
+- Cause: the transistor TDC's transfer for small negative inputs. In the first run -52.5 to -39.7 ps read
+  e = -7 (-32.6 ps), -33.1 to -20.1 ps read -5 (-23.3 ps) and -18.0 to -2.4 ps read -1 (-4.7 ps), so the loop
+  pulled in at about 0.6 of the model's rate. After the step -99.6 ps read -29 (-134.9 ps). These are the
+  level's open wrong conversions (RV-1, RV-12). The behavioural TDC from the same start is within 11.8 ps at
+  cycle 10.
+- Fix: the leaner TDC level. The start stays at -52 ps.
+
+## model bench: no operating point at a bias point near the latch's balance
+- Failed: at slow (band 50, fine 100) bias point 10 of the DCO noise, where stage 3's output is held 2 mV
+  from zero, stopped with "Timestep too small ... trouble with xqa1" in the .ac's operating point after its
+  .noise had converged; with the noise referred to one current across the output in place of the .ac, the
+  .noise's own op failed there. At typ (band 26, fine 146) bias point 4 failed the same way with nodesets on
+  every moving ring node, while p1, n1, p2 and n2 alone converged. Standalone model runs.
+- Cause: with its input held near zero, stage 1 has a balanced and two latched DC solutions, and which seed
+  lets gmin and source stepping reach one changes with the code and the corner. The balanced solution has
+  three times the usual output impedance (3.2 kOhm against 1.07 kOhm at slow) and about the same noise
+  current (12.6 against 11 pA/rtHz).
+- Fix: one .noise a point, referred to a unit AC current across stage 1's output (the noise current
+  directly, so no .ac and no second op), seeded first from p1, n1, p2 and n2 as before and, if that op fails,
+  from every ring node that moves over the cycle (the ISF run now saves them). Both points then converged.
+
+## tdc_ta: one ngspice process a sample did not shorten the sample by itself
+- Failed: the bench rewritten as one deck (benches/tdc_ta.sp, search and gain run in one process, alter on the
+  code sources) with the kit-cell replica took 190 s of CPU at typ against 191 s for the 13 processes of the
+  old bench, and gave the same codes, gains and offsets to the last printed digit at typ, slow and fast and
+  with seeds 1-3 at typ. The first race is repeated after the search and gave the same skew (0.0000 ps apart).
+- Cause: each process started in about a second; the time is in the 21,400 time points of the runs, each
+  evaluating 462 MOSFETs (the replica with its kit cells 300 of them).
+- Fix: the leaner replica (next notes). One sample now takes 60-65 s of CPU at typ.
+
+## ta_replica: the chop states trimmed apart with a weak chopb
+- Failed: in the replica of transmission-gate pairs, with the pass gates on chop (the logic's line, an ideal
+  source in the bench) and chopb (a 0.3u inverter), the two chop states balanced 0.9 codes apart at typ and
+  1.9 at slow without mismatch (codes found by a line through the races' skews), against 0.1 for the
+  kit-cell replica. The copy's input spacing read 100.60 ps in chop 0 and 99.89 ps in chop 1.
+- Cause: the switching channels kick the gate lines. chopb moved and chop did not, so the pass pairs' on
+  resistance differed between the chop states. With a 3u/4.5u chopb inverter the two spacings read 100.38 and
+  100.33 ps.
+- Fix: both gate levels come from equal inverters (chopb, chopt) with 2 fF of line each; the chop states
+  balance within 0.15 code at typ, slow and fast.
+
+## ta_replica: the verdict latch's operating point on its balance
+- Failed: in the first runs of the new replica (fast, typ) ta_up started at 1.25 V with the latch node at
+  0.64 V and fell 0.77 ns into the race, with no clock.
+- Cause: the operating point of every run of this deck goes through gmin stepping (the time amplifiers), and
+  with a nodeset alone it settled on the keeper loop's metastable balance.
+- Fix: .ic v(xtarep.keep)=0 holds the node through the operating point. Every race then starts from 0 and
+  ta_up moves only after the clock, at the corners and at the four crossings.
+
+## ta_replica: verdict clock stage pulled below ground
+- Failed: a 0.15u/2u PMOS with its gate on k0 as the slow pull-up of the verdict clock coupled k0's fall into
+  its drain, which went to -0.50 V at fast and took the delay's first 0.4 ns to recover.
+- Cause: the channel charge of a long device moves with its gate.
+- Fix: a short PMOS switch at the rail takes k0, and the long device below it has its gate on gnd.
+
+## ta_replica: verdict latch too slow at slow
+- Failed: with the clock 4.46 ns after ref at slow the first race ended at ref's fall with ta_up at 0.33 V;
+  the 0.3u pass pair took 0.4 ns to overturn the 0.15u/0.5u keeper, and the clock left 0.54 ns of ref's high
+  phase.
+- Fix: 0.5u pass pair, 0.15u/1u keeper, and a 3.5u starved device: the clock comes 2.25 ns after ref at typ,
+  3.61 ns at slow and 1.49 ns at fast, 0.23 to 1.2 ns after the latest arbiter decision of the search.
+
+## tdc_ta: the trimmed gain at ss, -40 C (open)
+- Failed: at the crossing ss, -40 C the bench now runs (race window and operating point, see the two open
+  tdc_ta notes above) and trims to code 22, but the segment gains read 1.966-2.226 with the middle four over
+  2.15 (new replica, standalone).
+- Cause: not traced. The race's skew there moves 0.64 ps a code below code 24 and 1.8 ps a code above it, and
+  the main's output over +/-100 ps reads 2.11 of its input while the copy balances at about 2 for 100 ps. With
+  .option rshunt=1e8 the same bench trims to 17 (new replica) and 15 (kit-cell replica), so the shunts move the
+  trim by five codes there.
+- Fix: not made.
+
+## tdc_ta: race window and race operating point at the crossings (fixed)
+- Failed: see the open notes "race run ends before the verdict latch clocks" and "a race deck's operating point
+  at slow, -40 C" above.
+- Fix: the first race runs to the end of ref's 5 ns high phase and measures the verdict clock; every later race
+  stops a quarter of the clock delay after it, and a clock after ref's fall fails the bench. The new replica's
+  latch is held by .ic, with no rshunt. Standalone, new replica: ff, 125 C, 1.14 / 1.425 V trims to 49 (gains
+  1.990-2.035, offset -0.124 ps, clock 2.41 ns after ref); ss, -40 C to 22 (note above); ss with bcs passives to
+  63 (1.931-1.978, as before); ff with wcs passives to 9 (1.913-2.034, as before).
