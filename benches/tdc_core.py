@@ -17,11 +17,11 @@ CELLS = ["prelogic", "arbiter_a", "arbiter_b", "arbiter_c", "ring_slow", "ring_f
 # ---- TDC word ------------------------------------------------------------------
 WORD = ([f"{b}{i}" for b in ("nca", "ncb", "nfa", "nfb") for i in range(5)]
         + [f"th{i}" for i in range(14)] + ["sgn", "maxf"])
-SHIFTS = (0, 6, 12)          # ncb2, ncb3, ncb4: the slow stage-edge offset each select races
-LINE_STAGES = 8              # the fast ring starts this many slow stages after lag
-CATCH_LAG = 3                # first flag this many stage-edges after the true catch-up (typ)
-FREEZE_FAST = 0              # counts freeze this many stage-edges past the run's end
-FREEZE_SLOW = -3             # the slow ring trails the fast one after the catch-up
+PHASE = ["nfb0", "nfb1", "nfb2", "nfb3", "nfb4", "ncb0", "ncb1"]   # slow ring node buffers 1-7 (u = NOT n) at the lag sample
+LINE_STAGES = 4              # the fast ring starts four slow stages after lag
+LAP_EDGE = 6                 # the slow lap count steps at the slow ring's stage-edges 6, 20, 34
+PAIR_OFFSET = 3              # window of sample pair {P0, P0 + 1}: the fast ring's first edge races slow edge P0 + 4
+LATE_EDGE = 29               # lag sampled at or past this slow stage-edge reads maxf, as does a third lap count
 
 # ---- bench settings -------------------------------------------------------------
 EDGE_PS = 30.0               # 0-100% edge of ref and div
@@ -45,67 +45,55 @@ def gray_to_bin(g):
     return b
 
 
-def johnson2(q1, q0):
-    return {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}[(q1, q0)]
-
-
 def bits(word, name, n):
     return sum(word[f"{name}{i}"] << i for i in range(n))
 
 
-def lap_index(count_a, count_b, phi):
-    """Lap of an edge from the Gray count stepping at position 1 and the Johnson count (mod 4)
-    stepping at position 8, both frozen phi positions into that edge's lap (phi may pass 14)."""
-    from_a = count_a - (phi - 1) // 14
-    if 4 <= phi % 14 <= 11:
-        return from_a
-    for lap in (from_a, from_a - 1, from_a + 1):
-        if (lap + (phi - 8) // 14 - count_b) % 4 == 0:
-            return lap
-    raise ValueError("lap counts disagree")
+def phase_position(levels):
+    """Slow ring stage-edges since its start, modulo 14, from its seven node levels (node 1
+    first; odd nodes rest high); None for a pattern no ring state gives."""
+    flipped = [lvl ^ ((k + 1) % 2) for k, lvl in enumerate(levels)]   # node k + 1 rests at (k + 1) % 2
+    ones = sum(flipped)
+    if flipped == [1] * ones + [0] * (7 - ones):
+        return ones
+    if flipped == [0] * (7 - ones) + [1] * ones:
+        return (14 - ones) % 14
+    return None
 
 
-def flag_run(th_bits):
-    """(j, L): the fast stage-edge where the circular run of catch-up flags starts, and its length;
-    None when th holds no run or is all ones."""
-    f = [(th_bits >> (e - 1)) & 1 for e in range(1, 15)]
-    if all(f) or not any(f):
+def sample_position(levels, laps):
+    """Absolute slow stage-edge count P at the lag sample from the phase and the lap count."""
+    p = phase_position(levels)
+    if p is None:
         return None
-    starts = [e for e in range(1, 15) if f[e - 1] and not f[(e - 2) % 14]]
-    best = None
-    for j in starts:
-        n = 0
-        while f[(j - 1 + n) % 14]:
-            n += 1
-        if best is None or n > best[1]:
-            best = (j, n)
-    return best
+    return p + 14 * (laps - 1 if p >= LAP_EDGE else laps)
 
 
-def decode(word, r, t_f):
+def race_offset(position):
+    """q: the fast ring's stage-edge e races the slow ring's stage-edge e + q."""
+    return position - (0 if position % 2 else 1) + PAIR_OFFSET
+
+
+def first_flag(th_bits):
+    """Fast stage-edge (1-14) of the first catch-up flag; None without one."""
+    for e in range(1, 15):
+        if (th_bits >> (e - 1)) & 1:
+            return e
+    return None
+
+
+def decode(word, r, lap_f):
     """|t_in| in seconds from one captured word, as rtl/tdc_calc.sv decodes it before rounding
-    (the top of the catch-up step); None for no conversion. maxf gives +inf."""
+    (the top of the catch-up step), with R and the fast lap T_f; None for no conversion. maxf
+    gives +inf."""
     if word["maxf"]:
         return float("inf")
-    run = flag_run(bits(word, "th", 14))
-    if run is None:
+    n = first_flag(bits(word, "th", 14))
+    position = sample_position([1 - word[b] for b in PHASE], gray_to_bin(bits(word, "nfa", 2)))
+    if n is None or position is None or position < 0:
         return None
-    sel = [word["ncb2"], word["ncb3"], word["ncb4"]]
-    if sum(sel) != 1:
-        return None
-    s = SHIFTS[sel.index(1)]
-    j, length = run
-    big_f = lap_index(gray_to_bin(bits(word, "nca", 5)), johnson2(word["ncb1"], word["ncb0"]),
-                      j + length + FREEZE_FAST)
-    p_s = (j + s - 1) % 14 + 1
-    big_s = lap_index(gray_to_bin(bits(word, "nfa", 5)), johnson2(word["nfb1"], word["nfb0"]),
-                      p_s + length + FREEZE_SLOW)
-    n = 14 * (big_f - 1) + j
-    m = 14 * (big_s - 1) + p_s
-    c, rest = divmod(m - n - s, 14)
-    if rest or c < 0:
-        return None
-    return (m - LINE_STAGES - CATCH_LAG) * r + (c + (s - LINE_STAGES) / 14.0) * t_f
+    q = race_offset(position)
+    return (n + q - LINE_STAGES - 1) * r + (q - LINE_STAGES) * lap_f / 14.0
 
 
 # ---- level deck ------------------------------------------------------------------
@@ -120,35 +108,64 @@ def level_ports():
 
 
 def nodesets(vdd, prefix=""):
-    """Operating-point guesses for the level: both rings, the line and the arbiters at rest."""
+    """Operating-point guesses for the level at rest: rings, line, samplers, arbiters and latches."""
     p = prefix
     ns = []
+    ports = set(level_ports())
+
+    def v(node, high):
+        ns.append(f"v({'' if node in ports else p}{node})={vdd if high else 0}")
+
+    rest = {k: k % 2 == 1 for k in range(1, 8)}            # ring node n_k at rest: odd nodes high
+    window = 5                                              # positions 13 and 0 at rest
     for r in ("xrs", "xrf"):
         for k in range(1, 8):
-            hi = k % 2 == 1
-            ns += [f"v({p}{r}.n{k})={vdd if hi else 0}", f"v({p}{r}.u{k})={0 if hi else vdd}"]
-        ns += [f"v({p}{r}.runb)=0"]
-    rest = {k: k % 2 == 1 for k in range(1, 8)}          # n_k at rest: odd nodes high
-    for k in range(1, 8):
-        src = (k - 3) % 7 + 1                               # shift 12 out of reset: slow tap k races n(k-2)
-        slow_hi, fast_hi = not rest[src], not rest[k]
-        ns += [f"v({p}s{k})={vdd if slow_hi else 0}", f"v({p}f{k})={vdd if fast_hi else 0}",
-               f"v({p}xrs.m{k})={0 if rest[src] else vdd}"]
-        if slow_hi or fast_hi:      # A holds the slow grant
-            ns += [f"v({p}xa{k}.n1)=0", f"v({p}xa{k}.n2)={vdd}"]
-        else:
-            ns += [f"v({p}xa{k}.n1)={vdd}", f"v({p}xa{k}.n2)={vdd}"]
-        if slow_hi and fast_hi:     # B idle
-            ns += [f"v({p}xb{k}.m1)=0", f"v({p}xb{k}.m2)=0"]
-        else:
-            ns += [f"v({p}xb{k}.m1)={vdd}", f"v({p}xb{k}.m2)=0"]
-    for k in range(1, 9):
-        ns.append(f"v({p}xst.d{k})={vdd if k % 2 else 0}")
+            src = (k - 1 - window) % 7 + 1 if r == "xrs" else k
+            v(f"{r}.n{k}", rest[k])
+            v(f"{r}.b{k}", rest[k])
+            v(f"{r}.u{k}", not rest[k])
+            if r == "xrf" and k in (1, 3, 7):
+                v(f"fu{k}", not rest[k])
+            v(f"{r}.m{k}", not rest[src])
+            v(f"{'s' if r == 'xrs' else 'f'}t{k}", rest[src])
+    for j in range(7):
+        v(f"sel{j}", j == window)
+        v(f"xrs.sb{j}", j != window)
+    for k in range(1, 8):                                   # samplers open: v = u, a = n, r = u
+        v(f"sv{k}", not rest[k])
+        v(f"xctl.a{k}", rest[k])
+        v(f"xctl.r{k}", not rest[k])
+    for k in range(1, 15):                                  # tap arbiters disarmed
+        rising = k % 2 == 0
+        for n in ("g1", "g2") if rising else ("h1", "h2"):
+            v(f"xa{k}.{n}", rising)
+        for n in ("ya", "yb") if rising else ("za", "zb"):
+            v(f"xa{k}.{n}", not rising)
+    for n in ("l3", "l4", "l5"):
+        v(f"xctl.{n}", True)
+    for n in ("arm3", "arm4", "fgo", "xst.fgn", "xctl.ed", "maxf", "lc", "lead_s", "lag_s"):
+        v(n, False)
+    for n in ("edb", "lcb", "srst", "fgob", "xst.fgc", "arm3b", "arm4b"):
+        v(n, True)
+    line = {"xst.sa": 1, "xst.sn": 0, "xst.sc": 1, "xst.fa": 1, "xst.fn": 0, "xst.ca": 1,
+            "xst.cn": 0, "xst.cc": 1, "xst.cd": 0, "xst.fc": 1, "lx": 0, "xcnt.maxb": 1,
+            "xpre.rgen": 0, "xpre.rgm": 1, "xpre.rgd": 0, "xpre.rpl": 0, "done": 0, "tdc_en": 0}
+    for k in range(1, 5):
+        line[f"xst.f{k}"] = k % 2
+        line[f"xst.fb{k}"] = k % 2
+        line[f"xst.fu{k}"] = 1 - k % 2
+    for n, hi in line.items():
+        v(n, hi)
+    for c in ("s", "f"):                                     # lap counts cleared
+        for st in "abcde":
+            v(f"xcnt.{c}{st}s", False)
+            v(f"xcnt.{c}{st}m", False)
+            v(f"xcnt.{c}{st}x", True)
     ns += [f"v({p}xsgn.n1)={vdd}", f"v({p}xsgn.n2)={vdd}"]
     # sampling latches cleared: the whole deck's operating point fails without these
-    for n, v in (("clr", vdd), ("clr_n", 0), ("rpw", 0), ("dpw", 0), ("rx", vdd), ("dx", vdd),
-                 ("rxp", vdd), ("dxp", vdd), ("qr", 0), ("qd", 0)):
-        ns.append(f"v({p}xpre.{n})={v}")
+    for n, val in (("clr", vdd), ("clr_n", 0), ("rpw", 0), ("dpw", 0), ("rx", vdd), ("dx", vdd),
+                   ("rxp", vdd), ("dxp", vdd), ("qr", 0), ("qd", 0)):
+        ns.append(f"v({p}xpre.{n})={val}")
     return ".nodeset " + " ".join(ns)
 
 
@@ -205,15 +222,15 @@ def clock_pwl(edges_ps, period_ns=PERIOD_NS, vdd="{vdd}"):
     return "PWL(" + " ".join(pts) + ")"
 
 
-PROBES = ["xtdc.lead_t", "xtdc.lag_t", "xtdc.edgedet", "xtdc.done", "xtdc.clr", "xtdc.xrs.n1", "xtdc.xrf.n1"]
+PROBES = ["xtdc.lead_t", "xtdc.lag_t", "xtdc.edb", "xtdc.done", "xtdc.fgo", "xtdc.xrs.n1", "xtdc.xrf.n1"]
 
 
 def level_deck(ctx, dts_ps, name, cal="0", ta_en="0", extra_vectors=(), period_ns=PERIOD_NS, t_stop_ns=None):
     """One conversion a reference period: ref rises at T0 + k period, div dt later (dt < 0: div
-    first). Returns the waveform."""
+    first; None: no div edge that period). Returns the waveform."""
     v = "{vdd}"
     t_ref = [(T0_NS + k * period_ns) * 1e3 for k in range(len(dts_ps))]
-    t_div = [t + dt for t, dt in zip(t_ref, dts_ps)]
+    t_div = [t + dt for t, dt in zip(t_ref, dts_ps) if dt is not None]
     t_stop = t_stop_ns * 1e3 if t_stop_ns else (T0_NS + len(dts_ps) * period_ns) * 1e3
     vecs = ([f"v({n})" for n in WORD + ["tdc_en"] + [f"ls{i}" for i in range(5)] + [f"lf{i}" for i in range(5)]]
             + [f"v({n})" for n in PROBES] + list(extra_vectors))

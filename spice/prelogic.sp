@@ -53,15 +53,25 @@ XMdqp  qd  dx  vdd vdd sg13_lv_pmos w=2.0u l=0.13u
 XMdon  s_div dx gnd gnd sg13_lv_nmos w=2.0u l=0.13u
 XMdop  s_div dx vdd vdd sg13_lv_pmos w=4.0u l=0.13u
 
-* ---- reset: NOR x PFD x done, off in cal ---------------------------------------
+* ---- reset: NOR x done, off in cal ----------------------------------------------
+* No PFD term: a conversion that saturates without a div edge must still reset, or every
+* later period would pass with tdc_en held high. done only rises once a conversion ended.
 Xnr   nrd ref div vdd gnd sg13g2_nor2_1             ; both inputs low again: half a period after the edges
-Xa2a  pf2 s_ref s_div vdd gnd sg13g2_and2_1    ; PFD term (both sampled), on s_ref and s_div so the lines never see it
-Xa2b  pfx s_div s_ref vdd gnd sg13g2_and2_1    ; twin with the pins swapped: equal loads on s_ref and s_div
-Xa3   pfd pf2 nrd done vdd gnd sg13g2_and3_1    ; PFD x NOR x done
+Xa2a  pf2 s_ref s_div vdd gnd sg13g2_and2_1    ; load twins on s_ref and s_div, left as the sign path was matched
+Xa2b  pfx s_div s_ref vdd gnd sg13g2_and2_1
+Xa3   pfd nrd done vdd gnd sg13g2_and2_1        ; NOR x done
 Xrc   rgen cal pfd vdd gnd sg13g2_nor2b_1           ; rgen = pfd . !cal
-Xro   rst_tdc rgen rst_n vdd gnd sg13g2_nand2b_1    ; rst_tdc = rgen | !rst_n; drives the counters' clear (~20 fF)
-Xdr   rdl rst_tdc vdd gnd sg13g2_dlygate4sd3_1      ; reset-path delay (kit-notes), sets the reset pulse width
-Xcl   clr_n rdl cal vdd gnd sg13g2_nor2_1           ; flops cleared by the delayed reset or by cal
+* The clear is a pulse: done falls only once lead and lag have fallen through the lines and
+* the TDC has settled, ~3 ns later, and a level reset would still hold the latches at the
+* next reference edge.
+XMrd1 rgm rgen gnd gnd sg13_lv_nmos w=0.3u l=1u     ; pulse width ~0.8 ns at typ: a 0.36 ns clear left
+XMrd2 rgm rgen vdd vdd sg13_lv_pmos w=0.6u l=1u     ; the latches set at typ
+XCrd2 rgm gnd cap_cmim w=2.9u l=2.9u
+XMrd3 rgd rgm gnd gnd sg13_lv_nmos w=0.3u l=0.13u   ; rgd = rgen delayed
+XMrd4 rgd rgm vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+Xrp   rpl rgd rgen vdd gnd sg13g2_nor2b_1           ; rpl = rgen . !rgd
+Xro   rst_tdc rpl rst_n vdd gnd sg13g2_nand2b_1     ; rst_tdc = rpl | !rst_n
+Xcl   clr_n rst_tdc cal vdd gnd sg13g2_nor2_1       ; latches cleared by the reset or by cal
 
 * ---- lead/lag delay lines ---------------------------------------------------
 * ~0.7 ns from s_ref to ra at typ, so the sign settles before the edges reach the mux (0.5 ns let lag glitch).

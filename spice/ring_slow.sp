@@ -1,214 +1,246 @@
 * ============================================================================
-* ring_slow.sp  slow Vernier ring, seven gated stages
+* ring_slow.sp  slow Vernier ring and its window taps
 * ============================================================================
-.subckt ring_slow start en run smp s0 s6 s12 ibias t1 t2 t3 t4 t5 t6 t7 r1 u1 u4 u5 clr clrb vdd gnd
-
-* ---- bias current sink -----------------------------------------------------
-XMdn ibias ibias gnd gnd sg13_lv_nmos w=0.5u l=1u       ; takes the TDC's share of ibias; no longer biases the rails
-
-* ---- rail switches, shared by the seven stages -----------------------------
-* Fully on: starving from ibias coupled the rings' switching into the shared bias node and moved
-* t_s by ~8% over the first lap of a conversion.
-XMh  vr gnd vdd vdd sg13_lv_pmos w=16u l=0.26u
-XMf  gr vdd gnd gnd sg13_lv_nmos w=16u l=0.26u
+* Each stage is an inverter into an rppd and the next stage's gate. The rppd sets most of the
+* difference to ring_fast, so R follows the poly sheet (+/-10%) rather than the MOS corners.
+* Tap k carries node k - j for the one window select sel_j that is high; the selects change
+* once, after lag and before the fast ring starts, behind the node buffers u.
+.subckt ring_slow start sel0 sel1 sel2 sel3 sel4 sel5 sel6 v1 v2 v3 v4 v5 v6 v7
++ t1 t2 t3 t4 t5 t6 t7 vdd gnd
 
 * ---- stages ----------------------------------------------------------------
-XMpi1 n1 n7 vr vdd sg13_lv_pmos w=0.9u l=0.13u   ; P/N 1.25: equal rise and fall stage delays
-XMpg1 n1 start vr vdd sg13_lv_pmos w=0.5u l=0.13u   ; restores rest only
-XMni1 n1 n7 x1 gnd sg13_lv_nmos w=0.72u l=0.13u   ; sets t_s, so R = t_s - t_f ~ 10 ps against ring_fast
-XMng1 x1 start gr gnd sg13_lv_nmos w=8.0u l=0.13u   ; static input at the bottom, 8 um in both rings: equal start loads
+XMa1 n1 b7 x1 gnd sg13_lv_nmos w=2.6u l=0.13u       ; wider than the others: in series with the start device
+XMs1 x1 start gnd gnd sg13_lv_nmos w=6.0u l=0.13u   ; static input at the bottom, as in ring_fast
+XMp1 n1 b7 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMq1 n1 start vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; restores rest only
+XMa2 n2 b1 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMp2 n2 b1 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMa3 n3 b2 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMp3 n3 b2 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMa4 n4 b3 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMp4 n4 b3 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMa5 n5 b4 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMp5 n5 b4 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMa6 n6 b5 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMp6 n6 b5 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMa7 n7 b6 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMp7 n7 b6 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
 
-XMpi2 n2 n1 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg2 n2 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni2 n2 n1 x2 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng2 x2 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
+* ---- stage resistors -------------------------------------------------------
+XR1 n1 b1 gnd rppd w=0.5u l=3.3u                     ; 3.3 um against ring_fast's 1.2 um: R ~ 11-13 ps
+XR2 n2 b2 gnd rppd w=0.5u l=3.3u
+XR3 n3 b3 gnd rppd w=0.5u l=3.3u
+XR4 n4 b4 gnd rppd w=0.5u l=3.3u
+XR5 n5 b5 gnd rppd w=0.5u l=3.3u
+XR6 n6 b6 gnd rppd w=0.5u l=3.3u
+XR7 n7 b7 gnd rppd w=0.5u l=3.3u
 
-XMpi3 n3 n2 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg3 n3 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni3 n3 n2 x3 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng3 x3 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
+* ---- node buffers u = NOT n ------------------------------------------------
+* 0.8/1.6 um: a smaller buffer turned the two rings' different node slews into up to 7 ps of
+* tap skew at slow.
+XMun1 u1 n1 gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMup1 u1 n1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMun2 u2 n2 gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMup2 u2 n2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMun3 u3 n3 gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMup3 u3 n3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMun4 u4 n4 gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMup4 u4 n4 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMun5 u5 n5 gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMup5 u5 n5 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMun6 u6 n6 gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMup6 u6 n6 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMun7 u7 n7 gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMup7 u7 n7 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 
-XMpi4 n4 n3 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg4 n4 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni4 n4 n3 x4 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng4 x4 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
+* ---- sampler inputs v = NOT n, taken at the stage outputs for sharp edges -------
+XMvn1 v1 n1 gnd gnd sg13_lv_nmos w=0.4u l=0.13u   ; one phase sampler; ring_fast carries the twin
+XMvp1 v1 n1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMvn2 v2 n2 gnd gnd sg13_lv_nmos w=0.4u l=0.13u
+XMvp2 v2 n2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMvn3 v3 n3 gnd gnd sg13_lv_nmos w=0.4u l=0.13u
+XMvp3 v3 n3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMvn4 v4 n4 gnd gnd sg13_lv_nmos w=0.4u l=0.13u
+XMvp4 v4 n4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMvn5 v5 n5 gnd gnd sg13_lv_nmos w=0.4u l=0.13u
+XMvp5 v5 n5 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMvn6 v6 n6 gnd gnd sg13_lv_nmos w=0.4u l=0.13u
+XMvp6 v6 n6 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMvn7 v7 n7 gnd gnd sg13_lv_nmos w=0.4u l=0.13u
+XMvp7 v7 n7 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 
-XMpi5 n5 n4 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg5 n5 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni5 n5 n4 x5 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng5 x5 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
+* ---- select complements ----------------------------------------------------
+XMin0 sb0 sel0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMip0 sb0 sel0 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+XMin1 sb1 sel1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMip1 sb1 sel1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+XMin2 sb2 sel2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMip2 sb2 sel2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+XMin3 sb3 sel3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMip3 sb3 sel3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+XMin4 sb4 sel4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMip4 sb4 sel4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+XMin5 sb5 sel5 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMip5 sb5 sel5 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+XMin6 sb6 sel6 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMip6 sb6 sel6 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 
-XMpi6 n6 n5 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg6 n6 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni6 n6 n5 x6 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng6 x6 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
+* ---- window mux: m_k = u(k - j) --------------------------------------------
+XMg10 m1 sel0 u1 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh10 m1 sb0  u1 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg11 m1 sel1 u7 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh11 m1 sb1  u7 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg12 m1 sel2 u6 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh12 m1 sb2  u6 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg13 m1 sel3 u5 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh13 m1 sb3  u5 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg14 m1 sel4 u4 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh14 m1 sb4  u4 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg15 m1 sel5 u3 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh15 m1 sb5  u3 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg16 m1 sel6 u2 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh16 m1 sb6  u2 vdd sg13_lv_pmos w=0.5u l=0.13u
 
-XMpi7 n7 n6 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg7 n7 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni7 n7 n6 x7 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng7 x7 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
+XMg20 m2 sel0 u2 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh20 m2 sb0  u2 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg21 m2 sel1 u1 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh21 m2 sb1  u1 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg22 m2 sel2 u7 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh22 m2 sb2  u7 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg23 m2 sel3 u6 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh23 m2 sb3  u6 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg24 m2 sel4 u5 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh24 m2 sb4  u5 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg25 m2 sel5 u4 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh25 m2 sb5  u4 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg26 m2 sel6 u3 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh26 m2 sb6  u3 vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* ---- node buffers u = NOT n: the muxes switch behind them, never on a stage node ---
-XMun1 u1 n1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u   ; equal on every node; the window flops and r1 load u1, u4, u5
-XMup1 u1 n1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMun2 u2 n2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMup2 u2 n2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMun3 u3 n3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMup3 u3 n3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMun4 u4 n4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMup4 u4 n4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMun5 u5 n5 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMup5 u5 n5 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMun6 u6 n6 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMup6 u6 n6 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMun7 u7 n7 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMup7 u7 n7 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+XMg30 m3 sel0 u3 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh30 m3 sb0  u3 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg31 m3 sel1 u2 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh31 m3 sb1  u2 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg32 m3 sel2 u1 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh32 m3 sb2  u1 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg33 m3 sel3 u7 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh33 m3 sb3  u7 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg34 m3 sel4 u6 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh34 m3 sb4  u6 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg35 m3 sel5 u5 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh35 m3 sb5  u5 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg36 m3 sel6 u4 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh36 m3 sb6  u4 vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* ---- lap clock r1 = n1, buffered -------------------------------------------
-XMr1n r1  u1  gnd gnd sg13_lv_nmos w=1.0u l=0.13u      ; two counter clock gates and the wire
-XMr1p r1  u1  vdd vdd sg13_lv_pmos w=2.0u l=0.13u
+XMg40 m4 sel0 u4 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh40 m4 sb0  u4 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg41 m4 sel1 u3 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh41 m4 sb1  u3 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg42 m4 sel2 u2 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh42 m4 sb2  u2 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg43 m4 sel3 u1 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh43 m4 sb3  u1 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg44 m4 sel4 u7 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh44 m4 sb4  u7 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg45 m4 sel5 u6 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh45 m4 sb5  u6 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg46 m4 sel6 u5 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh46 m4 sb6  u5 vdd sg13_lv_pmos w=0.5u l=0.13u
 
+XMg50 m5 sel0 u5 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh50 m5 sb0  u5 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg51 m5 sel1 u4 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh51 m5 sb1  u4 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg52 m5 sel2 u3 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh52 m5 sb2  u3 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg53 m5 sel3 u2 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh53 m5 sb3  u2 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg54 m5 sel4 u1 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh54 m5 sb4  u1 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg55 m5 sel5 u7 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh55 m5 sb5  u7 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg56 m5 sel6 u6 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh56 m5 sb6  u6 vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* ---- selects and clear -----------------------------------------------------
-XMs0n s0b s0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMs0p s0b s0 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMs6n s6b s6 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMs6p s6b s6 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMs12n s12b s12 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMs12p s12b s12 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMrbn runb run  gnd gnd sg13_lv_nmos w=2.0u l=0.13u      ; seven 4 um tri-state gates
-XMrbp runb run  vdd vdd sg13_lv_pmos w=4.0u l=0.13u
-XMc1n cs1  smp  gnd gnd sg13_lv_nmos w=1.0u l=0.13u
-XMc1p cs1  smp  vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMc2n clrb cs1  gnd gnd sg13_lv_nmos w=4.0u l=0.13u      ; 14 arbiters' clear gates, ~30 fF
-XMc2p clrb cs1  vdd vdd sg13_lv_pmos w=8.0u l=0.13u
-XMc3n clr  clrb gnd gnd sg13_lv_nmos w=4.0u l=0.13u
-XMc3p clr  clrb vdd vdd sg13_lv_pmos w=8.0u l=0.13u
+XMg60 m6 sel0 u6 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh60 m6 sb0  u6 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg61 m6 sel1 u5 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh61 m6 sb1  u5 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg62 m6 sel2 u4 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh62 m6 sb2  u4 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg63 m6 sel3 u3 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh63 m6 sb3  u3 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg64 m6 sel4 u2 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh64 m6 sb4  u2 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg65 m6 sel5 u1 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh65 m6 sb5  u1 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg66 m6 sel6 u7 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh66 m6 sb6  u7 vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* ---- tap cells: m = n(k), n(k-1) or n(k-2) by s0, s6, s12; t = NOT m while run
-XMts0n1 m1 s0  u1 gnd sg13_lv_nmos w=0.3u l=0.13u   ; every node feeds three muxes, exactly one of them on
-XMts0p1 m1 s0b u1 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts6n1 m1 s6  u7 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts6p1 m1 s6b u7 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts12n1 m1 s12  u6 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts12p1 m1 s12b u6 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMb1n1 b11 m1 gnd gnd sg13_lv_nmos w=1.0u l=0.13u
-XMb1p1 b11 m1 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon1 xo1 b11 gnd gnd sg13_lv_nmos w=2.0u l=0.13u   ; signal device at the rail: at the output its source node drifted the frozen tap
-XMoe1 t1 run xo1 gnd sg13_lv_nmos w=2.0u l=0.13u
-XMop1 yo1 b11 vdd vdd sg13_lv_pmos w=4.0u l=0.13u
-XMoq1 t1 runb yo1 vdd sg13_lv_pmos w=4.0u l=0.13u
+XMg70 m7 sel0 u7 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh70 m7 sb0  u7 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg71 m7 sel1 u6 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh71 m7 sb1  u6 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg72 m7 sel2 u5 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh72 m7 sb2  u5 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg73 m7 sel3 u4 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh73 m7 sb3  u4 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg74 m7 sel4 u3 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh74 m7 sb4  u3 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg75 m7 sel5 u2 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh75 m7 sb5  u2 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMg76 m7 sel6 u1 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh76 m7 sb6  u1 vdd sg13_lv_pmos w=0.5u l=0.13u
 
-XMts0n2 m2 s0  u2 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts0p2 m2 s0b u2 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts6n2 m2 s6  u1 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts6p2 m2 s6b u1 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts12n2 m2 s12  u7 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts12p2 m2 s12b u7 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMb1n2 b12 m2 gnd gnd sg13_lv_nmos w=1.0u l=0.13u
-XMb1p2 b12 m2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon2 xo2 b12 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
-XMoe2 t2 run xo2 gnd sg13_lv_nmos w=2.0u l=0.13u
-XMop2 yo2 b12 vdd vdd sg13_lv_pmos w=4.0u l=0.13u
-XMoq2 t2 runb yo2 vdd sg13_lv_pmos w=4.0u l=0.13u
-
-XMts0n3 m3 s0  u3 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts0p3 m3 s0b u3 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts6n3 m3 s6  u2 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts6p3 m3 s6b u2 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts12n3 m3 s12  u1 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts12p3 m3 s12b u1 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMb1n3 b13 m3 gnd gnd sg13_lv_nmos w=1.0u l=0.13u
-XMb1p3 b13 m3 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon3 xo3 b13 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
-XMoe3 t3 run xo3 gnd sg13_lv_nmos w=2.0u l=0.13u
-XMop3 yo3 b13 vdd vdd sg13_lv_pmos w=4.0u l=0.13u
-XMoq3 t3 runb yo3 vdd sg13_lv_pmos w=4.0u l=0.13u
-
-XMts0n4 m4 s0  u4 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts0p4 m4 s0b u4 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts6n4 m4 s6  u3 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts6p4 m4 s6b u3 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts12n4 m4 s12  u2 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts12p4 m4 s12b u2 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMb1n4 b14 m4 gnd gnd sg13_lv_nmos w=1.0u l=0.13u
-XMb1p4 b14 m4 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon4 xo4 b14 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
-XMoe4 t4 run xo4 gnd sg13_lv_nmos w=2.0u l=0.13u
-XMop4 yo4 b14 vdd vdd sg13_lv_pmos w=4.0u l=0.13u
-XMoq4 t4 runb yo4 vdd sg13_lv_pmos w=4.0u l=0.13u
-
-XMts0n5 m5 s0  u5 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts0p5 m5 s0b u5 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts6n5 m5 s6  u4 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts6p5 m5 s6b u4 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts12n5 m5 s12  u3 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts12p5 m5 s12b u3 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMb1n5 b15 m5 gnd gnd sg13_lv_nmos w=1.0u l=0.13u
-XMb1p5 b15 m5 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon5 xo5 b15 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
-XMoe5 t5 run xo5 gnd sg13_lv_nmos w=2.0u l=0.13u
-XMop5 yo5 b15 vdd vdd sg13_lv_pmos w=4.0u l=0.13u
-XMoq5 t5 runb yo5 vdd sg13_lv_pmos w=4.0u l=0.13u
-
-XMts0n6 m6 s0  u6 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts0p6 m6 s0b u6 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts6n6 m6 s6  u5 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts6p6 m6 s6b u5 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts12n6 m6 s12  u4 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts12p6 m6 s12b u4 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMb1n6 b16 m6 gnd gnd sg13_lv_nmos w=1.0u l=0.13u
-XMb1p6 b16 m6 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon6 xo6 b16 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
-XMoe6 t6 run xo6 gnd sg13_lv_nmos w=2.0u l=0.13u
-XMop6 yo6 b16 vdd vdd sg13_lv_pmos w=4.0u l=0.13u
-XMoq6 t6 runb yo6 vdd sg13_lv_pmos w=4.0u l=0.13u
-
-XMts0n7 m7 s0  u7 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts0p7 m7 s0b u7 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts6n7 m7 s6  u6 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts6p7 m7 s6b u6 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMts12n7 m7 s12  u5 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMts12p7 m7 s12b u5 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMb1n7 b17 m7 gnd gnd sg13_lv_nmos w=1.0u l=0.13u
-XMb1p7 b17 m7 vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-XMon7 xo7 b17 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
-XMoe7 t7 run xo7 gnd sg13_lv_nmos w=2.0u l=0.13u
-XMop7 yo7 b17 vdd vdd sg13_lv_pmos w=4.0u l=0.13u
-XMoq7 t7 runb yo7 vdd sg13_lv_pmos w=4.0u l=0.13u
+* ---- taps: t = n(k - j) --------------------------------------------------------
+XMtn1 t1 m1 gnd gnd sg13_lv_nmos w=0.6u l=0.13u      ; a rising and a falling arbiter input
+XMtp1 t1 m1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMtn2 t2 m2 gnd gnd sg13_lv_nmos w=0.6u l=0.13u
+XMtp2 t2 m2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMtn3 t3 m3 gnd gnd sg13_lv_nmos w=0.6u l=0.13u
+XMtp3 t3 m3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMtn4 t4 m4 gnd gnd sg13_lv_nmos w=0.6u l=0.13u
+XMtp4 t4 m4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMtn5 t5 m5 gnd gnd sg13_lv_nmos w=0.6u l=0.13u
+XMtp5 t5 m5 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMtn6 t6 m6 gnd gnd sg13_lv_nmos w=0.6u l=0.13u
+XMtp6 t6 m6 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMtn7 t7 m7 gnd gnd sg13_lv_nmos w=0.6u l=0.13u
+XMtp7 t7 m7 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * ---- estimated wire loads --------------------------------------------------
-Ccw_n1  n1  gnd 1.5f
-Ccw_n2  n2  gnd 1.5f
-Ccw_n3  n3  gnd 1.5f
-Ccw_n4  n4  gnd 1.5f
-Ccw_n5  n5  gnd 1.5f
-Ccw_n6  n6  gnd 1.5f
-Ccw_n7  n7  gnd 1.5f
-Ccw_t1  t1  gnd 3f           ; tap to two arbiters, ~20 um
-Ccw_t2  t2  gnd 3f           ; tap to two arbiters, ~20 um
-Ccw_t3  t3  gnd 3f           ; tap to two arbiters, ~20 um
-Ccw_t4  t4  gnd 3f           ; tap to two arbiters, ~20 um
-Ccw_t5  t5  gnd 3f           ; tap to two arbiters, ~20 um
-Ccw_t6  t6  gnd 3f           ; tap to two arbiters, ~20 um
-Ccw_t7  t7  gnd 3f           ; tap to two arbiters, ~20 um
-Ccw_m1  m1  gnd 0.5f
-Ccw_m2  m2  gnd 0.5f
-Ccw_m3  m3  gnd 0.5f
-Ccw_m4  m4  gnd 0.5f
-Ccw_m5  m5  gnd 0.5f
-Ccw_m6  m6  gnd 0.5f
-Ccw_m7  m7  gnd 0.5f
-Ccw_vr  vr   gnd 5f
-Ccw_gr  gr   gnd 5f
-Ccw_r1  r1   gnd 3f
-Ccw_u1  u1   gnd 2f
-Ccw_u4  u4   gnd 2f
-Ccw_u5  u5   gnd 2f
-Ccw_s0  s0b  gnd 2f
-Ccw_s6  s6b  gnd 2f
-Ccw_s12 s12b gnd 2f
-Ccw_clr clr  gnd 8f
-Ccw_clb clrb gnd 8f
-Ccw_run runb gnd 3f
+Ccw_n1 n1 gnd 1f
+Ccw_n2 n2 gnd 1f
+Ccw_n3 n3 gnd 1f
+Ccw_n4 n4 gnd 1f
+Ccw_n5 n5 gnd 1f
+Ccw_n6 n6 gnd 1f
+Ccw_n7 n7 gnd 1f
+Ccw_u1 u1 gnd 2f             ; to seven muxes, ~15 um
+Ccw_u2 u2 gnd 2f
+Ccw_u3 u3 gnd 2f
+Ccw_u4 u4 gnd 2f
+Ccw_u5 u5 gnd 2f
+Ccw_u6 u6 gnd 2f
+Ccw_u7 u7 gnd 2f
+Ccw_m1 m1 gnd 1f
+Ccw_m2 m2 gnd 1f
+Ccw_m3 m3 gnd 1f
+Ccw_m4 m4 gnd 1f
+Ccw_m5 m5 gnd 1f
+Ccw_m6 m6 gnd 1f
+Ccw_m7 m7 gnd 1f
+Ccw_t1 t1 gnd 1.5f           ; to its two arbiters, ~10 um
+Ccw_t2 t2 gnd 1.5f
+Ccw_t3 t3 gnd 1.5f
+Ccw_t4 t4 gnd 1.5f
+Ccw_t5 t5 gnd 1.5f
+Ccw_t6 t6 gnd 1.5f
+Ccw_t7 t7 gnd 1.5f
+Ccw_sel0 sel0 gnd 3f         ; seven mux gates each, ~20 um
+Ccw_sel1 sel1 gnd 3f
+Ccw_sel2 sel2 gnd 3f
+Ccw_sel3 sel3 gnd 3f
+Ccw_sel4 sel4 gnd 3f
+Ccw_sel5 sel5 gnd 3f
+Ccw_sel6 sel6 gnd 3f
 .ends ring_slow

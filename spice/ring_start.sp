@@ -1,109 +1,128 @@
 * ============================================================================
-* ring_start.sp  ring start buffers and the fast ring's delay line
+* ring_start.sp  ring starts, fast ring's line, sampler clock
 * ============================================================================
-* smp rises five stages after lag: it releases the tap arbiters' clear after the window arbiters
-* have settled and before the fast ring's first tap edge. Through cal it stays low.
-.subckt ring_start lead_t lag_t en cal lead_s lag_s lag_b smp vdd gnd
+* All three paths begin with the same inverter and start gate, so their gate delays cancel:
+* the fast ring starts exactly four slow stages (line stages 1-4) later relative to lag than
+* the slow ring relative to lead, and the phase samplers close at lag with the slow ring's own
+* start delay and a set lag behind it. Every line stage is a ring_slow stage with its node
+* buffer's load.
+.subckt ring_start lead_t lag_t edb cal maxf ibias lead_s lag_s srst fgo fgob lx lc lcb vdd gnd
 
-* ---- rail switches of the line, as ring_slow's -----------------------------
-XMh  vr gnd   vdd vdd sg13_lv_pmos w=16u l=0.26u       ; one edge in flight, as in the ring, so the same rail drop
-XMf  gr vdd   gnd gnd sg13_lv_nmos w=16u l=0.26u
+* ---- bias sink -------------------------------------------------------------
+XMdn ibias ibias gnd gnd sg13_lv_nmos w=1.0u l=1u      ; takes the TDC's share of ibias (50 uA); nothing here is biased
 
-* ---- delay line: eight ring_slow stages, D = 8 t_s -------------------------
-* Every node carries a ring node's load (next stage, a node buffer, wire),
-* so D tracks t_s over corners and the decode can take 8 t_s out.
-XMpi1 d1 lag_t vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg1 d1 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni1 d1 lag_t x1 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng1 x1 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
-XMun1 u1 d1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u   ; the ring's node buffer
-XMup1 u1 d1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Ccw_d1 d1 gnd 1.5f
+* ---- slow ring start -------------------------------------------------------
+XMas1 sa  lead_t gnd gnd sg13_lv_nmos w=1.0u l=0.13u
+XMas2 sa  lead_t vdd vdd sg13_lv_pmos w=2.0u l=0.13u
+XMat1 sn  sa     gnd gnd sg13_lv_nmos w=2.0u l=0.13u   ; a ring stage's drive
+XMat2 sn  sa     vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMsr1 srst sn    gnd gnd sg13_lv_nmos w=0.5u l=0.13u   ; high clears the slow count while lead is low
+XMsr2 srst sn    vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+XMcs1 sc  sn  xs gnd sg13_lv_nmos w=2.6u l=0.13u       ; the ring's stage 1 input
+XMcs2 xs  edb gnd gnd sg13_lv_nmos w=6.0u l=0.13u      ; stop at edgedet
+XMcs3 sc  sn  vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMcs4 sc  edb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMds1 lead_s sc gnd gnd sg13_lv_nmos w=2.0u l=0.13u    ; 6 um start device and wire
+XMds2 lead_s sc vdd vdd sg13_lv_pmos w=4.0u l=0.13u
 
-XMpi2 d2 d1 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg2 d2 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni2 d2 d1 x2 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng2 x2 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
-XMun2 u2 d2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMup2 u2 d2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Ccw_d2 d2 gnd 1.5f
+* ---- fast ring start: the same path with line stages 1-4 -------------------
+XMaf1 fa  lag_t gnd gnd sg13_lv_nmos w=1.0u l=0.13u
+XMaf2 fa  lag_t vdd vdd sg13_lv_pmos w=2.0u l=0.13u
+XMat3 fn  fa  gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMat4 fn  fa  vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XCsr3 fn  gnd cap_cmim w=1.2u l=1.2u                   ; srst's gate load, as on sn
+XMf1n f1  fn  gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMf1p f1  fn  vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XRf1  f1  fb1 gnd rppd w=0.5u l=3.3u
+XMf1u fu1 f1  gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMf1v fu1 f1  vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMf2n f2  fb1 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMf2p f2  fb1 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XRf2  f2  fb2 gnd rppd w=0.5u l=3.3u
+XMf2u fu2 f2  gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMf2v fu2 f2  vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMf3n f3  fb2 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMf3p f3  fb2 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XRf3  f3  fb3 gnd rppd w=0.5u l=3.3u
+XMf3u fu3 f3  gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMf3v fu3 f3  vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMf4n f4  fb3 gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMf4p f4  fb3 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XRf4  f4  fb4 gnd rppd w=0.5u l=3.3u
+XMf4u fu4 f4  gnd gnd sg13_lv_nmos w=0.8u l=0.13u      ; drives fgo
+XMf4v fu4 f4  vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMlx1 lx  fu4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u      ; lag through the line: the late range check
+XMlx2 lx  fu4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMcf1 fc  fb4 xf gnd sg13_lv_nmos w=2.6u l=0.13u
+XMcf2 xf  edb gnd gnd sg13_lv_nmos w=6.0u l=0.13u
+XMcf3 fc  fb4 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMcf4 fc  edb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMdf1 lag_s fc gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMdf2 lag_s fc vdd vdd sg13_lv_pmos w=4.0u l=0.13u
 
-XMpi3 d3 d2 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg3 d3 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni3 d3 d2 x3 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng3 x3 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
-XMun3 u3 d3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMup3 u3 d3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Ccw_d3 d3 gnd 1.5f
+* ---- sampler clock: lc high holds the samples, from lag or maxf, never in cal ---
+XMac1 ca  lag_t gnd gnd sg13_lv_nmos w=1.0u l=0.13u
+XMac2 ca  lag_t vdd vdd sg13_lv_pmos w=2.0u l=0.13u
+XMat5 cn  ca  gnd gnd sg13_lv_nmos w=2.0u l=0.13u
+XMat6 cn  ca  vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XCsr5 cn  gnd cap_cmim w=1.2u l=1.2u
+XMci1 calb cal gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XMci2 calb cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMcc1 cc  cn   xc gnd sg13_lv_nmos w=2.6u l=0.13u
+XMcc2 xc  calb gnd gnd sg13_lv_nmos w=6.0u l=0.13u
+XMcc3 cc  cn   vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMcc4 cc  calb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMcd1 cd  cc   gnd gnd sg13_lv_nmos w=1.0u l=0.13u     ; ring stage 1's place
+XMcd2 cd  cc   vdd vdd sg13_lv_pmos w=2.0u l=0.13u
+XCcd  cd  gnd cap_cmim w=4.4u l=4.4u                   ; samples ~0.7 t_s after the slow start
+XMce1 cm  cd   gnd gnd sg13_lv_nmos w=1.0u l=0.13u     ; NOR with maxf: the ring's node buffer's place
+XMce2 cm  maxf gnd gnd sg13_lv_nmos w=1.0u l=0.13u
+XMce3 cm  cd   ye  vdd sg13_lv_pmos w=2.0u l=0.13u
+XMce4 ye  maxf vdd vdd sg13_lv_pmos w=2.0u l=0.13u
+* lc = NOT cm in one weak stage, lcb = cm in two strong ones: the samplers' PMOS side, slower
+* to respond, closes later, and a rising and a falling node are sampled within ~4 ps of each
+* other at every corner (sampler bench, typ, slow, fast).
+XMkl1 lc  cm   gnd gnd sg13_lv_nmos w=0.8u l=0.13u     ; seven 2.0 um gates
+XMkl2 lc  cm   vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMcg1 cmb cm   gnd gnd sg13_lv_nmos w=1.2u l=0.13u
+XMcg2 cmb cm   vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMcg3 lcb cmb  gnd gnd sg13_lv_nmos w=2.4u l=0.13u     ; seven 2.2 um gates
+XMcg4 lcb cmb  vdd vdd sg13_lv_pmos w=4.8u l=0.13u
 
-XMpi4 d4 d3 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg4 d4 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni4 d4 d3 x4 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng4 x4 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
-XMun4 u4 d4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMup4 u4 d4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Ccw_d4 d4 gnd 1.5f
+* ---- fast ring started, low in cal and after a saturated conversion ---------
+* fgo arms the rising-edge tap arbiters 1-7, fgob their falling-edge twins, both within a few
+* ps of each other and ~0.1 ns ahead of the fast ring's first tap edge.
+XMgf1 fgn fu4  gnd gnd sg13_lv_nmos w=1.0u l=0.13u
+XMgf2 fgn cal  gnd gnd sg13_lv_nmos w=1.0u l=0.13u
+XMgf3 fgn maxf gnd gnd sg13_lv_nmos w=1.0u l=0.13u     ; a late lag must not arm and move th after tdc_en
+XMgf4 fgn fu4  yf1 vdd sg13_lv_pmos w=3.0u l=0.13u
+XMgf5 yf1 cal  yf2 vdd sg13_lv_pmos w=3.0u l=0.13u
+XMgf6 yf2 maxf vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMgb1 fgob fgn gnd gnd sg13_lv_nmos w=1.5u l=0.13u     ; four falling-edge arbiters
+XMgb2 fgob fgn vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMgc1 fgc  fgn gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XMgc2 fgc  fgn vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+XMgd1 fgo  fgc gnd gnd sg13_lv_nmos w=2.0u l=0.13u     ; three rising-edge arbiters and the latches
+XMgd2 fgo  fgc vdd vdd sg13_lv_pmos w=4.0u l=0.13u
 
-XMpi5 d5 d4 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg5 d5 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni5 d5 d4 x5 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng5 x5 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
-XMun5 smp d5  gnd gnd sg13_lv_nmos w=0.5u l=0.13u   ; smp = NOR(d5, cal): the clear holds through cal
-XMup5 smp d5  hc5 vdd sg13_lv_pmos w=1.0u l=0.13u
-XMcn5 smp cal gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMcp5 hc5 cal vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Ccw_d5 d5 gnd 1.5f
-
-XMpi6 d6 d5 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg6 d6 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni6 d6 d5 x6 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng6 x6 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
-XMun6 u6 d6 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMup6 u6 d6 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Ccw_d6 d6 gnd 1.5f
-
-XMpi7 d7 d6 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg7 d7 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni7 d7 d6 x7 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng7 x7 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
-XMun7 u7 d7 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMup7 u7 d7 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Ccw_d7 d7 gnd 1.5f
-
-XMpi8 d8 d7 vr vdd sg13_lv_pmos w=0.9u l=0.13u
-XMpg8 d8 en vr vdd sg13_lv_pmos w=0.5u l=0.13u
-XMni8 d8 d7 x8 gnd sg13_lv_nmos w=0.72u l=0.13u
-XMng8 x8 en gr gnd sg13_lv_nmos w=8.0u l=0.13u
-XMun8 u8 d8 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMup8 u8 d8 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Ccw_d8 d8 gnd 1.5f
-
-* ---- start buffers, equal on both sides ------------------------------------
-XMa1n la  lead_t gnd gnd sg13_lv_nmos w=0.72u l=0.13u     ; a stage input's size: d8 then carries a ring node's load
-XMa1p la  lead_t vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-XMa2n lead_s la  gnd gnd sg13_lv_nmos w=4.0u l=0.13u     ; ring start: 8 um static NMOS and wire
-XMa2p lead_s la  vdd vdd sg13_lv_pmos w=8.0u l=0.13u
-XMb1n lb  d8     gnd gnd sg13_lv_nmos w=0.72u l=0.13u
-XMb1p lb  d8     vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-XMb2n lag_s lb   gnd gnd sg13_lv_nmos w=4.0u l=0.13u
-XMb2p lag_s lb   vdd vdd sg13_lv_pmos w=8.0u l=0.13u
-
-* ---- lag to the window flops -----------------------------------------------
-XMg1n gx  lag_t gnd gnd sg13_lv_nmos w=0.5u l=0.13u     ; slow on purpose: the window opens ~0.6 t_s after its node edge
-XMg1p gx  lag_t vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMg2n lag_b gx  gnd gnd sg13_lv_nmos w=1.0u l=0.13u     ; three flop clocks
-XMg2p lag_b gx  vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-
-* ---- load twin on lead_t: the window buffer --------------------------------
-XMe2n eb  lead_t gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMe2p eb  lead_t vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Ccw_eb eb gnd 1f
+* ---- node buffer loads: seven mux gates and a sampler each, ~10 fF --------
+XCf1 fu1 gnd cap_cmim w=2.5u l=2.5u
+XCf2 fu2 gnd cap_cmim w=2.5u l=2.5u
+XCf3 fu3 gnd cap_cmim w=2.5u l=2.5u
+XCf4 fu4 gnd cap_cmim w=2.5u l=2.5u
 
 * ---- estimated wire loads --------------------------------------------------
-Ccw_vr  vr  gnd 5f
-Ccw_gr  gr  gnd 5f
-Ccw_ls  lead_s gnd 5f      ; to ring_slow's start, ~30 um
-Ccw_gs  lag_s  gnd 5f
-Ccw_lb  lag_b  gnd 4f
-Ccw_smp smp    gnd 2f
+Ccw_sn sn gnd 1f
+Ccw_fn fn gnd 1f
+Ccw_f1 f1 gnd 1f
+Ccw_f2 f2 gnd 1f
+Ccw_f3 f3 gnd 1f
+Ccw_f4 f4 gnd 1f
+Ccw_cn cn gnd 1f
+Ccw_ls lead_s gnd 4f         ; to ring_slow's start, ~25 um
+Ccw_gs lag_s  gnd 4f
+Ccw_lc lc     gnd 3f
+Ccw_lcb lcb   gnd 3f
+Ccw_fgo fgo   gnd 3f
+Ccw_fgob fgob gnd 3f
 .ends ring_start

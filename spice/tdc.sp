@@ -11,37 +11,40 @@ Xpre  ref div rst_n sgn cal done s_ref s_div lead lag rst_tdc vdd gnd prelogic
 Xsgn  s_ref s_div sgn sgn_b vdd gnd arbiter_a
 Xta   lead lag ta_en tc0 tc1 tc2 tc3 tc4 tc5 lead_t lag_t vdd gnd time_amp
 
-* ---- ring starts and the fast ring's delay line ----------------------------
-Xst   lead_t lag_t rst_n cal lead_s lag_s lag_b smp vdd gnd ring_start
+* ---- ring starts, the fast ring's line, sampler clock ----------------------
+Xst   lead_t lag_t edb cal maxf ibias lead_s lag_s srst fgo fgob lx lc lcb vdd gnd ring_start
 
 * ---- rings -----------------------------------------------------------------
-Xrs   lead_s ren run smp ncb2 ncb3 ncb4 ibias s1 s2 s3 s4 s5 s6 s7 sr1 h1 h4 h5 clr clrb vdd gnd ring_slow
-Xrf   lag_s ren run ibias f1 f2 f3 f4 f5 f6 f7 fr1 vdd gnd ring_fast
+Xrs   lead_s sel0 sel1 sel2 sel3 sel4 sel5 sel6 sv1 sv2 sv3 sv4 sv5 sv6 sv7
++     st1 st2 st3 st4 st5 st6 st7 vdd gnd ring_slow
+Xrf   lag_s fu1 fu3 fu7
++     ft1 ft2 ft3 ft4 ft5 ft6 ft7 vdd gnd ring_fast
 
-* ---- window choice, freeze, tdc_en, done -----------------------------------
-Xctl  lag_b h4 h5 sr1 rst_n ncb2 ncb3 ncb4 clrb th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11
-+ th12 th13 maxf run edgedet tdc_en done ren nfa0 nfa1 nfa2 nfa3 nfa4 nca0 nca1 nca2 nca3 nca4 nfb2
-+ nfb3 nfb4 ls0 ls1 ls2 ls3 ls4 lf0 lf1 lf2 lf3 lf4 vdd gnd tdc_ctl
+* ---- phase sample, window, arming, tdc_en, done ----------------------------
+Xctl  sv1 sv2 sv3 sv4 sv5 sv6 sv7 lc lcb fu3 fu7 fgo maxf cal
++     sel0 sel1 sel2 sel3 sel4 sel5 sel6 nfb0 nfb1 nfb2 nfb3 nfb4 ncb0 ncb1 cs arm3 arm3b arm4 arm4b
++     edb tdc_en done nfa0 nfa1 nfa2 nfa3 nfa4 nca0 nca1 nca2 nca3 nca4
++     ls0 ls1 ls2 ls3 ls4 lf0 lf1 lf2 lf3 lf4 ncb2 ncb3 ncb4 vdd gnd tdc_ctl
 
-* ---- tap arbiters: th[e - 1] = fast first at fast stage-edge e -------------
-Xa1   s1 f1 clr clrb wa1 th0  vdd gnd arbiter_c
-Xb2   s2 f2 clr clrb wb2 th1  vdd gnd arbiter_b
-Xa3   s3 f3 clr clrb wa3 th2  vdd gnd arbiter_c
-Xb4   s4 f4 clr clrb wb4 th3  vdd gnd arbiter_b
-Xa5   s5 f5 clr clrb wa5 th4  vdd gnd arbiter_c
-Xb6   s6 f6 clr clrb wb6 th5  vdd gnd arbiter_b
-Xa7   s7 f7 clr clrb wa7 th6  vdd gnd arbiter_c
-Xb1   s1 f1 clr clrb wb1 th7  vdd gnd arbiter_b
-Xa2   s2 f2 clr clrb wa2 th8  vdd gnd arbiter_c
-Xb3   s3 f3 clr clrb wb3 th9  vdd gnd arbiter_b
-Xa4   s4 f4 clr clrb wa4 th10 vdd gnd arbiter_c
-Xb5   s5 f5 clr clrb wb5 th11 vdd gnd arbiter_b
-Xa6   s6 f6 clr clrb wa6 th12 vdd gnd arbiter_c
-Xb7   s7 f7 clr clrb wb7 th13 vdd gnd arbiter_b
+* ---- lap counts and range --------------------------------------------------
+Xcnt  cs fu1 srst cal lx nfb0 ncb0 nfa0 nfa1 nfa2 nfa3 nfa4 nca0 nca1 nca2 nca3 nca4 maxf vdd gnd ring_counter
 
-* ---- lap counters ----------------------------------------------------------
-Xcnt  sr1 fr1 edgedet lead lag cal nfa0 nfa1 nfa2 nfa3 nfa4 nfb0 nfb1
-+     nca0 nca1 nca2 nca3 nca4 ncb0 ncb1 maxf vdd gnd ring_counter
+* ---- tap arbiters: th[e - 1] = 1 when the fast ring's stage-edge e came first ---
+* Odd stage-edges are falling node edges (arbiter_b), even ones rising (arbiter_c).
+Xa1   st1 ft1 fgob  th0  vdd gnd arbiter_b
+Xa2   st2 ft2 fgo   th1  vdd gnd arbiter_c
+Xa3   st3 ft3 fgob  th2  vdd gnd arbiter_b
+Xa4   st4 ft4 fgo   th3  vdd gnd arbiter_c
+Xa5   st5 ft5 fgob  th4  vdd gnd arbiter_b
+Xa6   st6 ft6 fgo   th5  vdd gnd arbiter_c
+Xa7   st7 ft7 fgob  th6  vdd gnd arbiter_b
+Xa8   st1 ft1 arm3  th7  vdd gnd arbiter_c
+Xa9   st2 ft2 arm3b th8  vdd gnd arbiter_b
+Xa10  st3 ft3 arm3  th9  vdd gnd arbiter_c
+Xa11  st4 ft4 arm4b th10 vdd gnd arbiter_b
+Xa12  st5 ft5 arm4  th11 vdd gnd arbiter_c
+Xa13  st6 ft6 arm4b th12 vdd gnd arbiter_b
+Xa14  st7 ft7 arm4  th13 vdd gnd arbiter_c
 
 * ---- replica race for the trim ---------------------------------------------
 Xtarep ref rep_en chop rep_ya rep_yb rep_q rep_xa rep_xb rep_ra rep_rb ta_up vdd gnd ta_replica

@@ -147,11 +147,11 @@ def test_dsm2_never_wraps_at_the_clamps(tmp_path, y, lo_, hi_):
 
 # ---------------------------------------------------------------- adpll_logic
 
-# Two TDC words of the contract (tests/cases/rtl_tdc_calc_cases.txt): 24.5 R in middle mode and
-# 20.3 R in narrow mode, with T_f/R = 4000/256. The tests below time them through the logic and
+# Two TDC words of the contract (tests/cases/rtl_tdc_calc_cases.txt): 29.3 R in middle mode and
+# 22.1 R in narrow mode, with T_f/R = 4000/256. The tests below time them through the logic and
 # take their values from tdc_calc itself, so only a nonzero e is asked of the decode.
-WORD_MID = "00010 01010 00110 00010 01111000000000"
-WORD_NARROW = "00010 01010 00010 00010 00000111100000"
+WORD_MID = "00101 00001 00000 10101 11111110000000"
+WORD_NARROW = "00101 00001 00000 00101 11100000000000"
 IDLE = "00000 00000 00000 00000 00000000000000"
 
 LATENCY_LINES = [

@@ -63,7 +63,7 @@ def test_tdc_calc_known_answers(tmp_path):
 def test_tdc_calc_sign_flips_with_swapped_inputs(tmp_path):
     """Every sampled word of the known answers, read with sgn = 1 and again with sgn = 0, gives e and -e."""
     words = [ins.split() for ins, exp, _ in tdc_cases() if exp[1] == "1" and ins.split()[3] == "0"]
-    lines, v = ["0 0 1 0 0 00000 01000 00000 00000 00000000000000 4000"], 0
+    lines, v = ["0 0 1 0 0 00000 00001 00000 01010 00000000000000 3600"], 0
     for w in words:
         for sgn in ("1", "0"):
             v ^= 1
@@ -75,28 +75,27 @@ def test_tdc_calc_sign_flips_with_swapped_inputs(tmp_path):
         assert e[k] > 0 and e[k + 1] == -e[k], (words[k // 2], e[k], e[k + 1])
 
 
-def e_by_hand(j, shift, lap_f, lap_s, tf, narrow, sgn):
-    """e from the catch-up counts in integers, with 1/14 taken as 4681 / 2^16 as the decode does."""
-    n = 14 * (lap_f - 1) + j
-    m = 14 * (lap_s - 1) + (j + shift - 1) % 14 + 1
-    c = (m - n - shift) // 14
-    raw = (m - 11) * 256 + (tf * (14 * c + shift - 8) * 4681 >> 16) - (0 if narrow else 64)
-    mag = min(max(raw >> (8 if narrow else 7), 0), 1023)
+def e_by_hand(n, pos, tf, narrow, sgn):
+    """e from the first flag and the sample position in integers, with 1/14 taken as 4681 / 2^16
+    as the decode does."""
+    q = (pos if pos % 2 else pos - 1) + 3
+    raw = ((n + q - 5) << 24) + (q - 4) * tf * 4681 - (0 if narrow else 1 << 22)
+    mag = min(max(raw >> (24 if narrow else 23), 0), 1023)
     return mag if sgn else -mag
 
 
 @pytest.mark.parametrize("tf", [0x0100, 0x1a2b, 0x4000, 0x7fff, 0xffff])
 def test_tdc_calc_follows_tf_over_r(tmp_path, tf):
     """The sampled words of the known answers at other T_f / R values, against the counts by hand."""
-    lines, want = ["0 0 1 0 0 00000 01000 00000 00000 00000000000000 %04x" % tf], []
+    lines, want = ["0 0 1 0 0 00000 00001 00000 01010 00000000000000 %04x" % tf], []
     for ins, exp, ln in tdc_cases():
-        found = re.search(r"j (\d+), L \d+, shift (\d+), laps (\d+)/(\d+)", ln)
+        found = re.search(r"n (\d+), P (\d+)", ln)
         f = ins.split()
         if exp[1] != "1" or f[3] != "0" or not found:
             continue
-        j, shift, lap_f, lap_s = map(int, found.groups())
+        n, pos = map(int, found.groups())
         lines.append(" ".join(["1", str(len(lines) % 2)] + f[2:10] + ["%04x" % tf]))
-        want.append(e_by_hand(j, shift, lap_f, lap_s, tf, int(f[4]), int(f[2])))
+        want.append(e_by_hand(n, pos, tf, int(f[4]), int(f[2])))
     assert len(want) >= 20
     out = simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"], lines)
     got = [int(x.split()[0]) for x in out[1:]]
@@ -106,35 +105,34 @@ def test_tdc_calc_follows_tf_over_r(tmp_path, tf):
 def test_tdc_calc_garbled_stimulus_fails(tmp_path):
     with pytest.raises(AssertionError):
         simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"],
-                 ["0 0 1 0 0 00000 01000 00000 00000 00000000000000 4000", "1 1 1 0 0 00011 01001"])
+                 ["0 0 1 0 0 00000 00001 00000 01010 00000000000000 3600", "1 1 1 0 0 00011 01001"])
 
 
 # ---- saturated samples ---------------------------------------------------------------
-RESET    = "0 0 1 0 0 00000 01000 00000 00000 00000000000000 4000"
-NO_RUN   = "00000 01000 00000 00000 00000000000000"
-SMALL    = "00011 01001 00011 00011 00000000011110"       # t 1.30 R: e = 3 at any T_f / R
-TWO_LAPS = "00011 01011 00110 00000 00000001111000"       # j 4, shift 6, laps 2/4
+RESET     = "0 0 1 0 0 00000 00001 00000 01010 00000000000000 4000"
+NO_RUN    = "00000 00001 00000 01010 00000000000000"
+SMALL     = "00101 00001 00000 01011 11111111111000"      # n 4, P 1: e = 5 at any T_f / R
+LAST_PAIR = "00101 00001 00011 01010 11000000000000"      # n 13, P 28
 
 
 def sat_lines():
-    """A small input, then saturated samples of both signs: maxf in middle mode, two laps at
-    T_f / R = 256 (a decode past 10 bits), maxf in narrow mode. Every line toggles valid."""
+    """A small input, then saturated samples of both signs: maxf in middle mode, the last sample
+    pair at T_f / R = 256 (a decode past 10 bits), maxf in narrow mode. Every line toggles valid."""
     rows = [("1", "0", "0", SMALL, "4000"),
             ("1", "1", "0", NO_RUN, "4000"), ("0", "1", "0", NO_RUN, "4000"),
-            ("1", "0", "0", TWO_LAPS, "ffff"), ("0", "0", "0", TWO_LAPS, "ffff"),
+            ("1", "0", "0", LAST_PAIR, "ffff"), ("0", "0", "0", LAST_PAIR, "ffff"),
             ("1", "0", "0", SMALL, "4000"),
             ("1", "1", "1", NO_RUN, "4000"), ("0", "1", "1", NO_RUN, "4000")]
     return [RESET] + [f"1 {(k + 1) % 2} {sgn} {maxf} {narrow} {word} {tf}"
                       for k, (sgn, maxf, narrow, word, tf) in enumerate(rows)]
 
 
-def test_two_laps_decode_past_ten_bits_at_the_largest_ratio():
-    j, shift, lap_f, lap_s = 4, 6, 2, 4
-    n = 14 * (lap_f - 1) + j
-    m = 14 * (lap_s - 1) + (j + shift - 1) % 14 + 1
-    raw = (m - 11) * 256 + (0xffff * (14 * ((m - n - shift) // 14) + shift - 8) * 4681 >> 16) - 64
-    assert raw >> 7 > 1023
-    assert e_by_hand(j, shift, lap_f, lap_s, 0x4000, 0, 1) == 319
+def test_last_pair_decodes_past_ten_bits_at_the_largest_ratio():
+    n, pos = 13, 28
+    q = pos - 1 + 3
+    raw = ((n + q - 5) << 24) + (q - 4) * 0xffff * 4681 - (1 << 22)
+    assert raw >> 23 > 1023
+    assert e_by_hand(n, pos, 0x4000, 0, 1) == 313
 
 
 # 1.28 ns in R/2 codes as gain_norm forms it from the half period 2560000 / R (R in ps, Q8.8),
@@ -146,7 +144,7 @@ def test_saturated_sample_reads_the_edge(tmp_path, r_q8, edge):
                    plusargs=(f"+edge={edge}", "+sat"))
     got = [tuple(int(v) for v in ln.split()) for ln in out[1:]]
     half = edge // 2
-    assert got == [(3, 1, 0), (edge, 1, 1), (-edge, 1, 1), (edge, 1, 1), (-edge, 1, 1), (3, 1, 0),
+    assert got == [(5, 1, 0), (edge, 1, 1), (-edge, 1, 1), (edge, 1, 1), (-edge, 1, 1), (5, 1, 0),
                    (half, 1, 1), (-half, 1, 1)]
 
 
@@ -184,7 +182,7 @@ def misses(rows, r, narrow=0):
 @pytest.mark.parametrize("ts, tf", [
     (58.9, 48.6), (74.0, 61.0),
     pytest.param(45.0, 38.0, marks=pytest.mark.xfail(strict=True, reason=(
-        "miss: maxf at slow lap 6 saturates inputs above about 1.18 ns when t_s is 45 ps")))],
+        "miss: maxf from slow stage-edge 29 saturates inputs above about 1.27 ns when t_s is 45 ps")))],
     ids=["typ", "slow", "fast"])
 def test_behav_into_calc_whole_range(tmp_path, ts, tf):
     """-1.28 to +1.28 ns in R/2 steps: every e within one step R."""
@@ -218,7 +216,7 @@ def behav_cases():
 
 
 def test_behavioural_tdc_hand_counts(tmp_path):
-    """tdc_behav (TS 60, TF 48 ps) against hand-counted shift, catch-up edge and laps."""
+    """tdc_behav (TS 60, TF 48 ps) against hand-counted sample position and first flag."""
     rows = behav_cases()
     pairs = "\n".join(f"    pair({r[0]});" for r in rows)
     tb = tmp_path / "tb.sv"
@@ -261,20 +259,20 @@ endmodule
         return b
 
     for r, g in zip(rows, got):
-        dt, sgn, maxf, shift, j, lap_f, lap_s = r
+        dt, sgn, maxf, pos, n = r
+        pos, n = int(pos), int(n)
         assert int(g[0]) == sgn and int(g[1]) == maxf, (r, g)
         assert int(g[7]) == 1, f"{r}: tdc_en did not rise once"
-        assert (g[8], g[9]) == (g[4], g[2]), f"{r}: ls, lf are not the Gray counts"
-        if maxf:
-            continue
-        assert g[3][:3] == {0: "001", 6: "010", 12: "100"}[int(shift)], (r, g)
-        th = g[6][::-1]                            # th[0] first
-        starts = [e for e in range(1, 15) if th[e - 1] == "1" and th[(e - 2) % 14] == "0"]
-        assert starts == [int(j)], (r, g)
-        length = th.count("1")
-        assert g2b(g[2]) == lap_f + (int(j) + length - 1) // 14, (r, g)
-        p_s = (int(j) + int(shift) - 1) % 14 + 1
-        assert g2b(g[4]) == lap_s + (p_s + length - 3 - 1) // 14, (r, g)
+        assert (g[8], g[9]) == (g[4], g[2]), f"{r}: ls, lf are not the word's Gray counts"
+        assert g[3][:3] == "000", (r, g)
+        p = pos % 14
+        flipped = [(k < p) if p <= 7 else (k >= p - 7) for k in range(7)]
+        u = "".join(str(int(f) ^ (k % 2)) for k, f in reversed(list(enumerate(flipped))))
+        assert g[3][3:] + g[5] == u, (r, g)                # u7 u6 | u5..u1
+        laps = (pos >= 6) + (pos >= 20) + (pos >= 34)
+        assert g2b(g[4]) == laps, (r, g)
+        th = g[6][::-1]                                   # th[0] first
+        assert th == ("0" * 14 if maxf else "0" * (n - 1) + "1" * (15 - n)), (r, g)
 
 
 def test_behavioural_tdc_cases_garbled_fail(tmp_path):
@@ -282,4 +280,4 @@ def test_behavioural_tdc_cases_garbled_fail(tmp_path):
     bad.write_text("5 1 0 6\n")
     with pytest.raises(ValueError):
         for ln in bad.read_text().splitlines():
-            dt, sgn, maxf, shift, j, lap_f, lap_s = [float(x) for x in ln.split()]
+            dt, sgn, maxf, pos, n = [float(x) for x in ln.split()]

@@ -25,25 +25,46 @@ def test_gray_round_trip(n):
     assert tdc_core.gray_to_bin(n ^ (n >> 1)) == n
 
 
-def test_johnson_sequence():
-    assert [tdc_core.johnson2(q1, q0) for q1, q0 in ((0, 0), (0, 1), (1, 1), (1, 0))] == [0, 1, 2, 3]
+def levels(p):
+    """Node levels n1..n7 of a slow ring p stage-edges after its start (odd nodes rest high)."""
+    flipped = [(k < p) if p <= 7 else (k >= p - 7) for k in range(7)]
+    return [int(f) ^ ((k + 1) % 2) for k, f in enumerate(flipped)]
 
 
-def test_flag_run():
-    assert tdc_core.flag_run(0b00000000111000) == (4, 3)
-    assert tdc_core.flag_run(0b11000000000011) == (13, 4)          # wraps past stage-edge 14
-    assert tdc_core.flag_run(0) is None
-    assert tdc_core.flag_run(0b11111111111111) is None
+@pytest.mark.parametrize("p", range(14))
+def test_phase_position_of_every_ring_state(p):
+    assert tdc_core.phase_position(levels(p)) == p
 
 
-@pytest.mark.parametrize("phi, a, b, lap", [
-    (7, 3, 2, 3),     # freeze mid-lap: the Gray count
-    (15, 4, 3, 3),    # on the Gray step, stepped: the Johnson count decides
-    (15, 3, 3, 3),    # on the Gray step, not yet
-    (2, 3, 2, 3),     # one position after the step, not yet
+def test_phase_position_of_no_ring_state_is_none():
+    assert tdc_core.phase_position([1, 0, 0, 0, 1, 0, 1]) is None
+    assert tdc_core.phase_position([0, 0, 1, 0, 1, 0, 0]) is None
+
+
+@pytest.mark.parametrize("p, laps, pos", [
+    (5, 0, 5),        # before the first count
+    (6, 1, 6),        # on it
+    (13, 1, 13),
+    (0, 1, 14),       # a slow lap, counted at stage-edge 6
+    (5, 1, 19),
+    (6, 2, 20),
+    (0, 2, 28),
+    (6, 0, -8),       # a phase past the count without it: no such sample
 ])
-def test_lap_index_both_sides_of_the_step(phi, a, b, lap):
-    assert tdc_core.lap_index(a, b, phi) == lap
+def test_sample_position_counts_at_stage_edge_six(p, laps, pos):
+    assert tdc_core.sample_position(levels(p), laps) == pos
+
+
+@pytest.mark.parametrize("pos, q", [(0, 2), (1, 4), (2, 4), (5, 8), (6, 8), (27, 30), (28, 30)])
+def test_race_offset_pairs(pos, q):
+    assert tdc_core.race_offset(pos) == q
+
+
+def test_first_flag():
+    assert tdc_core.first_flag(0b11111111111000) == 4
+    assert tdc_core.first_flag(0b10000000000000) == 14
+    assert tdc_core.first_flag(0b11111111111111) == 1
+    assert tdc_core.first_flag(0) is None
 
 
 # ---- the Python decode against the RTL's known answers -------------------------------
@@ -77,19 +98,26 @@ def test_decode_matches_rtl_known_answers():
         assert (mag if word["sgn"] else -mag) == e, (word, raw, e)
 
 
-def test_decode_no_run_and_bad_select_are_no_sample():
+def test_decode_no_flag_and_no_ring_state_are_no_sample():
     word, _, tfr, _ = rtl_rows()[0]
     empty = dict(word, **{f"th{i}": 0 for i in range(14)})
     assert tdc_core.decode(empty, 1.0, tfr) is None
-    two = dict(word, ncb2=1, ncb3=1)
-    assert tdc_core.decode(two, 1.0, tfr) is None
+    garbled = dict(word, nfb0=1 - word["nfb0"], nfb2=1 - word["nfb2"])
+    assert tdc_core.decode(garbled, 1.0, tfr) is None
     assert tdc_core.decode(dict(word, maxf=1), 1.0, tfr) == float("inf")
 
 
 def test_decode_step_is_r():
     """One more catch-up stage-edge adds exactly R."""
     a, b = rtl_rows()[0][0], rtl_rows()[2][0]      # smallest input and one step more
-    assert tdc_core.decode(b, 10e-12, 640e-12) - tdc_core.decode(a, 10e-12, 640e-12) == pytest.approx(10e-12)
+    assert tdc_core.decode(b, 10e-12, 560e-12) - tdc_core.decode(a, 10e-12, 560e-12) == pytest.approx(10e-12)
+
+
+def test_decode_window_step_is_two_slow_stages():
+    """The next sample pair races slow edges two stage-edges later: the same flag reads 2 t_s more."""
+    a = rtl_rows()[3][0]                            # two steps more: P = 1
+    b = dict(a, nfb1=1 - a["nfb1"], nfb2=1 - a["nfb2"])   # P = 3: nodes 2 and 3 flipped too
+    assert tdc_core.decode(b, 10e-12, 560e-12) - tdc_core.decode(a, 10e-12, 560e-12) == pytest.approx(100e-12)
 
 
 # ---- captures from a waveform ---------------------------------------------------------
@@ -112,7 +140,7 @@ def write_wave(path, t_en_ns, word, change_ns=None, mid=None):
 
 
 def test_capture_reads_the_word_and_hold(tmp_path):
-    word = {"th3": 1, "th4": 1, "nca0": 1, "ncb3": 1, "sgn": 1}
+    word = {"th3": 1, "th4": 1, "nca0": 1, "nfb1": 1, "sgn": 1}
     w = write_wave(tmp_path / "w.txt", 4.0, word, change_ns=4.5)
     got, t_en, hold = tdc_core.captures(w, VDD, [0.0], period_ns=10.0)[0]
     assert t_en == pytest.approx(4.0e-9, abs=6e-12)
@@ -195,4 +223,4 @@ def test_level_holds_only_leaf_instances():
 
 def test_device_count_under_budget():
     n = tdc_core.device_count()
-    assert 1500 < n <= 2500
+    assert 1000 < n <= 1500

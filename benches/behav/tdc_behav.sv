@@ -3,18 +3,21 @@
 // tdc_behav.sv  behavioural Vernier TDC, the level's word and timing
 // ============================================================================
 module tdc_behav #(
-    parameter real TS      = 60.0,    // slow stage delay, ps
-    parameter real TF      = 48.0,    // fast stage delay, ps
-    parameter real TFRONT  = 1730.0,  // ref or div edge to the slow ring's start
-    parameter real TEDGE   = 700.0,   // catch-up at the nodes to edgedet
-    parameter real TEN     = 390.0,   // edgedet to tdc_en
-    parameter real THOLD   = 900.0,   // tdc_en to the word's clear after the reset
-    parameter int  RUN_ON  = 9,       // flagged stage-edges from the catch-up to the freeze
-    parameter int  VERBOSE = 0,
-    parameter real TC_OPT  = 29.4,    // trim code of gain 2
-    parameter real TC_GAIN = 0.01,    // gain a trim code
-    parameter real TAU     = 75.0,    // replica's input, ps
-    parameter real REP_OFS = 3.0      // replica arbiter offset, ps
+    parameter real TS         = 60.0,    // slow stage delay, ps
+    parameter real TF         = 48.0,    // fast stage delay, ps
+    parameter real TFRONT     = 1700.0,  // ref or div edge to the slow ring's start
+    parameter real SAMPLE     = 0.8,     // the lag sample sees the slow ring this many stages late
+    parameter real TEN        = 700.0,   // fast stage-edge 14 to tdc_en
+    parameter real TMAXEN     = 700.0,   // slow stage-edge 34 to tdc_en
+    parameter real TLATE      = 700.0,   // line's end to tdc_en, lag sampled past stage-edge 29
+    parameter real TEN_SETTLE = 300.0,   // last word bit to tdc_en
+    parameter real THOLD      = 900.0,   // both inputs low to the word's clear
+    parameter int  MAX_LATE   = 1,       // stage-edges the phase samplers run on past maxf
+    parameter int  VERBOSE    = 0,
+    parameter real TC_OPT     = 29.4,    // trim code of gain 2
+    parameter real TC_GAIN    = 0.01,    // gain a trim code
+    parameter real TAU        = 75.0,    // replica's input, ps
+    parameter real REP_OFS    = 3.0      // replica arbiter offset, ps
 ) (
     input  logic       ref_i, div_i, rst_n, cal, ta_en,
     input  logic [5:0] tc,
@@ -25,11 +28,11 @@ module tdc_behav #(
     output logic [4:0] ls, lf,
     output logic       ta_up
 );
-    localparam int LINE_STAGES = 8;
-    localparam int FREEZE_FAST = 0;
-    localparam int FREEZE_SLOW = -3;
-    localparam int MAX_LAP     = 6;
-    localparam int CATCH_LAG   = 3;    // the level's first flag comes three edges after the catch-up
+    localparam int  LINE_STAGES = 4;     // fast ring starts four slow stages after lag
+    localparam int  LAP_EDGE    = 6;     // slow lap count steps at slow stage-edges 6, 20 and 34
+    localparam int  PAIR_OFFSET = 3;     // sample pair {P0, P0 + 1}: fast edge e races slow edge e + P0 + 3
+    localparam int  LATE_EDGE   = 29;    // lag sampled at or past this stage-edge: maxf
+    localparam int  MAX_EDGE    = 34;    // third lap count: maxf without lag
     localparam real R = TS - TF;
 
     // Unconnected trim ports leave the gain at exactly 2 and the replica silent.
@@ -44,25 +47,12 @@ module tdc_behav #(
         return b ^ (b >> 1);
     endfunction
 
-    function automatic logic [1:0] johnson2(input int n);
-        case (n & 3)
-            0:       return 2'b00;
-            1:       return 2'b01;
-            2:       return 2'b11;
-            default: return 2'b10;
-        endcase
-    endfunction
-
-    // Gray count stepping at position 1 and Johnson count stepping at position 8 of an edge's
-    // lap, frozen phi positions into that lap.
-    function automatic int floor14(input int x);
-        return (x + 28) / 14 - 2;
-    endfunction
-    function automatic int count_a(input int lap, input int phi);
-        return lap + floor14(phi - 1);
-    endfunction
-    function automatic int count_b(input int lap, input int phi);
-        return lap + floor14(phi - 8);
+    // Slow ring node buffer levels u1..u7 (u = NOT n, odd nodes rest high) p stage-edges
+    // after its start, p in 0..13
+    function automatic logic [6:0] node_levels(input int p);
+        logic [6:0] f;
+        for (int k = 0; k < 7; k++) f[k] = (p <= 7) ? (k < p) : (k >= p - 7);
+        return f ^ 7'b0101010;
     endfunction
 
     // ---- edges -------------------------------------------------------------------
@@ -70,10 +60,11 @@ module tdc_behav #(
     real  tr, td;
     event start;
 
-    initial begin
-        {nca, ncb, nfa, nfb, th, sgn, maxf, tdc_en} = '0;
-        ncb = 5'b10000;                      // shift 12 out of reset
-    end
+    logic [4:0]  c_nfa = '0;
+    logic [6:0]  c_phase = 7'b0101010;     // node_levels(0)
+    logic [13:0] c_th = '0;
+    logic        c_sgn = 1'b0, c_maxf = 1'b0;
+    initial tdc_en = 1'b0;
 
     always @(posedge ref_i) if (rst_n && !cal) begin
         if (!busy) begin busy = 1; have_r = 1; have_d = 0; tr = $realtime; -> start; end
@@ -85,10 +76,16 @@ module tdc_behav #(
     end
 
     // ---- one conversion ----------------------------------------------------------
-    real t_in, pos, gap, t_catch, t_max;
-    int  shift, coarse, n_edge, m_edge, j, p_s, lap_f, lap_s, s_now;
-    logic       word_sgn, word_max;
-    logic [4:0] w_nca, w_ncb, w_nfa, w_nfb;
+    // The lag sample finds the slow ring P stage-edges on; the slow lap count has stepped
+    // at each of stage-edges 6, 20 and 34 below P. P past LATE_EDGE, or a third step before
+    // lag, is maxf. The pair {P0, P0 + 1} (P0 odd) sets q, and fast edge e races slow edge
+    // e + q from a start LINE_STAGES slow stages after lag. Every tap from the first catch-up
+    // on is flagged.
+    real t_in, t_end;
+    int  pos, pos0, q, n_edge, laps;
+    logic        word_sgn, word_max;
+    logic [4:0]  w_nfa;
+    logic [6:0]  w_phase;
     logic [13:0] w_th;
 
     task automatic convert;
@@ -96,58 +93,39 @@ module tdc_behav #(
         t_in = (have_r && have_d) ? ((td >= tr) ? td - tr : tr - td) : 1.0e9;
         if (ta_en) t_in = ta_gain(tc) * t_in;
 
-        // window sampled at lag: the slow ring's position in stages
-        pos = t_in / TS;
-        pos = pos - 14.0 * $floor(pos / 14.0);
-        if (pos >= 4.5 && pos < 8.5) shift = 12;
-        else if (pos >= 8.5 && pos < 12.5) shift = 0;
-        else shift = 6;
-
-        // gap the fast ring closes, from its start LINE_STAGES after lag
-        gap = t_in + LINE_STAGES * TS - shift * TS;
-        coarse = $rtoi($floor(gap / (14.0 * TS)));
-        gap = gap - coarse * 14.0 * TS;
-        if (gap > 7.0 * TS + R) begin coarse = coarse + 1; gap = gap - 14.0 * TS; end
-        n_edge = $rtoi($ceil(gap / R));
+        pos = $rtoi($floor(t_in / TS + SAMPLE));
+        word_max = !(have_r && have_d) || pos >= LATE_EDGE;
+        if (pos >= MAX_EDGE) pos = MAX_EDGE + MAX_LATE;
+        laps = (pos >= LAP_EDGE) + (pos >= LAP_EDGE + 14) + (pos >= MAX_EDGE);
+        pos0 = (pos % 2 == 1) ? pos : pos - 1;
+        q = pos0 + PAIR_OFFSET;
+        n_edge = $rtoi($ceil((t_in - (q - LINE_STAGES) * TS) / R)) + 1;
         if (n_edge < 1) n_edge = 1;
-        n_edge = n_edge + CATCH_LAG;
-        m_edge = n_edge + shift + 14 * coarse;
-        t_catch = t_in + LINE_STAGES * TS + n_edge * TF;
-        t_max = (14.0 * (MAX_LAP - 1) + 1.0) * TS;
-        word_max = (t_catch > t_max) || !(have_r && have_d);
 
-        j = (n_edge - 1) % 14 + 1;
-        p_s = (m_edge - 1) % 14 + 1;
-        lap_f = (n_edge + 13) / 14;
-        lap_s = (m_edge + 13) / 14;
-        w_th = '0;
-        for (int k = 0; k < RUN_ON; k++) w_th[(j - 1 + k) % 14] = 1'b1;
-        w_nca = gray(count_a(lap_f, j + RUN_ON + FREEZE_FAST));
-        w_ncb = {(shift == 12), (shift == 6), (shift == 0), johnson2(count_b(lap_f, j + RUN_ON + FREEZE_FAST))};
-        w_nfa = gray(count_a(lap_s, p_s + RUN_ON + FREEZE_SLOW));
-        w_nfb = {3'b000, johnson2(count_b(lap_s, p_s + RUN_ON + FREEZE_SLOW))};
-        if (word_max) begin
-            w_th = '0;
-            w_nca = gray(MAX_LAP);
-            w_nfa = gray(MAX_LAP);
-        end
+        w_phase = node_levels(pos % 14);
+        w_nfa = gray(laps);
+        w_th = (word_max || n_edge > 14) ? 14'd0 : 14'h3fff << (n_edge - 1);
+        t_end = pos >= MAX_EDGE ? MAX_EDGE * TS + TMAXEN
+              : word_max        ? t_in + LINE_STAGES * TS + TLATE
+              :                   t_in + LINE_STAGES * TS + 14.0 * TF + TEN;
         if (VERBOSE != 0)
-            $display("tdc_behav: t_in %0.2f ps, shift %0d, catch-up n %0d m %0d, maxf %b", t_in, shift,
-                     n_edge, m_edge, word_max);
+            $display("tdc_behav: t_in %0.2f ps, P %0d, q %0d, first flag %0d, maxf %b", t_in, pos, q,
+                     n_edge, word_max);
     endtask
 
     real t0;
     always @(start) begin
         t0 = $realtime;
-        while (!(have_r && have_d) && $realtime - t0 < TFRONT + (14.0 * (MAX_LAP - 1) + 1.0) * TS) #(10.0);
+        while (!(have_r && have_d) && $realtime - t0 < MAX_EDGE * TS) #(10.0);
         convert;
-        #(t0 + TFRONT + (word_max ? t_max : t_catch) + TEDGE - $realtime);
-        {nca, ncb, nfa, nfb, th, sgn, maxf} = {w_nca, w_ncb, w_nfa, w_nfb, w_th, word_sgn, word_max};
-        #(TEN) tdc_en = 1'b1;
+        #(t0 + TFRONT + t_end - TEN_SETTLE - $realtime);
+        {c_nfa, c_phase, c_th, c_sgn, c_maxf} = {w_nfa, w_phase, w_th, word_sgn, word_max};
+        #(TEN_SETTLE) tdc_en = 1'b1;
         wait (!ref_i && !div_i);
         #(THOLD);
         tdc_en = 1'b0;
-        {nca, ncb[1:0], nfa, nfb, th, maxf} = {5'd0, 2'd0, 5'd0, 5'd0, 14'd0, 1'b0};
+        {c_nfa, c_th, c_maxf} = '0;
+        c_phase = node_levels(0);
         busy = 0;
     end
 
@@ -165,21 +143,34 @@ module tdc_behav #(
         ta_up <= #(1000.0) race;
     end
 
-    // ---- lap counts: the Gray counts, free-running in cal -------------------------
+    // ---- lap counts: Gray, free-running in cal -----------------------------------
+    // The slow count starts with the slow ring as cal forces lead high; the fast count is
+    // never cleared and holds between calibrations.
     int laps_s = 0, laps_f = 0;
-    always @(posedge cal) begin laps_s = 0; laps_f = 0; end
+    always @(posedge cal) laps_s = 0;
     always begin
         wait (cal);
-        #(14.0 * TS);
-        if (cal) laps_s = laps_s + 1;
+        #(LAP_EDGE * TS);
+        while (cal) begin
+            laps_s = laps_s + 1;
+            #(14.0 * TS);
+        end
     end
     always begin
         wait (cal);
         #(14.0 * TF);
         if (cal) laps_f = laps_f + 1;
     end
+
+    // ---- word ---------------------------------------------------------------------
     always_comb begin
-        ls = cal ? gray(laps_s) : nfa;
-        lf = cal ? gray(laps_f) : nca;
+        nfa = cal ? gray(laps_s) : c_nfa;
+        nca = gray(laps_f);
+        {ncb, nfb} = {3'b000, c_phase};
+        th = c_th;
+        sgn = c_sgn;
+        maxf = c_maxf;
+        ls = nfa;
+        lf = nca;
     end
 endmodule
