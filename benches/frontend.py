@@ -10,7 +10,7 @@ import numpy as np
 from millv import ngspice, wave
 
 BENCH = "frontend"
-CELLS = ["arbiter_a", "arbiter_b", "prelogic"]
+CELLS = ["arbiter_a", "arbiter_b", "arbiter_c", "prelogic"]
 
 
 def log(*a):
@@ -34,30 +34,39 @@ def edge_pwl(t0_ps, rising, vdd_expr="{vdd}", tr_ps=30.0, t_back_ps=None):
 # Arbiters
 # ---------------------------------------------------------------------------------------------
 ARB_T0_PS = 100.0      # first edge
+ARB_ARM_PS = 50.0      # tap arbiters armed before the edges, after the operating point
 ARB_EDGE_PS = 30.0     # 0-100% input edge, about a ring tap's edge
 ARB_STOP_PS = 700.0    # 600 ps after the edges: far beyond a resolved decision
-ARB_LOAD_FF = 5.0      # q and qb each load an OR input and a hold flop's D
+ARB_LOAD_FF = 5.0      # each output loads an OR input and a hold flop's D
+
+# grant nodes (a won, b won); tap arbiters' q when undecided
+GRANT = {"a": ("n1", "n2"), "b": ("h1", "h2"), "c": ("g1", "g2")}
+IDLE_Q = {"b": 0, "c": 1}
 
 
 def arbiter_body(kind, dt_ps, wr=None, stop_ps=ARB_STOP_PS):
-    """One arbiter; a's edge at ARB_T0, b's edge dt later (dt > 0: a first). kind 'a' or 'b'."""
-    rising = kind == "a"
-    g1, g2 = ("n1", "n2") if rising else ("m1", "m2")
+    """One arbiter; a's edge at ARB_T0, b's edge dt later (dt > 0: a first). kind 'a' (sign,
+    rising), 'b' (tap, falling, armed by armb low) or 'c' (tap, rising, armed by arm high)."""
+    rising = kind != "b"
+    g1, g2 = GRANT[kind]
     lines = [supplies(),
              f"Va a 0 {edge_pwl(ARB_T0_PS, rising)}",
-             f"Vb b 0 {edge_pwl(ARB_T0_PS + dt_ps, rising)}",
-             (f"X1 a b q qb vdd 0 arbiter_{kind}" if kind == "a"
-              else f"X1 a b 0 vdd q qb vdd 0 arbiter_{kind}"),     # clr low, clrb high: never cleared
-             f"Cq q 0 {ARB_LOAD_FF}f",
-             f"Cqb qb 0 {ARB_LOAD_FF}f",
-             f".tran 0.2p {stop_ps}p 0 0.5p",
-             f".meas tran vq find v(q) at={stop_ps - 1}p",
-             f".meas tran vqb find v(qb) at={stop_ps - 1}p",
-             f".meas tran vg1 find v(x1.{g1}) at={stop_ps - 1}p",
-             f".meas tran vg2 find v(x1.{g2}) at={stop_ps - 1}p"]
+             f"Vb b 0 {edge_pwl(ARB_T0_PS + dt_ps, rising)}"]
+    if kind == "a":
+        lines += ["X1 a b q qb vdd 0 arbiter_a", f"Cqb qb 0 {ARB_LOAD_FF}f"]
+    else:
+        lines += [f"Varm arm 0 {edge_pwl(ARB_ARM_PS, kind == 'c', tr_ps=20.0)}",
+                  f"X1 a b arm q vdd 0 arbiter_{kind}"]
+    lines += [f"Cq q 0 {ARB_LOAD_FF}f",
+              f".tran 0.2p {stop_ps}p 0 0.5p",
+              f".meas tran vq find v(q) at={stop_ps - 1}p",
+              f".meas tran vg1 find v(x1.{g1}) at={stop_ps - 1}p",
+              f".meas tran vg2 find v(x1.{g2}) at={stop_ps - 1}p"]
+    if kind == "a":
+        lines.append(f".meas tran vqb find v(qb) at={stop_ps - 1}p")
     if wr:
         lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
-                  f"wrdata {wr} v(a) v(b) v(q) v(qb)", ".endc"]
+                  f"wrdata {wr} v(a) v(b) v(q)", ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -80,26 +89,39 @@ def meas_values(text, names):
 def arbiter_decision(ctx, kind, dt_ps, name="arb"):
     """+1 when the arbiter granted a, -1 when it granted b, 0 when still balanced at the end.
 
-    The outputs must agree with the grant nodes (exactly one of q, qb high). A symmetric latch
-    driven by exactly equal edges stays balanced in a simulation without noise: that is the
-    balance point itself and reads 0 (both outputs low, grant nodes within 0.1 mV). A latch still
-    resolving at the end (skews of a few fs) is read from its grant nodes. Both outputs high, or
-    outputs that disagree with the grant nodes, is an error.
+    The outputs must agree with the grant nodes. A symmetric latch driven by exactly equal edges
+    stays balanced in a simulation without noise: that is the balance point itself and reads 0
+    (grant nodes within 0.1 mV, the sign arbiter's outputs both low, a tap arbiter's q at its
+    undecided level). A latch still resolving at the end (skews of a few fs) is read from its
+    grant nodes. Outputs that disagree with the grant nodes are an error.
     """
-    m = meas_values(ctx.run(name, f"* arbiter_{kind} dt={dt_ps} ps", arbiter_body(kind, dt_ps)),
-                    ["vq", "vqb", "vg1", "vg2"])
+    names = ["vq", "vg1", "vg2"] + (["vqb"] if kind == "a" else [])
+    m = meas_values(ctx.run(name, f"* arbiter_{kind} dt={dt_ps} ps", arbiter_body(kind, dt_ps)), names)
     vdd = ctx.vdd
-    qa, qb = m["vq"] > vdd / 2, m["vqb"] > vdd / 2
-    grant_a = (m["vg2"] - m["vg1"] > 0) if kind == "a" else (m["vg1"] - m["vg2"] > 0)
-    if not qa and not qb:
-        # still resolving 600 ps on (skews of a few fs): the grant nodes show the way it goes
-        return 0 if abs(m["vg2"] - m["vg1"]) < 1e-4 else (1 if grant_a else -1)
-    if qa == qb:
-        raise wave.WaveformError(f"arbiter_{kind} dt={dt_ps} ps: q={m['vq']:.3f} qb={m['vqb']:.3f}, "
-                                 "not one grant")
-    if grant_a != qa:
-        raise wave.WaveformError(f"arbiter_{kind} dt={dt_ps} ps: outputs disagree with the grant nodes")
-    return 1 if qa else -1
+    q = m["vq"] > vdd / 2
+    if kind == "a":
+        grant_a = m["vg2"] - m["vg1"] > 0             # n1 falls when a won
+    elif kind == "b":
+        grant_a = m["vg1"] - m["vg2"] > 0             # h1 rises when a fell first
+    else:
+        grant_a = m["vg2"] - m["vg1"] > 0             # g1 falls when a rose first
+    balanced = abs(m["vg2"] - m["vg1"]) < 1e-4
+    if kind == "a":
+        qb = m["vqb"] > vdd / 2
+        if not q and not qb:
+            # still resolving 600 ps on (skews of a few fs): the grant nodes show the way it goes
+            return 0 if balanced else (1 if grant_a else -1)
+        if q == qb:
+            raise wave.WaveformError(f"arbiter_a dt={dt_ps} ps: q={m['vq']:.3f} qb={m['vqb']:.3f}, not one grant")
+        if grant_a != q:
+            raise wave.WaveformError(f"arbiter_a dt={dt_ps} ps: outputs disagree with the grant nodes")
+        return 1 if q else -1
+    if balanced:
+        return 0
+    # q is 1 when b won; a q still at its undecided level is read from the grant nodes
+    if q != (not grant_a) and int(q) != IDLE_Q[kind]:
+        raise wave.WaveformError(f"arbiter_{kind} dt={dt_ps} ps: q={m['vq']:.3f} disagrees with the grant nodes")
+    return 1 if grant_a else -1
 
 
 def arbiter_offset(ctx, kind, span_ps=20.0, steps=12):
@@ -124,22 +146,29 @@ def arbiter_offset(ctx, kind, span_ps=20.0, steps=12):
 
 
 def arbiter_timing(ctx, kind, dts_ps=(30.0, 10.0, 3.0, 1.0, 0.3, 0.1)):
-    """Delay from the later input edge's midpoint to the winning output's midpoint, per skew.
+    """Delay from the later input edge's midpoint to the moving output's midpoint, per skew.
 
+    The sign arbiter's q rises when a came first. A tap arbiter's q moves only one way from its
+    undecided level: arbiter_b's rises when b fell first, arbiter_c's falls when a rose first.
     Returns (list of (dt, delay_ps)), tau_ps) where tau is the metastability time constant from a
     fit of delay = t0 - tau ln(dt) over the skews under 3 ps.
     """
+    sign = -1.0 if kind == "b" else 1.0
+    q_edge = "fall" if kind == "c" else "rise"
+    in_edge = "fall" if kind == "b" else "rise"
     out = []
     for dt in dts_ps:
         wr = f"arb{kind}_t{dt:g}.txt"
-        ctx.run(f"arb{kind}_t", f"* arbiter_{kind} timing dt={dt}", arbiter_body(kind, dt, wr=wr, stop_ps=1500.0))
-        w = wave.read_wrdata(ctx.folder / wr, need=["v(a)", "v(b)", "v(q)", "v(qb)"])
-        edge = "rise" if kind == "a" else "fall"
+        ctx.run(f"arb{kind}_t", f"* arbiter_{kind} timing dt={sign * dt}",
+                arbiter_body(kind, sign * dt, wr=wr, stop_ps=1500.0))
+        w = wave.read_wrdata(ctx.folder / wr, need=["v(a)", "v(b)", "v(q)"])
         half = ctx.vdd / 2
-        tb = wave.crossings(w["time"], w["v(b)"], half, edge)
-        tq = wave.crossings(w["time"], w["v(q)"], half, "rise")
+        later = "v(b)" if sign > 0 else "v(a)"
+        tb = wave.crossings(w["time"], w[later], half, in_edge)
+        tq = wave.crossings(w["time"], w["v(q)"], half, q_edge)
+        tq = tq[tq > ARB_T0_PS * 1e-12 - ARB_EDGE_PS * 1e-12]
         if len(tb) != 1 or len(tq) != 1:
-            raise wave.WaveformError(f"arbiter_{kind} dt={dt}: {len(tb)} b edges, {len(tq)} q edges")
+            raise wave.WaveformError(f"arbiter_{kind} dt={dt}: {len(tb)} input edges, {len(tq)} q edges")
         out.append((dt, (tq[0] - tb[0]) * 1e12))
     small = [(dt, d) for dt, d in out if dt <= 3.0]
     if len(small) < 2:
@@ -151,8 +180,8 @@ def arbiter_timing(ctx, kind, dts_ps=(30.0, 10.0, 3.0, 1.0, 0.3, 0.1)):
 
 
 def run_arbiters(ctx, seeds=0):
-    """Figures of both arbiters at the context's corner; with seeds > 0 also the mismatch spread."""
-    for kind in ("a", "b"):
+    """Figures of the arbiters at the context's corner; with seeds > 0 also the mismatch spread."""
+    for kind in ("a", "b", "c"):
         t = time.time()
         off = arbiter_offset(ctx, kind)
         wave.figure(f"arb_{kind}_offset_ps", off)
@@ -163,7 +192,7 @@ def run_arbiters(ctx, seeds=0):
         wave.figure(f"arb_{kind}_tau_ps", tau)
         log(f"arbiter_{kind}: nominal figures in {time.time() - t:.0f} s")
     if seeds:
-        for kind in ("a", "b"):
+        for kind in ("a", "b", "c"):
             offs = []
             for s in range(1, seeds + 1):
                 sub = ngspice.Context(BENCH, CELLS, corner=ctx.corner)

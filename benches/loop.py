@@ -62,6 +62,10 @@ BUS = {
 
 RTL = ["adpll_cosim.sv"] + (ROOT / "rtl" / "sources.f").read_text().split()
 
+# the bits tdc_calc decodes outside cal, probed so that each cycle's reading can be traced
+WORD_PROBED = (["sgn", "maxf"] + BUS["nfa"][:2] + BUS["nfb"] + BUS["ncb"][:2] + BUS["th"])
+WORD_READ   = 20e-12         # after tdc_en, inside the word's hold
+
 
 # ============================================================================
 # measurements
@@ -291,6 +295,45 @@ def read_run(path, need=()):
 
 def bus_at(w, name, times, vdd):
     return code_of([np.interp(times, w["time"], w[f"v({n})"]) / vdd for n in BUS[name]])
+
+
+def captured_words(w, vdd, ref_edges):
+    """The word a cycle's conversion hands the logic, read WORD_READ after its tdc_en rises; None
+    where no tdc_en rose. A conversion can start at div up to 1 ns ahead of ref."""
+    t = w["time"]
+    en = wave.crossings(t, w["v(tdc_en)"], vdd / 2, "rise")
+    out = []
+    for r in ref_edges:
+        hit = en[(en > r - 1e-9) & (en < r + T_REF - 1e-9)]
+        if len(hit) == 0:
+            out.append(None)
+            continue
+        word = {n: int(np.interp(hit[0] + WORD_READ, t, w[f"v({n})"]) > vdd / 2) for n in WORD_PROBED}
+        word["tdc_en_s"] = float(hit[0] - r)
+        out.append(word)
+    return out
+
+
+def word_reading(word, r_s, lap_f):
+    """Signed input (s) that tdc_core.decode reads from a captured word: inf for maxf, None for none.
+    A size below zero, which tdc_calc takes as zero, comes out with the other sign."""
+    import tdc_core
+    if word is None:
+        return None
+    size = tdc_core.decode(word, r_s, lap_f)
+    return None if size is None else size if word["sgn"] else -size
+
+
+def log_words(words, r_s, lap_f):
+    for k, wd in enumerate(words):
+        if wd is None:
+            log(f"word {k:2d}: no tdc_en")
+            continue
+        read = word_reading(wd, r_s, lap_f)
+        text = "none" if read is None else "saturated" if np.isinf(read) else f"{read * 1e12:.1f} ps"
+        log(f"word {k:2d}: tdc_en {wd['tdc_en_s'] * 1e9:5.2f} ns, sgn {wd['sgn']}, maxf {wd['maxf']}, "
+            f"nfa {wd['nfa1']}{wd['nfa0']}, phase {''.join(str(wd[n]) for n in BUS['nfb'] + BUS['ncb'][:2])}, "
+            f"th {''.join(str(wd[n]) for n in BUS['th'])}, reads {text}")
 
 
 def log(*a):

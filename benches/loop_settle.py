@@ -87,14 +87,14 @@ def body(ctx, edges, tdc, vvp, t_stop, name, cut=False, max_step=None):
     dout = loop.dout_map()
     dout[DOUT_DIV] = "div_d"
     text = "\n".join(lines) + "\n" + loop.cosim_lines(din, dout, N_IN, N_OUT, vvp, ctx.vdd)
-    vecs = probes()
+    vecs = probes(word)
     text += loop.tran_lines(t_stop, f"{name}.txt", vecs, max_step or MAX_STEP[tdc], klu=(tdc == "transistor"))
     return text, vecs
 
 
-def probes():
-    return (["v(ref)", "v(div)"] + [f"v({n})" for n in loop.BUS["fine"] + loop.BUS["e"]
-                                    + loop.BUS["y"]])
+def probes(word=False):
+    return (["v(ref)", "v(div)"] + [f"v({n})" for n in loop.BUS["fine"] + loop.BUS["e"] + loop.BUS["y"]]
+            + ([f"v({n})" for n in ["tdc_en"] + loop.WORD_PROBED] if word else []))
 
 
 def includes(tdc, cut=False):
@@ -187,7 +187,8 @@ def analyse(w, vdd):
     pe, r = loop.cycle_phase_errors(t, w["v(ref)"], w["v(div)"], vdd / 2, loop.T0 - loop.T_REF / 2,
                                     N_CYCLES)
     ts = r - 0.5e-9
-    return {"pe": pe, "ref_edges": r, "locked": loop.is_locked(pe, WIN_LOCK),
+    words = loop.captured_words(w, vdd, r) if "v(tdc_en)" in w else None
+    return {"pe": pe, "ref_edges": r, "locked": loop.is_locked(pe, WIN_LOCK), "words": words,
             "start_ok": int(abs(pe[0]) >= START_MIN),
             "mean_static": float(np.mean(loop.window(pe, WIN_LOCK))),
             "fine": loop.bus_at(w, "fine", ts, vdd),
@@ -223,6 +224,8 @@ def run(ctx, m, tdc="transistor", model=None, al=None):
     np.savez(folder_of(ctx, tdc) / "lock_summary.npz", pe=res["pe"], fine=res["fine"], e=res["e"],
              y=res["y"], ref_edges=res["ref_edges"], pe_model=pe_model, step_cycle=STEP_CYCLE)
     loop.log_cycles(res)
+    if res["words"] is not None:
+        loop.log_words(res["words"], m["r_s"], m["tf_over_r"] * m["r_s"])
     if not res["start_ok"]:
         loop.log(f"loop_settle: the run started {res['pe'][0] * 1e12:.2f} ps off, less than "
                  f"{START_MIN * 1e12:.0f} ps")

@@ -27,6 +27,11 @@ DCO_FRONT_END = ("v(bufp)", "v(bufn)")
 # .ic on the ring's nodes ended in "timestep too small" at its first transistor.
 T_KICK  = 0.2e-9
 
+# The divider's flops leave div high at the operating point, before the DCO has clocked the
+# restart in, and with div high the whole deck's operating point failed (gmin and source
+# stepping). div therefore starts at its restart level, low; it is released at time zero.
+DIV_AT_OP = ".ic v(div)=0\n"
+
 # ---- align decks --------------------------------------------------------------
 # Both decks take the DCO's frequency over the same window, past the start-up. The align deck
 # ends at cycle 0's div edge or at the window's end, whichever comes later.
@@ -97,7 +102,8 @@ def front_end_instance():
 
 
 def probes(dco=DCO, tdc=True):
-    return (["v(ref)", "v(div)", *dco] + (["v(tdc_en)"] if tdc else [])
+    word = [f"v({n})" for n in ["tdc_en"] + loop.WORD_PROBED] if tdc else []
+    return (["v(ref)", "v(div)", *dco] + word
             + [f"v({n})" for n in loop.BUS["fine"] + loop.BUS["e"] + loop.BUS["y"]] + ["i(vvdd)", "i(vvcc)"])
 
 
@@ -112,13 +118,13 @@ def simulate(ctx, name, edges, p, t_stop, cut=None, stop_when=None):
     vvp = loop.compile_logic(folder, p)
     if cut == "align":
         vecs, levels = ["v(div)", *DCO_FRONT_END], ["spice/dco.sp"]
-        deck = front_end_instance() + front_end_nodesets(ctx.vdd) + "\n"
+        deck = front_end_instance() + front_end_nodesets(ctx.vdd) + "\n" + DIV_AT_OP
     elif cut == "dco":
         vecs, levels = list(DCO_FRONT_END), ["spice/dco.sp"]
         deck = "\n".join(oscillator_lines(divider=False)) + "\n"
     else:
         vecs, levels = probes(), LEVELS
-        deck = adpll_instance() + tdc_core.nodesets(ctx.vdd, "xadpll.xtdc.") + "\n"
+        deck = adpll_instance() + tdc_core.nodesets(ctx.vdd, "xadpll.xtdc.") + "\n" + DIV_AT_OP
     body = (loop.stimulus(ctx.vdd, edges) + deck
             + loop.cosim_lines(loop.din_map(tdc=cut is None), loop.dout_map(), N_IN, N_OUT, vvp, ctx.vdd)
             + loop.tran_lines(t_stop, f"{name}.txt", vecs, tran_step(), klu=True, stop_when=stop_when))
@@ -200,7 +206,10 @@ def analyse(w, vdd, vcc, n_cycles, step_cycle, shift):
     t = w["time"]
     pe, r = loop.cycle_phase_errors(t, w["v(ref)"], w["v(div)"], vdd / 2,
                                     loop.T0 + shift - loop.T_REF / 2, n_cycles)
-    counts, d = loop.divider_counts(t, w[DCO[0]] - w[DCO[1]], w["v(div)"], vdd / 2)
+    # counted from the frequency window on: div's release from DIV_AT_OP at time zero is an edge
+    # ahead of the ring's first crossing
+    late = t >= T_FREQ[0]
+    counts, d = loop.divider_counts(t[late], (w[DCO[0]] - w[DCO[1]])[late], w["v(div)"][late], vdd / 2)
     d_cycle = r + pe
     k0 = int(np.argmin(np.abs(d - d_cycle[0])))
     counts = counts[k0:k0 + n_cycles - 1]
@@ -213,6 +222,7 @@ def analyse(w, vdd, vcc, n_cycles, step_cycle, shift):
             "sign_ok": loop.sign_check(pe, y, periods, step_cycle), "y": y, "periods": periods,
             "fine": loop.bus_at(w, "fine", r - 0.5e-9, vdd),
             "e": loop.signed_of(loop.bus_at(w, "e", r - 0.5e-9, vdd), 11),
+            "words": loop.captured_words(w, vdd, r) if "v(tdc_en)" in w else None,
             "power_analog_mw": (p_vdd + p_vcc) * 1e3}
 
 
@@ -245,6 +255,8 @@ def run(ctx, m, freq=None, ref_delay=None, n_cycles=N_CYCLES, step_cycle=STEP_CY
     np.savez(ctx.folder / "trans" / f"run{n_cycles}_summary.npz", pe=res["pe"], fine=res["fine"],
              e=res["e"], y=res["y"], counts=res["counts"], ref_edges=res["ref_edges"])
     loop.log_cycles(res)
+    if res["words"] is not None:
+        loop.log_words(res["words"], m["r_s"], m["tf_over_r"] * m["r_s"])
     loop.log(f"loop_trans: divider counts {[int(c) for c in res['counts']]}, tdc_en rising at "
              f"{np.round(wave.crossings(w['time'], w['v(tdc_en)'], ctx.vdd / 2, 'rise') * 1e9, 2)} ns")
     return res
@@ -261,6 +273,10 @@ def main():
                     help="40 cycles from the settling run's start phase, step at cycle 20")
     a = ap.parse_args()
     ctx = ngspice.Context("loop", loop.CELLS)
+    if a.full:
+        # a folder of its own: the full run's align decks and logic image would overwrite the bench's
+        ctx.folder = ctx.folder / "full"
+        ctx.folder.mkdir(parents=True, exist_ok=True)
     m = loop.measured(a.measured, ctx)
     if a.full:
         n, k, start = loop_settle.N_CYCLES, loop_settle.STEP_CYCLE, loop_settle.START_S

@@ -29,6 +29,7 @@ RANGE_PS = 1280.0              # linear range, both signs
 SATURATED_PS = 2000.0          # an input well beyond the range
 SMALL_PS = (5.0, 20.0, 68.0, 100.0)
 LOOP_PS = (-5.0, -5.0, -5.0, -99.0, -68.0, -53.0, -40.0, -30.0)   # slow settling run after its 100 ps step
+SAMPLE_EDGES = 0.7             # lag sample's lateness in slow stage-edges (0.6-0.8 at the corners)
 LAP_TOLERANCE = 0.1            # a lap count's step interval against the ring's direct lap
 SWEEP_CHUNK = 12               # conversions a sweep deck
 
@@ -45,28 +46,70 @@ def jobs_from_env(default):
 
 
 # ---- ring step -------------------------------------------------------------------
+def schmitt(y, low, high):
+    """Logic level of a waveform read with hysteresis: it changes only once the far threshold is crossed."""
+    out = np.empty(len(y), dtype=int)
+    state = int(y[0] > (low + high) / 2)
+    for k, v in enumerate(y):
+        if state and v < low:
+            state = 0
+        elif not state and v > high:
+            state = 1
+        out[k] = state
+    return out
+
+
 def laps_from_counts(w, vdd, names, t_from):
-    """Times at which a 5-bit Gray count steps, and the count it steps to (binary)."""
+    """Times at which a 5-bit Gray count steps, and the count it steps to (binary). Each bit is read
+    with hysteresis between 25% and 75% of vdd and timed where it crosses the far one: a pin that
+    dwells at mid-level while its bit ripples gives one step, not a run of them."""
     t = w["time"]
-    bits = np.array([w[f"v({n})"] > vdd / 2 for n in names]).astype(int)
+    low, high = 0.25 * vdd, 0.75 * vdd
+    bits = np.array([schmitt(w[f"v({n})"], low, high) for n in names])
     code = sum(bits[i] << i for i in range(len(names)))
     steps = np.nonzero(np.diff(code))[0]
     steps = steps[t[steps] > t_from]
-    return t[steps + 1], [tdc_core.gray_to_bin(int(c)) for c in code[steps + 1]]
+    times = []
+    for k in steps:
+        bit = int(code[k] ^ code[k + 1]).bit_length() - 1
+        y = w[f"v({names[bit]})"]
+        level = high if bits[bit][k + 1] else low
+        times.append(t[k] + (level - y[k]) / (y[k + 1] - y[k]) * (t[k + 1] - t[k]))
+    return np.array(times), [tdc_core.gray_to_bin(int(c)) for c in code[steps + 1]]
+
+
+def changed_bit(count):
+    """Gray bit that changes on the step to binary count."""
+    before = (count - 1) % 32
+    return ((count ^ (count >> 1)) ^ (before ^ (before >> 1))).bit_length() - 1
 
 
 def lap_from_counts(ring, ts, counts, lap):
-    """Mean lap from the count's own steps. A skipped or doubled count, or a step interval more
-    than LAP_TOLERANCE off the ring's direct lap, raises."""
-    if len(ts) < 4:
-        raise wave.WaveformError(f"{ring}: {len(ts)} lap counts in the window")
+    """Lap from the count's own steps: a least-squares line through the times of the steps that
+    change Gray bit 0 or 1 against the count, with its own latency for bit 1. The higher bits
+    ripple further and can dwell at mid-level for up to a lap before they settle, which the logic's
+    sums over whole reference periods do not see. A skipped or doubled count, a bit 0 or 1 step
+    more than LAP_TOLERANCE of the ring's direct lap off the line, or a fitted lap that far from
+    the direct one raises."""
     if any((b - a) % 32 != 1 for a, b in zip(counts, counts[1:])):
         raise wave.WaveformError(f"{ring}: lap counts skip or repeat: {counts}")
-    gaps = np.diff(ts)
-    if np.any(np.abs(gaps / lap - 1) > LAP_TOLERANCE):
-        raise wave.WaveformError(f"{ring}: count steps {np.round(gaps * 1e12, 1).tolist()} ps against a lap "
+    ts = np.asarray(ts)
+    bits = np.array([changed_bit(c) for c in counts])
+    low = bits <= 1
+    if np.count_nonzero(low) < 6:
+        raise wave.WaveformError(f"{ring}: {np.count_nonzero(low)} steps of Gray bits 0 and 1 in the window")
+    index = np.arange(len(ts), dtype=float)
+    a = np.column_stack([np.ones(len(ts)), index, (bits == 1).astype(float)])
+    coef, *_ = np.linalg.lstsq(a[low], ts[low], rcond=None)
+    residual = ts - a @ coef
+    fitted = coef[1]
+    if abs(fitted / lap - 1) > LAP_TOLERANCE or np.any(np.abs(residual[low]) > LAP_TOLERANCE * lap):
+        raise wave.WaveformError(f"{ring}: count steps {np.round(np.diff(ts) * 1e12, 1).tolist()} ps against a lap "
                                  f"of {lap * 1e12:.1f} ps")
-    return (ts[-1] - ts[0]) / (len(ts) - 1)
+    late = ", ".join(f"{c} {r * 1e12:+.0f} ps" for c, r, b in zip(counts, residual, bits) if b > 1)
+    log(f"tdc: {ring} count: bit 1 {coef[2] * 1e12:+.0f} ps against bit 0, largest residual "
+        f"{np.max(np.abs(residual[low])) * 1e12:.1f} ps; steps of the higher bits off the line: {late or 'none'}")
+    return fitted
 
 
 def lap_figures(ctx):
@@ -145,8 +188,8 @@ def run_deck(ctx, sub, name, text):
 
 # ---- conversions -------------------------------------------------------------------
 def reading(word, r_ps, t_f_ps):
-    """Signed reading in ps at the centre of its step, +/-inf when saturated, None when the word
-    decodes to no conversion (middle mode: e = 2 raw - 1 in R/2)."""
+    """Signed reading in ps at the centre of its step, +/-inf when saturated or past the range's
+    edge, None when the word decodes to no conversion (middle mode: e = 2 raw - 1 in R/2)."""
     if word is None or "undecided" in word:
         return None
     try:
@@ -156,9 +199,10 @@ def reading(word, r_ps, t_f_ps):
     if mag is None:
         return None
     sign = 1.0 if word["sgn"] else -1.0
-    if math.isinf(mag):
-        return sign * math.inf
-    return sign * (mag * 1e12 - r_ps / 2)
+    if math.isinf(mag) or mag * 1e12 - r_ps / 2 > RANGE_PS:
+        return sign * math.inf            # tdc_calc reads a sample past the range's edge as saturated
+    # tdc_calc reads a catch-up below R/4 as 0, not as the other sign
+    return sign * max(mag * 1e12 - r_ps / 2, 0.0)
 
 
 def verdict(dt_ps, got_ps, r_ps):
@@ -175,7 +219,7 @@ def verdict(dt_ps, got_ps, r_ps):
             return "saturated with the wrong sign"
         return None
     if math.isinf(got_ps):
-        return "saturated inside the range"
+        got_ps = math.copysign(RANGE_PS, got_ps)      # tdc_calc's e for a saturated sample: the range's edge
     if abs(got_ps - dt_ps) > r_ps:
         return f"off by {(got_ps - dt_ps) / r_ps:+.2f} R"
     return None
@@ -212,10 +256,61 @@ def describe(row):
         rises = row.get("rises", [])
         at = f" ({', '.join(f'{x * 1e9:.3f}' for x in rises)} ns after ref)" if rises else ""
         return f"tdc: {dt} -> {got}, tdc_en rose {len(rises)} times in the period{at}"
-    bits = f"th {tdc_core.bits(word, 'th', 14):014b} sel {word['ncb2']}{word['ncb3']}{word['ncb4']}"
+    laps = tdc_core.gray_to_bin(tdc_core.bits(word, "nfa", 2))
+    position = tdc_core.sample_position([1 - word[b] for b in tdc_core.PHASE], laps)
+    bits = (f"th {tdc_core.bits(word, 'th', 14):014b} (n {tdc_core.first_flag(tdc_core.bits(word, 'th', 14))}), "
+            f"u1-7 {''.join(str(word[b]) for b in tdc_core.PHASE)} nfa {word['nfa1']}{word['nfa0']} "
+            f"(laps {laps}, P {position}), sgn {word['sgn']} maxf {word['maxf']}")
     extra = f", undecided {' '.join(word['undecided'])}" if "undecided" in word else ""
     return (f"tdc: {dt} -> {got}, {bits}, tdc_en {row['t_en'] * 1e9:.3f} ns, hold {row['hold'] * 1e12:.0f} ps"
             f"{extra}{'' if row['wrong'] is None else ', WRONG: ' + row['wrong']}")
+
+
+def word_laps(row):
+    word = row["word"]
+    return None if word is None else tdc_core.gray_to_bin(tdc_core.bits(word, "nfa", 2))
+
+
+def ladders(pairs):
+    """Pairs that share an input joined into runs of consecutive inputs: one a lap boundary and sign."""
+    runs = []
+    for i, j in pairs:
+        if runs and runs[-1][-1] == i:
+            runs[-1].append(j)
+        else:
+            runs.append([i, j])
+    return runs
+
+
+def boundary_notes(rows, pairs):
+    """Lap counts along each boundary's inputs, and a note for a boundary whose inputs all read one
+    count (the ladder missed the count's step)."""
+    notes = []
+    for run in ladders(pairs):
+        laps = [word_laps(rows[k]) for k in run]
+        inputs = ", ".join(f"{rows[k]['dt']:.1f}" for k in run)
+        log(f"tdc: lap boundary inputs {inputs} ps read laps {laps}")
+        if None not in laps and len(set(laps)) == 1:
+            notes.append(f"the inputs {rows[run[0]]['dt']:.1f} to {rows[run[-1]]['dt']:.1f} ps all read lap "
+                         f"count {laps[0]}: the count's step lies outside them")
+    return notes
+
+
+def sample_lateness(rows, lap_s_ps):
+    """Bounds on the lag sample's lateness in slow stage-edges from the sample positions of the
+    right conversions inside the range: P = floor(|t_in| / t_s + lateness)."""
+    t_s = lap_s_ps / 14.0
+    lo, hi = -math.inf, math.inf
+    for row in rows:
+        if row["wrong"] is not None or row["word"] is None or row["dt"] is None or math.isinf(row["got"]):
+            continue
+        word = row["word"]
+        position = tdc_core.sample_position([1 - word[b] for b in tdc_core.PHASE], word_laps(row))
+        if position is None:
+            continue
+        x = abs(row["dt"]) / t_s
+        lo, hi = max(lo, position - x), min(hi, position + 1 - x)
+    return lo, hi
 
 
 def conversion_figures(rows, pairs, r_ps):
@@ -251,17 +346,26 @@ def set_a():
     return a + [None]
 
 
+def lap_boundaries(lap_s_ps):
+    """Inputs at which the slow lap count steps: the lag sample reaching slow stage-edges 6 and 20
+    (SAMPLE_EDGES late), inside the range."""
+    t_s = lap_s_ps / 14.0
+    edges = [tdc_core.LAP_EDGE + 14 * k for k in range(2)]
+    return [(e - SAMPLE_EDGES) * t_s for e in edges if (e - SAMPLE_EDGES) * t_s <= RANGE_PS]
+
+
 def set_b(r_ps, lap_s_ps):
-    """The part built from R and the slow lap, and its lap boundary pairs (i, j): every slow-lap
-    boundary in the range from R/2 below to R/2 above, both halves of the lap, and the saturation
-    edge, with each end of the range right after a saturated input of the other sign."""
+    """The part built from R and the slow lap, and its lap boundary pairs (i, j): at every slow-lap
+    boundary in the range, inputs R/2 below and above it and half a slow stage further out, as
+    consecutive pairs, both halves of the lap, and the saturation edge, with each end of the range
+    right after a saturated input of the other sign."""
     b, pairs = [], []
-    k = 1
-    while k * lap_s_ps <= RANGE_PS:
+    t_s = lap_s_ps / 14.0
+    for edge in lap_boundaries(lap_s_ps):
         for sign in (1.0, -1.0):
-            pairs.append((len(b), len(b) + 1))
-            b += [sign * (k * lap_s_ps - r_ps / 2), sign * (k * lap_s_ps + r_ps / 2)]
-        k += 1
+            ladder = [x for x in (edge - t_s / 2, edge - r_ps / 2, edge + r_ps / 2, edge + t_s / 2) if x <= RANGE_PS]
+            pairs += [(len(b) + i, len(b) + i + 1) for i in range(len(ladder) - 1)]
+            b += [sign * x for x in ladder]
     b += [0.25 * lap_s_ps, -0.25 * lap_s_ps, 0.75 * lap_s_ps, -0.75 * lap_s_ps]
     b += [RANGE_PS - r_ps, RANGE_PS + r_ps, -RANGE_PS]
     b += [-(RANGE_PS - r_ps), -(RANGE_PS + r_ps), RANGE_PS]
@@ -383,6 +487,12 @@ def bench(ctx, jobs):
             log(describe(row))
         conv, notes = conversion_figures(rows, pairs, rings["r"])
         figures.update(conv)
+        notes += boundary_notes(rows, pairs)
+        lo, hi = sample_lateness(rows, rings["lap_s"])
+        span = (f"by {lo:.2f} to {hi:.2f}" if lo <= hi
+                else f"by no single value (at least {lo:.2f} for one conversion, below {hi:.2f} for another)")
+        log(f"tdc: lag sample late {span} slow stage-edges from the right conversions' positions "
+            f"(boundaries placed at {SAMPLE_EDGES})")
         log(f"tdc: {len(rows)} conversions, {conv['wrong_conversions']} wrong")
     else:
         notes.append("the conversions or the ring figures did not run")
@@ -400,11 +510,14 @@ def sweep(ctx, first_ps, last_ps, jobs, chunk=SWEEP_CHUNK):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = [pool.submit(convert, ctx, f"sweep_{k:03d}", part) for k, part in enumerate(parts)]
         rows = []
-        for part, fut in zip(parts, futs):
+        for k, (part, fut) in enumerate(zip(parts, futs)):
             w, t_ref = fut.result()
-            rows += rows_from_wave(w, ctx.vdd, t_ref, part, r_ps, t_f_ps)
-    for row in rows:
-        log(describe(row))
+            done = rows_from_wave(w, ctx.vdd, t_ref, part, r_ps, t_f_ps)
+            for row in done:
+                log(describe(row))
+            rows += done
+            log(f"tdc sweep: deck {k + 1} of {len(parts)}, {len(rows)} conversions, "
+                f"{sum(1 for row in rows if row['wrong'] is not None)} wrong")
     figures, notes = conversion_figures(rows, [(i, i + 1) for i in range(len(rows) - 1)], r_ps)
     wave.figure("sweep_points", len(rows))
     failed = print_figures(figures, ["wrong_conversions", "lap_jump_max_steps", "tdc_en_ns"])
@@ -415,14 +528,14 @@ def sweep(ctx, first_ps, last_ps, jobs, chunk=SWEEP_CHUNK):
 
 def main():
     if len(sys.argv) > 1 and sys.argv[1] == "--sweep":
-        ctx = ngspice.Context("tdc_sweep", CELLS)
+        ctx = ngspice.Context(os.environ.get("RUN_NAME") or "tdc_sweep", CELLS)
         first, last = (float(x) for x in (sys.argv[2:4] if len(sys.argv) >= 4 else (-RANGE_PS, RANGE_PS)))
         log(f"tdc sweep: corner {ctx.corner}, {first:g} to {last:g} ps, folder {ctx.folder}")
         t = time.time()
         rc = sweep(ctx, first, last, jobs_from_env(1))
         log(f"tdc sweep: {time.time() - t:.0f} s, ngspice CPU {cpu_children():.0f} s")
         return rc
-    ctx = ngspice.Context("tdc", CELLS)
+    ctx = ngspice.Context(os.environ.get("RUN_NAME") or "tdc", CELLS)
     log(f"tdc: corner {ctx.corner}, seed {ctx.seed}, folder {ctx.folder}")
     t_all = time.time()
 

@@ -116,21 +116,48 @@ Cld_lf4    lf4    0 2f
 .options klu
 
 * ---- operating point ---------------------------------------------------------
-.nodeset v(xtdc.xrs.n1)=1.2 v(xtdc.xrs.u1)=0 v(xtdc.xrs.n2)=0 v(xtdc.xrs.u2)=1.2 v(xtdc.xrs.n3)=1.2
-+ v(xtdc.xrs.u3)=0 v(xtdc.xrs.n4)=0 v(xtdc.xrs.u4)=1.2 v(xtdc.xrs.n5)=1.2 v(xtdc.xrs.u5)=0 v(xtdc.xrs.n6)=0
-+ v(xtdc.xrs.u6)=1.2 v(xtdc.xrs.n7)=1.2 v(xtdc.xrs.u7)=0 v(xtdc.xrs.runb)=0 v(xtdc.xrf.n1)=1.2 v(xtdc.xrf.u1)=0
-+ v(xtdc.xrf.n2)=0 v(xtdc.xrf.u2)=1.2 v(xtdc.xrf.n3)=1.2 v(xtdc.xrf.u3)=0 v(xtdc.xrf.n4)=0 v(xtdc.xrf.u4)=1.2
-+ v(xtdc.xrf.n5)=1.2 v(xtdc.xrf.u5)=0 v(xtdc.xrf.n6)=0 v(xtdc.xrf.u6)=1.2 v(xtdc.xrf.n7)=1.2 v(xtdc.xrf.u7)=0
-+ v(xtdc.xrf.runb)=0 v(xtdc.s1)=1.2 v(xtdc.f1)=0 v(xtdc.xrs.m1)=1.2 v(xtdc.xa1.n1)=0 v(xtdc.xa1.n2)=1.2
-+ v(xtdc.xb1.m1)=1.2 v(xtdc.xb1.m2)=0 v(xtdc.s2)=0 v(xtdc.f2)=1.2 v(xtdc.xrs.m2)=0 v(xtdc.xa2.n1)=0
-+ v(xtdc.xa2.n2)=1.2 v(xtdc.xb2.m1)=1.2 v(xtdc.xb2.m2)=0 v(xtdc.s3)=0 v(xtdc.f3)=0 v(xtdc.xrs.m3)=0
-+ v(xtdc.xa3.n1)=1.2 v(xtdc.xa3.n2)=1.2 v(xtdc.xb3.m1)=1.2 v(xtdc.xb3.m2)=0 v(xtdc.s4)=1.2 v(xtdc.f4)=1.2
-+ v(xtdc.xrs.m4)=1.2 v(xtdc.xa4.n1)=0 v(xtdc.xa4.n2)=1.2 v(xtdc.xb4.m1)=0 v(xtdc.xb4.m2)=0 v(xtdc.s5)=0
-+ v(xtdc.f5)=0 v(xtdc.xrs.m5)=0 v(xtdc.xa5.n1)=1.2 v(xtdc.xa5.n2)=1.2 v(xtdc.xb5.m1)=1.2 v(xtdc.xb5.m2)=0
-+ v(xtdc.s6)=1.2 v(xtdc.f6)=1.2 v(xtdc.xrs.m6)=1.2 v(xtdc.xa6.n1)=0 v(xtdc.xa6.n2)=1.2 v(xtdc.xb6.m1)=0
-+ v(xtdc.xb6.m2)=0 v(xtdc.s7)=0 v(xtdc.f7)=0 v(xtdc.xrs.m7)=0 v(xtdc.xa7.n1)=1.2 v(xtdc.xa7.n2)=1.2
-+ v(xtdc.xb7.m1)=1.2 v(xtdc.xb7.m2)=0 v(xtdc.xst.d1)=1.2 v(xtdc.xst.d2)=0 v(xtdc.xst.d3)=1.2 v(xtdc.xst.d4)=0
-+ v(xtdc.xst.d5)=1.2 v(xtdc.xst.d6)=0 v(xtdc.xst.d7)=1.2 v(xtdc.xst.d8)=0 v(xtdc.xsgn.n1)=1.2
+.nodeset v(xtdc.xrs.n1)=1.2 v(xtdc.xrs.b1)=1.2 v(xtdc.xrs.u1)=0 v(xtdc.xrs.m1)=0 v(xtdc.st1)=1.2 v(xtdc.xrs.n2)=0
++ v(xtdc.xrs.b2)=0 v(xtdc.xrs.u2)=1.2 v(xtdc.xrs.m2)=1.2 v(xtdc.st2)=0 v(xtdc.xrs.n3)=1.2 v(xtdc.xrs.b3)=1.2
++ v(xtdc.xrs.u3)=0 v(xtdc.xrs.m3)=0 v(xtdc.st3)=1.2 v(xtdc.xrs.n4)=0 v(xtdc.xrs.b4)=0 v(xtdc.xrs.u4)=1.2
++ v(xtdc.xrs.m4)=1.2 v(xtdc.st4)=0 v(xtdc.xrs.n5)=1.2 v(xtdc.xrs.b5)=1.2 v(xtdc.xrs.u5)=0 v(xtdc.xrs.m5)=0
++ v(xtdc.st5)=1.2 v(xtdc.xrs.n6)=0 v(xtdc.xrs.b6)=0 v(xtdc.xrs.u6)=1.2 v(xtdc.xrs.m6)=0 v(xtdc.st6)=1.2
++ v(xtdc.xrs.n7)=1.2 v(xtdc.xrs.b7)=1.2 v(xtdc.xrs.u7)=0 v(xtdc.xrs.m7)=1.2 v(xtdc.st7)=0 v(xtdc.xrf.n1)=1.2
++ v(xtdc.xrf.b1)=1.2 v(xtdc.xrf.u1)=0 v(xtdc.fu1)=0 v(xtdc.xrf.m1)=0 v(xtdc.ft1)=1.2 v(xtdc.xrf.n2)=0
++ v(xtdc.xrf.b2)=0 v(xtdc.xrf.u2)=1.2 v(xtdc.xrf.m2)=1.2 v(xtdc.ft2)=0 v(xtdc.xrf.n3)=1.2 v(xtdc.xrf.b3)=1.2
++ v(xtdc.xrf.u3)=0 v(xtdc.fu3)=0 v(xtdc.xrf.m3)=0 v(xtdc.ft3)=1.2 v(xtdc.xrf.n4)=0 v(xtdc.xrf.b4)=0
++ v(xtdc.xrf.u4)=1.2 v(xtdc.xrf.m4)=1.2 v(xtdc.ft4)=0 v(xtdc.xrf.n5)=1.2 v(xtdc.xrf.b5)=1.2 v(xtdc.xrf.u5)=0
++ v(xtdc.xrf.m5)=0 v(xtdc.ft5)=1.2 v(xtdc.xrf.n6)=0 v(xtdc.xrf.b6)=0 v(xtdc.xrf.u6)=1.2 v(xtdc.xrf.m6)=1.2
++ v(xtdc.ft6)=0 v(xtdc.xrf.n7)=1.2 v(xtdc.xrf.b7)=1.2 v(xtdc.xrf.u7)=0 v(xtdc.fu7)=0 v(xtdc.xrf.m7)=0
++ v(xtdc.ft7)=1.2 v(xtdc.sel0)=0 v(xtdc.xrs.sb0)=1.2 v(xtdc.sel1)=0 v(xtdc.xrs.sb1)=1.2 v(xtdc.sel2)=0
++ v(xtdc.xrs.sb2)=1.2 v(xtdc.sel3)=0 v(xtdc.xrs.sb3)=1.2 v(xtdc.sel4)=0 v(xtdc.xrs.sb4)=1.2 v(xtdc.sel5)=1.2
++ v(xtdc.xrs.sb5)=0 v(xtdc.sel6)=0 v(xtdc.xrs.sb6)=1.2 v(xtdc.sv1)=0 v(xtdc.xctl.a1)=1.2 v(xtdc.xctl.r1)=0
++ v(xtdc.sv2)=1.2 v(xtdc.xctl.a2)=0 v(xtdc.xctl.r2)=1.2 v(xtdc.sv3)=0 v(xtdc.xctl.a3)=1.2 v(xtdc.xctl.r3)=0
++ v(xtdc.sv4)=1.2 v(xtdc.xctl.a4)=0 v(xtdc.xctl.r4)=1.2 v(xtdc.sv5)=0 v(xtdc.xctl.a5)=1.2 v(xtdc.xctl.r5)=0
++ v(xtdc.sv6)=1.2 v(xtdc.xctl.a6)=0 v(xtdc.xctl.r6)=1.2 v(xtdc.sv7)=0 v(xtdc.xctl.a7)=1.2 v(xtdc.xctl.r7)=0
++ v(xtdc.xa1.h1)=0 v(xtdc.xa1.h2)=0 v(xtdc.xa1.za)=1.2 v(xtdc.xa1.zb)=1.2 v(xtdc.xa2.g1)=1.2 v(xtdc.xa2.g2)=1.2
++ v(xtdc.xa2.ya)=0 v(xtdc.xa2.yb)=0 v(xtdc.xa3.h1)=0 v(xtdc.xa3.h2)=0 v(xtdc.xa3.za)=1.2 v(xtdc.xa3.zb)=1.2
++ v(xtdc.xa4.g1)=1.2 v(xtdc.xa4.g2)=1.2 v(xtdc.xa4.ya)=0 v(xtdc.xa4.yb)=0 v(xtdc.xa5.h1)=0 v(xtdc.xa5.h2)=0
++ v(xtdc.xa5.za)=1.2 v(xtdc.xa5.zb)=1.2 v(xtdc.xa6.g1)=1.2 v(xtdc.xa6.g2)=1.2 v(xtdc.xa6.ya)=0 v(xtdc.xa6.yb)=0
++ v(xtdc.xa7.h1)=0 v(xtdc.xa7.h2)=0 v(xtdc.xa7.za)=1.2 v(xtdc.xa7.zb)=1.2 v(xtdc.xa8.g1)=1.2 v(xtdc.xa8.g2)=1.2
++ v(xtdc.xa8.ya)=0 v(xtdc.xa8.yb)=0 v(xtdc.xa9.h1)=0 v(xtdc.xa9.h2)=0 v(xtdc.xa9.za)=1.2 v(xtdc.xa9.zb)=1.2
++ v(xtdc.xa10.g1)=1.2 v(xtdc.xa10.g2)=1.2 v(xtdc.xa10.ya)=0 v(xtdc.xa10.yb)=0 v(xtdc.xa11.h1)=0 v(xtdc.xa11.h2)=0
++ v(xtdc.xa11.za)=1.2 v(xtdc.xa11.zb)=1.2 v(xtdc.xa12.g1)=1.2 v(xtdc.xa12.g2)=1.2 v(xtdc.xa12.ya)=0
++ v(xtdc.xa12.yb)=0 v(xtdc.xa13.h1)=0 v(xtdc.xa13.h2)=0 v(xtdc.xa13.za)=1.2 v(xtdc.xa13.zb)=1.2
++ v(xtdc.xa14.g1)=1.2 v(xtdc.xa14.g2)=1.2 v(xtdc.xa14.ya)=0 v(xtdc.xa14.yb)=0 v(xtdc.xctl.l3)=1.2
++ v(xtdc.xctl.l4)=1.2 v(xtdc.xctl.l5)=1.2 v(xtdc.arm3)=0 v(xtdc.arm4)=0 v(xtdc.fgo)=0 v(xtdc.xst.fgn)=0
++ v(xtdc.xctl.ed)=0 v(maxf)=0 v(xtdc.lc)=0 v(xtdc.lead_s)=0 v(xtdc.lag_s)=0 v(xtdc.edb)=1.2 v(xtdc.lcb)=1.2
++ v(xtdc.srst)=1.2 v(xtdc.fgob)=1.2 v(xtdc.xst.fgc)=1.2 v(xtdc.arm3b)=1.2 v(xtdc.arm4b)=1.2 v(xtdc.xst.sa)=1.2
++ v(xtdc.xst.sn)=0 v(xtdc.xst.sc)=1.2 v(xtdc.xst.fa)=1.2 v(xtdc.xst.fn)=0 v(xtdc.xst.ca)=1.2 v(xtdc.xst.cn)=0
++ v(xtdc.xst.cc)=1.2 v(xtdc.xst.cd)=0 v(xtdc.xst.fc)=1.2 v(xtdc.lx)=0 v(xtdc.xcnt.maxb)=1.2 v(xtdc.xpre.rgen)=0
++ v(xtdc.xpre.rgm)=1.2 v(xtdc.xpre.rgd)=0 v(xtdc.xpre.rpl)=0 v(xtdc.done)=0 v(tdc_en)=0 v(xtdc.xst.f1)=1.2
++ v(xtdc.xst.fb1)=1.2 v(xtdc.xst.fu1)=0 v(xtdc.xst.f2)=0 v(xtdc.xst.fb2)=0 v(xtdc.xst.fu2)=1.2 v(xtdc.xst.f3)=1.2
++ v(xtdc.xst.fb3)=1.2 v(xtdc.xst.fu3)=0 v(xtdc.xst.f4)=0 v(xtdc.xst.fb4)=0 v(xtdc.xst.fu4)=1.2 v(xtdc.xcnt.sas)=0
++ v(xtdc.xcnt.sam)=0 v(xtdc.xcnt.sax)=1.2 v(xtdc.xcnt.sbs)=0 v(xtdc.xcnt.sbm)=0 v(xtdc.xcnt.sbx)=1.2
++ v(xtdc.xcnt.scs)=0 v(xtdc.xcnt.scm)=0 v(xtdc.xcnt.scx)=1.2 v(xtdc.xcnt.sds)=0 v(xtdc.xcnt.sdm)=0
++ v(xtdc.xcnt.sdx)=1.2 v(xtdc.xcnt.ses)=0 v(xtdc.xcnt.sem)=0 v(xtdc.xcnt.sex)=1.2 v(xtdc.xcnt.fas)=0
++ v(xtdc.xcnt.fam)=0 v(xtdc.xcnt.fax)=1.2 v(xtdc.xcnt.fbs)=0 v(xtdc.xcnt.fbm)=0 v(xtdc.xcnt.fbx)=1.2
++ v(xtdc.xcnt.fcs)=0 v(xtdc.xcnt.fcm)=0 v(xtdc.xcnt.fcx)=1.2 v(xtdc.xcnt.fds)=0 v(xtdc.xcnt.fdm)=0
++ v(xtdc.xcnt.fdx)=1.2 v(xtdc.xcnt.fes)=0 v(xtdc.xcnt.fem)=0 v(xtdc.xcnt.fex)=1.2 v(xtdc.xsgn.n1)=1.2
 + v(xtdc.xsgn.n2)=1.2 v(xtdc.xpre.clr)=1.2 v(xtdc.xpre.clr_n)=0 v(xtdc.xpre.rpw)=0 v(xtdc.xpre.dpw)=0
 + v(xtdc.xpre.rx)=1.2 v(xtdc.xpre.dx)=1.2 v(xtdc.xpre.rxp)=1.2 v(xtdc.xpre.dxp)=1.2 v(xtdc.xpre.qr)=0
 + v(xtdc.xpre.qd)=0

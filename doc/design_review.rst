@@ -351,7 +351,9 @@ Table 1 lists the cases in the order of the sources above.
        A TDC level of at most 1,500 MOSFETs, trim searches and sweeps inside few ngspice processes, the
        loop bench within 45 minutes a corner under sign-off.
      - A timed .ci/run on a clean clone, its wall and CPU minutes in the README; row tdc_devices.
-     - open (ci_time, trans_run_time, tdc_devices)
+     - met in part: the TDC level holds 1,280 MOSFETs (tdc_devices met), and the loop bench took 15 to 20
+       minutes and 30 to 36 CPU-minutes a corner standalone; the timed .ci/run is recorded in README
+       section 8 (ci_time)
    * - RV-12
      - The TDC misreads inside its range and its conversions are not bounded. In the slow loop -68 and
        -53 ps read as about -990 and -1,120 ps two cycles running. Standalone, 3 to 4 of 6 test inputs
@@ -364,7 +366,8 @@ Table 1 lists the cases in the order of the sources above.
      - tdc bench at every corner: wrong_conversions over a fixed set that spans the range, its lap
        boundaries and the saturation edge, both signs and in sequences; the latest tdc_en as a figure;
        the R/2 sweep as make tdc-sweep, recorded.
-     - open (tdc_wrong_conversions, tdc_lap_jump, tdc_capture_hold, tdc_sweep)
+     - open (tdc_wrong_conversions, tdc_lap_jump, tdc_en, tdc_sweep): the rebuilt level converts no input a
+       slow lap off, but misreads small inputs by 2 to 3 steps R; tdc_capture_hold, tdc_r and tdc_r_lap met
    * - RV-13
      - The settling run starts aligned, so it never shows the loop reaching lock from a phase error. The
        transistor run starts 18 ps (typ) to 47.5 ps (fast) off, because its align runs at another fine
@@ -373,7 +376,9 @@ Table 1 lists the cases in the order of the sources above.
      - The settling run starts from its preset codes with a phase error of at least 50 ps, in phase
        only, and lock is judged over cycles 10 to 19. The transistor run's align runs at its own preset.
      - Rows lock_typ and lock; the lock plot shows the start.
-     - open (lock, static_phase_error, step_agreement)
+     - met in part: lock and static_phase_error met at typ, slow and fast in standalone runs of the loop
+       bench, the transistor run starting 0.12 ps off at typ; step_agreement open (20.7% at typ, 32.8% at
+       slow)
    * - RV-14
      - The DCO sets the jitter. Free-running L(1 MHz) is -81.7 dBc/Hz at typ and -76.8 dBc/Hz at fast,
        where 3.2 GHz needs band 10's high latch share, and the model gives 11.82 ps at fast against 8.
@@ -404,7 +409,8 @@ Table 1 lists the cases in the order of the sources above.
      - The run starts off in phase only, the integrator within 0.1 LSB of the fitted lock code, and the
        model's response is computed from the same start.
      - Rows lock_typ, lock, static_phase_error and step_agreement.
-     - open (lock, static_phase_error, step_agreement)
+     - met in part: the settling runs start 52 ps off with the integrator at the fitted lock code and lock
+       at every corner; step_agreement open
    * - DR-19
      - With the range cut to +/-640 ps at fast, a saturated sample enters as 1023 R/2 codes, and
        acquisition from +800 ps rings at +/-0.7 to 1.0 ns; 32 of 199 start phases never lock in 1,000
@@ -413,7 +419,9 @@ Table 1 lists the cases in the order of the sources above.
      - A saturated sample counts as the range's edge with its sign. Acquisition from swept start phases on
        the slow and fast plants joins the condition for a shorter range.
      - Logic bench: acquisition from swept start phases on the typ, slow and fast plants.
-     - not built
+     - met: tdc_calc reads a saturated sample, and any reading past the range, as the range's edge with its
+       sign; acquire_phases locks from 20 start phases on each plant (logic bench standalone, 27 cases).
+       The bench saturates samples beyond +/-1.28 ns itself (doc/failures.md, the level held after done)
    * - DR-20
      - Shrinking the range does not shorten the longest conversion, because the catch-up is a sawtooth in
        the input with period T_s. At slow an input of 455 ps needs 81 slow stage-edges.
@@ -421,14 +429,15 @@ Table 1 lists the cases in the order of the sources above.
      - The worst catch-up is bounded, not the range. The delay line and the range are chosen together,
        and the max timer is set from the same figure at each corner.
      - tdc bench: latest tdc_en at every corner and crossing, at most 6.5 ns.
-     - not built
+     - open (tdc_en): 4.76, 6.55 and 3.56 ns at typ, slow and fast, 3.68 to 6.50 ns at the crossings; the
+       6.55 ns is a period without a div edge at slow
    * - DR-21
      - A TDC level of 1,600 MOSFETs scales a transistor-run time point to 0.70 to 0.76 of its time, 32 to 37
        minutes a corner against 30.
      - major
      - A TDC budget of 1,500 MOSFETs and a 35-minute run budget, with 50 steps a DCO cycle.
      - Timed loop runs at every corner (README section 8).
-     - open (trans_run_time)
+     - met: the transistor runs took 821 to 1,044 s a corner standalone on the 1,280-MOSFET level
    * - DR-22
      - 400 CPU-minutes are out of reach with the listed measures: at best 453, because a seed run's 13,700
        time points are transients, not start-ups.

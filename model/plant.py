@@ -15,14 +15,15 @@ N_OF     = {0: 24, 1: 28, 2: 32}   # nsel; 3 is reserved
 DIV4     = 4                       # CML prescaler
 
 # ---- measured at typ --------------------------------------------------------
-# dco.tune and one band-step run at 3.2 GHz, tdc_core.measure_r, dco.py --drift
+# dco.tune and one band-step run at 3.2 GHz, dco.py --drift; r_s and tf_over_r at every corner from
+# tdc_core.measure_r on the TDC level of commit 4c3df0b (standalone, 2026-12-21)
 TYP = {
     "band":      26,
     "fine":      145.474,
     "k_fine":    652.6e3,          # Hz per fine LSB
     "band_step": 0.01331,          # relative
-    "r_s":       9.301e-12,
-    "tf_over_r": 68.61,
+    "r_s":       11.973e-12,
+    "tf_over_r": 54.96,
     "drift":     -0.0461,          # (f(125 C) - f(-40 C)) / f(27 C) at band 32, fine 128
 }
 
@@ -33,16 +34,16 @@ SLOW = {
     "fine":      92.43,
     "k_fine":    383.8e3,
     "band_step": 0.00827,
-    "r_s":       13.183e-12,
-    "tf_over_r": 67.30,
+    "r_s":       12.870e-12,
+    "tf_over_r": 67.81,
 }
 FAST = {
     "band":      10,
     "fine":      128.92,
     "k_fine":    1336.9e3,
     "band_step": 0.02577,
-    "r_s":       6.549e-12,
-    "tf_over_r": 71.21,
+    "r_s":       10.826e-12,
+    "tf_over_r": 47.14,
 }
 CORNERS = {"typ": TYP, "slow": SLOW, "fast": FAST}
 

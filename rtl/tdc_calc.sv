@@ -123,7 +123,7 @@ module tdc_calc (
     /* verilator lint_on UNUSEDSIGNAL */
     logic [9:0]   mag, edge_mag;
     logic [10:0]  neg;
-    logic         over;
+    logic         over, beyond, sat;
     logic signed [10:0] e_next;
 
     assign h1 = (W'(hi) << 24) - (narrow ? '0 : W'(64 << 16));
@@ -136,10 +136,13 @@ module tdc_calc (
     assign over     = !sum[W-1] && (narrow ? sum[W-2:34] != '0 : sum[W-2:33] != '0);
     assign mag      = narrow ? sum[33:24] : sum[32:23];
     assign neg      = narrow ? nsum[34:24] : nsum[33:23];
-    // A saturated sample reads as the linear range's edge with its sign. Narrow mode counts steps
-    // R of the doubled input, so the converter's edge is half as many codes there.
+    // A saturated sample reads as the linear range's edge with its sign, and so does a reading past
+    // that edge: the level reads on linearly to its lag sample's limit, up to 2.1 ns at slow. Narrow
+    // mode counts steps R of the doubled input, so the converter's edge is half as many codes there.
     assign edge_mag = narrow ? {1'b0, edge_code[9:1]} : edge_code;
-    assign e_next   = (r_maxf || over) ? (r_sgn ? {1'b0, edge_mag} : -{1'b0, edge_mag}) :
+    assign beyond   = !sum[W-1] && mag > edge_mag;
+    assign sat      = r_maxf || over || beyond;
+    assign e_next   = sat              ? (r_sgn ? {1'b0, edge_mag} : -{1'b0, edge_mag}) :
                       sum[W-1]         ? 11'sd0 :
                       r_sgn            ? {1'b0, mag} : neg;
 
@@ -160,7 +163,7 @@ module tdc_calc (
             if (take) begin
                 e     <= e_next;
                 e_sgn <= r_sgn;
-                e_sat <= r_maxf || over;
+                e_sat <= sat;
             end
         end
     end

@@ -52,13 +52,20 @@ def test_failed_measurement_fails():
         fe.meas_values(text, ["vq", "vqb"])
 
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+def test_tap_arbiters_take_the_arm_port():
+    for kind, arm in (("b", "armb"), ("c", "arm")):
+        line = next(ln for ln in (ROOT / "spice" / f"arbiter_{kind}.sp").read_text().splitlines()
+                    if ln.startswith(".subckt"))
+        assert line.split()[1:] == [f"arbiter_{kind}", "a", "b", arm, "q", "vdd", "gnd"]
+        body = fe.arbiter_body(kind, 10.0)
+        assert f"X1 a b arm q vdd 0 arbiter_{kind}" in body
+        assert "qb" not in body
 
 
-@needs_ngspice
-@pytest.mark.parametrize("kind", ["a", "b"])
+@pytest.mark.parametrize("kind", ["a", "b", "c"])
 def test_arbiter_grant_flips_with_swapped_inputs(kind, tmp_path):
-    ctx = ngspice.Context("frontend_test", ["arbiter_a", "arbiter_b"], corner="typ")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    ctx = ngspice.Context("frontend_test", ["arbiter_a", "arbiter_b", "arbiter_c"], corner="typ")
     ctx.folder = tmp_path
-    assert fe.arbiter_decision(ctx, kind, +20.0, "p") == 1     # a first: q
-    assert fe.arbiter_decision(ctx, kind, -20.0, "n") == -1    # b first: qb
+    assert fe.arbiter_decision(ctx, kind, +20.0, "p") == 1     # a first
+    assert fe.arbiter_decision(ctx, kind, -20.0, "n") == -1    # b first

@@ -195,17 +195,17 @@ def test_corner_figures_as_measured():
     _, plant = plant_modules()
     assert plant.figures("typ") is plant.TYP
     assert (plant.SLOW["r_s"], plant.SLOW["tf_over_r"], plant.SLOW["band"], plant.SLOW["fine"]) == \
-        (13.183e-12, 67.30, 50, 92.43)
+        (12.870e-12, 67.81, 50, 92.43)
     assert (plant.SLOW["k_fine"], plant.SLOW["band_step"]) == (383.8e3, 0.00827)
     assert (plant.FAST["r_s"], plant.FAST["tf_over_r"], plant.FAST["band"], plant.FAST["fine"]) == \
-        (6.549e-12, 71.21, 10, 128.92)
+        (10.826e-12, 47.14, 10, 128.92)
     assert (plant.FAST["k_fine"], plant.FAST["band_step"]) == (1336.9e3, 0.02577)
     with pytest.raises(ValueError):
         plant.figures("nocorner")
 
 
-@pytest.mark.parametrize("corner, t_s, t_f", [("typ", 54.882, 45.581), ("slow", 76.555, 63.372),
-                                              ("fast", 39.860, 33.311)])
+@pytest.mark.parametrize("corner, t_s, t_f", [("typ", 58.976, 47.003), ("slow", 75.207, 62.337),
+                                              ("fast", 47.279, 36.453)])
 def test_stage_delays_by_corner(corner, t_s, t_f):
     plant_hook, _ = plant_modules()
     ts, tf = plant_hook.stage_delays(corner)

@@ -246,10 +246,64 @@ def test_transistor_analysis_correcting_loop():
     assert res["power_analog_mw"] == pytest.approx(9.0, rel=1e-6)
 
 
+def test_transistor_analysis_skips_the_start_up():
+    # div released high at time zero, ahead of the ring's first crossing
+    w = trans_run(+1.5e-12, -9)
+    t = w["time"]
+    w["v(div)"] = np.maximum(w["v(div)"], square(t, [0.02e-9], high=2e-9))
+    quiet = t < 0.3e-9
+    w["v(xadpll.bufp)"][quiet], w["v(xadpll.bufn)"][quiet] = 0.01, -0.01
+    res = loop_trans.analyse(w, VDD, 1.5, 10, 2, 0.0)
+    assert res["counts_ok"] == 1 and res["sign_ok"] == 1
+
+
 def test_transistor_analysis_wrong_sign_and_no_move():
     assert loop_trans.analyse(trans_run(-1.5e-12, +9), VDD, 1.5, 10, 2, 0.0)["sign_ok"] == 0
     assert loop_trans.analyse(trans_run(+1.5e-12, +9), VDD, 1.5, 10, 2, 0.0)["sign_ok"] == 0
     assert loop_trans.analyse(trans_run(0.0, 0), VDD, 1.5, 10, 2, 0.0)["sign_ok"] == 0
+
+
+# ---- captured TDC words ---------------------------------------------------------------
+
+def word_run(en_after, words):
+    """A run whose tdc_en rises en_after[k] after ref edge k (None: no rise) with words[k] on the
+    word's pins from 0.1 ns before it to 1 ns after."""
+    n = len(words)
+    t = np.linspace(0, loop.T0 + n * 10e-9, 200001)
+    ref = loop.T0 + 10e-9 * np.arange(n)
+    w = {"time": t, "v(ref)": square(t, ref)}
+    rises = [r + d for r, d in zip(ref, en_after) if d is not None]
+    w["v(tdc_en)"] = square(t, rises, high=1e-9)
+    for name in loop.WORD_PROBED:
+        y = np.zeros_like(t)
+        for r, d, wd in zip(ref, en_after, words):
+            if d is not None and wd.get(name):
+                y[(t > r + d - 0.1e-9) & (t < r + d + 1e-9)] = VDD
+        w[f"v({name})"] = y
+    return w, ref
+
+
+def test_captured_words_at_tdc_en():
+    first = {n: 0 for n in loop.WORD_PROBED} | {"sgn": 1, "th3": 1, "nfb0": 1, "nfa0": 1}
+    second = {n: 0 for n in loop.WORD_PROBED} | {"maxf": 1}
+    w, ref = word_run([3e-9, None, -0.2e-9], [first, {}, second])
+    words = loop.captured_words(w, VDD, ref)
+    assert words[1] is None
+    assert {n: words[0][n] for n in loop.WORD_PROBED} == first
+    assert {n: words[2][n] for n in loop.WORD_PROBED} == second
+    assert words[0]["tdc_en_s"] == pytest.approx(3e-9, abs=2e-12)
+    assert words[2]["tdc_en_s"] == pytest.approx(-0.2e-9, abs=2e-12)
+
+
+def test_word_reading_takes_the_sign_and_the_level_decode():
+    # slow ring two stage-edges in (node buffers 1 0 0 1 0 1 0), one lap counted, first flag at 5
+    word = {n: 0 for n in loop.WORD_PROBED} | {"nfb0": 1, "nfb3": 1, "ncb0": 1, "nfa0": 1, "th4": 1}
+    size = tdc_core.decode(word, 10e-12, 700e-12)
+    assert size == pytest.approx(880e-12)
+    assert loop.word_reading(word, 10e-12, 700e-12) == pytest.approx(-size)
+    assert loop.word_reading(word | {"sgn": 1}, 10e-12, 700e-12) == pytest.approx(size)
+    assert loop.word_reading(word | {"maxf": 1}, 10e-12, 700e-12) == -np.inf
+    assert loop.word_reading(None, 10e-12, 700e-12) is None
 
 
 # ---- filter gains and stimulus ------------------------------------------------------

@@ -5,6 +5,7 @@ import math
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -16,7 +17,7 @@ from millv import wave  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
-R_PS, T_F_PS = 13.18, 887.0          # the slow corner's figures the misread was decoded with
+R_PS, T_F_PS = 11.97, 658.0         # the typ corner's figures
 T_REF = [2000.0, 12000.0, 22000.0]
 
 
@@ -31,22 +32,39 @@ def conv_rows(name, dts=(-68.0, -53.0, None)):
 
 
 def test_word_read_one_slow_lap_off():
-    # m = 14 (3 - 1) + 11 = 39, n = 14 (2 - 1) + 5 = 19, c = 1: 28 R + (6/7) T_f less R/2
+    # first flag 7 at P 15 (lap count 1 with phase 1): q 18, (7 + 18 - 5) R + 14 T_f / 14 less R/2
     rows = conv_rows("tdc_bench_conv.txt")
-    assert rows[0]["got"] == pytest.approx(-(28 * R_PS + 6 / 7 * T_F_PS - R_PS / 2), abs=1e-6)
-    assert rows[0]["wrong"].startswith("off by -8")
+    assert rows[0]["got"] == pytest.approx(-(20 * R_PS + T_F_PS - R_PS / 2), abs=1e-6)
+    assert rows[0]["wrong"].startswith("off by -68.79 R")
 
 
-def test_word_read_right_through_the_half_lap_count():
-    # phi 13 takes the Johnson count: lap 2, m = 25, c = 0: 14 R - T_f / 7 less R/2
+def test_word_read_right_on_the_first_pair():
+    # first flag 6 at P 1: q 4, 5 R less R/2
     rows = conv_rows("tdc_bench_conv.txt")
-    assert rows[1]["got"] == pytest.approx(-(14 * R_PS - T_F_PS / 7 - R_PS / 2), abs=1e-6)
+    assert rows[1]["got"] == pytest.approx(-(5 * R_PS - R_PS / 2), abs=1e-6)
     assert rows[1]["wrong"] is None
 
 
-def test_lap_counts_that_disagree_are_no_conversion():
-    word = dict(conv_rows("tdc_bench_conv.txt")[1]["word"], nfb1=0, nfb0=1)
+def test_phase_of_no_ring_state_is_no_conversion():
+    word = dict(conv_rows("tdc_bench_conv.txt")[1]["word"])
+    word["nfb2"] = 1 - word["nfb2"]
     assert tdc.reading(word, R_PS, T_F_PS) is None
+
+
+def test_phase_past_the_count_without_it_is_no_conversion():
+    word = dict(conv_rows("tdc_bench_conv.txt")[1]["word"], nfb0=1, nfb1=0, nfb2=1, nfb3=0, nfb4=1, ncb0=0, ncb1=1)
+    assert tdc_core.phase_position([1 - word[b] for b in tdc_core.PHASE]) == 7
+    assert tdc.reading(word, R_PS, T_F_PS) is None
+
+
+def test_catch_up_below_a_quarter_step_reads_zero():
+    # P 0, first flag 9: q 2, (9 + 2 - 5) R - 2 T_f / 14 = -22.2 ps, which tdc_calc reads as 0
+    phase = dict(nfb0=0, nfb1=1, nfb2=0, nfb3=1, nfb4=0, ncb0=1, ncb1=0)
+    flags = {f"th{i}": int(i >= 8) for i in range(14)}
+    word = dict(conv_rows("tdc_bench_conv.txt")[1]["word"], **phase, **flags)
+    assert tdc_core.decode(word, R_PS * 1e-12, T_F_PS * 1e-12) < 0
+    assert tdc.reading(word, R_PS, T_F_PS) == 0.0
+    assert tdc.verdict(-5.0, 0.0, R_PS) is None
 
 
 def test_period_without_div_reads_saturated_ref_first():
@@ -58,8 +76,9 @@ def test_figures_from_the_captured_words():
     figures, notes = tdc.conversion_figures(conv_rows("tdc_bench_conv.txt"), [(0, 1)], R_PS)
     assert figures["wrong_conversions"] == 1
     assert figures["tdc_en_ns"] == pytest.approx(6.4, abs=1e-3)
-    assert figures["capture_hold_ps"] == pytest.approx(300.0, abs=0.5)     # th12 late in the second period
-    assert figures["lap_jump_max_steps"] == pytest.approx(abs((-51.216 + 1122.7357) - 15.0) / R_PS, abs=1e-3)
+    assert figures["capture_hold_ps"] == pytest.approx(300.0, abs=0.5)     # th4 late in the second period
+    jump = abs((-(4.5 * R_PS)) - (-(19.5 * R_PS + T_F_PS)) - 15.0) / R_PS
+    assert figures["lap_jump_max_steps"] == pytest.approx(jump, abs=1e-6)
     assert notes == []
 
 
@@ -93,7 +112,9 @@ def test_swapped_sign_bit_reads_the_other_sign():
     (100.0, 100.0 + 1.01 * R_PS, False),
     (-100.0, -100.0 - 1.01 * R_PS, False),
     (100.0, -100.0, False),                       # sign swapped
-    (1280.0, math.inf, False),                    # the range's end must convert
+    (1280.0, math.inf, True),                     # saturated: tdc_calc gives the range's edge
+    (1000.0, math.inf, False),                    # saturated inside the range: 280 ps off
+    (1280.0 - 2 * R_PS, math.inf, False),
     (1280.0, None, False),
     (1280.0 + R_PS, math.inf, True),
     (1280.0 + R_PS, 1280.0, False),               # beyond the range, read unsaturated
@@ -148,6 +169,25 @@ def test_r_from_the_lap_counts():
     assert (lap_s - lap_f) / 14 == pytest.approx(9.2857e-12, rel=1e-4)
 
 
+def test_latency_of_one_gray_bit_is_no_lap_error():
+    lap_s, lap_f = count_laps("tdc_bench_counts_late.txt", 1000e-12, 870e-12)
+    assert lap_s == pytest.approx(1000e-12, rel=1e-6) and lap_f == pytest.approx(870e-12, rel=1e-6)
+
+
+def test_a_bit_dwelling_at_mid_level_is_one_step():
+    w = wave.read_wrdata(CASES / "tdc_bench_counts_dwell.txt")
+    raw = np.array([w[f"v(lf{i})"] > VDD / 2 for i in range(5)]).astype(int)
+    ts, counts = tdc.laps_from_counts(w, VDD, [f"lf{i}" for i in range(5)], 0.0)
+    assert np.count_nonzero(np.diff(sum(raw[i] << i for i in range(5)))) == len(counts) + 4
+    assert counts == list(range(1, len(counts) + 1))
+    assert tdc.lap_from_counts("fast", ts, counts, 870e-12) == pytest.approx(870e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("count, bit", [(1, 0), (2, 1), (4, 2), (8, 3), (16, 4), (0, 4), (31, 0)])
+def test_changed_bit_of_a_gray_step(count, bit):
+    assert tdc.changed_bit(count) == bit
+
+
 def test_a_skipped_count_fails():
     with pytest.raises(wave.WaveformError, match="skip"):
         count_laps("tdc_bench_counts_skip.txt", 1000e-12, 870e-12)
@@ -181,14 +221,29 @@ def test_sign_zero_empty_log_fails():
 
 
 # ---- the fixed set -----------------------------------------------------------------------
+def test_lap_boundaries_at_stage_edges_six_and_twenty():
+    t_s = 600.0 / 14
+    assert tdc.lap_boundaries(600.0) == pytest.approx([(6 - tdc.SAMPLE_EDGES) * t_s, (20 - tdc.SAMPLE_EDGES) * t_s])
+    assert tdc.lap_boundaries(1000.0) == pytest.approx([(6 - tdc.SAMPLE_EDGES) * 1000.0 / 14])
+
+
 def test_set_b_boundaries_halves_and_saturation_edge():
+    t_s = 600.0 / 14
     b, pairs = tdc.set_b(10.0, 600.0)
-    assert b[:8] == [595.0, 605.0, -595.0, -605.0, 1195.0, 1205.0, -1195.0, -1205.0]
-    assert pairs == [(0, 1), (2, 3), (4, 5), (6, 7)]
-    assert b[8:12] == [150.0, -150.0, 450.0, -450.0]
-    assert b[12:] == [1270.0, 1290.0, -1280.0, -1270.0, -1290.0, 1280.0]
-    b, pairs = tdc.set_b(13.0, 1070.0)
-    assert len(pairs) == 2 and b[:4] == [1063.5, 1076.5, -1063.5, -1076.5]
+    first, second = tdc.lap_boundaries(600.0)
+    for k, (edge, sign) in enumerate([(first, 1), (first, -1), (second, 1), (second, -1)]):
+        want = [sign * x for x in (edge - t_s / 2, edge - 5.0, edge + 5.0, edge + t_s / 2)]
+        assert b[4 * k:4 * k + 4] == pytest.approx(want)
+    assert pairs == [(i, i + 1) for k in range(4) for i in range(4 * k, 4 * k + 3)]
+    assert [sorted(run) for run in tdc.ladders(pairs)] == [list(range(4 * k, 4 * k + 4)) for k in range(4)]
+    assert b[16:20] == [150.0, -150.0, 450.0, -450.0]
+    assert b[20:] == [1270.0, 1290.0, -1280.0, -1270.0, -1290.0, 1280.0]
+
+
+def test_set_b_leaves_out_a_boundary_input_beyond_the_range():
+    b, pairs = tdc.set_b(10.0, 14 * 1290.0 / 19.8)      # second boundary 12.6 ps under the range's end
+    assert max(abs(x) for x in b[:14]) <= tdc.RANGE_PS
+    assert len(b) == 14 + 10 and len(pairs) == 3 + 3 + 2 + 2
 
 
 def test_inputs_after_a_saturated_one_of_the_other_sign():

@@ -148,6 +148,18 @@ def test_saturated_sample_reads_the_edge(tmp_path, r_q8, edge):
                    (half, 1, 1), (-half, 1, 1)]
 
 
+# The last sample pair at T_f / R = 54 decodes to 276 codes (the known answers): past an edge of 275
+# it reads as the edge and saturated, inside an edge of 391 as itself.
+@pytest.mark.parametrize("edge, want", [(275, 275), (391, 276)])
+def test_reading_past_the_edge_reads_the_edge(tmp_path, edge, want):
+    word = "00101 00001 00011 01010 11000000000000"
+    lines = [RESET, f"1 1 1 0 0 {word} 3600", f"1 0 0 0 0 {word} 3600"]
+    out = simulate(tmp_path, "rtl_tb_tdc_calc", [RTL / "tdc_calc.sv"], lines, plusargs=(f"+edge={edge}", "+sat"))
+    got = [tuple(int(v) for v in ln.split()) for ln in out[1:]]
+    sat = int(want == edge)
+    assert got == [(want, 1, sat), (-want, 1, sat)]
+
+
 @pytest.mark.parametrize("plusargs", [(), ("+edge=0",), ("+edge=1024",), ("+edge=abc",)],
                          ids=["missing", "zero", "past_ten_bits", "garbled"])
 def test_edge_code_missing_or_garbled_fails(tmp_path, plusargs):

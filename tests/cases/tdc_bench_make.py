@@ -22,17 +22,25 @@ def gray(n):
     return n ^ (n >> 1)
 
 
-def word(th, nca, ncb, nfa, nfb, sel, sgn, maxf=0):
-    """Bits of one TDC word: th as a 14-bit string th13..th0, lap counts in binary (written as
-    Gray), Johnson counts as (q1, q0), sel the one-hot window shift (ncb2, ncb3, ncb4)."""
+def levels(p):
+    """u1..u7 (u = NOT n) of the slow ring p stage-edges after its start (odd nodes rest high)."""
+    flipped = [(k < p) if p <= 7 else (k >= p - 7) for k in range(7)]
+    return [int(f) ^ (k % 2) for k, f in enumerate(flipped)]
+
+
+def word(th, pos, sgn, maxf=0, laps=None):
+    """Bits of one TDC word: th as a 14-bit string th13..th0, the lag sample at slow stage-edge pos
+    (phase on nfb0-4 and ncb0-1, Gray lap count on nfa, stepping at 6 and 20); laps overrides the
+    count. nca reads 5 and ncb2-4 0, as the unused bits may."""
     bits = {f"th{i}": int(th[13 - i]) for i in range(14)}
-    for name, n in (("nca", nca), ("nfa", nfa)):
-        for i in range(5):
-            bits[f"{name}{i}"] = (gray(n) >> i) & 1
-    for name, (q1, q0) in (("ncb", ncb), ("nfb", nfb)):
-        bits[f"{name}0"], bits[f"{name}1"] = q0, q1
-    bits["ncb2"], bits["ncb3"], bits["ncb4"] = sel
-    bits["nfb2"] = bits["nfb3"] = bits["nfb4"] = 0
+    laps = (pos >= 6) + (pos >= 20) if laps is None else laps
+    for i in range(5):
+        bits[f"nfa{i}"] = (gray(laps) >> i) & 1
+        bits[f"nca{i}"] = (5 >> i) & 1
+    u = levels(pos % 14)
+    for i, n in enumerate(["nfb0", "nfb1", "nfb2", "nfb3", "nfb4", "ncb0", "ncb1"]):
+        bits[n] = u[i]
+    bits["ncb2"] = bits["ncb3"] = bits["ncb4"] = 0
     bits["sgn"], bits["maxf"] = sgn, maxf
     return bits
 
@@ -82,17 +90,26 @@ def conversions(name, case, periods):
     write_wave(name, case, sig, T0 + len(periods) * PERIOD)
 
 
-def counts(name, case, lap_s, lap_f, skip_at=None):
+def counts(name, case, lap_s, lap_f, skip_at=None, late_bit=None, dwell_at=None):
     """Gray lap counts ls and lf stepping once a lap from 2.2 ns; skip_at makes the slow count
-    jump by two at that step."""
+    jump by two at that step; late_bit (bit, delay) delays every step that changes that Gray bit;
+    dwell_at holds the changing bit of the fast count's step to that count about vdd/2 for 400 ps,
+    crossing it four times."""
     sig = {f"{p}{i}": Signal() for p in ("ls", "lf") for i in range(5)}
     t_end = 20e-9
     for pins, lap in (("ls", lap_s), ("lf", lap_f)):
         n, t = 0, 2.2e-9
         while t < t_end - lap / 2:
+            before = n
             n += 2 if pins == "ls" and skip_at == n else 1
+            change = gray(n % 32) ^ gray(before % 32)
+            delay = late_bit[1] if late_bit and change >> late_bit[0] & 1 else 0.0
             for i in range(5):
-                sig[f"{pins}{i}"].set(t, (gray(n % 32) >> i) & 1)
+                if pins == "lf" and n == dwell_at and change >> i & 1:
+                    for k, v in enumerate((0.45, 0.55, 0.45, 0.55, 0.45)):
+                        sig[f"{pins}{i}"].set(t + k * 100e-12, v)
+                sig[f"{pins}{i}"].set(t + delay + (500e-12 if n == dwell_at and pins == "lf" else 0.0),
+                                      (gray(n % 32) >> i) & 1)
             t += lap
     write_wave(name, case, sig, t_end)
 
@@ -113,14 +130,14 @@ def sign_log(name, case, flip_ps, vdd=1.2, span=20.0, steps=7, edit=None):
 
 
 def main():
-    # words of the slow run that traced the misread (doc/failures.md, Fourth loop): -68 ps read one
-    # slow lap off, -53 ps right; then a period without a div edge that saturates with ref first
-    w68 = word("00010101110010", nca=2, ncb=(1, 0), nfa=3, nfb=(1, 0), sel=(0, 1, 0), sgn=0)
-    w53 = word("00010111110010", nca=2, ncb=(1, 1), nfa=3, nfb=(1, 1), sel=(0, 1, 0), sgn=0)
-    wsat = word("00000000000000", nca=0, ncb=(0, 0), nfa=6, nfb=(0, 0), sel=(0, 1, 0), sgn=1, maxf=1)
+    # at R 11.97 ps and T_f 658 ps (typ): -68 ps with its lap count one high (P 15 for 1), -53 ps
+    # right on the first pair, then a period without a div edge that saturates with ref first
+    w68 = word("11111111000000", pos=1, laps=1, sgn=0)
+    w53 = word("11111111100000", pos=1, sgn=0)
+    wsat = word("00000000000000", pos=6, sgn=1, maxf=1)
     conversions("tdc_bench_conv.txt",
-                "-68 ps read a lap off, -53 ps with th12 rising 0.3 ns after tdc_en, no div edge read saturated",
-                [(w68, 5.65e-9, 8e-9, []), (w53, 5.62e-9, 8e-9, [("th12", 5.92e-9)]), (wsat, 6.4e-9, None, [])])
+                "-68 ps read a lap off, -53 ps with th4 rising 0.3 ns after tdc_en, no div edge read saturated",
+                [(w68, 5.65e-9, 8e-9, []), (w53, 5.62e-9, 8e-9, [("th4", 5.92e-9)]), (wsat, 6.4e-9, None, [])])
     conversions("tdc_bench_conv_no_en.txt", "the words of tdc_bench_conv.txt, tdc_en missing in the second period",
                 [(w68, 5.65e-9, 8e-9, []), (w53, None, 8e-9, []), (wsat, 6.4e-9, None, [])])
     text = (HERE / "tdc_bench_conv.txt").read_text().splitlines()
@@ -129,6 +146,10 @@ def main():
         header("tdc_bench_conv.txt with text in place of a value in its fourth row") + "\n".join(text[1:]) + "\n")
 
     counts("tdc_bench_counts.txt", "slow lap 1000 ps, fast lap 870 ps: R from the counts 9.2857 ps", 1000e-12, 870e-12)
+    counts("tdc_bench_counts_late.txt", "tdc_bench_counts.txt with every step of Gray bit 3 180 ps late",
+           1000e-12, 870e-12, late_bit=(3, 180e-12))
+    counts("tdc_bench_counts_dwell.txt", "tdc_bench_counts.txt with the fast count's bit 3 about vdd/2 for "
+           "400 ps on its step to 8", 1000e-12, 870e-12, dwell_at=8)
     counts("tdc_bench_counts_skip.txt", "tdc_bench_counts.txt with the slow count jumping 4 to 6",
            1000e-12, 870e-12, skip_at=4)
 

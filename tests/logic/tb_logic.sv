@@ -107,12 +107,12 @@ module tb_logic #(
     end
 
     // ---- linear range ---------------------------------------------------------------
-    // The level reads saturated beyond its linear range (after the amplifier in narrow mode) with
-    // the sign of the phase error. tdc_behav's max timer alone saturates later at typ and slow,
-    // so the conversion's input at the rings decides it here. Its own conversions outlast the
-    // 6.5 ns bound at slow, so a div edge that follows ref by more than that can be taken into
-    // the next conversion and read with the wrong sign: the sign of a saturated sample is taken
-    // from the phase error instead. Both are settled before the word goes out.
+    // Beyond +/-1.28 ns (after the amplifier in narrow mode) every sample is taken as saturated,
+    // with the sign of the phase error. The level itself reads on linearly up to its lag sample
+    // at slow stage-edge 29 (1.7 ns at typ). After a conversion that its max timer ended, a div
+    // edge 0.22 ns after done was taken as lag, and the level stayed set for three periods, until
+    // ref and div were both low for 0.75 ns (doc/failures.md). tdc_behav models neither, so the
+    // stand-in keeps the acquisition cases to the range's behaviour.
     real range_ps = 1280.0;
     initial if (!$value$plusargs("range_ps=%f", range_ps)) range_ps = 1280.0;
     assign beyond   = u_tdc.t_in > range_ps;

@@ -15,10 +15,10 @@ This revision is not signed off: `signoff run` ends SIGNOFF OPEN. Section 6 and 
 ref_in -> refbuf -> ref ------------------------------------------------------------> logic clock
                      |
 div ----------> prelogic (pulsed sampling flops, sign arbiter, lead/lag mux, reset) -> time_amp (x2 narrow, x1 middle)
-                     -> ring_start (fast ring starts eight slow stages after lag)
-                     -> ring_slow / ring_fast (7 stages) -> 14 tap arbiters -> th
-                     -> ring_counter (Gray lap counts, Johnson half-lap counts)
-                     -> tdc_ctl (window choice, freeze, edgedet -> tdc_en -> done)
+                     -> ring_start (fast ring starts four slow stages after lag)
+                     -> ring_slow / ring_fast (7 stages, inverter into rppd) -> 14 tap arbiters -> th
+                     -> ring_counter (slow Gray lap count; both lap counts in cal)
+                     -> tdc_ctl (phase samplers at lag, window choice, arming, edgedet -> tdc_en -> done)
                      |   ta_replica + time_amp copy + arbiter -> ta_up
 logic (rtl/, clk = ref): tdc_capture (on tdc_en) -> tdc_calc (read register, decode) -> dlf -> dsm2 -> fine[7:0]
                      |   lap_count, ta_trim, band_search, gain_norm, band_track, lock_detect,   band[5:0]
@@ -32,24 +32,25 @@ and the filter gains are Kp = 0.118 and Ki = 0.0016 a cycle for that delay.
 
 ## 2. TDC word
 
-The TDC level (`spice/tdc.sp`, 2,386 MOSFETs with the kit cells expanded) hands the logic the word below. The
-logic captures it on the rising edge of tdc_en and toggles its valid bit. The word must be settled before tdc_en
-rises and must hold 0.2 ns after it.
+The TDC level (`spice/tdc.sp`, 1,280 MOSFETs with the kit cells expanded, `tdc_core.device_count`) hands the logic
+the word below. At lag the slow ring's seven node buffers are sampled, which gives the slow ring's position P in
+stage-edges since its start. P picks a pair of slow stage-edges for every tap, so that the fast ring, started four
+slow stages after lag, catches up within 14 of its stage-edges. The logic captures the word on the rising edge of
+tdc_en and toggles its valid bit. The word must be settled before tdc_en rises and must hold 0.2 ns after it.
 
 | bits | meaning |
 |---|---|
-| th[e-1], e = 1..14 | 1 when the tap arbiter of fast stage-edge e saw the fast edge first, held to the clear |
-| nca[4:0] | fast ring lap count, Gray |
-| ncb[1:0] | fast ring half-lap count, Johnson |
-| ncb[4:2] | window shift of the slow taps, one-hot: 0, 6 or 12 stage-edges |
-| nfa[4:0] | slow ring lap count, Gray |
-| nfb[1:0] | slow ring half-lap count, Johnson |
+| th[e-1], e = 1..14 | 1 when fast stage-edge e came before the slow stage-edge it races, held to the next arming |
+| nfb[4:0], ncb[1:0] | the slow ring's node buffers u1..u7 (u = NOT n) sampled at lag, giving the position p (0-13) |
+| nfa[1:0] | slow lap count at the lag sample, Gray, stepping at slow stage-edges 6 and 20 |
 | sgn | 1 when ref came first |
-| maxf | the slow lap count reached 6 without a catch-up |
-| ls[4:0], lf[4:0] | slow and fast Gray lap counts on their own pins, free-running while cal is high |
+| maxf | lag sampled at P = 29 or later, or a third lap count (no div edge), off in cal |
+| ls[4:0], lf[4:0] | slow and fast Gray lap counts on their own pins while cal is high |
+| nca[4:0], nfa[4:2], ncb[4:2] | not used by the decode |
 
-`rtl/tdc_calc.sv` decodes t_in = (14 N_F - TH) R + T_f (N_C - 1) with the fixed offset of the fast ring's
-eight-stage start and the window shift, in signed 11-bit units of R/2.
+With P = p + 14 (laps - [p >= 6]), P0 = P rounded down to odd, q = P0 + 3 and n the first flag, `rtl/tdc_calc.sv`
+decodes t_in = (q - 4) t_s + (n - 1) R, with t_s = R + T_f/14 from the calibration, in signed 11-bit units of R/2.
+A saturated sample reads as the edge of the linear range (1.28 ns) with its sign.
 
 ## 3. Logic and registers
 
@@ -123,42 +124,51 @@ Table 1 gives the block figures.
 | time_amp (attempt 3) | segment gains, seeds 1-10 at each corner | 31 of 210 outside, 1.809-2.186 | | | 1.85-2.15 | tdc_ta standalone, 30 runs |
 | time_amp (attempt 3) | offset, seeds 1-10 at each corner, ps | -12.72 to +7.76, 20 of 30 beyond 2 | | | +/-2 | same |
 | time_amp + replica | power, mW | 0.486 | 0.358 | 0.664 | <= 0.4 | tdc_ta standalone |
-| TDC | R, ps | 9.30 | 13.18 | 6.56 | 7-14 | tdc standalone, pulsed-flop prelogic |
-| TDC | R from lap counts against direct, % | 1.80 | 5.30 | 0.33 | <= 3 | tdc standalone, kit-flop prelogic |
-| TDC | wrong conversions of six (5, -150, 420, -1280 ps, a pair across a lap) | 3 | 3 | 4 | 0 | tdc standalone, pulsed-flop prelogic |
-| TDC | least hold of the word after tdc_en, ps | 1,849 | 77-119 (inputs of 5 and -5 ps) | 1,996 (kit-flop prelogic) | >= 200 | tdc standalone; slow from single conversions of the level |
-| TDC | front-end offset without mismatch, ps | -0.16 | -0.16 | -0.16 | | tdc_core.zero_offset_ps, 7-step bisection |
-| TDC | front-end offset, seeds 1-10, ps | -2.34 to -0.16 | -2.97 to -0.16 | -1.72 to -0.16 | | same, pulsed-flop prelogic (kit flops: -10.47 to +8.28 at typ) |
-| logic | setup slack at 100 MHz, ns (slow with a 1.05 late derate) | +1.59 | +0.35 | +2.22 | >= 0 | make -C rtl synth timing (Yosys netlist, OpenSTA, ideal clocks), whole logic |
+| TDC | R, ps | 11.97 | 12.87 | 10.82 | 7-14 | tdc standalone |
+| TDC | R from lap counts against direct, % | 0.19 | 0.07 | 0.02 | <= 3 | same |
+| TDC | wrong conversions of the fixed set | 9 of 44 | 16 of 36 | 3 of 44 | 0 | same |
+| TDC | largest jump across the slow lap count's steps, steps R | 1.96 | 6.27 | 1.00 | <= 1 | same |
+| TDC | latest tdc_en after ref, ns | 4.76 | 6.55 (no div edge) | 3.56 | <= 6.5 | same |
+| TDC | least hold of the word after tdc_en, ps | 1,574 | 2,250 | 2,378 | >= 200 | same |
+| TDC | front-end offset without mismatch, ps | -0.16 | -0.16 | -0.16 | | same, 7-step bisection |
+| TDC | front-end offset, seeds 1-10, ps | -2.66 to +0.78 | | | | loop standalone (offsets of the loop bench) |
+| TDC | MOSFETs, kit cells expanded | 1,280 | | | <= 1,500 | tdc_core.device_count |
+| logic | setup slack at 100 MHz, ns (slow with a 1.05 late derate) | +1.73 | +0.29 | +2.32 | >= 0 | make -C rtl synth timing (Yosys netlist, OpenSTA, ideal clocks), whole logic |
 | logic | hold slack, ns | +0.03 | +0.05 | +0.02 | >= 0 | same |
-| logic | area at the typical Liberty, um^2 | 293,643 | | | | same |
-| logic | power at activity 0.1, mW | 11.93 | | | | benches/logic_power.py on the whole logic (loop bench at typ, 2026-12-21) |
+| logic | area at the typical Liberty, um^2 | 287,543 | | | | same |
+| logic | power at activity 0.1, mW | 11.98 | | | | benches/logic_power.py on the whole logic (loop bench at typ, this revision) |
 
-Table 2 gives the phase-domain model's figures (`model/`, bench `model`). R, T_f/R and K_DCO at the 3.2 GHz code were
-measured on each corner's transistors by whole standalone runs of the bench; the DCO noise (impulse sensitivity
-from 20 kicks of 1 fC in one transient, and .noise at the cycle's bias points) was rerun on those values with
-`benches/model.py --measured`. The DCO noise and so the jitter are estimates. The CI rehearsal of commit b5d89bb
-gave the same figures at every corner under `signoff run`.
+Table 2 gives the phase-domain model's figures (`model/`, bench `model`). R, T_f/R and K_DCO at the 3.2 GHz code are
+measured on each corner's transistors by the bench itself; the DCO noise comes from its impulse sensitivity (20
+kicks of 1 fC in one transient) and .noise at the cycle's bias points. The DCO noise and so the jitter are
+estimates. The figures are from standalone runs of the bench on the rebuilt TDC level (commit 4c3df0b plus the
+plant figures of this revision, 2026-12-21), 266, 228 and 252 s of bench time at typ, slow and fast.
 
 | figure | typ | slow | fast | target |
 |---|---|---|---|---|
-| R, ps; T_f/R | 9.301; 68.61 | 13.183; 67.30 | 6.549; 71.21 | |
-| band, fine at 3.2 GHz; K_fine, kHz/LSB; band step, % | 26, 145.47; 652.6; 1.331 | 50, 92.43; 383.8; 0.827 | 10, 128.92; 1336.9; 2.577 | |
-| closed-loop bandwidth, MHz | 3.947 | 3.974 | 3.954 | 3-5 |
-| peaking, dB | 0.885 | 0.882 | 0.878 | <= 2 |
-| rms jitter at 3.2 GHz, 10 kHz-50 MHz, ps | 6.71 | 4.46 | 11.82 | <= 8 (stretch 6) |
-| of which TDC / DCO quantisation / dither / DCO noise, ps | 0.86 / 0.006 / 0.56 / 6.63 | 1.23 / 0.004 / 0.33 / 4.27 | 0.61 / 0.012 / 1.14 / 11.75 | |
-| DCO L(1 MHz) free-running, dBc/Hz | -81.7 | -85.5 | -76.8 | |
-| lock time from cold start, us (step form) | 8.13 | 7.99 | 8.05 | <= 15 |
+| R, ps; T_f/R | 11.973; 54.96 | 12.870; 67.81 | 10.826; 47.14 | |
+| band, fine at 3.2 GHz; K_fine, kHz/LSB; band step, % | 26, 145.50; 654.7; 1.317 | 50, 90.07; 384.2; 0.804 | 10, 130.90; 1343.8; 2.531 | |
+| closed-loop bandwidth, MHz | 3.979 | 4.019 | 3.945 | 3-5 |
+| peaking, dB | 0.879 | 0.877 | 0.881 | <= 2 |
+| rms jitter at 3.2 GHz, 10 kHz-50 MHz, ps | 6.73 | 4.44 | 11.89 | <= 8 (stretch 6) |
+| of which TDC / DCO quantisation / dither / DCO noise, ps | 1.12 / 0.006 / 0.56 / 6.62 | 1.20 / 0.004 / 0.33 / 4.26 | 1.00 / 0.012 / 1.15 / 11.80 | |
+| DCO L(1 MHz) free-running, dBc/Hz | -81.7 | -85.5 | -76.7 | |
+| lock time from cold start, us (step form) | 7.75 | 8.46 | 7.98 | <= 15 |
+
+On the old TDC level (R 9.301, 13.183 and 6.549 ps) the CI rehearsal of commit b5d89bb gave 3.947, 3.974 and 3.954 MHz,
+0.885, 0.882 and 0.878 dB, 6.71, 4.46 and 11.82 ps and 8.13, 7.99 and 8.05 us. The TDC's share of the jitter grows
+with R, and the DCO's share sets the fast corner's miss.
 
 The step form follows the sequencer's first register description and not the release-phase and steering rules
-added to the logic later, so its lock time is the lower figure. The logic bench below measures 9.7-13.8 us.
+added to the logic later, so its lock time is the lower figure. The logic bench below measures 10.6-13.9 us from cold start.
 `doc/plots/phase_noise_typ.png` shows the phase noise by source at typ from the run above.
 
 Table 3 gives the logic bench (`benches/logic.py`, cocotb 2.1 on Icarus). It closes the logic's loops around the
-behavioural TDC and a DCO and divider whose frequency comes from `model/plant.py` at typ, with the divider's restart
-as cmos_div678 makes it (first div edge 20 DCO periods, a random /4 phase and 810 ps after the release). The C
+behavioural TDC and a DCO and divider whose frequency comes from `model/plant.py`, with the divider's restart as
+cmos_div678 makes it (first div edge 20 DCO periods, a random /4 phase and 810 ps after the release). The plants are
+the typ, slow and fast corners, with R and T_f/R of the rebuilt TDC level (`tdc_core.measure_r`, standalone). The C
 bring-up code drives the cold starts, the error case, the reserved N and the N changes through register callbacks.
+Beyond +/-1.28 ns the bench takes every sample as saturated with the sign of the phase error (section 6).
 
 | case | passes when |
 |---|---|
@@ -173,37 +183,35 @@ bring-up code drives the cold starts, the error case, the reserved N and the N c
 | narrow_mode | ta_en follows NARROW_EN in lock, lock held |
 | cal_error | rings that never stop or never run end in a flagged ERROR and no lock |
 | reserved_n | NSEL = 3 is refused and flagged, lock held |
+| acquire_phases | from 20 start phases of -4.75 to +4.75 ns at N = 32, lock within 10 us each |
 
-All 18 cases pass in a standalone run of the bench on commit 91802a4 (152 s). With the planted fault
+All cases run on the typ plant, and the cold starts and acquire_phases also on the slow and fast plants (27 cases).
+All 27 pass in a standalone run of the bench on this revision (99 s, 101 s of CPU). With the planted fault
 `tests/faults/loss_of_lock_late.patch` applied to a copy, stopped_divider and relock fail (failures = 2).
 
-Table 4 gives the loop bench's figures from the CI rehearsal of commit b5d89bb (a clean clone with a copy of the
-shared folder, `.ci/run` with an empty HOME and CI=true, 2026-12-21), where `signoff run` judged them. At fast the
-bench printed the settling run's figures but reached its 60 minutes in the transistor run, so signoff took no loop
-value there. A standalone transistor run at fast on the same decks (`benches/loop.py --runs trans` with the
-rehearsal's measured figures, commit 84e8241) counted 32 in every divider period and corrected with the right sign
-in 2,841 s, starting 47.5 ps off because its align ran at the DCO bench's code (128) while the run presets 110.02.
+Table 4 gives the loop bench's figures on the rebuilt TDC level, from standalone runs of the whole bench on this
+revision's loop benches (`CORNER=c PYTHONPATH=. python3 benches/loop.py`, 2026-12-21). The settling run starts
+52 ps off in phase with the integrator at the fitted lock code, and its first 20 cycles judge lock. The
+transistor run carries the 100 ps step for 10 cycles, and `make loop-full` ran the whole 40-cycle transistor
+deck once at typ.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| settling run locked over cycles 10-19 | 1 (within 3.4 ps) | 1 (within 7.5 ps) | 1 (within 2.8 ps) |
-| static_phase_error_ps (mean of cycles 10-19 plus the worst seed's front-end offset) | -4.111 | -5.274 | -1.669 (printed, not judged) |
-| front-end offsets of seeds 1-10, ps | -2.34 to -0.16 | -2.97 to -0.16 | -1.72 to -0.16 |
-| transistor run: divider periods of 32, sign of the correction | right, right | right, right | not ended in the hour; right, right standalone (2,841 s) |
-| power_mw (analog over the transistor run, logic at activity 0.1) | 24.11 (12.18 + 11.93) | 23.59 (11.66 + 11.93) | |
-| step_error_pct against the model | 14.975 | 240.795 | 7.183 (printed, not judged) |
-| locked | 1 | 1 | no value |
-| measuring stage / settling run / transistor run, s | 383 / 2995 / 2743 | 327 / 2888 / 2619 | 411 / 2808 / over 3,000 |
+| settling run: start, ps; locked over cycles 10-19 | -52.67; 1 (within 12.76 ps) | -51.96; 1 (within 19.95 ps) | -52.11; 1 (within 19.48 ps) |
+| static_phase_error_ps (mean of cycles 10-19 plus the worst seed's front-end offset) | +2.583 | +7.303 | -8.337 |
+| transistor run: start, ps; divider periods of 32; sign of the correction | +0.12; right; right | +0.24; right; right | +0.05; right; right |
+| power_mw (analog over the transistor run, logic at activity 0.1) | 23.30 (11.33 + 11.98) | 23.04 (11.06 + 11.98) | 24.27 (12.29 + 11.98) |
+| step_error_pct against the model | 20.731 | 32.812 | 7.713 |
+| locked | 1 | 1 | 1 |
+| measuring stage / settling run / transistor run, s | 63 / 699 / 821 | 71 / 697 / 820 | 82 / 743 / 1,044 |
 
-Standalone runs of 2026-12-21 on the same decks gave -3.40 and -5.28 ps of static error and 17.86% and 240.8% of
-step error at typ and slow. The settling run's first div edge comes from an align run with nominal figures, so the
-two typ runs started 0.7 ps apart. The logic's power is that of the whole logic (calibration blocks included) from
-OpenSTA at the kit's typical Liberty with every net toggling 0.1 times a clock, against 2.02 mW for the loop's
-blocks alone before. At slow the settling run held lock before the step, but after it the transistor TDC read -68
-and -53 ps as about -990 and -1,120 ps two cycles running, so the loop was thrown 224 ps off. The same misreading
-shows in the slow transistor run at cycle 7, and at typ a -99 ps step read -135 ps. These are the TDC's open wrong
-conversions (RV-1). The transistor run at typ starts 18 ps off, because its align runs at the fine code of the DCO
-bench's end fit (148) while the run presets 134.07; at fast the two differ by 24 codes.
+The whole 40-cycle transistor deck at typ (`make loop-full`, 3,545 s of simulation) started 52.0 ps off, locked
+within 16.02 ps over cycles 10-19 with a mean of +11.52 ps (+12.30 ps with the worst seed's offset), counted 32 in
+all 39 divider periods and followed the model's step response within 5.49%. Its analysis stopped on a divider
+count bug of the bench, since fixed, and its figures come from the saved waveform. The step errors at typ and
+slow come from the TDC's misreads of small inputs (doc/failures.md), which leave the integrator 1 to 4 LSB off
+its lock code when the step comes. The old TDC level gave 14.975% at typ and 240.795% at slow in the CI rehearsal
+of commit b5d89bb.
 
 Table 5 gives the shortest benches at the specification's crossings, each run once standalone on 2026-12-21 with
 the overrides of `millv/ngspice.py` (MOS, PASSIVES, VDD, VCC with CORNER and TEMP). The passives crossings keep the
@@ -214,12 +222,14 @@ figures at the first two crossings are from the third session's runs.
 |---|---|---|---|---|
 | dco: lowest / highest GHz, least overlap | 1.350 / 3.744, 72.0% | 2.102 / 5.128, 70.6% | 2.163 / 5.071, 69.6% | 1.295 / 3.943, 74.6% |
 | tdc_ta without mismatch: segment gains, offset | exit 1 (a race deck's operating point) | exit 1 (race window too short) | 1.931-1.978, -0.155 ps, trim at code 63 | 1.913-2.034, -0.104 ps |
-| tdc: R, lap error, wrong conversions of six | 13.01 ps, 4.40%, 2 then no tdc_en | 8.23 ps, 0.76%, 4 | 13.18 ps, 5.30%, 4 then no tdc_en | 6.56 ps, 0.32%, 4 |
+| tdc, rebuilt level: R, lap error, wrong conversions, latest tdc_en | 14.58 ps, 0.54%, 18 of 36, 5.83 ns | 10.38 ps, 0.10%, 14 of 44, 4.76 ns | 10.47 ps, 0.11%, 20 of 36, 6.50 ns | 13.16 ps, 0.19%, 8 of 44, 3.68 ns |
 | div: wrong periods and restarts; bias current | stops above 3.2 GHz, 1 at 3.2 GHz; 30.6 uA | 0; 76.2 uA | 0; 71.1 uA | 0; 33.9 uA |
 
 Every DCO row holds at every crossing. The time amplifier meets its rows on copies of its bench with a longer race
-window (ff, 125 C, low supply) and with rshunt (ss, -40 C). The TDC bench exits 1 as at the corners, and the bias
-misses 50 uA +/- 20% at every crossing. `doc/failures.md` holds each failure.
+window (ff, 125 C, low supply) and with rshunt (ss, -40 C). The tdc row is from standalone runs of the tdc bench on
+the rebuilt level (commit 4c3df0b), with this revision's verdict applied to their waveforms. Every conversion
+there ends within 6.5 ns of ref, and the misreads are those of the corners. The bias misses 50 uA +/- 20% at
+every crossing. `doc/failures.md` holds each failure.
 
 `doc/plots/lock_typ.png` is the settling run of the typ column, titled so, and `doc/plots/dco_tuning_typ.png` the
 DCO's tuning curves at typ.
@@ -240,21 +250,20 @@ timing` checks the logic with OpenSTA at the kit's three Liberty corners.
 
 ## 6. State
 
-The loop is closed on transistors in the specification's two-run form, and `signoff run` judges it. In the CI
-rehearsal of commit b5d89bb lock_typ, lock at typ and slow, power (24.11 mW) and the static phase error at typ and
-slow (-4.111 and -5.274 ps) are met, with the model's bandwidth, peaking and lock time at every corner, the
-dividers and the logic bench. The logic calibrates itself in the logic bench: every cold start, band search, gain
-normalisation, loss of lock, relock, temperature ramp and error case passes around the behavioural TDC and the
-model's DCO. What is open:
-- The TDC converts small inputs within one step at every corner, not the whole +/-1.28 ns range. In the loop this
-  shows after the 100 ps step (step_error_pct 240.8% at slow).
-- The loop at fast: its settling run locks (static error -1.669 ps, step error 7.183%), and a standalone transistor
-  run counts right and corrects with the right sign, but under sign-off the transistor run does not end within the
-  bench's hour.
-- Jitter at the fast corner (11.82 ps estimated against 8), from the DCO's noise in band 10.
-- The time amplifier misses its gain window under kit mismatch after three recorded attempts.
-- Run time. The transistor run takes 44-46 minutes a corner under sign-off against 30, the settling run 47-50, and
-  the typ loop bench ended 56.6 minutes into its 60. The whole of `.ci/run` took 103 minutes against 75.
+The loop is closed on transistors in the specification's two-run form at typ, slow and fast, on a TDC level
+rebuilt to 1,280 MOSFETs whose conversions end within 6.55 ns of ref. In standalone runs of this revision the loop
+bench locks at every corner, with static phase errors of +2.58, +7.30 and -8.34 ps and 23.0-24.3 mW, and takes
+15-20 minutes a corner. The model's bandwidth, peaking and lock time hold at every corner, and the logic
+calibrates itself and acquires from 20 start phases on the typ, slow and fast plants. What is open:
+- The TDC misreads small inputs by 2 to 3 steps R at typ and slow (+/-5 ps reads +/-29.9 ps at typ), because
+  the fast ring's first stage-edges lose their races, and 9, 16 and 3 inputs of its fixed set convert wrong at
+  typ, slow and fast. In the loop this shows as step errors of 20.7% at typ and 32.8% at slow against 20%.
+- A period without a div edge ends 6.55 ns after ref at slow, against 6.5.
+- After a conversion that its max timer ended, a div edge just after done holds the level until ref and div are
+  both low for about 0.75 ns, which took three periods for div 4.75 ns ahead of ref. The logic bench saturates
+  every sample beyond +/-1.28 ns with the phase error's sign, which hides it.
+- Jitter at the fast corner (11.89 ps estimated against 8), from the DCO's noise in band 10.
+- The time amplifier misses its gain window and offset under kit mismatch after three recorded attempts.
 - The layout, the logic's flow, the datasheet and the planted faults in circuits are not built.
 
 ## 7. Tools
@@ -285,30 +294,28 @@ work on its run time began. A bench whose timed run passes its budget gets leane
 | margin | | 15 | |
 | total | | 460 | |
 
-Each time is of one run with one ngspice thread, on this 8-core machine shared with other runs. The last column of
-the table below names the run. Under `signoff run` every ngspice run but the loop's measuring stage, settling and
-transistor runs goes at nice 10, so the loop keeps its cores, and the other benches' minutes allow for the wait.
+The table below gives the standalone times of this revision's benches, each of one run with one ngspice thread
+on this 8-core machine shared with other runs (2026-12-21), with wall and CPU time, and the old figures of the
+same bench where it was rewritten for time. Under `signoff run` every ngspice run but the loop's measuring stage,
+settling and transistor runs goes at nice 10, so the loop keeps its cores.
 
-| bench | runs in `make test` | time of one run | minutes | measured by |
-|---|---|---|---|---|
-| dco | 3 corners x 2 temperatures | 424-688 s standalone; 872-946 s | 30 | dco standalone, first session; CI rehearsal of commit b5d89bb |
-| div | 3 corners | 889-962 s standalone; 1,061-2,609 s at nice 10 beside the loop corners | 60 | div standalone; CI rehearsal of commit b5d89bb |
-| tdc, with a seed (time amplifier) | 3 corners x 10 seeds | 223-311 s standalone; 280-1,200 s | 45 | tdc_ta standalone; CI rehearsal of commit b5d89bb |
-| tdc, without a seed | 3 corners | 525-652 s standalone; 622-692 s | 45 | tdc standalone; CI rehearsal of commit b5d89bb |
-| model | 3 corners | 9.7-15 min standalone; 2,425-3,015 s at nice 10 beside the loop corners | 60 | model standalone; CI rehearsal of commit b5d89bb |
-| logic | once | 152 s standalone, 155-205 s | 15 | logic standalone; CI rehearsals |
-| loop | 3 corners | typ: measuring stage 383 s, then the settling run 2995 s and beside it the transistor run 2743 s (2833 s with the wait for its align run); 56.6 min in all. slow: 327, 2888 and 2619 s (2731 s). fast: 411 and 2808 s, transistor run past the hour | 60 | CI rehearsal of commit b5d89bb |
-| pytest | once | 184-194 s | | `make pytest`; CI rehearsals |
-| the whole of `.ci/run` | once | 103 min (signoff's spec check 5838 s; 651 min of CPU) | | CI rehearsal of commit b5d89bb |
+| bench | a run, this revision (wall / CPU) | before | within budget |
+|---|---|---|---|
+| loop, whole bench | 15.3 / 30.0 min typ, 15.4 / 30.3 slow, 19.5 / 35.5 fast | 30 / 60.1 min typ (old TDC, 2,386 MOSFETs) | yes |
+| loop, settling run | 699 / 697 s typ, 697 / 691 s slow, 743 / 741 s fast | 1,652 s typ | yes |
+| loop, transistor run | 821 / 819 s typ, 820 / 815 s slow, 1,044 / 1,027 s fast | 1,530 s typ | yes |
+| loop, measuring stage | 63-82 s, 1.8-2.6 CPU-min | 383 s | yes |
+| loop, align runs and offsets | 2.0-2.5 CPU-min | 2.9 CPU-min | over by up to 0.5 |
+| tdc without a seed (two processes) | 10.1 / 16.6 min typ, 11.9 / 11.8 slow (one process), 9.1 / 14.7 fast | 23-27 CPU-min a corner (old level) | over by 7 CPU-min in all |
+| tdc with a seed (time amplifier) | 1.0-1.09 CPU-min a sample | 3.1-3.65 CPU-min | yes |
+| dco | 33.7 CPU-min for six runs (fast at -40 C 501 s) | 48.1 CPU-min | yes |
+| div | 479 s CPU typ | 889-962 s | yes |
+| model | 4.4 / 5.4 min typ, 3.8 / 4.8 slow, 4.2 / 5.5 fast | 342-403 s CPU | yes |
+| logic | 99 s / 101 s | 129 s CPU | yes |
+| `make loop-full` (not in CI) | 60.9 / 54.3 min at typ, 3,545 s of simulation | | |
 
-In the CI rehearsal of commit b5d89bb (a clean clone with a copy of the shared folder, an empty HOME and CI=true)
-pytest passed (290, 3 strict xfails) and `signoff run` ended SIGNOFF OPEN: every failing item stood on the pending
-list, and lock_typ, power, bandwidth, peaking, lock_time, div_ratio, logic_failures, the DCO's rows and the lock
-check passed; the planted logic fault was caught. Signoff started the loop corners 25 minutes in, after the dco runs
-and most time-amplifier samples. The loop's runs kept 88-99% of a core each at nice 0 while the other benches' runs
-got about 20% at nice 10, under a load of 15 to 16 at the loop's start and 8 later. The typ corner ended 56.6
-minutes into its hour and slow 53.6; fast ran out of it in the transistor run. The whole run took 103 minutes
-against the 75 the plan allows, with 651 minutes of CPU, so no packing on 8 cores brings it under 81 minutes.
+The tdc bench without a seed checks 44 conversions at typ and fast and 36 at slow, against 32 to 36 of the old
+set, and it is the one bench over its budget.
 
 ## 9. Repository
 

@@ -954,7 +954,7 @@ Each note records one design failure of mill-vernier, in the order found, with i
 
 ## Fourth loop
 
-## tdc: one slow lap too many after a broken flag run (open)
+## tdc: one slow lap too many after a broken flag run (fixed by the rebuilt level)
 - Failed: the level at slow (tdc_core.level_deck, ta_en low, one conversion a 10 ns period) converted -5, -5,
   -5, -99, -68, -53, -40 and -30 ps. Decoded with R = 13.18 ps and T_f = 887 ps, -68 ps read -1,122.7 ps, one
   slow lap off as in the slow settling run. The first -5 ps left th8 undecided at tdc_en, -30 ps read -11.7 ps,
@@ -978,6 +978,10 @@ Each note records one design failure of mill-vernier, in the order found, with i
 - Fix: redesign of the level (architecture section 10). The lap decision must not depend on the length of the
   flag run, the taps must match within R/2, or inputs under 150 ps must bypass the lap counts. The counters'
   clocks must stay low until the previous conversion's edgedet has fallen. The tdc bench keeps the sequence.
+- Fixed: the level was rebuilt (note "tdc: the rebuilt level", below). No lap decision reads the flag run, the
+  slow lap count is frozen at the lag sample and agrees with the sampled phase by construction, and no input
+  below six slow stage-edges (about 350 ps at typ) sees a count. The sequence reads -99, -68, -53 and -40 ps as
+  -89.8, -65.9, -65.9 and -41.9 ps at typ (tdc bench standalone), none a lap off.
 
 ## loop: settling run started in lock, transistor run's align at another code
 - Failed: the settling run's align put div on ref at cycle 0 (the committed lock plot starts at -1 ps), so the
@@ -1165,3 +1169,140 @@ Each note records one design failure of mill-vernier, in the order found, with i
   latch is held by .ic, with no rshunt. Standalone, new replica: ff, 125 C, 1.14 / 1.425 V trims to 49 (gains
   1.990-2.035, offset -0.124 ps, clock 2.41 ns after ref); ss, -40 C to 22 (note above); ss with bcs passives to
   63 (1.931-1.978, as before); ff with wcs passives to 9 (1.913-2.034, as before).
+
+## tdc: a div edge just after done held the level for three periods (open)
+- Failed: the rebuilt level at typ (tdc_core.level_deck, standalone, build/lead_neg) converted a period with no
+  div edge, then three periods with div 4.75 ns before ref, two with 4.25 ns and two with div 4.75 ns after ref.
+  The first conversion ended on the max timer (maxf 6.16 ns, tdc_en 6.73 ns, done 7.03 ns). div rose at
+  7.25 ns and reached the rings as lag at 8.70 ns, and lead, lag and done then stayed high until 39.4 ns: no
+  tdc_en came in the three periods after it. Every later conversion read saturated with sgn 1, including the
+  ones in which div came 4.25 ns before ref.
+- Cause: the front end takes div as lag while its reset after done is still pending, and the reset waits for ref
+  and div both low. With 50% clocks 4.75 ns apart that window is 0.25 ns a period, too short for it; at 4.25 ns
+  apart (0.75 ns) it ended.
+- Fix: not made. The logic bench saturates every sample beyond +/-1.28 ns with the sign of the phase error (a
+  stand-in in tests/logic/tb_logic.sv), and run without the stand-in 4 of 20 start phases at typ and slow and 3
+  of 20 at fast (-4,750 and -4,250 ps among them) did not lock within 10 us. The front end's reset should
+  follow done alone, and div's sampling flop should stay closed until that reset has ended.
+
+## loop: transistor run without an operating point on the rebuilt TDC
+- Failed: at typ the first loop bench on the rebuilt level stopped in the transistor run's operating point.
+  Dynamic and true gmin stepping, source stepping and the transient op all failed, with singular matrices at
+  xadpll.xtdc.lag_t and at the internal node of an rppd load in ring_start. The settling run and the align
+  decks of the same bench reached their operating points in dynamic gmin stepping.
+- Cause: the divider's flops leave div high at the operating point, before the DCO clocks the restart in. With
+  div high the level's operating point fails. The settling deck with div held high by a source failed its gmin
+  stepping the same way, and the whole deck with a complete set of the level's node voltages as nodesets still
+  failed. What inside the level makes div high so hard was not traced.
+- Fix: the whole deck and its align deck start div at its restart level, low (.ic v(div)=0), released at time
+  zero while rst_n still holds the front end in reset. The op then converged in dynamic gmin stepping. The align
+  deck at typ gave the DCO frequency at fine 133 (3.199417 GHz) and the div edge at cycle 0 (10.6166 ns) of the
+  last bench on the old level, which ran without it. The released div is an edge ahead of the ring's first
+  crossing, which stopped the analysis of the first runs at typ and slow ("the DCO waveform does not span the
+  divider edges"), so the divider periods are counted from the frequency window's start (6 ns) on.
+
+## tdc bench: fixed set and word dump still of the old level
+- Failed: on the rebuilt level the bench put its lap boundary pairs at whole slow laps (k T_s +/- R/2), where
+  nothing steps any more, and its conversion deck held the old level's nodesets (tests/test_tdc_bench.py
+  caught the drift). The row dump printed the old window bits ncb2-ncb4, which the new word leaves unused.
+- Cause: the two-bit slow lap count steps when the lag sample reaches slow stage-edges 6 and 20, and the
+  sample comes 0.6 to 0.8 stage-edges late (typ, slow and fast runs below).
+- Fix: each boundary inside the range gets four inputs, R/2 and t_s/2 either side of (6 - 0.7) t_s and
+  (20 - 0.7) t_s, taken as three consecutive pairs, and the bench logs which of them read the count's step and
+  the lag sample's lateness the right conversions imply. The deck's nodesets are tdc_core.nodesets, and the
+  dump shows the first flag, the phase bits u1-u7, the lap count, P, sgn and maxf.
+
+## tdc bench: lap counts read with an equal latency a step
+- Failed: R from the lap counts did not form at typ or slow (build/T_typ, build/T_slow). At typ the fast count's
+  steps came 460 to 840 ps apart against a 658 ps lap, outside the bench's 10% a step. At slow its bit 4 dwelt
+  at 0.55-0.58 V (vdd/2 0.57 V) for 0.5 ns and read 16, 15, 16, a count that repeats.
+- Cause: the higher Gray bits ripple further before the output window takes them. Steps that change bit 3 or 4
+  come up to 0.8 ns late and can sit at mid-level, while bits 0 and 1 stay within 16 ps of their line. The
+  logic's sums over whole reference periods see neither, because a Gray count read mid-step is the old or the
+  new count.
+- Fix: every bit is read with hysteresis between 25% and 75% of vdd, and the lap is the slope of a line through
+  the steps of bits 0 and 1 only (bit 1 with its own latency), each within 10% of a lap of the line. Skips,
+  repeats and a lap 10% off the direct one still fail the figure.
+
+## tdc bench: a small catch-up read with the other sign
+- Failed: at fast the -5 ps inputs decoded to -8.0 ps before the half step (P 0, first flag 9), so the bench read
+  them as +13.4 ps and off by +1.70 R (build/T_fast).
+- Cause: tdc_calc reads a sum below R/4 as 0, and the bench subtracted R/2 from any decoded magnitude.
+- Fix: the bench's reading stops at 0 as tdc_calc does.
+
+## frontend bench: tap arbiter driven with its old ports
+- Failed: benches/frontend.py and tests/test_frontend.py instantiated arbiter_b with eight nodes
+  (a b clr clrb q qb vdd gnd), against the six of the rebuilt arbiter (a b armb q vdd gnd).
+- Cause: the tap arbiters lost their clear pair and their qb output and are armed instead.
+- Fix: the bench arms arbiter_b with armb falling and arbiter_c with arm rising 50 ps before the edges, reads
+  the grant from h1 and h2 (arbiter_b) or g1 and g2 (arbiter_c) with q at its undecided level (0 and 1), and
+  times q where it moves (b first for arbiter_b, a first for arbiter_c). arbiter_c is now part of the bench.
+
+## tdc: the rebuilt level, conversions up to 5.7 R off (open)
+- Failed: the rebuilt level (commit 4c3df0b) ends every conversion of the tdc bench's fixed set within 4.76 ns of
+  ref at typ and 3.56 ns at fast, but 6.55 ns at slow (a period without a div edge, on the third lap count), and
+  it converts 11 of 44 inputs wrong at typ, 22 of 36 at slow and 5 of 44 at fast (tdc bench standalone,
+  build/T_typ, T_slow, T_fast; the next note has the crossings). Inputs of +/-5 ps read +/-29.9 ps at typ and +/-45.1 ps at slow, +/-436 ps read
+  +509 and -496 ps at slow, and readings past 1.28 ns (up to 2.0 ns at slow) came unsaturated.
+- Cause: in the pair of slow stage-edges that small inputs use (P = 1), the first three fast stage-edges never
+  won their races: at typ the first flag was 4 for every input from -30 to +20 ps, so those inputs read 3 R. The
+  pattern of the words points at the fast ring's first stage-edges after its start being slower than the later
+  ones, by about 2.5 R at typ and 3 R at slow, and at a tap skew of about R between the falling-edge and the
+  rising-edge tap arbiters (the first flag skips a tap in places in the 5 ps sweeps of the level). Neither was
+  measured tap by tap. The windows of two sample pairs overlap by only 14 - 2 t_s / R flags (about 4 at typ and
+  2.3 at slow), so flags that never fire also leave inputs at a pair's edge uncovered. Past 1.28 ns the level
+  reads on linearly to its lag sample's limit at slow stage-edge 29.
+- Fix: tdc_calc now reads any sample past the range's edge as the edge with its sign and flags it saturated, so
+  readings past 1.28 ns are saturated in the logic (tests/test_tdc_calc.py), and the tdc bench reads them so.
+  With that verdict the same waveforms give 9, 16 and 3 wrong at typ, slow and fast, and 18, 14, 20 and 8 at
+  the four crossings in the order of the next note. The rest is not fixed: the fast
+  ring needs a start that puts its first stage-edges at the steady ring's pace (a dummy lead-in of a stage or
+  two), and the rings more taps than 14 so that a pair's window has margin at slow.
+- Attempts at tdc_wrong_conversions: (1) the first landing's level did not convert across its range (review
+  RV-1); (2) the second landing's level, with the half-lap decision, converted 3 of 6 wrong at typ and slow and
+  4 of 6 at fast, and 15 of 32, 21 of 32 and 18 of 36 on the present fixed set; (3) the rebuilt level, above.
+
+## tdc: tdc_en 6.55 ns after ref at slow without a div edge (open)
+- Failed: in a period without a div edge the level at slow ends its conversion on the third slow lap count
+  (stage-edge 34), and tdc_en rose 6.549 ns after ref against 6.5 (tdc bench standalone, build/T_slow). Every
+  conversion with a div edge ended by 6.36 ns there, and by 4.76 ns at typ and 3.56 ns at fast.
+- Cause: ref reaches the rings 1.44 ns after the level's input at typ (sampler, lead/lag delay line for the
+  sign, time amplifier in its pass mode) and more at slow, and 34 slow stage-edges take 2.55 ns at slow.
+- Tried: maxf from the second lap count with stage-edges 29-33 seen at the samplers, without waiting for lag (a
+  copy of the level, standalone, not committed). At slow the period without a div edge then ended 5.85 ns after
+  ref, but at typ and fast the saturated words held only 34 to 73 ps after tdc_en, because the slow lap count
+  went on to its third step after the early maxf, and at fast a div edge 2.3 ns before ref gave a tdc_en with
+  no conversion. Resetting the front end on done alone (also tried on the copy, to end the hold-up of the note
+  above) cut the hold to 36 ps at typ and read -5 ps with ref's sign at slow after a saturated conversion.
+  Neither was kept.
+- Fix: not made. The lap count must stop at the early maxf, or the front end's delay shrink (the delay line
+  that lets the sign settle before the mux is 0.7 ns of it at typ).
+
+## tdc: the rebuilt level's fixed set at the corners and crossings (open)
+- Failed: standalone tdc bench runs of 2026-12-21 (build/T_typ, T_slow, T_fast, T_x1 to T_x4) read 11, 22 and
+  5 of the fixed set wrong at typ, slow and fast, and 25, 14, 22 and 12 at ss -40 C, ff 125 C at 1.14 / 1.425 V,
+  ss with bcs passives and ff with wcs passives. The lap jump reached 1.96, 6.26 and 1 steps at typ, slow and
+  fast, and tdc_en came 6.55 ns after ref at slow in the period without a div edge.
+- Cause, as far as the words show: inputs of 5 to 30 ps take the pair of P 1 with the first flag at 4 or 5, so
+  5 ps reads 2.1, 3.1 and 3.2 R high at typ, slow and ss -40 C. Tap 9 (arbiter_b on st2 and ft2, armed by arm3b) often
+  flags alone ahead of the run (th8 set, th9 clear), and the decode takes it as the first flag. Beyond 1.28 ns
+  the level reads on linearly up to P 29 (2.0 ns read as 2.0 ns at slow), so every input just past the range
+  reads unsaturated. At ss -40 C th13 was undecided at tdc_en for +/-798 ps.
+- Fix: not made.
+
+## loop: step response against the model at typ and slow (open)
+- Failed: on the rebuilt level the settling run misses step_agreement at typ (20.731%) and slow (32.812%),
+  standalone loop benches in build/loop/typ and build/loop/slow. Fast is within (7.713%). Each corner holds its
+  lock before the step (within 12.76, 19.95 and 19.48 ps over cycles 10-19), so the open lock miss at typ above
+  is gone, and the transistor runs count 32 and correct with the right sign.
+- Cause: the level's transfer, read from each run's captured words (the word at tdc_en and e). At typ and slow
+  no input reads below 1.5 R. At typ -7.5 to +7 ps read e = +/-5 (2.5 R, 30 ps) and 10-17 ps read +/-3 or +/-5.
+  At slow 3-20 ps read e = +7 (3.5 R, 45 ps), as do -11 to -52 ps with the other sign, and 1.4 and -4.2 ps
+  read +/-5. The loop therefore cycles about zero, and at the step its integrator sits 0.8-1.5 LSB (typ) and
+  4 LSB (slow) above the fitted lock code, so the phase runs on by 5 and 14 ps over cycles 20-23 while the model
+  holds. The step itself (-100 to -105 ps at typ, -104 to -118 ps at slow) reads e = -15 (-89.8 and -96.5 ps).
+  Less its pre-step mean, the run trails the model by 20.7 ps at typ (cycle 28) and 32.8 ps at slow (cycle 24).
+  At fast -10 to +4 ps decode below zero and read e = 0, a dead zone that puts the static error at -8.3 ps,
+  within its limit.
+- Fix: none in the bench. The limits, the start and the cycles judged stay. The level must read small inputs
+  within R/2 of their size, and the -100 ps step within one R, before step_agreement can pass at typ and slow.
