@@ -351,9 +351,9 @@ Table 1 lists the cases in the order of the sources above.
        A TDC level of at most 1,500 MOSFETs, trim searches and sweeps inside few ngspice processes, the
        loop bench within 45 minutes a corner under sign-off.
      - A timed .ci/run on a clean clone, its wall and CPU minutes in the README; row tdc_devices.
-     - met in part: the TDC level holds 1,280 MOSFETs (tdc_devices met), and the loop bench took 15 to 20
-       minutes and 30 to 36 CPU-minutes a corner standalone; the timed .ci/run is recorded in README
-       section 8 (ci_time)
+     - met: the TDC level holds 1,280 MOSFETs (tdc_devices met), the loop bench took 15 to 20 minutes and
+       30 to 36 CPU-minutes a corner standalone, and .ci/run on a clean clone of commit 5214d58 took 43.7
+       minutes and 306.6 CPU-minutes (README section 8)
    * - RV-12
      - The TDC misreads inside its range and its conversions are not bounded. In the slow loop -68 and
        -53 ps read as about -990 and -1,120 ps two cycles running. Standalone, 3 to 4 of 6 test inputs
@@ -376,9 +376,8 @@ Table 1 lists the cases in the order of the sources above.
      - The settling run starts from its preset codes with a phase error of at least 50 ps, in phase
        only, and lock is judged over cycles 10 to 19. The transistor run's align runs at its own preset.
      - Rows lock_typ and lock; the lock plot shows the start.
-     - met in part: lock and static_phase_error met at typ, slow and fast in standalone runs of the loop
-       bench, the transistor run starting 0.12 ps off at typ; step_agreement open (20.7% at typ, 32.8% at
-       slow)
+     - met in part: lock and static_phase_error met at typ, slow and fast in the CI run of commit 5214d58,
+       the transistor run starting 0.12 ps off at typ; step_agreement open (20.7% at typ, 32.8% at slow)
    * - RV-14
      - The DCO sets the jitter. Free-running L(1 MHz) is -81.7 dBc/Hz at typ and -76.8 dBc/Hz at fast,
        where 3.2 GHz needs band 10's high latch share, and the model gives 11.82 ps at fast against 8.
@@ -444,4 +443,5 @@ Table 1 lists the cases in the order of the sources above.
      - minor
      - 460 CPU-minutes and 65 minutes, with a CPU budget a bench written before the work starts.
      - A timed .ci/run with its CPU-minutes (README section 8).
-     - open (ci_time): budgets written in README section 8
+     - met: 43.7 minutes and 306.6 CPU-minutes in the CI run of commit 5214d58, with the budgets of README
+       section 8 written before the work; the tdc bench without a seed runs 7 CPU-minutes over its own

@@ -102,9 +102,9 @@ through a read and a write callback.
 
 ## 4. Results
 
-Every figure names the run that made it. All runs are of 2026-12-20 on this repository's schematics. "standalone"
-means `CORNER=c [TEMP=t] [SEED=k] PYTHONPATH=. python3 benches/X.py`, one ngspice thread, on a machine shared with
-other runs.
+Every figure names the run that made it. All runs are of 2026-12-20 and 2026-12-21 on this repository's schematics.
+"standalone" means `CORNER=c [TEMP=t] [SEED=k] PYTHONPATH=. python3 benches/X.py`, one ngspice thread, on a machine
+shared with other runs.
 
 Table 1 gives the block figures.
 
@@ -121,11 +121,11 @@ Table 1 gives the block figures.
 | outbuf | duty at 3.2 GHz into 100 fF, %; power, mW | 48.35; 1.872 | 52.4; 1.51 | 49.8; 2.25 | 50 +/- 5; <= 2.5 | div standalone (typ); first session (slow, fast) |
 | bias | output current, uA; power, mW | 47.6; 0.286 | 55.8; 0.320 | 44.3; 0.280 | 50 +/- 20%; <= 0.4 | div standalone |
 | time_amp (attempt 3) | segment gains after trim, no mismatch | 1.953-2.012 | 1.980-2.044 | 1.916-2.036 | 1.85-2.15 | tdc_ta standalone |
-| time_amp (attempt 3) | segment gains, seeds 1-10 at each corner | 31 of 210 outside, 1.809-2.186 | | | 1.85-2.15 | tdc_ta standalone, 30 runs |
-| time_amp (attempt 3) | offset, seeds 1-10 at each corner, ps | -12.72 to +7.76, 20 of 30 beyond 2 | | | +/-2 | same |
-| time_amp + replica | power, mW | 0.486 | 0.358 | 0.664 | <= 0.4 | tdc_ta standalone |
-| TDC | R, ps | 11.97 | 12.87 | 10.82 | 7-14 | tdc standalone |
-| TDC | R from lap counts against direct, % | 0.19 | 0.07 | 0.02 | <= 3 | same |
+| time_amp (attempt 3) | segment gains, seeds 1-10 at each corner | 1 of 210 outside, 1.849-2.140 | | | 1.85-2.15 | CI run of commit 5214d58 (replica of 99 MOSFETs), 30 runs |
+| time_amp (attempt 3) | offset, seeds 1-10 at each corner, ps | -16.64 to +6.27, 21 of 30 beyond 2 | | | +/-2 | same |
+| time_amp + replica | power, mW | 0.443 | 0.318 | 0.614 | <= 0.4 | tdc_ta standalone, replica of 99 MOSFETs |
+| TDC | R, ps | 11.97 | 12.87 | 10.82 | 7-14 | CI run of commit 5214d58 (signoff run) |
+| TDC | R from lap counts against direct, % | 0.15 | 0.07 | 0.02 | <= 3 | same |
 | TDC | wrong conversions of the fixed set | 9 of 44 | 16 of 36 | 3 of 44 | 0 | same |
 | TDC | largest jump across the slow lap count's steps, steps R | 1.96 | 6.27 | 1.00 | <= 1 | same |
 | TDC | latest tdc_en after ref, ns | 4.76 | 6.55 (no div edge) | 3.56 | <= 6.5 | same |
@@ -137,6 +137,14 @@ Table 1 gives the block figures.
 | logic | hold slack, ns | +0.03 | +0.05 | +0.02 | >= 0 | same |
 | logic | area at the typical Liberty, um^2 | 287,543 | | | | same |
 | logic | power at activity 0.1, mW | 11.98 | | | | benches/logic_power.py on the whole logic (loop bench at typ, this revision) |
+
+The benches rewritten for time give the figures of their old form within the accuracy each states. The dco bench in
+plain decks (50 steps a period of each deck's fastest code) gave a lowest frequency of 2.0965 GHz (fast), a highest
+of 3.623 GHz (slow) and a least overlap of 70.25% in the CI run of commit 5214d58, against 2.099 GHz, 3.621 GHz and
+70.8% from the old bench, whose time step read codes 0.2-0.5% high (doc/failures.md). The div bench in one deck a
+corner gave figures identical to the old bench at typ. The time-amplifier bench in one ngspice process a sample
+trims within one code of the old bench (typ 21, slow 47, fast 14). The model bench in plain decks gives bandwidth
+and jitter within 2% of its old form on the same R.
 
 Table 2 gives the phase-domain model's figures (`model/`, bench `model`). R, T_f/R and K_DCO at the 3.2 GHz code are
 measured on each corner's transistors by the bench itself; the DCO noise comes from its impulse sensitivity (20
@@ -155,13 +163,13 @@ plant figures of this revision, 2026-12-21), 266, 228 and 252 s of bench time at
 | DCO L(1 MHz) free-running, dBc/Hz | -81.7 | -85.5 | -76.7 | |
 | lock time from cold start, us (step form) | 7.75 | 8.46 | 7.98 | <= 15 |
 
-On the old TDC level (R 9.301, 13.183 and 6.549 ps) the CI rehearsal of commit b5d89bb gave 3.947, 3.974 and 3.954 MHz,
-0.885, 0.882 and 0.878 dB, 6.71, 4.46 and 11.82 ps and 8.13, 7.99 and 8.05 us. The TDC's share of the jitter grows
-with R, and the DCO's share sets the fast corner's miss.
+On the old TDC level (R 9.301, 13.183 and 6.549 ps) the CI rehearsal of commit b5d89bb gave 3.947, 3.974 and 3.954
+MHz, 0.885, 0.882 and 0.878 dB, 6.71, 4.46 and 11.82 ps and 8.13, 7.99 and 8.05 us. The TDC's share of the jitter
+grows with R, and the DCO's share sets the fast corner's miss.
 
-The step form follows the sequencer's first register description and not the release-phase and steering rules
-added to the logic later, so its lock time is the lower figure. The logic bench below measures 10.6-13.9 us from cold start.
-`doc/plots/phase_noise_typ.png` shows the phase noise by source at typ from the run above.
+The step form follows the sequencer's first register description and not the release-phase and steering rules added
+to the logic later, so its lock time is the lower figure. The logic bench below measures 10.6-13.9 us from cold
+start. `doc/plots/phase_noise_typ.png` shows the phase noise by source at typ from the run above.
 
 Table 3 gives the logic bench (`benches/logic.py`, cocotb 2.1 on Icarus). It closes the logic's loops around the
 behavioural TDC and a DCO and divider whose frequency comes from `model/plant.py`, with the divider's restart as
@@ -227,7 +235,7 @@ figures at the first two crossings are from the third session's runs.
 
 Every DCO row holds at every crossing. The time amplifier meets its rows on copies of its bench with a longer race
 window (ff, 125 C, low supply) and with rshunt (ss, -40 C). The tdc row is from standalone runs of the tdc bench on
-the rebuilt level (commit 4c3df0b), with this revision's verdict applied to their waveforms. Every conversion
+the rebuilt level (commit 4c3df0b), with the verdict of commit 5214d58 applied to their waveforms. Every conversion
 there ends within 6.5 ns of ref, and the misreads are those of the corners. The bias misses 50 uA +/- 20% at
 every crossing. `doc/failures.md` holds each failure.
 
@@ -243,10 +251,11 @@ Two commands from a fresh machine with the tools of section 6 (`.ci/run` install
     make test     # the tests: pytest, then the whole sign-off (signoff run), then the pending list
 
 `make test` is what CI runs. One bench at one corner runs as `signoff sim signoff/mill-vernier.toml BENCH --corner
-typ`, or standalone as above, with its run folder under `build/`. `make loop-full` runs the whole 40-cycle transistor
-deck at typ (hours), and `make tdc-sweep` the R/2-step sweep of +/-1.28 ns (about 10 hours a corner). `make logic`
-runs the logic bench (about 2.5 minutes), `make bringup` builds the C bring-up library, and `make -C rtl lint synth
-timing` checks the logic with OpenSTA at the kit's three Liberty corners.
+typ`, or standalone as above, with its run folder under `build/`. `make loop-full` runs the whole 40-cycle
+transistor deck at typ (hours), and `make tdc-sweep` the R/2-step sweep of +/-1.28 ns (36 decks of 12 conversions,
+about 4 hours a corner in one process). `make logic` runs the logic bench (about 2.5 minutes), `make bringup` builds
+the C bring-up library, and `make -C rtl lint synth timing` checks the logic with OpenSTA at the kit's three Liberty
+corners.
 
 ## 6. State
 
@@ -316,6 +325,17 @@ settling and transistor runs goes at nice 10, so the loop keeps its cores.
 
 The tdc bench without a seed checks 44 conversions at typ and fast and 36 at slow, against 32 to 36 of the old
 set, and it is the one bench over its budget.
+
+In the CI run of commit 5214d58 (a clean clone with a copy of the shared folder, `.ci/run` with an empty HOME and
+CI=true, 2026-12-21) pytest passed (497, 2 strict xfails) and `signoff run` ended SIGNOFF OPEN: 16 of its 26 spec
+items passed, every failing item stood on the pending list, and the planted logic fault was caught. The loop,
+model and tdc figures of section 4 came out as in the standalone runs, but for R from the lap counts at typ
+(0.15% against 0.19% from a run before the bench's last change). The whole run took 43.7 minutes and 306.6
+CPU-minutes (18,333 s user and 63 s system time of `.ci/run` and its children), against 65 minutes and 460
+CPU-minutes.
+Signoff started the three loop corners, the model corners and two dco runs at once. The loop corners ended 19.8,
+20.0 and 24.3 minutes into its run, the 30 time-amplifier samples took 62 to 112 s each, and the tdc benches
+without a seed came last (552 to 737 s, from 27.6 minutes on), behind the div corners (630 to 652 s).
 
 ## 9. Repository
 

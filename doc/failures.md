@@ -938,12 +938,14 @@ Each note records one design failure of mill-vernier, in the order found, with i
   circuit's form, not checked by a run).
 - Fix: not made. The trim span sized at this crossing.
 
-## tdc: lap errors at the crossings (open)
+## tdc: lap errors at the crossings (fixed by the rebuilt level)
 - Failed: at ff, 125 C, low supply -150 ps decoded as -844.76 ps (one slow lap off). With ss MOS and bcs
   passives 1075.03 ps decoded as 2144.03 ps (one lap too many), tdc_en came 8.9 ns after ref and the 5 ps input
   held its word 95 ps. At ss, -40 C tdc_en came 6.93 and 9.48 ns after ref and 1037.64 ps gave no tdc_en.
 - Cause: the long conversions are the slow corner's max-timer fault; the two lap errors were not traced.
-- Fix: not made. They belong with the TDC's range (RV-1).
+- Fix: not made on that level. The rebuilt level read no input a slow lap off at the four crossings and ended
+  every conversion there within 6.50 ns of ref (tdc bench standalone, build/T_x1 to T_x4); its misreads are
+  those of the note "tdc: the rebuilt level's fixed set at the corners and crossings".
 
 ## bias: output current at the passives crossings (open)
 - Failed: 71.07 uA and 0.410 mW with ss MOS and bcs passives at 125 C, 33.85 uA with ff MOS and wcs passives at
@@ -1085,7 +1087,7 @@ Each note records one design failure of mill-vernier, in the order found, with i
   the PSP and VBIC evaluation, not the solver, sets the time.
 - Fix: the dco, div and model decks keep ngspice's default solver.
 
-## loop: settling run from -52 ps missed lock at typ (open)
+## loop: settling run from -52 ps missed lock at typ (fixed by the rebuilt level)
 - Failed: two standalone runs of the loop bench at typ (transistor TDC) started the settling run at -52.5 and
   -52.7 ps and were still -20.11 and -20.24 ps off at cycle 10, so settle_locked and locked read 0. The model
   from the same start is at -11.14 ps there. The static error read -10.86 and -10.02 ps with the worst seed.
@@ -1094,7 +1096,8 @@ Each note records one design failure of mill-vernier, in the order found, with i
   pulled in at about 0.6 of the model's rate. After the step -99.6 ps read -29 (-134.9 ps). These are the
   level's open wrong conversions (RV-1, RV-12). The behavioural TDC from the same start is within 11.8 ps at
   cycle 10.
-- Fix: the leaner TDC level. The start stays at -52 ps.
+- Fix: the leaner TDC level. The start stays at -52 ps. On the rebuilt level the settling run from -52.7 ps at
+  typ is within 12.76 ps over cycles 10-19 (loop bench standalone, build/loop/typ).
 
 ## model bench: no operating point at a bias point near the latch's balance
 - Failed: at slow (band 50, fine 100) bias point 10 of the DCO noise, where stage 3's output is held 2 mV
