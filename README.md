@@ -239,6 +239,11 @@ the rebuilt level (commit 4c3df0b), with the verdict of commit 5214d58 applied t
 there ends within 6.5 ns of ref, and the misreads are those of the corners. The bias misses 50 uA +/- 20% at
 every crossing. `doc/failures.md` holds each failure.
 
+`make tdc-sweep` ran in part on the rebuilt level (one process a corner, with the bench's verdict before commit
+5214d58, stopped at the session's end). It covered -1,280 to -208.5 ps at typ (15 of 36 decks, 47 of 180 inputs
+wrong), -1,280 to -282.5 ps at slow (13 of 34 decks, 85 of 156 wrong) and -1,280 to -441.2 ps at fast (13 of 40
+decks, 24 of 156 wrong). At typ two inputs left a tap flag undecided at tdc_en, which the fixed set did not show.
+
 `doc/plots/lock_typ.png` is the settling run of the typ column, titled so, and `doc/plots/dco_tuning_typ.png` the
 DCO's tuning curves at typ.
 
@@ -267,7 +272,8 @@ calibrates itself and acquires from 20 start phases on the typ, slow and fast pl
 - The TDC misreads small inputs by 2 to 3 steps R at typ and slow (+/-5 ps reads +/-29.9 ps at typ), because
   the fast ring's first stage-edges lose their races, and 9, 16 and 3 inputs of its fixed set convert wrong at
   typ, slow and fast. In the loop this shows as step errors of 20.7% at typ and 32.8% at slow against 20%.
-- A period without a div edge ends 6.55 ns after ref at slow, against 6.5.
+- A period without a div edge ends 6.55 ns after ref at slow, against 6.5. At ss, -40 C R is 14.58 ps, over
+  its 14 ps bound, and in the partial R/2 sweep at typ two tap flags were still resolving at tdc_en.
 - After a conversion that its max timer ended, a div edge just after done holds the level until ref and div are
   both low for about 0.75 ns, which took three periods for div 4.75 ns ahead of ref. The logic bench saturates
   every sample beyond +/-1.28 ns with the phase error's sign, which hides it.

@@ -1309,3 +1309,12 @@ Each note records one design failure of mill-vernier, in the order found, with i
   within its limit.
 - Fix: none in the bench. The limits, the start and the cycles judged stay. The level must read small inputs
   within R/2 of their size, and the -100 ps step within one R, before step_agreement can pass at typ and slow.
+
+## tdc: tap flags still resolving at tdc_en in the sweep (open)
+- Failed: the partial R/2-step sweep at typ (make tdc-sweep, build/T_sweep) gave no conversion for -1,052.52 and
+  -417.99 ps: th13 and th6 were between 25% and 75% of vdd at tdc_en and changed 13 and 7 ps after it. The fixed
+  set's least hold is 1,574 ps at typ, so tdc_capture_hold does not see it.
+- Cause: a tap arbiter whose two edges come within a few ps of each other resolves late, and tdc_en does not
+  wait for the flags that sit after the first one. Not traced further.
+- Fix: not made. The capture must not depend on flags past the run's start, or tdc_en must follow the last
+  armed arbiter's decision.
