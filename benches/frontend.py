@@ -39,8 +39,9 @@ ARB_EDGE_PS = 30.0     # 0-100% input edge, about a ring tap's edge
 ARB_STOP_PS = 700.0    # 600 ps after the edges: far beyond a resolved decision
 ARB_LOAD_FF = 5.0      # each output loads an OR input and a hold flop's D
 
-# grant nodes (a won, b won); tap arbiters' q when undecided
-GRANT = {"a": ("n1", "n2"), "b": ("h1", "h2"), "c": ("g1", "g2")}
+# grant nodes and the sign of g2 - g1 when a won (n1 and g1 fall, h1 rises); tap arbiters' q when
+# undecided
+GRANT = {"a": ("n1", "n2", 1), "b": ("h1", "h2", -1), "c": ("g1", "g2", 1)}
 IDLE_Q = {"b": 0, "c": 1}
 
 
@@ -48,7 +49,7 @@ def arbiter_body(kind, dt_ps, wr=None, stop_ps=ARB_STOP_PS):
     """One arbiter; a's edge at ARB_T0, b's edge dt later (dt > 0: a first). kind 'a' (sign,
     rising), 'b' (tap, falling, armed by armb low) or 'c' (tap, rising, armed by arm high)."""
     rising = kind != "b"
-    g1, g2 = GRANT[kind]
+    g1, g2, _ = GRANT[kind]
     lines = [supplies(),
              f"Va a 0 {edge_pwl(ARB_T0_PS, rising)}",
              f"Vb b 0 {edge_pwl(ARB_T0_PS + dt_ps, rising)}"]
@@ -99,12 +100,7 @@ def arbiter_decision(ctx, kind, dt_ps, name="arb"):
     m = meas_values(ctx.run(name, f"* arbiter_{kind} dt={dt_ps} ps", arbiter_body(kind, dt_ps)), names)
     vdd = ctx.vdd
     q = m["vq"] > vdd / 2
-    if kind == "a":
-        grant_a = m["vg2"] - m["vg1"] > 0             # n1 falls when a won
-    elif kind == "b":
-        grant_a = m["vg1"] - m["vg2"] > 0             # h1 rises when a fell first
-    else:
-        grant_a = m["vg2"] - m["vg1"] > 0             # g1 falls when a rose first
+    grant_a = GRANT[kind][2] * (m["vg2"] - m["vg1"]) > 0
     balanced = abs(m["vg2"] - m["vg1"]) < 1e-4
     if kind == "a":
         qb = m["vqb"] > vdd / 2

@@ -192,10 +192,7 @@ def reading(word, r_ps, t_f_ps):
     edge, None when the word decodes to no conversion (middle mode: e = 2 raw - 1 in R/2)."""
     if word is None or "undecided" in word:
         return None
-    try:
-        mag = tdc_core.decode(word, r_ps * 1e-12, t_f_ps * 1e-12)
-    except ValueError:
-        return None                       # lap counts that no lap agrees with
+    mag = tdc_core.decode(word, r_ps * 1e-12, t_f_ps * 1e-12)
     if mag is None:
         return None
     sign = 1.0 if word["sgn"] else -1.0
@@ -256,8 +253,7 @@ def describe(row):
         rises = row.get("rises", [])
         at = f" ({', '.join(f'{x * 1e9:.3f}' for x in rises)} ns after ref)" if rises else ""
         return f"tdc: {dt} -> {got}, tdc_en rose {len(rises)} times in the period{at}"
-    laps = tdc_core.gray_to_bin(tdc_core.bits(word, "nfa", 2))
-    position = tdc_core.sample_position([1 - word[b] for b in tdc_core.PHASE], laps)
+    laps, position = tdc_core.word_laps(word), tdc_core.word_position(word)
     bits = (f"th {tdc_core.bits(word, 'th', 14):014b} (n {tdc_core.first_flag(tdc_core.bits(word, 'th', 14))}), "
             f"u1-7 {''.join(str(word[b]) for b in tdc_core.PHASE)} nfa {word['nfa1']}{word['nfa0']} "
             f"(laps {laps}, P {position}), sgn {word['sgn']} maxf {word['maxf']}")
@@ -267,8 +263,7 @@ def describe(row):
 
 
 def word_laps(row):
-    word = row["word"]
-    return None if word is None else tdc_core.gray_to_bin(tdc_core.bits(word, "nfa", 2))
+    return None if row["word"] is None else tdc_core.word_laps(row["word"])
 
 
 def ladders(pairs):
@@ -304,8 +299,7 @@ def sample_lateness(rows, lap_s_ps):
     for row in rows:
         if row["wrong"] is not None or row["word"] is None or row["dt"] is None or math.isinf(row["got"]):
             continue
-        word = row["word"]
-        position = tdc_core.sample_position([1 - word[b] for b in tdc_core.PHASE], word_laps(row))
+        position = tdc_core.word_position(row["word"])
         if position is None:
             continue
         x = abs(row["dt"]) / t_s

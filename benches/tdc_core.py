@@ -69,6 +69,16 @@ def sample_position(levels, laps):
     return p + 14 * (laps - 1 if p >= LAP_EDGE else laps)
 
 
+def word_laps(word):
+    """Slow lap count of a captured word."""
+    return gray_to_bin(bits(word, "nfa", 2))
+
+
+def word_position(word):
+    """Sample position P of a captured word, from its node buffers (u = NOT n) and lap count."""
+    return sample_position([1 - word[b] for b in PHASE], word_laps(word))
+
+
 def race_offset(position):
     """q: the fast ring's stage-edge e races the slow ring's stage-edge e + q."""
     return position - (0 if position % 2 else 1) + PAIR_OFFSET
@@ -89,7 +99,7 @@ def decode(word, r, lap_f):
     if word["maxf"]:
         return float("inf")
     n = first_flag(bits(word, "th", 14))
-    position = sample_position([1 - word[b] for b in PHASE], gray_to_bin(bits(word, "nfa", 2)))
+    position = word_position(word)
     if n is None or position is None or position < 0:
         return None
     q = race_offset(position)

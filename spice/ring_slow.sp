@@ -70,7 +70,7 @@ XMvn7 v7 n7 gnd gnd sg13_lv_nmos w=0.4u l=0.13u
 XMvp7 v7 n7 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 
 * ---- select complements ----------------------------------------------------
-XMin0 sb0 sel0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMin0 sb0 sel0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u   ; drives seven 0.5 um mux PMOS gates; settles before the fast ring starts
 XMip0 sb0 sel0 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 XMin1 sb1 sel1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XMip1 sb1 sel1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
@@ -86,7 +86,7 @@ XMin6 sb6 sel6 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XMip6 sb6 sel6 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 
 * ---- window mux: m_k = u(k - j) --------------------------------------------
-XMg10 m1 sel0 u1 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMg10 m1 sel0 u1 gnd sg13_lv_nmos w=0.3u l=0.13u   ; small: one gate of seven conducts, the other six load m_k
 XMh10 m1 sb0  u1 vdd sg13_lv_pmos w=0.5u l=0.13u
 XMg11 m1 sel1 u7 gnd sg13_lv_nmos w=0.3u l=0.13u
 XMh11 m1 sb1  u7 vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -945,7 +945,7 @@ Each note records one design failure of mill-vernier, in the order found, with i
 - Cause: the long conversions are the slow corner's max-timer fault; the two lap errors were not traced.
 - Fix: not made on that level. The rebuilt level read no input a slow lap off at the four crossings and ended
   every conversion there within 6.50 ns of ref (tdc bench standalone, build/T_x1 to T_x4); its misreads are
-  those of the note "tdc: the rebuilt level's fixed set at the corners and crossings".
+  those of the note "tdc: the rebuilt level, conversions up to 5.7 R off".
 
 ## bias: output current at the passives crossings (open)
 - Failed: 71.07 uA and 0.410 mW with ss MOS and bcs passives at 125 C, 33.85 uA with ff MOS and wcs passives at
@@ -1244,23 +1244,26 @@ Each note records one design failure of mill-vernier, in the order found, with i
 ## tdc: the rebuilt level, conversions up to 5.7 R off (open)
 - Failed: the rebuilt level (commit 4c3df0b) ends every conversion of the tdc bench's fixed set within 4.76 ns of
   ref at typ and 3.56 ns at fast, but 6.55 ns at slow (a period without a div edge, on the third lap count), and
-  it converts 11 of 44 inputs wrong at typ, 22 of 36 at slow and 5 of 44 at fast (tdc bench standalone,
-  build/T_typ, T_slow, T_fast; the next note has the crossings). Inputs of +/-5 ps read +/-29.9 ps at typ and +/-45.1 ps at slow, +/-436 ps read
-  +509 and -496 ps at slow, and readings past 1.28 ns (up to 2.0 ns at slow) came unsaturated.
+  it converts 11 of 44 inputs wrong at typ, 22 of 36 at slow and 5 of 44 at fast, and 25, 14, 22 and 12 at
+  ss -40 C, ff 125 C at 1.14 / 1.425 V, ss with bcs passives and ff with wcs passives (tdc bench standalone,
+  build/T_typ, T_slow, T_fast, T_x1 to T_x4). Inputs of +/-5 ps read +/-29.9 ps at typ, +/-45.1 ps at slow and
+  +/-51.0 ps at ss -40 C, +/-436 ps read +509 and -496 ps at slow, and readings past 1.28 ns (up to 2.0 ns at
+  slow) came unsaturated. At ss -40 C th13 was undecided at tdc_en for +/-798 ps.
 - Cause: in the pair of slow stage-edges that small inputs use (P = 1), the first three fast stage-edges never
   won their races: at typ the first flag was 4 for every input from -30 to +20 ps, so those inputs read 3 R. The
   pattern of the words points at the fast ring's first stage-edges after its start being slower than the later
   ones, by about 2.5 R at typ and 3 R at slow, and at a tap skew of about R between the falling-edge and the
   rising-edge tap arbiters (the first flag skips a tap in places in the 5 ps sweeps of the level). Neither was
-  measured tap by tap. The windows of two sample pairs overlap by only 14 - 2 t_s / R flags (about 4 at typ and
+  measured tap by tap. Tap 9 (arbiter_b on st2 and ft2, armed by arm3b) often flags alone ahead of the run (th8
+  set, th9 clear), and the decode takes it as the first flag. The windows of two sample pairs overlap by only 14 - 2 t_s / R flags (about 4 at typ and
   2.3 at slow), so flags that never fire also leave inputs at a pair's edge uncovered. Past 1.28 ns the level
   reads on linearly to its lag sample's limit at slow stage-edge 29.
 - Fix: tdc_calc now reads any sample past the range's edge as the edge with its sign and flags it saturated, so
   readings past 1.28 ns are saturated in the logic (tests/test_tdc_calc.py), and the tdc bench reads them so.
   With that verdict the same waveforms give 9, 16 and 3 wrong at typ, slow and fast, and 18, 14, 20 and 8 at
-  the four crossings in the order of the next note. The rest is not fixed: the fast
-  ring needs a start that puts its first stage-edges at the steady ring's pace (a dummy lead-in of a stage or
-  two), and the rings more taps than 14 so that a pair's window has margin at slow.
+  the four crossings in the order above. The rest is not fixed: the fast ring needs a start that puts its first
+  stage-edges at the steady ring's pace (a dummy lead-in of a stage or two), and the rings more taps than 14 so
+  that a pair's window has margin at slow.
 - Attempts at tdc_wrong_conversions: (1) the first landing's level did not convert across its range (review
   RV-1); (2) the second landing's level, with the half-lap decision, converted 3 of 6 wrong at typ and slow and
   4 of 6 at fast, and 15 of 32, 21 of 32 and 18 of 36 on the present fixed set; (3) the rebuilt level, above.
@@ -1280,18 +1283,6 @@ Each note records one design failure of mill-vernier, in the order found, with i
   Neither was kept.
 - Fix: not made. The lap count must stop at the early maxf, or the front end's delay shrink (the delay line
   that lets the sign settle before the mux is 0.7 ns of it at typ).
-
-## tdc: the rebuilt level's fixed set at the corners and crossings (open)
-- Failed: standalone tdc bench runs of 2026-12-21 (build/T_typ, T_slow, T_fast, T_x1 to T_x4) read 11, 22 and
-  5 of the fixed set wrong at typ, slow and fast, and 25, 14, 22 and 12 at ss -40 C, ff 125 C at 1.14 / 1.425 V,
-  ss with bcs passives and ff with wcs passives. The lap jump reached 1.96, 6.26 and 1 steps at typ, slow and
-  fast, and tdc_en came 6.55 ns after ref at slow in the period without a div edge.
-- Cause, as far as the words show: inputs of 5 to 30 ps take the pair of P 1 with the first flag at 4 or 5, so
-  5 ps reads 2.1, 3.1 and 3.2 R high at typ, slow and ss -40 C. Tap 9 (arbiter_b on st2 and ft2, armed by arm3b) often
-  flags alone ahead of the run (th8 set, th9 clear), and the decode takes it as the first flag. Beyond 1.28 ns
-  the level reads on linearly up to P 29 (2.0 ns read as 2.0 ns at slow), so every input just past the range
-  reads unsaturated. At ss -40 C th13 was undecided at tdc_en for +/-798 ps.
-- Fix: not made.
 
 ## loop: step response against the model at typ and slow (open)
 - Failed: on the rebuilt level the settling run misses step_agreement at typ (20.731%) and slow (32.812%),
