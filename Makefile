@@ -49,9 +49,10 @@ BRINGUP_CFLAGS := -std=c99 -Wall -Wextra -Werror -O2 -fPIC
 
 bringup: build/c/libbringup.so
 
+# Built under a private name and renamed, because the logic and loop benches can build it at once.
 build/c/libbringup.so: c/bringup.c c/bringup.h
 	mkdir -p build/c
-	gcc $(BRINGUP_CFLAGS) -shared -o $@ c/bringup.c
+	gcc $(BRINGUP_CFLAGS) -shared -o $@.$$$$ c/bringup.c && mv -f $@.$$$$ $@
 
 logic: bringup
 	PYTHONPATH=. $(PYTHON) benches/logic.py

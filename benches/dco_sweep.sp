@@ -50,8 +50,9 @@ Cop outp 0 20f
 Con outn 0 20f
 
 * ---- start -----------------------------------------------------------------
-* p1 at vcc failed the operating point at fast, 125 C, band 63, fine 255: start 50 mV below.
-.ic v(xdco.xring.p1)={vcc-0.05} v(xdco.xring.n1)={vcc-0.3}
+* p1 at vcc failed the operating point at fast, 125 C, band 63, fine 255, and 50 mV below it
+* failed there at band 0 once the pair carried 0.8 mA: start 100 mV and 400 mV below vcc.
+.ic v(xdco.xring.p1)={vcc-0.1} v(xdco.xring.n1)={vcc-0.4}
 .options method=trap
 
 * ---- codes -----------------------------------------------------------------

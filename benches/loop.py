@@ -2,12 +2,14 @@
 # loop.py  loop bench: measuring stage, settling and transistor runs
 # ============================================================================
 import argparse
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, wait
+import os
 import pathlib
 import subprocess
 import sys
 import tempfile
 import time
+import types
 
 import numpy as np
 
@@ -31,6 +33,7 @@ STEP_S  = 100e-12
 BAND_STEP_MAX = 0.07         # largest band step seen (band 0 to 1, typ), sets the band-step deck's time step
 LOCK_S  = 20e-12
 N_SEEDS = 10
+TC_MIDDLE = 32               # trim code held where the amplifier is out of the path
 
 # ---- timeline ---------------------------------------------------------------
 # Two reset edges ahead of rst_n define every logic output before cycle 0.
@@ -157,13 +160,21 @@ def gain_words(kp, ki, r_s, k_dco, n=N_DIV, f_ref=F_REF):
     return out
 
 
-def presets(r_s, tf_over_r, band, fine_real, k_dco):
+def presets(r_s, tf_over_r, band, fine_real, k_dco, narrow=0, tc=TC_MIDDLE):
+    """Preset words of the logic. In narrow mode the RTL keeps the gain words it uses in middle
+    mode: tdc_calc counts the doubled input in steps of R, so e stays in R/2 of the input."""
+    if narrow and not 0 <= int(tc) < 64:
+        raise ValueError(f"trim code {tc} is not a six-bit code")
     g = gain_words(KP, KI, r_s, k_dco)
     p = {"BAND": int(band), "INTEG_PRESET": int(round(fine_real * 256)),
          "ALPHA_M": g["ALPHA_M"], "ALPHA_S": g["ALPHA_S"], "BETA_M": g["BETA_M"],
          "BETA_S": g["BETA_S"], "SIGN_STEP": 0, "TF_OVER_R": int(round(tf_over_r * 256)),
-         "NARROW": 0, "NSEL": 2, "TC": 32}
+         "NARROW": int(bool(narrow)), "NSEL": 2, "TC": int(tc)}
     return p, g
+
+
+def mode_of(p):
+    return "narrow" if p.get("NARROW") else "middle"
 
 
 # ============================================================================
@@ -256,9 +267,13 @@ def compile_logic(folder, params, top="adpll_cosim", extra=()):
 
 def tran_lines(t_stop, wrfile, vecs, max_step, klu=False, stop_when=None):
     """KLU goes with the TDC level, as does rshunt, which its latches need for the operating point.
+    KLU has no absolute pivot tolerance, and at slow it found the DCO's operating point singular
+    (an off band switch's plate, a mirror's noise node) where the default solver did not, so the
+    junctions' gmin is raised from 1e-12 to 1e-11 S.
     stop_when ends the run at the first time point that meets it, for example
     'v(div) > 0.6 when time > 7e-9'."""
-    return ((".options klu\n.option rshunt=1e8\n" if klu else "") + ".options method=trap noinit\n"
+    return ((".options klu\n.option rshunt=1e8\n.option gmin=1e-11\n" if klu else "")
+            + ".options method=trap noinit\n"
             "* d_cosim and the bridges would force trtol to 1 for the whole deck; they hold no analog state\n"
             ".control\nset xtrtol=7\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
             f"save {' '.join(vecs)}\n"
@@ -486,19 +501,72 @@ def offset_of(log_text, vdd, name="offset"):
     return 0.5 * (lo + hi) * 1e-12
 
 
-def offsets(ctx):
-    """Front-end offset (s) of mismatch seeds 1..N_SEEDS, one ngspice process a seed."""
-    out = []
+def seed_header(ctx, k):
     temp = ngspice.corners()[ctx.corner]["temp"]
+    header = ngspice.corner_header(ctx.corner, mismatch=True, seed=k)
+    return header.replace(f".temp {temp}", f".temp {ctx.temp:g}")
+
+
+def front_end_offset(ctx, k):
+    deck = f"* front-end offset, seed {k}\n{seed_header(ctx, k)}\n{ctx.netlist}\n{offset_deck(ctx.vdd)}\n.end\n"
+    t = time.time()
+    text = ngspice.run(deck, ctx.folder / "offsets", f"seed{k}", nice=ngspice.NICE_BACKGROUND)
+    off = offset_of(text, ctx.vdd, f"seed {k}")
+    log(f"loop: front-end offset, seed {k}: {off * 1e12:.2f} ps ({time.time() - t:.1f} s)")
+    return off
+
+
+# ---- time amplifier -----------------------------------------------------------
+# tdc_ta's trim search and gain sweep, one ngspice process a run, each in a folder of its own.
+# At the corner without mismatch the run gives the settling run's trim code and the model's
+# transfer, swept on the side the TDC uses (lead first) up to the narrow range's edge. A seed's
+# run is the tdc bench's own, so its offset is that bench's ta_offset_ps.
+TA_POINTS_PS = [5.0, 10.0, 20.0, 35.0, 50.0, 65.0, 80.0, 100.0]
+
+
+def ta_context(ctx, name, header, seed=None, nice=ngspice.NICE_BACKGROUND):
+    folder = ctx.folder / "ta" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return types.SimpleNamespace(corner=ctx.corner, seed=seed, header=header, netlist=ctx.netlist,
+                                 vdd=ctx.vdd, folder=folder, nice=nice)
+
+
+def ta_trim(ctx):
+    """Trim code, transfer and offset of the amplifier at the corner without mismatch."""
+    import tdc_ta
+    t = time.time()
+    s = tdc_ta.trim_summary(ta_context(ctx, "corner", ctx.header, nice=ctx.nice), TA_POINTS_PS)
+    log(f"loop: amplifier trim at {ctx.corner}: code {s['code']} (chop 0 {s['code_chop0']}, chop 1 "
+        f"{s['code_chop1']}), {time.time() - t:.1f} s")
+    return s
+
+
+def ta_offset(ctx, k):
+    """Input-referred offset (s) of the amplifier after seed k's own trim."""
+    import tdc_ta
+    t = time.time()
+    s = tdc_ta.trim_summary(ta_context(ctx, f"seed{k}", seed_header(ctx, k), seed=k))
+    log(f"loop: amplifier offset, seed {k}: {s['offset_ps']:+.3f} ps at code {s['code']} "
+        f"({time.time() - t:.1f} s)")
+    return s["offset_ps"] * 1e-12, s["code"]
+
+
+def seed_offsets(ctx, amplifier=True):
+    """[(front-end offset, amplifier offset)] (s) of seeds 1..N_SEEDS, two processes a seed."""
+    out = []
     for k in range(1, N_SEEDS + 1):
-        header = ngspice.corner_header(ctx.corner, mismatch=True, seed=k)
-        header = header.replace(f".temp {temp}", f".temp {ctx.temp:g}")
-        deck = f"* front-end offset, seed {k}\n{header}\n{ctx.netlist}\n{offset_deck(ctx.vdd)}\n.end\n"
-        t = time.time()
-        text = ngspice.run(deck, ctx.folder / "offsets", f"seed{k}", nice=ngspice.NICE_BACKGROUND)
-        out.append(offset_of(text, ctx.vdd, f"seed {k}"))
-        log(f"loop: front-end offset, seed {k}: {out[-1] * 1e12:.2f} ps ({time.time() - t:.1f} s)")
+        fe = front_end_offset(ctx, k)
+        ta = ta_offset(ctx, k)[0] if amplifier else 0.0
+        out.append((fe, ta))
     return out
+
+
+def ta_transfer(summary):
+    """(input, output) in s of the trimmed amplifier, lead first, in input order."""
+    pts = sorted((a * 1e-12, b * 1e-12) for a, b in zip(summary["din_ps"], summary["dout_ps"]) if a > 0)
+    if len(pts) < 2:
+        raise wave.WaveformError(f"amplifier transfer: {len(pts)} points with lead first, two needed")
+    return tuple(np.array(x) for x in zip(*pts))
 
 
 def main(argv=None):
@@ -512,13 +580,19 @@ def main(argv=None):
     ap.add_argument("--model", default=None, help="another tdc_behav source (working runs)")
     ap.add_argument("--no-offsets", action="store_true",
                     help="skip the mismatch seeds (no static_phase_error_ps)")
+    ap.add_argument("--settle-mode", choices=["narrow", "middle"], default="narrow",
+                    help="logic mode of the settling run; the transistor run stays in middle mode")
     a = ap.parse_args(argv)
     runs = {x for x in a.runs.split(",") if x}
+    narrow = a.settle_mode == "narrow"
 
     import loop_settle
     import loop_trans
 
     ctx = ngspice.Context("loop", CELLS)
+    if not ctx.under_signoff and os.environ.get("SIGNOFF_DIR"):
+        ctx.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        ctx.folder.mkdir(parents=True, exist_ok=True)
     ctx.nice = 0                    # the long path of sign-off; the offsets have slack and yield
     log(f"loop: corner {ctx.corner}, folder {ctx.folder}")
 
@@ -532,7 +606,7 @@ def main(argv=None):
 
     # Each job runs one ngspice thread. The settling run's align, the offsets and the logic's power
     # start at once, the DCO's frequency for the transistor run's preset as soon as the band is known.
-    pool = ThreadPoolExecutor(max_workers=6)
+    pool = ThreadPoolExecutor(max_workers=7)
     jobs = {}
     m = {}
 
@@ -541,8 +615,12 @@ def main(argv=None):
             jobs["frequency"] = pool.submit(loop_trans.frequency, ctx, band, code)
 
     def settle_job():
+        mode = {"narrow": 0, "tc": TC_MIDDLE, "transfer": None}
+        if narrow:
+            trim = jobs["ta_trim"].result()
+            mode = {"narrow": 1, "tc": trim["code"], "transfer": ta_transfer(trim)}
         t = time.time()
-        res = loop_settle.run(ctx, m, tdc=a.tdc, model=a.model, al=jobs["settle_align"].result())
+        res = loop_settle.run(ctx, m, tdc=a.tdc, model=a.model, al=jobs["settle_align"].result(), **mode)
         log(f"loop: settling run {time.time() - t:.0f} s")
         return res
 
@@ -550,7 +628,13 @@ def main(argv=None):
         t = time.time()
         res = loop_trans.run(ctx, m, jobs["frequency"].result(), jobs["ref_align"].result()["ref_delay"])
         log(f"loop: transistor run {time.time() - t:.0f} s with its align run")
-        return res, jobs["logic_power"].result()
+        return res
+
+    def offsets_job():
+        # the seeds have slack: they yield the cores to the corner's trim, which the settling run waits for
+        if "ta_trim" in jobs:
+            wait([jobs["ta_trim"]])
+        return seed_offsets(ctx, amplifier=narrow)
 
     def logic_power_job():
         import logic_power
@@ -559,6 +643,9 @@ def main(argv=None):
         return p
 
     with pool:
+        # the settling run waits for the corner's trim code
+        if "settle" in runs and narrow:
+            jobs["ta_trim"] = pool.submit(ta_trim, ctx)
         if "settle" in runs:
             jobs["settle_align"] = pool.submit(loop_settle.align, ctx, a.tdc, a.model)
         if "trans" in runs:
@@ -566,7 +653,7 @@ def main(argv=None):
             jobs["ref_align"] = (jobs["settle_align"] if "settle" in runs and a.tdc == "transistor"
                                  else pool.submit(loop_settle.align, ctx, "transistor"))
         if "settle" in runs and not a.no_offsets:
-            jobs["offsets"] = pool.submit(offsets, ctx)
+            jobs["offsets"] = pool.submit(offsets_job)
 
         # ---- measuring stage ------------------------------------------------
         t = time.time()
@@ -591,21 +678,34 @@ def main(argv=None):
             show({f"pe_cycle_{k:02d}": (e * 1e12, "{:.3f}") for k, e in enumerate(res["pe"])})
             show({"step_error_pct": (model_figures.step_error_pct(
                 res["pe"], m["r_s"], m["k_dco"], res["presets"], step_cycle=loop_settle.STEP_CYCLE,
-                start_s=res["pe"][0]), "{:.3f}")})
+                start_s=res["pe"][0], ta_transfer=res["ta_transfer"]), "{:.3f}")})
+            log(f"loop: settling run in {mode_of(res['presets'])} mode (tc {res['presets']['TC']}), step "
+                f"compared with the model in {mode_of(res['presets'])} mode")
+            if narrow:
+                show({"ta_trim_code": (res["presets"]["TC"], "{:d}")})
             if "offsets" in jobs:
-                static = static_error(res["mean_static"], jobs["offsets"].result())
+                pairs = jobs["offsets"].result()
+                for k, (fe, ta) in enumerate(pairs, start=1):
+                    log(f"loop: seed {k}: front end {fe * 1e12:+.2f} ps, amplifier {ta * 1e12:+.3f} ps, "
+                        f"sum {(fe + ta) * 1e12:+.3f} ps")
+                static = static_error(res["mean_static"], [fe + ta for fe, ta in pairs])
                 show({"static_phase_error_ps": (static * 1e12, "{:.3f}")})
         if "trans" in jobs:
-            res, p_logic = jobs["trans"].result()
+            res = jobs["trans"].result()
+            log(f"loop: transistor run in {mode_of(res['presets'])} mode")
             ok["counts"], ok["sign"] = res["counts_ok"], res["sign_ok"]
             show({"trans_start_ps": (res["pe"][0] * 1e12, "{:.3f}"),
                   "trans_counts_ok": (res["counts_ok"], "{:d}"), "trans_sign_ok": (res["sign_ok"], "{:d}"),
-                  "power_mw": (res["power_analog_mw"] + p_logic, "{:.4f}"),
-                  "power_analog_mw": (res["power_analog_mw"], "{:.4f}"),
-                  "power_logic_mw": (p_logic, "{:.4f}")})
+                  "power_analog_mw": (res["power_analog_mw"], "{:.4f}")})
 
     if {"settle", "trans"} <= runs:
         wave.figure("locked", int(ok["settle"] and ok["counts"] and ok["sign"]), "{:d}")
+
+    # The logic's power fails the bench on its own; lock and the runs' figures stand printed.
+    if "trans" in jobs:
+        p_logic = jobs["logic_power"].result()
+        show({"power_mw": (res["power_analog_mw"] + p_logic, "{:.4f}"),
+              "power_logic_mw": (p_logic, "{:.4f}")})
 
 
 if __name__ == "__main__":

@@ -46,8 +46,8 @@ N_IN, N_OUT = 51, 56
 DIN_DIV, DOUT_DIV = 50, 55
 
 
-def params(m, tdc, t_first_ps):
-    p, g = loop.presets(m["r_s"], m["tf_over_r"], m["band"], m["fine"], m["k_dco"])
+def params(m, tdc, t_first_ps, narrow=0, tc=loop.TC_MIDDLE):
+    p, g = loop.presets(m["r_s"], m["tf_over_r"], m["band"], m["fine"], m["k_dco"], narrow, tc)
     t_f = m["tf_over_r"] * m["r_s"] / 14
     p.update({"TDC_BEHAV": int(tdc == "behav"), "TS": f"{(t_f + m['r_s']) * 1e12:.4f}",
               "TF": f"{t_f * 1e12:.4f}", "F_LOCK": f"{loop.N_DIV * loop.F_REF:.6e}",
@@ -196,18 +196,23 @@ def analyse(w, vdd):
             "y": loop.bus_at(w, "y", ts, vdd) / 256.0}
 
 
-def expected(m, p, start_s=START_S):
+def expected(m, p, start_s=START_S, ta_transfer=None):
     """The model's response from start_s and the largest phase error it leaves over the lock window."""
-    pe = model_figures.settle_response(m["r_s"], m["k_dco"], p, N_CYCLES, STEP_CYCLE, start_s=start_s)
+    pe = model_figures.settle_response(m["r_s"], m["k_dco"], p, N_CYCLES, STEP_CYCLE, start_s=start_s,
+                                       ta_transfer=ta_transfer)
     return pe, float(np.max(np.abs(loop.window(pe, WIN_LOCK))))
 
 
-def run(ctx, m, tdc="transistor", model=None, al=None):
+def run(ctx, m, tdc="transistor", model=None, al=None, narrow=0, tc=loop.TC_MIDDLE, transfer=None):
+    """The settling run with the logic preset to narrow or middle mode. In narrow mode ta_en is
+    low through reset and rises at the first falling ref edge after rst_n, so cycle 0 converts in
+    middle mode and every later cycle through the amplifier at trim code tc."""
     al = al or align(ctx, tdc, model)
-    p, g = params(m, tdc, 0.0)
+    p, g = params(m, tdc, 0.0, narrow, tc)
     t_first = first_div_edge(p, al)
-    p, g = params(m, tdc, t_first * 1e12)
-    pe_plan, worst = expected(m, p)
+    p, g = params(m, tdc, t_first * 1e12, narrow, tc)
+    loop.log(f"loop_settle: logic in {loop.mode_of(p)} mode, tc {p['TC']}")
+    pe_plan, worst = expected(m, p, ta_transfer=transfer)
     loop.log(f"loop_settle: alpha {g['alpha']:.4f}, beta {g['beta']:.6f}, preset {p['INTEG_PRESET'] / 256:.4f}, "
              f"ref {al['ref_delay'] * 1e12:.2f} ps after ref_in, div {al['div_delay'] * 1e12:.2f} ps after "
              f"the logic's edge, first div edge {t_first * 1e9:.6f} ns for a start of {START_S * 1e12:.0f} ps; "
@@ -218,13 +223,17 @@ def run(ctx, m, tdc="transistor", model=None, al=None):
     w, t_run = simulate(ctx, "settle", edges, p, tdc, t_stop, model=model)
     res = analyse(w, ctx.vdd)
     pe_model = model_figures.settle_response(m["r_s"], m["k_dco"], p, N_CYCLES, STEP_CYCLE,
-                                             start_s=res["pe"][0])
+                                             start_s=res["pe"][0], ta_transfer=transfer)
     res.update({"t_align_s": al["t_align_s"], "t_run_s": t_run, "tdc": tdc, "presets": p,
-                "pe_model": pe_model})
+                "pe_model": pe_model, "ta_transfer": transfer})
     np.savez(folder_of(ctx, tdc) / "lock_summary.npz", pe=res["pe"], fine=res["fine"], e=res["e"],
-             y=res["y"], ref_edges=res["ref_edges"], pe_model=pe_model, step_cycle=STEP_CYCLE)
+             y=res["y"], ref_edges=res["ref_edges"], pe_model=pe_model, step_cycle=STEP_CYCLE,
+             mode=loop.mode_of(p), tc=p["TC"])
     loop.log_cycles(res)
     if res["words"] is not None:
+        if narrow:
+            loop.log("loop_settle: the words read the rings' input, twice the phase error from cycle 1 on "
+                     "(cycle 0 converts before ta_en rises)")
         loop.log_words(res["words"], m["r_s"], m["tf_over_r"] * m["r_s"])
     if not res["start_ok"]:
         loop.log(f"loop_settle: the run started {res['pe'][0] * 1e12:.2f} ps off, less than "
@@ -239,15 +248,21 @@ def main():
                     help="'r_s,tf_over_r,band,fine,k_dco,band_step' from loop.py's measuring stage")
     ap.add_argument("--tdc", choices=["transistor", "behav"], default="transistor")
     ap.add_argument("--model", default=None, help="another tdc_behav source (working runs)")
+    ap.add_argument("--mode", choices=["narrow", "middle"], default="narrow")
     a = ap.parse_args()
     ctx = ngspice.Context("loop", loop.CELLS)
     m = loop.measured(a.measured, ctx)
-    res = run(ctx, m, a.tdc, a.model)
+    mode = {}
+    if a.mode == "narrow":
+        trim = loop.ta_trim(ctx)
+        mode = {"narrow": 1, "tc": trim["code"], "transfer": loop.ta_transfer(trim)}
+    res = run(ctx, m, a.tdc, a.model, **mode)
     wave.figure("settle_start_ps", res["pe"][0] * 1e12, "{:.3f}")
     wave.figure("settle_locked", res["locked"], "{:d}")
     wave.figure("settle_mean_ps", res["mean_static"] * 1e12, "{:.3f}")
     wave.figure("step_error_pct", model_figures.step_error_pct(res["pe"], m["r_s"], m["k_dco"], res["presets"],
-                                                               STEP_CYCLE, start_s=res["pe"][0]), "{:.3f}")
+                                                               STEP_CYCLE, start_s=res["pe"][0],
+                                                               ta_transfer=res["ta_transfer"]), "{:.3f}")
     wave.figure("settle_run_s", res["t_run_s"], "{:.0f}")
 
 

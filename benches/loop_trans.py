@@ -238,6 +238,7 @@ def run(ctx, m, freq=None, ref_delay=None, n_cycles=N_CYCLES, step_cycle=STEP_CY
         ref_delay = loop_settle.align(ctx, "transistor")["ref_delay"]
     al = align(ctx, m, freq, ref_delay)
     p, g = loop.presets(m["r_s"], m["tf_over_r"], m["band"], al["preset"], m["k_dco"])
+    loop.log(f"loop_trans: logic in {loop.mode_of(p)} mode")
     p["INTEG_PRESET"] = preset_word(al["preset"])
     loop.log(f"loop_trans: DCO {freq['f'] / 1e9:.6f} GHz at fine {freq['code']}, so {al['first']:.3f}; "
              f"align at fine {al['code']}: {al['f'] / 1e9:.6f} GHz, lock code {al['refined']:.3f}, "

@@ -29,21 +29,21 @@ set num_threads=1
 .include ../spice/dco.sp
 
 * ---- code ------------------------------------------------------------------
-* band 26, fine 145: 3.2 GHz at typ
+* band 40, fine 108: 3.2 GHz at typ
 Vb0 b0 0 dc 0
-Vb1 b1 0 dc {vdd}
+Vb1 b1 0 dc 0
 Vb2 b2 0 dc 0
 Vb3 b3 0 dc {vdd}
-Vb4 b4 0 dc {vdd}
-Vb5 b5 0 dc 0
-Vf0 f0 0 dc {vdd}
+Vb4 b4 0 dc 0
+Vb5 b5 0 dc {vdd}
+Vf0 f0 0 dc 0
 Vf1 f1 0 dc 0
-Vf2 f2 0 dc 0
-Vf3 f3 0 dc 0
-Vf4 f4 0 dc {vdd}
-Vf5 f5 0 dc 0
-Vf6 f6 0 dc 0
-Vf7 f7 0 dc {vdd}
+Vf2 f2 0 dc {vdd}
+Vf3 f3 0 dc {vdd}
+Vf4 f4 0 dc 0
+Vf5 f5 0 dc {vdd}
+Vf6 f6 0 dc {vdd}
+Vf7 f7 0 dc 0
 
 * ---- DCO -------------------------------------------------------------------
 Vccd vcc 0 dc {vcc}

@@ -26,6 +26,9 @@ def main():
     pe, fine, y = s["pe"] * 1e12, s["fine"], s["y"]
     k = np.arange(len(pe))
     step_cycle = int(s["step_cycle"]) if "step_cycle" in s else a.step_cycle
+    title = a.title
+    if "mode" in s:
+        title += f", logic in {s['mode']} mode" + (f" (tc {int(s['tc'])})" if str(s["mode"]) == "narrow" else "")
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=80)
     top.plot(k, pe, "o-", ms=3, label="run")
@@ -49,7 +52,7 @@ def main():
     bottom.legend(loc="best", fontsize=8)
     bottom.grid(alpha=0.3)
 
-    fig.suptitle(textwrap.fill(a.title, 90), fontsize=9)
+    fig.suptitle(textwrap.fill(title, 90), fontsize=9)
     fig.tight_layout()
     out = pathlib.Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -249,6 +249,12 @@ def measure(ctx, power=False, points_ps=POINTS_PS):
     return g, off, p
 
 
+def trim_summary(ctx, points_ps=POINTS_PS):
+    """measure without power, and the summary it writes (codes, transfer points, offset)."""
+    measure(ctx, power=False, points_ps=points_ps)
+    return json.loads((ctx.folder / "ta_summary.json").read_text())
+
+
 def ta_figures(ctx, points_ps=POINTS_PS):
     g, off, _ = measure(ctx, power=False, points_ps=points_ps)
     return g, off

@@ -223,7 +223,9 @@ Table 1 lists the cases in the order of the sources above.
      - The transistor run carries the 100 ps step and its first cycles are printed against the model. The
        whole 40-cycle transistor run is recorded once at typ.
      - Make target loop-full at typ, recorded.
-     - open (loop_full): the transistor run carries the step; loop-full not run
+     - met in part: the transistor run carries the step; make loop-full ran once at typ on the previous
+       revision (middle mode, latch-share DCO): locked within 16.02 ps, step error 5.49%; not run on the
+       switched-capacitor DCO
    * - DR-13
      - A two-flop hand-over of the valid toggle adds 1 to 2 cycles. At d = 6 the stated gains give 2.31 dB
        of peaking, and 3.45 dB at +12.5% gain.
@@ -239,8 +241,9 @@ Table 1 lists the cases in the order of the sources above.
      - major
      - Lock is judged before the step (cycles 10 to 19). The response after the step is held to the model.
      - Rows lock_typ, lock and step_agreement.
-     - open (step_agreement): 14.975% at typ in the CI rehearsal of commit b5d89bb, 240.795% at slow
-       (the TDC's wrong conversions after the step), 7.183% printed at fast without a judged value
+     - met: 6.9, 17.4 and 6.3% at typ, slow and fast with the settling run in narrow mode (loop
+       standalone, this revision); in middle mode the TDC's misreads of small inputs gave 20.7 and 32.8%
+       at typ and slow
    * - DR-15
      - The dither moves the fine code by up to +/-3 LSB every cycle against a 3.6 LSB kick from +50 ps. A
        sign-reversed loop passes a correction check about 97% of the time.
@@ -376,8 +379,8 @@ Table 1 lists the cases in the order of the sources above.
      - The settling run starts from its preset codes with a phase error of at least 50 ps, in phase
        only, and lock is judged over cycles 10 to 19. The transistor run's align runs at its own preset.
      - Rows lock_typ and lock; the lock plot shows the start.
-     - met in part: lock and static_phase_error met at typ, slow and fast in the CI run of commit 5214d58,
-       the transistor run starting 0.12 ps off at typ; step_agreement open (20.7% at typ, 32.8% at slow)
+     - met: lock, static_phase_error and step_agreement met at typ, slow and fast in narrow mode (loop
+       standalone, this revision), the transistor runs starting within 0.3 ps
    * - RV-14
      - The DCO sets the jitter. Free-running L(1 MHz) is -81.7 dBc/Hz at typ and -76.8 dBc/Hz at fast,
        where 3.2 GHz needs band 10's high latch share, and the model gives 11.82 ps at fast against 8.
@@ -385,7 +388,9 @@ Table 1 lists the cases in the order of the sources above.
      - The 3.2 GHz code sits at a low latch share at every corner, with more swing and quieter tails,
        and L(1 MHz) at 3.2 GHz is at most -83 dBc/Hz at every corner.
      - Model rows jitter and jitter_stretch at every corner; the DCO's L(1 MHz) per corner in the README.
-     - open (jitter)
+     - met: the bands are a switched-capacitor bank and the latch share stays at 0.10 to 0.14, so L(1 MHz)
+       at the 3.2 GHz code is -86.0, -87.6 and -85.0 dBc/Hz and the jitter estimate 4.24, 3.61 and 4.69 ps
+       at typ, slow and fast (model standalone); the DCO takes 7.38 mW at typ
    * - RV-15
      - The logic's 11.93 mW, half of the power figure, is OpenSTA with every net toggling 0.1 a clock,
        while in lock the calibration blocks do nothing yet are clocked.
@@ -393,14 +398,17 @@ Table 1 lists the cases in the order of the sources above.
      - Power from the activity of a simulated lock, with the calibration blocks clock-gated by the kit's
        gate cell while locked.
      - Row power at typ with the logic's share from the lock activity; power_stretch printed.
-     - not built
+     - met: ta_trim, lap_count, band_search and gain_norm are gated by sg13g2_lgcp_1 from ACQUIRE to LOST;
+       the logic takes 4.79 mW from the replayed lock of the cold start at N = 32, and the power row reads
+       17.35 mW at typ (loop standalone)
    * - RV-16
      - The model's step form gives 8.13 us from cold start while the RTL in the logic bench takes 9.7 to
        13.8 us, so lock_time is judged on a figure 40% short.
      - major
      - The step form runs the RTL's states and release rules.
      - Model lock_us within 10% of the logic bench's cold starts at N = 24, 28 and 32.
-     - not built
+     - met: the step form runs each RTL block state by state and agrees with the logic bench's nine cold
+       starts within 0.3% (tests/test_model_sequence.py); lock_us is the largest of the three N
    * - DR-18
      - A settling run started 50 ps and one fine LSB off reads 27 to 43 ps over cycles 10 to 19 at fast in
        a correct loop, because the integrator needs about 2,600 ps-cycles to absorb the LSB.
@@ -408,8 +416,8 @@ Table 1 lists the cases in the order of the sources above.
      - The run starts off in phase only, the integrator within 0.1 LSB of the fitted lock code, and the
        model's response is computed from the same start.
      - Rows lock_typ, lock, static_phase_error and step_agreement.
-     - met in part: the settling runs start 52 ps off with the integrator at the fitted lock code and lock
-       at every corner; step_agreement open
+     - met: the settling runs start 52 ps off with the integrator at the fitted lock code, lock at every
+       corner and follow the model's step response within 6.9, 17.4 and 6.3% in narrow mode
    * - DR-19
      - With the range cut to +/-640 ps at fast, a saturated sample enters as 1023 R/2 codes, and
        acquisition from +800 ps rings at +/-0.7 to 1.0 ns; 32 of 199 start phases never lock in 1,000

@@ -15,33 +15,38 @@ N_OF     = {0: 24, 1: 28, 2: 32}   # nsel; 3 is reserved
 DIV4     = 4                       # CML prescaler
 
 # ---- measured at typ --------------------------------------------------------
-# dco.tune and one band-step run at 3.2 GHz, dco.py --drift; r_s and tf_over_r at every corner from
-# tdc_core.measure_r on the TDC level of commit 4c3df0b (standalone, 2026-12-21)
+# model bench at the corner and dco.py --drift, on the switched-capacitor band DCO (standalone,
+# 2026-12-21); r_s and tf_over_r at every corner from tdc_core.measure_r on the TDC level of
+# commit 4c3df0b
 TYP = {
-    "band":      26,
-    "fine":      145.474,
-    "k_fine":    652.6e3,          # Hz per fine LSB
-    "band_step": 0.01331,          # relative
+    "band":      40,
+    "fine":      107.618,
+    "k_fine":    701.3e3,          # Hz per fine LSB
+    "band_step": 0.01444,          # relative
     "r_s":       11.973e-12,
     "tf_over_r": 54.96,
-    "drift":     -0.0461,          # (f(125 C) - f(-40 C)) / f(27 C) at band 32, fine 128
+    "drift":     -0.000655,        # (f(125 C) - f(-40 C)) / f(27 C) at band 32, fine 128
 }
 
+# The band-tracking case ramps with the first DCO's drift, because the present DCO's drift moves
+# the 3.2 GHz code by well under one band and tracking would never step.
+TRACKING_DRIFT = -0.0461
+
 # ---- measured at slow and fast ----------------------------------------------
-# model bench at the corner, CI rehearsal of commit b5d89bb; drift measured at typ only
+# model bench at the corner (standalone, 2026-12-21); drift measured at typ only
 SLOW = {
-    "band":      50,
-    "fine":      92.43,
-    "k_fine":    383.8e3,
-    "band_step": 0.00827,
+    "band":      55,
+    "fine":      105.686,
+    "k_fine":    595.6e3,
+    "band_step": 0.01087,
     "r_s":       12.870e-12,
     "tf_over_r": 67.81,
 }
 FAST = {
-    "band":      10,
-    "fine":      128.92,
-    "k_fine":    1336.9e3,
-    "band_step": 0.02577,
+    "band":      23,
+    "fine":      105.823,
+    "k_fine":    860.7e3,
+    "band_step": 0.01369,
     "r_s":       10.826e-12,
     "tf_over_r": 47.14,
 }
@@ -144,11 +149,6 @@ def n_of(nsel):
     return N_OF[nsel]
 
 
-def div_period(f_dco, n):
-    """Divider output period in s."""
-    return n / f_dco
-
-
 def restart_phase(rng):
     """Time of the first divider edge after a restart, within one divide-by-4 period, in DCO periods."""
     return rng.uniform(0.0, DIV4)
@@ -233,38 +233,174 @@ def gray5(count):
 
 
 # ============================================================================
-# loop plant per reference cycle
+# edges: divider and behavioural TDC as the logic bench runs them
 # ============================================================================
 
-class Plant:
-    """Phase error at the TDC, t_div - t_ref, advanced one reference period at a time."""
+RESTART_PERIODS = 20.0            # cmos_div678: the fifth /4 edge after release is sampled low
+DIV_DELAY_S     = 810e-12         # DCO edge to div, div bench at typ
+DIV_LOW         = 16              # DCO periods of N that div is low
 
-    def __init__(self, dco, tdc, nsel=2, temp_c=None, pe_s=0.0):
-        self.dco = dco
-        self.tdc = tdc
-        self.nsel = nsel
+T_FRONT   = 1.7e-9                # ref or div edge to the slow ring's start
+T_ENABLE  = 0.7e-9                # line's end, or slow stage-edge 34, to tdc_en
+T_CLEAR   = 0.9e-9                # both inputs low to the word's clear
+SAMPLE    = 0.8                   # lag sample sees the slow ring this many stages late
+LATE_EDGE = 29                    # lag at or past this stage-edge: max
+MAX_EDGE  = 34                    # third lap count: max without lag
+LINE      = 4                     # fast ring starts this many slow stages after lag
+LAP_EDGE  = 6                     # the slow lap count steps at slow stage-edges 6, 20 and 34
+RANGE_S   = 1.28e-9               # linear range after the amplifier
+TC_OPT    = 29.4                  # trim code of gain 2
+TC_GAIN   = 0.01                  # gain a trim code
+T_ALONE   = 1e-3                  # input of a conversion whose second edge never came
+
+
+def ta_gain(tc):
+    """Time-amplifier gain at a trim code."""
+    return 2.0 + (tc - TC_OPT) * TC_GAIN
+
+
+class Edges:
+    """Divider and behavioural TDC edge by edge, as the logic bench runs them.
+
+    Codes change at ref edges and a late release at the falling edge, as the logic's registers
+    drive them. Each conversion leaves a word (tdc_en, t_in, sign, max, narrow) for the capture. A
+    saturated word takes the sign of the bench's phase-error record, t_div - t_ref of the div
+    edge within half a period of a ref edge.
+    """
+
+    def __init__(self, dco, tdc, nsel=2, temp_c=None):
+        self.dco, self.tdc, self.nsel = dco, tdc, nsel
         self.temp_c = dco.temp_c if temp_c is None else float(temp_c)
-        self.pe_s = float(pe_s)
-        self.ref_shift_s = 0.0
+        self.f = dco.frequency(32, 128, self.temp_c)   # unknown codes read as band 32, fine 128
+        self.t_next = 0.0
+        self.running = True
+        self.div = []                          # (rise, fall)
+        self.known = 0.0                       # edges known up to here
+        self.free = 0.0                        # TDC idle from here
+        self.words = []
+        self.clearing = None                   # tdc_en of a word waiting for both inputs low
+        self.gates = [(-1.0, False, False, 32)]   # (from, cal, narrow, tc)
 
-    def period(self, band, fine):
-        return div_period(self.dco.frequency(band, fine, self.temp_c), n_of(self.nsel))
+    # ---- DCO and divider ---------------------------------------------------------
+    def retune(self, t, band, fine):
+        f_new = self.dco.frequency(band, fine, self.temp_c)
+        if self.running and f_new != self.f and self.t_next > t:
+            self.t_next = t + (self.t_next - t) * self.f / f_new
+        self.f = f_new
 
-    def advance(self, band, fine):
-        """Hold (band, fine) for one divider period; returns the new phase error in s."""
-        self.pe_s += self.period(band, fine) - T_REF
-        return self.pe_s
+    def hold(self):
+        self.running = False
 
-    def shift_reference(self, step_s):
-        """Move the reference edges later by step_s from now on."""
-        self.ref_shift_s += step_s
-        self.pe_s -= step_s
+    def release(self, t_fall, phase):
+        """Restart falls at t_fall; phase is the /4 clock's, in DCO periods (0-4)."""
+        self.t_next = t_fall + DIV_DELAY_S + (phase + RESTART_PERIODS) / self.f
+        self.running = True
 
-    def sample(self, narrow=False):
-        """TDC code of the present phase error: (e, maxf).
+    def run_to(self, t_end):
+        n = n_of(self.nsel)
+        while self.running and self.t_next < t_end:
+            rise = self.t_next
+            self.div.append((rise, rise + (n - DIV_LOW) / self.f))
+            self.t_next = rise + n / self.f
+        self.known = t_end
 
-        The error is not wrapped at a reference period. The front end's PFD reset keeps the
-        sign of the error accumulated since the last restart, as a phase-frequency detector does,
-        and the band search relies on that sign.
-        """
-        return self.tdc.code(self.pe_s, narrow)
+    def gate(self, t, cal, narrow, tc):
+        """TDC inputs from time t on (the logic drives them at the falling edge)."""
+        self.gates = self.gates[-4:] + [(t, cal, narrow, tc)]
+
+    def inputs_at(self, t):
+        now = self.gates[0][1:]
+        for g in self.gates:
+            if g[0] <= t:
+                now = g[1:]
+        return now
+
+    # ---- conversions ----------------------------------------------------------------
+    def next_edge(self):
+        """(time, is_ref) of the first edge from the idle time, or None."""
+        k = math.ceil(self.free / T_REF - 1e-9)
+        t_ref = k * T_REF
+        t_div = next((d[0] for d in self.div if d[0] >= self.free), None)
+        if t_div is not None and t_div < t_ref:
+            return t_div, False
+        return (t_ref, True) if t_ref <= self.known else None
+
+    def convert(self):
+        """Every conversion whose edges are known."""
+        t_s = self.tdc.t_s
+        while True:
+            if self.clearing is not None:
+                low = self.both_low(self.clearing)
+                if low is None:
+                    break
+                self.free, self.clearing = low + T_CLEAR, None
+            edge = self.next_edge()
+            if edge is None:
+                break
+            t, is_ref = edge
+            cal, narrow, tc = self.inputs_at(t)
+            if cal:
+                self.free = t + 1e-15
+                continue
+            if t + T_FRONT + MAX_EDGE * t_s + T_ENABLE > self.known:
+                break                                   # its tdc_en may lie past the edges known
+            if is_ref:
+                other = next((d[0] for d in self.div if t <= d[0] <= t + MAX_EDGE * t_s), None)
+            else:
+                k = math.ceil(t / T_REF - 1e-9)
+                other = k * T_REF if k * T_REF <= t + MAX_EDGE * t_s else None
+            both = other is not None
+            t_in = abs(other - t) if both else T_ALONE
+            if not both:
+                sign = is_ref
+            else:
+                sign = other >= t if is_ref else t >= other
+            if narrow:
+                t_in *= ta_gain(tc)
+            pos = math.floor(t_in / t_s + SAMPLE)
+            maxf = not both or pos >= LATE_EDGE or t_in > RANGE_S
+            if pos >= MAX_EDGE:
+                t_end = MAX_EDGE * t_s + T_ENABLE
+            elif maxf:
+                t_end = t_in + LINE * t_s + T_ENABLE
+            else:
+                t_end = t_in + LINE * t_s + 14 * self.tdc.t_f + T_ENABLE
+            t_en = t + T_FRONT + t_end
+            if maxf:
+                sign = self.record(t_en) >= 0
+            self.words.append((t_en, t_in, sign, maxf, narrow))
+            self.clearing = t_en
+        self.div = [d for d in self.div if d[1] > self.free - 2 * T_REF]
+
+    def both_low(self, t):
+        """First time from t with ref and div both low, or None while not known."""
+        while True:
+            moved = False
+            k = math.floor(t / T_REF + 1e-9)
+            if t < (k + 0.5) * T_REF - 1e-15:
+                t, moved = (k + 0.5) * T_REF, True
+            for rise, fall in self.div:
+                if rise <= t < fall:
+                    t, moved = fall, True
+            if t > self.known:
+                return None
+            if not moved:
+                return t
+
+    def record(self, t):
+        """The bench's phase-error record at time t."""
+        pe = 0.0
+        k0 = math.floor(t / T_REF) - 2
+        events = sorted([(k * T_REF, True) for k in range(k0, k0 + 3) if k * T_REF <= t] +
+                        [(d[0], False) for d in self.div if k0 * T_REF <= d[0] <= t])
+        t_ref = t_div = None
+        for u, is_ref in events:
+            if is_ref:
+                t_ref = u
+                if t_div is not None and t_ref - t_div < T_REF / 2:
+                    pe = t_div - t_ref
+            else:
+                t_div = u
+                if t_ref is not None and t_div - t_ref < T_REF / 2:
+                    pe = t_div - t_ref
+        return pe

@@ -21,7 +21,7 @@ lint: | $(OUT)
 	verilator --lint-only -Wall --top-module adpll_logic $(LOGIC)
 	verilator --lint-only -Wall --top-module adpll_cosim $(COSIM)
 	iverilog -g2012 -Wall -s adpll_cosim -o $(OUT)/lint.vvp $(COSIM)
-	yosys -q -p "read_slang $(COSIM) --top adpll_cosim; hierarchy -check -top adpll_cosim"
+	yosys -q -p "read_liberty -lib $(LIB); read_slang $(COSIM) --top adpll_cosim; hierarchy -check -top adpll_cosim"
 
 synth: $(OUT)/adpll_logic_syn.v
 
@@ -32,11 +32,13 @@ ABC_SCRIPT := strash; dc2; dretime; strash; &get -n; &dch -f; &nf {D}; &put; buf
 # its own first. Mapped with the rest, area recovery stretched it to the depth of the 10 ns paths.
 ABC_CAPTURE := strash; dc2; strash; &get -n; &dch -f; &nf -p; &put; buffer -p; upsize; dnsize; stime -p
 
+# The Liberty goes in first, so that read_slang finds the kit's clock-gate cell.
 $(OUT)/adpll_logic_syn.v: $(LOGIC) sources.f Makefile | $(OUT)
 	printf '%s\n' '$(ABC_SCRIPT)' > $(OUT)/abc.script
 	printf '%s\n' '$(ABC_CAPTURE)' > $(OUT)/abc_capture.script
 	yosys -l $(OUT)/synth.log -q -p "\
-	  read_slang $(LOGIC) --top adpll_logic; \
+	  read_liberty -lib $(LIB); \
+	  read_slang -D SYNTHESIS $(LOGIC) --top adpll_logic; \
 	  synth -top adpll_logic -flatten -run :fine; \
 	  maccmap -unmap; alumacc; \
 	  techmap -map +/techmap.v -map +/choices/kogge-stone.v; \

@@ -71,7 +71,8 @@ module adpll_logic (
 
     // ---- sequencer and calibrations -----------------------------------------
     localparam logic [3:0] S_IDLE = 4'd0, S_BIAS = 4'd1, S_RING_CAL = 4'd2, S_BAND_SEARCH = 4'd3,
-                           S_GAIN_NORM = 4'd4, S_ACQUIRE = 4'd5, S_LOCKED = 4'd7, S_ERROR = 4'd9;
+                           S_GAIN_NORM = 4'd4, S_ACQUIRE = 4'd5, S_LOCKED = 4'd7, S_LOST = 4'd8,
+                           S_ERROR = 4'd9;
 
     logic        preset_mode, open_loop, closed_loop;
     logic [3:0]  seq_state;
@@ -153,8 +154,23 @@ module adpll_logic (
 
     dsm2 u_dsm (.clk, .rst_n, .y, .fine);
 
+    // ---- calibration clock --------------------------------------------------
+    // The calibrations have finished before ACQUIRE and are idle from there to LOST, so their clock
+    // stops in those states. Every way out (start, relock, new N, time-out) changes the state at the
+    // edge that registers the block's start, so the clock runs again by the edge that reads it.
+    // Reset opens the gate because the gated registers reset synchronously. The few registers that
+    // follow e or the lap counters every cycle come back stale, and each is refreshed by new samples
+    // before it is read.
+    logic cal_clk_en, trim_clk, search_clk, gain_clk, laps_clk;
+    assign cal_clk_en = !rst_n || seq_state < S_ACQUIRE || seq_state > S_LOST;
+
+    clock_gate u_trim_gate   (.clk, .enable(cal_clk_en), .gated_clk(trim_clk));
+    clock_gate u_search_gate (.clk, .enable(cal_clk_en), .gated_clk(search_clk));
+    clock_gate u_gain_gate   (.clk, .enable(cal_clk_en), .gated_clk(gain_clk));
+    clock_gate u_laps_gate   (.clk, .enable(cal_clk_en), .gated_clk(laps_clk));
+
     // ---- ring calibration counts --------------------------------------------
-    lap_count u_laps (.clk, .rst_n, .cal, .ls, .lf, .laps_s, .laps_f, .periods(lap_periods));
+    lap_count u_laps (.clk(laps_clk), .rst_n, .cal, .ls, .lf, .laps_s, .laps_f, .periods(lap_periods));
 
     // ---- register block -----------------------------------------------------
     regs u_regs (
@@ -182,18 +198,18 @@ module adpll_logic (
 
     // ---- calibrations -------------------------------------------------------
     ta_trim u_trim (
-        .clk, .rst_n, .start(trim_start), .ta_up, .tc(trim_tc), .chop(trim_chop),
+        .clk(trim_clk), .rst_n, .start(trim_start), .ta_up, .tc(trim_tc), .chop(trim_chop),
         .rep_en(trim_rep_en), .done(trim_done), .tc_chop0, .clamped(ta_clamp)
     );
 
     band_search u_search (
-        .clk, .rst_n, .start(search_start), .nsel(reg_nsel), .wrap_codes, .e(e_meter), .e_new,
+        .clk(search_clk), .rst_n, .start(search_start), .nsel(reg_nsel), .wrap_codes, .e(e_meter), .e_new,
         .band(search_band), .band_drive(search_band_drive), .fine(search_fine),
         .restart(search_restart), .done(search_done), .error(search_error)
     );
 
     gain_norm u_gain (
-        .clk, .rst_n, .start_ring(ring_start), .laps_s, .laps_f, .periods(lap_periods), .r_step,
+        .clk(gain_clk), .rst_n, .start_ring(ring_start), .laps_s, .laps_f, .periods(lap_periods), .r_step,
         .tf_over_r(cal_tf_over_r), .wrap_codes, .edge_code, .ring_done, .ring_error,
         .start_loop(gain_start), .band_found(search_band), .fine_found(search_fine), .e(e_meter), .e_new,
         .band(gain_band), .fine(gain_fine), .restart(gain_restart), .alpha_m(gain_alpha_m),

@@ -84,9 +84,9 @@ module band_search (
     assign middle     = 6'((7'(low_next) + 7'(high_next) + 7'd1) >> 1);
 
     // First trial by N. A drift is read right only under about 3.7 ns a cycle once the TDC's
-    // range is +/-1.28 ns, and the target band spreads from 10 (fast) to 50 (slow) at 3.2 GHz, so
-    // the search opens near the middle of that spread: bands 10, 20 and 29 for N = 24, 28, 32.
-    assign first_band = (nsel == 2'd0) ? 6'd10 : (nsel == 2'd1) ? 6'd20 : 6'd29;
+    // range is +/-1.28 ns, and the target band spreads from 22 (fast) to 55 (slow) at 3.2 GHz, so
+    // the search opens near the middle of that spread: bands 14, 27 and 38 for N = 24, 28, 32.
+    assign first_band = (nsel == 2'd0) ? 6'd14 : (nsel == 2'd1) ? 6'd27 : 6'd38;
     assign band_drive = steer_up   ? ((band == 6'd63) ? 6'd63 : band + 6'd1) :
                         steer_down ? ((band == 6'd0) ? 6'd0 : band - 6'd1) : band;
     assign measured   = res_cycles != 4'd0 && !res_partial;

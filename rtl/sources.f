@@ -13,4 +13,5 @@ gain_norm.sv
 lock_detect.sv
 sequencer.sv
 regs.sv
+clock_gate.sv
 adpll_logic.sv

@@ -40,10 +40,20 @@ proc worst {check delay args} {
     return $slack
 }
 
+# The clock gates' enable is checked against the rising clock by the cell's own setup and
+# hold arcs, which the Liberty gives as for a latch-based gate.
+set gates [get_pins -hierarchical */GATE]
+if {[llength $gates] == 0} {
+    puts "$::env(CORNER): no clock gate found"
+    exit 1
+}
+
 set slacks [list \
     [worst "capture-to-read" max -from [get_clocks tdc_en] -to [get_clocks clk]] \
     [worst setup max] \
-    [worst hold min]]
+    [worst hold min] \
+    [worst "gate setup" max -to $gates] \
+    [worst "gate hold" min -to $gates]]
 
 if {[lindex [lsort -real $slacks] 0] < 0} {
     puts "$::env(CORNER): negative slack"

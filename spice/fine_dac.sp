@@ -1,8 +1,8 @@
 * ============================================================================
 * fine_dac.sp  8-bit current-steering fine DAC
 * ============================================================================
-* iref is a copy of the band DAC's reference, so the fine span stays 3.4 band LSBs
-* of current at every band and corner.
+* iref is a copy of the band DAC's reference, so the fine current tracks the ring's
+* fixed tails at every corner.
 .subckt fine_dac f0 f1 f2 f3 f4 f5 f6 f7 iref fineI fineIc vdd gnd
 
 * ---- reference -------------------------------------------------------------

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))  # after the root, so that model/ stays the package
 import dco  # noqa: E402
 from millv import ngspice, wave  # noqa: E402
 

@@ -195,11 +195,11 @@ def test_corner_figures_as_measured():
     _, plant = plant_modules()
     assert plant.figures("typ") is plant.TYP
     assert (plant.SLOW["r_s"], plant.SLOW["tf_over_r"], plant.SLOW["band"], plant.SLOW["fine"]) == \
-        (12.870e-12, 67.81, 50, 92.43)
-    assert (plant.SLOW["k_fine"], plant.SLOW["band_step"]) == (383.8e3, 0.00827)
+        (12.870e-12, 67.81, 55, 105.686)
+    assert (plant.SLOW["k_fine"], plant.SLOW["band_step"]) == (595.6e3, 0.01087)
     assert (plant.FAST["r_s"], plant.FAST["tf_over_r"], plant.FAST["band"], plant.FAST["fine"]) == \
-        (10.826e-12, 47.14, 10, 128.92)
-    assert (plant.FAST["k_fine"], plant.FAST["band_step"]) == (1336.9e3, 0.02577)
+        (10.826e-12, 47.14, 23, 105.823)
+    assert (plant.FAST["k_fine"], plant.FAST["band_step"]) == (860.7e3, 0.01369)
     with pytest.raises(ValueError):
         plant.figures("nocorner")
 
@@ -227,8 +227,11 @@ def test_dco_table_by_corner(corner, tmp_path):
     rows = table.read_text().split()
     assert len(rows) == 64 * 256
     assert int(rows[band * 256 + 128], 16) == round(dco.frequency(band, 128))
+    # the target sits half a band step above the band that holds 2.4 GHz, 20 bands below at typ
     shifted = plant_hook.dco(corner, 0.5, 2.4e9)
-    assert shifted.frequency(band, 128) * (1 + fig["band_step"]) ** 0.5 == pytest.approx(2.4e9, rel=1e-12)
+    low = band + round(np.log(0.75) / np.log1p(fig["band_step"]))
+    assert band - low == {"typ": 20, "slow": 27, "fast": 21}[corner]
+    assert shifted.frequency(low, 128) * (1 + fig["band_step"]) ** 0.5 == pytest.approx(2.4e9, rel=1e-12)
 
 
 def test_register_map_from_the_header(tmp_path):

@@ -530,13 +530,9 @@ def cold_start(tmp, n_div, band, extra=()):
 
 
 # N = 28 at band 62 failed with ERROR 2 while the search opened at band 32 (0.68 of the target, a
-# drift of 4.7 ns a cycle); it opens at band 20 for N = 28 since the fourth loop.
-@pytest.mark.parametrize("n_div,band", [
-    (24, 3),
-    pytest.param(28, 40, marks=pytest.mark.xfail(strict=True, reason=(
-        "miss: locked at cycle 1501, 15.01 us, around the rebuilt level's behavioural TDC (stage "
-        "delays 60 and 48 ps)"))),
-    (32, 62), (28, 62)])
+# drift of 4.7 ns a cycle). N = 28 at band 40 locked at 15.01 us while the search opened at band 20;
+# it opens at band 27 for N = 28 since the switched-capacitor DCO.
+@pytest.mark.parametrize("n_div,band", [(24, 3), (28, 40), (32, 62), (28, 62)])
 def test_cold_start_locks(tmp_path, n_div, band):
     """Register start, ring calibration with the trim, band search, gain normalisation and
     acquisition around the behavioural TDC and a DCO of 1.3% bands: locked within 15 us, then

@@ -582,3 +582,104 @@ def test_offset_deck_is_the_sign_deck_of_tdc_core():
     sources = {ln.split()[0]: ln for ln in Recorder.deck.splitlines() if ln.startswith("V")}
     assert sources["Vref"] in ours and sources["Vrstn"] in ours and sources["Vdd"] in ours
     assert "tran 2p 3700p 0 10p" in ours + loop.offset_deck(VDD) and "at=3.6500e-09" in loop.offset_deck(VDD)
+
+
+# ---- narrow mode ------------------------------------------------------------------------
+
+def test_narrow_presets_keep_the_gain_words():
+    m = dict(zip(loop.MEASURED, CORNERS["typ"]))
+    middle, g_middle = loop_settle.params(m, "transistor", 2000.0)
+    narrow, g_narrow = loop_settle.params(m, "transistor", 2000.0, narrow=1, tc=21)
+    assert (middle["NARROW"], middle["TC"]) == (0, loop.TC_MIDDLE)
+    assert (narrow["NARROW"], narrow["TC"]) == (1, 21)
+    words = ("ALPHA_M", "ALPHA_S", "BETA_M", "BETA_S")
+    assert [narrow[k] for k in words] == [middle[k] for k in words]
+    assert (loop.mode_of(middle), loop.mode_of(narrow)) == ("middle", "narrow")
+    with pytest.raises(ValueError):
+        loop.presets(m["r_s"], m["tf_over_r"], 26, 145.5, m["k_dco"], narrow=1, tc=64)
+
+
+def test_narrow_tdc_reads_the_doubled_input_in_steps_of_r():
+    r = 12e-12
+    assert model_figures.tdc_view(r, {"NARROW": 0}) is None
+    seen = model_figures.tdc_view(r, {"NARROW": 1})
+    # ideal gain of 2: the top of the R/2 step of the input
+    assert seen(3e-12) == pytest.approx(6e-12)
+    assert seen(6e-12) == pytest.approx(6e-12)
+    assert seen(-13e-12) == pytest.approx(-18e-12)
+    assert seen(0.0) == 0.0
+    # a measured gain of 1.8 reads 100 ps as 180 ps, 15 steps R
+    transfer = (np.array([10e-12, 50e-12, 100e-12]), np.array([18e-12, 90e-12, 180e-12]))
+    seen = model_figures.tdc_view(r, {"NARROW": 1}, transfer)
+    assert seen(100e-12) == pytest.approx(15 * r / 2)
+    assert seen(-100e-12) == pytest.approx(-15 * r / 2)
+
+
+def test_amplifier_transfer_carries_its_end_segments():
+    transfer = ([10e-12, 50e-12, 100e-12], [22e-12, 100e-12, 190e-12])
+    assert model_figures.amplified(30e-12, transfer) == pytest.approx(61e-12)
+    assert model_figures.amplified(120e-12, transfer) == pytest.approx(226e-12)
+    assert model_figures.amplified(5e-12, transfer) == pytest.approx(12.25e-12)
+    for bad in (([10e-12], [20e-12]), ([50e-12, 10e-12], [100e-12, 20e-12])):
+        with pytest.raises(ValueError):
+            model_figures.amplified(30e-12, bad)
+
+
+def test_transfer_from_a_trim_summary_keeps_lead_first_points():
+    summary = {"din_ps": [-99.0, 100.2, 10.1, -10.0, 50.3], "dout_ps": [-201.0, 198.0, 20.5, -19.0, 100.1]}
+    din, dout = loop.ta_transfer(summary)
+    assert din == pytest.approx([10.1e-12, 50.3e-12, 100.2e-12])
+    assert dout == pytest.approx([20.5e-12, 100.1e-12, 198.0e-12])
+    with pytest.raises(wave.WaveformError):
+        loop.ta_transfer({"din_ps": [-10.0, 10.0], "dout_ps": [-20.0, 20.0]})
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_narrow_start_locks_by_cycle_10_in_the_model(corner):
+    m = dict(zip(loop.MEASURED, CORNERS[corner]))
+    p, _ = loop_settle.params(m, "transistor", 2000.0, narrow=1, tc=32)
+    pe, worst = loop_settle.expected(m, p)
+    assert pe[0] == pytest.approx(loop_settle.START_S)
+    assert worst < 12e-12
+    # the step lands at the amplifier's edge and the model reads it through the narrow TDC
+    middle, _ = loop_settle.params(m, "transistor", 2000.0)
+    assert not np.allclose(pe, loop_settle.expected(m, middle)[0], atol=1e-13)
+
+
+def test_step_comparison_follows_the_mode():
+    m = dict(zip(loop.MEASURED, CORNERS["typ"]))
+    p, _ = loop_settle.params(m, "transistor", 2000.0, narrow=1, tc=32)
+    transfer = (np.array([10e-12, 100e-12]), np.array([19e-12, 190e-12]))
+    pe = model_figures.settle_response(m["r_s"], m["k_dco"], p, start_s=-52e-12, ta_transfer=transfer)
+    args = (m["r_s"], m["k_dco"])
+    assert model_figures.step_error_pct(pe - 2e-12, *args, p, start_s=-52e-12, ta_transfer=transfer) == \
+        pytest.approx(0.0, abs=1e-9)
+    middle = dict(p, NARROW=0)
+    assert model_figures.step_error_pct(pe, *args, middle, start_s=-52e-12) > 0.5
+
+
+def test_seed_offsets_pair_front_end_and_amplifier(monkeypatch):
+    fe = {k: (-1.4 + 0.3 * k) * 1e-12 for k in range(1, loop.N_SEEDS + 1)}
+    ta = {k: (0.9 - 0.25 * k) * 1e-12 for k in range(1, loop.N_SEEDS + 1)}
+    monkeypatch.setattr(loop, "front_end_offset", lambda ctx, k: fe[k])
+    monkeypatch.setattr(loop, "ta_offset", lambda ctx, k: (ta[k], 30))
+    pairs = loop.seed_offsets(None)
+    assert pairs == [(fe[k], ta[k]) for k in range(1, loop.N_SEEDS + 1)]
+    sums = [a + b for a, b in pairs]
+    assert loop.static_error(1e-12, sums) == pytest.approx(max((1e-12 + x for x in sums), key=abs))
+    assert loop.static_error(1e-12, sums) == pytest.approx(1e-12 + fe[10] + ta[10])
+    assert loop.seed_offsets(None, amplifier=False) == [(fe[k], 0.0) for k in range(1, loop.N_SEEDS + 1)]
+
+
+def test_trim_summary_is_what_measure_wrote(monkeypatch, tmp_path):
+    import json
+    import tdc_ta
+    ctx = loop.ta_context(type("Ctx", (), {"folder": tmp_path, "corner": "typ", "netlist": "", "vdd": VDD})(),
+                          "corner", "* header")
+    assert ctx.folder == tmp_path / "ta" / "corner" and ctx.folder.is_dir()
+
+    def measure(c, power, points_ps):
+        assert not power
+        (c.folder / "ta_summary.json").write_text(json.dumps({"code": 21, "points_ps": points_ps}))
+    monkeypatch.setattr(tdc_ta, "measure", measure)
+    assert tdc_ta.trim_summary(ctx, loop.TA_POINTS_PS) == {"code": 21, "points_ps": loop.TA_POINTS_PS}

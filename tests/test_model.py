@@ -262,12 +262,12 @@ def test_noise_print_parse():
 # ---- plant ---------------------------------------------------------------------
 def test_plant_dco():
     dco = plant.Dco.parametric()
-    assert dco.frequency(26, 145.474) == pytest.approx(3.2e9)
-    assert dco.k_fine(26) == pytest.approx(652.6e3)
-    assert dco.frequency(27, 145.474) / dco.frequency(26, 145.474) == pytest.approx(1.01331)
+    assert dco.frequency(40, 107.618) == pytest.approx(3.2e9)
+    assert dco.k_fine(40) == pytest.approx(701.3e3)
+    assert dco.frequency(41, 107.618) / dco.frequency(40, 107.618) == pytest.approx(1.01444)
     drift = dco.frequency(32, 128, 125) / dco.frequency(32, 128, -40) - 1
-    assert drift == pytest.approx(-0.0461 / (1 + 0.0461 * 67 / 165), rel=1e-9)
-    assert dco.code_for(3.2e9)[0] == 26
+    assert drift == pytest.approx(-0.000655 / (1 + 0.000655 * 67 / 165), rel=1e-9)
+    assert dco.code_for(3.2e9)[0] == 40
 
 
 def test_plant_tdc_codes():
@@ -291,29 +291,184 @@ def test_plant_rings_and_divider():
 
 
 # ---- step form -------------------------------------------------------------------
+def run_meter(samples, seg_max=15, min_cycles=0, wrap=833):
+    """Clock a drift meter from its start with one sample an edge; returns (meter, restart
+    levels, edge at which done rose)."""
+    meter = steps.DriftMeter()
+    levels, done_at = [], None
+    for k, e in enumerate([None] + list(samples)):
+        meter.clock(k == 0, True, seg_max, min_cycles, wrap, 0 if e is None else e, e is not None)
+        meter.falling(False)
+        levels.append(meter.restart)
+        if meter.done and done_at is None:
+            done_at = k
+    return meter, levels, done_at
+
+
+def test_drift_meter_ramp():
+    meter, levels, done_at = run_meter([10 * k for k in range(40)])
+    assert levels[:4] == [True, True, False, False]
+    # restart 2, skip 3, the first good sample, then 15 steps
+    assert done_at == steps.HOLD + steps.SKIP + 1 + 15
+    assert (meter.sum, meter.cycles, meter.partial) == (150, 15, False)
+
+
+def test_drift_meter_first_step_out_of_range_is_half_a_period():
+    meter, _, _ = run_meter([0] * 5 + [700, steps.EMAX] + [0] * 20)
+    assert (meter.sum, meter.cycles, meter.partial) == (833, 1, True)
+    # max on the far side: the phase wrapped and kept rising
+    meter, _, _ = run_meter([0] * 5 + [700, -steps.EMAX] + [0] * 20)
+    assert (meter.sum, meter.cycles, meter.partial) == (833, 1, True)
+    meter, _, _ = run_meter([0] * 5 + [-700, -steps.EMAX] + [0] * 20)
+    assert (meter.sum, meter.cycles, meter.partial) == (-833, 1, True)
+
+
+def test_drift_meter_first_step_wrapped_is_one_period_less():
+    meter, _, _ = run_meter([0] * 5 + [-700, 500] + [0] * 20)
+    assert (meter.sum, meter.cycles) == (1200 - 2 * 833, 1)
+
+
+def test_tdc_calc_decode_by_hand():
+    calc = steps.TdcCalc(plant.Tdc(r_s=12e-12, tf_over_r=56.0))      # T_s 60 ps, T_f 48 ps
+    calc.tf_over_r = 56 * 256
+    assert calc.decode(30e-12, narrow=False) == 5          # third step of R, its middle in R/2
+    assert calc.decode(59e-12, narrow=True) == 5           # amplified 59 ps: top of the fifth step
+    # lag at stage-edge 4, pair 3: hi 9 and k T_f / R = 8, less a quarter, in R/2
+    assert calc.decode(200e-12, narrow=False) == 33
+
+
+def test_tdc_calc_saturated_and_missing_words():
+    calc = steps.TdcCalc(plant.Tdc(r_s=12e-12, tf_over_r=56.0))
+    calc.tf_over_r, calc.edge_code = 56 * 256, 213
+    words = [(1e-9, 3e-9, False, True, False)]
+    calc.clock(words, 2e-9)
+    assert (calc.e, calc.e_sat, calc.e_new, calc.e_meter) == (-213, True, True, -steps.EMAX)
+    calc.clock(words, 12e-9)
+    assert not calc.e_new                                  # no toggle, no sample
+    words += [(13e-9, 10e-12, True, False, False), (14e-9, 20e-12, True, False, False)]
+    calc.clock(words, 22e-9)
+    assert not calc.e_new                                  # two toggles in one period read as none
+
+
+def test_ring_figures_by_hand():
+    # 131 periods of rings with T_s 60 ps and T_f 48 ps: 1,560 and 1,950 laps
+    ring = steps.ring_figures(1560, 1950, 131)
+    assert ring["tf_over_r"] == 56 * 256
+    assert ring["r_step"] == 3070                          # 11.99 ps, Q8.8
+    assert (ring["wrap"], ring["edge"], ring["lock_win"], ring["loss_win"]) == (833, 213, 3, 16)
+    with pytest.raises(RuntimeError):
+        steps.ring_figures(1560, 1500, 131)
+
+
+def test_loop_words_by_hand():
+    # 0.5 R/2 codes a cycle per LSB; A 64 LSB below the lock point, B at it, C 6 LSB above it
+    words = steps.loop_words(8192, 0, -768, 3072, dir_above=False)
+    assert words["band_step"] == pytest.approx(70.125)    # 70 LSB, scaled by the periods
+    assert words["gain"] == pytest.approx(8037 / 16384)     # slope taken back to the lock point
+    assert words["alpha"] == (246, 10) and words["beta"] == (213, 16)
+    with pytest.raises(RuntimeError):
+        steps.loop_words(100, 0, -768, 3072, dir_above=False)
+
+
+def test_mantissa_shift_rounds_and_caps():
+    assert steps.mantissa_shift(15764) == (True, 10, 246)
+    assert steps.mantissa_shift(511) == (True, 14, 128)   # 255.5 rounds to 256: next shift
+    assert not steps.mantissa_shift(9)[0]
+
+
+def test_filter_and_dither_words():
+    f = steps.Filter()
+    f.alpha, f.beta = steps.Filter.coefficient(128, 8), steps.Filter.coefficient(128, 16)
+    assert f.output(10, True) == (34053, False)            # 128 + 10 (0.5 + 2^-9), Q8.8
+    f.clock(10, True, False, 0)
+    assert f.integ == 0x800000 + 1280
+    assert f.output(10, False)[0] == (0x800000 + 1280 + 327680) >> 8
+    d = steps.Dither()
+    # half an LSB: the fraction enters a cycle late, then the second stage carries
+    assert [d.clock(0x8080) for _ in range(6)] == [128, 128, 129, 129, 128, 128]
+
+
+def test_lock_detect_counts():
+    lock = steps.LockDetect()
+    for k in range(steps.LOCK_COUNT):
+        assert not lock.locked
+        lock.clock(False, 2, False, True, 3, 16)
+    assert lock.locked
+    for _ in range(steps.MAX_COUNT):
+        assert lock.locked
+        lock.clock(False, 213, True, True, 3, 16)
+    assert lock.loss and not lock.locked
+
+
+def test_ta_trim_settles_on_the_mean():
+    # ta_up answers the code and chop of two edges before
+    trim, out = steps.TaTrim(), [(steps.TC_START, False, False)] * 2
+    trim.clock(True, False)
+    out.append((trim.tc, trim.chop, trim.rep_en))
+    cycles = 1
+    while not trim.done:
+        trim.clock(False, steps.TaTrim.race(*out[-2]))
+        out.append((trim.tc, trim.chop, trim.rep_en))
+        cycles += 1
+    assert trim.tc_chop0 in (33, 34) and trim.tc == 30
+    # each chop state ends on its toggling, as in the logic bench's trace at typ
+    assert cycles == 57
+
+
+def test_edges_release_and_saturated_sign():
+    dco = plant.Dco.parametric()
+    edges = plant.Edges(dco, plant.Tdc(), nsel=2)
+    edges.retune(0.0, 40, 107.618)
+    edges.hold()
+    edges.release(0.0, 0.0)
+    edges.run_to(30e-9)
+    first = plant.DIV_DELAY_S + plant.RESTART_PERIODS / 3.2e9
+    assert edges.div[0][0] == pytest.approx(first, abs=1e-15)
+    assert edges.div[0][1] - edges.div[0][0] == pytest.approx(16 / 3.2e9)
+    edges.convert()
+    # the ref edge at 0 sees no div within the window; the div edge 2.94 ns ahead of the next
+    # ref edge starts its own conversion, saturated, with the record's sign (div early)
+    assert [w[2:4] for w in edges.words[:2]] == [(True, True), (False, True)]
+
+
 def test_cold_start_typ():
-    seq, locked = steps.cold_start(TYP)
-    assert seq.r_meas == pytest.approx(TYP["r_s"], rel=0.01)
-    assert seq.gain * loop.scale(TYP["r_s"], TYP["k_dco"]) == pytest.approx(1.0, abs=0.05)
-    assert seq.band_step_lsb == pytest.approx(65.0, abs=1.0)
-    assert list(seq.entered) == ["BIAS", "RING_CAL", "BAND_SEARCH", "GAIN_NORM", "ACQUIRE", "NARROW",
-                                 "LOCKED"]
-    assert steps.lock_time_us(TYP) < 15
+    logic, cycles = steps.cold_start(plant.figures("typ"), 32)
+    assert list(logic.entered) == ["BIAS", "RING_CAL", "BAND_SEARCH", "GAIN_NORM", "ACQUIRE", "NARROW",
+                                   "LOCKED"]
+    assert logic.entered["RING_CAL"] - logic.entered["BIAS"] == steps.BIAS_CYCLES
+    # the lap sums and the ring arithmetic, not the trim, set the calibration's length
+    assert logic.entered["BAND_SEARCH"] - logic.entered["RING_CAL"] == 257
+    assert logic.search.band == 40
+    assert logic.gain.ring["r_step"] / 256 == pytest.approx(plant.TYP["r_s"] * 1e12, rel=0.01)
+    kp, ki = loop.loop_gains(loop.word(*logic.gain.words["alpha"]), loop.word(*logic.gain.words["beta"]),
+                             plant.TYP["r_s"], logic.edges.dco.k_fine(40))
+    assert kp == pytest.approx(loop.KP, rel=0.05) and ki == pytest.approx(loop.KI, rel=0.05)
+    assert logic.edges.dco.frequency(logic.band, logic.fine) == pytest.approx(3.2e9, rel=2e-3)
+    assert (cycles + steps.BUS_CYCLES) * steps.T_CYCLE < 15e-6
 
 
-def test_quantise_caps_shift():
+def test_cold_start_restart_phases_from_the_seed():
+    first, _ = steps.cold_start(plant.figures("typ"), 28, hold=0)
+    again, _ = steps.cold_start(plant.figures("typ"), 28, hold=0)
+    rng = np.random.default_rng(28)
+    drawn = [plant.DIV4 * min(int(plant.restart_phase(rng) / plant.DIV4 * 65536), 65535) / 65536
+             for _ in first.phases]
+    assert first.phases == again.phases == drawn
+
+
+def test_mantissa_shift_caps_the_shift_at_16():
     # beta at the fast corner: 0.0016 x 0.784 needs shift 17 for a mantissa of 128-255, but dlf
     # reads shifts above 16 as 16, so the word must be 82 / 2^16 and never 164 / 2^17
-    assert steps.quantise(0.0016 * 0.784) == pytest.approx(82 / 65536)
-    assert steps.quantise(0.118 * 0.784) == pytest.approx(189 / 2048)
-    assert steps.quantise(0.999) == pytest.approx(1.0)
+    assert steps.mantissa_shift(int(0.0016 * 0.784 * 65536)) == (True, 16, 82)
+    assert steps.mantissa_shift(int(0.118 * 0.784 * 65536)) == (True, 11, 189)
 
 
 def test_model_figures_typ():
     fig = figures.model_figures(TYP, 100.0)
     assert 3 <= fig["bw_mhz"] <= 5 and fig["peaking_db"] < 2
     assert fig["kp"] == pytest.approx(loop.KP, rel=0.05) and fig["ki"] == pytest.approx(loop.KI, rel=0.05)
-    assert fig["lock_us"] == pytest.approx(steps.lock_time_us(TYP), abs=1e-9)
+    assert fig["lock_us"] == pytest.approx(max(steps.lock_time_us(TYP, n) for n in steps.COLD_STARTS),
+                                           abs=1e-9)
     parts = np.sqrt(sum(fig[f"jitter_{k}_ps"] ** 2 for k in noise.SOURCES))
     assert fig["jitter_ps"] == pytest.approx(parts, rel=1e-3)
     with pytest.raises(ValueError):
@@ -321,10 +476,10 @@ def test_model_figures_typ():
 
 
 def test_mode_change_relocks():
-    seq, _ = steps.cold_start(TYP)
-    cycles = steps.mode_change(seq, 0)
-    assert seq.plant.nsel == 0
-    assert seq.plant.dco.frequency(seq.band_found, seq.fine_found) == pytest.approx(2.4e9, rel=0.002)
+    logic, _ = steps.cold_start(plant.figures("typ"), 32)
+    cycles = steps.mode_change(logic, 24)
+    assert logic.edges.nsel == 0
+    assert logic.edges.dco.frequency(logic.band, logic.fine) == pytest.approx(2.4e9, rel=2e-3)
     assert cycles * steps.T_CYCLE < 15e-6
 
 

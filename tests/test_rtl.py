@@ -359,3 +359,16 @@ def test_cosim_bit_map(tmp_path):
     assert word(50e-9, 6, 13) == 100                 # before the first sample
     assert word(58e-9, 6, 13) == 100 + e
     assert signed(word(40e-9, 28, 38), 11) == 0 and signed(word(48e-9, 28, 38), 11) == e
+
+
+# ---------------------------------------------------------------- clock_gate
+
+def gate_widths(tmp, lines):
+    out = simulate(tmp, "rtl_tb_clock_gate", [RTL / "clock_gate.sv"], lines)
+    return [float(x.split()[1]) for x in out if x.startswith("G ")]
+
+
+def test_clock_gate_passes_whole_pulses_only(tmp_path):
+    # enable sampled while clk is low; a change during the high phase neither cuts nor makes a pulse
+    lines = ["1 1", "1 1", "0 0", "0 1", "1 1", "1 0", "0 0", "1 0", "0 1"]
+    assert gate_widths(tmp_path, lines) == [5.0, 5.0, 0.0, 0.0, 5.0, 5.0, 0.0, 5.0, 0.0]

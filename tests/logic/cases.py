@@ -9,6 +9,7 @@ import pathlib
 import cocotb
 import numpy as np
 from cocotb.task import bridge, resume
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 import measure
@@ -73,6 +74,7 @@ class Bench:
         self.temp_c = plant_hook.T_NOMINAL
         self.phases = []
         self.watcher = None
+        self.restart_fell = None
 
     # ---- inputs -------------------------------------------------------------
     def idle_inputs(self):
@@ -122,11 +124,20 @@ class Bench:
 
     async def restart_phases(self):
         """A fresh divide-by-4 phase, from the seeded generator, for every restart."""
+        cocotb.start_soon(self.restart_falls())
         while True:
             await RisingEdge(self.dut.restart)
+            # a rise at the instant of a fall ends a zero-width handover, not a new restart
+            if get_sim_time("fs") == self.restart_fell:
+                continue
             phase = plant.restart_phase(self.rng) / plant.DIV4
             self.phases.append(phase)
             self.dut.restart_phase.value = min(int(phase * 65536), 65535)
+
+    async def restart_falls(self):
+        while True:
+            await FallingEdge(self.dut.restart)
+            self.restart_fell = get_sim_time("fs")
 
     def cycle(self):
         return int(self.dut.cycles.value)
@@ -479,7 +490,7 @@ RAMP_CYCLES = 40000
 async def temperature_ramp(dut):
     bench = Bench(dut, seed=41)
     t_lo, t_hi = plant.T_SPAN
-    await bench.reset(temp_c=t_lo)
+    await bench.reset(dco=plant_hook.dco(PLANT, drift=plant.TRACKING_DRIFT), temp_c=t_lo)
     await locked_start(bench, 32, narrow=True)
     step_reg = await bench.read(MV["REG_BAND_STEP"]) / 256
     step_true = bench.dco.band_step_lsb(int(dut.band.value), temp_c=t_lo)

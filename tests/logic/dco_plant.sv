@@ -103,12 +103,14 @@ module dco_plant (
         arm;
     endtask
 
-    // The table is read at time 0, so the first launch waits a picosecond for it.
+    // The table is read at time 0, so the first launch waits a picosecond for it. A restart that is
+    // high again by then was a zero-width handover between two of the logic's restart sources, and
+    // the divider stays held.
     always @(negedge restart) begin
         real t_fall;
         t_fall = $realtime;
         #(1.0);
-        launch(t_fall);
+        if (restart !== 1'b1) launch(t_fall);
     end
 
     initial begin

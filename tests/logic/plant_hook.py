@@ -14,17 +14,18 @@ def tdc(corner):
     return plant.Tdc(r_s=fig["r_s"], tf_over_r=fig["tf_over_r"])
 
 
-def dco(corner, offset_steps=None, f_target=3.2e9, k_fine=None):
+def dco(corner, offset_steps=None, f_target=3.2e9, k_fine=None, drift=plant.TYP["drift"]):
     """Parametric DCO of the corner's figures at 3.2 GHz; offset_steps puts f_target that many band
-    steps above the corner's band at fine 128."""
+    steps above the band that holds f_target, at fine 128."""
     fig = plant.figures(corner)
     k_fine = fig["k_fine"] if k_fine is None else k_fine
     if offset_steps is None:
         return plant.Dco.parametric(band=fig["band"], fine=fig["fine"], k_fine=k_fine,
-                                    band_step=fig["band_step"])
+                                    band_step=fig["band_step"], drift=drift)
     step = fig["band_step"]
-    return plant.Dco.parametric(f_lock=f_target / (1 + step) ** offset_steps, band=fig["band"], fine=128,
-                                k_fine=k_fine, band_step=step)
+    band = fig["band"] + round(np.log(f_target / 3.2e9) / np.log1p(step))
+    return plant.Dco.parametric(f_lock=f_target / (1 + step) ** offset_steps, band=band, fine=128,
+                                k_fine=k_fine, band_step=step, drift=drift)
 
 
 def stage_delays(corner):

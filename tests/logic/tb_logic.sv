@@ -117,4 +117,47 @@ module tb_logic #(
     initial if (!$value$plusargs("range_ps=%f", range_ps)) range_ps = 1280.0;
     assign beyond   = u_tdc.t_in > range_ps;
     assign sgn_seen = maxf_seen ? !pe_fs[31] : sgn;
+
+    // ---- port record for the power replay -------------------------------------------
+    // +record=FILE writes every change of the logic's inputs with the outputs seen at that moment,
+    // the edge at which the sequencer first shows LOCKED, and the end. The replay of the netlist
+    // needs the whole run for its state, and its activity is taken from the lock on.
+    localparam int RECORD_IN  = 152;
+    localparam int RECORD_OUT = 113;
+    logic [RECORD_IN-1:0]  record_in;
+    logic [RECORD_OUT-1:0] record_out;
+    int                    record_fd = 0;
+    bit                    record_locked = 1'b0;
+    string                 record_path;
+
+    assign record_in  = {ref_clk, rst_n, tdc_en, nca, ncb, nfa, nfb, th, sgn_seen, maxf_seen, ls_seen,
+                         lf_seen, ta_up, band_in, integ_preset, alpha_m, alpha_s, beta_m, beta_s,
+                         sign_step, tf_over_r, narrow, nsel_in, tc_in, reg_addr, reg_wdata, reg_we};
+    assign record_out = {band, fine, nsel, restart, ta_en, tc, cal, chop, rep_en, locked, e, y, laps_s,
+                         laps_f, lap_periods, reg_rdata};
+
+    initial if ($value$plusargs("record=%s", record_path)) begin
+        record_fd = $fopen(record_path, "w");
+        if (record_fd == 0) $fatal(1, "cannot write %s", record_path);
+        $fwrite(record_fd, "in clk:1 rst_n:1 tdc_en:1 nca:5 ncb:5 nfa:5 nfb:5 th:14 sgn:1 maxf:1 ls:5 lf:5 ");
+        $fwrite(record_fd, "ta_up:1 band_in:6 integ_preset:16 alpha_m:8 alpha_s:5 beta_m:8 beta_s:5 ");
+        $fwrite(record_fd, "sign_step:8 tf_over_r:16 narrow:1 nsel_in:2 tc_in:6 reg_addr:4 reg_wdata:16 ");
+        $fwrite(record_fd, "reg_we:1\n");
+        $fwrite(record_fd, "out band:6 fine:8 nsel:2 restart:1 ta_en:1 tc:6 cal:1 chop:1 rep_en:1 locked:1 ");
+        $fwrite(record_fd, "e:11 y:16 laps_s:16 laps_f:16 lap_periods:10 reg_rdata:16\n");
+    end
+
+    always @(record_in)
+        if (record_fd != 0) $fwrite(record_fd, "%0.3f %b %b\n", $realtime, record_in, record_out);
+
+    always @(posedge ref_clk)
+        if (record_fd != 0 && !record_locked && rst_n === 1'b1 && u_logic.u_seq.state == 4'd7) begin
+            record_locked = 1'b1;
+            $fwrite(record_fd, "lock %0.3f\n", $realtime);
+        end
+
+    final if (record_fd != 0) begin
+        $fwrite(record_fd, "end %0.3f\n", $realtime);
+        $fclose(record_fd);
+    end
 endmodule

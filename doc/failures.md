@@ -1309,3 +1309,162 @@ Each note records one design failure of mill-vernier, in the order found, with i
   wait for the flags that sit after the first one. Not traced further.
 - Fix: not made. The capture must not depend on flags past the run's start, or tdc_en must follow the last
   armed arbiter's decision.
+
+## logic: power taken at a flat activity, calibrations clocked in lock
+- Failed: the logic's share of the power row was 11.98 mW at typ, half of the row's 23.30 mW. OpenSTA took it
+  with every net at 0.1 transitions a clock, and gain_norm, band_search, ta_trim and the lap sums were clocked in
+  lock although they are idle there.
+- Cause: no activity from a simulated lock, and no clock gating in the logic.
+- Fix: the four blocks are clocked through sg13g2_lgcp_1 gates (rtl/clock_gate.sv) that close from ACQUIRE to
+  LOST. benches/logic_power.py records the logic bench's cold start at N = 32 on the typ plant, replays it on
+  the netlist with the kit's cell models (every output agreeing with the RTL at every rising edge) and gives
+  OpenSTA the VCD from lock on. That gives 4.59 mW, against 9.68 mW for the same lock with the gated clocks
+  toggling and 12.49 mW at the flat activity on the same netlist (run build/P_power). Two gated clock nets
+  exceed the cell's 0.3 pF (gain_clk 805 flops, 2.0-2.6 pF, and search_clk 182 flops, 0.46-0.58 pF) until a
+  clock tree buffers them, as the ungated clk (1.6-2.0 pF) also waits for one.
+
+## model: cold-start lock time 40% short of the RTL's (RV-16)
+- Failed: model.lock_us gave 7.75, 8.46 and 7.98 us at typ, slow and fast, while the logic bench's cold starts
+  took 10.6-13.9 us. The step form ran the sequencer's first description: one drift sign per band trial, a
+  fixed arithmetic wait, and lock when the phase stayed within 20 ps.
+- Cause: the RTL's band search and gain normalisation gained windows, retries with a late release, steering,
+  reads in place, three points of three segments, and a 187-cycle divider and multiplier chain, none of which
+  the step form followed. Its TDC also read every sample in steps of R from zero, where tdc_calc's steps are
+  offset by k T_f/R, so the last fine-search bits and the phase at the start of ACQUIRE differed.
+- Fix: model/steps.py now runs each RTL block state by state (sequencer, ta_trim, lap sums, drift_meter,
+  band_search, gain_norm, dlf, dsm2, lock_detect and tdc_calc's decode) around plant.Edges, which emits the
+  divider's edges with the bench's release (810 ps, 20 DCO periods and the /4 phase from the generator seeded
+  with N) and runs the behavioural TDC's conversions. lock_us is the largest of N = 24, 28 and 32 from START to
+  LOCKED plus the bring-up code's seven bus cycles. tests/test_model_sequence.py holds it within 10% of the
+  logic bench at every N and plant.
+- Note: while the calibration clocks were first gated, the sequencer's restart fell a delta before a drift
+  meter's rose at the same edge. The bench took the zero-width low as a new restart, drew a new /4 phase and
+  relaunched the divider, which moved its lock times by up to 13% (fast, N = 28: 11.55 to 13.00 us). The
+  bench now ignores such a handover, and the step form follows the bench without it.
+
+## band_search: cold start at N = 32 fails on the fast plant for some release phases
+- Failed: the step form's cold starts at N = 32 on the fast plant ended in E_SEARCH for 3 of 100 restart seeds
+  (25, 60 and 83). The logic bench, given the same seeds, failed the same three (band search error at 4.41,
+  4.49 and 5.23 us, run build/S_diag) and locked on seeds 24 and 26. The bench's own seed, 32, locks.
+- Cause: the search opens at band 29 for N = 32, 19 band steps above the fast plant's 3.2 GHz band, so the DCO
+  runs at about 5.2 GHz and the phase drifts by 3.84 ns a cycle, past the 3.7 ns a cycle that band_search reads
+  right. For some release phases a good sample and the saturated one after it then read as a drift upward,
+  the bisection moves up to bands 46 and 55, and at band 55 three tries in a row give no result, which ends
+  the search in an error.
+- Fix: with the switched-capacitor DCO the 3.2 GHz band runs from 22 (fast) to 55 (slow), and the search
+  opens at bands 14, 27 and 38 for N = 24, 28 and 32, the middle of each spread. The step form's cold starts at
+  N = 32 on the fast plant lock for all of seeds 0-99, and the logic bench passes its 27 cases.
+
+## adpll_logic: restart is an OR of three registers (open)
+- Failed: restart to the divider is the OR of the sequencer's, band_search's and gain_norm's restart registers.
+  When one source falls and another rises at the same edge, the OR can pulse low for the skew between them,
+  and with the calibration clocks gated that skew includes the gate's delay.
+- Tried: one flop on clk after the OR. The extra cycle moved every restart against band_search's read windows,
+  and 13 of 27 logic bench cases failed (band search errors at typ N = 28 and 32, run build/lead_logic).
+  The flop was dropped.
+- Open: the divider is held while restart is high, so a short low pulse releases it for the pulse's width only.
+  That has not been simulated on the divider's transistors. The fix is a restart formed from the three sources'
+  next states in one flop, with band_search's windows unchanged.
+
+## DCO noise at 3.2 GHz
+- Failed: free-running L(1 MHz) at the 3.2 GHz code was -81.7, -85.5 and -76.7 dBc/Hz at typ, slow and fast
+  (bench model), so the model gave 11.89 ps at fast against the 8 ps jitter row. 3.2 GHz needed band 26 at typ,
+  50 at slow and 10 at fast, where the band DAC had put most of a stage's current into the latch.
+- Cause: the noise current at stage 1's output was 11.2-11.3 pA/rtHz at every corner, but the ISF grew with the
+  latch share, 0.025, 0.039 and 0.066 rad/fC rms (peak 0.036, 0.065 and 0.137) at slow, typ and fast, with shares
+  of about 0.21, 0.38 and 0.50. The stage total was fixed near 0.65 mA, so a high share left the pair about half
+  of it and the edges little charge. .noise by device at fast, band 10, put 47% of that current in the band
+  DAC's weak-inversion PMOS cells, 21-24% in the ring's band mirror diodes, 12% in the loads and 7% in the fixed
+  pair tail, with the HBTs under 1% (decks in build/dco2_cause, from the model bench's bias points).
+- Fix: the bands are a switched capacitor bank and the latch share stays at 0.10-0.14 in every band. Each ring
+  node carries a binary 6-bit bank of cap_cmim units (1.65 x 1.65 um) with sg13_lv_nmos switches on the ground
+  side, driven by kit inverters from the band bits so that band 0 carries the whole bank. The pair and latch
+  tails are fixed copies of the 400 uA reference (850 and 100 uA), and the fine DAC steers a third of its
+  current a stage between them. With the band path gone the noise current fell to 8.7 pA/rtHz at equal stage
+  current; the stage current then went from about 0.65 to 0.99 mA for a larger charge swing at 3.2 GHz.
+- Attempts, L(1 MHz) at typ, slow, fast, model bench's DCO part on draft decks (build/dco2_dev): latch and pair
+  tails of 50 and 550 uA gave -83.4, -84.8 and -82.8; 100 and 650 uA gave -84.8, -86.4 and -83.9; 100 and 750 uA
+  with a larger bank gave -84.4 at fast. The reference PMOS at 1u/4u with the ring mirrors at 5u/1u cost 12% of
+  the ring's current at equal noise current and gave -83.5 at typ and -83.0 at fast, so it was dropped.
+- Result with 100 and 850 uA (bench model, runs build/dco2_model_<corner>): -86.03, -87.58 and -85.03 dBc/Hz at
+  bands 40, 55 and 23, jitter_ps 4.23, 3.61 and 4.69. The dco bench at -40 and 125 C covers 2.30-3.53 GHz at
+  every corner (f_low 2.298 GHz at fast and 125 C, f_high 3.529 GHz at slow and 125 C) with a least overlap of
+  67.3%, 7.38 mW at typ. The drift at band 32 from -40 to 125 C is -0.07% (it was -4.61%), because the bias
+  current rises with temperature and the bank, not the latch, sets the period.
+- Note: the band steps are 1.0-1.8% from band 0 to about band 50 and fall toward band 63 at the fast corner
+  (0.10% from band 62 to 63 at -40 C), where the ring reaches its own speed limit near 5 GHz. Every step stays
+  positive, and the carry from band 31 to 32 is about two thirds of its neighbours because the open switches'
+  junctions do not scale exactly with the bits.
+- Note: latch current added on top of the full pair current does not raise the noise. With 500 uA latch tails
+  (share about 0.35) the fast corner gave -88.67 dBc/Hz (run build/dco2_fault/model_fast_x10), but the DCO would
+  take about 9.2 mW at typ. The latch current also lowers the top band: 200 uA latch tails gave -86.04 dBc/Hz at
+  fast, but band 63 at slow and 125 C reached only 3.22 GHz (draft build/dco2_dev/v11), so more latch current
+  needs a smaller bank.
+
+## dco bench: operating point at fast and 125 C with the larger pair current
+- Failed: the plan deck at fast and 125 C (band 0, fine 255 first) stopped with "Transient op failed, timestep
+  too small" on the first pair HBT once the pair carried about 0.8 mA.
+- Cause: the start-up .ic holds p1 50 mV below vcc, where its load carries almost none of the pair's current.
+- Fix: the .ic holds p1 100 mV and n1 400 mV below vcc (benches/dco_sweep.sp). The same code then ran, and the
+  bench passed at every corner and both temperatures.
+
+## Narrow mode in the loop
+- Failed: with the settling run in narrow mode, loop.static_phase_error_ps read -15.183 ps at typ against
+  +/-15 ps (run build/loopN_typ). The run's mean over cycles 10-19 was +0.943 ps, and seed 10 added -1.41 ps from
+  the front end and -14.719 ps from the time amplifier after its own trim. Lock held in narrow mode at every
+  corner. The other runs passed narrowly: typ again -14.951 ps (mean +1.175 ps), slow -14.339 and -13.718 ps,
+  fast -14.348 ps, each set by seed 10 (amplifier -16.637 ps at slow, -11.735 ps at fast).
+- Cause: the amplifier's offset after the replica trim. Seeds 7, 8 and 10 leave -5.7 to -16.6 ps at every
+  corner, the spread the tdc bench recorded for the amplifier's third attempt (-16.64 to +6.27 ps).
+- Open: the fix belongs to the amplifier and its trim. Note that the amplifier sits behind the sign mux and sees
+  |t_in|, so its offset moves the reading's magnitude on both sides of zero instead of shifting the lock point
+  as a front-end offset does. A negative offset makes every sample read at least twice its size at the rings,
+  and a positive one swaps lead_t and lag_t for inputs closer to zero than the offset, a case no bench has run.
+  The static figure adds the two offsets with their signs, the loop bench's definition of the row.
+- Failed: the second slow run (build/loopN_slow_rerun) gave no transistor run. Its frequency deck found no
+  operating point on the DCO then in the work tree (dco_ring.sp md5 6673cff7): singular matrix at the noise node
+  of xdco.xring.xmfc0 and at xdco.xring.bp10, NaN from the bias on, and "Transient op failed" (trans/frequency.log).
+- Open: the DCO was being changed at the time. The next DCO state (85927f9c) ran at typ, and the first slow run,
+  on the committed DCO, held its transistor run (counts and sign 1, read again from its saved waveform because
+  the logic's power had failed that bench).
+
+## time_amp: offset under mismatch, fourth attempt
+- Failed: a detector with its well biased 0.4 V below vdd (draft build/T2_final/time_amp.sp, two MOSFETs of
+  bias and an RC a side, not taken into spice/time_amp.sp). In the tdc_ta bench with the draft, seeds 1-10
+  (runs build/T2_final/<corner>_s<k>) gave offsets of -11.10 to +9.76 ps at typ (5.63 ps rms), -13.88 to
+  +11.10 ps at slow (7.00 ps rms) and -8.22 to +7.09 ps at fast (4.18 ps rms). 34 of the 210 segment gains lay
+  outside 1.85-2.15, and a chop state ended at a code end in 11 of the 30 runs (at 63 in 8 slow runs). Without
+  mismatch the segments read 1.933-2.067 at typ and 1.720-2.147 at fast, against 1.971-2.029 (build/tdc_ta/typ)
+  and 1.909-2.018 (build/T2_base/fast_s0) for the present netlist. Power at typ was 0.446 mW (0.443 before).
+- Cause: no single device sets the offset. A gate-offset run (+5 mV on each gate of side a in turn, main
+  amplifier alone, typ, code 20, build/T2_go/base) times the kit's sigma(delvto) of 3.9 mV um / sqrt(WL) for
+  NMOS and 2.2 for PMOS gives these terms, input-referred, for one side:
+
+  | device                    | size        | ps/mV  | sigma Vt, mV | ps   |
+  |---------------------------|-------------|-------:|-------------:|-----:|
+  | detector Madp             | 4u/0.2u     | +0.764 | 2.46         | 1.88 |
+  | own branch Mao            | 1.1u/1.4u   | -0.519 | 3.14         | 1.63 |
+  | tail sink Mat             | 4u/2u       | -1.181 | 1.38         | 1.63 |
+  | cross Max                 | 1.7u/1.4u   | +0.476 | 2.53         | 1.20 |
+  | detector's inverter Ma3n  | 1.5u/0.13u  | -0.121 | 8.83         | 1.07 |
+  | dummy Mad                 | 2u/1.4u     | +0.361 | 2.33         | 0.84 |
+
+  With the smaller terms this is 5.14 ps rms for both sides. A 2 nm step of L on each device (the kit's dl,
+  which does not scale with area) adds 2.56 ps, led by the short PMOS (detector 1.27, own-gate driver Ma2p
+  0.85, cross driver Maxp 0.71 ps a side), and W with factuo 1.35 ps (build/T2_pert/base): 5.9 ps in all,
+  against 5.76 ps rms over seeds 1-10 of the main alone (build/T2_mm/base). The node falls at 3.3 mV/ps at
+  first and at 0.3-0.6 mV/ps from about 0.75 V, where the own branch (gate at vdd) leaves saturation. The
+  detector starts to conduct at about the same level and charges its drain for some 200 ps, so its threshold
+  and the own branch's act on a slow slope, and every current term on about 0.6 ns of latency. A larger
+  device on the node, the own gate or the tail slows the ramp, which raises the other terms.
+- Tried, main amplifier alone at typ over seeds 1-10 with the same draws (rms of the offset): present netlist
+  5.44 ps, well bias 5.01 ps, well bias with a 1.25x tail (5u/2u sinks, 2.1u cross, 3u dummy, trim resistor
+  of l = 32u) 3.93 ps. The larger tail bent the bench's segments to 1.745-2.214 (seed 8, with l = 26u,
+  build/T2_p7) and the
+  earlier trip of the biased well took range at fast, as above. Sinks of 2-4x area at the same W/L carry more
+  current (longer L) and kept G under 2 at slow (1.86 at code 63 for 7u/4u). Larger own branches, a larger
+  detector, a pull-down on the node from the detector's drain and a detector coupled through a capacitor with
+  a reset switch were no better.
+- Fix: not made. An offset near 2 ps needs the detector to fire while the own branch is still saturated
+  without taking the +/-100 ps range, or a shorter latency, and longer channels on the short PMOS drivers for
+  the dl terms.
