@@ -399,8 +399,8 @@ Table 1 lists the cases in the order of the sources above.
        gate cell while locked.
      - Row power at typ with the logic's share from the lock activity; power_stretch printed.
      - met: ta_trim, lap_count, band_search and gain_norm are gated by sg13g2_lgcp_1 from ACQUIRE to LOST;
-       the logic takes 4.79 mW from the replayed lock of the cold start at N = 32, and the power row reads
-       17.35 mW at typ (loop standalone)
+       the logic takes 5.04 mW from the replayed lock of the cold start at N = 32, and the power row reads
+       17.59 mW at typ (loop standalone and the CI run of commit d35ca49)
    * - RV-16
      - The model's step form gives 8.13 us from cold start while the RTL in the logic bench takes 9.7 to
        13.8 us, so lock_time is judged on a figure 40% short.

@@ -7,7 +7,8 @@ supplies over -40 to 125 C. The phase detector is a Vernier-ring time-to-digital
 tuned by a switched-capacitor band bank and a fine current DAC. The loop filter is SystemVerilog clocked at the reference. The analog blocks are hand-written ngspice
 subcircuits of the kit's devices and standard cells.
 
-This revision is not signed off: `signoff run` ends SIGNOFF OPEN. Section 6 and `signoff/pending` list what is open.
+This revision is not signed off: `signoff run` ends SIGNOFF OPEN (CI run of commit d35ca49, 18 of 26 spec items
+passed). Section 6 and `signoff/pending` list what is open.
 
 ## 1. Block diagram
 
@@ -300,7 +301,7 @@ The loop is closed on transistors in the specification's two-run form at typ, sl
 carries the time amplifier from its start, in narrow mode, the mode the IP locks in, and the transistor run keeps
 middle mode. In standalone runs of this revision the loop bench locks at every corner, with static phase errors of
 -14.95, -13.72 and -13.67 ps (the worst seed's front-end and amplifier offsets added with their signs), step errors
-of 6.9, 17.4 and 6.3% against the model in narrow mode, and 17.35 mW at typ. The DCO's bands are a
+of 6.9, 17.4 and 6.3% against the model in narrow mode, and 17.59 mW at typ (the CI run of commit d35ca49 gave the same figures). The DCO's bands are a
 switched-capacitor bank, so L(1 MHz) at 3.2 GHz is -85.0 dBc/Hz or better at every corner and the jitter estimate
 4.7 ps or less. The logic's power comes from a replayed lock with its calibration blocks clock-gated. The model's
 cold-start sequence follows the RTL within 0.3%, and its lock time is 12.4-13.5 us. What is open:
@@ -374,16 +375,12 @@ settling and transistor runs goes at nice 10, so the loop keeps its cores.
 The tdc bench without a seed checks 44 conversions at typ and fast and 36 at slow, against 32 to 36 of the old
 set, and it is the one bench over its budget.
 
-In the CI run of commit 5214d58 (a clean clone with a copy of the shared folder, `.ci/run` with an empty HOME and
-CI=true, 2026-12-21) pytest passed (497, 2 strict xfails) and `signoff run` ended SIGNOFF OPEN: 16 of its 26 spec
+In the CI run of commit d35ca49 (a clean clone with a copy of the shared folder, `.ci/run` with an empty HOME and
+CI=true, 2026-12-21) pytest passed (554, 1 strict xfail) and `signoff run` ended SIGNOFF OPEN: 18 of its 26 spec
 items passed, every failing item stood on the pending list, and the planted logic fault was caught. The loop,
-model and tdc figures of section 4 came out as in the standalone runs, but for R from the lap counts at typ
-(0.15% against 0.19% from a run before the bench's last change). The whole run took 43.7 minutes and 306.6
-CPU-minutes (18,333 s user and 63 s system time of `.ci/run` and its children), against 65 minutes and 460
-CPU-minutes.
-Signoff started the three loop corners, the model corners and two dco runs at once. The loop corners ended 19.8,
-20.0 and 24.3 minutes into its run, the 30 time-amplifier samples took 62 to 112 s each, and the tdc benches
-without a seed came last (552 to 737 s, from 27.6 minutes on), behind the div corners (630 to 652 s).
+model, dco, div and tdc figures of section 4 came out as in the standalone runs. The whole run took 34.3 minutes
+and 242.4 CPU-minutes (14,501 s user and 41 s system time of `.ci/run` and its children), against 65 minutes and
+460 CPU-minutes. The previous revision's CI run (commit 5214d58) took 43.7 minutes and 306.6 CPU-minutes.
 
 ## 9. Repository
 
