@@ -140,10 +140,11 @@ Table 1 gives the block figures.
 | TDC | front-end offset without mismatch, ps | -0.16 | -0.16 | -0.16 | | same, 7-step bisection |
 | TDC | front-end offset, seeds 1-10, ps | -2.66 to +0.78 | | | | loop standalone (offsets of the loop bench) |
 | TDC | MOSFETs, kit cells expanded | 1,280 | | | <= 1,500 | tdc_core.device_count |
-| logic | setup slack at 100 MHz, ns (slow with a 1.05 late derate) | +1.73 | +0.29 | +2.32 | >= 0 | make -C rtl synth timing (Yosys netlist, OpenSTA, ideal clocks), whole logic |
+| logic | setup slack at 100 MHz, ns (slow with a 1.05 late derate) | +1.68 | +0.53 | +2.30 | >= 0 | make -C rtl synth timing (Yosys netlist, OpenSTA, ideal clocks), whole logic, commit d35ca49 |
 | logic | hold slack, ns | +0.03 | +0.05 | +0.02 | >= 0 | same |
-| logic | area at the typical Liberty, um^2 | 287,543 | | | | same |
-| logic | power at activity 0.1, mW | 11.98 | | | | benches/logic_power.py on the whole logic (loop bench at typ, this revision) |
+| logic | clock gate enable setup / hold, ns | +8.77 / +0.29 | +7.99 / +0.46 | +9.17 / +0.19 | >= 0 | same |
+| logic | area at the typical Liberty, um^2 | 288,285 | | | | same |
+| logic | power in lock, mW | 5.04 | | | | benches/logic_power.py, the lock of the logic bench's cold start at N = 32 replayed on the netlist (loop bench at typ, CI run of commit d35ca49) |
 
 The benches rewritten for time give the figures of their old form within the accuracy each states. The dco bench in
 plain decks (50 steps a period of each deck's fastest code) gave a lowest frequency of 2.0965 GHz (fast), a highest
