@@ -408,11 +408,6 @@ def settle_check(ctx, long_cycles=25):
 
 def main():
     ctx = ngspice.Context("dco", CELLS)
-    folder = next((a.split("=", 1)[1] for a in sys.argv if a.startswith("--folder=")), None)
-    if folder:
-        # a run folder of its own, so that runs side by side keep their waveforms apart
-        ctx.folder = pathlib.Path(folder).resolve()
-        ctx.folder.mkdir(parents=True, exist_ok=True)
     if "--ends" in sys.argv:
         # bands 0, 1, 62 and 63 only, a quick range check
         parts = run_decks(ctx, [([(a, 0), (a, 255), (a + 1, 255), (a + 1, 0)], None) for a in (0, 62)],

@@ -543,6 +543,7 @@ def by_block(instances, label):
 # ============================================================================
 
 def measure(folder):
+    from logic import cpu_seconds
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     t0, c0 = time.time(), cpu_seconds()
@@ -564,11 +565,6 @@ def measure(folder):
                 gated_toggles=sum(toggles[n] for n in GATED_CLOCKS),
                 vcd_pins=n_vcd, unannotated=n_none, edges=edges,
                 wall=time.time() - t0, cpu=cpu_seconds() - c0)
-
-
-def cpu_seconds():
-    own = os.times()
-    return own.user + own.system + own.children_user + own.children_system
 
 
 def summary(res):

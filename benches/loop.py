@@ -3,7 +3,6 @@
 # ============================================================================
 import argparse
 from concurrent.futures import ThreadPoolExecutor, wait
-import os
 import pathlib
 import subprocess
 import sys
@@ -561,6 +560,14 @@ def seed_offsets(ctx, amplifier=True):
     return out
 
 
+def settle_mode(trim=None):
+    """loop_settle.run's mode arguments: narrow at the code and transfer of a trim summary, or
+    middle without one."""
+    if trim is None:
+        return {"narrow": 0, "tc": TC_MIDDLE, "transfer": None}
+    return {"narrow": 1, "tc": trim["code"], "transfer": ta_transfer(trim)}
+
+
 def ta_transfer(summary):
     """(input, output) in s of the trimmed amplifier, lead first, in input order."""
     pts = sorted((a * 1e-12, b * 1e-12) for a, b in zip(summary["din_ps"], summary["dout_ps"]) if a > 0)
@@ -590,9 +597,6 @@ def main(argv=None):
     import loop_trans
 
     ctx = ngspice.Context("loop", CELLS)
-    if not ctx.under_signoff and os.environ.get("SIGNOFF_DIR"):
-        ctx.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        ctx.folder.mkdir(parents=True, exist_ok=True)
     ctx.nice = 0                    # the long path of sign-off; the offsets have slack and yield
     log(f"loop: corner {ctx.corner}, folder {ctx.folder}")
 
@@ -615,10 +619,7 @@ def main(argv=None):
             jobs["frequency"] = pool.submit(loop_trans.frequency, ctx, band, code)
 
     def settle_job():
-        mode = {"narrow": 0, "tc": TC_MIDDLE, "transfer": None}
-        if narrow:
-            trim = jobs["ta_trim"].result()
-            mode = {"narrow": 1, "tc": trim["code"], "transfer": ta_transfer(trim)}
+        mode = settle_mode(jobs["ta_trim"].result() if narrow else None)
         t = time.time()
         res = loop_settle.run(ctx, m, tdc=a.tdc, model=a.model, al=jobs["settle_align"].result(), **mode)
         log(f"loop: settling run {time.time() - t:.0f} s")

@@ -252,10 +252,7 @@ def main():
     a = ap.parse_args()
     ctx = ngspice.Context("loop", loop.CELLS)
     m = loop.measured(a.measured, ctx)
-    mode = {}
-    if a.mode == "narrow":
-        trim = loop.ta_trim(ctx)
-        mode = {"narrow": 1, "tc": trim["code"], "transfer": loop.ta_transfer(trim)}
+    mode = loop.settle_mode(loop.ta_trim(ctx) if a.mode == "narrow" else None)
     res = run(ctx, m, a.tdc, a.model, **mode)
     wave.figure("settle_start_ps", res["pe"][0] * 1e12, "{:.3f}")
     wave.figure("settle_locked", res["locked"], "{:d}")

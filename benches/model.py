@@ -58,13 +58,9 @@ def main(argv=None):
     ap.add_argument("--measured", default=None,
                     help="'r_s,tf_over_r,band,fine,k_dco,band_step' from an earlier measuring stage; "
                          "the noise stage still runs")
-    ap.add_argument("--folder", default=None, help="run folder instead of build/model/<corner>")
     a = ap.parse_args(argv)
     import loop as loop_bench
     ctx = ngspice.Context("model", CELLS)
-    if a.folder:
-        ctx.folder = pathlib.Path(a.folder).resolve()
-        ctx.folder.mkdir(parents=True, exist_ok=True)
     log(f"model: corner {ctx.corner}, folder {ctx.folder}")
 
     # ---- blocks on transistors --------------------------------------------------

@@ -175,7 +175,8 @@ def crossing_from_env():
 
 
 class Context:
-    """Corner, netlist and run folder, from signoff or from $CORNER, $SEED, $TEMP and a crossing's overrides."""
+    """Corner, netlist and run folder, from signoff or from $CORNER, $SEED, $TEMP, a crossing's overrides
+    and $SIGNOFF_DIR."""
 
     def __init__(self, bench, cells, corner=None):
         self.under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
@@ -201,6 +202,9 @@ class Context:
             self.folder = ROOT / "build" / bench / (self.corner + (f"_s{self.seed}" if self.seed else "")
                                                     + (f"_t{temp}" if temp else "")
                                                     + "".join(f"_{k}-{v}" for k, v in crossing.items()))
+            # a standalone run may name its own folder, as under signoff, to keep runs side by side apart
+            if os.environ.get("SIGNOFF_DIR"):
+                self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.nice = NICE_BACKGROUND
         c = corners()[self.corner]

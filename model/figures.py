@@ -10,10 +10,12 @@ from model import loop, noise, plant, steps
 MEASURED = ("r_s", "tf_over_r", "band", "fine", "k_dco", "band_step")
 
 
-def normalised_gains(m, seed=None):
+def normalised_gains(m, seed=None, logic=None):
     """(Kp, Ki, logic): the gains that the cold start's normalisation at N = 32 sets on the
-    corner's plant, as realised by its 8-bit words on the plant's true R and K_DCO."""
-    logic, _ = steps.cold_start(m, 32, seed)
+    corner's plant, as realised by its 8-bit words on the plant's true R and K_DCO. A cold start
+    at N = 32 already run may be given as logic."""
+    if logic is None:
+        logic, _ = steps.cold_start(m, 32, seed)
     s = loop.scale(m["r_s"], m["k_dco"])
     return loop.word(*logic.gain.words["alpha"]) / s, loop.word(*logic.gain.words["beta"]) / s, logic
 
@@ -27,13 +29,14 @@ def model_figures(m, a_dco, f0=3.2e9, seed=None):
     missing = [k for k in MEASURED if k not in m]
     if missing:
         raise ValueError(f"measured values missing: {', '.join(missing)}")
-    kp, ki, _ = normalised_gains(m, seed)
+    runs = {n: steps.cold_start(m, n, seed, hold=0) for n in steps.COLD_STARTS}
+    kp, ki, _ = normalised_gains(m, logic=runs[32][0])
     out = {"bw_mhz": loop.bandwidth(kp, ki) / 1e6, "peaking_db": loop.peaking_db(kp, ki)}
     j = noise.jitter(m["r_s"], m["k_dco"], a_dco, kp, ki, f0=f0)
     out["jitter_ps"] = j["total"] * 1e12
     for k in noise.SOURCES:
         out[f"jitter_{k}_ps"] = j[k] * 1e12
-    locks = {n: steps.lock_time_us(m, n, seed) for n in steps.COLD_STARTS}
+    locks = {n: steps.lock_us(cycles) for n, (_, cycles) in runs.items()}
     print("lock from cold start, step form: "
           + ", ".join(f"N {n} {t:.2f} us" for n, t in locks.items()))
     out["lock_us"] = max(locks.values())

@@ -359,6 +359,15 @@ class DriftMeter:
             self.state, self.done = "idle", True
 
 
+def steered(band, meter):
+    """The band a drift meter's steering drives: one up or down while it steers."""
+    if meter.steer_up:
+        return min(band + 1, 63)
+    if meter.steer_down:
+        return max(band - 1, 0)
+    return band
+
+
 class BandSearch:
     """band_search: bisection at fine 128, b against b + 1, then the 8-bit fine search."""
 
@@ -393,11 +402,7 @@ class BandSearch:
 
     @property
     def band_drive(self):
-        if self.meter.steer_up:
-            return min(self.band + 1, 63)
-        if self.meter.steer_down:
-            return max(self.band - 1, 0)
-        return self.band
+        return steered(self.band, self.meter)
 
     def meter_inputs(self, wrap):
         return (self.meter_start, not self.coarse_step or self.tries != 0, self.seg_max,
@@ -636,11 +641,7 @@ class GainNorm:
 
     @property
     def band(self):
-        if self.meter.steer_up:
-            return min(self.band_code + 1, 63)
-        if self.meter.steer_down:
-            return max(self.band_code - 1, 0)
-        return self.band_code
+        return steered(self.band_code, self.meter)
 
     def segment(self):
         """(sum, cycles) of the segment read in place or measured."""
@@ -1101,10 +1102,14 @@ def cold_start(m, n=32, seed=None, hold=64):
     return logic, cycles
 
 
+def lock_us(cycles):
+    """Cycles from START to LOCKED with the bring-up code's bus cycles, in us."""
+    return (cycles + BUS_CYCLES) * T_CYCLE * 1e6
+
+
 def lock_time_us(m, n=32, seed=None):
     """Cold start to LOCKED with the bring-up code's bus cycles, in us."""
-    _, cycles = cold_start(m, n, seed, hold=0)
-    return (cycles + BUS_CYCLES) * T_CYCLE * 1e6
+    return lock_us(cold_start(m, n, seed, hold=0)[1])
 
 
 def mode_change(logic, n, hold=64):

@@ -10,7 +10,7 @@ CROSSING = ("MOS", "PASSIVES", "VDD", "VCC", "TEMP", "SEED")
 
 @pytest.fixture
 def standalone(monkeypatch, tmp_path):
-    for k in CROSSING + ("CORNER", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_VCC"):
+    for k in CROSSING + ("CORNER", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_DIR"):
         monkeypatch.delenv(k, raising=False)
     monkeypatch.setattr(ngspice, "ROOT", tmp_path)
     return monkeypatch
@@ -53,6 +53,14 @@ def test_crossing_header(standalone, env, header, folder):
     assert ctx.header == expected(models, *header)
     assert (ctx.vdd, ctx.vcc, ctx.temp) == (header[5], header[6], float(header[4]))
     assert ctx.folder.name == folder
+
+
+def test_standalone_run_folder_from_signoff_dir(standalone, tmp_path):
+    standalone.setenv("CORNER", "slow")
+    assert ngspice.Context("crossing", []).folder.name == "slow"
+    standalone.setenv("SIGNOFF_DIR", str(tmp_path / "mine"))
+    ctx = ngspice.Context("crossing", [])
+    assert ctx.folder == tmp_path / "mine" and ctx.folder.is_dir()
 
 
 @pytest.mark.parametrize("name", ["MOS", "PASSIVES"])

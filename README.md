@@ -290,7 +290,7 @@ Two commands from a fresh machine with the tools of section 6 (`.ci/run` install
     make test     # the tests: pytest, then the whole sign-off (signoff run), then the pending list
 
 `make test` is what CI runs. One bench at one corner runs as `signoff sim signoff/mill-vernier.toml BENCH --corner
-typ`, or standalone as above, with its run folder under `build/`. `make loop-full` runs the whole 40-cycle
+typ`, or standalone as above, with its run folder under `build/` or in `$SIGNOFF_DIR` where that is set. `make loop-full` runs the whole 40-cycle
 transistor deck at typ (hours), and `make tdc-sweep` the R/2-step sweep of +/-1.28 ns (36 decks of 12 conversions,
 about 4 hours a corner in one process). `make logic` runs the logic bench (about 2.5 minutes), `make bringup` builds
 the C bring-up library, and `make -C rtl lint synth timing` checks the logic with OpenSTA at the kit's three Liberty
