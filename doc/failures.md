@@ -1424,9 +1424,10 @@ Each note records one design failure of mill-vernier, in the order found, with i
 - Failed: the second slow run (build/loopN_slow_rerun) gave no transistor run. Its frequency deck found no
   operating point on the DCO then in the work tree (dco_ring.sp md5 6673cff7): singular matrix at the noise node
   of xdco.xring.xmfc0 and at xdco.xring.bp10, NaN from the bias on, and "Transient op failed" (trans/frequency.log).
-- Open: the DCO was being changed at the time. The next DCO state (85927f9c) ran at typ, and the first slow run,
-  on the committed DCO, held its transistor run (counts and sign 1, read again from its saved waveform because
-  the logic's power had failed that bench).
+- Cause: KLU has no absolute pivot tolerance. The default solver found the same operating point at once, and so
+  did KLU with gmin raised from 1e-12 to 1e-11 S (hand runs of the deck, build/lead_op).
+- Fix: the loop's transistor decks set gmin to 1e-11 S (loop.tran_lines). The slow bench then ran through on the
+  final DCO with counts and sign right (build/lead_loop/slow), as did the CI run of commit d35ca49.
 
 ## time_amp: offset under mismatch, fourth attempt
 - Failed: a detector with its well biased 0.4 V below vdd (draft build/T2_final/time_amp.sp, two MOSFETs of
