@@ -64,7 +64,7 @@ reference cycles of 10 ns, from the logic bench and the Icarus benches of `tests
 | 0 | IDLE | preset closed loop | START | none |
 | 1 | BIAS | loop open, band 32, fine 128 | 50 cycles | 50 |
 | 2 | RING_CAL | rings free-running (cal high), lap sums over 128 periods; time-amplifier trim with chop 0, then chop 1, mean applied | laps, trim and R done | 400, else ERROR 1 |
-| 3 | BAND_SEARCH | band bisection from band 14, 27 or 38 (N = 24, 28, 32), band b against b+1, 8-bit fine search; a fine result within 10% of an end steps the band | done | 600, else ERROR 2 |
+| 3 | BAND_SEARCH | band bisection from band 14, 27 or 38 (N = 24, 28, 32), band b against b+1, 8-bit fine search; a fine result within 10% of an end steps the band | done, also at band 63 or 0 when no band reaches N x 100 MHz | 600, else ERROR 2, also for a measurement without a usable sample |
 | 4 | GAIN_NORM | drift at three points below the lock point, each the median of three segments that end before max, divided by the cycles counted; G, alpha, beta, band step | done | 800, else ERROR 3 |
 | 5 | ACQUIRE | closed loop with the measured gains, integrator preset to the fine result | 16 samples within the loss window | 1000-cycle lock timer |
 | 6 | NARROW | ta_en follows NARROW_EN, lock detector restarted | 64 samples within 20 ps | lock timer |
@@ -101,10 +101,18 @@ the same cycle. The registers are listed below.
 | 0xB | TF_R | RO | 0x0000 | T_f/R, Q8.8 |
 | 0xC | BAND_STEP | RO | 0x0000 | band step in fine LSB, Q8.8 |
 
-An NSEL of 3 is refused: N keeps its value and N_REFUSED is set. ERR_CODE is 1 for the ring calibration, 2 for the
-band search, 3 for the gain normalisation and 4 for no lock after four lock timers. The bring-up code in `c/`
-(`make bringup`) checks ID, writes CTRL with START, NARROW_EN, RELOCK, TRACK and the N select, and polls STATUS
-through a read and a write callback.
+An NSEL of 3 is refused: N keeps its value and N_REFUSED is set. ERR_CODE is 1 for the ring calibration, 2 for a
+band search that gets no usable sample or passes its limit, 3 for the gain normalisation and 4 for no lock after
+four lock timers.
+
+The band search does not flag a DCO that cannot reach N x 100 MHz. It ends done at band 63 when the DCO is too slow
+and at band 0 when it is too fast, and the error comes from a later state. Far outside the range the gain
+normalisation fails and ERR_CODE is 3. Near the range's edge the gain normalisation can pass and the loop then
+fails to lock, so the lock timers send it back to the band search, and the sequence ends with TIMEOUT set and
+ERR_CODE 2, 3 or 4. A found band of 63 or 0 in BAND with any of these codes points to a DCO out of range.
+
+The bring-up code in `c/` (`make bringup`) checks ID, writes CTRL with START, NARROW_EN, RELOCK, TRACK and the N
+select, and polls STATUS through a read and a write callback.
 
 ## 4. Results
 

@@ -1469,3 +1469,24 @@ Each note records one design failure of mill-vernier, in the order found, with i
 - Fix: not made. An offset near 2 ps needs the detector to fire while the own branch is still saturated
   without taking the +/-100 ps range, or a shorter latency, and longer channels on the short PMOS drivers for
   the dl terms.
+
+## README: ERR_CODE 2 read as the code for a DCO out of range
+- Failed: README section 3 gave ERR_CODE 2 to the band search, so a DCO that cannot reach N x 100 MHz looked like
+  a band search fault, yet the band search never reports that case. A scratch case on a copy of the logic bench
+  (not committed, runs /tmp/issue21_run_*) started the typ plant with its table taken from the dco bench at typ
+  and 27 C (1.791-4.208 GHz, run /tmp/issue21_dco) and every frequency scaled, with CTRL 0x0079 or its N = 24
+  form. Every period 1.4 times longer (top 3.006 GHz), N = 32: the band search ended done at band 63 after 0.84 us
+  with fine 128, and ERROR came at 7.92 us from the gain normalisation (STATUS 0x0389, BAND 0x3f3f, FINE 0x8080).
+  Top at 3.168 GHz: ERROR 3 the same way (STATUS 0x0389, BAND 0x3f3f). Top at 3.190 GHz: the gain normalisation
+  passed, four lock timers expired and the sequence ended in ERROR 4 at 75.4 us (STATUS 0x2489). At N = 24 with
+  band 0 at 2.508, 2.424 and 2.409 GHz the search ended at band 0, and the sequence ended in ERROR 3 (0x0389), in
+  ERROR 3 after one lock timer (0x2389) and in ERROR 2 after one lock timer (0x2289).
+- Cause: NEAR_LOW at band 63 goes straight to FINE, and FINE steps the band only below band 63 for a high result
+  and above band 0 for a low one, so a search in which every band is slow ends done at band 63 and one in which
+  every band is fast ends done at band 0. ERR_CODE 2 comes only from a measurement without a usable sample or from
+  the 600-cycle limit.
+- Fix: README section 3 gives ERR_CODE 2 for those two causes and states where a DCO out of range ends. The logic
+  is unchanged.
+- Note: at N = 24 the 1.4 times slow plant, whose 2.4 GHz lies in bands 42 to 45, ended in ERROR 2 at band 10. At
+  band 14, where the search opens, that plant drifts about 5.1 ns a cycle, past the 3.7 ns a cycle that the search
+  reads right. That plant lies far outside the corners, and the logic was not changed for it.
