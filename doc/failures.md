@@ -1483,10 +1483,9 @@ Each note records one design failure of mill-vernier, in the order found, with i
   ERROR 3 after one lock timer (0x2389) and in ERROR 2 after one lock timer (0x2289).
 - Cause: NEAR_LOW at band 63 goes straight to FINE, and FINE steps the band only below band 63 for a high result
   and above band 0 for a low one, so a search in which every band is slow ends done at band 63 and one in which
-  every band is fast ends done at band 0. ERR_CODE 2 comes only from a measurement without a usable sample or from
-  the 600-cycle limit.
-- Fix: README section 3 gives ERR_CODE 2 for those two causes and states where a DCO out of range ends. The logic
-  is unchanged.
+  every band is fast ends done at band 0.
+- Fix: README section 3 narrows ERR_CODE 2 and states where a DCO out of range ends. The logic is unchanged.
 - Note: at N = 24 the 1.4 times slow plant, whose 2.4 GHz lies in bands 42 to 45, ended in ERROR 2 at band 10. At
-  band 14, where the search opens, that plant drifts about 5.1 ns a cycle, past the 3.7 ns a cycle that the search
-  reads right. That plant lies far outside the corners, and the logic was not changed for it.
+  band 14, where the search opens, that plant drifts about 5.1 ns a cycle (from the scaled table), past the 3.7 ns
+  a cycle that the search reads right. That plant lies far outside the corners, and the logic was not changed for
+  it.
